@@ -1,0 +1,248 @@
+tx_serializer testbench, PRBS7 words into the 2 Gb/s tap streams
+
+.include $ROOT/spice/top/tx_serializer.spice
+
+* -----------------------------------------------------------------------------
+* Supply, clock and reset
+* -----------------------------------------------------------------------------
+vsup   vdd   0    {vdd}
+vclk   clks  0    pulse(0 {vdd} 0.45n 50p 50p 450p 1n)
+rclk   clks  clk  100
+vrst   rsts  0    pwl(0 {vdd} 6.2n {vdd} 6.25n 0)
+rrst   rsts  rst  2k
+
+* -----------------------------------------------------------------------------
+* Data words
+* -----------------------------------------------------------------------------
+* PRBS7 (x^7 + x^6 + 1, all-ones seed), bit 8w+i of the sequence on d(i) of
+* word w. Word w is launched 0.6 ns after the clk250 falling edge near
+* 9.1 + 4w ns, within the 2 ns the logic has before the capturing rising edge.
+vd0  ds0 0 pwl(
++ 0 0  21.700n 0  21.750n {vdd}  25.700n {vdd}  25.750n 0  29.700n 0
++ 29.750n {vdd}  33.700n {vdd}  33.750n 0  45.700n 0  45.750n {vdd}  61.700n {vdd}
++ 61.750n 0  69.700n 0  69.750n {vdd}  73.700n {vdd}  73.750n 0)
+rd0  ds0 d0 2k
+
+vd1  ds1 0 pwl(
++ 0 0  21.700n 0  21.750n {vdd}  25.700n {vdd}  25.750n 0  29.700n 0
++ 29.750n {vdd}  37.700n {vdd}  37.750n 0  45.700n 0  45.750n {vdd}  57.700n {vdd}
++ 57.750n 0  61.700n 0  61.750n {vdd}  65.700n {vdd}  65.750n 0  69.700n 0
++ 69.750n {vdd}  73.700n {vdd}  73.750n 0)
+rd1  ds1 d1 2k
+
+vd2  ds2 0 pwl(
++ 0 0  17.700n 0  17.750n {vdd}  37.700n {vdd}  37.750n 0  41.700n 0
++ 41.750n {vdd}  45.700n {vdd}  45.750n 0  61.700n 0  61.750n {vdd}  73.700n {vdd}
++ 73.750n 0)
+rd2  ds2 d2 2k
+
+vd3  ds3 0 pwl(
++ 0 0  21.700n 0  21.750n {vdd}  25.700n {vdd}  25.750n 0  33.700n 0
++ 33.750n {vdd}  37.700n {vdd}  37.750n 0  45.700n 0  45.750n {vdd}  53.700n {vdd}
++ 53.750n 0  57.700n 0  57.750n {vdd}  65.700n {vdd}  65.750n 0  69.700n 0
++ 69.750n {vdd}  73.700n {vdd}  73.750n 0  77.700n 0  77.750n {vdd})
+rd3  ds3 d3 2k
+
+vd4  ds4 0 pwl(
++ 0 0  13.700n 0  13.750n {vdd}  21.700n {vdd}  21.750n 0  25.700n 0
++ 25.750n {vdd}  41.700n {vdd}  41.750n 0  45.700n 0  45.750n {vdd}  53.700n {vdd}
++ 53.750n 0  65.700n 0  65.750n {vdd}  73.700n {vdd}  73.750n 0  77.700n 0
++ 77.750n {vdd})
+rd4  ds4 d4 2k
+
+vd5  ds5 0 pwl(
++ 0 0  13.700n 0  13.750n {vdd}  17.700n {vdd}  17.750n 0  25.700n 0
++ 25.750n {vdd}  29.700n {vdd}  29.750n 0  33.700n 0  33.750n {vdd}  45.700n {vdd}
++ 45.750n 0  49.700n 0  49.750n {vdd}  61.700n {vdd}  61.750n 0  69.700n 0
++ 69.750n {vdd}  77.700n {vdd}  77.750n 0)
+rd5  ds5 d5 2k
+
+vd6  ds6 0 pwl(
++ 0 0  9.700n 0  9.750n {vdd}  13.700n {vdd}  13.750n 0  21.700n 0
++ 21.750n {vdd}  25.700n {vdd}  25.750n 0  29.700n 0  29.750n {vdd}  33.700n {vdd}
++ 33.750n 0  37.700n 0  37.750n {vdd}  41.700n {vdd}  41.750n 0  45.700n 0
++ 45.750n {vdd}  73.700n {vdd}  73.750n 0)
+rd6  ds6 d6 2k
+
+vd7  ds7 0 pwl(
++ 0 0  33.700n 0  33.750n {vdd}  37.700n {vdd}  37.750n 0  57.700n 0
++ 57.750n {vdd}  65.700n {vdd}  65.750n 0)
+rd7  ds7 d7 2k
+
+
+* -----------------------------------------------------------------------------
+* Block and loads
+* -----------------------------------------------------------------------------
+xdut   d0 d1 d2 d3 d4 d5 d6 d7 clk rst main preb postb clkline clk250 clk125
++      vdd 0 tx_serializer
+
+* Driver input estimate: 32 slice inputs of 2 fF plus 20 fF of wire.
+cmain    main     0  84f
+cpreb    preb     0  84f
+cpostb   postb    0  84f
+cclk     clkline  0  84f
+
+* logic clock tree inputs, estimate
+c250     clk250   0  20f
+c125     clk125   0  20f
+
+.control
+set num_threads=1
+tran 2p 82n
+
+* ---------------------------------------------------------------------------
+* Setup
+* ---------------------------------------------------------------------------
+compose sent values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0
+meas tran vsup avg v(vdd) from=1n to=2n > /dev/null
+let vth = vsup / 2
+let first_launch = 9.7e-9 + 25e-12
+let half = 150e-12
+
+let errors = 0
+let bits = 0
+let worst_skew = 0
+let worst_hold = 1
+let worst_setup = 1
+let lat_min = 1
+let lat_max = 0
+let failed = 0
+
+* ---------------------------------------------------------------------------
+* Words 1 to 16
+* ---------------------------------------------------------------------------
+let w = 1
+while w <= 16
+  * launch edge and launch window
+  let tlaunch = first_launch + w * 4e-9
+  let tfall = -1
+  let trise = -1
+  let tfrom = tlaunch - 1.5e-9
+  meas tran tfall when v(clk250)=$&vth fall=1 td=$&tfrom > /dev/null
+  meas tran trise when v(clk250)=$&vth rise=1 td=$&tfall > /dev/null
+  if tfall < 0 or trise < 0
+    let failed = 1
+    break
+  end
+  let hold = tlaunch - tfall
+  let setup = trise - tlaunch
+  if hold < worst_hold
+    let worst_hold = hold
+  end
+  if setup < worst_setup
+    let worst_setup = setup
+  end
+
+  * first bit of the word at the clock lane
+  let tstart = -1
+  let tfrom = tfall + 3.8e-9
+  meas tran tstart when v(clkline)=$&vth rise=1 td=$&tfrom > /dev/null
+  if tstart < 0 or tstart > tfall + 4.8e-9
+    let failed = 1
+    break
+  end
+  let latency = tstart - tfall
+  if latency < lat_min
+    let lat_min = latency
+  end
+  if latency > lat_max
+    let lat_max = latency
+  end
+
+  * eight bits between clkline crossings
+  let j = 0
+  let tb = tstart
+  while j < 8
+    let tnext = -1
+    let tfrom = tb + 100e-12
+    meas tran tnext when v(clkline)=$&vth cross=1 td=$&tfrom > /dev/null
+    if tnext < 0
+      let failed = 1
+      break
+    end
+
+    * samples in the middle of the bit
+    let n = 8 * w + j
+    let tmid = (tb + tnext) / 2
+    let vm = -1
+    let vp = -1
+    let vq = -1
+    meas tran vm find v(main) at=$&tmid > /dev/null
+    meas tran vp find v(preb) at=$&tmid > /dev/null
+    meas tran vq find v(postb) at=$&tmid > /dev/null
+    if vm < 0 or vp < 0 or vq < 0
+      let failed = 1
+      break
+    end
+    let bm = vm > vth
+    let bp = vp > vth
+    let bq = vq > vth
+    if bm ne sent[n]
+      let errors = errors + 1
+    end
+    if bp ne 1 - sent[n + 1]
+      let errors = errors + 1
+    end
+    if bq ne 1 - sent[n - 1]
+      let errors = errors + 1
+    end
+    let bits = bits + 1
+
+    * edge spread at the boundary that starts this bit
+    let tmin = tb
+    let tmax = tb
+    let tfrom = tb - half
+    let te = -1
+    meas tran te when v(main)=$&vth cross=1 td=$&tfrom > /dev/null
+    if te > 0 and te < tb + half
+      let tmin = min(tmin, te)
+      let tmax = max(tmax, te)
+    end
+    let te = -1
+    meas tran te when v(preb)=$&vth cross=1 td=$&tfrom > /dev/null
+    if te > 0 and te < tb + half
+      let tmin = min(tmin, te)
+      let tmax = max(tmax, te)
+    end
+    let te = -1
+    meas tran te when v(postb)=$&vth cross=1 td=$&tfrom > /dev/null
+    if te > 0 and te < tb + half
+      let tmin = min(tmin, te)
+      let tmax = max(tmax, te)
+    end
+    if tmax - tmin > worst_skew
+      let worst_skew = tmax - tmin
+    end
+
+    let tb = tnext
+    let j = j + 1
+  end
+  if failed > 0
+    break
+  end
+  let w = w + 1
+end
+
+* ---------------------------------------------------------------------------
+* Results
+* ---------------------------------------------------------------------------
+if failed > 0 or bits < 100
+  echo "serializer: a measurement failed, no figures"
+  quit 1
+end
+let latency_ps = lat_min * 1e12
+let latency_spread_ps = (lat_max - lat_min) * 1e12
+let skew_ps = worst_skew * 1e12
+let launch_hold_ps = worst_hold * 1e12
+let launch_setup_ps = worst_setup * 1e12
+echo "serial_bits = $&bits"
+echo "serial_errors = $&errors"
+echo "latency_ps = $&latency_ps"
+echo "latency_spread_ps = $&latency_spread_ps"
+echo "edge_skew_ps = $&skew_ps"
+echo "launch_hold_ps = $&launch_hold_ps"
+echo "launch_setup_ps = $&launch_setup_ps"
+quit 0
+.endc
+
+.end

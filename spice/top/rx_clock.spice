@@ -1,0 +1,185 @@
+* -----------------------------------------------------------------------------
+* rx_clock.spice    Clock receiver, spine, deskew chain and slicer clocks
+* -----------------------------------------------------------------------------
+
+.subckt rx_clock pad
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ t64 t65 t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79
++ t80 t81 t82 t83 t84 t85 t86 t87 t88 t89 t90 t91 t92 t93 t94 t95
++ t96 t97 t98 t99 t100 t101 t102 t103 t104 t105 t106 t107 t108 t109 t110 t111
++ t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126
++ sclk sclkb vdd vss
+
+* -----------------------------------------------------------------------------
+* Receiver and spine
+* -----------------------------------------------------------------------------
+
+xreceiver     pad  clk  vdd  vss  clock_rx
+
+* The spine's resistance (about 40 ohm in all) is left out. It adds under 3 ps
+* at the far end, where this bit is placed.
+cw_spine      clk  vss  128f      $ about 800 um of met3 past 16 bits
+
+* first stage of each of the other 15 bits, codes held at zero
+xneighbour1   clk  neighbour1
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour2   clk  neighbour2
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour3   clk  neighbour3
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour4   clk  neighbour4
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour5   clk  neighbour5
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour6   clk  neighbour6
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour7   clk  neighbour7
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour8   clk  neighbour8
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour9   clk  neighbour9
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour10  clk  neighbour10
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour11  clk  neighbour11
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour12  clk  neighbour12
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour13  clk  neighbour13
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour14  clk  neighbour14
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+xneighbour15  clk  neighbour15
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
++ vdd vss deskew_stage
+
+* -----------------------------------------------------------------------------
+* Tie cell
+* -----------------------------------------------------------------------------
+
+xtie_high     tie_high tie_low  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtie_low      tie_low  tie_high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
+* Deskew chain
+* -----------------------------------------------------------------------------
+
+* Stages 2m and 2m+1 share code lines t(16m) to t(16m+15). Each step loads
+* both twins by one unit, so rising and falling edges move by the same amount.
+* The last pair has no t127 and ties its sixteenth unit low.
+xstage0      clk     chain1
++ t0 t1 t2 t3 t4 t5 t6 t7
++ t8 t9 t10 t11 t12 t13 t14 t15
++ vdd vss deskew_stage
+xstage1      chain1  chain2
++ t0 t1 t2 t3 t4 t5 t6 t7
++ t8 t9 t10 t11 t12 t13 t14 t15
++ vdd vss deskew_stage
+
+xstage2      chain2  chain3
++ t16 t17 t18 t19 t20 t21 t22 t23
++ t24 t25 t26 t27 t28 t29 t30 t31
++ vdd vss deskew_stage
+xstage3      chain3  chain4
++ t16 t17 t18 t19 t20 t21 t22 t23
++ t24 t25 t26 t27 t28 t29 t30 t31
++ vdd vss deskew_stage
+
+xstage4      chain4  chain5
++ t32 t33 t34 t35 t36 t37 t38 t39
++ t40 t41 t42 t43 t44 t45 t46 t47
++ vdd vss deskew_stage
+xstage5      chain5  chain6
++ t32 t33 t34 t35 t36 t37 t38 t39
++ t40 t41 t42 t43 t44 t45 t46 t47
++ vdd vss deskew_stage
+
+xstage6      chain6  chain7
++ t48 t49 t50 t51 t52 t53 t54 t55
++ t56 t57 t58 t59 t60 t61 t62 t63
++ vdd vss deskew_stage
+xstage7      chain7  chain8
++ t48 t49 t50 t51 t52 t53 t54 t55
++ t56 t57 t58 t59 t60 t61 t62 t63
++ vdd vss deskew_stage
+
+xstage8      chain8  chain9
++ t64 t65 t66 t67 t68 t69 t70 t71
++ t72 t73 t74 t75 t76 t77 t78 t79
++ vdd vss deskew_stage
+xstage9      chain9  chain10
++ t64 t65 t66 t67 t68 t69 t70 t71
++ t72 t73 t74 t75 t76 t77 t78 t79
++ vdd vss deskew_stage
+
+xstage10     chain10 chain11
++ t80 t81 t82 t83 t84 t85 t86 t87
++ t88 t89 t90 t91 t92 t93 t94 t95
++ vdd vss deskew_stage
+xstage11     chain11 chain12
++ t80 t81 t82 t83 t84 t85 t86 t87
++ t88 t89 t90 t91 t92 t93 t94 t95
++ vdd vss deskew_stage
+
+xstage12     chain12 chain13
++ t96 t97 t98 t99 t100 t101 t102 t103
++ t104 t105 t106 t107 t108 t109 t110 t111
++ vdd vss deskew_stage
+xstage13     chain13 chain14
++ t96 t97 t98 t99 t100 t101 t102 t103
++ t104 t105 t106 t107 t108 t109 t110 t111
++ vdd vss deskew_stage
+
+xstage14     chain14 chain15
++ t112 t113 t114 t115 t116 t117 t118 t119
++ t120 t121 t122 t123 t124 t125 t126 tie_low
++ vdd vss deskew_stage
+xstage15     chain15 chain16
++ t112 t113 t114 t115 t116 t117 t118 t119
++ t120 t121 t122 t123 t124 t125 t126 tie_low
++ vdd vss deskew_stage
+
+* -----------------------------------------------------------------------------
+* Slicer clocks
+* -----------------------------------------------------------------------------
+
+* sclk is taken through two inverters and sclkb through a pass gate and one
+* inverter. The pass gate matches the first inverter's delay, and a weak
+* cross-coupled pair pulls the two middle nodes to a common crossing.
+xsplit_p      sclk_pre  chain16   vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xsplit_n      sclk_pre  chain16   vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xpass_p       sclkb_pre tie_low   chain16   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xpass_n       sclkb_pre tie_high  chain16   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+xalign_ap     sclkb_pre sclk_pre  vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xalign_an     sclkb_pre sclk_pre  vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xalign_bp     sclk_pre  sclkb_pre vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xalign_bn     sclk_pre  sclkb_pre vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* each drives one slicer and a divider or flip-flop clock, about 25 fF
+xsclk_p       sclk      sclk_pre  vdd       vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+xsclk_n       sclk      sclk_pre  vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xsclkb_p      sclkb     sclkb_pre vdd       vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+xsclkb_n      sclkb     sclkb_pre vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+
+cw_sclk       sclk      vss       6f        $ about 60 um of met2 to the slicer pair
+cw_sclkb      sclkb     vss       6f        $ about 60 um of met2 to the slicer pair
+
+.ends rx_clock
