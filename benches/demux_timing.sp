@@ -17,6 +17,10 @@ demux timing: rx_data capture margins with a 10 mV slicer input
 .param high   = {mid+0.01}
 .param low    = {mid-0.01}
 
+* Gear integration, because trapezoidal steps collapse at the clock source's
+* breakpoints at ss with a 1 ps step limit
+.option method=gear
+
 .csparam supply  = {vdd}
 .csparam tfirst  = {tclock}
 .csparam tperiod = {period}
@@ -186,6 +190,8 @@ let minmoves = 20
 * Times are the first 1 ps sample past mid-supply at the pins of the dffs.
 let margin = vector(3)
 let moves  = vector(3)
+let setup_ps = 0
+let hold_ps  = 0
 let stream = 0
 foreach node xdut.even xdut.odd xdut.even_raw
   if stream < 2
@@ -198,7 +204,8 @@ foreach node xdut.even xdut.odd xdut.even_raw
     let offset = tperiod/4
   end
   let data  = v($node)
-  let worst = never
+  let worst_setup = never
+  let worst_hold  = never
   let count = 0
   let edge  = vector(2)
 
@@ -230,17 +237,17 @@ foreach node xdut.even xdut.odd xdut.even_raw
     let move  = vecmin(time + never*((time le open) + (time ge close) + ((data gt half) eq level)))
     if move < never
       let back = vecmin(time + never*((time le move) + (time ge close) + ((data gt half) ne level)))
-      if back < never
-        echo "glitch on $node in cycle $&cycle"
-        let worst = 0
-      end
       let setup = close - move
       let hold  = move - open
-      if setup < worst
-        let worst = setup
+      if back < never
+        echo "glitch on $node in cycle $&cycle"
+        let setup = 0
       end
-      if hold < worst
-        let worst = hold
+      if setup < worst_setup
+        let worst_setup = setup
+      end
+      if hold < worst_hold
+        let worst_hold = hold
       end
       let count = count + 1
     end
@@ -251,8 +258,11 @@ foreach node xdut.even xdut.odd xdut.even_raw
     echo "ERROR: too few data moves on $node"
     quit 1
   end
-  let margin[stream] = worst
+  let margin[stream] = (worst_setup lt worst_hold)*worst_setup + (worst_setup ge worst_hold)*worst_hold
   let moves[stream]  = count
+  let setup_ps = 1e12*worst_setup
+  let hold_ps  = 1e12*worst_hold
+  echo "$node: setup side $&setup_ps ps, hold side $&hold_ps ps, $&count moves"
   let stream = stream + 1
 end
 
@@ -285,7 +295,7 @@ while cycle <= maxword + 4
       let ref    = -10
       let output = -10
       meas tran input  find v(inp)      at=$&sample > /dev/null
-      if index % 2 = 0
+      if index % 2 eq 0
         meas tran ref  find v(vrefeven) at=$&sample > /dev/null
       else
         meas tran ref  find v(vrefodd)  at=$&sample > /dev/null

@@ -1,7 +1,6 @@
 deskew.sp    pad to slicer clock delay at every deskew code
 
 .include $ROOT/spice/top/rx_clock.spice
-.include $ROOT/spice/top/rx_data.spice
 
 .param code = 0
 
@@ -9,7 +8,10 @@ deskew.sp    pad to slicer clock delay at every deskew code
 * Supplies
 * -----------------------------------------------------------------------------
 
-vdd       vdd     0       {vdd}
+* The supply net is not called vdd. ngspice replaces a node that shares a
+* parameter's name by the parameter on an instance line of more than 100 nodes,
+* which would leave rx_clock unpowered.
+vsupply   supply  0       {vdd}
 vss       vss     0       0
 
 * -----------------------------------------------------------------------------
@@ -17,7 +19,7 @@ vss       vss     0       0
 * -----------------------------------------------------------------------------
 
 * The source rests at half swing for the operating point, which then leaves the
-* coupling capacitor near its running charge and saves the 100 ns of start-up.
+* coupling capacitor near its running charge and skips the bias start-up.
 * It starts toggling at 200 ps with 80 ps edges and a 1 ns period.
 vclock    source  vss     pwl(0 {vdd/2} 200p {vdd/2} 240p {vdd} 660p {vdd} 740p 0 1160p 0 1240p {vdd}) r=240p
 
@@ -25,7 +27,7 @@ vclock    source  vss     pwl(0 {vdd/2} 200p {vdd/2} 240p {vdd} 660p {vdd} 740p 
 xdriver   source  line    vss     sky130_fd_pr__res_high_po w=0.35 l=11.7 m=32
 rline     line    pad     29      tc1=0.0039
 
-xesd      pad     vdd     vss     pad_esd
+xesd      pad     supply  vss     pad_esd
 xterm     pad     vss     rx_term
 
 * -----------------------------------------------------------------------------
@@ -173,12 +175,17 @@ xrxclk    pad
 + t80 t81 t82 t83 t84 t85 t86 t87 t88 t89 t90 t91 t92 t93 t94 t95
 + t96 t97 t98 t99 t100 t101 t102 t103 t104 t105 t106 t107 t108 t109 t110 t111
 + t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126
-+ sclk sclkb vdd vss rx_clock
++ sclk sclkb supply vss rx_clock
 
-* Both slicers see a fixed 30 mV input, so the load switches every cycle.
+* sclk and sclkb loads as in rx_data: a slicer on each, the first divider on
+* sclk and the even retiming flip-flop on sclkb. The slicers see a fixed 30 mV
+* input, so they switch every cycle.
 vinp      inp     vss     0.20
 vref      vref    vss     0.17
-xdata     inp vref vref sclk sclkb q0 q1 q2 q3 q4 q5 q6 q7 clk250 vdd vss rx_data
+xeven     inp     vref    sclk    even_set even_clear supply vss slicer
+xodd      inp     vref    sclkb   odd_set  odd_clear  supply vss slicer
+xdivider  sclk    vss     c500    c500b    supply vss div2
+xretime   vss     sclkb   retimed supply   vss     dff
 
 * -----------------------------------------------------------------------------
 * Code sweep
@@ -186,28 +193,42 @@ xdata     inp vref vref sclk sclkb q0 q1 q2 q3 q4 q5 q6 q7 clk250 vdd vss rx_dat
 
 .control
 set num_threads=1
+option klu
+option noinit
 
-* pad edge taken after two settled cycles, tracing every second stage so that
-* no segment is longer than a period
-let start_code = 0
-let stop_code  = 1
-let count      = stop_code - start_code + 1
-let delay      = vector(count)
-let duty       = vector(count)
-let skew       = vector(count)
-let edge_time  = 2.2e-9
+* The code is raised one thermometer line at a time with alter, which keeps the
+* parsed circuit and saves a reset per code.
+let codes     = 128
+let delay     = vector(codes)
+let duty      = vector(codes)
+let skew      = vector(codes)
+let edge_time = 1.1e-9
+let stop_time = 5e-9
 
-let k = start_code
-while k <= stop_code
-  alterparam code = $&k
-  reset
-  tran 2p 7n 0 5p
+op
+setplot const
+let level = op1.supply
+let bias  = op1.xrxclk.xreceiver.in
+echo "receiver input bias at the operating point $&bias V"
+let line = 0
+while line < codes - 1
+  alter vt$&line = 0
+  let line = line + 1
+end
 
-  let half    = v(vdd)[0] / 2
+let k = 0
+while k < codes
+  if k > 0
+    let line = k - 1
+    alter vt$&line = $&level
+  end
+  tran 10p $&stop_time
+
+  let half    = level / 2
   let pad_max = -1
   let pad_min = -1
-  meas tran pad_max max v(pad) from=1.2e-9 to=2.2e-9
-  meas tran pad_min min v(pad) from=1.2e-9 to=2.2e-9
+  meas tran pad_max max v(pad) from=0.2e-9 to=1.2e-9
+  meas tran pad_min min v(pad) from=0.2e-9 to=1.2e-9
   if pad_max < 0.1 or pad_min < -0.1
     echo "ERROR: no clock at the pad, code $&k"
     quit 1
@@ -221,6 +242,7 @@ while k <= stop_code
     quit 1
   end
 
+  * every second chain node, so that no segment is longer than a period
   let t_last = t_pad
   foreach node xrxclk.clk xrxclk.chain2 xrxclk.chain4 xrxclk.chain6 xrxclk.chain8 xrxclk.chain10 xrxclk.chain12 xrxclk.chain14 xrxclk.chain16 sclk
     let t_node = -1
@@ -233,37 +255,44 @@ while k <= stop_code
   end
   let t_rise = t_last
 
-  let t_fall = -1
-  let t_next = -1
+  let t_fall  = -1
   let t_bfall = -1
   let t_brise = -1
-  meas tran t_fall  when v(sclk)=$&half fall=1 td=$&t_rise
-  meas tran t_next  when v(sclk)=$&half rise=1 td=$&t_fall
   let early_rise = t_rise - 200p
-  let early_fall = t_fall - 200p
+  meas tran t_fall  when v(sclk)=$&half  fall=1 td=$&t_rise
   meas tran t_bfall when v(sclkb)=$&half fall=1 td=$&early_rise
+  if t_fall < 0 or t_bfall < 0
+    echo "ERROR: sclk or sclkb edge missing, code $&k"
+    quit 1
+  end
+  let early_fall = t_fall - 200p
   meas tran t_brise when v(sclkb)=$&half rise=1 td=$&early_fall
-  if t_fall < 0 or t_next < 0 or t_bfall < 0 or t_brise < 0
-    echo "ERROR: sclk or sclkb incomplete, code $&k"
+  if t_brise < 0
+    echo "ERROR: sclkb rising edge missing, code $&k"
     quit 1
   end
-  let period = t_next - t_rise
-  if abs(period - 1n) > 20p
-    echo "ERROR: sclk period off by more than 20 ps, code $&k"
+  let high = t_fall - t_rise
+  if high < 300p or high > 700p
+    echo "ERROR: sclk high for $&high s, code $&k"
     quit 1
   end
 
-  let index = k - start_code
-  let delay[index] = (t_rise - t_pad) * 1e12
-  let duty[index]  = abs((t_fall - t_rise) - period / 2) * 1e12
-  let skew_rise    = abs(t_bfall - t_rise) * 1e12
-  let skew_fall    = abs(t_brise - t_fall) * 1e12
-  let skew[index]  = skew_rise
+  * the bench clock period is exactly 1 ns
+  let delay[k]  = (t_rise - t_pad) * 1e12
+  let duty[k]   = abs(high - 500p) * 1e12
+  let skew_rise = abs(t_bfall - t_rise) * 1e12
+  let skew_fall = abs(t_brise - t_fall) * 1e12
+  let skew[k]   = skew_rise
   if skew_fall > skew_rise
-    let skew[index] = skew_fall
+    let skew[k] = skew_fall
   end
-  echo "code $&k delay_ps $&delay[$&index] duty_ps $&duty[$&index] skew_ps $&skew[$&index]"
+  let delay_now = delay[k]
+  let duty_now  = duty[k]
+  let skew_now  = skew[k]
+  echo "code $&k delay_ps $&delay_now duty_ps $&duty_now skew_ps $&skew_now"
 
+  * next code lands at most one step later
+  let stop_time = t_rise + 0.9e-9
   destroy all
   let k = k + 1
 end
@@ -272,9 +301,15 @@ end
 * Figures
 * -----------------------------------------------------------------------------
 
-let last           = count - 1
-let steps          = delay[1,$&last] - delay[0,$&last-1]
-let range_ps       = delay[$&last] - delay[0]
+let last  = codes - 1
+let steps = vector(last)
+let j = 0
+while j < last
+  let steps[j] = delay[j+1] - delay[j]
+  let j = j + 1
+end
+
+let range_ps       = delay[last] - delay[0]
 let step_ps        = vecmax(steps)
 let min_step_ps    = vecmin(steps)
 let duty_error_ps  = vecmax(duty)

@@ -107,12 +107,14 @@ let worst_setup = 1
 let lat_min = 1
 let lat_max = 0
 let failed = 0
+let ui_min = 1
+let ui_max = 0
 
 * ---------------------------------------------------------------------------
 * Words 1 to 16
 * ---------------------------------------------------------------------------
 let w = 1
-while w <= 16
+while w le 16
   * launch edge and launch window
   let tlaunch = first_launch + w * 4e-9
   let tfall = -1
@@ -120,16 +122,16 @@ while w <= 16
   let tfrom = tlaunch - 1.5e-9
   meas tran tfall when v(clk250)=$&vth fall=1 td=$&tfrom > /dev/null
   meas tran trise when v(clk250)=$&vth rise=1 td=$&tfall > /dev/null
-  if tfall < 0 or trise < 0
+  if tfall lt 0 or trise lt 0
     let failed = 1
     break
   end
   let hold = tlaunch - tfall
   let setup = trise - tlaunch
-  if hold < worst_hold
+  if hold lt worst_hold
     let worst_hold = hold
   end
-  if setup < worst_setup
+  if setup lt worst_setup
     let worst_setup = setup
   end
 
@@ -137,46 +139,49 @@ while w <= 16
   let tstart = -1
   let tfrom = tfall + 3.8e-9
   meas tran tstart when v(clkline)=$&vth rise=1 td=$&tfrom > /dev/null
-  if tstart < 0 or tstart > tfall + 4.8e-9
+  if tstart lt 0 or tstart gt tfall + 4.8e-9
     let failed = 1
     break
   end
   let latency = tstart - tfall
-  if latency < lat_min
+  if latency lt lat_min
     let lat_min = latency
   end
-  if latency > lat_max
+  if latency gt lat_max
     let lat_max = latency
   end
 
   * eight bits between clkline crossings
   let j = 0
   let tb = tstart
-  while j < 8
+  while j lt 8
     let tnext = -1
     let tfrom = tb + 100e-12
     meas tran tnext when v(clkline)=$&vth cross=1 td=$&tfrom > /dev/null
-    if tnext < 0
+    if tnext lt 0
       let failed = 1
       break
     end
 
+    let ui_min = min(ui_min, tnext - tb)
+    let ui_max = max(ui_max, tnext - tb)
+
     * samples in the middle of the bit
     let n = 8 * w + j
     let tmid = (tb + tnext) / 2
-    let vm = -1
-    let vp = -1
-    let vq = -1
+    let vm = -10
+    let vp = -10
+    let vq = -10
     meas tran vm find v(main) at=$&tmid > /dev/null
     meas tran vp find v(preb) at=$&tmid > /dev/null
     meas tran vq find v(postb) at=$&tmid > /dev/null
-    if vm < 0 or vp < 0 or vq < 0
+    if vm lt -5 or vp lt -5 or vq lt -5
       let failed = 1
       break
     end
-    let bm = vm > vth
-    let bp = vp > vth
-    let bq = vq > vth
+    let bm = vm gt vth
+    let bp = vp gt vth
+    let bq = vq gt vth
     if bm ne sent[n]
       let errors = errors + 1
     end
@@ -192,32 +197,63 @@ while w <= 16
     let tmin = tb
     let tmax = tb
     let tfrom = tb - half
-    let te = -1
-    meas tran te when v(main)=$&vth cross=1 td=$&tfrom > /dev/null
-    if te > 0 and te < tb + half
+    let tto = tb + half
+    let v0 = -10
+    let v1 = -10
+    meas tran v0 find v(main) at=$&tfrom > /dev/null
+    meas tran v1 find v(main) at=$&tto > /dev/null
+    if v0 lt -5 or v1 lt -5
+      let failed = 1
+    end
+    if (v0 gt vth) ne (v1 gt vth)
+      let te = -1
+      meas tran te when v(main)=$&vth cross=1 td=$&tfrom > /dev/null
+      if te lt 0
+        let failed = 1
+      end
       let tmin = min(tmin, te)
       let tmax = max(tmax, te)
     end
-    let te = -1
-    meas tran te when v(preb)=$&vth cross=1 td=$&tfrom > /dev/null
-    if te > 0 and te < tb + half
+    let v0 = -10
+    let v1 = -10
+    meas tran v0 find v(preb) at=$&tfrom > /dev/null
+    meas tran v1 find v(preb) at=$&tto > /dev/null
+    if v0 lt -5 or v1 lt -5
+      let failed = 1
+    end
+    if (v0 gt vth) ne (v1 gt vth)
+      let te = -1
+      meas tran te when v(preb)=$&vth cross=1 td=$&tfrom > /dev/null
+      if te lt 0
+        let failed = 1
+      end
       let tmin = min(tmin, te)
       let tmax = max(tmax, te)
     end
-    let te = -1
-    meas tran te when v(postb)=$&vth cross=1 td=$&tfrom > /dev/null
-    if te > 0 and te < tb + half
+    let v0 = -10
+    let v1 = -10
+    meas tran v0 find v(postb) at=$&tfrom > /dev/null
+    meas tran v1 find v(postb) at=$&tto > /dev/null
+    if v0 lt -5 or v1 lt -5
+      let failed = 1
+    end
+    if (v0 gt vth) ne (v1 gt vth)
+      let te = -1
+      meas tran te when v(postb)=$&vth cross=1 td=$&tfrom > /dev/null
+      if te lt 0
+        let failed = 1
+      end
       let tmin = min(tmin, te)
       let tmax = max(tmax, te)
     end
-    if tmax - tmin > worst_skew
+    if tmax - tmin gt worst_skew
       let worst_skew = tmax - tmin
     end
 
     let tb = tnext
     let j = j + 1
   end
-  if failed > 0
+  if failed gt 0
     break
   end
   let w = w + 1
@@ -226,7 +262,7 @@ end
 * ---------------------------------------------------------------------------
 * Results
 * ---------------------------------------------------------------------------
-if failed > 0 or bits < 100
+if failed gt 0 or bits lt 100
   echo "serializer: a measurement failed, no figures"
   quit 1
 end
@@ -235,11 +271,15 @@ let latency_spread_ps = (lat_max - lat_min) * 1e12
 let skew_ps = worst_skew * 1e12
 let launch_hold_ps = worst_hold * 1e12
 let launch_setup_ps = worst_setup * 1e12
+let ui_min_ps = ui_min * 1e12
+let ui_max_ps = ui_max * 1e12
 echo "serial_bits = $&bits"
 echo "serial_errors = $&errors"
 echo "latency_ps = $&latency_ps"
 echo "latency_spread_ps = $&latency_spread_ps"
 echo "edge_skew_ps = $&skew_ps"
+echo "ui_min_ps = $&ui_min_ps"
+echo "ui_max_ps = $&ui_max_ps"
 echo "launch_hold_ps = $&launch_hold_ps"
 echo "launch_setup_ps = $&launch_setup_ps"
 quit 0

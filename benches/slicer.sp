@@ -1,6 +1,6 @@
 * slicer.sp    slicer offset before and after Vref trim
 
-.param vin  = 0.17
+.param vin  = {0.0944*vdd}
 .param bit0 = 0
 .param bit1 = 0
 .param bit2 = 0
@@ -43,7 +43,8 @@ cq      q vss 3f
 * Stimulus
 * -----------------------------------------------------------------------------
 
-* line at the mid level, 100 ohm termination parallel to the 400 ohm driver
+* line at the mid level (vref code 16 of the nominal window), 100 ohm
+* termination parallel to the 400 ohm driver
 vline line 0 {vin}
 rline line inp 80
 
@@ -61,84 +62,93 @@ vcode5 code5 0 {bit5*vdd}
 
 .control
 set num_threads=1
+
+* The trapezoidal method stalls at the code edges.
 option method=gear
 
-let mid = 0.17
+* Every trial restarts from the operating point, so vref is settled, and the
+* decision is read from the second clock edge, 450 ps after it.
+
 op
-let ladder_current_ua = i(vlad)*1e6
+let current = i(vlad)*1e6
+let supply  = v(vdd)
+set ladder_current = $&current
+set supply = $&supply
 destroy $curplot
+let ladder_current_ua = $ladder_current
+let supply = $supply
+let mid    = 0.0944*supply
 
 * -----------------------------------------------------------------------------
-* Trim: lowest code whose decision on the mid level is zero
+* Trim code
 * -----------------------------------------------------------------------------
 
-* Decisions fall monotonically with the code, so a bisection over the three
-* training windows (codes 0 to 63) finds the code where the ones turn to zeros.
-let low   = 0
-let high  = 63
+* Decisions on the mid level fall monotonically with the code, so a bisection
+* over the three training windows (codes 0 to 63) finds the lowest code that
+* gives zeros, which is where the sweep sees the ones turn to zeros.
 let level = mid
 let code  = 0
-  let bit0 = floor(code/1) - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit5 = floor(code/32) - 2*floor(code/64)
-  alterparam vin = $&level
-  alterparam bit0 = $&bit0
-  alterparam bit1 = $&bit1
-  alterparam bit2 = $&bit2
-  alterparam bit3 = $&bit3
-  alterparam bit4 = $&bit4
-  alterparam bit5 = $&bit5
-  reset
-  tran 2p 3.7n 0 5p
-  let final = length(time) - 1
-  let one = v(outp)[final] gt v(outn)[final]
-  let settled = abs(v(outp)[final] - v(outn)[final]) gt 0.5*v(vdd)[0]
-  set decision = "$&one"
-  set resolved = "$&settled"
-  set vrefnow = "$&v(vref)[final]"
-  destroy $curplot
+let bit0 = code - 2*floor(code/2)
+let bit1 = floor(code/2) - 2*floor(code/4)
+let bit2 = floor(code/4) - 2*floor(code/8)
+let bit3 = floor(code/8) - 2*floor(code/16)
+let bit4 = floor(code/16) - 2*floor(code/32)
+let bit5 = floor(code/32)
+alterparam vin = $&level
+alterparam bit0 = $&bit0
+alterparam bit1 = $&bit1
+alterparam bit2 = $&bit2
+alterparam bit3 = $&bit3
+alterparam bit4 = $&bit4
+alterparam bit5 = $&bit5
+reset
+tran 5p 1.7n 0 10p
+let final = length(time) - 1
+let one = v(outp)[final] gt v(outn)[final]
+let tap_end = v(tap32)[final]
+set decision = $&one
+set tap32_now = $&tap_end
+destroy $curplot
 if $decision = 0
-  echo "ERROR: slicer gives zeros at code 0, no crossing"
+  echo "ERROR: zeros at code 0, no crossing in the ladder"
   quit 1
 end
 let code = 63
-  let bit0 = floor(code/1) - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit5 = floor(code/32) - 2*floor(code/64)
-  alterparam vin = $&level
-  alterparam bit0 = $&bit0
-  alterparam bit1 = $&bit1
-  alterparam bit2 = $&bit2
-  alterparam bit3 = $&bit3
-  alterparam bit4 = $&bit4
-  alterparam bit5 = $&bit5
-  reset
-  tran 2p 3.7n 0 5p
-  let final = length(time) - 1
-  let one = v(outp)[final] gt v(outn)[final]
-  let settled = abs(v(outp)[final] - v(outn)[final]) gt 0.5*v(vdd)[0]
-  set decision = "$&one"
-  set resolved = "$&settled"
-  set vrefnow = "$&v(vref)[final]"
-  destroy $curplot
+let bit0 = code - 2*floor(code/2)
+let bit1 = floor(code/2) - 2*floor(code/4)
+let bit2 = floor(code/4) - 2*floor(code/8)
+let bit3 = floor(code/8) - 2*floor(code/16)
+let bit4 = floor(code/16) - 2*floor(code/32)
+let bit5 = floor(code/32)
+alterparam vin = $&level
+alterparam bit0 = $&bit0
+alterparam bit1 = $&bit1
+alterparam bit2 = $&bit2
+alterparam bit3 = $&bit3
+alterparam bit4 = $&bit4
+alterparam bit5 = $&bit5
+reset
+tran 5p 1.7n 0 10p
+let final = length(time) - 1
+let one = v(outp)[final] gt v(outn)[final]
+let tap_end = v(tap32)[final]
+set decision = $&one
+set tap32_now = $&tap_end
+destroy $curplot
 if $decision = 1
-  echo "ERROR: slicer gives ones at code 63, no crossing"
+  echo "ERROR: ones at code 63, no crossing in the ladder"
   quit 1
 end
+let low  = 0
+let high = 63
 while high - low gt 1
   let code = floor((low + high)/2)
-  let bit0 = floor(code/1) - 2*floor(code/2)
+  let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4) - 2*floor(code/8)
   let bit3 = floor(code/8) - 2*floor(code/16)
   let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit5 = floor(code/32) - 2*floor(code/64)
+  let bit5 = floor(code/32)
   alterparam vin = $&level
   alterparam bit0 = $&bit0
   alterparam bit1 = $&bit1
@@ -147,13 +157,12 @@ while high - low gt 1
   alterparam bit4 = $&bit4
   alterparam bit5 = $&bit5
   reset
-  tran 2p 3.7n 0 5p
+  tran 5p 1.7n 0 10p
   let final = length(time) - 1
   let one = v(outp)[final] gt v(outn)[final]
-  let settled = abs(v(outp)[final] - v(outn)[final]) gt 0.5*v(vdd)[0]
-  set decision = "$&one"
-  set resolved = "$&settled"
-  set vrefnow = "$&v(vref)[final]"
+  let tap_end = v(tap32)[final]
+  set decision = $&one
+  set tap32_now = $&tap_end
   destroy $curplot
   if $decision = 1
     let low = code
@@ -164,62 +173,74 @@ end
 let trim_code = high
 
 * -----------------------------------------------------------------------------
-* Untrimmed offset at code 32
+* Threshold at the nominal code
 * -----------------------------------------------------------------------------
 
-let code = 32
-  let bit0 = floor(code/1) - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit5 = floor(code/32) - 2*floor(code/64)
-let below = mid - 0.1
-let above = mid + 0.1
+* The trim code already places the threshold within a step or two.
+let code     = 32
+let estimate = mid + (32 - trim_code)*supply/360
+let below = estimate - 12m
+let above = estimate + 12m
 let level = below
-  alterparam vin = $&level
-  alterparam bit0 = $&bit0
-  alterparam bit1 = $&bit1
-  alterparam bit2 = $&bit2
-  alterparam bit3 = $&bit3
-  alterparam bit4 = $&bit4
-  alterparam bit5 = $&bit5
-  reset
-  tran 2p 3.7n 0 5p
-  let final = length(time) - 1
-  let one = v(outp)[final] gt v(outn)[final]
-  let settled = abs(v(outp)[final] - v(outn)[final]) gt 0.5*v(vdd)[0]
-  set decision = "$&one"
-  set resolved = "$&settled"
-  set vrefnow = "$&v(vref)[final]"
-  destroy $curplot
+let bit0 = code - 2*floor(code/2)
+let bit1 = floor(code/2) - 2*floor(code/4)
+let bit2 = floor(code/4) - 2*floor(code/8)
+let bit3 = floor(code/8) - 2*floor(code/16)
+let bit4 = floor(code/16) - 2*floor(code/32)
+let bit5 = floor(code/32)
+alterparam vin = $&level
+alterparam bit0 = $&bit0
+alterparam bit1 = $&bit1
+alterparam bit2 = $&bit2
+alterparam bit3 = $&bit3
+alterparam bit4 = $&bit4
+alterparam bit5 = $&bit5
+reset
+tran 5p 1.7n 0 10p
+let final = length(time) - 1
+let one = v(outp)[final] gt v(outn)[final]
+let tap_end = v(tap32)[final]
+set decision = $&one
+set tap32_now = $&tap_end
+destroy $curplot
 if $decision = 1
   echo "ERROR: untrimmed threshold below the search range"
   quit 1
 end
 let level = above
-  alterparam vin = $&level
-  alterparam bit0 = $&bit0
-  alterparam bit1 = $&bit1
-  alterparam bit2 = $&bit2
-  alterparam bit3 = $&bit3
-  alterparam bit4 = $&bit4
-  alterparam bit5 = $&bit5
-  reset
-  tran 2p 3.7n 0 5p
-  let final = length(time) - 1
-  let one = v(outp)[final] gt v(outn)[final]
-  let settled = abs(v(outp)[final] - v(outn)[final]) gt 0.5*v(vdd)[0]
-  set decision = "$&one"
-  set resolved = "$&settled"
-  set vrefnow = "$&v(vref)[final]"
-  destroy $curplot
+let bit0 = code - 2*floor(code/2)
+let bit1 = floor(code/2) - 2*floor(code/4)
+let bit2 = floor(code/4) - 2*floor(code/8)
+let bit3 = floor(code/8) - 2*floor(code/16)
+let bit4 = floor(code/16) - 2*floor(code/32)
+let bit5 = floor(code/32)
+alterparam vin = $&level
+alterparam bit0 = $&bit0
+alterparam bit1 = $&bit1
+alterparam bit2 = $&bit2
+alterparam bit3 = $&bit3
+alterparam bit4 = $&bit4
+alterparam bit5 = $&bit5
+reset
+tran 5p 1.7n 0 10p
+let final = length(time) - 1
+let one = v(outp)[final] gt v(outn)[final]
+let tap_end = v(tap32)[final]
+set decision = $&one
+set tap32_now = $&tap_end
+destroy $curplot
 if $decision = 0
   echo "ERROR: untrimmed threshold above the search range"
   quit 1
 end
-while above - below gt 50u
+while above - below gt 0.1m
   let level = (below + above)/2
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit4 = floor(code/16) - 2*floor(code/32)
+  let bit5 = floor(code/32)
   alterparam vin = $&level
   alterparam bit0 = $&bit0
   alterparam bit1 = $&bit1
@@ -228,13 +249,12 @@ while above - below gt 50u
   alterparam bit4 = $&bit4
   alterparam bit5 = $&bit5
   reset
-  tran 2p 3.7n 0 5p
+  tran 5p 1.7n 0 10p
   let final = length(time) - 1
   let one = v(outp)[final] gt v(outn)[final]
-  let settled = abs(v(outp)[final] - v(outn)[final]) gt 0.5*v(vdd)[0]
-  set decision = "$&one"
-  set resolved = "$&settled"
-  set vrefnow = "$&v(vref)[final]"
+  let tap_end = v(tap32)[final]
+  set decision = $&one
+  set tap32_now = $&tap_end
   destroy $curplot
   if $decision = 1
     let above = level
@@ -242,65 +262,76 @@ while above - below gt 50u
     let below = level
   end
 end
-let untrimmed = (below + above)/2 - $vrefnow
+let untrimmed = (below + above)/2
+let untrimmed = untrimmed - $tap32_now
 
 * -----------------------------------------------------------------------------
-* Residual error with the trim code
+* Threshold at the trim code
 * -----------------------------------------------------------------------------
 
 let code = trim_code
-  let bit0 = floor(code/1) - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit5 = floor(code/32) - 2*floor(code/64)
-let below = mid - 0.02
-let above = mid + 0.02
+let below = mid - 3m
+let above = mid + 8m
 let level = below
-  alterparam vin = $&level
-  alterparam bit0 = $&bit0
-  alterparam bit1 = $&bit1
-  alterparam bit2 = $&bit2
-  alterparam bit3 = $&bit3
-  alterparam bit4 = $&bit4
-  alterparam bit5 = $&bit5
-  reset
-  tran 2p 3.7n 0 5p
-  let final = length(time) - 1
-  let one = v(outp)[final] gt v(outn)[final]
-  let settled = abs(v(outp)[final] - v(outn)[final]) gt 0.5*v(vdd)[0]
-  set decision = "$&one"
-  set resolved = "$&settled"
-  set vrefnow = "$&v(vref)[final]"
-  destroy $curplot
+let bit0 = code - 2*floor(code/2)
+let bit1 = floor(code/2) - 2*floor(code/4)
+let bit2 = floor(code/4) - 2*floor(code/8)
+let bit3 = floor(code/8) - 2*floor(code/16)
+let bit4 = floor(code/16) - 2*floor(code/32)
+let bit5 = floor(code/32)
+alterparam vin = $&level
+alterparam bit0 = $&bit0
+alterparam bit1 = $&bit1
+alterparam bit2 = $&bit2
+alterparam bit3 = $&bit3
+alterparam bit4 = $&bit4
+alterparam bit5 = $&bit5
+reset
+tran 5p 1.7n 0 10p
+let final = length(time) - 1
+let one = v(outp)[final] gt v(outn)[final]
+let tap_end = v(tap32)[final]
+set decision = $&one
+set tap32_now = $&tap_end
+destroy $curplot
 if $decision = 1
   echo "ERROR: trimmed threshold below the search range"
   quit 1
 end
 let level = above
-  alterparam vin = $&level
-  alterparam bit0 = $&bit0
-  alterparam bit1 = $&bit1
-  alterparam bit2 = $&bit2
-  alterparam bit3 = $&bit3
-  alterparam bit4 = $&bit4
-  alterparam bit5 = $&bit5
-  reset
-  tran 2p 3.7n 0 5p
-  let final = length(time) - 1
-  let one = v(outp)[final] gt v(outn)[final]
-  let settled = abs(v(outp)[final] - v(outn)[final]) gt 0.5*v(vdd)[0]
-  set decision = "$&one"
-  set resolved = "$&settled"
-  set vrefnow = "$&v(vref)[final]"
-  destroy $curplot
+let bit0 = code - 2*floor(code/2)
+let bit1 = floor(code/2) - 2*floor(code/4)
+let bit2 = floor(code/4) - 2*floor(code/8)
+let bit3 = floor(code/8) - 2*floor(code/16)
+let bit4 = floor(code/16) - 2*floor(code/32)
+let bit5 = floor(code/32)
+alterparam vin = $&level
+alterparam bit0 = $&bit0
+alterparam bit1 = $&bit1
+alterparam bit2 = $&bit2
+alterparam bit3 = $&bit3
+alterparam bit4 = $&bit4
+alterparam bit5 = $&bit5
+reset
+tran 5p 1.7n 0 10p
+let final = length(time) - 1
+let one = v(outp)[final] gt v(outn)[final]
+let tap_end = v(tap32)[final]
+set decision = $&one
+set tap32_now = $&tap_end
+destroy $curplot
 if $decision = 0
   echo "ERROR: trimmed threshold above the search range"
   quit 1
 end
-while above - below gt 50u
+while above - below gt 0.1m
   let level = (below + above)/2
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit4 = floor(code/16) - 2*floor(code/32)
+  let bit5 = floor(code/32)
   alterparam vin = $&level
   alterparam bit0 = $&bit0
   alterparam bit1 = $&bit1
@@ -309,13 +340,12 @@ while above - below gt 50u
   alterparam bit4 = $&bit4
   alterparam bit5 = $&bit5
   reset
-  tran 2p 3.7n 0 5p
+  tran 5p 1.7n 0 10p
   let final = length(time) - 1
   let one = v(outp)[final] gt v(outn)[final]
-  let settled = abs(v(outp)[final] - v(outn)[final]) gt 0.5*v(vdd)[0]
-  set decision = "$&one"
-  set resolved = "$&settled"
-  set vrefnow = "$&v(vref)[final]"
+  let tap_end = v(tap32)[final]
+  set decision = $&one
+  set tap32_now = $&tap_end
   destroy $curplot
   if $decision = 1
     let above = level
@@ -323,14 +353,91 @@ while above - below gt 50u
     let below = level
   end
 end
-let threshold = (below + above)/2
-let trimmed = threshold - mid
+let trimmed = (below + above)/2
+let trimmed = trimmed - mid
+
+* -----------------------------------------------------------------------------
+* Decision time, 10 mV either side of the threshold
+* -----------------------------------------------------------------------------
+
+let level = mid + trimmed + 10m
+let bit0 = code - 2*floor(code/2)
+let bit1 = floor(code/2) - 2*floor(code/4)
+let bit2 = floor(code/4) - 2*floor(code/8)
+let bit3 = floor(code/8) - 2*floor(code/16)
+let bit4 = floor(code/16) - 2*floor(code/32)
+let bit5 = floor(code/32)
+alterparam vin = $&level
+alterparam bit0 = $&bit0
+alterparam bit1 = $&bit1
+alterparam bit2 = $&bit2
+alterparam bit3 = $&bit3
+alterparam bit4 = $&bit4
+alterparam bit5 = $&bit5
+reset
+tran 5p 1.7n 0 10p
+let final = length(time) - 1
+let one = v(outp)[final] gt v(outn)[final]
+let tap_end = v(tap32)[final]
+set decision = $&one
+set tap32_now = $&tap_end
+let half    = supply/2
+let t_clock = vecmin(time + 1e3*((v(clk) lt half) + (time lt 1n)))
+let t_outp  = vecmin(time + 1e3*((v(outp) lt half) + (time lt 1n)))
+let t_outn  = vecmin(time + 1e3*((v(outn) lt half) + (time lt 1n)))
+let t_decided = min(t_outp, t_outn) - t_clock
+set decided = $&t_decided
+destroy $curplot
+if $decision = 0
+  echo "ERROR: wrong decision 10 mV above the threshold"
+  quit 1
+end
+let decision_high = $decided
+let level = mid + trimmed - 10m
+let bit0 = code - 2*floor(code/2)
+let bit1 = floor(code/2) - 2*floor(code/4)
+let bit2 = floor(code/4) - 2*floor(code/8)
+let bit3 = floor(code/8) - 2*floor(code/16)
+let bit4 = floor(code/16) - 2*floor(code/32)
+let bit5 = floor(code/32)
+alterparam vin = $&level
+alterparam bit0 = $&bit0
+alterparam bit1 = $&bit1
+alterparam bit2 = $&bit2
+alterparam bit3 = $&bit3
+alterparam bit4 = $&bit4
+alterparam bit5 = $&bit5
+reset
+tran 5p 1.7n 0 10p
+let final = length(time) - 1
+let one = v(outp)[final] gt v(outn)[final]
+let tap_end = v(tap32)[final]
+set decision = $&one
+set tap32_now = $&tap_end
+let half    = supply/2
+let t_clock = vecmin(time + 1e3*((v(clk) lt half) + (time lt 1n)))
+let t_outp  = vecmin(time + 1e3*((v(outp) lt half) + (time lt 1n)))
+let t_outn  = vecmin(time + 1e3*((v(outn) lt half) + (time lt 1n)))
+let t_decided = min(t_outp, t_outn) - t_clock
+set decided = $&t_decided
+destroy $curplot
+if $decision = 1
+  echo "ERROR: wrong decision 10 mV below the threshold"
+  quit 1
+end
+let decision_low = $decided
+let decision_ps_10mv = max(decision_high, decision_low)*1e12
+if decision_ps_10mv le 0 or decision_ps_10mv gt 450
+  echo "ERROR: decision time not found"
+  quit 1
+end
 
 let offset_trimmed_mv   = abs(trimmed)*1e3
 let offset_untrimmed_mv = abs(untrimmed)*1e3
 echo "trim_code = $&trim_code"
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
+echo "decision_ps_10mv = $&decision_ps_10mv"
 echo "ladder_current_ua = $&ladder_current_ua"
 quit 0
 .endc

@@ -44,18 +44,20 @@ rcode3 codeA code3 200
 rcode4 codeA code4 200
 rcode5 codeB code5 200
 
-* clock held low until 130 ns, then 1 GHz
-vclk  clkd 0 pulse(0 {vdd} 130.25n 50p 50p 450p 1n)
+* clock held low until 180 ns, then 1 GHz
+vclk  clkd 0 pulse(0 {vdd} 180.25n 50p 50p 450p 1n)
 rclk  clkd clk 200
 
-* data at the line's impedance, 0.34 V swing at 2 Gb/s from 130 ns
-vdata data 0 pulse(0 0.34 130.45n 50p 50p 1.45n 3n)
+* data at the line's impedance, 0.34 V swing, three bits high and three low
+vdata data 0 pulse(0 0.34 180.45n 50p 50p 1.45n 3n)
 rdata data inp 80
 
 .control
 set num_threads=1
+
+* The trapezoidal method stalls at the code edges.
 option method=gear
-tran 10p 200n 0 20p
+tran 10p 240n 0 10p
 
 * -----------------------------------------------------------------------------
 * Settling to a tenth of a step
@@ -77,14 +79,15 @@ if rise_last gt 63n or fall_last gt 123n
 end
 let settle_rise_ns = (rise_last - 5n)*1e9
 let settle_fall_ns = (fall_last - 65n)*1e9
-let settle_ns = max(settle_rise_ns, settle_fall_ns)
 
 * -----------------------------------------------------------------------------
 * Kickback while the slicer runs
 * -----------------------------------------------------------------------------
 
-let window  = (time gt 150n)
-let kick    = (v(vref) - v(tap32))*window
+let before  = (time gt 178n)*(time lt 180n)
+let static  = mean(v(vref)*before)/mean(before)
+let window  = (time gt 180n)
+let kick    = (v(vref) - static)*window
 let kick_mv = max(vecmax(kick), -vecmin(kick))*1e3
 let decisions = vecmax(v(q)*window) - vecmin(v(q) + never*(1 - window))
 if decisions lt 0.5*v(vdd)[0]

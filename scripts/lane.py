@@ -163,42 +163,60 @@ xpkg_rxn   0         vss_rx  package_supply
 # Step responses of the data group
 # -----------------------------------------------------------------------------
 
-STEP_LAUNCH = 1e-9
-STEP_STOP = 9e-9
+STEP_LAUNCH = {"victim": 1e-9, "a": 7e-9, "b": 13e-9}
+STEP_LENGTH = 6e-9
+STEP_EDGE = 50e-12
+SIMULATOR = ".option klu"
 
 
-def step_deck(corner, driven):
-    """Victim driver and two neighbour drivers into the data group.
+def slicer_front(pad, supply, ground):
+    """What the data pad carries on the receive die: pad, termination, slicers."""
+    return f"""
+xpadfv    {pad} {supply} {ground} pad_esd
+xtermv    {pad} {ground} rx_term
+cw_slicer {pad} {ground} 15f
+vref_b    vref_b 0 {{vref}}
+vclk_b    clk_b  0 0
+xslicer_e {pad} vref_b clk_b outpe outne {supply} {ground} slicer
+xslicer_o {pad} vref_b clk_b outpo outno {supply} {ground} slicer
+"""
 
-    DRIVEN names the one that steps from low to high at STEP_LAUNCH: the
-    victim ('victim'), or a neighbour ('a', 'b') with the victim held low.
+
+def step_deck(corner, edge):
+    """Victim driver and the two neighbours' drivers into the data group.
+
+    The victim steps first, then neighbour a, then b, each 6 ns after the
+    last, which is long enough for the line to settle. The network is linear,
+    so each response is read as the change after its own step.
     """
     vdd = corner.vdd
-    victim = f"pwl(0 0 {STEP_LAUNCH:.4e} 0 {STEP_LAUNCH + 50e-12:.4e} {vdd})" \
-        if driven == "victim" else "dc 0"
-    edge = 60e-12
-    neighbour = {name: (f"pwl(0 0 {STEP_LAUNCH:.4e} 0 {STEP_LAUNCH + edge:.4e} {vdd})"
-                        if driven == name else "dc 0") for name in ("a", "b")}
+
+    def step(name):
+        launch = STEP_LAUNCH[name]
+        ramp = STEP_EDGE if name == "victim" else edge
+        return f"pwl(0 0 {launch:.4e} 0 {launch + ramp:.4e} {vdd})"
+
     body = f"""
 {SUPPLIES}
 * victim transmitter, every slice on main
-vmain_in  main_in  0  {victim}
+vmain_in  main_in  0  {step('victim')}
 xmainbuf  main_in  main  vdd_b 0 bench_buffer
 xdriver   main vss_tx vss_tx {tap_ports(0, 0, 'vdd_tx', 'vss_tx')}
 + padv vdd_tx vss_tx tx_driver
 xpadtv    padv vdd_tx vss_tx pad_esd
 
 * neighbours
-vsource_a source_a 0 {neighbour['a']}
-vsource_b source_b 0 {neighbour['b']}
+vsource_a source_a 0 {step('a')}
+vsource_b source_b 0 {step('b')}
 xaggr_a   source_a pada vdd_tx vss_tx bench_aggressor
 xaggr_b   source_b padb vdd_tx vss_tx bench_aggressor
 
 * data group
 xchannel  pada padv padb fara farv farb channel3
 {FAR_END}
-{receiver('farv', 'farc', 32, 32, 64)}
-.tran 1p {STEP_STOP:.4e}
+{slicer_front('farv', 'vdd_rx', 'vss_rx').format(vref=f'{0.0944 * vdd:.4f}')}
+{SIMULATOR}
+.tran 5p {STEP_LAUNCH['b'] + STEP_LENGTH:.4e}
 .control
 set num_threads=1
 set wr_singlescale
@@ -207,53 +225,85 @@ run
 wrdata step.txt v(farv) v(main) v(xdriver.xslice20.leg)
 .endc
 """
-    return corner.deck(f"step response, {driven} driven, {corner.name}", body, ASSEMBLIES)
+    return corner.deck(f"step responses of the data group, {corner.name}", body, ASSEMBLIES)
 
 
-def step_responses(corner):
+def slice_edge(corner):
+    """20-80 % edge of a slice's leg node, driving the terminated line."""
+    vdd = corner.vdd
+    body = f"""
+vsupply   vdd_tx 0 {vdd}
+vmain_in  main_in 0 pwl(0 0 1n 0 1.05n {vdd})
+xmainbuf  main_in main vdd_tx 0 bench_buffer
+xslice    main 0 0 vdd_tx 0 0 pad vdd_tx 0 tx_slice
+rline     pad 0 80
+{SIMULATOR}
+.tran 2p 3n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata edge.txt v(xslice.leg)
+.endc
+"""
+    folder = corner.folder / "edge"
+    spicerun.run(corner.deck(f"slice edge, {corner.name}", body, ASSEMBLIES), folder,
+                 "edge", outputs=("edge.txt",))
+    table = spicerun.read_table(folder / "edge.txt", ["leg"])
+    leg = table["leg"]
+    low, high = leg[0], leg[-1]
+    t20 = spicerun.crossings(table["time"], leg, low + 0.2 * (high - low))
+    t80 = spicerun.crossings(table["time"], leg, low + 0.8 * (high - low))
+    if not (len(t20) and len(t80)) or high - low < 0.8 * vdd:
+        raise SpiceError("edge: the slice's leg node did not switch")
+    return t80[0] - t20[0]
+
+
+def step_responses(corner, edge):
     """Far-end step responses, with time 0 at the victim driver input's crossing.
 
-    Returns (step table for the budget, slice edge 20-80 % in s, driver delay
-    from the main input's mid crossing to the leg node's in s).
+    EDGE is the 0-100 % ramp of the neighbours' PWL sources. Returns the step
+    table for the budget and the driver delay from the main input's mid
+    crossing to the leg node's.
     """
-    responses = {}
-    names = ["farv", "main", "leg"]
-    for driven in ("victim", "a", "b"):
-        folder = corner.folder / f"step_{driven}"
-        spicerun.run(step_deck(corner, driven), folder, "step", outputs=("step.txt",))
-        responses[driven] = spicerun.read_table(folder / "step.txt", names)
+    folder = corner.folder / "step"
+    spicerun.run(step_deck(corner, edge), folder, "step", outputs=("step.txt",))
+    table = spicerun.read_table(folder / "step.txt", ["farv", "main", "leg"])
+    time_axis = table["time"]
 
-    victim = responses["victim"]
-    launch = spicerun.crossings(victim["time"], victim["main"], corner.vdd / 2)
+    launch = spicerun.crossings(time_axis, table["main"], corner.vdd / 2)
     if len(launch) != 1:
         raise SpiceError(f"step: {len(launch)} crossings of the victim's input, 1 expected")
     launch = launch[0]
-    leg = victim["leg"]
-    low, high = leg[0], leg[-1]
-    t20 = spicerun.crossings(victim["time"], leg, low + 0.2 * (high - low))
-    t80 = spicerun.crossings(victim["time"], leg, low + 0.8 * (high - low))
-    t50 = spicerun.crossings(victim["time"], leg, low + 0.5 * (high - low))
-    if not (len(t20) and len(t80) and len(t50)):
+    leg = table["leg"]
+    before = time_axis < STEP_LAUNCH["victim"]
+    settled = (time_axis > STEP_LAUNCH["a"] - 1e-9) & (time_axis < STEP_LAUNCH["a"])
+    low, high = leg[before].mean(), leg[settled].mean()
+    levels = [spicerun.crossings(time_axis, leg, low + share * (high - low))
+              for share in (0.5,)]
+    if not all(len(level) for level in levels):
         raise SpiceError("step: the slice leg node never switched")
-    slice_edge = t80[0] - t20[0]
-    driver_delay = t50[0] - launch
+    driver_delay = levels[0][0] - launch
 
-    # Neighbour sources switch at STEP_LAUNCH; shift them onto the victim's
-    # leg timing so that all three steps start at the same driver instant.
-    neighbour_shift = (launch + driver_delay) - (STEP_LAUNCH + 0.5 * 60e-12)
-    grid = np.arange(-200e-12, STEP_STOP - STEP_LAUNCH - 1.2e-9, 1e-12)
-    columns = [np.interp(grid + launch, victim["time"], victim["farv"]) - victim["farv"][0]]
-    for name in ("a", "b"):
-        table = responses[name]
-        shifted = np.interp(grid + launch - neighbour_shift, table["time"], table["farv"],
-                            left=table["farv"][0])
-        columns.append(shifted - table["farv"][0])
+    # Budget time 0 is the launch at the driver input. A neighbour's PWL
+    # stands for its leg node, so its launch lies one driver delay before
+    # the middle of its ramp.
+    grid = np.arange(-200e-12, STEP_LENGTH - 1.2e-9, 1e-12)
+    far = table["farv"]
+    columns = []
+    for name in ("victim", "a", "b"):
+        origin = launch if name == "victim" else \
+            STEP_LAUNCH[name] + 0.5 * edge - driver_delay
+        window = (time_axis > STEP_LAUNCH[name] - 0.5e-9) & (time_axis < STEP_LAUNCH[name])
+        base = far[window].mean()
+        columns.append(np.interp(grid + origin, time_axis, far) - base)
     step_file = corner.folder / "step_responses.txt"
     with open(step_file, "w") as handle:
         handle.write("# time victim aggressor_a aggressor_b\n")
         for row in zip(grid, *columns):
             handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
-    return step_file, slice_edge, driver_delay
+    return step_file, driver_delay
 
 
 # -----------------------------------------------------------------------------
@@ -261,7 +311,9 @@ def step_responses(corner):
 # -----------------------------------------------------------------------------
 
 CLOCK_START = 0.5e-9
-CLOCK_STOP = 8.5e-9
+TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+TABLE_WINDOW = 3e-9
+TABLE_SETTLE = 4e-9
 
 
 def clock_group(driver_input, supply_tx="vdd_tx", ground_tx="vss_tx"):
@@ -277,60 +329,99 @@ xclockch   0 padc 0 0 farc 0 channel3
 """
 
 
-def clock_deck(corner, code, bias_ic):
+def clock_loads(supply, ground):
+    """What sclk and sclkb drive inside rx_data."""
+    return f"""
+vinp_b    inp_src 0 {{mid}}
+rinp_b    inp_src inp_b 80
+vref_b    vref_b  0 {{mid}}
+xslicer_e inp_b vref_b sclk  se re {supply} {ground} slicer
+xslicer_o inp_b vref_b sclkb so ro {supply} {ground} slicer
+xretime   se sclkb retimed {supply} {ground} dff
+xdivider  sclk {ground} c500 c500b {supply} {ground} div2
+"""
+
+
+def code_windows(codes, first, window):
+    """Thermometer lines that step through CODES, one window each."""
+    lines = []
+    for line in range(127):
+        switch = next((index for index, code in enumerate(codes) if code > line), None)
+        if switch is None:
+            lines.append(f"vt{line} t{line} 0 0")
+        elif switch == 0:
+            lines.append(f"vt{line} t{line} 0 {{vdd}}")
+        else:
+            start = first + switch * window
+            lines.append(f"vt{line} t{line} 0 pwl(0 0 {start:.4e} 0 {start + 30e-12:.4e} {{vdd}})")
+    return "\n".join(lines)
+
+
+def clock_table(corner, mid_level, bias_ic):
+    """Delay from the clock driver's input to the slicer clocks at TABLE_CODES.
+
+    One run steps the deskew code every TABLE_WINDOW; the delay of each code
+    is read on the last edges of its window. Returns {code: (rise, fall)},
+    each delay in s and known modulo one clock period, unwrapped along the
+    codes so that it grows with the code.
+    """
     vdd = corner.vdd
+    stop = TABLE_SETTLE + len(TABLE_CODES) * TABLE_WINDOW
+    ports = " ".join(f"t{line}" for line in range(127))
     body = f"""
 {SUPPLIES}
 vclock_in clock_in 0 pulse(0 {vdd} {CLOCK_START:.4e} 50p 50p 450p 1n)
 xclockbuf clock_in clkline vdd_b 0 bench_buffer
 {clock_group('clkline')}
-* receiver with this bit's data path as the clock load; the data pad
-* rests at the mid level from a bench driver
-vdata_in  data_in 0 {vdd / 2:.4f}
-xdatadrv  data_in farv vdd_tx vss_tx bench_aggressor
-{receiver('farv', 'farc', 32, 32, code)}
+xpadfc    farc vdd_rx vss_rx pad_esd
+xtermc    farc vss_rx rx_term
+xrxclock  farc {ports}
++ sclk sclkb vdd_rx vss_rx rx_clock
+{code_windows(TABLE_CODES, TABLE_SETTLE - TABLE_WINDOW, TABLE_WINDOW)}
+{clock_loads('vdd_rx', 'vss_rx').format(mid=f'{mid_level:.4f}')}
 {bias_ic}
-.tran 1p {CLOCK_STOP:.4e}
+{SIMULATOR}
+.tran 5p {stop:.4e}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata clock.txt v(clkline) v(xrx.sclk) v(xrx.sclkb)
+wrdata clock.txt v(clkline) v(sclk) v(sclkb)
 .endc
 """
-    return corner.deck(f"clock path, code {code}, {corner.name}", body, ASSEMBLIES)
-
-
-def clock_delay(corner, code, bias_ic):
-    """Delay from the clock driver's input to the slicer clocks, at CODE.
-
-    Returns (rising delay to sclk, falling delay to sclkb) in s, taken on
-    the last full period, where the receiver's bias has settled.
-    """
-    folder = corner.folder / f"clock_{code:03d}"
-    spicerun.run(clock_deck(corner, code, bias_ic), folder, "clock", outputs=("clock.txt",))
+    folder = corner.folder / "clock"
+    spicerun.run(corner.deck(f"clock path delay table, {corner.name}", body, ASSEMBLIES),
+                 folder, "clock", outputs=("clock.txt",))
     table = spicerun.read_table(folder / "clock.txt", ["clkline", "sclk", "sclkb"])
-    half = corner.vdd / 2
+    half = vdd / 2
     launch_rise = spicerun.crossings(table["time"], table["clkline"], half, True)
     launch_fall = spicerun.crossings(table["time"], table["clkline"], half, False)
     sclk = spicerun.crossings(table["time"], table["sclk"], half, True)
     sclkb = spicerun.crossings(table["time"], table["sclkb"], half, True)
-    if min(len(launch_rise), len(launch_fall), len(sclk), len(sclkb)) < 4:
-        raise SpiceError(f"clock code {code}: the slicer clocks did not toggle")
 
-    # Pair the last slicer edges with the launches that caused them: the
-    # delay is below four periods, and edges of one kind repeat each period.
-    def delay(launches, edges):
+    def delay(launches, edges, stop_time):
+        edges = edges[edges < stop_time - 20e-12]
+        if not len(edges):
+            raise SpiceError("clock: no slicer clock edge in a code window")
         edge = edges[-1]
         earlier = launches[launches < edge]
-        candidates = edge - earlier
-        candidates = candidates[candidates < 4 * CLOCK_PERIOD]
-        return candidates.min(), candidates
+        return (edge - earlier[-1]) % CLOCK_PERIOD
 
-    rise, _ = delay(launch_rise, sclk)
-    fall, _ = delay(launch_fall, sclkb)
-    return rise, fall
+    result = {}
+    previous = None
+    for index, code in enumerate(TABLE_CODES):
+        window_end = TABLE_SETTLE + index * TABLE_WINDOW
+        rise = delay(launch_rise, sclk, window_end)
+        fall = delay(launch_fall, sclkb, window_end)
+        if previous is not None:
+            while rise < previous[0] - 0.5 * CLOCK_PERIOD:
+                rise += CLOCK_PERIOD
+            while fall < previous[1] - 0.5 * CLOCK_PERIOD:
+                fall += CLOCK_PERIOD
+        result[code] = (rise, fall)
+        previous = (rise, fall)
+    return result
 
 
 # -----------------------------------------------------------------------------
@@ -346,6 +437,7 @@ xclockbuf clock_in sclk vdd_rx 0 bench_buffer
 vinput   input 0 pwl(0 {vref - 0.02:.4f} {step_time:.5e} {vref - 0.02:.4f} {step_time + 20e-12:.5e} {vref + 0.02:.4f})
 rinput   input inp 80
 vref     vref 0 {vref:.4f}
+{SIMULATOR}
 xslicer  inp vref sclk outp outn vdd_rx 0 slicer
 xlatch   outp outn q vdd_rx 0 sr_latch
 .tran 1p 1.9n
@@ -397,65 +489,69 @@ def slicer_aperture(corner, vref):
 # Vref trim on the calibration preset
 # -----------------------------------------------------------------------------
 
-CALIBRATION_POST = 16
-TRIM_STOP = 12e-9
+TRIM_STOP = 6e-9
 
 
-def trim_deck(corner, code_even, code_odd, bias_ic):
-    """The line held at its mid level by the calibration preset.
+def trim_deck(corner, mid_level, code_even, code_odd):
+    """Both slicers with the ladder and tap selects on the calibration level.
 
-    Data is held at one with 16 slices on main and 16 on post, so the line
-    sits at half its swing whatever the resistors do, and each slicer's
-    decisions show on which side of its vref the mid level lies.
+    The calibration preset holds the line at half its settled step, which
+    the budget reads from the victim's step response. Here that level comes
+    from a source behind the line's own impedance at the pad (81 ohm: the
+    driver and line in parallel with the termination).
     """
+    vdd = corner.vdd
+    taps = " ".join(f"tap{index}" for index in range(64))
+    even = " ".join(code_lines(code_even, 6, "vdd_rx", "0"))
+    odd = " ".join(code_lines(code_odd, 6, "vdd_rx", "0"))
     body = f"""
-{SUPPLIES}
-* calibration preset: data at one, postb at zero
-xdriver   vdd_tx vdd_tx vss_tx {tap_ports(0, CALIBRATION_POST, 'vdd_tx', 'vss_tx')}
-+ padv vdd_tx vss_tx tx_driver
-xpadtv    padv vdd_tx vss_tx pad_esd
-xaggr_a   vss_tx pada vdd_tx vss_tx bench_aggressor
-xaggr_b   vss_tx padb vdd_tx vss_tx bench_aggressor
-xchannel  pada padv padb fara farv farb channel3
-{FAR_END}
-* receiver, clocked from a bench clock on its clock pad
-vclock_in clock_in 0 pulse(0 {corner.vdd} {CLOCK_START:.4e} 50p 50p 450p 1n)
-xclockbuf clock_in clkline vdd_b 0 bench_buffer
-{clock_group('clkline')}
-{receiver('farv', 'farc', code_even, code_odd, 64)}
-{bias_ic}
-.tran 2p {TRIM_STOP:.4e}
+vsupply   vdd_rx 0 {vdd}
+vlevel    level  0 {mid_level:.5f}
+rline     level  inp 81
+cw_slicer inp 0 15f
+xladder   {taps} vdd_rx 0 vref_ladder
+xmuxeven  {taps} {even} vrefeven vdd_rx 0 vref_tapmux
+xmuxodd   {taps} {odd} vrefodd vdd_rx 0 vref_tapmux
+vclock_in clock_in 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)
+vclockbin clockb_in 0 pulse({vdd} 0 1n 50p 50p 450p 1n)
+xclockbuf clock_in sclk vdd_rx 0 bench_buffer
+xclockbbf clockb_in sclkb vdd_rx 0 bench_buffer
+xslicer_e inp vrefeven sclk  se re vdd_rx 0 slicer
+xslicer_o inp vrefodd  sclkb so ro vdd_rx 0 slicer
+xlatch_e  se re even vdd_rx 0 sr_latch
+xlatch_o  so ro odd  vdd_rx 0 sr_latch
+{SIMULATOR}
+.tran 5p {TRIM_STOP:.4e}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata trim.txt v(xrx.sclk) v(xrx.sclkb) v(xrx.xdata.even_raw) v(xrx.xdata.odd) v(farv)
+wrdata trim.txt v(sclk) v(sclkb) v(even) v(odd)
 .endc
 """
     return corner.deck(f"vref trim, codes {code_even} and {code_odd}, {corner.name}",
                        body, ASSEMBLIES)
 
 
-def trim_codes(corner, bias_ic):
-    """Each slicer's Vref code on the calibration preset.
+def trim_codes(corner, mid_level):
+    """Each slicer's Vref code on the calibration level.
 
     The code kept is the lowest at which the slicer returns zeros on the
-    mid level: its vref has just passed the line, within one 5 mV step.
-    Both slicers are searched at once by bisection over the 64 taps.
+    mid level: its threshold has just passed the line, within one 5 mV
+    step. Both slicers are searched at once by bisection over the 64 taps.
     """
     def decisions(code_even, code_odd):
         folder = corner.folder / f"trim_{code_even:02d}_{code_odd:02d}"
-        spicerun.run(trim_deck(corner, code_even, code_odd, bias_ic), folder, "trim",
+        spicerun.run(trim_deck(corner, mid_level, code_even, code_odd), folder, "trim",
                      outputs=("trim.txt",))
-        table = spicerun.read_table(folder / "trim.txt",
-                                    ["sclk", "sclkb", "even", "odd", "farv"])
+        table = spicerun.read_table(folder / "trim.txt", ["sclk", "sclkb", "even", "odd"])
         half = corner.vdd / 2
         result = []
         for clock, name in (("sclk", "even"), ("sclkb", "odd")):
             edges = spicerun.crossings(table["time"], table[clock], half, False)
             edges = edges[edges > TRIM_STOP / 2]
-            if len(edges) < 3:
+            if len(edges) < 2:
                 raise SpiceError("trim: the slicer clocks did not run")
             values = np.interp(edges, table["time"], table[name]) > half
             if values.min() != values.max():
@@ -519,46 +615,66 @@ def stimulus(budget_result):
             "worst": (worst_start, worst_stop)}
 
 
-# -----------------------------------------------------------------------------
-# Deskew code
-# -----------------------------------------------------------------------------
+def receiver_trip(corner, mid_level):
+    """Self-bias of the clock receiver's first inverter, from its operating point.
 
-def choose_deskew(corner, best_phase, aperture, bias_ic):
+    The coupling capacitor runs with its input node at this trip point when
+    the pad sits at its mid level, so a deck that starts with the pad low or
+    high sets that node to trip - mid or trip + mid and needs no 200 ns of
+    bias start-up.
+    """
+    body = f"""
+vsupply   vdd_rx 0 {corner.vdd}
+vlevel    level  0 {2 * mid_level:.5f}
+rline     level  pad 81
+xreceiver pad clk vdd_rx 0 clock_rx
+cload     clk 0 100f
+{SIMULATOR}
+.op
+.control
+set num_threads=1
+run
+let trip = v(xreceiver.in)
+echo "receiver_trip $&trip"
+.endc
+"""
+    folder = corner.folder / "trip"
+    text = spicerun.run(corner.deck(f"clock receiver bias, {corner.name}", body), folder,
+                        "trip")
+    for line in text.splitlines():
+        if line.startswith("receiver_trip"):
+            return float(line.split()[1])
+    raise SpiceError("trip: the receiver's bias was not printed")
+
+
+def bias_ic(node, trip, mid_level, pad_high):
+    """The .ic line that starts the receiver at its settled bias."""
+    level = trip + (mid_level if pad_high else -mid_level)
+    return f".ic v({node})={level:.4f}"
+
+
+def choose_deskew(table, best_phase, aperture):
     """The deskew code that puts the sampling instants on the eye centre.
 
     The clock leaves the transmitter on the data's edges, so a slicer
-    samples the centre when the path from the clock driver's input to the
+    samples the centre when the path from the clock driver's input to its
     sampling instant equals the budget's best phase modulo one UI. Of the
     targets inside the chain's range, the one nearest its middle is taken,
-    and the code is found by bisection on the measured delay.
+    and the code is interpolated in the delay table of TABLE.
     """
-    table = {}
-
-    def delay(code):
-        if code not in table:
-            rise, fall = clock_delay(corner, code, bias_ic)
-            table[code] = (0.5 * (rise + fall), rise, fall)
-        return table[code][0]
-
-    first, last = delay(0), delay(127)
-    if last <= first:
+    codes = np.array(sorted(table))
+    delays = np.array([0.5 * (table[code][0] + table[code][1]) for code in codes])
+    if np.any(np.diff(delays) <= 0):
         raise SpiceError("deskew: the delay does not grow with the code")
+    first, last = delays[0], delays[-1]
     middle = 0.5 * (first + last)
-    targets = [best_phase - aperture + turn * UI for turn in range(-2, 40)]
+    targets = [best_phase - aperture + turn * UI for turn in range(-8, 40)]
     targets = [target for target in targets if first <= target <= last]
     if not targets:
         raise SpiceError("deskew: no eye centre inside the chain's range")
     target = min(targets, key=lambda value: abs(value - middle))
-
-    low, high = 0, 127
-    while high - low > 1:
-        code = (low + high) // 2
-        if delay(code) < target:
-            low = code
-        else:
-            high = code
-    code = min((low, high), key=lambda value: abs(delay(value) - target))
-    return code, target, table
+    code = int(round(np.interp(target, delays, codes)))
+    return code, target
 
 
 # -----------------------------------------------------------------------------
@@ -597,15 +713,29 @@ cclk125 clk125 0 20f
 """
 
 
+def serializer_alone():
+    """The serialiser with its outputs loaded by the drivers' stream inputs."""
+    return """
+xser d0 d1 d2 d3 d4 d5 d6 d7 txclk txrst main preb postb clkline clk250 clk125
++ vdd_tx vss_tx tx_serializer
+* driver stream inputs, about 10 fF each with their wire
+cmain    main    0 10f
+cpreb    preb    0 10f
+cpostb   postb   0 10f
+cclkline clkline 0 10f
+cclk250  clk250  0 20f
+cclk125  clk125  0 20f
+"""
+
+
 def logic_launches(corner, count):
     """Falling edges of the transmit clk250, on which the logic launches words."""
     body = f"""
 {SUPPLIES}
 {transmit_sources(corner, [0] * 8, [])}
-{transmitter(0, 0)}
-rpadv padv 0 100
-rpadc padc 0 100
-.tran 2p 24n
+{serializer_alone()}
+{SIMULATOR}
+.tran 5p 24n
 .control
 set num_threads=1
 set wr_singlescale
@@ -631,16 +761,15 @@ def victim_grid(corner, victim, launches, pre, post):
     body = f"""
 {SUPPLIES}
 {transmit_sources(corner, victim[:count], launches)}
-{transmitter(pre, post)}
-rpadv padv 0 100
-rpadc padc 0 100
-.tran 2p {launches[0] + (count / 8 + 3) * WORD:.4e}
+{serializer_alone()}
+{SIMULATOR}
+.tran 5p {launches[0] + (count / 8 + 3) * WORD:.4e}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata grid.txt v(xtx.main)
+wrdata grid.txt v(main)
 .endc
 """
     folder = corner.folder / "grid"
@@ -664,7 +793,7 @@ def lane_deck(corner, plan, stop):
     vdd = corner.vdd
     stim = plan["stimulus"]
     pre, post = plan["pre"], plan["post"]
-    edge = plan["slice_edge"] / 0.6
+    edge = plan["slice_ramp"]
     sources = []
     for name in ("a", "b"):
         levels = driver_levels(stim[name], pre, post)
@@ -700,7 +829,8 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 {plan['bias_ic']}
-.tran 2p {stop:.5e}
+{SIMULATOR}
+.tran 5p {stop:.5e}
 .control
 set num_threads=1
 set wr_singlescale
@@ -758,7 +888,8 @@ def main():
     started = time.time()
 
     log(f"{corner.name}: step responses of the data group")
-    step_file, slice_edge, driver_delay = step_responses(corner)
+    slice_ramp = slice_edge(corner) / 0.6
+    step_file, driver_delay = step_responses(corner, slice_ramp)
 
     log("budget: worst-case eye and taps")
     result = budget.budget(budget.read_steps(step_file))
@@ -767,14 +898,16 @@ def main():
     mid_level = result["mid_level_v"]
 
     log("clock receiver bias and slicer sampling instant")
-    bias_ic = clock_bias_ic(corner)
+    trip = receiver_trip(corner, mid_level)
     aperture = slicer_aperture(corner, mid_level)
 
-    log("deskew code from the clock path's delay")
-    deskew, target, delays = choose_deskew(corner, result["best_phase_s"], aperture, bias_ic)
+    log("deskew code from the clock path's delay table")
+    delays = clock_table(corner, mid_level,
+                         bias_ic("xrxclock.xreceiver.in", trip, mid_level, False))
+    deskew, target = choose_deskew(delays, result["best_phase_s"], aperture)
 
-    log("Vref codes from the slicer trim on the calibration preset")
-    code_even, code_odd = trim_codes(corner, bias_ic)
+    log("Vref codes from the slicer trim on the calibration level")
+    code_even, code_odd = trim_codes(corner, mid_level)
 
     log("transmit timing")
     stim = stimulus(result)
@@ -782,10 +915,10 @@ def main():
     launches = logic_launches(corner, words + 1)
     bit_start = victim_grid(corner, stim["victim"], launches, pre, post)
 
-    plan = {"stimulus": stim, "pre": pre, "post": post, "slice_edge": slice_edge,
+    plan = {"stimulus": stim, "pre": pre, "post": post, "slice_ramp": slice_ramp,
             "driver_delay": driver_delay, "bit_start": bit_start, "launches": launches,
             "code_even": code_even, "code_odd": code_odd, "deskew": deskew,
-            "bias_ic": bias_ic}
+            "bias_ic": bias_ic("xrx.xclock.xreceiver.in", trip, mid_level, True)}
 
     log("cost on a short run")
     cost_stop = bit_start + 8 * COST_WORDS * UI

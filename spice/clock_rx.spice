@@ -21,21 +21,22 @@ xbias     in    amp   vss   sky130_fd_pr__res_high_po w=0.35 l=53
 
 * Both stages have the same p to n ratio, so the second switches at the bias
 * point that the feedback sets for the first and the duty cycle is kept.
-xamp_p    amp   in    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4  l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xamp_n    amp   in    vss   vss   sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xamp_p    amp   in    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16  pd=8.58  ps=8.58
+xamp_n    amp   in    vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58  pd=4.58  ps=4.58
 
-xgain_p   gain  amp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=4  l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xgain_n   gain  amp   vss   vss   sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xgain_p   gain  amp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16  pd=8.58  ps=8.58
+xgain_n   gain  amp   vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58  pd=4.58  ps=4.58
 
 * -----------------------------------------------------------------------------
 * Buffers
 * -----------------------------------------------------------------------------
 
-xbuf_p    buf   gain  vdd   vdd   sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xbuf_n    buf   gain  vss   vss   sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xbuf_p    buf   gain  vdd   vdd   sky130_fd_pr__pfet_01v8 w=6    l=0.15 nf=1 ad=1.74   as=1.74  pd=12.58 ps=12.58
+xbuf_n    buf   gain  vss   vss   sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1 ad=0.87   as=0.87  pd=6.58  ps=6.58
 
-* spine driver, about 220 fF of wire and 16 stage inputs
-xdrv_p    clk   buf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32  as=4.64  pd=16.58 ps=33.16
-xdrv_n    clk   buf   vss   vss   sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
+* Spine driver for about 130 fF of wire and 16 stage inputs. Its p to n ratio
+* is trimmed so that the first chain pair sees a 50 % clock at tt.
+xdrv_p    clk   buf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=17.5 l=0.15 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+xdrv_n    clk   buf   vss   vss   sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2 ad=1.16   as=2.32  pd=8.58  ps=17.16
 
 .ends clock_rx

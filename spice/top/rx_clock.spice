@@ -160,24 +160,30 @@ xstage15     chain15 chain16
 * Slicer clocks
 * -----------------------------------------------------------------------------
 
-* sclk is taken through two inverters and sclkb through a pass gate and one
-* inverter. The pass gate matches the first inverter's delay, and a weak
-* cross-coupled pair pulls the two middle nodes to a common crossing.
-xsplit_p      sclk_pre  chain16   vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
-xsplit_n      sclk_pre  chain16   vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xpass_p       sclkb_pre tie_low   chain16   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
-xpass_n       sclkb_pre tie_high  chain16   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* The chain's last edges slow down as the code rises, so they are squared up
+* once before the split.
+xsquare_p     square    chain16   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78 ps=5.78
+xsquare_n     square    chain16   vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-xalign_ap     sclkb_pre sclk_pre  vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xalign_an     sclkb_pre sclk_pre  vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xalign_bp     sclk_pre  sclkb_pre vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xalign_bn     sclk_pre  sclkb_pre vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sclk is taken through a pass gate and sclkb through an inverter of the same delay
+xpass_p       sclk_pre  tie_low   square    vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xpass_n       sclk_pre  tie_high  square    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xsplit_p      sclkb_pre square    vdd       vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 nf=1 ad=0.638  as=0.638  pd=4.98 ps=4.98
+xsplit_n      sclkb_pre square    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* each drives one slicer and a divider or flip-flop clock, about 25 fF
-xsclk_p       sclk      sclk_pre  vdd       vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+* Each output drives one slicer and a divider or flip-flop clock, about 25 fF.
+* The p widths differ because the pass gate and the inverter distort the duty
+* cycle differently, and each output is trimmed to half a period at tt.
+xsclk_p       sclk      sclk_pre  vdd       vdd sky130_fd_pr__pfet_01v8 w=5.5  l=0.15 nf=1 ad=1.595  as=1.595  pd=11.58 ps=11.58
 xsclk_n       sclk      sclk_pre  vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
-xsclkb_p      sclkb     sclkb_pre vdd       vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+xsclkb_p      sclkb     sclkb_pre vdd       vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.15 nf=1 ad=1.305  as=1.305  pd=9.58 ps=9.58
 xsclkb_n      sclkb     sclkb_pre vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+
+* weak cross-coupled pair that pulls the two crossings together
+xalign_ap     sclkb     sclk      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xalign_an     sclkb     sclk      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xalign_bp     sclk      sclkb     vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xalign_bn     sclk      sclkb     vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 cw_sclk       sclk      vss       6f        $ about 60 um of met2 to the slicer pair
 cw_sclkb      sclkb     vss       6f        $ about 60 um of met2 to the slicer pair

@@ -1,0 +1,23 @@
+# rx_data design failures
+
+The failures below were met while the dff, the rx_data assembly and their testbenches were brought up. Every figure is from the schematic.
+
+## 1. Slow clock-to-q in the dff
+
+The first dff drove q through two inverters after the slave's clocked inverter, and its clock-to-q was 201 ps at tt. The slave now reads the master's storage node, so its own input node already carries the inverted data, and q is driven from that node by one inverter. Clock-to-q fell to 175 ps at tt.
+
+## 2. Setup time of the dff for a falling input
+
+With a falling d the master node is pulled up through two stacked 1.0 um pfets and the storage inverter then pulls down through a 0.42 um nfet. Setup for a falling d was 142 ps at ss, against 67 ps for a rising d. The storage inverter was widened to 1.0/0.65 um, which brings the setup time to 127 ps at ss. Widening the input pfets to 1.68 um would give 93 ps but adds about 1 fF on every data input, so it was not kept.
+
+## 3. Late even decisions at ss with a 10 mV input
+
+The demux timing testbench at ss gives 18 word errors in 128 bits. The even latch output moves only 47 ps ahead of the rising edge of sclkb, so the slicer and SR latch together take about 450 ps from the rising edge of sclk, against a retiming dff that needs 127 ps of setup at ss. The even stream at the demux then moved 20 times where the latch output moved 36 times. An earlier run at ss on an earlier state of the shared cells gave no errors and 180 ps at the same point. The errors stayed at 18 with both dff sizings tried (storage inverter 0.84/0.42 um and 1.0/0.65 um, input pfets 1.0 um), so the dff is not the cause. The cause lies in the slicer and latch delay at 10 mV, and it is open. A faster decision at 10 mV or a faster latch would close it. A retiming latch that is transparent while sclk is low would also tolerate the late decision, but it departs from the planned flip-flop.
+
+## 4. Time step collapse in the demux timing testbench
+
+At ss the transient stopped with "timestep too small" on a clock source node, always at one of the pulse source's breakpoints, with trapezoidal integration and a 1 ps step limit. The run did not repeat at the same time point. The testbench now uses Gear integration, which ran cleanly at tt and ss.
+
+## 5. Testbench control-script pitfalls
+
+In ngspice, a `<` inside a `let` expression is taken as input redirection, so comparisons inside `let` must use `lt` and `gt`. Vectors created after a transient belong to that run's plot and vanish from view after the next run, so the dff testbench declares every vector before the first run and destroys each run's plot once it is measured.

@@ -1,0 +1,45 @@
+# Design failures of the receive front end and slicer
+
+## 1. Slicer
+
+### 1.1 Decision time at ss is over budget
+
+The slicer takes 309 ps at ss to decide 10 mV (clk at half supply to the winning output at half supply), against a budget of 200 ps. It takes 242 ps at tt. The StrongARM core spends most of that time with both outputs near 0.74 V, where the regenerative NMOS pair has little overdrive, and the output buffers add about 60 ps at ss. Wider tails, larger clock inverters and other latch sizes moved the figure by 20 ps at most. This item is open.
+
+A PMOS-input double-tail latch was also built with the same ports. It decided 10 mV in 185 ps at ss, but its offset under mismatch was far too large. A 20 mV threshold shift on one latch NMOS moved the input threshold by 45 to more than 100 mV, and one release switch moved it by about 2.2 times its own shift, because the first stage gives little gain with 1.5 V of gate drive on the input pair. Two of five mismatch seeds put the threshold outside the 10 to 325 mV span of the ladder, which the trim cannot recover. The StrongARM was kept, with offsets of 0 to 35 mV on the same seeds.
+
+### 1.2 Hysteresis with the latch on the core
+
+The first cut drove the sr_latch straight from the StrongARM nodes. At ss it repeated its previous decision for inputs of ±1 mV. The NOR inputs of the latch load the two core nodes differently in each latch state, and both core nodes rise together to about 0.8 V before they split, which is where that difference acts. Two inverters per side now sit between the core and the outputs. They are reset with the core on every cycle, so their load is the same for both sides, and no hysteresis is seen at ±0.3 mV at tt or ss.
+
+### 1.3 Common-mode step near the logic threshold
+
+With standard NMOS in the regenerative pair, the common-mode step of the core reached 0.78 to 0.83 V at ss, close to half of the 1.71 V supply. Low-Vt NMOS lower it to about 0.74 V at every corner, and the buffered outputs stay below 10 mV until the decision.
+
+### 1.4 Kickback on vref
+
+With a 6 um input pair, the rising tail coupled about 5.4 mV into vref through the 1 pF decap, against a limit of 5 mV. PMOS caps from each input to clkb cancelled part of it (3.8 mV) but cost 10 ps at ss, so they were removed. The input pair is now 4 um, and the kickback is 3.3 mV at tt.
+
+### 1.5 Systematic offset from unequal source impedances
+
+Without mismatch the slicer threshold sits 4 to 5 mV above vref. The kick at the rising edge recovers in picoseconds on inp (80 ohm) but stays on vref (about 5 kohm and 1 pF) while the slicer decides. The trim removes it, and the row bench measures the offset with the real ladder and selector for that reason.
+
+## 2. Vref ladder and selector
+
+### 2.1 Step resistor too small for narrow poly
+
+A step of VDD/360 on a 28 kohm string is 78 ohm, less than the head resistance of a 0.35 um res_high_po (about 680 ohm). The string is built from 360 identical 10 x 1.1 um units instead, so head and body track and the tap ratios hold at every corner.
+
+### 2.2 Slow settling of a full-span code change
+
+With 2 um switches in the six-level tree, a change from code 0 to code 63 took 46 ns at tt to settle within 0.5 mV. With 4 um switches it took 37 ns at tt but 53 ns at ss, over the 48 ns allowed. The switches are now 8 um, and the same change settles in 33 ns at tt and 47 ns at ss. The tap resistance of the ladder (4.1 kohm at tt, 4.8 kohm at ss) now sets most of the time constant, so wider switches gain little more.
+
+## 3. Benches
+
+### 3.1 Transient stops at a code edge
+
+The vref_tapmux transient stopped with a time step too small at the code edge near 125 ns under the default trapezoidal method. The vref_tapmux and slicer benches run with Gear integration.
+
+### 3.2 Measure results read as figures
+
+ngspice prints every `meas` result as a line of the form `name = value`, which the sign-off flow reads as a figure. The benches take crossings and levels with vector expressions instead (the earliest sample past a level in a time window) and print only the figures.

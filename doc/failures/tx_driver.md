@@ -1,0 +1,25 @@
+# FIR driver design failures
+
+## 1. Decoder outputs stuck low
+
+The first driver bench showed every slice select at 0 V, so no slice was selected and the pad did not move. The decoder itself was correct. ngspice reads a node named `vdd` that stands beyond the hundredth node of an instance line as the parameter `vdd`, and the decoder's instance line carries 106 nodes with the supply as node 105. The decoder was therefore powered from a node named after the value of the parameter. The supply pin of tx_driver is named `vpwr` inside its own file, and the decoder bench names its supply net `supply`. The pin order of both subcircuits is unchanged. Any other deck that instantiates tap_decoder directly must avoid a supply net named `vdd` on that line.
+
+## 2. Unequal slice rise and fall delays
+
+The first slice (tri-state devices 4/2 um, output inverter 16/4 um) had a rising delay of 102 ps and a falling delay of 170 ps at tt, which would have shown up as duty-cycle error at the pad. The two-high PMOS stack of the tri-state was too weak for the gate load of the output inverter, whose switching threshold sat high because of its 4:1 ratio. The tri-state devices were widened to 6.5/2.2 um and the output NMOS to 6 um, which leaves 120 ps and 132 ps at tt and 169 ps and 167 ps at ss.
+
+## 3. Slow stream buffers and tap skew
+
+With 5/2 um and 20/8 um glue inverters in front of the slices, the buffer alone took 175 to 190 ps and the main stream arrived at the pad 16 ps later than pre and post. The main buffer drives the same gate area as the others, but more of its slices have their select device on, so it carries more Miller load. Doubling the buffers to 10/4 um and 40/16 um brought the buffer delay to about 130 ps and the skew at the slice outputs to about 3 ps.
+
+## 4. Pad current balance with the pad diodes
+
+With pad_esd placed directly on the driver's pad node, the operating point showed 98 uA more leaving the driver than entering the line, although both pad diodes report picoamperes. The kit's diode models carry a series resistance of well under a nanoohm, and the current balance at a node holding such a diode is then only as good as the rounding of the node voltages. A 0 V source between the driver and the pad node removes the error at the driver side. The driver bench reads the driver's output current through such a source and the termination current in the termination's own ground return, and takes no figure from the supply current. The driver's output current and the termination current then agree to 0.2% at tt and 0.3% at ss, and the pad levels carry an error of the same order.
+
+## 5. Termination ratio
+
+A termination of 128 leg resistors in parallel gives exactly 4.0 against the 32 leg resistors alone, but the slice also contains the output inverter's pull-up of about 1.6% of the slice. The termination therefore uses 126 copies of the leg resistor, which puts the ratio at 4.00 at tt with the same tracking over corners.
+
+## 6. Tap skew read at the pad
+
+The driver bench compares the pad crossings of single-stream steps and reads 5.7 ps at tt and 9.5 ps at ss, against a few picoseconds wanted. Main against post agrees within 3 ps at both corners. The rest is pre against post, and it appears to come from the crossing level rather than from the slices. The pad still moves by about 2 mV in the 2 ns after a code change, and on a 4-slice step of about 50 mV that error moves the crossing by several picoseconds. A measurement at the slice outputs, which swing rail to rail and share one load, avoids this and gave about 3 ps at tt in a separate run with a lumped line. It has not yet replaced the pad reading in the bench.
