@@ -90,8 +90,8 @@ xtermq3   quiet3_rx 0        rx_term
 
 .control
 set num_threads=1
-save v(vdd) v(main) v(preb) v(postb) v(txpad) v(rxpad) v(xdrv.xslice31.leg)
-+ i(vpadsense) i(vterm)
+save v(vdd) v(main) v(preb) v(postb) v(txpad) v(rxpad) v(xdrv.xseg2.leg)
++ v(xdrv.xseg3.leg) v(xdrv.xseg6.leg) v(xdrv.xseg8.leg) i(vpadsense) i(vterm)
 tran 2p 65n 0 5p
 
 let vsup = v(vdd)[0]
@@ -131,29 +131,16 @@ let txpad_rise = -1e9
 let txpad_fall = -1e9
 let slice_rise = -1e9
 let slice_fall = -1e9
-let main16_rise_before = -1e9
-let main16_rise_after = -1e9
+let pad_rise_before = -1e9
+let pad_rise_after = -1e9
+let pad_rise = -1e9
 let main16_rise = -1e9
-let main16_fall_before = -1e9
-let main16_fall_after = -1e9
 let main16_fall = -1e9
-let post16_rise_before = -1e9
-let post16_rise_after = -1e9
 let post16_rise = -1e9
-let post16_fall_before = -1e9
-let post16_fall_after = -1e9
 let post16_fall = -1e9
-let pre4_rise_before = -1e9
-let pre4_rise_after = -1e9
 let pre4_rise = -1e9
-let pre4_fall_before = -1e9
-let pre4_fall_after = -1e9
 let pre4_fall = -1e9
-let post4_rise_before = -1e9
-let post4_rise_after = -1e9
 let post4_rise = -1e9
-let post4_fall_before = -1e9
-let post4_fall_after = -1e9
 let post4_fall = -1e9
 
 * -----------------------------------------------------------------------------
@@ -202,52 +189,35 @@ meas tran rise_time trig v(rxpad) val=$&far20 rise=1 td=2.9n targ v(rxpad) val=$
 meas tran fall_time trig v(rxpad) val=$&far80 fall=1 td=46.9n targ v(rxpad) val=$&far20 fall=1 td=46.9n
 meas tran txpad_rise trig v(txpad) val=$&tx20 rise=1 td=2.9n targ v(txpad) val=$&tx80 rise=1 td=2.9n
 meas tran txpad_fall trig v(txpad) val=$&tx80 fall=1 td=46.9n targ v(txpad) val=$&tx20 fall=1 td=46.9n
-meas tran slice_rise trig v(xdrv.xslice31.leg) val=$&leg20 rise=1 td=2.9n targ v(xdrv.xslice31.leg) val=$&leg80 rise=1 td=2.9n
-meas tran slice_fall trig v(xdrv.xslice31.leg) val=$&leg80 fall=1 td=46.9n targ v(xdrv.xslice31.leg) val=$&leg20 fall=1 td=46.9n
+meas tran slice_rise trig v(xdrv.xseg8.leg) val=$&leg20 rise=1 td=2.9n targ v(xdrv.xseg8.leg) val=$&leg80 rise=1 td=2.9n
+meas tran slice_fall trig v(xdrv.xseg8.leg) val=$&leg80 fall=1 td=46.9n targ v(xdrv.xseg8.leg) val=$&leg20 fall=1 td=46.9n
 
 * -----------------------------------------------------------------------------
 * Tap skew
 * -----------------------------------------------------------------------------
 
-meas tran main16_rise_before avg v(txpad) from=50.4n to=50.95n
-meas tran main16_rise_after avg v(txpad) from=51.9n to=52.45n
-let crossing = 0.5*(main16_rise_before + main16_rise_after)
-meas tran main16_rise trig v(main) val=$&half rise=1 td=50.9n targ v(txpad) val=$&crossing rise=1 td=50.9n
+* Each stream is timed from its input to the output node of a slice that it
+* drives. The pad is not used here because after a code change it still
+* creeps by a few millivolts, which on a 4-slice step moves a crossing by
+* several picoseconds.
+meas tran main16_rise trig v(main) val=$&half rise=1 td=50.9n targ v(xdrv.xseg8.leg) val=$&half rise=1 td=50.9n
+meas tran main16_fall trig v(main) val=$&half fall=1 td=52.4n targ v(xdrv.xseg8.leg) val=$&half fall=1 td=52.4n
+meas tran post16_rise trig v(postb) val=$&half rise=1 td=53.9n targ v(xdrv.xseg3.leg) val=$&half rise=1 td=53.9n
+meas tran post16_fall trig v(postb) val=$&half fall=1 td=55.4n targ v(xdrv.xseg3.leg) val=$&half fall=1 td=55.4n
+meas tran pre4_rise trig v(preb) val=$&half rise=1 td=58.9n targ v(xdrv.xseg6.leg) val=$&half rise=1 td=58.9n
+meas tran pre4_fall trig v(preb) val=$&half fall=1 td=60.4n targ v(xdrv.xseg6.leg) val=$&half fall=1 td=60.4n
+meas tran post4_rise trig v(postb) val=$&half rise=1 td=61.9n targ v(xdrv.xseg2.leg) val=$&half rise=1 td=61.9n
+meas tran post4_fall trig v(postb) val=$&half fall=1 td=63.4n targ v(xdrv.xseg2.leg) val=$&half fall=1 td=63.4n
 
-meas tran main16_fall_before avg v(txpad) from=51.9n to=52.45n
-meas tran main16_fall_after avg v(txpad) from=53.4n to=53.95n
-let crossing = 0.5*(main16_fall_before + main16_fall_after)
-meas tran main16_fall trig v(main) val=$&half fall=1 td=52.4n targ v(txpad) val=$&crossing fall=1 td=52.4n
+* -----------------------------------------------------------------------------
+* Pad delay
+* -----------------------------------------------------------------------------
 
-meas tran post16_rise_before avg v(txpad) from=53.4n to=53.95n
-meas tran post16_rise_after avg v(txpad) from=54.9n to=55.45n
-let crossing = 0.5*(post16_rise_before + post16_rise_after)
-meas tran post16_rise trig v(postb) val=$&half rise=1 td=53.9n targ v(txpad) val=$&crossing rise=1 td=53.9n
-
-meas tran post16_fall_before avg v(txpad) from=54.9n to=55.45n
-meas tran post16_fall_after avg v(txpad) from=56.4n to=56.95n
-let crossing = 0.5*(post16_fall_before + post16_fall_after)
-meas tran post16_fall trig v(postb) val=$&half fall=1 td=55.4n targ v(txpad) val=$&crossing fall=1 td=55.4n
-
-meas tran pre4_rise_before avg v(txpad) from=58.4n to=58.95n
-meas tran pre4_rise_after avg v(txpad) from=59.9n to=60.45n
-let crossing = 0.5*(pre4_rise_before + pre4_rise_after)
-meas tran pre4_rise trig v(preb) val=$&half rise=1 td=58.9n targ v(txpad) val=$&crossing rise=1 td=58.9n
-
-meas tran pre4_fall_before avg v(txpad) from=59.9n to=60.45n
-meas tran pre4_fall_after avg v(txpad) from=61.4n to=61.95n
-let crossing = 0.5*(pre4_fall_before + pre4_fall_after)
-meas tran pre4_fall trig v(preb) val=$&half fall=1 td=60.4n targ v(txpad) val=$&crossing fall=1 td=60.4n
-
-meas tran post4_rise_before avg v(txpad) from=61.4n to=61.95n
-meas tran post4_rise_after avg v(txpad) from=62.9n to=63.45n
-let crossing = 0.5*(post4_rise_before + post4_rise_after)
-meas tran post4_rise trig v(postb) val=$&half rise=1 td=61.9n targ v(txpad) val=$&crossing rise=1 td=61.9n
-
-meas tran post4_fall_before avg v(txpad) from=62.9n to=63.45n
-meas tran post4_fall_after avg v(txpad) from=64.4n to=64.95n
-let crossing = 0.5*(post4_fall_before + post4_fall_after)
-meas tran post4_fall trig v(postb) val=$&half fall=1 td=63.4n targ v(txpad) val=$&crossing fall=1 td=63.4n
+* Main step at post 16, a 16-slice step that settles well within the windows
+meas tran pad_rise_before avg v(txpad) from=50.4n to=50.95n
+meas tran pad_rise_after avg v(txpad) from=51.9n to=52.45n
+let crossing = 0.5*(pad_rise_before + pad_rise_after)
+meas tran pad_rise trig v(main) val=$&half rise=1 td=50.9n targ v(txpad) val=$&crossing rise=1 td=50.9n
 
 * -----------------------------------------------------------------------------
 * Checks
@@ -386,96 +356,44 @@ if slice_fall < -1e8
   echo "driver bench: measure slice_fall failed"
   let failed = failed + 1
 end
-if main16_rise_before < -1e8
-  echo "driver bench: measure main16_rise_before failed"
+if pad_rise_before < -1e8
+  echo "driver bench: measure pad_rise_before failed"
   let failed = failed + 1
 end
-if main16_rise_after < -1e8
-  echo "driver bench: measure main16_rise_after failed"
+if pad_rise_after < -1e8
+  echo "driver bench: measure pad_rise_after failed"
+  let failed = failed + 1
+end
+if pad_rise < -1e8
+  echo "driver bench: measure pad_rise failed"
   let failed = failed + 1
 end
 if main16_rise < -1e8
   echo "driver bench: measure main16_rise failed"
   let failed = failed + 1
 end
-if main16_fall_before < -1e8
-  echo "driver bench: measure main16_fall_before failed"
-  let failed = failed + 1
-end
-if main16_fall_after < -1e8
-  echo "driver bench: measure main16_fall_after failed"
-  let failed = failed + 1
-end
 if main16_fall < -1e8
   echo "driver bench: measure main16_fall failed"
-  let failed = failed + 1
-end
-if post16_rise_before < -1e8
-  echo "driver bench: measure post16_rise_before failed"
-  let failed = failed + 1
-end
-if post16_rise_after < -1e8
-  echo "driver bench: measure post16_rise_after failed"
   let failed = failed + 1
 end
 if post16_rise < -1e8
   echo "driver bench: measure post16_rise failed"
   let failed = failed + 1
 end
-if post16_fall_before < -1e8
-  echo "driver bench: measure post16_fall_before failed"
-  let failed = failed + 1
-end
-if post16_fall_after < -1e8
-  echo "driver bench: measure post16_fall_after failed"
-  let failed = failed + 1
-end
 if post16_fall < -1e8
   echo "driver bench: measure post16_fall failed"
-  let failed = failed + 1
-end
-if pre4_rise_before < -1e8
-  echo "driver bench: measure pre4_rise_before failed"
-  let failed = failed + 1
-end
-if pre4_rise_after < -1e8
-  echo "driver bench: measure pre4_rise_after failed"
   let failed = failed + 1
 end
 if pre4_rise < -1e8
   echo "driver bench: measure pre4_rise failed"
   let failed = failed + 1
 end
-if pre4_fall_before < -1e8
-  echo "driver bench: measure pre4_fall_before failed"
-  let failed = failed + 1
-end
-if pre4_fall_after < -1e8
-  echo "driver bench: measure pre4_fall_after failed"
-  let failed = failed + 1
-end
 if pre4_fall < -1e8
   echo "driver bench: measure pre4_fall failed"
   let failed = failed + 1
 end
-if post4_rise_before < -1e8
-  echo "driver bench: measure post4_rise_before failed"
-  let failed = failed + 1
-end
-if post4_rise_after < -1e8
-  echo "driver bench: measure post4_rise_after failed"
-  let failed = failed + 1
-end
 if post4_rise < -1e8
   echo "driver bench: measure post4_rise failed"
-  let failed = failed + 1
-end
-if post4_fall_before < -1e8
-  echo "driver bench: measure post4_fall_before failed"
-  let failed = failed + 1
-end
-if post4_fall_after < -1e8
-  echo "driver bench: measure post4_fall_after failed"
   let failed = failed + 1
 end
 if post4_fall < -1e8
@@ -658,7 +576,7 @@ let txpad_fall_ps = 1e12*txpad_fall
 let slice_rise_ps = 1e12*slice_rise
 let slice_fall_ps = 1e12*slice_fall
 let tap_skew_ps = 1e12*skew
-let pad_delay_ps = 1e12*main16_rise
+let pad_delay_ps = 1e12*pad_rise
 
 echo "de-emphasis at post code 0: $&de0 dB"
 echo "de-emphasis at post code 1: $&de1 dB"

@@ -337,7 +337,7 @@ rinp_b    inp_src inp_b 80
 vref_b    vref_b  0 {{mid}}
 xslicer_e inp_b vref_b sclk  se re {supply} {ground} slicer
 xslicer_o inp_b vref_b sclkb so ro {supply} {ground} slicer
-xretime   se sclkb retimed {supply} {ground} dff
+xretime   se sclkb sclk retimed {supply} {ground} latch
 xdivider  sclk {ground} c500 c500b {supply} {ground} div2
 """
 
@@ -854,12 +854,12 @@ def run_lane(corner, plan, stop, name):
 
 
 def received_bits(table, vdd):
-    """The demux's words, read at each falling edge of the word clock.
+    """The demux's words, read at each rising edge of the word clock.
 
-    q0..q7 change on the word clock's rising edge, so the falling edge
-    reads them in the middle of their word. q0 holds the earliest bit.
+    q0..q7 change just after the word clock's falling edge, so the rising
+    edge reads them in the middle of their word. q0 holds the earliest bit.
     """
-    falls = spicerun.crossings(table["time"], table["clkword"], vdd / 2, False)
+    falls = spicerun.crossings(table["time"], table["clkword"], vdd / 2, True)
     stream = []
     for edge in falls:
         for index in RECEIVED_ORDER:

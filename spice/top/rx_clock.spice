@@ -23,52 +23,10 @@ xreceiver     pad  clk  vdd  vss  clock_rx
 * at the far end, where this bit is placed.
 cw_spine      clk  vss  128f      $ about 800 um of met3 past 16 bits
 
-* first stage of each of the other 15 bits, codes held at zero
-xneighbour1   clk  neighbour1
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour2   clk  neighbour2
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour3   clk  neighbour3
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour4   clk  neighbour4
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour5   clk  neighbour5
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour6   clk  neighbour6
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour7   clk  neighbour7
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour8   clk  neighbour8
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour9   clk  neighbour9
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour10  clk  neighbour10
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour11  clk  neighbour11
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour12  clk  neighbour12
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour13  clk  neighbour13
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour14  clk  neighbour14
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
-xneighbour15  clk  neighbour15
-+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ vdd vss deskew_stage
+* The other 15 bits' first stages, with their codes at zero, are one instance
+* with m=15. ngspice multiplies every device inside the instance by m, which
+* equals 15 parallel instances on the same nodes.
+xneighbours  clk      neighbours tie_low tie_low tie_low tie_low vdd vss deskew_stage m=15
 
 * -----------------------------------------------------------------------------
 * Tie cell
@@ -81,80 +39,42 @@ xtie_low      tie_low  tie_high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf
 * Deskew chain
 * -----------------------------------------------------------------------------
 
-* Stages 2m and 2m+1 share code lines t(16m) to t(16m+15). Each step loads
-* both twins by one unit, so rising and falling edges move by the same amount.
-* The last pair has no t127 and ties its sixteenth unit low.
-xstage0      clk     chain1
-+ t0 t1 t2 t3 t4 t5 t6 t7
-+ t8 t9 t10 t11 t12 t13 t14 t15
-+ vdd vss deskew_stage
-xstage1      chain1  chain2
-+ t0 t1 t2 t3 t4 t5 t6 t7
-+ t8 t9 t10 t11 t12 t13 t14 t15
-+ vdd vss deskew_stage
-
-xstage2      chain2  chain3
-+ t16 t17 t18 t19 t20 t21 t22 t23
-+ t24 t25 t26 t27 t28 t29 t30 t31
-+ vdd vss deskew_stage
-xstage3      chain3  chain4
-+ t16 t17 t18 t19 t20 t21 t22 t23
-+ t24 t25 t26 t27 t28 t29 t30 t31
-+ vdd vss deskew_stage
-
-xstage4      chain4  chain5
-+ t32 t33 t34 t35 t36 t37 t38 t39
-+ t40 t41 t42 t43 t44 t45 t46 t47
-+ vdd vss deskew_stage
-xstage5      chain5  chain6
-+ t32 t33 t34 t35 t36 t37 t38 t39
-+ t40 t41 t42 t43 t44 t45 t46 t47
-+ vdd vss deskew_stage
-
-xstage6      chain6  chain7
-+ t48 t49 t50 t51 t52 t53 t54 t55
-+ t56 t57 t58 t59 t60 t61 t62 t63
-+ vdd vss deskew_stage
-xstage7      chain7  chain8
-+ t48 t49 t50 t51 t52 t53 t54 t55
-+ t56 t57 t58 t59 t60 t61 t62 t63
-+ vdd vss deskew_stage
-
-xstage8      chain8  chain9
-+ t64 t65 t66 t67 t68 t69 t70 t71
-+ t72 t73 t74 t75 t76 t77 t78 t79
-+ vdd vss deskew_stage
-xstage9      chain9  chain10
-+ t64 t65 t66 t67 t68 t69 t70 t71
-+ t72 t73 t74 t75 t76 t77 t78 t79
-+ vdd vss deskew_stage
-
-xstage10     chain10 chain11
-+ t80 t81 t82 t83 t84 t85 t86 t87
-+ t88 t89 t90 t91 t92 t93 t94 t95
-+ vdd vss deskew_stage
-xstage11     chain11 chain12
-+ t80 t81 t82 t83 t84 t85 t86 t87
-+ t88 t89 t90 t91 t92 t93 t94 t95
-+ vdd vss deskew_stage
-
-xstage12     chain12 chain13
-+ t96 t97 t98 t99 t100 t101 t102 t103
-+ t104 t105 t106 t107 t108 t109 t110 t111
-+ vdd vss deskew_stage
-xstage13     chain13 chain14
-+ t96 t97 t98 t99 t100 t101 t102 t103
-+ t104 t105 t106 t107 t108 t109 t110 t111
-+ vdd vss deskew_stage
-
-xstage14     chain14 chain15
-+ t112 t113 t114 t115 t116 t117 t118 t119
-+ t120 t121 t122 t123 t124 t125 t126 tie_low
-+ vdd vss deskew_stage
-xstage15     chain15 chain16
-+ t112 t113 t114 t115 t116 t117 t118 t119
-+ t120 t121 t122 t123 t124 t125 t126 tie_low
-+ vdd vss deskew_stage
+* Code line ti loads stage i mod 32, so consecutive codes fall on alternate
+* stages and every stage carries at most one unit more than any other. The
+* rising and falling shares of a unit cancel over each pair of codes. The last
+* stage has no t127 and ties its fourth unit low.
+xstage0      clk      chain1   t0       t32      t64      t96      vdd vss deskew_stage
+xstage1      chain1   chain2   t1       t33      t65      t97      vdd vss deskew_stage
+xstage2      chain2   chain3   t2       t34      t66      t98      vdd vss deskew_stage
+xstage3      chain3   chain4   t3       t35      t67      t99      vdd vss deskew_stage
+xstage4      chain4   chain5   t4       t36      t68      t100     vdd vss deskew_stage
+xstage5      chain5   chain6   t5       t37      t69      t101     vdd vss deskew_stage
+xstage6      chain6   chain7   t6       t38      t70      t102     vdd vss deskew_stage
+xstage7      chain7   chain8   t7       t39      t71      t103     vdd vss deskew_stage
+xstage8      chain8   chain9   t8       t40      t72      t104     vdd vss deskew_stage
+xstage9      chain9   chain10  t9       t41      t73      t105     vdd vss deskew_stage
+xstage10     chain10  chain11  t10      t42      t74      t106     vdd vss deskew_stage
+xstage11     chain11  chain12  t11      t43      t75      t107     vdd vss deskew_stage
+xstage12     chain12  chain13  t12      t44      t76      t108     vdd vss deskew_stage
+xstage13     chain13  chain14  t13      t45      t77      t109     vdd vss deskew_stage
+xstage14     chain14  chain15  t14      t46      t78      t110     vdd vss deskew_stage
+xstage15     chain15  chain16  t15      t47      t79      t111     vdd vss deskew_stage
+xstage16     chain16  chain17  t16      t48      t80      t112     vdd vss deskew_stage
+xstage17     chain17  chain18  t17      t49      t81      t113     vdd vss deskew_stage
+xstage18     chain18  chain19  t18      t50      t82      t114     vdd vss deskew_stage
+xstage19     chain19  chain20  t19      t51      t83      t115     vdd vss deskew_stage
+xstage20     chain20  chain21  t20      t52      t84      t116     vdd vss deskew_stage
+xstage21     chain21  chain22  t21      t53      t85      t117     vdd vss deskew_stage
+xstage22     chain22  chain23  t22      t54      t86      t118     vdd vss deskew_stage
+xstage23     chain23  chain24  t23      t55      t87      t119     vdd vss deskew_stage
+xstage24     chain24  chain25  t24      t56      t88      t120     vdd vss deskew_stage
+xstage25     chain25  chain26  t25      t57      t89      t121     vdd vss deskew_stage
+xstage26     chain26  chain27  t26      t58      t90      t122     vdd vss deskew_stage
+xstage27     chain27  chain28  t27      t59      t91      t123     vdd vss deskew_stage
+xstage28     chain28  chain29  t28      t60      t92      t124     vdd vss deskew_stage
+xstage29     chain29  chain30  t29      t61      t93      t125     vdd vss deskew_stage
+xstage30     chain30  chain31  t30      t62      t94      t126     vdd vss deskew_stage
+xstage31     chain31  chain32  t31      t63      t95      tie_low  vdd vss deskew_stage
 
 * -----------------------------------------------------------------------------
 * Slicer clocks
@@ -162,8 +82,8 @@ xstage15     chain15 chain16
 
 * The chain's last edges slow down as the code rises, so they are squared up
 * once before the split.
-xsquare_p     square    chain16   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78 ps=5.78
-xsquare_n     square    chain16   vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xsquare_p     square    chain32   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78 ps=5.78
+xsquare_n     square    chain32   vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * sclk is taken through a pass gate and sclkb through an inverter of the same delay
 xpass_p       sclk_pre  tie_low   square    vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58

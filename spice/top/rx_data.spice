@@ -15,8 +15,11 @@ xslicer_odd   inp vrefodd  sclkb odd_set  odd_clear  vdd vss slicer
 xlatch_even   even_set even_clear even_raw vdd vss sr_latch
 xlatch_odd    odd_set  odd_clear  odd      vdd vss sr_latch
 
-* even decision moved onto the falling edge of sclk
-xretime       even_raw sclkb even vdd vss dff
+* even decision held from the falling edge of sclk
+* A latch open while sclk is low, not a flip-flop on its falling edge, because
+* a 10 mV decision at ss reaches even_raw only 50 ps before that edge. The
+* latch passes it whenever it lands and holds it through the demux's edge.
+xretime       even_raw sclkb sclk even vdd vss latch
 
 cw_even_raw   even_raw vss 2f      $ about 20 um of met1
 cw_even       even     vss 4f      $ about 40 um of met2 to the first demux row

@@ -1,0 +1,137 @@
+# -----------------------------------------------------------------------------
+# test_lane.py    Tests of the lane bench's own measurements
+# -----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import lane          # noqa: E402
+import spicerun      # noqa: E402
+
+UI = 500e-12
+
+
+# -----------------------------------------------------------------------------
+# Crossings and tables
+# -----------------------------------------------------------------------------
+
+def test_crossings_of_a_ramp_are_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert np.allclose(spicerun.crossings(time, value, 0.25, True), [0.25, 2.25])
+    assert np.allclose(spicerun.crossings(time, value, 0.25, False), [1.75, 3.75])
+    assert np.allclose(spicerun.crossings(time, value, 0.25, True, after=1.0), [2.25])
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_table_reads_named_columns(tmp_path):
+    path = write(tmp_path / "t.txt", "time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    table = spicerun.read_table(path, ["a", "b"])
+    assert np.allclose(table["time"], [0, 1e-9])
+    assert np.allclose(table["b"], [2, 4])
+
+
+@pytest.mark.parametrize("text", [
+    "time v(a)\n0 1\n1 2\n",              # a column short
+    "time v(a) v(b)\n0 1 2\n1 x 4\n",     # text in a row
+    "time v(a) v(b)\n0 1 2\n1 3\n",       # a field short
+    "time v(a) v(b)\n0 1 2\n",            # one row only
+    "time v(a) v(b)\n0 1 2\n1 nan 4\n",   # not finite
+])
+def test_garbled_table_fails(tmp_path, text):
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.read_table(write(tmp_path / "t.txt", text), ["a", "b"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.read_table(tmp_path / "none.txt", ["a"])
+
+
+# -----------------------------------------------------------------------------
+# Driver levels and neighbour sources
+# -----------------------------------------------------------------------------
+
+def test_driver_levels_follow_the_taps():
+    bits = np.array([0, 0, 1, 1, 1, 0, 0])
+    # post only: the first bit after a change keeps the full level
+    levels = lane.driver_levels(bits, pre=0, post=4)
+    assert np.allclose(levels, [4, 4, 32, 28, 28, 0, 4] * np.ones(7) / 32)
+    # pre only: the bit before a change moves first
+    levels = lane.driver_levels(bits, pre=2, post=0)
+    assert np.allclose(levels, [2, 0, 30, 30, 32, 2, 2] * np.ones(7) / 32)
+
+
+def test_driver_levels_keep_the_mid_level_on_the_calibration_preset():
+    bits = np.ones(5, dtype=int)
+    assert np.allclose(lane.driver_levels(bits, pre=0, post=16), 0.5)
+
+
+def test_pwl_levels_ramps_between_changes():
+    text = lane.pwl_levels([0.0, 1e-9, 2e-9, 3e-9], [0.0, 1.0, 1.0, 0.0], 1e-10)
+    numbers = [float(field) for field in text[4:-1].split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    assert points == [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 1.0), (3e-9, 1.0), (3.1e-9, 0.0)]
+
+
+# -----------------------------------------------------------------------------
+# Deskew code
+# -----------------------------------------------------------------------------
+
+def table_of(delays):
+    return {code: (delay - 2e-12, delay + 2e-12) for code, delay in delays.items()}
+
+
+def test_deskew_code_lands_on_the_target_nearest_the_middle():
+    # 10 ps a code from 1.0 ns: the range 1.0 to 2.27 ns holds targets at
+    # 1.03, 1.53 and 2.03 ns for a phase of 80 ps and an aperture of 50 ps
+    table = table_of({code: 1.0e-9 + code * 10e-12 for code in (0, 32, 64, 96, 127)})
+    code, target = lane.choose_deskew(table, best_phase=80e-12, aperture=50e-12)
+    assert target == pytest.approx(1.53e-9)
+    assert code == 53
+
+
+def test_deskew_aperture_moves_the_code_the_other_way():
+    table = table_of({code: 1.0e-9 + code * 10e-12 for code in (0, 64, 127)})
+    early, _ = lane.choose_deskew(table, best_phase=80e-12, aperture=50e-12)
+    late, _ = lane.choose_deskew(table, best_phase=80e-12, aperture=100e-12)
+    assert late == early - 5
+
+
+def test_deskew_fails_on_a_falling_delay():
+    table = table_of({0: 1.5e-9, 64: 1.2e-9, 127: 1.9e-9})
+    with pytest.raises(spicerun.SpiceError):
+        lane.choose_deskew(table, best_phase=80e-12, aperture=50e-12)
+
+
+# -----------------------------------------------------------------------------
+# Received words and energy
+# -----------------------------------------------------------------------------
+
+def test_received_bits_are_read_in_word_order():
+    vdd = 1.8
+    time = np.linspace(0, 16e-9, 16001)
+    clock = np.where((time % 4e-9) < 2e-9, 0.0, vdd)
+    words = [[1, 0, 0, 0, 0, 0, 0, 1], [0, 1, 1, 0, 0, 1, 1, 0],
+             [1, 1, 1, 1, 0, 0, 0, 0], [0, 0, 0, 0, 1, 1, 1, 1]]
+    table = {"time": time, "clkword": clock}
+    for line in range(8):
+        table[f"q{line}"] = np.array([vdd * words[int(t // 4e-9) % 4][line] for t in time])
+    stream = lane.received_bits(table, vdd)
+    assert list(stream[:16]) == words[0] + words[1]
+
+
+def test_energy_of_a_known_current():
+    time = np.linspace(0, 10e-9, 101)
+    table = {"time": time, "supply_tx": np.full(101, 2e-3), "supply_rx": np.full(101, 1e-3)}
+    # 3 mA from 1.8 V is 5.4 mW, 2.7 pJ a 500 ps bit
+    energy = lane.energy_per_bit(table, 1.8, 2e-9, 8e-9)
+    assert energy == pytest.approx(2.7e-12, rel=1e-6)

@@ -21,3 +21,7 @@ At ss the transient stopped with "timestep too small" on a clock source node, al
 ## 5. Testbench control-script pitfalls
 
 In ngspice, a `<` inside a `let` expression is taken as input redirection, so comparisons inside `let` must use `lt` and `gt`. Vectors created after a transient belong to that run's plot and vanish from view after the next run, so the dff testbench declares every vector before the first run and destroys each run's plot once it is measured.
+
+## 6. Even retiming moved to a latch
+
+Failure 3 was closed by holding the even decision in a latch that is open while sclk is low, in place of the flip-flop on the falling edge. A late decision now passes as soon as it lands and is held through the demux's capturing edge. The demux timing testbench at ss with a 10 mV input then gave 0 errors in 128 bits, with margins of 334 ps on the even stream and 297 ps on the odd stream (run `signoff sim signoff/lane.toml demux_timing --corner ss`, schematic).

@@ -4,6 +4,8 @@
 
 The first driver bench showed every slice select at 0 V, so no slice was selected and the pad did not move. The decoder itself was correct. ngspice reads a node named `vdd` that stands beyond the hundredth node of an instance line as the parameter `vdd`, and the decoder's instance line carries 106 nodes with the supply as node 105. The decoder was therefore powered from a node named after the value of the parameter. The supply pin of tx_driver is named `vpwr` inside its own file, and the decoder bench names its supply net `supply`. The pin order of both subcircuits is unchanged. Any other deck that instantiates tap_decoder directly must avoid a supply net named `vdd` on that line.
 
+The segmented decoder (section 7) has 37 pins, so the supply is named `vdd` again in tx_driver and in the decoder bench.
+
 ## 2. Unequal slice rise and fall delays
 
 The first slice (tri-state devices 4/2 um, output inverter 16/4 um) had a rising delay of 102 ps and a falling delay of 170 ps at tt, which would have shown up as duty-cycle error at the pad. The two-high PMOS stack of the tri-state was too weak for the gate load of the output inverter, whose switching threshold sat high because of its 4:1 ratio. The tri-state devices were widened to 6.5/2.2 um and the output NMOS to 6 um, which leaves 120 ps and 132 ps at tt and 169 ps and 167 ps at ss.
@@ -23,3 +25,7 @@ A termination of 128 leg resistors in parallel gives exactly 4.0 against the 32 
 ## 6. Tap skew read at the pad
 
 The driver bench compares the pad crossings of single-stream steps and reads 5.7 ps at tt and 9.5 ps at ss, against a few picoseconds wanted. Main against post agrees within 3 ps at both corners. The rest is pre against post, and it appears to come from the crossing level rather than from the slices. The pad still moves by about 2 mV in the 2 ns after a code change, and on a 4-slice step of about 50 mV that error moves the crossing by several picoseconds. A measurement at the slice outputs, which swing rail to rail and share one load, avoids this and gave about 3 ps at tt in a separate run with a lumped line. It has not yet replaced the pad reading in the bench.
+
+## 7. Segment multiplier lost inside the kit devices
+
+The driver was segmented to cut its size: every group of half-slices that always shares its selects became one tx_slice instance with `m` set to the group size (segments of 1, 2, 4, 8 and 1 slices for post, 1, 2 and 1 for pre, and 12 for main only), and each decoder gate carries the `m` of the segment it drives. The first run at tt gave a driver resistance of 444 ohm, a ratio of 4.44 and a swing of 312 mV. ngspice passes an instance multiplier down into a kit device, which is itself a subcircuit, only when that kit subcircuit is called with `m` somewhere in the deck. The bench called res_high_po with `m` (in rx_term) but never the MOSFETs, so each segment had m leg resistors behind a single output inverter. A small deck showed the same for an inverter alone: with `m=4` it drove a 25 ohm load exactly as one inverter did, until any line in the deck called the PMOS subcircuit with `m`. Every kit device in tx_slice and tap_decoder now carries `m=1`, which makes the cells independent of what else is in the deck. A tx_slice with `m=4` then matches four separate slices to within a nanovolt over a full transition, and the driver is back at 399.9 ohm and a ratio of 4.00 at tt.
