@@ -48,7 +48,10 @@ slow-%:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: build unit blocks signoff
+# Block benches run four at a time, one ngspice thread each
+test: build unit
+	$(MAKE) -j4 blocks
+	$(MAKE) signoff
 
 # -----------------------------------------------------------------------------
 # Lane at typical

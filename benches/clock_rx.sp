@@ -33,22 +33,22 @@ xdut      pad       clk     rx_supply vss clock_rx
 cw_spine  clk       vss     128f    $ about 800 um of met3 past 16 bits
 
 * first deskew stage of each of the 16 bits, codes at zero
-xload1    clk load1  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload2    clk load2  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload3    clk load3  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload4    clk load4  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload5    clk load5  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload6    clk load6  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload7    clk load7  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload8    clk load8  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload9    clk load9  vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload10   clk load10 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload11   clk load11 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload12   clk load12 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload13   clk load13 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload14   clk load14 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload15   clk load15 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
-xload16   clk load16 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss supply vss deskew_stage
+xload1    clk load1   vss vss vss vss supply vss deskew_stage
+xload2    clk load2   vss vss vss vss supply vss deskew_stage
+xload3    clk load3   vss vss vss vss supply vss deskew_stage
+xload4    clk load4   vss vss vss vss supply vss deskew_stage
+xload5    clk load5   vss vss vss vss supply vss deskew_stage
+xload6    clk load6   vss vss vss vss supply vss deskew_stage
+xload7    clk load7   vss vss vss vss supply vss deskew_stage
+xload8    clk load8   vss vss vss vss supply vss deskew_stage
+xload9    clk load9   vss vss vss vss supply vss deskew_stage
+xload10   clk load10  vss vss vss vss supply vss deskew_stage
+xload11   clk load11  vss vss vss vss supply vss deskew_stage
+xload12   clk load12  vss vss vss vss supply vss deskew_stage
+xload13   clk load13  vss vss vss vss supply vss deskew_stage
+xload14   clk load14  vss vss vss vss supply vss deskew_stage
+xload15   clk load15  vss vss vss vss supply vss deskew_stage
+xload16   clk load16  vss vss vss vss supply vss deskew_stage
 
 * -----------------------------------------------------------------------------
 * Measurements

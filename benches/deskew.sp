@@ -5,7 +5,7 @@ deskew.sp    pad to slicer clock delay at every deskew code
 * Code k is held from start + k*window to start + (k+1)*window, and code 0
 * from time zero. Each step switches one unit, so the edges read for code k
 * are the first pair that passes the newly switched stage after the switch.
-.param start  = 4n
+.param start  = 40n
 .param window = 2n
 
 * -----------------------------------------------------------------------------
@@ -183,14 +183,14 @@ xrxclk    pad
 + sclk sclkb supply vss rx_clock
 
 * sclk and sclkb loads as in rx_data: a slicer on each, the first divider on
-* sclk and the even retiming flip-flop on sclkb. The slicers see a fixed 30 mV
+* sclk and the even retiming latch on both. The slicers see a fixed 30 mV
 * input, so they switch every cycle.
 vinp      inp     vss     0.20
 vref      vref    vss     0.17
 xeven     inp     vref    sclk    even_set even_clear supply vss slicer
 xodd      inp     vref    sclkb   odd_set  odd_clear  supply vss slicer
 xdivider  sclk    vss     c500    c500b    supply vss div2
-xretime   vss     sclkb   retimed supply   vss     dff
+xretime   vss     sclkb   sclk    retimed  supply vss latch
 
 * -----------------------------------------------------------------------------
 * Code sweep
@@ -213,7 +213,7 @@ save v(supply) v(pad) v(sclk) v(sclkb) v(xrxclk.clk)
 
 let codes  = 128
 let stages = 32
-let start  = 4e-9
+let start  = 40e-9
 let window = 2e-9
 let period = 1e-9
 let settle = 200p
@@ -240,7 +240,7 @@ let mid = (pad_max + pad_min) / 2
 * Edges of every code
 * -----------------------------------------------------------------------------
 
-* Code 0 is traced from the third pad edge. For code k the first edge is the
+* Code 0 is traced from a pad edge 36 ns in, once the receiver has settled. For code k the first edge is the
 * first crossing of the newly loaded stage's output after the switch has
 * settled, and it is followed node by node to sclk. Nodes four stages apart
 * keep each segment shorter than half a period.
@@ -251,8 +251,9 @@ let k = 0
 while k < codes
   let window_end = start + (k + 1) * window
   if k = 0
+    let trace_from = start - 3.9e-9
     let t_trace = -1
-    meas tran t_trace when v(pad)=$&mid rise=1 td=2.1e-9
+    meas tran t_trace when v(pad)=$&mid rise=1 td=$&trace_from
     if t_trace < 0
       echo "ERROR: no pad crossing at code 0"
       quit 1
@@ -284,16 +285,20 @@ while k < codes
     let node = node + 4
   end
 
-  * first and second sclk crossings, and sclkb beside each
+  * First and second sclk crossings, and sclkb beside each. A search starts
+  * 100 ps past the last crossing on the same node, since a search from the
+  * crossing itself can return it again.
   let t_one = -1
   let t_two = -1
   let t_bone = -1
   let t_btwo = -1
   meas tran t_one when v(sclk)=$&half cross=1 td=$&t_last
-  meas tran t_two when v(sclk)=$&half cross=1 td=$&t_one
+  let read_from = t_one + 100p
+  meas tran t_two when v(sclk)=$&half cross=1 td=$&read_from
   let read_from = t_one - 250p
   meas tran t_bone when v(sclkb)=$&half cross=1 td=$&read_from
-  meas tran t_btwo when v(sclkb)=$&half cross=1 td=$&t_bone
+  let read_from = t_bone + 100p
+  meas tran t_btwo when v(sclkb)=$&half cross=1 td=$&read_from
   if t_one < 0 or t_two < 0 or t_bone < 0 or t_btwo < 0
     echo "ERROR: slicer clock edge missing, code $&k"
     quit 1

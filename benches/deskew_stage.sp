@@ -1,4 +1,4 @@
-deskew_stage.sp    delay of a twin deskew stage pair at every code
+deskew_stage.sp    delay of a deskew stage pair at every code
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -16,14 +16,13 @@ vss       vss     0       0
 vclock    source  vss     pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
 rsource   source  drive   1k
 
-xshape    drive   a
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ supply vss deskew_stage
+xshape    drive   a       vss vss vss vss supply vss deskew_stage
 
 * -----------------------------------------------------------------------------
-* Twin pair on shared code lines, and the next stage as load
+* Stage pair and the next stage as load
 * -----------------------------------------------------------------------------
 
+* Consecutive codes alternate between the two stages, as in the chain.
 vcode0    code0   vss     0
 vcode1    code1   vss     0
 vcode2    code2   vss     0
@@ -32,27 +31,10 @@ vcode4    code4   vss     0
 vcode5    code5   vss     0
 vcode6    code6   vss     0
 vcode7    code7   vss     0
-vcode8    code8   vss     0
-vcode9    code9   vss     0
-vcode10   code10  vss     0
-vcode11   code11  vss     0
-vcode12   code12  vss     0
-vcode13   code13  vss     0
-vcode14   code14  vss     0
-vcode15   code15  vss     0
 
-xfirst    a       b
-+ code0 code1 code2  code3  code4  code5  code6  code7
-+ code8 code9 code10 code11 code12 code13 code14 code15
-+ supply vss deskew_stage
-xsecond   b       c
-+ code0 code1 code2  code3  code4  code5  code6  code7
-+ code8 code9 code10 code11 code12 code13 code14 code15
-+ supply vss deskew_stage
-
-xnext     c       d
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ supply vss deskew_stage
+xfirst    a       b       code0 code2 code4 code6 supply vss deskew_stage
+xsecond   b       c       code1 code3 code5 code7 supply vss deskew_stage
+xnext     c       d       vss   vss   vss   vss   supply vss deskew_stage
 
 * -----------------------------------------------------------------------------
 * Code sweep
@@ -62,7 +44,7 @@ xnext     c       d
 set num_threads=1
 option noinit
 
-let codes = 17
+let codes = 9
 let rise  = vector(codes)
 let fall  = vector(codes)
 
@@ -110,13 +92,27 @@ end
 * Figures
 * -----------------------------------------------------------------------------
 
+* The rising and falling shares of a unit differ, and they cancel over each
+* pair of codes, so the edge mismatch is read on even codes only.
 let last     = codes - 1
 let steps    = vector(last)
-let mismatch = vector(last)
+let pairs    = last / 2
+let mismatch = vector(pairs)
 let j = 0
 while j < last
-  let steps[j]    = rise[j+1] - rise[j]
-  let mismatch[j] = abs((rise[j+1] - rise[j]) - (fall[j+1] - fall[j]))
+  let steps[j] = rise[j+1] - rise[j]
+  let j = j + 1
+end
+let j = 0
+while j < pairs
+  let mismatch[j] = abs((rise[2*j+2] - rise[2*j]) - (fall[2*j+2] - fall[2*j]))
+  let j = j + 1
+end
+
+let unit_shift = vector(last)
+let j = 0
+while j < last
+  let unit_shift[j] = abs((rise[j+1] - fall[j+1]) - (rise[j] - fall[j]))
   let j = j + 1
 end
 
@@ -125,6 +121,7 @@ let pair_range_ps    = rise[last] - rise[0]
 let pair_step_ps     = vecmax(steps)
 let pair_min_step_ps = vecmin(steps)
 let edge_mismatch_ps = vecmax(mismatch)
+let unit_shift_ps    = vecmax(unit_shift)
 let duty_shift_ps    = abs((rise[last] - fall[last]) - (rise[0] - fall[0]))
 
 echo "pair_delay_ps = $&pair_delay_ps"
@@ -132,6 +129,7 @@ echo "pair_range_ps = $&pair_range_ps"
 echo "pair_step_ps = $&pair_step_ps"
 echo "pair_min_step_ps = $&pair_min_step_ps"
 echo "edge_mismatch_ps = $&edge_mismatch_ps"
+echo "unit_shift_ps = $&unit_shift_ps"
 echo "duty_shift_ps = $&duty_shift_ps"
 quit 0
 .endc

@@ -197,9 +197,9 @@ meas tran slice_fall trig v(xdrv.xseg8.leg) val=$&leg80 fall=1 td=46.9n targ v(x
 * -----------------------------------------------------------------------------
 
 * Each stream is timed from its input to the output node of a slice that it
-* drives. The pad is not used here because after a code change it still
-* creeps by a few millivolts, which on a 4-slice step moves a crossing by
-* several picoseconds.
+* drives. The pad is not used because it still creeps on the slow tail of the
+* line after the previous large step, by about 1 mV per 0.5 ns at ss when the
+* pre step starts, which moves the crossing of a 4-slice step by several ps.
 meas tran main16_rise trig v(main) val=$&half rise=1 td=50.9n targ v(xdrv.xseg8.leg) val=$&half rise=1 td=50.9n
 meas tran main16_fall trig v(main) val=$&half fall=1 td=52.4n targ v(xdrv.xseg8.leg) val=$&half fall=1 td=52.4n
 meas tran post16_rise trig v(postb) val=$&half rise=1 td=53.9n targ v(xdrv.xseg3.leg) val=$&half rise=1 td=53.9n
@@ -213,7 +213,8 @@ meas tran post4_fall trig v(postb) val=$&half fall=1 td=63.4n targ v(xdrv.xseg2.
 * Pad delay
 * -----------------------------------------------------------------------------
 
-* Main step at post 16, a 16-slice step that settles well within the windows
+* Main step at post 16. The pad is still settling by about 1 mV in the second
+* window, which on this 220 mV step moves the crossing by about 1 ps.
 meas tran pad_rise_before avg v(txpad) from=50.4n to=50.95n
 meas tran pad_rise_after avg v(txpad) from=51.9n to=52.45n
 let crossing = 0.5*(pad_rise_before + pad_rise_after)

@@ -35,7 +35,9 @@ SLICES = 32
 WARMUP_WORDS = 5          # 40 bits before anything is counted
 PRBS_WORDS = 17           # 136 bits of PRBS7 after the warm-up
 TAIL_WORDS = 3            # pipeline flush at the end
-COST_WORDS = 3            # 24-bit run that measures CPU seconds a bit
+# The clock receiver starts from the operating point, not its running
+# bias, and takes some 30 ns to settle; words read before are not compared.
+RECEIVER_READY = 45e-9
 CLOCK_PERIOD = 1e-9
 
 
@@ -166,7 +168,12 @@ xpkg_rxn   0         vss_rx  package_supply
 STEP_LAUNCH = {"victim": 1e-9, "a": 7e-9, "b": 13e-9}
 STEP_LENGTH = 6e-9
 STEP_EDGE = 50e-12
-SIMULATOR = ".option klu"
+# Gear integration takes a third of the Newton iterations that the
+# trapezoidal rule needs on the TSPC dividers and latches.
+SIMULATOR = ".option klu method=gear"
+# The pad diodes' series resistance of under a nanoohm stalls Gear on the
+# quiet line of the step deck, which keeps the trapezoidal rule.
+SIMULATOR_STEP = ".option klu"
 
 
 def slicer_front(pad, supply, ground):
@@ -215,14 +222,14 @@ xaggr_b   source_b padb vdd_tx vss_tx bench_aggressor
 xchannel  pada padv padb fara farv farb channel3
 {FAR_END}
 {slicer_front('farv', 'vdd_rx', 'vss_rx').format(vref=f'{0.0944 * vdd:.4f}')}
-{SIMULATOR}
+{SIMULATOR_STEP}
 .tran 5p {STEP_LAUNCH['b'] + STEP_LENGTH:.4e}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata step.txt v(farv) v(main) v(xdriver.xslice20.leg)
+wrdata step.txt v(farv) v(main) v(xdriver.xseg8.leg)
 .endc
 """
     return corner.deck(f"step responses of the data group, {corner.name}", body, ASSEMBLIES)
@@ -311,9 +318,9 @@ def step_responses(corner, edge):
 # -----------------------------------------------------------------------------
 
 CLOCK_START = 0.5e-9
-TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
-TABLE_WINDOW = 3e-9
-TABLE_SETTLE = 4e-9
+TABLE_CODES = (0, 32, 64, 96, 127)
+TABLE_WINDOW = 5e-9
+TABLE_SETTLE = 30e-9
 
 
 def clock_group(driver_input, supply_tx="vdd_tx", ground_tx="vss_tx"):
@@ -357,29 +364,41 @@ def code_windows(codes, first, window):
     return "\n".join(lines)
 
 
-def clock_table(corner, mid_level, bias_ic):
-    """Delay from the clock driver's input to the slicer clocks at TABLE_CODES.
+def clock_table(corner, mid_level, pad_edge):
+    """Delay from the clock pad's mid crossing to the slicer clocks.
 
-    One run steps the deskew code every TABLE_WINDOW; the delay of each code
-    is read on the last edges of its window. Returns {code: (rise, fall)},
-    each delay in s and known modulo one clock period, unwrapped along the
-    codes so that it grows with the code.
+    The pad is driven as the line drives it: a source behind the driver's
+    and line's 432 ohm, with the far end's edge (PAD_EDGE, 0 to 100 %),
+    resting at the mid level for the operating point so that the clock
+    receiver starts at its settled bias. One run steps the deskew code
+    through TABLE_CODES; the delay of each code is read on the last edges
+    of its window. Returns {code: (rise, fall)} in s, known modulo one
+    clock period and unwrapped along the codes so that it grows with them.
     """
     vdd = corner.vdd
+    high = 2 * mid_level * 532 / 100
+    points = [(0.0, high / 2), (CLOCK_START, high / 2), (CLOCK_START + pad_edge / 2, 0.0)]
+    edge_time = CLOCK_START + 0.5e-9
     stop = TABLE_SETTLE + len(TABLE_CODES) * TABLE_WINDOW
+    level = 0.0
+    while edge_time < stop:
+        points.append((edge_time, level))
+        level = high - level
+        points.append((edge_time + pad_edge, level))
+        edge_time += 0.5e-9
+    source = " ".join(f"{t:.5e} {v:.5f}" for t, v in points)
     ports = " ".join(f"t{line}" for line in range(127))
     body = f"""
-{SUPPLIES}
-vclock_in clock_in 0 pulse(0 {vdd} {CLOCK_START:.4e} 50p 50p 450p 1n)
-xclockbuf clock_in clkline vdd_b 0 bench_buffer
-{clock_group('clkline')}
-xpadfc    farc vdd_rx vss_rx pad_esd
-xtermc    farc vss_rx rx_term
+vsupply   vdd_rx 0 {vdd}
+vclock    source 0 pwl({source})
+xdriver   source line 0 sky130_fd_pr__res_high_po w=0.35 l=11.7 m=32
+rline     line farc 32
+xpadfc    farc vdd_rx 0 pad_esd
+xtermc    farc 0 rx_term
 xrxclock  farc {ports}
-+ sclk sclkb vdd_rx vss_rx rx_clock
++ sclk sclkb vdd_rx 0 rx_clock
 {code_windows(TABLE_CODES, TABLE_SETTLE - TABLE_WINDOW, TABLE_WINDOW)}
-{clock_loads('vdd_rx', 'vss_rx').format(mid=f'{mid_level:.4f}')}
-{bias_ic}
+{clock_loads('vdd_rx', '0').format(mid=f'{mid_level:.4f}')}
 {SIMULATOR}
 .tran 5p {stop:.4e}
 .control
@@ -387,16 +406,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata clock.txt v(clkline) v(sclk) v(sclkb)
+wrdata clock.txt v(farc) v(sclk) v(sclkb)
 .endc
 """
     folder = corner.folder / "clock"
     spicerun.run(corner.deck(f"clock path delay table, {corner.name}", body, ASSEMBLIES),
                  folder, "clock", outputs=("clock.txt",))
-    table = spicerun.read_table(folder / "clock.txt", ["clkline", "sclk", "sclkb"])
+    table = spicerun.read_table(folder / "clock.txt", ["farc", "sclk", "sclkb"])
     half = vdd / 2
-    launch_rise = spicerun.crossings(table["time"], table["clkline"], half, True)
-    launch_fall = spicerun.crossings(table["time"], table["clkline"], half, False)
+    after = CLOCK_START + 0.1e-9
+    launch_rise = spicerun.crossings(table["time"], table["farc"], mid_level, True, after)
+    launch_fall = spicerun.crossings(table["time"], table["farc"], mid_level, False, after)
     sclk = spicerun.crossings(table["time"], table["sclk"], half, True)
     sclkb = spicerun.crossings(table["time"], table["sclkb"], half, True)
 
@@ -406,6 +426,8 @@ wrdata clock.txt v(clkline) v(sclk) v(sclkb)
             raise SpiceError("clock: no slicer clock edge in a code window")
         edge = edges[-1]
         earlier = launches[launches < edge]
+        if not len(earlier):
+            raise SpiceError("clock: no pad edge before a slicer clock edge")
         return (edge - earlier[-1]) % CLOCK_PERIOD
 
     result = {}
@@ -615,42 +637,16 @@ def stimulus(budget_result):
             "worst": (worst_start, worst_stop)}
 
 
-def receiver_trip(corner, mid_level):
-    """Self-bias of the clock receiver's first inverter, from its operating point.
-
-    The coupling capacitor runs with its input node at this trip point when
-    the pad sits at its mid level, so a deck that starts with the pad low or
-    high sets that node to trip - mid or trip + mid and needs no 200 ns of
-    bias start-up.
-    """
-    body = f"""
-vsupply   vdd_rx 0 {corner.vdd}
-vlevel    level  0 {2 * mid_level:.5f}
-rline     level  pad 81
-xreceiver pad clk vdd_rx 0 clock_rx
-cload     clk 0 100f
-{SIMULATOR}
-.op
-.control
-set num_threads=1
-run
-let trip = v(xreceiver.in)
-echo "receiver_trip $&trip"
-.endc
-"""
-    folder = corner.folder / "trip"
-    text = spicerun.run(corner.deck(f"clock receiver bias, {corner.name}", body), folder,
-                        "trip")
-    for line in text.splitlines():
-        if line.startswith("receiver_trip"):
-            return float(line.split()[1])
-    raise SpiceError("trip: the receiver's bias was not printed")
-
-
-def bias_ic(node, trip, mid_level, pad_high):
-    """The .ic line that starts the receiver at its settled bias."""
-    level = trip + (mid_level if pad_high else -mid_level)
-    return f".ic v({node})={level:.4f}"
+def far_edge(step_file, mid_level):
+    """The victim's far-end step: its mid crossing after launch and 0-100 % ramp."""
+    data = np.loadtxt(step_file, comments="#")
+    time_axis, victim = data[:, 0], data[:, 1]
+    settled = 2 * mid_level
+    marks = [spicerun.crossings(time_axis, victim, share * settled)
+             for share in (0.2, 0.5, 0.8)]
+    if not all(len(mark) for mark in marks):
+        raise SpiceError("step: the victim's far end never crossed its mid level")
+    return marks[1][0], (marks[2][0] - marks[0][0]) / 0.6
 
 
 def choose_deskew(table, best_phase, aperture):
@@ -828,7 +824,6 @@ cq4 q4 0 5f
 cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
-{plan['bias_ic']}
 {SIMULATOR}
 .tran 5p {stop:.5e}
 .control
@@ -853,13 +848,13 @@ def run_lane(corner, plan, stop, name):
     return spicerun.read_table(folder / "lane.txt", LANE_VECTORS), cpu
 
 
-def received_bits(table, vdd):
+def received_bits(table, vdd, after=0.0):
     """The demux's words, read at each rising edge of the word clock.
 
     q0..q7 change just after the word clock's falling edge, so the rising
     edge reads them in the middle of their word. q0 holds the earliest bit.
     """
-    falls = spicerun.crossings(table["time"], table["clkword"], vdd / 2, True)
+    falls = spicerun.crossings(table["time"], table["clkword"], vdd / 2, True, after)
     stream = []
     for edge in falls:
         for index in RECEIVED_ORDER:
@@ -897,13 +892,14 @@ def main():
     pre, post = result["pre"], result["post"]
     mid_level = result["mid_level_v"]
 
-    log("clock receiver bias and slicer sampling instant")
-    trip = receiver_trip(corner, mid_level)
+    log("slicer sampling instant")
     aperture = slicer_aperture(corner, mid_level)
 
     log("deskew code from the clock path's delay table")
-    delays = clock_table(corner, mid_level,
-                         bias_ic("xrxclock.xreceiver.in", trip, mid_level, False))
+    line_delay, pad_edge = far_edge(step_file, mid_level)
+    receive = clock_table(corner, mid_level, pad_edge)
+    delays = {code: (line_delay + rise, line_delay + fall)
+              for code, (rise, fall) in receive.items()}
     deskew, target = choose_deskew(delays, result["best_phase_s"], aperture)
 
     log("Vref codes from the slicer trim on the calibration level")
@@ -917,23 +913,17 @@ def main():
 
     plan = {"stimulus": stim, "pre": pre, "post": post, "slice_ramp": slice_ramp,
             "driver_delay": driver_delay, "bit_start": bit_start, "launches": launches,
-            "code_even": code_even, "code_odd": code_odd, "deskew": deskew,
-            "bias_ic": bias_ic("xrx.xclock.xreceiver.in", trip, mid_level, True)}
+            "code_even": code_even, "code_odd": code_odd, "deskew": deskew}
 
-    log("cost on a short run")
-    cost_stop = bit_start + 8 * COST_WORDS * UI
-    _, cost_cpu = run_lane(corner, plan, cost_stop, "lane_cost")
-    cost_per_bit = cost_cpu / (cost_stop / UI)
-
-    log(f"whole lane, {len(stim['victim'])} bits, about {cost_per_bit:.2f} CPU s a bit")
+    log(f"whole lane, {len(stim['victim'])} bits")
     stop = bit_start + (len(stim["victim"]) + 8 * 4) * UI
-    table, _ = run_lane(corner, plan, stop, "lane_full")
+    table, cpu = run_lane(corner, plan, stop, "lane_full")
+    cost_per_bit = cpu / (stop / UI)
 
     # bits
     sent = stim["victim"]
-    received = received_bits(table, corner.vdd)
-    skip_words = WARMUP_WORDS
-    comparison = bitlib.compare(sent, received[8 * skip_words:], min_bits=127)
+    received = received_bits(table, corner.vdd, after=RECEIVER_READY)
+    comparison = bitlib.compare(sent, received, min_bits=127)
 
     # eye at the slicer input, over the counted bits
     counted = np.zeros(len(sent), dtype=bool)

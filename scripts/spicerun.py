@@ -6,6 +6,7 @@
 import os
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ class SpiceError(RuntimeError):
 
 
 # Lines of an ngspice log that void a run
-FATAL_MARKERS = ("error:", "simulation interrupted", "timestep too small",
+FATAL_MARKERS = ("timestep too small", "error:", "simulation interrupted",
                  "no such vector", "singular matrix", "aborted")
 
 
@@ -31,7 +32,22 @@ def run(deck_text, folder, name, timeout_s=3600, outputs=()):
 
     Raises SpiceError when ngspice exits non-zero, when the log holds an
     error, or when one of the expected output files is missing or empty.
+    A Gear run that stops on a time step too small is run once more with
+    the trapezoidal rule, and the retry is reported on stderr.
     """
+    try:
+        return run_once(deck_text, folder, name, timeout_s, outputs)
+    except SpiceError as error:
+        if "method=gear" not in deck_text or "timestep too small" not in str(error).lower():
+            raise
+        print(f"spicerun: {name}: {error}; running again with the trapezoidal rule",
+              file=sys.stderr, flush=True)
+        return run_once(deck_text.replace("method=gear", "method=trap"), folder, name,
+                        timeout_s, outputs)
+
+
+def run_once(deck_text, folder, name, timeout_s, outputs):
+    """One batch run of run()."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"

@@ -35,8 +35,9 @@ xbuf_p    buf   gain  vdd   vdd   sky130_fd_pr__pfet_01v8 w=6    l=0.15 nf=1 ad=
 xbuf_n    buf   gain  vss   vss   sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1 ad=0.87   as=0.87  pd=6.58  ps=6.58
 
 * Spine driver for about 130 fF of wire and 16 stage inputs. Its p to n ratio
-* is trimmed so that the first chain pair sees a 50 % clock at tt.
-xdrv_p    clk   buf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=17.5 l=0.15 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+* is trimmed on the settled clock, about 30 ns after start, for the slicer
+* clocks' duty cycle over the corners.
+xdrv_p    clk   buf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=17.8 l=0.15 nf=2 ad=2.581  as=5.162 pd=18.38 ps=36.76
 xdrv_n    clk   buf   vss   vss   sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2 ad=1.16   as=2.32  pd=8.58  ps=17.16
 
 .ends clock_rx

@@ -8,8 +8,8 @@
 * Inverter
 * -----------------------------------------------------------------------------
 
-* p to n of 2 keeps the trip point near vdd/2
-xp      out   in     vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* p to n of 2.5 keeps the duty-cycle drift along the chain small at every corner
+xp      out   in     vdd   vdd   sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 nf=1 ad=0.725  as=0.725  pd=5.58  ps=5.58
 xn      out   in     vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * -----------------------------------------------------------------------------

@@ -6,7 +6,8 @@
 * Gates
 * -----------------------------------------------------------------------------
 
-* Minimum size, the codes are static
+* Minimum size, the codes are static. Every kit device carries m=1 so that
+* ngspice passes a gate instance's m down into it.
 
 .subckt tap_decoder_inv a y vdd vss
 xp       y     a     vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1

@@ -4,6 +4,10 @@
 
 .subckt tx_slice main preb postb selmain selpre selpost pad vdd vss
 
+* Every kit device carries m=1. tx_driver instantiates this cell with m, and
+* ngspice passes that m into a kit device only if the device's own subcircuit
+* is called with m somewhere in the deck.
+
 * -----------------------------------------------------------------------------
 * Select complements
 * -----------------------------------------------------------------------------

@@ -23,10 +23,13 @@ xreceiver     pad  clk  vdd  vss  clock_rx
 * at the far end, where this bit is placed.
 cw_spine      clk  vss  128f      $ about 800 um of met3 past 16 bits
 
-* The other 15 bits' first stages, with their codes at zero, are one instance
-* with m=15. ngspice multiplies every device inside the instance by m, which
-* equals 15 parallel instances on the same nodes.
-xneighbours  clk      neighbours tie_low tie_low tie_low tie_low vdd vss deskew_stage m=15
+* The other 15 bits' first stages load the spine with their inverter inputs.
+* They are drawn here as one inverter of 15 single-finger devices, each sized
+* as the deskew_stage inverter. A deskew_stage instance with m=15 is not used
+* because ngspice ignores m on it with this kit: it gave the same delay as one
+* stage, 26 ps less than 15 separate instances.
+xneighbours_p neighbours clk       vdd       vdd sky130_fd_pr__pfet_01v8 w=37.5 l=0.15 nf=15 ad=10.875 as=10.875 pd=83.7 ps=83.7
+xneighbours_n neighbours clk       vss       vss sky130_fd_pr__nfet_01v8 w=15   l=0.15 nf=15 ad=4.35   as=4.35   pd=38.7 ps=38.7
 
 * -----------------------------------------------------------------------------
 * Tie cell
@@ -80,10 +83,11 @@ xstage31     chain31  chain32  t31      t63      t95      tie_low  vdd vss deske
 * Slicer clocks
 * -----------------------------------------------------------------------------
 
-* The chain's last edges slow down as the code rises, so they are squared up
-* once before the split.
-xsquare_p     square    chain32   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78 ps=5.78
-xsquare_n     square    chain32   vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* The squaring inverter drives the pass gate and the split inverter with fast
+* edges. At 2.6/1 its slow edges moved the duty cycle by +12 ps at ss and by
+* -8 ps at ff.
+xsquare_p     square    chain32   vdd       vdd sky130_fd_pr__pfet_01v8 w=5.2  l=0.15 nf=1 ad=1.508  as=1.508  pd=10.98 ps=10.98
+xsquare_n     square    chain32   vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * sclk is taken through a pass gate and sclkb through an inverter of the same delay
 xpass_p       sclk_pre  tie_low   square    vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
@@ -93,10 +97,11 @@ xsplit_n      sclkb_pre square    vss       vss sky130_fd_pr__nfet_01v8 w=1    l
 
 * Each output drives one slicer and a divider or flip-flop clock, about 25 fF.
 * The p widths differ because the pass gate and the inverter distort the duty
-* cycle differently, and each output is trimmed to half a period at tt.
+* cycle differently. They are trimmed on the settled clock at code 0 to put
+* both outputs within 10 ps of half a period at tt, ss and ff.
 xsclk_p       sclk      sclk_pre  vdd       vdd sky130_fd_pr__pfet_01v8 w=5.5  l=0.15 nf=1 ad=1.595  as=1.595  pd=11.58 ps=11.58
 xsclk_n       sclk      sclk_pre  vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
-xsclkb_p      sclkb     sclkb_pre vdd       vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.15 nf=1 ad=1.305  as=1.305  pd=9.58 ps=9.58
+xsclkb_p      sclkb     sclkb_pre vdd       vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
 xsclkb_n      sclkb     sclkb_pre vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * weak cross-coupled pair that pulls the two crossings together

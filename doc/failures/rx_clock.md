@@ -21,3 +21,43 @@ With a 20 ps time step the delay at code 0 at ff came out 14 ps longer than with
 ## 5. Crossing skew at ss
 
 The pass gate and the inverter of the splitter track differently with process. At ss the crossing skew between sclk and sclkb is about 22 ps against a few ps at tt and about 6 ps at ff. This is not yet fixed.
+
+## 6. Simulation cost of the transmission-gate chain
+
+The chain of item 3 held 16 stages of sixteen transmission-gate units (about 98 transistors a stage), and the spine carried 15 more such stages as loads, about 3,000 transistors in all. The deskew bench took about an hour a corner, and the lane, which runs this chain with every other block, could not afford it. The chain is now 32 stages of four two-transistor units, 127 units for t0 to t126,. The clock path is now 346 transistors. The deskew bench steps all 128 codes inside one transient with a 5 ps maximum time step. Each code line rises 2 ns after the one before, and each code is read on the first pair of edges that passes the newly loaded stage after its switch, so the bench runs in five to ten minutes a corner.
+
+## 7. Series-switch unit in the spread chain
+
+The first unit of the reworked chain was again an NMOS switch in series with an NMOS gate capacitor. In a chain of unloaded stages one unit of 2.5 x 0.7 um delayed the rising output of its stage by 13.5 ps and the falling output by 4.9 ps at tt. Code lines that alternate between odd and even stages cancel this over each pair of codes, but every odd code carried the whole difference, and in the chain the delay steps alternated between 2.3 and 16 ps while the duty-cycle error stepped between 10 and 26 ps.
+
+The unit is now a PMOS gate on the stage output whose source, drain and well form a node that the NMOS switch grounds. With the well at vss the gate stays in accumulation over the whole swing, so the capacitance is close to linear. One unit of 1 x 0.5 um then moves the rising and falling edges by 10.9 and 10.6 ps at tt, 11.0 and 13.7 ps at ss, and 10.4 and 8.5 ps at ff. Each unit needs its own small n-well, and its well-to-substrate capacitance stays on the node when the switch is off. That residual is not in the schematic and must be checked once the cell is drawn.
+
+## 8. Receiver duty cycle not settled in the deskew bench
+
+The deskew bench read code 0 about 2 ns after the clock started. The clock at the spine then still moved by about 1 ps a cycle, from +3 ps to +12 ps of duty-cycle error at tt over the first 30 ns, while the receiver input settled to its running bias through the 50 kohm feedback resistor. The spine driver had been trimmed on that unsettled clock, and the drift also read as a duty-cycle error that grew with the code. The bench now holds code 0 for the first 42 ns and traces it 36 ns in, and the spine driver's PMOS was reduced from 17.5 to 16.2 um.
+
+## 9. Slicer clock duty cycle over the corners
+
+With the chain fixed, the squaring inverter (2.6/1) still drove the pass gate and the split inverter with slow edges. Its share of the duty-cycle error was +12 ps at ss and -8 ps at ff, and at ff sclk came out 24 ps long and sclkb 20 ps short at code 0. The squaring inverter is now 5.2/2, the chain inverters are 2.5/1, and the sclkb driver's PMOS is 4 um. On the settled clock at code 0 this gives the duty-cycle errors in the table below.
+
+| corner | sclk (ps) | sclkb (ps) | crossing skew (ps) |
+|---|---|---|---|
+| tt | +4.0 | -4.4 | 3.4 |
+| ss | +0.8 | +7.9 | 6.8 |
+| ff | +6.0 | -9.2 | 6.5 |
+
+The chain itself also moves the duty cycle by a fixed amount per stage, about -0.25 ps a stage at tt and ss and +0.15 ps at ff with 2/1 inverters. Its cause was not established. It is absorbed in the trim above, but a longer chain would need it addressed.
+
+## 10. Neighbour stages with m=15 left out of the spine load
+
+The other 15 bits' first stages were one deskew_stage instance with m=15. A code 0 run with that instance gave the same pad to sclk delay as a single stage (354.6 ps modulo the period at tt), while 15 separate instances gave 380.9 ps, so ngspice ignored m on that instance with this kit and the spine carried one fifteenth of its load. The neighbours are now one inverter of 15 single-finger devices, each sized as the deskew_stage inverter, which gave 383.7 ps. The heavier spine cut the duty cycle at clk by about 10 ps at every corner, and the spine driver's PMOS was raised from 16.2 to 17.8 um to restore it. The clock_rx bench again loads the spine with 16 separate stages.
+
+The settled duty-cycle errors at code 0 after this change are given in the table below.
+
+| corner | sclk (ps) | sclkb (ps) | crossing skew (ps) |
+|---|---|---|---|
+| tt | +4.3 | -5.5 | 3.9 |
+| ss | +2.8 | +6.1 | 6.9 |
+| ff | +5.4 | -8.4 | 6.4 |
+
+The same deck also reads about 7 ps less delay under signoff, which runs ngspice with `ngbehavior=hsa`, than with the default behaviour. The steps and the range agree within a picosecond, so only the absolute delay is affected.

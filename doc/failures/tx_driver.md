@@ -26,6 +26,10 @@ A termination of 128 leg resistors in parallel gives exactly 4.0 against the 32 
 
 The driver bench compares the pad crossings of single-stream steps and reads 5.7 ps at tt and 9.5 ps at ss, against a few picoseconds wanted. Main against post agrees within 3 ps at both corners. The rest is pre against post, and it appears to come from the crossing level rather than from the slices. The pad still moves by about 2 mV in the 2 ns after a code change, and on a 4-slice step of about 50 mV that error moves the crossing by several picoseconds. A measurement at the slice outputs, which swing rail to rail and share one load, avoids this and gave about 3 ps at tt in a separate run with a lumped line. It has not yet replaced the pad reading in the bench.
 
+The slices were not the cause. The bench now times each stream from its input to the output node of a slice on that stream, and reads 1.97 ps at tt, 2.04 ps at ss and 1.81 ps at ff. On the same ss run the old pad reading gives 7.9 ps, with pre 8 ps ahead of post on the rising step while their slice outputs agree within 1.2 ps. The creep that moves the crossing is not caused by the code change. It is the slow tail of the lossy line after the large main step at 57 ns, which arrives together with the code change, and the pad still rises by about 1 mV per 0.5 ns at ss when the pre step starts 2 ns later. A rising baseline pulls the pre crossing early, and the post step 5 ns later is barely affected. Moving the pad windows later only reduces the reading to 5 ps. The main step at post 16 (about 220 mV) sees the same tail but moves by only about 1 ps, so the bench still takes pad_delay_ps from that step at the pad.
+
 ## 7. Segment multiplier lost inside the kit devices
 
-The driver was segmented to cut its size: every group of half-slices that always shares its selects became one tx_slice instance with `m` set to the group size (segments of 1, 2, 4, 8 and 1 slices for post, 1, 2 and 1 for pre, and 12 for main only), and each decoder gate carries the `m` of the segment it drives. The first run at tt gave a driver resistance of 444 ohm, a ratio of 4.44 and a swing of 312 mV. ngspice passes an instance multiplier down into a kit device, which is itself a subcircuit, only when that kit subcircuit is called with `m` somewhere in the deck. The bench called res_high_po with `m` (in rx_term) but never the MOSFETs, so each segment had m leg resistors behind a single output inverter. A small deck showed the same for an inverter alone: with `m=4` it drove a 25 ohm load exactly as one inverter did, until any line in the deck called the PMOS subcircuit with `m`. Every kit device in tx_slice and tap_decoder now carries `m=1`, which makes the cells independent of what else is in the deck. A tx_slice with `m=4` then matches four separate slices to within a nanovolt over a full transition, and the driver is back at 399.9 ohm and a ratio of 4.00 at tt.
+The driver was segmented to cut its size: every group of half-slices that always shares its selects became one tx_slice instance with `m` set to the group size (segments of 1, 2, 4, 8 and 1 slices for post, 1, 2 and 1 for pre, and 12 for main only), and each decoder gate carries the `m` of the segment it drives. The first run at tt gave a driver resistance of 444 ohm, a ratio of 4.44 and a swing of 312 mV. ngspice passes an instance multiplier down into a kit device, which is itself a subcircuit, only when that kit subcircuit is called with `m` somewhere in the deck. The bench called res_high_po with `m` (in rx_term) but never the MOSFETs, so each segment had m leg resistors behind a single output inverter. A small deck showed the same for an inverter alone: with `m=4` it drove a 25 ohm load exactly as one inverter did, until any line in the deck called the PMOS subcircuit with `m`. Every kit device in tx_slice and tap_decoder now carries `m=1`, which makes the cells independent of what else is in the deck. A tx_slice with `m=4` then matches four separate slices to within a nanovolt over a full transition, and the driver is back at 399.9 ohm and a ratio of 4.00 at tt. At ff the segmented driver matches the 32-instance driver on the driver bench to 0.0001 dB on both de-emphasis rows, exactly on the ratio and the swing, and within 0.8 ps on every edge and delay, and the bench runs in 66 s instead of 7 min 51 s.
+
+The same trap applies to every cell that is instantiated with `m`. Once tx_slice is in a deck, the MOSFET subcircuits are called with `m` and every multiplier in that deck takes effect, so a cell instantiated with `m` whose own devices carry no `m=1` behaves differently in its block bench and in the lane. For example, a deskew_stage driving another with `m=15` switches in 32 ps without such a line and in 141 ps with it at tt.
