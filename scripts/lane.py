@@ -169,8 +169,9 @@ STEP_LAUNCH = {"victim": 1e-9, "a": 7e-9, "b": 13e-9}
 STEP_LENGTH = 6e-9
 STEP_EDGE = 50e-12
 # Gear integration takes a third of the Newton iterations that the
-# trapezoidal rule needs on the TSPC dividers and latches.
-SIMULATOR = ".option klu method=gear"
+# trapezoidal rule needs on the TSPC dividers and latches. Its order is held
+# at 2 because third order stalled on the pad diodes at the first step.
+SIMULATOR = ".option klu method=gear maxord=2"
 # The pad diodes' series resistance of under a nanoohm stalls Gear on the
 # quiet line of the step deck, which keeps the trapezoidal rule.
 SIMULATOR_STEP = ".option klu"

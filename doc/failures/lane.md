@@ -1,0 +1,27 @@
+# Lane bench: design failures
+
+The failures below were met while the lane bench was brought up. Every figure is from the schematic.
+
+## 1. Netlist expansion time
+
+The first step-response deck, with the whole receive bit on the victim's far end, took over two minutes before its transient started. ngspice spent 113 s in subcircuit and parameter expansion, because each SKY130 transistor carries its own copy of the binned model cards, and the expansion time grows faster than linearly with the number of transistors (3 s for 500 transistors against 15 s for 1,000 in a test deck). The clock path then held about 3,000 transistors and the driver about 700. The deskew chain was rebuilt with two-transistor load units (346 transistors for the whole clock path), the driver was segmented into nine slice instances with multipliers (247 transistors), and each auxiliary deck of the lane bench now holds only the blocks it measures.
+
+## 2. Newton iterations in the transmitter
+
+A 1.5 ns run of the whole lane took 113 s with the Sparse solver and the trapezoidal rule, at 17 Newton iterations a time point, most of them in the TSPC dividers and latches of the serialiser. KLU with Gear integration took 16 s for the same run at 5 iterations a point. The lane decks use both.
+
+## 3. Operating point with a held receiver bias
+
+The lane first started the clock receiver at its settled bias with an `.ic` on the receiver's input node. With KLU the operating point then failed after gmin and source stepping, and with Sparse the transient needed 13 iterations a point. The `.ic` was dropped. The delay table now drives the clock pad from a source that rests at the mid level for the operating point, and the whole-lane run reads no received word before 45 ns, by which time the receiver's bias has settled.
+
+## 4. Gear on the pad diodes
+
+The kit's pad diodes carry a series resistance of under a nanoohm. On the quiet line of the step-response deck, Gear integration stopped with a time step of 6e-24 s on a neighbour's pad diode. The step deck keeps the trapezoidal rule, and any Gear run that stops on a time step too small is run once more with the trapezoidal rule, which the bench reports.
+
+## 5. Multipliers on subcircuit instances
+
+ngspice passes an instance's `m` down to a kit transistor only when some kit device in the deck is already called with `m`. A deskew stage with `m=15` standing for the other bits' spine loads therefore loaded the spine as one stage in its own bench and as fifteen in the lane. The neighbours' loads are now one inverter of fifteen single-finger devices, and every device inside tx_slice and tap_decoder carries `m=1`, so that the driver's segments multiply in every deck.
+
+## 6. Word clock edge
+
+The first lane read the demux's words on the falling edge of the word clock. The demux's outputs change just after that edge, so the words were read while they moved. They are now read on the rising edge, in the middle of the word.
