@@ -43,3 +43,7 @@ The vref_tapmux transient stopped with a time step too small at the code edge ne
 ### 3.2 Measure results read as figures
 
 ngspice prints every `meas` result as a line of the form `name = value`, which the sign-off flow reads as a figure. The benches take crossings and levels with vector expressions instead (the earliest sample past a level in a time window) and print only the figures.
+
+## Pad clamps in place of junction diodes
+
+The kit's junction diodes in pad_esd carry a series resistance of under a nanoohm. In the whole-lane deck, Gear integration stopped 2.7 ps into the run with a time step of 6e-24 s on the transmit pad's diode, and the trapezoidal rule that still ran took three times as long. The diodes were replaced by gate-tied NMOS and PMOS clamps of 204 um in 20 fingers, whose drains give 182 fF at 0.17 V at tt (an AC run at 100 MHz, schematic), so the pad stays at 200 fF with its metal.
