@@ -45,7 +45,8 @@ following table.
        first and failed at ss (section 3).
      - ``benches/demux_timing.sp`` at ss with a 10 mV slicer input; the
        lane's PRBS rows.
-     - FINDING1
+     - shown: 0 errors in 128 bits at ss, capture margins 334 ps
+       (even) and 297 ps (odd)
    * - 2
      - 64 deskew codes give 504 ps at ff, about 1 UI. With the eye centre
        at the end of the range the sweep keeps a cut eye and samples 64 ps
@@ -55,7 +56,9 @@ following table.
        25 ps at ss. The sweep keeps only runs that touch neither end.
      - ``benches/deskew.sp`` (range and step at tt, ss and ff); the
        logic bench case that moves the fixed delay across one UI.
-     - FINDING2
+     - shown: 128 codes, range 1445, 1671 and 1220 ps and largest
+       step 14.7, 21.7 and 12.1 ps at tt, ss and ff; the logic case is
+       planned
    * - 3
      - Every 16-bit rotation of a PRBS7 stream is itself PRBS7, so word
        alignment on PRBS7 reaches ready at an arbitrary rotation.
@@ -74,7 +77,8 @@ following table.
        is checked around that code.
      - ``benches/slicer.sp`` (trim on a mid-level input, 30 mismatch
        samples); the lane's Vref codes come from the same trim.
-     - FINDING4
+     - shown for the slicer: 5.2 mV worst after trim over 30 samples
+       (47.7 mV before); the PRBS window check is planned with the logic
    * - 5
      - The model's sampling phase is never compared with the transistors,
        so a 7% error in the composed clock delay at ss (45 ps) passes the
@@ -101,7 +105,7 @@ following table.
        remains.
      - ``benches/clock_shift.sp`` with the worst neighbour patterns beyond
        the shields.
-     - FINDING7
+     - shown: 0.35 ps at tt, 2.78 ps at ss, 0.10 ps at ff
    * - 8
      - res_high_po moves +19% at ss and -15% at ff, which breaks absolute
        resistor budgets and drops the ladder current to 40 uA at ss.
@@ -110,7 +114,8 @@ following table.
        +/-20% absolute; the ladder sized for 50 uA at ss.
      - ``benches/driver.sp`` prints the ratio at each corner;
        ``benches/vref_ladder.sp`` prints the current at ss.
-     - FINDING8
+     - shown: ratio 4.002, 4.002 and 4.000 at tt, ss and ff; ladder
+       current 52.2 uA at ss
    * - 9
      - The lane could cost 6 CPU seconds a bit rather than one, which puts
        CI past its limit on 2 cores.
@@ -120,7 +125,10 @@ following table.
        measured on a short run first.
      - The lane bench prints ``cpu_s_per_bit``; the CI wall time of a
        clean clone is in section 4.
-     - FINDING9
+     - shown: 4.6 and 5.0 CPU s a bit at tt and ff, not one; CI took
+       about 40 minutes on 8 cores, above the 30-minute aim. On 2 cores
+       it is estimated at about 75 minutes from the CPU times of the same
+       run, not measured
    * - R1
      - Nothing keeps the far die's transmitter in step with the
        receiver's training. A receiver that leaves reset 10 us after the
@@ -146,7 +154,8 @@ following table.
        both opposite-corner cases.
      - ``benches/vref_ladder.sp`` (tap span); model cases at opposite
        corners.
-     - RCASE2
+     - planned: the 64-tap ladder (10 to 325 mV at tt) is built, the
+       logic and model cases are not
    * - R3
      - The deskew range at ff (889 ps) cannot hold an eye of 420 ps that
        an outer bit with one neighbour can show, so a good link can fail
@@ -155,7 +164,7 @@ following table.
      - A range of at least 2 UI (1000 ps) at ff; the model bench sweeps
        the fixed delay over one UI.
      - ``benches/deskew.sp`` range at ff; model bench sweep.
-     - RCASE3
+     - shown: 1220 ps at ff; the model sweep is planned
    * - R4
      - The clock of the sequencer and of the FIFO read side is not
        defined. Derived from the forwarded clock, a missing clock stops
@@ -178,4 +187,7 @@ their causes and fixes in ``doc/failures/``, one file a group of blocks.
 4. Runs behind the status
 =========================
 
-RUNS
+The figures in section 2 come from the clean-clone CI run of commit
+6e55670 (``signoff run signoff/lane.toml`` and ``make blocks``), from the
+schematic. The ss clock-shift figure and the ss ladder current come from
+single runs of those benches while the blocks were designed.

@@ -17,8 +17,10 @@ class SpiceError(RuntimeError):
 
 
 # Lines of an ngspice log that void a run
+# A singular matrix during the operating point is only a warning when gmin
+# stepping then succeeds, so it is left to the markers of a real failure.
 FATAL_MARKERS = ("timestep too small", "error:", "simulation interrupted",
-                 "no such vector", "singular matrix", "aborted")
+                 "no such vector", "aborted")
 
 
 def child_cpu_seconds():

@@ -25,7 +25,30 @@ RX  data pad > pad_esd, rx_term 100 ohm > 2 PMOS StrongARM slicers (vref_ladder,
 
 The figures below come from the schematic netlists with estimated wire loads, simulated in ngspice on the kit's models. Each names the run that made it. No figure in this release comes from the model or from an extracted layout.
 
-RESULTS_TABLE
+The lane's figures come from `signoff run signoff/lane.toml` in the clean-clone CI run of commit 6e55670 (the CI run), which simulated the whole transistor lane at each corner. At ss the lane bench of that run stopped on a warning that it wrongly took as fatal (fixed since); its figures were then read from the same run's waveform with the bench's own measurement code. Each bit count is the number of received bits compared with those sent, so a count of zero errors proves no low error rate.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| PRBS7 errors through pads and channel, neighbours on the worst pattern | 0 of 165 bits | 0 of 171 bits | 0 of 159 bits | 0, at least 127 bits |
+| eye height at the slicer input | 272 mV | 228 mV | 312 mV | at least 100 mV |
+| eye width at the slicer input | 0.916 UI | 0.810 UI | 0.952 UI | at least 0.55 UI (0.65 stretch) |
+| energy, data bit with the clock lane, receiver and deskew | 13.5 pJ/bit | | 15.3 pJ/bit | at most 30 pJ/bit at tt |
+| worst-case eye from the budget (step responses of the same corner) | 277 mV, 0.918 UI | 234 mV, 0.870 UI | 323 mV, 0.959 UI | |
+| taps chosen by the budget (pre, post half-slices) | 1, 1 | 1, 2 | 0, 1 | |
+| deskew code, Vref codes (even, odd) | 44; 34, 34 | | 88; 34, 34 | |
+| CPU seconds a simulated bit | 4.6 | | 5.0 | |
+
+The block rows of the specification from the same run are given in this table.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| post-tap de-emphasis span, post 0 to 9 | 7.19 dB | 7.20 dB | 7.19 dB | at least 6 dB |
+| largest de-emphasis step | 1.16 dB | 1.16 dB | 1.16 dB | at most 2 dB |
+| slicer offset after Vref trim, worst of 30 mismatch samples | 5.2 mV | | | at most 15 mV |
+| deskew range, code 0 to 127 | 1445 ps | 1671 ps | 1220 ps | at least 250 ps (1000 ps at ff, own goal) |
+| largest deskew step | 14.7 ps | 21.7 ps | 12.1 ps | at most 25 ps |
+
+The deskew and Vref codes were chosen by the lane bench itself: the deskew code from the clock path's delay table measured at the corner, and the Vref codes from a trim of each slicer on the calibration level. The logic and the model that will choose them are not built yet. The rows of the model, the logic and its flow are open. The eyes at tt and ss are plotted in `doc/img/eye_tt.png` and `doc/img/eye_ss.png`, and the channel's loss in `doc/img/channel_loss.png`. The CI run took about 40 minutes on 8 cores, of which the three lane runs took 25 to 27 minutes each in parallel.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run.
 

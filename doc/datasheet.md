@@ -1,6 +1,6 @@
 # mamori-link datasheet, release 1
 
-Every figure in this datasheet comes from the schematic netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The run that made each figure is named beside it as a `signoff` command. No figure comes from the model or from an extracted layout in this release.
+Every figure in this datasheet comes from the schematic netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. No figure comes from the model or from an extracted layout in this release. The figures of the driver, slicer, deskew and lane benches come from `signoff run signoff/lane.toml` in the clean-clone CI run of commit 6e55670 (the CI run). The other block figures come from `signoff sim signoff/lane.toml BENCH --corner C` in the same CI run (`make blocks`, tt, and ss for `demux_timing`) or, where a corner other than tt is given, from single runs of that bench at that corner while the block was designed.
 
 ## 1. Operation
 
@@ -30,11 +30,11 @@ The line levels and the Vref ladder are given in this table for the three corner
 
 | quantity | tt | ss | ff |
 |---|---|---|---|
-| swing at the far pad, no taps | 337.8 mV | 317.0 mV | 357.0 mV |
+| swing at the far pad, no taps | 338.2 mV | 317.6 mV | 358.1 mV |
 | mid level | 169.2 mV | 159.0 mV | 178.7 mV |
 | driver output resistance | 399.9 Ω | 466.5 Ω | 343.8 Ω |
 | termination | 99.94 Ω | 116.55 Ω | 85.94 Ω |
-| source-to-termination ratio | 4.002 | 4.002 | 4.000 |
+| source-to-termination ratio | 4.0016 | 4.0023 | 4.0003 |
 | Vref step | 5.00 mV | 4.75 mV | |
 | ladder current | 64.3 µA | 52.2 µA | |
 
@@ -46,27 +46,37 @@ The figures of the blocks are given in this table, each with its bench and corne
 
 | block | figure | value | run |
 |---|---|---|---|
-| tx_driver | de-emphasis span, post 0 to 9 | 7.18 / 7.13 / 7.14 dB (tt / ss / ff) | `driver` bench |
-| tx_driver | largest de-emphasis step | 1.10 / 1.15 / 1.16 dB | `driver` bench |
-| tx_driver | tap alignment skew at the slices | 2.0 / 2.0 / 1.8 ps | `driver` bench |
+| tx_driver | de-emphasis span, post 0 to 9 | 7.19 / 7.20 / 7.19 dB (tt / ss / ff) | `driver` bench, CI run |
+| tx_driver | largest de-emphasis step | 1.16 / 1.16 / 1.16 dB | `driver` bench, CI run |
+| tx_driver | tap alignment skew at the slices | 2.0 / 2.1 / 1.8 ps | `driver` bench, CI run |
 | tx_driver | far-pad edge, 20 to 80% | 188 / 234 / 145 ps | `driver` bench |
 | tx_serializer | serial errors, 128 bits of PRBS7 | 0 at tt, ss and ff | `serializer` bench |
 | tx_serializer | edge skew of main, preb, postb and clkline | 3.6 / 8.0 / 6.3 ps | `serializer` bench |
-| slicer | offset after Vref trim, worst of 30 mismatch samples | 5.2 mV at tt | `slicer` bench with `--samples 30` |
-| slicer | offset before trim, worst of 30 samples | 47.7 mV at tt | `slicer` bench with `--samples 30` |
+| slicer | offset after Vref trim, worst of 30 mismatch samples | 5.2 mV at tt | `slicer` bench, CI run |
+| slicer | offset before trim, worst of 30 samples | 47.7 mV at tt | `slicer` bench, CI run |
+| slicer | trim codes over the 30 samples | 28 to 41 | `slicer` bench, CI run |
 | slicer | decision time for 10 mV | 242 ps at tt, 309 ps at ss | `slicer` bench |
 | vref_tapmux | kickback on vref | 3.3 mV at tt | `vref_tapmux` bench |
-| pad_esd | capacitance at 0.17 V | 200 fF | `pad_esd` bench |
+| pad_esd | capacitance at 0.17 V | 199.4 fF | `pad_esd` bench, CI run |
 | rx_data | demux capture margin, 10 mV input | 334 ps even, 297 ps odd, 0 errors at ss | `demux_timing` bench at ss |
 | channel | insertion loss at 1 GHz | 2.50 / 3.29 / 1.95 dB | `channel` bench |
 | channel | pulse against the FFT of S21 | 0.38% of the peak at tt | `channel` bench |
-| clock group | clock edge shift, worst neighbour patterns | 0.35 / 2.78 / 0.10 ps | `clock_shift` bench |
+| clock group | clock edge shift, worst neighbour patterns | 0.41 ps at tt (CI run); 2.78 / 0.10 ps at ss / ff before the pad clamps | `clock_shift` bench |
 
-DESKEW_ROWS
+The deskew chain's figures from the CI run are given in this table.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| range, code 0 to code 127 | 1445 ps | 1671 ps | 1220 ps |
+| largest step | 14.7 ps | 21.7 ps | 12.1 ps |
+| smallest step | 8.8 ps | 5.1 ps | 8.1 ps |
+| duty-cycle error, worst code | 12.4 ps | 15.8 ps | 8.4 ps |
+| sclk to sclkb crossing skew | 1.3 ps | 7.1 ps | 4.2 ps |
+| pad to sclk delay at code 0 | 1369 ps | 1804 ps | 1053 ps |
 
 ## 5. Lane results
 
-LANE_ROWS
+The lane's figures are given in `README.md` section 2, from the CI run. The lane plays 224 bits at tt and ss and 216 at ff: 40 bits of warm-up, 136 bits of PRBS7, the budget's two worst-case patterns with both neighbours on their worst patterns, and a tail. The neighbours are bench drivers, a PWL source at the slice's open-circuit level with the slice's own edge and the chosen taps, behind 32 leg resistors of res_high_po. Supplies come through 0.5 Ω and 100 pH of bump and package, with 20 pF of MIM decap on each die. Energy is the supply energy of both dies over the counted bits, so it holds every transistor of the data bit, the whole clock lane, the clock receiver, the spine's loads and the deskew chain.
 
 ## 6. Limits not met
 
