@@ -25,14 +25,14 @@ RX  data pad > pad_esd, rx_term 100 ohm > 2 PMOS StrongARM slicers (vref_ladder,
 
 The figures below come from the schematic netlists with estimated wire loads, simulated in ngspice on the kit's models. Each names the run that made it. No figure in this release comes from the model or from an extracted layout.
 
-The lane's figures come from `signoff run signoff/lane.toml` in the clean-clone CI run of commit 6e55670 (the CI run), which simulated the whole transistor lane at each corner. At ss the lane bench of that run stopped on a warning that it wrongly took as fatal (fixed since); its figures were then read from the same run's waveform with the bench's own measurement code. Each bit count is the number of received bits compared with those sent, so a count of zero errors proves no low error rate.
+The lane's figures come from `signoff run signoff/lane.toml` in the clean-clone CI run of commit 6e55670 (the CI run), which simulated the whole transistor lane at each corner. At ss the lane bench of that run stopped on a warning that it wrongly took as fatal (fixed since); its figures were then read from the same run's waveform with the bench's own measurement code, and a standalone run of the lane bench at ss on commit b21869c (`signoff sim signoff/lane.toml lane --corner ss`) gave the same figures, with 12.4 pJ/bit. Each bit count is the number of received bits compared with those sent, so a count of zero errors proves no low error rate.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | PRBS7 errors through pads and channel, neighbours on the worst pattern | 0 of 165 bits | 0 of 171 bits | 0 of 159 bits | 0, at least 127 bits |
 | eye height at the slicer input | 272 mV | 228 mV | 312 mV | at least 100 mV |
 | eye width at the slicer input | 0.916 UI | 0.810 UI | 0.952 UI | at least 0.55 UI (0.65 stretch) |
-| energy, data bit with the clock lane, receiver and deskew | 13.5 pJ/bit | | 15.3 pJ/bit | at most 30 pJ/bit at tt |
+| energy, data bit with the clock lane, receiver and deskew | 13.5 pJ/bit | 12.4 pJ/bit | 15.3 pJ/bit | at most 30 pJ/bit at tt |
 | worst-case eye from the budget (step responses of the same corner) | 277 mV, 0.918 UI | 234 mV, 0.870 UI | 323 mV, 0.959 UI | |
 | taps chosen by the budget (pre, post half-slices) | 1, 1 | 1, 2 | 0, 1 | |
 | deskew code, Vref codes (even, odd) | 44; 34, 34 | | 88; 34, 34 | |
