@@ -70,6 +70,19 @@ package mamori_pkg;
     return word;
   endfunction
 
+  // Eight bits of one slicer's half of the stream. Every second bit of an
+  // m-sequence is the same m-sequence, so each half follows x^7 + x^6 + 1 too.
+  function automatic logic [7:0] prbs7_byte(input logic [6:0] state);
+    logic [6:0] shift;
+    logic [7:0] bits;
+    shift = state;
+    for (int position = 0; position < 8; position++) begin
+      bits[position] = shift[6] ^ shift[5];
+      shift          = {shift[5:0], bits[position]};
+    end
+    return bits;
+  endfunction
+
   // State after a word, from its last seven bits (word[15:9])
   function automatic logic [6:0] prbs7_state(input logic [6:0] tail);
     return {tail[0], tail[1], tail[2], tail[3], tail[4], tail[5], tail[6]};

@@ -19,37 +19,45 @@ module prbs7_checker (
 
   import mamori_pkg::*;
 
-  logic [6:0]  state;
-  logic [15:0] expected;
-  logic [15:0] wrong;
-  logic [7:0]  wrong_even;
-  logic [7:0]  wrong_odd;
-  logic [7:0]  word_even;
-  logic [7:0]  word_odd;
+  logic [6:0] state_even;
+  logic [6:0] state_odd;
+  logic [7:0] word_even;
+  logic [7:0] word_odd;
+  logic [7:0] expected_even;
+  logic [7:0] expected_odd;
+  logic [7:0] wrong_even;
+  logic [7:0] wrong_odd;
 
   // Word bits 0, 2, .. 14 are q0, q2, q4, q6 of two demux words, so the even
-  // positions of the FIFO word always belong to the even slicer.
-  assign expected = prbs7_word(state);
-  assign wrong    = expected ^ word;
-
+  // positions of the FIFO word always belong to the even slicer. Each slicer
+  // is checked on its own half of the stream, so a wrong bit of one slicer
+  // never enters the other's seed.
   for (genvar pair = 0; pair < 8; pair++) begin : g_pair
-    assign wrong_even[pair] = wrong[2*pair];
-    assign wrong_odd[pair]  = wrong[2*pair+1];
-    assign word_even[pair]  = word[2*pair];
-    assign word_odd[pair]   = word[2*pair+1];
+    assign word_even[pair] = word[2*pair];
+    assign word_odd[pair]  = word[2*pair+1];
   end
 
-  // While seeding, the state follows the received bits. While counting it
+  assign expected_even = prbs7_byte(state_even);
+  assign expected_odd  = prbs7_byte(state_odd);
+
+  // All zeros is the lock-up state of PRBS7 and never a seed of the pattern.
+  // A slicer stuck at zero seeds it, so every bit is counted wrong there.
+  assign wrong_even = state_even == 7'd0 ? 8'hFF : expected_even ^ word_even;
+  assign wrong_odd  = state_odd  == 7'd0 ? 8'hFF : expected_odd  ^ word_odd;
+
+  // While seeding, each state follows the received bits. While counting it
   // runs free, so a wrong bit is counted once.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= 7'd0;
+      state_even  <= 7'd0;
+      state_odd   <= 7'd0;
       errors_even <= 7'd0;
       errors_odd  <= 7'd0;
       ones_even   <= 7'd0;
       ones_odd    <= 7'd0;
     end else begin
-      state <= seed ? prbs7_state(word[15:9]) : prbs7_state(expected[15:9]);
+      state_even <= prbs7_state(seed ? word_even[7:1] : expected_even[7:1]);
+      state_odd  <= prbs7_state(seed ? word_odd[7:1]  : expected_odd[7:1]);
       if (clear) begin
         errors_even <= 7'd0;
         errors_odd  <= 7'd0;

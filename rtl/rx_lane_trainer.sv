@@ -79,6 +79,10 @@ module rx_lane_trainer (
   logic       low_even;
   logic       high_odd;
   logic       low_odd;
+  logic [4:0] cross_even;
+  logic [4:0] cross_odd;
+  logic       below_even;
+  logic       below_odd;
 
   // ---------------------------------------------------------------------------
   // Helpers
@@ -100,6 +104,14 @@ module rx_lane_trainer (
 
   function automatic logic [6:0] distance(input logic [6:0] ones);
     return ones >= HALF_ONES ? ones - HALF_ONES : HALF_ONES - ones;
+  endfunction
+
+  // Partial counts lie at the crossing, and the centre of the codes nearest
+  // half ones is taken. Noiseless decisions give 0 or 64 ones at every code,
+  // so every code ties, and the first code below half ones is taken.
+  function automatic logic [4:0] vref_pick(input logic [6:0] best, input logic [4:0] first,
+                                           input logic [4:0] last, input logic [4:0] crossing);
+    return best < HALF_ONES ? 5'((6'(first) + 6'(last)) >> 1) : crossing;
   endfunction
 
   function automatic logic [15:0] add_saturating(input logic [15:0] total, input logic [6:0] errors);
@@ -165,6 +177,10 @@ module rx_lane_trainer (
       low_even           <= 1'b0;
       high_odd           <= 1'b0;
       low_odd            <= 1'b0;
+      cross_even         <= 5'd0;
+      cross_odd          <= 5'd0;
+      below_even         <= 1'b0;
+      below_odd          <= 1'b0;
     end else if (write) begin
       deskew_target <= write_deskew;
       vref_even     <= write_vref_even;
@@ -237,6 +253,8 @@ module rx_lane_trainer (
             low_even           <= 1'b0;
             high_odd           <= 1'b0;
             low_odd            <= 1'b0;
+            below_even         <= 1'b0;
+            below_odd          <= 1'b0;
           end
           if (apply) begin
             vref_even <= window_even + {1'b0, apply_index[4:0]};
@@ -261,12 +279,20 @@ module rx_lane_trainer (
             if (ones_even <= HALF_ONES) low_even  <= 1'b1;
             if (ones_odd  >= HALF_ONES) high_odd  <= 1'b1;
             if (ones_odd  <= HALF_ONES) low_odd   <= 1'b1;
+            if (ones_even < HALF_ONES && !below_even) begin
+              cross_even <= result_index[4:0];
+              below_even <= 1'b1;
+            end
+            if (ones_odd < HALF_ONES && !below_odd) begin
+              cross_odd <= result_index[4:0];
+              below_odd <= 1'b1;
+            end
           end
           if (finish) begin
-            chosen_even   <= window_even + 6'((6'(first_even) + 6'(last_even)) >> 1);
-            chosen_odd    <= window_odd  + 6'((6'(first_odd)  + 6'(last_odd))  >> 1);
-            vref_even     <= window_even + 6'((6'(first_even) + 6'(last_even)) >> 1);
-            vref_odd      <= window_odd  + 6'((6'(first_odd)  + 6'(last_odd))  >> 1);
+            chosen_even   <= window_even + 6'(vref_pick(best_distance_even, first_even, last_even, cross_even));
+            chosen_odd    <= window_odd  + 6'(vref_pick(best_distance_odd,  first_odd,  last_odd,  cross_odd));
+            vref_even     <= window_even + 6'(vref_pick(best_distance_even, first_even, last_even, cross_even));
+            vref_odd      <= window_odd  + 6'(vref_pick(best_distance_odd,  first_odd,  last_odd,  cross_odd));
             crossing_even <= high_even && low_even;
             crossing_odd  <= high_odd  && low_odd;
           end

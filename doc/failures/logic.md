@@ -1,0 +1,39 @@
+# Slice logic: design failures
+
+The failures below were met while the RTL was brought up on an ideal digital loop (bits passed between the halves with a per-bit delay and a random divider phase, no analog), in Verilator and Icarus.
+
+## 1. FIFO read offset
+
+The read side first assumed that the synchronised write pointer was one read cycle old, but it is two. The pair of entries that it read then overlapped the entry being written, and about 25% of the bits came out wrong. The read pair now starts three entries past the synchronised pointer, so every write lies at least 4 ns from the sampling edge.
+
+## 2. Decision one cycle early
+
+The sequencer judged the per-bit trainers one cycle before they had taken their last count, so every deskew sweep ended in 'no deskew window' and a restart. The finish strobe is now a decode of the trainers' decide state.
+
+## 3. Package constant read as X in Icarus
+
+Icarus 13 reads a wildcard-imported package constant inside a port expression as X. In Icarus alone the transmit pattern never left its reset word, while Verilator ran it correctly. The pattern code is now decoded into local signals before it reaches the port.
+
+## 4. rx_valid glitch on leaving calibration hold
+
+rx_valid pulsed for one word when the logic left calibration hold, before word alignment had run again. It is now gated with the realignment flag.
+
+## 5. Vref choice on a noiseless slicer
+
+The Vref sweep first took the centre of the codes whose ones count lay nearest half. With the model's noiseless slicers every code returns all ones or all zeros, so all 32 codes tied and the centre of the window was taken, one code below the pre-trim code: the nominal case left bit 0's even slicer 6.05 mV off the line, and the die-corner case 37.4 mV. The sweep now takes the centre of the nearest-half codes only when a partial count exists, and otherwise the first code below half ones, whose threshold lies above the line by at most one Vref step.
+
+## 6. Errors charged across the slicers
+
+The PRBS7 checker seeded one state from the interleaved FIFO word, so a dead even slicer corrupted the seed, and the odd slicer showed errors too (606 even and 560 odd where the odd slicer had none). Each slicer is now checked on its own half of the stream, which follows the same x^7 + x^6 + 1 recurrence because every second bit of an m-sequence is the same m-sequence.
+
+## 7. A slicer stuck at zero counted no errors
+
+With one state per slicer, a slicer that returns only zeros seeded the all-zero lock-up state, which predicts zeros forever, so it passed the window_edge case's injected error unseen. A zero state now counts every bit as wrong.
+
+## 8. Logic bench build time
+
+Verilator copies every task into each place that calls it, and the first testbench took 180 CPU s to compile. Each heavy step is now called from one place, and a check formats its message only when it fails, which brought the compile to about 45 s.
+
+## 9. A checker blind to a dead slicer
+
+The testbench's own per-slicer monitor, seeded from all zeros, never flagged an error, so a slicer stuck at zero passed. An all-zero monitor state now counts every bit as an error, as in the logic.

@@ -1,0 +1,23 @@
+# Real-number model: design failures
+
+The failures below were met while the model was brought up in Verilator 5.046.
+
+## 1. Arrays of queues inside a class
+
+Arrays of queues or dynamic arrays held in a class and indexed by a loop variable kept the wrong data in Verilator: pushes landed in another element's queue, and `new[]` gave arrays of size 0. The model now keeps every history in flat, fixed-size arrays.
+
+## 2. Speed of the first version
+
+The first version took 0.17 CPU s a simulated microsecond for 16 bits, most of it in reference counting on class handles and in the queue-backed arrays. The channel is now one class that holds fixed arrays, and the line voltage is taken as the sum of level changes times the step response, which equals the sum of levels times the pulse response. A 25 us run of 16 bits now takes under 1 CPU s.
+
+## 3. Static loop variable
+
+A loop variable with an initialiser inside an `always` block is static, so its initialiser ran once, at the first pass. It is now declared `automatic`.
+
+## 4. Word clock edge at time zero
+
+A bit's word clock gave a rising edge at time zero whenever its divider started high, and the logic took a word that was never sent. Every word clock now starts low, and the divider phase is applied to the first edge.
+
+## 5. Stop on the first assertion
+
+Verilator stops a run at the first `$error` by default, so a case with an expected assertion never reached its checks. Every run passes `+verilator+error+limit+1000000`, and the testbench reads the model's own failure count.
