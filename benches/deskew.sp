@@ -1,12 +1,9 @@
-deskew.sp    pad to slicer clock delay at every deskew code
+deskew: pad to slicer clock delay at every deskew code
+* -----------------------------------------------------------------------------
+* deskew.sp    Pad to slicer clock delay at every deskew code
+* -----------------------------------------------------------------------------
 
 .include $ROOT/spice/top/rx_clock.spice
-
-* Code k is held from start + k*window to start + (k+1)*window, and code 0
-* from time zero. Each step switches one unit, so the edges read for code k
-* are the first pair that passes the newly switched stage after the switch.
-.param start  = 40n
-.param window = 2n
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -39,133 +36,135 @@ xterm     pad     vss     rx_term
 * Deskew code
 * -----------------------------------------------------------------------------
 
-vt0       t0      vss     pwl(0 0 {start + 1*window} 0 {start + 1*window + 50p} {vdd})
-vt1       t1      vss     pwl(0 0 {start + 2*window} 0 {start + 2*window + 50p} {vdd})
-vt2       t2      vss     pwl(0 0 {start + 3*window} 0 {start + 3*window + 50p} {vdd})
-vt3       t3      vss     pwl(0 0 {start + 4*window} 0 {start + 4*window + 50p} {vdd})
-vt4       t4      vss     pwl(0 0 {start + 5*window} 0 {start + 5*window + 50p} {vdd})
-vt5       t5      vss     pwl(0 0 {start + 6*window} 0 {start + 6*window + 50p} {vdd})
-vt6       t6      vss     pwl(0 0 {start + 7*window} 0 {start + 7*window + 50p} {vdd})
-vt7       t7      vss     pwl(0 0 {start + 8*window} 0 {start + 8*window + 50p} {vdd})
-vt8       t8      vss     pwl(0 0 {start + 9*window} 0 {start + 9*window + 50p} {vdd})
-vt9       t9      vss     pwl(0 0 {start + 10*window} 0 {start + 10*window + 50p} {vdd})
-vt10      t10     vss     pwl(0 0 {start + 11*window} 0 {start + 11*window + 50p} {vdd})
-vt11      t11     vss     pwl(0 0 {start + 12*window} 0 {start + 12*window + 50p} {vdd})
-vt12      t12     vss     pwl(0 0 {start + 13*window} 0 {start + 13*window + 50p} {vdd})
-vt13      t13     vss     pwl(0 0 {start + 14*window} 0 {start + 14*window + 50p} {vdd})
-vt14      t14     vss     pwl(0 0 {start + 15*window} 0 {start + 15*window + 50p} {vdd})
-vt15      t15     vss     pwl(0 0 {start + 16*window} 0 {start + 16*window + 50p} {vdd})
-vt16      t16     vss     pwl(0 0 {start + 17*window} 0 {start + 17*window + 50p} {vdd})
-vt17      t17     vss     pwl(0 0 {start + 18*window} 0 {start + 18*window + 50p} {vdd})
-vt18      t18     vss     pwl(0 0 {start + 19*window} 0 {start + 19*window + 50p} {vdd})
-vt19      t19     vss     pwl(0 0 {start + 20*window} 0 {start + 20*window + 50p} {vdd})
-vt20      t20     vss     pwl(0 0 {start + 21*window} 0 {start + 21*window + 50p} {vdd})
-vt21      t21     vss     pwl(0 0 {start + 22*window} 0 {start + 22*window + 50p} {vdd})
-vt22      t22     vss     pwl(0 0 {start + 23*window} 0 {start + 23*window + 50p} {vdd})
-vt23      t23     vss     pwl(0 0 {start + 24*window} 0 {start + 24*window + 50p} {vdd})
-vt24      t24     vss     pwl(0 0 {start + 25*window} 0 {start + 25*window + 50p} {vdd})
-vt25      t25     vss     pwl(0 0 {start + 26*window} 0 {start + 26*window + 50p} {vdd})
-vt26      t26     vss     pwl(0 0 {start + 27*window} 0 {start + 27*window + 50p} {vdd})
-vt27      t27     vss     pwl(0 0 {start + 28*window} 0 {start + 28*window + 50p} {vdd})
-vt28      t28     vss     pwl(0 0 {start + 29*window} 0 {start + 29*window + 50p} {vdd})
-vt29      t29     vss     pwl(0 0 {start + 30*window} 0 {start + 30*window + 50p} {vdd})
-vt30      t30     vss     pwl(0 0 {start + 31*window} 0 {start + 31*window + 50p} {vdd})
-vt31      t31     vss     pwl(0 0 {start + 32*window} 0 {start + 32*window + 50p} {vdd})
-vt32      t32     vss     pwl(0 0 {start + 33*window} 0 {start + 33*window + 50p} {vdd})
-vt33      t33     vss     pwl(0 0 {start + 34*window} 0 {start + 34*window + 50p} {vdd})
-vt34      t34     vss     pwl(0 0 {start + 35*window} 0 {start + 35*window + 50p} {vdd})
-vt35      t35     vss     pwl(0 0 {start + 36*window} 0 {start + 36*window + 50p} {vdd})
-vt36      t36     vss     pwl(0 0 {start + 37*window} 0 {start + 37*window + 50p} {vdd})
-vt37      t37     vss     pwl(0 0 {start + 38*window} 0 {start + 38*window + 50p} {vdd})
-vt38      t38     vss     pwl(0 0 {start + 39*window} 0 {start + 39*window + 50p} {vdd})
-vt39      t39     vss     pwl(0 0 {start + 40*window} 0 {start + 40*window + 50p} {vdd})
-vt40      t40     vss     pwl(0 0 {start + 41*window} 0 {start + 41*window + 50p} {vdd})
-vt41      t41     vss     pwl(0 0 {start + 42*window} 0 {start + 42*window + 50p} {vdd})
-vt42      t42     vss     pwl(0 0 {start + 43*window} 0 {start + 43*window + 50p} {vdd})
-vt43      t43     vss     pwl(0 0 {start + 44*window} 0 {start + 44*window + 50p} {vdd})
-vt44      t44     vss     pwl(0 0 {start + 45*window} 0 {start + 45*window + 50p} {vdd})
-vt45      t45     vss     pwl(0 0 {start + 46*window} 0 {start + 46*window + 50p} {vdd})
-vt46      t46     vss     pwl(0 0 {start + 47*window} 0 {start + 47*window + 50p} {vdd})
-vt47      t47     vss     pwl(0 0 {start + 48*window} 0 {start + 48*window + 50p} {vdd})
-vt48      t48     vss     pwl(0 0 {start + 49*window} 0 {start + 49*window + 50p} {vdd})
-vt49      t49     vss     pwl(0 0 {start + 50*window} 0 {start + 50*window + 50p} {vdd})
-vt50      t50     vss     pwl(0 0 {start + 51*window} 0 {start + 51*window + 50p} {vdd})
-vt51      t51     vss     pwl(0 0 {start + 52*window} 0 {start + 52*window + 50p} {vdd})
-vt52      t52     vss     pwl(0 0 {start + 53*window} 0 {start + 53*window + 50p} {vdd})
-vt53      t53     vss     pwl(0 0 {start + 54*window} 0 {start + 54*window + 50p} {vdd})
-vt54      t54     vss     pwl(0 0 {start + 55*window} 0 {start + 55*window + 50p} {vdd})
-vt55      t55     vss     pwl(0 0 {start + 56*window} 0 {start + 56*window + 50p} {vdd})
-vt56      t56     vss     pwl(0 0 {start + 57*window} 0 {start + 57*window + 50p} {vdd})
-vt57      t57     vss     pwl(0 0 {start + 58*window} 0 {start + 58*window + 50p} {vdd})
-vt58      t58     vss     pwl(0 0 {start + 59*window} 0 {start + 59*window + 50p} {vdd})
-vt59      t59     vss     pwl(0 0 {start + 60*window} 0 {start + 60*window + 50p} {vdd})
-vt60      t60     vss     pwl(0 0 {start + 61*window} 0 {start + 61*window + 50p} {vdd})
-vt61      t61     vss     pwl(0 0 {start + 62*window} 0 {start + 62*window + 50p} {vdd})
-vt62      t62     vss     pwl(0 0 {start + 63*window} 0 {start + 63*window + 50p} {vdd})
-vt63      t63     vss     pwl(0 0 {start + 64*window} 0 {start + 64*window + 50p} {vdd})
-vt64      t64     vss     pwl(0 0 {start + 65*window} 0 {start + 65*window + 50p} {vdd})
-vt65      t65     vss     pwl(0 0 {start + 66*window} 0 {start + 66*window + 50p} {vdd})
-vt66      t66     vss     pwl(0 0 {start + 67*window} 0 {start + 67*window + 50p} {vdd})
-vt67      t67     vss     pwl(0 0 {start + 68*window} 0 {start + 68*window + 50p} {vdd})
-vt68      t68     vss     pwl(0 0 {start + 69*window} 0 {start + 69*window + 50p} {vdd})
-vt69      t69     vss     pwl(0 0 {start + 70*window} 0 {start + 70*window + 50p} {vdd})
-vt70      t70     vss     pwl(0 0 {start + 71*window} 0 {start + 71*window + 50p} {vdd})
-vt71      t71     vss     pwl(0 0 {start + 72*window} 0 {start + 72*window + 50p} {vdd})
-vt72      t72     vss     pwl(0 0 {start + 73*window} 0 {start + 73*window + 50p} {vdd})
-vt73      t73     vss     pwl(0 0 {start + 74*window} 0 {start + 74*window + 50p} {vdd})
-vt74      t74     vss     pwl(0 0 {start + 75*window} 0 {start + 75*window + 50p} {vdd})
-vt75      t75     vss     pwl(0 0 {start + 76*window} 0 {start + 76*window + 50p} {vdd})
-vt76      t76     vss     pwl(0 0 {start + 77*window} 0 {start + 77*window + 50p} {vdd})
-vt77      t77     vss     pwl(0 0 {start + 78*window} 0 {start + 78*window + 50p} {vdd})
-vt78      t78     vss     pwl(0 0 {start + 79*window} 0 {start + 79*window + 50p} {vdd})
-vt79      t79     vss     pwl(0 0 {start + 80*window} 0 {start + 80*window + 50p} {vdd})
-vt80      t80     vss     pwl(0 0 {start + 81*window} 0 {start + 81*window + 50p} {vdd})
-vt81      t81     vss     pwl(0 0 {start + 82*window} 0 {start + 82*window + 50p} {vdd})
-vt82      t82     vss     pwl(0 0 {start + 83*window} 0 {start + 83*window + 50p} {vdd})
-vt83      t83     vss     pwl(0 0 {start + 84*window} 0 {start + 84*window + 50p} {vdd})
-vt84      t84     vss     pwl(0 0 {start + 85*window} 0 {start + 85*window + 50p} {vdd})
-vt85      t85     vss     pwl(0 0 {start + 86*window} 0 {start + 86*window + 50p} {vdd})
-vt86      t86     vss     pwl(0 0 {start + 87*window} 0 {start + 87*window + 50p} {vdd})
-vt87      t87     vss     pwl(0 0 {start + 88*window} 0 {start + 88*window + 50p} {vdd})
-vt88      t88     vss     pwl(0 0 {start + 89*window} 0 {start + 89*window + 50p} {vdd})
-vt89      t89     vss     pwl(0 0 {start + 90*window} 0 {start + 90*window + 50p} {vdd})
-vt90      t90     vss     pwl(0 0 {start + 91*window} 0 {start + 91*window + 50p} {vdd})
-vt91      t91     vss     pwl(0 0 {start + 92*window} 0 {start + 92*window + 50p} {vdd})
-vt92      t92     vss     pwl(0 0 {start + 93*window} 0 {start + 93*window + 50p} {vdd})
-vt93      t93     vss     pwl(0 0 {start + 94*window} 0 {start + 94*window + 50p} {vdd})
-vt94      t94     vss     pwl(0 0 {start + 95*window} 0 {start + 95*window + 50p} {vdd})
-vt95      t95     vss     pwl(0 0 {start + 96*window} 0 {start + 96*window + 50p} {vdd})
-vt96      t96     vss     pwl(0 0 {start + 97*window} 0 {start + 97*window + 50p} {vdd})
-vt97      t97     vss     pwl(0 0 {start + 98*window} 0 {start + 98*window + 50p} {vdd})
-vt98      t98     vss     pwl(0 0 {start + 99*window} 0 {start + 99*window + 50p} {vdd})
-vt99      t99     vss     pwl(0 0 {start + 100*window} 0 {start + 100*window + 50p} {vdd})
-vt100     t100    vss     pwl(0 0 {start + 101*window} 0 {start + 101*window + 50p} {vdd})
-vt101     t101    vss     pwl(0 0 {start + 102*window} 0 {start + 102*window + 50p} {vdd})
-vt102     t102    vss     pwl(0 0 {start + 103*window} 0 {start + 103*window + 50p} {vdd})
-vt103     t103    vss     pwl(0 0 {start + 104*window} 0 {start + 104*window + 50p} {vdd})
-vt104     t104    vss     pwl(0 0 {start + 105*window} 0 {start + 105*window + 50p} {vdd})
-vt105     t105    vss     pwl(0 0 {start + 106*window} 0 {start + 106*window + 50p} {vdd})
-vt106     t106    vss     pwl(0 0 {start + 107*window} 0 {start + 107*window + 50p} {vdd})
-vt107     t107    vss     pwl(0 0 {start + 108*window} 0 {start + 108*window + 50p} {vdd})
-vt108     t108    vss     pwl(0 0 {start + 109*window} 0 {start + 109*window + 50p} {vdd})
-vt109     t109    vss     pwl(0 0 {start + 110*window} 0 {start + 110*window + 50p} {vdd})
-vt110     t110    vss     pwl(0 0 {start + 111*window} 0 {start + 111*window + 50p} {vdd})
-vt111     t111    vss     pwl(0 0 {start + 112*window} 0 {start + 112*window + 50p} {vdd})
-vt112     t112    vss     pwl(0 0 {start + 113*window} 0 {start + 113*window + 50p} {vdd})
-vt113     t113    vss     pwl(0 0 {start + 114*window} 0 {start + 114*window + 50p} {vdd})
-vt114     t114    vss     pwl(0 0 {start + 115*window} 0 {start + 115*window + 50p} {vdd})
-vt115     t115    vss     pwl(0 0 {start + 116*window} 0 {start + 116*window + 50p} {vdd})
-vt116     t116    vss     pwl(0 0 {start + 117*window} 0 {start + 117*window + 50p} {vdd})
-vt117     t117    vss     pwl(0 0 {start + 118*window} 0 {start + 118*window + 50p} {vdd})
-vt118     t118    vss     pwl(0 0 {start + 119*window} 0 {start + 119*window + 50p} {vdd})
-vt119     t119    vss     pwl(0 0 {start + 120*window} 0 {start + 120*window + 50p} {vdd})
-vt120     t120    vss     pwl(0 0 {start + 121*window} 0 {start + 121*window + 50p} {vdd})
-vt121     t121    vss     pwl(0 0 {start + 122*window} 0 {start + 122*window + 50p} {vdd})
-vt122     t122    vss     pwl(0 0 {start + 123*window} 0 {start + 123*window + 50p} {vdd})
-vt123     t123    vss     pwl(0 0 {start + 124*window} 0 {start + 124*window + 50p} {vdd})
-vt124     t124    vss     pwl(0 0 {start + 125*window} 0 {start + 125*window + 50p} {vdd})
-vt125     t125    vss     pwl(0 0 {start + 126*window} 0 {start + 126*window + 50p} {vdd})
-vt126     t126    vss     pwl(0 0 {start + 127*window} 0 {start + 127*window + 50p} {vdd})
+* Every line starts low. The sweep raises them one at a time by altering the
+* sources while the transient is paused.
+vt0       t0      vss     pwl(0 0 1n 0)
+vt1       t1      vss     pwl(0 0 1n 0)
+vt2       t2      vss     pwl(0 0 1n 0)
+vt3       t3      vss     pwl(0 0 1n 0)
+vt4       t4      vss     pwl(0 0 1n 0)
+vt5       t5      vss     pwl(0 0 1n 0)
+vt6       t6      vss     pwl(0 0 1n 0)
+vt7       t7      vss     pwl(0 0 1n 0)
+vt8       t8      vss     pwl(0 0 1n 0)
+vt9       t9      vss     pwl(0 0 1n 0)
+vt10      t10     vss     pwl(0 0 1n 0)
+vt11      t11     vss     pwl(0 0 1n 0)
+vt12      t12     vss     pwl(0 0 1n 0)
+vt13      t13     vss     pwl(0 0 1n 0)
+vt14      t14     vss     pwl(0 0 1n 0)
+vt15      t15     vss     pwl(0 0 1n 0)
+vt16      t16     vss     pwl(0 0 1n 0)
+vt17      t17     vss     pwl(0 0 1n 0)
+vt18      t18     vss     pwl(0 0 1n 0)
+vt19      t19     vss     pwl(0 0 1n 0)
+vt20      t20     vss     pwl(0 0 1n 0)
+vt21      t21     vss     pwl(0 0 1n 0)
+vt22      t22     vss     pwl(0 0 1n 0)
+vt23      t23     vss     pwl(0 0 1n 0)
+vt24      t24     vss     pwl(0 0 1n 0)
+vt25      t25     vss     pwl(0 0 1n 0)
+vt26      t26     vss     pwl(0 0 1n 0)
+vt27      t27     vss     pwl(0 0 1n 0)
+vt28      t28     vss     pwl(0 0 1n 0)
+vt29      t29     vss     pwl(0 0 1n 0)
+vt30      t30     vss     pwl(0 0 1n 0)
+vt31      t31     vss     pwl(0 0 1n 0)
+vt32      t32     vss     pwl(0 0 1n 0)
+vt33      t33     vss     pwl(0 0 1n 0)
+vt34      t34     vss     pwl(0 0 1n 0)
+vt35      t35     vss     pwl(0 0 1n 0)
+vt36      t36     vss     pwl(0 0 1n 0)
+vt37      t37     vss     pwl(0 0 1n 0)
+vt38      t38     vss     pwl(0 0 1n 0)
+vt39      t39     vss     pwl(0 0 1n 0)
+vt40      t40     vss     pwl(0 0 1n 0)
+vt41      t41     vss     pwl(0 0 1n 0)
+vt42      t42     vss     pwl(0 0 1n 0)
+vt43      t43     vss     pwl(0 0 1n 0)
+vt44      t44     vss     pwl(0 0 1n 0)
+vt45      t45     vss     pwl(0 0 1n 0)
+vt46      t46     vss     pwl(0 0 1n 0)
+vt47      t47     vss     pwl(0 0 1n 0)
+vt48      t48     vss     pwl(0 0 1n 0)
+vt49      t49     vss     pwl(0 0 1n 0)
+vt50      t50     vss     pwl(0 0 1n 0)
+vt51      t51     vss     pwl(0 0 1n 0)
+vt52      t52     vss     pwl(0 0 1n 0)
+vt53      t53     vss     pwl(0 0 1n 0)
+vt54      t54     vss     pwl(0 0 1n 0)
+vt55      t55     vss     pwl(0 0 1n 0)
+vt56      t56     vss     pwl(0 0 1n 0)
+vt57      t57     vss     pwl(0 0 1n 0)
+vt58      t58     vss     pwl(0 0 1n 0)
+vt59      t59     vss     pwl(0 0 1n 0)
+vt60      t60     vss     pwl(0 0 1n 0)
+vt61      t61     vss     pwl(0 0 1n 0)
+vt62      t62     vss     pwl(0 0 1n 0)
+vt63      t63     vss     pwl(0 0 1n 0)
+vt64      t64     vss     pwl(0 0 1n 0)
+vt65      t65     vss     pwl(0 0 1n 0)
+vt66      t66     vss     pwl(0 0 1n 0)
+vt67      t67     vss     pwl(0 0 1n 0)
+vt68      t68     vss     pwl(0 0 1n 0)
+vt69      t69     vss     pwl(0 0 1n 0)
+vt70      t70     vss     pwl(0 0 1n 0)
+vt71      t71     vss     pwl(0 0 1n 0)
+vt72      t72     vss     pwl(0 0 1n 0)
+vt73      t73     vss     pwl(0 0 1n 0)
+vt74      t74     vss     pwl(0 0 1n 0)
+vt75      t75     vss     pwl(0 0 1n 0)
+vt76      t76     vss     pwl(0 0 1n 0)
+vt77      t77     vss     pwl(0 0 1n 0)
+vt78      t78     vss     pwl(0 0 1n 0)
+vt79      t79     vss     pwl(0 0 1n 0)
+vt80      t80     vss     pwl(0 0 1n 0)
+vt81      t81     vss     pwl(0 0 1n 0)
+vt82      t82     vss     pwl(0 0 1n 0)
+vt83      t83     vss     pwl(0 0 1n 0)
+vt84      t84     vss     pwl(0 0 1n 0)
+vt85      t85     vss     pwl(0 0 1n 0)
+vt86      t86     vss     pwl(0 0 1n 0)
+vt87      t87     vss     pwl(0 0 1n 0)
+vt88      t88     vss     pwl(0 0 1n 0)
+vt89      t89     vss     pwl(0 0 1n 0)
+vt90      t90     vss     pwl(0 0 1n 0)
+vt91      t91     vss     pwl(0 0 1n 0)
+vt92      t92     vss     pwl(0 0 1n 0)
+vt93      t93     vss     pwl(0 0 1n 0)
+vt94      t94     vss     pwl(0 0 1n 0)
+vt95      t95     vss     pwl(0 0 1n 0)
+vt96      t96     vss     pwl(0 0 1n 0)
+vt97      t97     vss     pwl(0 0 1n 0)
+vt98      t98     vss     pwl(0 0 1n 0)
+vt99      t99     vss     pwl(0 0 1n 0)
+vt100     t100    vss     pwl(0 0 1n 0)
+vt101     t101    vss     pwl(0 0 1n 0)
+vt102     t102    vss     pwl(0 0 1n 0)
+vt103     t103    vss     pwl(0 0 1n 0)
+vt104     t104    vss     pwl(0 0 1n 0)
+vt105     t105    vss     pwl(0 0 1n 0)
+vt106     t106    vss     pwl(0 0 1n 0)
+vt107     t107    vss     pwl(0 0 1n 0)
+vt108     t108    vss     pwl(0 0 1n 0)
+vt109     t109    vss     pwl(0 0 1n 0)
+vt110     t110    vss     pwl(0 0 1n 0)
+vt111     t111    vss     pwl(0 0 1n 0)
+vt112     t112    vss     pwl(0 0 1n 0)
+vt113     t113    vss     pwl(0 0 1n 0)
+vt114     t114    vss     pwl(0 0 1n 0)
+vt115     t115    vss     pwl(0 0 1n 0)
+vt116     t116    vss     pwl(0 0 1n 0)
+vt117     t117    vss     pwl(0 0 1n 0)
+vt118     t118    vss     pwl(0 0 1n 0)
+vt119     t119    vss     pwl(0 0 1n 0)
+vt120     t120    vss     pwl(0 0 1n 0)
+vt121     t121    vss     pwl(0 0 1n 0)
+vt122     t122    vss     pwl(0 0 1n 0)
+vt123     t123    vss     pwl(0 0 1n 0)
+vt124     t124    vss     pwl(0 0 1n 0)
+vt125     t125    vss     pwl(0 0 1n 0)
+vt126     t126    vss     pwl(0 0 1n 0)
 
 * -----------------------------------------------------------------------------
 * Clock path and its load
@@ -192,16 +191,12 @@ xodd      inp     vref    sclkb   odd_set  odd_clear  supply vss slicer
 xdivider  sclk    vss     c500    c500b    supply vss div2
 xretime   vss     sclkb   sclk    retimed  supply vss latch
 
-* -----------------------------------------------------------------------------
-* Code sweep
-* -----------------------------------------------------------------------------
-
 .control
 set num_threads=1
 option klu
 option noinit
 
-save v(supply) v(pad) v(sclk) v(sclkb) v(xrxclk.clk)
+save v(supply) v(pad) v(sclk) v(sclkb)
 + v(xrxclk.chain1)  v(xrxclk.chain2)  v(xrxclk.chain3)  v(xrxclk.chain4)
 + v(xrxclk.chain5)  v(xrxclk.chain6)  v(xrxclk.chain7)  v(xrxclk.chain8)
 + v(xrxclk.chain9)  v(xrxclk.chain10) v(xrxclk.chain11) v(xrxclk.chain12)
@@ -211,25 +206,41 @@ save v(supply) v(pad) v(sclk) v(sclkb) v(xrxclk.clk)
 + v(xrxclk.chain25) v(xrxclk.chain26) v(xrxclk.chain27) v(xrxclk.chain28)
 + v(xrxclk.chain29) v(xrxclk.chain30) v(xrxclk.chain31) v(xrxclk.chain32)
 
-let codes  = 128
-let stages = 32
-let start  = 40e-9
-let window = 2e-9
-let period = 1e-9
-let settle = 200p
-let stop_time = start + codes * window + 4e-9
+* -----------------------------------------------------------------------------
+* Settings
+* -----------------------------------------------------------------------------
+
+* A 10 ps time step reads the steps within 1 ps of a 2.5 ps step at ff, at
+* half the cost of 5 ps. Code 0 is read after 28 ns, when the receiver bias
+* drifts by less than 0.1 ps a cycle.
+let codes     = 128
+let lines     = 127
+let stages    = 32
+let period    = 1n
+let settle    = 28n
+let ramp      = 50p
+let quiet     = 150p
+let tolerance = 1p
+let hold      = 8
+let end_time  = 2u
 
 op
 setplot const
 let level = op1.supply
 let half  = level / 2
-tran 5p $&stop_time 0 5p
 
-* pad levels after the first cycles
+* The transient is paused at every code change and never reaches end_time.
+* ngspice reports the first pause as too many iterations without convergence,
+* although the operating point has converged, and goes on from it as from any
+* other pause.
+stop when time > $&settle
+tran 10p $&end_time 0 10p
+
 let pad_max = -1
 let pad_min = -1
-meas tran pad_max max v(pad) from=1.2e-9 to=3.2e-9
-meas tran pad_min min v(pad) from=1.2e-9 to=3.2e-9
+let read_from = settle - 2n
+meas tran pad_max max v(pad) from=$&read_from to=$&settle > /dev/null
+meas tran pad_min min v(pad) from=$&read_from to=$&settle > /dev/null
 if pad_max < 0.1 or pad_min < -0.1 or pad_max - pad_min < 0.1
   echo "ERROR: no clock at the pad"
   quit 1
@@ -237,159 +248,381 @@ end
 let mid = (pad_max + pad_min) / 2
 
 * -----------------------------------------------------------------------------
-* Edges of every code
+* Code sweep
 * -----------------------------------------------------------------------------
 
-* Code 0 is traced from a pad edge 36 ns in, once the receiver has settled. For code k the first edge is the
-* first crossing of the newly loaded stage's output after the switch has
-* settled, and it is followed node by node to sclk. Nodes four stages apart
-* keep each segment shorter than half a period.
-let delay = vector(codes)
-let duty  = vector(codes)
-let skew  = vector(codes)
-let k = 0
+* Code k raises line k-1, which loads chain node n = (k-1) mod 32 + 1. The code
+* is read on the first four edges that pass node n after the switch: a rising
+* sclk edge, the sclkb edge after it and the next pair. An sclk edge rises at
+* an even node and falls at an odd one. The next line goes up 150 ps after the
+* last of the four has passed the node it loads, so a code lasts about 2 ns.
+* A later switch reaches the next edge only in part, and an earlier one
+* catches the tail of the last edge.
+let first_edge = vector(codes)
+let edge_node  = vector(codes)
+let state      = 0 * vector(lines)
+
+let t_edge = -1
+meas tran t_edge when v(xrxclk.chain1)=$&half fall=LAST > /dev/null
+if t_edge < 0
+  echo "ERROR: no clock edge at the first stage"
+  quit 1
+end
+let first_edge[0] = t_edge
+let edge_node[0]  = 1
+
+let k = 1
 while k < codes
-  let window_end = start + (k + 1) * window
-  if k = 0
-    let trace_from = start - 3.9e-9
-    let t_trace = -1
-    meas tran t_trace when v(pad)=$&mid rise=1 td=$&trace_from
-    if t_trace < 0
-      echo "ERROR: no pad crossing at code 0"
-      quit 1
-    end
-    let t_first = -1
-    meas tran t_first when v(xrxclk.clk)=$&half cross=1 td=$&t_trace
-    let node = 4
+  let line = k - 1
+  let node = line - floor(line / stages) * stages + 1
+  let odd  = node - 2 * floor(node / 2)
+  let last_edge = first_edge[k-1] + 1.5 * period
+
+  * quiet time after the last sclkb edge of code k-1
+  let t_quiet = -1
+  if odd = 1
+    meas tran t_quiet when v(xrxclk.chain$&node)=$&half rise=LAST > /dev/null
   else
-    let loaded = k - 1 - floor((k - 1) / stages) * stages + 1
-    let read_from = start + k * window + settle
-    let t_first = -1
-    meas tran t_first when v(xrxclk.chain$&loaded)=$&half cross=1 td=$&read_from
-    let node = 4 * floor(loaded / 4) + 4
+    meas tran t_quiet when v(xrxclk.chain$&node)=$&half fall=LAST > /dev/null
   end
-  if t_first < 0
-    echo "ERROR: no first edge, code $&k"
+  if t_quiet < 0
+    echo "ERROR: no sclkb edge at chain node $&node, code $&k"
+    quit 1
+  end
+  let t_on  = t_quiet + ceil((last_edge - 100p - t_quiet) / period) * period + quiet
+  let t_top = t_on + ramp
+  if t_on < time[length(time) - 1] + 20p
+    echo "ERROR: switching time of code $&k already passed"
     quit 1
   end
 
-  let t_last = t_first
-  while node <= stages
-    let t_node = -1
-    meas tran t_node when v(xrxclk.chain$&node)=$&half cross=1 td=$&t_last
-    if t_node < 0
-      echo "ERROR: edge lost at chain node $&node, code $&k"
-      quit 1
-    end
-    let t_last = t_node
-    let node = node + 4
-  end
+  * switch
+  set source = "@vt$&line"
+  alter {$source}[pwl] = [ 0 0 $&t_on 0 $&t_top $&level ]
+  let state[line] = 1
 
-  * First and second sclk crossings, and sclkb beside each. A search starts
-  * 100 ps past the last crossing on the same node, since a search from the
-  * crossing itself can return it again.
-  let t_one = -1
-  let t_two = -1
-  let t_bone = -1
-  let t_btwo = -1
-  meas tran t_one when v(sclk)=$&half cross=1 td=$&t_last
-  let read_from = t_one + 100p
-  meas tran t_two when v(sclk)=$&half cross=1 td=$&read_from
-  let read_from = t_one - 250p
-  meas tran t_bone when v(sclkb)=$&half cross=1 td=$&read_from
-  let read_from = t_bone + 100p
-  meas tran t_btwo when v(sclkb)=$&half cross=1 td=$&read_from
-  if t_one < 0 or t_two < 0 or t_bone < 0 or t_btwo < 0
-    echo "ERROR: slicer clock edge missing, code $&k"
+  * delete all drops the save list too, which the running transient has
+  * already taken
+  let t_stop = t_on + 1.2n
+  delete all
+  stop when time > $&t_stop
+  resume
+
+  * first sclk edge of code k
+  let t_edge = -1
+  if odd = 1
+    meas tran t_edge when v(xrxclk.chain$&node)=$&half fall=1 td=$&t_on > /dev/null
+  else
+    meas tran t_edge when v(xrxclk.chain$&node)=$&half rise=1 td=$&t_on > /dev/null
+  end
+  if t_edge < 0
+    echo "ERROR: no sclk edge at chain node $&node, code $&k"
     quit 1
   end
-  * the second edge must also pass the next stage to be loaded in time
-  if k > 0
-    let next_loaded = k - floor(k / stages) * stages + 1
-    if next_loaded > loaded
-      let t_next = -1
-      meas tran t_next when v(xrxclk.chain$&next_loaded)=$&half cross=2 td=$&t_first
-      if t_next < 0 or t_next > window_end - 50p
-        echo "ERROR: second edge of code $&k meets the next switch"
+  let first_edge[k] = t_edge
+  let edge_node[k]  = node
+  let k = k + 1
+end
+
+* -----------------------------------------------------------------------------
+* Divider alternation
+* -----------------------------------------------------------------------------
+
+* The divider on sclk loads alternate rising edges differently, so successive
+* sclk delays of a settled code differ by 0.7 to 1 ps. That alternation is
+* measured on four cycles of code 0 and taken out before two cycles are
+* compared.
+let t_stop = first_edge[0] + 5n
+if time[length(time) - 1] < t_stop
+  delete all
+  stop when time > $&t_stop
+  resume
+end
+
+* code 0 followed from chain1 to sclk, and back to its pad edge
+let t_last = first_edge[0]
+let node   = 4
+while node <= stages
+  let t_node = -1
+  meas tran t_node when v(xrxclk.chain$&node)=$&half cross=1 td=$&t_last > /dev/null
+  if t_node < 0
+    echo "ERROR: edge lost at chain node $&node, code 0"
+    quit 1
+  end
+  let t_last = t_node
+  let node = node + 4
+end
+let t_sclk = -1
+let t_pad  = -1
+meas tran t_sclk when v(sclk)=$&half rise=1 td=$&t_last > /dev/null
+let read_from = first_edge[0] - period
+meas tran t_pad when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
+if t_sclk < 0 or t_pad < 0 or t_pad > first_edge[0]
+  echo "ERROR: code 0 not traced from the pad"
+  quit 1
+end
+let pad_reference = t_pad
+let code0_delay   = t_sclk - t_pad
+
+* four cycles from two before the traced one
+let sclk_cycle  = vector(4)
+let sclkb_cycle = vector(4)
+let cycle = 0
+while cycle < 4
+  let read_from  = pad_reference + (cycle - 2.5) * period
+  let pad_rise   = -1
+  let pad_fall   = -1
+  let sclk_rise  = -1
+  let sclkb_rise = -1
+  meas tran pad_rise when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
+  meas tran pad_fall when v(pad)=$&mid fall=1 td=$&pad_rise > /dev/null
+  let read_from = pad_rise + code0_delay - 300p
+  meas tran sclk_rise when v(sclk)=$&half rise=1 td=$&read_from > /dev/null
+  let read_from = pad_fall + code0_delay - 300p
+  meas tran sclkb_rise when v(sclkb)=$&half rise=1 td=$&read_from > /dev/null
+  if pad_rise < 0 or pad_fall < 0 or sclk_rise < 0 or sclkb_rise < 0
+    echo "ERROR: edge missing in cycle $&cycle of code 0"
+    quit 1
+  end
+  let sclk_cycle[cycle]  = sclk_rise - pad_rise
+  let sclkb_cycle[cycle] = sclkb_rise - pad_fall
+  let cycle = cycle + 1
+end
+
+* A delay of cycle j, counted from the traced cycle, is D + c j + a (-1)^j,
+* and the third difference of four cycles removes D and c.
+let sclk_alternation  = (sclk_cycle[0] - 3 * sclk_cycle[1] + 3 * sclk_cycle[2] - sclk_cycle[3]) / 8
+let sclkb_alternation = (sclkb_cycle[0] - 3 * sclkb_cycle[1] + 3 * sclkb_cycle[2] - sclkb_cycle[3]) / 8
+let sclk_alternation_ps  = 2e12 * sclk_alternation
+let sclkb_alternation_ps = 2e12 * sclkb_alternation
+echo "successive cycles of code 0 alternate by $&sclk_alternation_ps ps at sclk and $&sclkb_alternation_ps ps at sclkb"
+
+* -----------------------------------------------------------------------------
+* Reading
+* -----------------------------------------------------------------------------
+
+* A code is settled when its two sclk delays, and its two sclkb delays, agree
+* within the tolerance once the alternation is taken out. The sweep gives each
+* code one pair of cycles. A code that fails is set again after the sweep and
+* held for up to eight cycles, and one that never agrees fails the bench.
+let sclk_delay  = vector(codes)
+let sclkb_delay = vector(codes)
+let duty        = vector(codes)
+let skew        = vector(codes)
+let settled     = 0 * vector(codes)
+let revisits    = 0
+
+let pass = 1
+while pass <= 2
+  let k = 0
+  while k < codes
+    if pass = 1 or settled[k] = 0
+
+      * first cycle of the code in the sweep
+      if pass = 1
+        if k = 0
+          let guess = code0_delay
+        else
+          let guess = sclk_delay[k-1]
+        end
+        let t_stop = first_edge[k] + 2.5n + guess
+        if time[length(time) - 1] < t_stop
+          delete all
+          stop when time > $&t_stop
+          resume
+        end
+
+        let node   = edge_node[k]
+        let t_last = first_edge[k]
+        let next   = 4 * floor(node / 4) + 4
+        while next <= stages
+          let t_node = -1
+          meas tran t_node when v(xrxclk.chain$&next)=$&half cross=1 td=$&t_last > /dev/null
+          if t_node < 0
+            echo "ERROR: edge lost at chain node $&next, code $&k"
+            quit 1
+          end
+          let t_last = t_node
+          let next = next + 4
+        end
+        let t_sclk    = -1
+        let first_pad = -1
+        meas tran t_sclk when v(sclk)=$&half rise=1 td=$&t_last > /dev/null
+        let read_from = t_sclk - guess - 500p
+        meas tran first_pad when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
+        if t_sclk < 0 or first_pad < 0
+          echo "ERROR: no first cycle for code $&k"
+          quit 1
+        end
+        let guess = t_sclk - first_pad
+        let pairs = 1
+
+      * code set again and held
+      else
+        let revisits = revisits + 1
+        let t_on  = time[length(time) - 1] + 100p
+        let t_top = t_on + ramp
+        let line  = 0
+        while line < lines
+          let wanted = line lt k
+          if wanted ne state[line]
+            let level_from = state[line] * level
+            let level_to   = wanted * level
+            set source = "@vt$&line"
+            alter {$source}[pwl] = [ 0 $&level_from $&t_on $&level_from $&t_top $&level_to ]
+            let state[line] = wanted
+          end
+          let line = line + 1
+        end
+        let guess     = sclk_delay[k]
+        let first_pad = pad_reference + ceil((t_top + 100p - pad_reference) / period) * period
+        let t_stop    = first_pad + (hold + 1) * period + guess
+        delete all
+        stop when time > $&t_stop
+        resume
+        let pairs = hold - 1
+      end
+
+      * pairs of cycles until two agree
+      let pair = 0
+      while pair < pairs
+        let read_from       = first_pad + pair * period - 200p
+        let pad_rise        = -1
+        let pad_rise_next   = -1
+        let pad_fall        = -1
+        let pad_fall_next   = -1
+        let sclk_rise       = -1
+        let sclk_rise_next  = -1
+        let sclk_fall       = -1
+        let sclk_cross      = -1
+        let sclkb_rise      = -1
+        let sclkb_rise_next = -1
+        let sclkb_fall      = -1
+        let sclkb_cross     = -1
+        meas tran pad_rise      when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
+        let read_from = pad_rise + 500p
+        meas tran pad_rise_next when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
+        meas tran pad_fall      when v(pad)=$&mid fall=1 td=$&pad_rise > /dev/null
+        meas tran pad_fall_next when v(pad)=$&mid fall=1 td=$&pad_rise_next > /dev/null
+        let read_from = pad_rise + guess - 300p
+        meas tran sclk_rise      when v(sclk)=$&half rise=1 td=$&read_from > /dev/null
+        let read_from = sclk_rise + 500p
+        meas tran sclk_rise_next when v(sclk)=$&half rise=1 td=$&read_from > /dev/null
+        meas tran sclk_fall      when v(sclk)=$&half fall=1 td=$&sclk_rise > /dev/null
+        meas tran sclkb_rise     when v(sclkb)=$&half rise=1 td=$&sclk_rise > /dev/null
+        let read_from = sclkb_rise + 500p
+        meas tran sclkb_rise_next when v(sclkb)=$&half rise=1 td=$&read_from > /dev/null
+        meas tran sclkb_fall      when v(sclkb)=$&half fall=1 td=$&sclkb_rise > /dev/null
+        let read_from = sclk_rise - 250p
+        meas tran sclkb_cross when v(sclkb)=$&half fall=1 td=$&read_from > /dev/null
+        let read_from = sclkb_rise - 250p
+        meas tran sclk_cross  when v(sclk)=$&half fall=1 td=$&read_from > /dev/null
+        if pad_rise < 0 or pad_rise_next < 0 or pad_fall < 0 or pad_fall_next < 0
+          echo "ERROR: pad edge missing, code $&k"
+          quit 1
+        end
+        if sclk_rise < 0 or sclk_rise_next < 0 or sclk_fall < 0 or sclk_cross < 0
+          echo "ERROR: sclk edge missing, code $&k"
+          quit 1
+        end
+        if sclkb_rise < 0 or sclkb_rise_next < 0 or sclkb_fall < 0 or sclkb_cross < 0
+          echo "ERROR: sclkb edge missing, code $&k"
+          quit 1
+        end
+
+        let sclk_first   = sclk_rise - pad_rise
+        let sclk_second  = sclk_rise_next - pad_rise_next
+        let sclkb_first  = sclkb_rise - pad_fall
+        let sclkb_second = sclkb_rise_next - pad_fall_next
+        let sclk_high    = sclk_fall - sclk_rise
+        let sclkb_high   = sclkb_fall - sclkb_rise
+        if abs(sclk_high - 500p) > 200p or abs(sclkb_high - 500p) > 200p or abs(sclk_first - guess) > 200p
+          echo "ERROR: slicer clock of code $&k is not a 1 GHz clock"
+          quit 1
+        end
+
+        * agreement
+        let cycle = floor((pad_rise - pad_reference) / period + 0.5)
+        let sign  = 1 - 2 * (cycle - 2 * floor(cycle / 2))
+        let sclk_mismatch  = abs(sclk_first - sclk_second - 2 * sign * sclk_alternation)
+        let sclkb_mismatch = abs(sclkb_first - sclkb_second - 2 * sign * sclkb_alternation)
+        if sclk_mismatch <= tolerance and sclkb_mismatch <= tolerance
+          let sclk_delay[k]  = (sclk_first + sclk_second) / 2
+          let sclkb_delay[k] = (sclkb_first + sclkb_second) / 2
+          let duty[k] = abs(sclk_high - 500p)
+          let skew[k] = abs(sclkb_cross - sclk_rise)
+          if abs(sclkb_high - 500p) > duty[k]
+            let duty[k] = abs(sclkb_high - 500p)
+          end
+          if abs(sclk_cross - sclkb_rise) > skew[k]
+            let skew[k] = abs(sclk_cross - sclkb_rise)
+          end
+          let settled[k] = 1
+          let pair = pairs
+        else
+          let sclk_delay[k] = sclk_first
+          let sclk_mismatch_ps  = 1e12 * sclk_mismatch
+          let sclkb_mismatch_ps = 1e12 * sclkb_mismatch
+          echo "code $&k not settled in pass $&pass: cycles differ by $&sclk_mismatch_ps ps at sclk and $&sclkb_mismatch_ps ps at sclkb"
+          let pair = pair + 1
+        end
+      end
+
+      if pass = 2 and settled[k] = 0
+        echo "ERROR: code $&k did not settle within $&hold cycles"
         quit 1
       end
+      if settled[k] = 1
+        let sclk_ps  = 1e12 * sclk_delay[k]
+        let sclkb_ps = 1e12 * sclkb_delay[k]
+        let duty_ps  = 1e12 * duty[k]
+        let skew_ps  = 1e12 * skew[k]
+        echo "code $&k sclk $&sclk_ps sclkb $&sclkb_ps duty $&duty_ps skew $&skew_ps"
+      end
     end
+    let k = k + 1
   end
-
-  let level_one = -1
-  let t_probe   = t_one + 30p
-  meas tran level_one find v(sclk) at=$&t_probe
-  let t_rise = t_one
-  if level_one < half
-    let t_rise = t_two
-  end
-
-  * the pad period is exactly 1 ns, so the delay is read modulo 1 ns and
-  * unwrapped against the code below
-  let t_pad = -1
-  let read_from = t_rise - period
-  meas tran t_pad when v(pad)=$&mid rise=1 td=$&read_from
-  if t_pad < 0
-    echo "ERROR: no pad edge before sclk, code $&k"
-    quit 1
-  end
-  let phase = t_rise - t_pad
-  if k = 0
-    let guess = t_rise - t_trace
-  else
-    let guess = delay[k-1] * 1e-12
-  end
-  let cycles = floor((guess - phase) / period + 0.5)
-  let delay_now = phase + cycles * period
-
-  let duty_now = abs(t_two - t_one - 500p)
-  if abs(t_btwo - t_bone - 500p) > duty_now
-    let duty_now = abs(t_btwo - t_bone - 500p)
-  end
-  let skew_now = abs(t_bone - t_one)
-  if abs(t_btwo - t_two) > skew_now
-    let skew_now = abs(t_btwo - t_two)
-  end
-  if duty_now > 200p
-    echo "ERROR: slicer clock pulse of code $&k off by $&duty_now s"
-    quit 1
-  end
-
-  let delay[k] = delay_now * 1e12
-  let duty[k]  = duty_now * 1e12
-  let skew[k]  = skew_now * 1e12
-  let delay_ps = delay[k]
-  let duty_ps  = duty[k]
-  let skew_ps  = skew[k]
-  echo "code $&k delay $&delay_ps duty $&duty_ps skew $&skew_ps"
-  let k = k + 1
+  let pass = pass + 1
 end
 
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
 
-let last  = codes - 1
-let steps = vector(last)
+let last        = codes - 1
+let sclk_steps  = vector(last)
+let sclkb_steps = vector(last)
 let j = 0
 while j < last
-  let steps[j] = delay[j+1] - delay[j]
+  let sclk_steps[j]  = sclk_delay[j+1] - sclk_delay[j]
+  let sclkb_steps[j] = sclkb_delay[j+1] - sclkb_delay[j]
   let j = j + 1
 end
 
-let range_ps       = delay[last] - delay[0]
-let step_ps        = vecmax(steps)
-let min_step_ps    = vecmin(steps)
-let duty_error_ps  = vecmax(duty)
-let skew_ps        = vecmax(skew)
-let delay_code0_ps = delay[0]
+let range_ps       = 1e12 * (sclk_delay[last] - sclk_delay[0])
+let step_sclk_ps   = 1e12 * vecmax(sclk_steps)
+let step_sclkb_ps  = 1e12 * vecmax(sclkb_steps)
+let step_ps        = step_sclk_ps
+let min_step_ps    = 1e12 * vecmin(sclk_steps)
+let duty_error_ps  = 1e12 * vecmax(duty)
+let skew_ps        = 1e12 * vecmax(skew)
+let delay_code0_ps = 1e12 * sclk_delay[0]
+if step_sclkb_ps > step_ps
+  let step_ps = step_sclkb_ps
+end
+if 1e12 * vecmin(sclkb_steps) < min_step_ps
+  let min_step_ps = 1e12 * vecmin(sclkb_steps)
+end
 
 echo "range_ps = $&range_ps"
 echo "step_ps = $&step_ps"
+echo "step_sclk_ps = $&step_sclk_ps"
+echo "step_sclkb_ps = $&step_sclkb_ps"
 echo "min_step_ps = $&min_step_ps"
 echo "duty_error_ps = $&duty_error_ps"
 echo "skew_ps = $&skew_ps"
 echo "delay_code0_ps = $&delay_code0_ps"
+echo "revisited_codes = $&revisits"
 quit 0
 .endc
 
