@@ -612,6 +612,76 @@ module slice_tb;
   end
 
   // ===========================================================================
+  // Training trace
+  // ===========================================================================
+
+  // +trace=FILE records the bring-up of the bit under test from the receive
+  // logic's own strobes, codes and counts. It changes nothing in the run.
+  string trace_path;
+  int    trace_handle = 0;
+  int    trace_state = -1;
+  int    trace_wait = -1;
+  int    trace_step;
+  int    trace_index;
+
+  initial begin
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      wait (configured);
+      trace_handle = $fopen(trace_path, "w");
+      if (trace_handle == 0)
+        $fatal(1, "slice_tb: cannot write %s", trace_path);
+      $fwrite(trace_handle, "format mamori-slice-trace 1\n");
+      $fwrite(trace_handle, "case %s\n", case_name);
+      $fwrite(trace_handle, "bit %0d\n", bit_under_test);
+      wait (local_rst_n);
+      $fwrite(trace_handle, "start %0.0f\n", $realtime);
+    end
+  end
+
+  // The codes of a slot are written two words after its apply strobe, once
+  // the deskew code has made its step towards the new target.
+  always @(negedge local_clk) begin
+    if (trace_handle != 0 && local_rst_n) begin
+      logic [27:0] counts;
+
+      if (int'(rx.state_code) != trace_state) begin
+        trace_state = int'(rx.state_code);
+        $fwrite(trace_handle, "step %0.0f %0d %0d %0d %0d\n", $realtime, trace_state,
+                rx_deskew[bit_under_test], rx_vref_even[bit_under_test],
+                rx_vref_odd[bit_under_test]);
+      end
+
+      if (trace_wait > 0) trace_wait--;
+      if (trace_wait == 0) begin
+        $fwrite(trace_handle, "apply %0.0f %0d %0d %0d %0d %0d\n", $realtime, trace_step,
+                trace_index, rx_deskew[bit_under_test], rx_vref_even[bit_under_test],
+                rx_vref_odd[bit_under_test]);
+        trace_wait = -1;
+      end
+      if (rx.apply) begin
+        trace_step = int'(rx.step);
+        trace_index = int'(rx.apply_index);
+        trace_wait = 2;
+      end
+
+      if (rx.result) begin
+        counts = rx.measure_local[bit_under_test];
+        $fwrite(trace_handle, "result %0.0f %0d %0d %0d %0d %0d %0d\n", $realtime, rx.step,
+                rx.result_index, counts[6:0], counts[13:7], counts[20:14], counts[27:21]);
+      end
+    end
+  end
+
+  always @(posedge ready)
+    if (trace_handle != 0) $fwrite(trace_handle, "ready %0.0f\n", $realtime);
+
+  final
+    if (trace_handle != 0) begin
+      $fwrite(trace_handle, "end\n");
+      $fclose(trace_handle);
+    end
+
+  // ===========================================================================
   // Mission data
   // ===========================================================================
 
@@ -997,6 +1067,11 @@ module slice_tb;
       targets[index] = from + (from < 64 ? 5 : -5);
       if (index < 2) begin
         goal = delay_even_ps[from] + ((index == 0) == (from < 64) ? UI_PS : -UI_PS);
+
+        // A bit trained near one end has no code a whole UI beyond it on
+        // that side, so its move goes the other way.
+        if (goal < delay_even_ps[1] || goal > delay_even_ps[CODES - 2])
+          goal = 2.0 * delay_even_ps[from] - goal;
         error = 1.0e9;
         for (int code = 1; code < CODES - 1; code++)
           if (absolute(delay_even_ps[code] - goal) < error) begin

@@ -59,7 +59,7 @@ The cases are listed in this table with the review finding that each covers. A c
 | no_forwarded_clock | 12, R4 | no transmit clock at all, observed for 20 µs | never ready nor failed, cause 1 (no forwarded clock), at least 3 restarts | restarts, cause |
 | clock_lost_mid_sweep | 12, R4 | all receive clocks stopped for 3 µs once bit 0's deskew sweep reaches code 40 | cause 3 (clock lost) at step 3, a restart, then ready | lost_at_us, ready_after_restore_us, restarts |
 | ppm_100 | R4 | transmit clock 100 ppm fast | 6,000 mission words (48 µs) with no error and no slip | mission_words, mission_errors, mission_slips |
-| deskew_write_in_hold | 13 | after ready, calibration hold; bits 2 and 9 moved by one UI of delay, bit 13 by 5 codes | codes reach their targets one step a word, framing runs again on leaving hold, the alignment of bits 2 and 9 changes while that of bit 13 stays, 64 mission words right | moved_codes, move_words, realign_words |
+| deskew_write_in_hold | 13 | after ready, calibration hold; bits 2 and 9 moved by one UI of delay (the other way where no code lies a UI beyond on the first side), bit 13 by 5 codes | codes reach their targets one step a word, framing runs again on leaving hold, the alignment of bits 2 and 9 changes while that of bit 13 stays, 64 mission words right | moved_codes, move_words, realign_words |
 | no_vref_window | 4 | bit 5's even slicer offset so that its crossing lies 10 mV under tap 0 | failed state with cause 4 (no Vref window) and no restart before it, still failed 500 words later | flagged, failed_after_us |
 
 ## 4. Running
@@ -75,6 +75,8 @@ It reads `tb/params/tt.txt`, `ss.txt` and `ff.txt`, compiles into `FOLDER/build`
     train(params_file, folder, case_lines=(), bit_under_test=7, taps=None)
 
 It compiles into `folder`, runs the nominal case with the corner's parameter file for both dies and returns `ready`, `failed`, `training_us`, `restarts`, `status` and every bit's `codes`, with the run's `checks` and `failures`. The transmit half uses its reset preset (pre 1, post 1) unless `taps` gives (pre, post), which the testbench writes into preset 0 through the `cfg` port and checks by reading it back. `python3 scripts/training.py PARAMS FOLDER [--taps PRE POST]` does the same from the command line.
+
+A run with `+trace=FILE` also writes the bring-up of the bit under test (`format mamori-slice-trace 1`, then `case`, `bit`, `start`, and a `step`, `apply`, `result` or `ready` line for each event, and `end`), read from the receive logic's own signals. `scripts/plot_training.py` draws `doc/img/training_tt.png` from it.
 
 ## 5. Results file
 
