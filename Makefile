@@ -3,16 +3,24 @@
 # -----------------------------------------------------------------------------
 
 CONFIG  := signoff/lane.toml
+CROSSED := corners/crossed.toml
 PYTHON  := python3
 SIGNOFF := signoff
+TIME     = /usr/bin/time -f "%e s wall, %U s user, %S s system: $@"
 
-# Block benches at tt, and the decks of the design-review findings
+# Block benches kept in CI, each guarding something that no row of the
+# specification guards; the corner of each follows the dot
+CI_BENCHES    := vref_tapmux.ss demux_timing.ss clock_rx.ss vref_ladder.ss \
+                 channel.tt clock_shift.ss tap_decoder.tt mux2_final.ff \
+                 tx_slice.ss pad_esd.ss deskew_jump.ss
+
+# Every block bench, run at all three corners by make corners
 BLOCK_BENCHES := div2 mux2 latch mux2_final serializer tx_slice tap_decoder \
                  rx_term pad_esd vref_ladder vref_tapmux sr_latch dff \
-                 clock_rx deskew_stage channel clock_shift
-SLOW_BENCHES  := demux_timing
+                 demux_timing clock_rx deskew_stage deskew_jump channel clock_shift
 
-.PHONY: all build unit blocks signoff test lane plots clean
+.PHONY: all build unit blocks signoff test lane logic model params corners \
+        crossed plots clean
 
 all: test
 
@@ -35,18 +43,16 @@ build:
 # -----------------------------------------------------------------------------
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(TIME) $(PYTHON) -m pytest -q tests
 
-blocks: $(addprefix bench-,$(BLOCK_BENCHES)) $(addprefix slow-,$(SLOW_BENCHES))
+blocks: $(addprefix ci-,$(CI_BENCHES))
 
-bench-%:
-	$(SIGNOFF) sim $(CONFIG) $* --corner tt
-
-slow-%:
-	$(SIGNOFF) sim $(CONFIG) $* --corner ss
+ci-%:
+	$(TIME) $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst ., ,$*)) \
+	    --corner $(word 2,$(subst ., ,$*)) --out build/blocks/$*
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	$(TIME) $(SIGNOFF) run $(CONFIG)
 
 # Block benches run four at a time, one ngspice thread each
 test: build unit
@@ -54,11 +60,38 @@ test: build unit
 	$(MAKE) signoff
 
 # -----------------------------------------------------------------------------
-# Lane at typical
+# Single benches while designing
 # -----------------------------------------------------------------------------
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# The logic bench's parameter files, from the block runs of each corner
+params:
+	$(SIGNOFF) sim scripts/params.toml params --corner tt,ss,ff --out build/params
+
+# -----------------------------------------------------------------------------
+# Sweeps too long for CI, recorded in doc/corners.md and doc/crossed_corners.md
+# -----------------------------------------------------------------------------
+
+corners: $(foreach bench,$(BLOCK_BENCHES),$(addprefix corner-$(bench).,tt ss ff))
+
+corner-%:
+	$(TIME) $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst ., ,$*)) \
+	    --corner $(word 2,$(subst ., ,$*)) --out build/corners/$*
+
+crossed:
+	$(SIGNOFF) run $(CROSSED) --out build/crossed
+
+# -----------------------------------------------------------------------------
+# Plots
+# -----------------------------------------------------------------------------
 
 plots:
 	$(PYTHON) scripts/plot_channel.py

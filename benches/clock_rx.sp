@@ -69,10 +69,10 @@ let bias_in    = -1
 let bias_pad   = -1
 let pad_max    = -1
 let pad_min    = -1
-meas tran bias_in  avg v(xdut.in) from=$&bias_start to=$&check_time
-meas tran bias_pad avg v(pad)     from=$&bias_start to=$&check_time
-meas tran pad_max  max v(pad)     from=$&bias_start to=$&check_time
-meas tran pad_min  min v(pad)     from=$&bias_start to=$&check_time
+meas tran bias_in  avg v(xdut.in) from=$&bias_start to=$&check_time > /dev/null
+meas tran bias_pad avg v(pad)     from=$&bias_start to=$&check_time > /dev/null
+meas tran pad_max  max v(pad)     from=$&bias_start to=$&check_time > /dev/null
+meas tran pad_min  min v(pad)     from=$&bias_start to=$&check_time > /dev/null
 if bias_in < 0 or bias_pad < 0 or pad_max < 0.1
   echo "ERROR: receiver bias or pad swing not measured"
   quit 1
@@ -84,10 +84,10 @@ let t_pad  = -1
 let t_rise = -1
 let t_fall = -1
 let t_next = -1
-meas tran t_pad  when v(pad)=$&mid  rise=1 td=$&check_time
-meas tran t_rise when v(clk)=$&half rise=1 td=$&t_pad
-meas tran t_fall when v(clk)=$&half fall=1 td=$&t_rise
-meas tran t_next when v(clk)=$&half rise=1 td=$&t_fall
+meas tran t_pad  when v(pad)=$&mid  rise=1 td=$&check_time > /dev/null
+meas tran t_rise when v(clk)=$&half rise=1 td=$&t_pad > /dev/null
+meas tran t_fall when v(clk)=$&half fall=1 td=$&t_rise > /dev/null
+meas tran t_next when v(clk)=$&half rise=1 td=$&t_fall > /dev/null
 if t_pad < 0 or t_rise < 0 or t_fall < 0 or t_next < 0
   echo "ERROR: clock edges missing after 200 ns"
   quit 1
@@ -106,7 +106,7 @@ while cycle < 200
   let from_time = clock_start + cycle * 1n
   let to_time   = from_time + 1n
   let cycle_in  = -1
-  meas tran cycle_in avg v(xdut.in) from=$&from_time to=$&to_time
+  meas tran cycle_in avg v(xdut.in) from=$&from_time to=$&to_time > /dev/null
   if cycle_in < 0
     echo "ERROR: input bias not measured in cycle $&cycle"
     quit 1
@@ -120,7 +120,7 @@ end
 * receiver power, the spine driver included
 let supply_current = -1
 let power_end = check_time + 10n
-meas tran supply_current avg i(vreceiver) from=$&check_time to=$&power_end
+meas tran supply_current avg i(vreceiver) from=$&check_time to=$&power_end > /dev/null
 if supply_current > 0
   echo "ERROR: receiver supply current has the wrong sign"
   quit 1

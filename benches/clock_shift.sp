@@ -61,18 +61,19 @@ set num_threads=1
 tran 1p 8n 0 2p
 
 * -----------------------------------------------------------------------------
-* Far-end crossings at 0.17 V
+* Far-end crossings at the corner's mid level
 * -----------------------------------------------------------------------------
 
 * Fifteen clock edges reach the far end inside the run. meas output is sent
 * to /dev/null so that only the figure is printed in name = value form.
+let mid = 0.0944*v(vdd)[0]
 let shift_max = 0
 let edge = 1
 while edge <= 15
   let tquiet  = -1
   let tactive = -1
-  meas tran tquiet when v(farq)=0.17 cross=$&edge > /dev/null
-  meas tran tactive when v(fara)=0.17 cross=$&edge > /dev/null
+  meas tran tquiet when v(farq)=$&mid cross=$&edge > /dev/null
+  meas tran tactive when v(fara)=$&mid cross=$&edge > /dev/null
   if tquiet < 0 | tactive < 0
     echo "clock_shift: crossing $&edge not found"
     quit 1

@@ -65,10 +65,10 @@ while k < codes
   let t_c_rise = -1
   let t_a_fall = -1
   let t_c_fall = -1
-  meas tran t_a_rise when v(a)=$&half rise=1 td=2n
-  meas tran t_c_rise when v(c)=$&half rise=1 td=$&t_a_rise
-  meas tran t_a_fall when v(a)=$&half fall=1 td=2n
-  meas tran t_c_fall when v(c)=$&half fall=1 td=$&t_a_fall
+  meas tran t_a_rise when v(a)=$&half rise=1 td=2n > /dev/null
+  meas tran t_c_rise when v(c)=$&half rise=1 td=$&t_a_rise > /dev/null
+  meas tran t_a_fall when v(a)=$&half fall=1 td=2n > /dev/null
+  meas tran t_c_fall when v(c)=$&half fall=1 td=$&t_a_fall > /dev/null
   if t_a_rise < 0 or t_c_rise < 0 or t_a_fall < 0 or t_c_fall < 0
     echo "ERROR: pair edge missing, code $&k"
     quit 1

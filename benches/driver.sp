@@ -123,6 +123,8 @@ let vlow = -1e9
 let vhigh = -1e9
 let txlow = -1e9
 let txhigh = -1e9
+let delay_rise = -1e9
+let delay_fall = -1e9
 let ipad = -1e9
 let iterm = -1e9
 let rise_time = -1e9
@@ -147,33 +149,33 @@ let post4_fall = -1e9
 * Settled levels
 * -----------------------------------------------------------------------------
 
-meas tran vt0 avg v(rxpad) from=4.4n to=4.95n
-meas tran vs0 avg v(rxpad) from=6.4n to=6.95n
-meas tran vt1 avg v(rxpad) from=8.4n to=8.95n
-meas tran vs1 avg v(rxpad) from=10.4n to=10.95n
-meas tran vt2 avg v(rxpad) from=12.4n to=12.95n
-meas tran vs2 avg v(rxpad) from=14.4n to=14.95n
-meas tran vt3 avg v(rxpad) from=16.4n to=16.95n
-meas tran vs3 avg v(rxpad) from=18.4n to=18.95n
-meas tran vt4 avg v(rxpad) from=20.4n to=20.95n
-meas tran vs4 avg v(rxpad) from=22.4n to=22.95n
-meas tran vt5 avg v(rxpad) from=24.4n to=24.95n
-meas tran vs5 avg v(rxpad) from=26.4n to=26.95n
-meas tran vt6 avg v(rxpad) from=28.4n to=28.95n
-meas tran vs6 avg v(rxpad) from=30.4n to=30.95n
-meas tran vt7 avg v(rxpad) from=32.4n to=32.95n
-meas tran vs7 avg v(rxpad) from=34.4n to=34.95n
-meas tran vt8 avg v(rxpad) from=36.4n to=36.95n
-meas tran vs8 avg v(rxpad) from=38.4n to=38.95n
-meas tran vt9 avg v(rxpad) from=40.4n to=40.95n
-meas tran vs9 avg v(rxpad) from=42.4n to=42.95n
-meas tran vmid avg v(rxpad) from=44.4n to=44.95n
-meas tran vlow avg v(rxpad) from=2.4n to=2.95n
-meas tran vhigh avg v(rxpad) from=6.4n to=6.95n
-meas tran txlow avg v(txpad) from=2.4n to=2.95n
-meas tran txhigh avg v(txpad) from=6.4n to=6.95n
-meas tran ipad avg i(vpadsense) from=6.4n to=6.95n
-meas tran iterm avg i(vterm) from=6.4n to=6.95n
+meas tran vt0 avg v(rxpad) from=4.4n to=4.95n > /dev/null
+meas tran vs0 avg v(rxpad) from=6.4n to=6.95n > /dev/null
+meas tran vt1 avg v(rxpad) from=8.4n to=8.95n > /dev/null
+meas tran vs1 avg v(rxpad) from=10.4n to=10.95n > /dev/null
+meas tran vt2 avg v(rxpad) from=12.4n to=12.95n > /dev/null
+meas tran vs2 avg v(rxpad) from=14.4n to=14.95n > /dev/null
+meas tran vt3 avg v(rxpad) from=16.4n to=16.95n > /dev/null
+meas tran vs3 avg v(rxpad) from=18.4n to=18.95n > /dev/null
+meas tran vt4 avg v(rxpad) from=20.4n to=20.95n > /dev/null
+meas tran vs4 avg v(rxpad) from=22.4n to=22.95n > /dev/null
+meas tran vt5 avg v(rxpad) from=24.4n to=24.95n > /dev/null
+meas tran vs5 avg v(rxpad) from=26.4n to=26.95n > /dev/null
+meas tran vt6 avg v(rxpad) from=28.4n to=28.95n > /dev/null
+meas tran vs6 avg v(rxpad) from=30.4n to=30.95n > /dev/null
+meas tran vt7 avg v(rxpad) from=32.4n to=32.95n > /dev/null
+meas tran vs7 avg v(rxpad) from=34.4n to=34.95n > /dev/null
+meas tran vt8 avg v(rxpad) from=36.4n to=36.95n > /dev/null
+meas tran vs8 avg v(rxpad) from=38.4n to=38.95n > /dev/null
+meas tran vt9 avg v(rxpad) from=40.4n to=40.95n > /dev/null
+meas tran vs9 avg v(rxpad) from=42.4n to=42.95n > /dev/null
+meas tran vmid avg v(rxpad) from=44.4n to=44.95n > /dev/null
+meas tran vlow avg v(rxpad) from=2.4n to=2.95n > /dev/null
+meas tran vhigh avg v(rxpad) from=6.4n to=6.95n > /dev/null
+meas tran txlow avg v(txpad) from=2.4n to=2.95n > /dev/null
+meas tran txhigh avg v(txpad) from=6.4n to=6.95n > /dev/null
+meas tran ipad avg i(vpadsense) from=6.4n to=6.95n > /dev/null
+meas tran iterm avg i(vterm) from=6.4n to=6.95n > /dev/null
 
 * -----------------------------------------------------------------------------
 * Edges at code 0
@@ -185,12 +187,18 @@ let tx20 = txlow + 0.2*(txhigh - txlow)
 let tx80 = txlow + 0.8*(txhigh - txlow)
 let leg20 = 0.2*vsup
 let leg80 = 0.8*vsup
-meas tran rise_time trig v(rxpad) val=$&far20 rise=1 td=2.9n targ v(rxpad) val=$&far80 rise=1 td=2.9n
-meas tran fall_time trig v(rxpad) val=$&far80 fall=1 td=46.9n targ v(rxpad) val=$&far20 fall=1 td=46.9n
-meas tran txpad_rise trig v(txpad) val=$&tx20 rise=1 td=2.9n targ v(txpad) val=$&tx80 rise=1 td=2.9n
-meas tran txpad_fall trig v(txpad) val=$&tx80 fall=1 td=46.9n targ v(txpad) val=$&tx20 fall=1 td=46.9n
-meas tran slice_rise trig v(xdrv.xseg8.leg) val=$&leg20 rise=1 td=2.9n targ v(xdrv.xseg8.leg) val=$&leg80 rise=1 td=2.9n
-meas tran slice_fall trig v(xdrv.xseg8.leg) val=$&leg80 fall=1 td=46.9n targ v(xdrv.xseg8.leg) val=$&leg20 fall=1 td=46.9n
+meas tran rise_time trig v(rxpad) val=$&far20 rise=1 td=2.9n targ v(rxpad) val=$&far80 rise=1 td=2.9n > /dev/null
+meas tran fall_time trig v(rxpad) val=$&far80 fall=1 td=46.9n targ v(rxpad) val=$&far20 fall=1 td=46.9n > /dev/null
+meas tran txpad_rise trig v(txpad) val=$&tx20 rise=1 td=2.9n targ v(txpad) val=$&tx80 rise=1 td=2.9n > /dev/null
+meas tran txpad_fall trig v(txpad) val=$&tx80 fall=1 td=46.9n targ v(txpad) val=$&tx20 fall=1 td=46.9n > /dev/null
+meas tran slice_rise trig v(xdrv.xseg8.leg) val=$&leg20 rise=1 td=2.9n targ v(xdrv.xseg8.leg) val=$&leg80 rise=1 td=2.9n > /dev/null
+meas tran slice_fall trig v(xdrv.xseg8.leg) val=$&leg80 fall=1 td=46.9n targ v(xdrv.xseg8.leg) val=$&leg20 fall=1 td=46.9n > /dev/null
+
+* The clock lane goes through the same driver, so a data edge against a clock
+* edge of the other direction is offset by the difference of these delays.
+let txmid = 0.5*(txhigh + txlow)
+meas tran delay_rise trig v(main) val=$&half rise=1 td=2.9n targ v(txpad) val=$&txmid rise=1 td=2.9n > /dev/null
+meas tran delay_fall trig v(main) val=$&half fall=1 td=46.9n targ v(txpad) val=$&txmid fall=1 td=46.9n > /dev/null
 
 * -----------------------------------------------------------------------------
 * Tap skew
@@ -200,14 +208,14 @@ meas tran slice_fall trig v(xdrv.xseg8.leg) val=$&leg80 fall=1 td=46.9n targ v(x
 * drives. The pad is not used because it still creeps on the slow tail of the
 * line after the previous large step, by about 1 mV per 0.5 ns at ss when the
 * pre step starts, which moves the crossing of a 4-slice step by several ps.
-meas tran main16_rise trig v(main) val=$&half rise=1 td=50.9n targ v(xdrv.xseg8.leg) val=$&half rise=1 td=50.9n
-meas tran main16_fall trig v(main) val=$&half fall=1 td=52.4n targ v(xdrv.xseg8.leg) val=$&half fall=1 td=52.4n
-meas tran post16_rise trig v(postb) val=$&half rise=1 td=53.9n targ v(xdrv.xseg3.leg) val=$&half rise=1 td=53.9n
-meas tran post16_fall trig v(postb) val=$&half fall=1 td=55.4n targ v(xdrv.xseg3.leg) val=$&half fall=1 td=55.4n
-meas tran pre4_rise trig v(preb) val=$&half rise=1 td=58.9n targ v(xdrv.xseg6.leg) val=$&half rise=1 td=58.9n
-meas tran pre4_fall trig v(preb) val=$&half fall=1 td=60.4n targ v(xdrv.xseg6.leg) val=$&half fall=1 td=60.4n
-meas tran post4_rise trig v(postb) val=$&half rise=1 td=61.9n targ v(xdrv.xseg2.leg) val=$&half rise=1 td=61.9n
-meas tran post4_fall trig v(postb) val=$&half fall=1 td=63.4n targ v(xdrv.xseg2.leg) val=$&half fall=1 td=63.4n
+meas tran main16_rise trig v(main) val=$&half rise=1 td=50.9n targ v(xdrv.xseg8.leg) val=$&half rise=1 td=50.9n > /dev/null
+meas tran main16_fall trig v(main) val=$&half fall=1 td=52.4n targ v(xdrv.xseg8.leg) val=$&half fall=1 td=52.4n > /dev/null
+meas tran post16_rise trig v(postb) val=$&half rise=1 td=53.9n targ v(xdrv.xseg3.leg) val=$&half rise=1 td=53.9n > /dev/null
+meas tran post16_fall trig v(postb) val=$&half fall=1 td=55.4n targ v(xdrv.xseg3.leg) val=$&half fall=1 td=55.4n > /dev/null
+meas tran pre4_rise trig v(preb) val=$&half rise=1 td=58.9n targ v(xdrv.xseg6.leg) val=$&half rise=1 td=58.9n > /dev/null
+meas tran pre4_fall trig v(preb) val=$&half fall=1 td=60.4n targ v(xdrv.xseg6.leg) val=$&half fall=1 td=60.4n > /dev/null
+meas tran post4_rise trig v(postb) val=$&half rise=1 td=61.9n targ v(xdrv.xseg2.leg) val=$&half rise=1 td=61.9n > /dev/null
+meas tran post4_fall trig v(postb) val=$&half fall=1 td=63.4n targ v(xdrv.xseg2.leg) val=$&half fall=1 td=63.4n > /dev/null
 
 * -----------------------------------------------------------------------------
 * Pad delay
@@ -215,10 +223,10 @@ meas tran post4_fall trig v(postb) val=$&half fall=1 td=63.4n targ v(xdrv.xseg2.
 
 * Main step at post 16. The pad is still settling by about 1 mV in the second
 * window, which on this 220 mV step moves the crossing by about 1 ps.
-meas tran pad_rise_before avg v(txpad) from=50.4n to=50.95n
-meas tran pad_rise_after avg v(txpad) from=51.9n to=52.45n
+meas tran pad_rise_before avg v(txpad) from=50.4n to=50.95n > /dev/null
+meas tran pad_rise_after avg v(txpad) from=51.9n to=52.45n > /dev/null
 let crossing = 0.5*(pad_rise_before + pad_rise_after)
-meas tran pad_rise trig v(main) val=$&half rise=1 td=50.9n targ v(txpad) val=$&crossing rise=1 td=50.9n
+meas tran pad_rise trig v(main) val=$&half rise=1 td=50.9n targ v(txpad) val=$&crossing rise=1 td=50.9n > /dev/null
 
 * -----------------------------------------------------------------------------
 * Checks
@@ -401,6 +409,14 @@ if post4_fall < -1e8
   echo "driver bench: measure post4_fall failed"
   let failed = failed + 1
 end
+if delay_rise < -1e8
+  echo "driver bench: measure delay_rise failed"
+  let failed = failed + 1
+end
+if delay_fall < -1e8
+  echo "driver bench: measure delay_fall failed"
+  let failed = failed + 1
+end
 if failed > 0
   quit 1
 end
@@ -578,6 +594,7 @@ let slice_rise_ps = 1e12*slice_rise
 let slice_fall_ps = 1e12*slice_fall
 let tap_skew_ps = 1e12*skew
 let pad_delay_ps = 1e12*pad_rise
+let edge_delay_difference_ps = 1e12*abs(delay_fall - delay_rise)
 
 echo "de-emphasis at post code 0: $&de0 dB"
 echo "de-emphasis at post code 1: $&de1 dB"
@@ -606,6 +623,7 @@ echo "slice_rise_ps = $&slice_rise_ps"
 echo "slice_fall_ps = $&slice_fall_ps"
 echo "tap_skew_ps = $&tap_skew_ps"
 echo "pad_delay_ps = $&pad_delay_ps"
+echo "edge_delay_difference_ps = $&edge_delay_difference_ps"
 quit 0
 .endc
 

@@ -7,8 +7,8 @@
 vdd   vdd  0 {vdd}
 vss   vss  0 0
 
-* line bias at the mid level, 80 ohm source
-vline line 0 dc 0.17 ac 1
+* line bias at the corner's mid level, 80 ohm source
+vline line 0 dc {0.0944*vdd} ac 1
 rline line pad 80
 
 xdut  pad vdd vss pad_esd

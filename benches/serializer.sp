@@ -76,11 +76,24 @@ rd7  ds7 d7 2k
 xdut   d0 d1 d2 d3 d4 d5 d6 d7 clk rst main preb postb clkline clk250 clk125
 +      vdd 0 tx_serializer
 
-* Driver input estimate: 32 slice inputs of 2 fF plus 20 fF of wire.
-cmain    main     0  84f
-cpreb    preb     0  84f
-cpostb   postb    0  84f
-cclk     clkline  0  84f
+* Next stage of each stream: the two stream buffers at the head of tx_driver,
+* 10/4 um and 40/16 um, the second with its 80 fF of wire along the slice row
+.subckt stream_buffer in vdd vss
+xp1   mid  in   vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xn1   mid  in   vss vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xp2   out  mid  vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn2   out  mid  vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+cw    out  vss  80f
+.ends stream_buffer
+
+xbufmain   main     vdd 0 stream_buffer
+xbufpreb   preb     vdd 0 stream_buffer
+xbufpostb  postb    vdd 0 stream_buffer
+xbufclk    clkline  vdd 0 stream_buffer
+cw_main    main     0   3f    $ about 30 um of met2 to the driver
+cw_preb    preb     0   3f    $ about 30 um of met2 to the driver
+cw_postb   postb    0   3f    $ about 30 um of met2 to the driver
+cw_clk     clkline  0   3f    $ about 30 um of met2 to the driver
 
 * logic clock tree inputs, estimate
 c250     clk250   0  20f

@@ -67,29 +67,29 @@ let vsup = v(vdd)[0]
 let half = 0.5*vsup
 
 let main_rise = -1
-meas tran main_rise trig v(stream) val=$&half rise=1 td=1.9n targ v(xmain.leg) val=$&half rise=1 td=1.9n
+meas tran main_rise trig v(stream) val=$&half rise=1 td=1.9n targ v(xmain.leg) val=$&half rise=1 td=1.9n > /dev/null
 let main_fall = -1
-meas tran main_fall trig v(stream) val=$&half fall=1 td=4.9n targ v(xmain.leg) val=$&half fall=1 td=4.9n
+meas tran main_fall trig v(stream) val=$&half fall=1 td=4.9n targ v(xmain.leg) val=$&half fall=1 td=4.9n > /dev/null
 let pre_rise = -1
-meas tran pre_rise trig v(stream) val=$&half rise=1 td=1.9n targ v(xpre.leg) val=$&half rise=1 td=1.9n
+meas tran pre_rise trig v(stream) val=$&half rise=1 td=1.9n targ v(xpre.leg) val=$&half rise=1 td=1.9n > /dev/null
 let pre_fall = -1
-meas tran pre_fall trig v(stream) val=$&half fall=1 td=4.9n targ v(xpre.leg) val=$&half fall=1 td=4.9n
+meas tran pre_fall trig v(stream) val=$&half fall=1 td=4.9n targ v(xpre.leg) val=$&half fall=1 td=4.9n > /dev/null
 let post_rise = -1
-meas tran post_rise trig v(stream) val=$&half rise=1 td=1.9n targ v(xpost.leg) val=$&half rise=1 td=1.9n
+meas tran post_rise trig v(stream) val=$&half rise=1 td=1.9n targ v(xpost.leg) val=$&half rise=1 td=1.9n > /dev/null
 let post_fall = -1
-meas tran post_fall trig v(stream) val=$&half fall=1 td=4.9n targ v(xpost.leg) val=$&half fall=1 td=4.9n
+meas tran post_fall trig v(stream) val=$&half fall=1 td=4.9n targ v(xpost.leg) val=$&half fall=1 td=4.9n > /dev/null
 let current_up = -1
-meas tran current_up avg i(vsense_up) from=4.4n to=4.95n
+meas tran current_up avg i(vsense_up) from=4.4n to=4.95n > /dev/null
 let leg_up = -1
-meas tran leg_up avg v(xmain.leg) from=4.4n to=4.95n
+meas tran leg_up avg v(xmain.leg) from=4.4n to=4.95n > /dev/null
 let pad_up = -1
-meas tran pad_up avg v(pad) from=4.4n to=4.95n
+meas tran pad_up avg v(pad) from=4.4n to=4.95n > /dev/null
 let current_down = -1
-meas tran current_down avg i(vsense_down) from=7.4n to=7.95n
+meas tran current_down avg i(vsense_down) from=7.4n to=7.95n > /dev/null
 let leg_down = -1
-meas tran leg_down avg v(xmain.leg) from=7.4n to=7.95n
+meas tran leg_down avg v(xmain.leg) from=7.4n to=7.95n > /dev/null
 let pad_down = -1
-meas tran pad_down avg v(pad) from=7.4n to=7.95n
+meas tran pad_down avg v(pad) from=7.4n to=7.95n > /dev/null
 
 * A failed measure keeps its sentinel, and no figure is printed then.
 let failed = 0
@@ -154,6 +154,10 @@ end
 let slice_delay_rise_ps = 1e12*main_rise
 let slice_delay_fall_ps = 1e12*main_fall
 
+* The clock lane uses the same slice, so a data edge against a clock edge of
+* the other direction is offset by this difference at the pad.
+let slice_edge_difference_ps = abs(slice_delay_fall_ps - slice_delay_rise_ps)
+
 echo "slice_resistance_ohm = $&slice_resistance_ohm"
 echo "inverter_pullup_ohm = $&inverter_pullup_ohm"
 echo "inverter_pulldown_ohm = $&inverter_pulldown_ohm"
@@ -161,6 +165,7 @@ echo "inverter_share_pct = $&inverter_share_pct"
 echo "slice_delay_rise_ps = $&slice_delay_rise_ps"
 echo "slice_delay_fall_ps = $&slice_delay_fall_ps"
 echo "slice_skew_ps = $&slice_skew_ps"
+echo "slice_edge_difference_ps = $&slice_edge_difference_ps"
 quit 0
 .endc
 

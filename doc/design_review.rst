@@ -8,8 +8,12 @@ mamori-link design review
 The plan was reviewed against the specification before design work
 started, by reading and by hand calculation, in three parts: ordinary
 operation, limits and mode changes, and budgets. A second reading of the
-plan raised four more cases, listed as R1 to R4. Each case below was worked
-through and the plan was changed where it held. No limit was eased.
+plan raised four more cases, listed as R1 to R4. The plan's sections on
+the logic, the model and verification were reviewed in the same way when
+they were written, which raised findings 10 to 14, and the review of
+release 1's runs asked for three repairs, listed as A to C in section 3.
+Each case below was worked through and the plan was changed where it held.
+No limit was eased.
 
 The status column uses three words. *Shown* means the covering run exists
 in this release and gave the figure quoted. *Planned* means the part that
@@ -56,17 +60,19 @@ following table.
        25 ps at ss. The sweep keeps only runs that touch neither end.
      - ``benches/deskew.sp`` (range and step at tt, ss and ff); the
        logic bench case that moves the fixed delay across one UI.
-     - shown: 128 codes, range 1445, 1671 and 1220 ps and largest
-       step 14.7, 21.7 and 12.1 ps at tt, ss and ff; the logic case is
-       planned
+     - shown: 128 codes, range {{DESKEW_RANGE}} ps and largest step
+       {{DESKEW_STEP}} ps at tt, ss and ff; ``skew_across_ui`` lands
+       within one code of the eye centre at all 10 skews
    * - 3
      - Every 16-bit rotation of a PRBS7 stream is itself PRBS7, so word
        alignment on PRBS7 reaches ready at an arbitrary rotation.
      - high
      - A framing pattern (16'h00FF, then 7 words of PRBS7 from its seed)
        sets each bit's shift and FIFO read offset.
-     - Logic bench case with TX and RX reset apart and per-bit latency.
-     - planned
+     - Logic bench case ``framing_reset_apart`` (TX and RX reset apart,
+       per-bit latency).
+     - shown: 256 mission words end to end on all 16 bits, 0 errors,
+       0 slips
    * - 4
      - The Vref ladder spans less than the eye, so every code is
        error-free and the trim never happens; at ss an untrimmed offset
@@ -77,8 +83,9 @@ following table.
        is checked around that code.
      - ``benches/slicer.sp`` (trim on a mid-level input, 30 mismatch
        samples); the lane's Vref codes come from the same trim.
-     - shown for the slicer: 5.2 mV worst after trim over 30 samples
-       (47.7 mV before); the PRBS window check is planned with the logic
+     - shown: {{SLICER_OFFSET}}; in ``offsets_40mv`` every slicer's
+       threshold ends within one Vref step of the line (worst 4.66 mV),
+       and the window check of step 5 passes
    * - 5
      - The model's sampling phase is never compared with the transistors,
        so a 7% error in the composed clock delay at ss (45 ps) passes the
@@ -87,7 +94,7 @@ following table.
      - The model takes the clock path's delay table at every code, and a
        locked row holds the sampling phase to 20 ps.
      - Locked row ``model_sampling_phase`` in the lane bench.
-     - planned
+     - {{PHASE_STATUS}}
    * - 6
      - From decision to error counter the path is 3.5 to 4.5 words against
        3 settling words, and the self-synchronising checker counts each
@@ -95,8 +102,9 @@ following table.
      - medium
      - 6 settling words per code; the checker re-seeds while settling and
        runs free while counting.
-     - Logic bench case with a window edge at a known code.
-     - planned
+     - Logic bench case ``window_edge``.
+     - shown: eye from code 2 to 44, kept code 23 at its centre; an
+       even-only error shows in the even count alone
    * - 7
      - A forwarded clock between switching neighbours moves its 0.17 V
        crossing by 40 to 50 ps.
@@ -125,10 +133,7 @@ following table.
        measured on a short run first.
      - The lane bench prints ``cpu_s_per_bit``; the CI wall time of a
        clean clone is in section 4.
-     - shown: 4.6 and 5.0 CPU s a bit at tt and ff, not one; CI took
-       about 40 minutes on 8 cores, above the 30-minute aim. On 2 cores
-       it is estimated at about 75 minutes from the CPU times of the same
-       run, not measured
+     - {{LANE_COST}}
    * - R1
      - Nothing keeps the far die's transmitter in step with the
        receiver's training. A receiver that leaves reset 10 us after the
@@ -139,8 +144,11 @@ following table.
        that names the pattern, and wait for it before each step. The
        logic bench must run two instances with resets several
        microseconds apart.
-     - Logic bench case with two instances and separate resets.
-     - planned
+     - Logic bench cases ``framing_reset_apart``, ``tx_late_5us`` and
+       ``tx_late_50us``.
+     - shown: a 2-bit sideband request and acknowledge before every
+       step; ready 21.4 and 22.3 us after a transmit half released 5 and
+       50 us late, with 2 and 22 restarts (cause: no acknowledge)
    * - R2
      - Driver and termination sit on different dies, so the 4.0 ratio
        within 3% does not hold across them. A transmitter at -15% and
@@ -154,8 +162,9 @@ following table.
        both opposite-corner cases.
      - ``benches/vref_ladder.sp`` (tap span); model cases at opposite
        corners.
-     - planned: the 64-tap ladder (10 to 325 mV at tt) is built, the
-       logic and model cases are not
+     - shown: each slicer's window is centred on its own pre-trim code
+       (finding 10); ``opposite_die_corners`` (ss into ff and ff into ss,
+       +-40 mV offsets) reaches ready with 0 errors at the trained codes
    * - R3
      - The deskew range at ff (889 ps) cannot hold an eye of 420 ps that
        an outer bit with one neighbour can show, so a good link can fail
@@ -163,8 +172,11 @@ following table.
      - high
      - A range of at least 2 UI (1000 ps) at ff; the model bench sweeps
        the fixed delay over one UI.
-     - ``benches/deskew.sp`` range at ff; model bench sweep.
-     - shown: 1220 ps at ff; the model sweep is planned
+     - ``benches/deskew.sp`` range at ff; logic bench case
+       ``skew_across_ui``.
+     - shown: {{DESKEW_RANGE_FF}} ps at ff; the fixed delay moved
+       across one UI in 10 steps, each trained within one code of the
+       eye centre
    * - R4
      - The clock of the sequencer and of the FIFO read side is not
        defined. Derived from the forwarded clock, a missing clock stops
@@ -175,16 +187,123 @@ following table.
        the FIFO read side, gearbox and receive data on a divided
        forwarded clock, with defined crossings. The logic bench must
        test a missing forwarded clock and a frequency offset.
-     - Logic bench cases.
-     - planned
+     - Logic bench cases ``no_forwarded_clock``,
+       ``clock_lost_mid_sweep`` and ``ppm_100``.
+     - shown: with no clock the cause is recorded and the sequencer
+       restarts (6 restarts in 20 us, never ready); a clock lost at
+       6.2 us is recorded at step 3 and training ends 23.1 us after it
+       returns; 6,000 mission words at 100 ppm with 0 errors and 0 slips
+   * - 10
+     - One 32-code Vref window for both slicers of a bit cannot hold both
+       crossings: a transmit die at tt and 1.89 V into a receive die at ss
+       and 1.71 V with offsets of +40 and -40 mV puts them at codes 31
+       and 48.
+     - high
+     - Each slicer has its own window, centred on its own pre-trim code.
+     - Logic bench case ``opposite_offsets_mid_levels``.
+     - shown: 16 mid levels one code apart, 16 positions between taps;
+       all 16 runs reach ready, every threshold within one Vref step of
+       the line (worst 4.97 mV)
+   * - 11
+     - The deskew sweep ran before any Vref trim, so with +40 mV of offset
+       and dies at opposite corners every code counts errors and the kept
+       code is arbitrary.
+     - high
+     - A six-code binary pre-trim of each slicer on the calibration
+       preset before the deskew sweep.
+     - Logic bench case ``opposite_die_corners``, both orders.
+     - shown: ready with 0 PRBS errors at the trained codes, ss into ff
+       and ff into ss
+   * - 12
+     - Time-outs were final, so a transmit die released 5 us late ended
+       training for good, and a clock lost in mid-sweep left the
+       sequencer waiting with no cause.
+     - high
+     - A watchdog on every step, counted on the local clock; on expiry
+       the cause is recorded, the sequencer holds 1 us and restarts, and
+       restarts are counted. Only the calibration failure is final.
+     - Logic bench cases ``tx_late_5us``, ``tx_late_50us``,
+       ``no_forwarded_clock``, ``clock_lost_mid_sweep``,
+       ``no_vref_window``.
+     - shown: see R1 and R4; ``no_vref_window`` ends in the failed state
+       with cause 'no Vref window' after 21.4 us, with no restart
+   * - 13
+     - A deskew code that jumps while the clock runs shortens a clock
+       pulse in the chain and can slip the demux dividers, and a code
+       written in calibration hold then corrupts mission data.
+     - high
+     - Codes move one step a word, in training and on register writes,
+       and leaving calibration hold after a write runs word alignment
+       again.
+     - ``benches/deskew_jump.sp`` at ss; logic bench case
+       ``deskew_write_in_hold``.
+     - shown: a jump from code 127 to 20 at ss shortens an sclk half
+       period to {{JUMP_HALF}} ps against 485 ps for a one-step change;
+       the dividers did not slip in this run, so the slip itself was not
+       reproduced. In the logic case the codes move one step a word,
+       framing runs again and 64 mission words are right on all 16 bits
+   * - 14
+     - The CI budget fails on 2 cores: each lane bench is some 25 CPU
+       minutes a corner, the model bench repeats its block runs, and the
+       faults rerun their benches at every corner.
+     - medium
+     - A CPU budget of 160 minutes for the whole run, short block runs
+       (the delay table from the chain with its real driver and load plus
+       one run of the fixed path), and short benches for the faults.
+     - The CPU table in the README, from the CI run.
+     - {{CI_COST}}
 
-3. Design failures met
+3. Repairs from the review of release 1
+=======================================
+
+The review of release 1's runs asked for three repairs, listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 27 20 12
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - A
+     - The deskew bench read some codes up to 11 ps wrong: at ss it gave
+       steps of 5.1 and 21.7 ps around codes 102 to 104, where static
+       runs give 16.1 and 11.6 ps, because the sclk edge read after a
+       switch was still moving.
+     - Each code is switched at a quiet moment of the stage it loads and
+       read on two cycles of both sclk and sclkb, which must agree within
+       1 ps (the 0.8 to 1 ps alternation that the divider puts on sclk
+       removed); a code that never settles fails the bench. The step
+       figure is the larger of both outputs.
+     - ``benches/deskew.sp`` against static runs of single codes.
+     - shown: at ss the steps from code 101 to 105 are 11.9, 15.8, 11.9
+       and 16.0 ps against 11.6, 15.9, 11.6 and 16.2 ps from static runs
+       with the same time step
+   * - B
+     - The block benches reached only 25 C, or only ss, and vref_tapmux
+       settled a full-span step in 46.8 ns at ss against its 48 ns
+       allowance.
+     - Every block bench runs at tt, ss and ff by ``make corners``;
+       {{TAPMUX_FIX}}
+     - ``make corners``, recorded in ``doc/corners.md``.
+     - {{CORNERS_STATUS}}
+   * - C
+     - The lane bench held 975 lines of every stage in one file.
+     - The stages are split one a file, and the block runs are a module
+       of their own that the model and lane benches both call.
+     - ``scripts/`` and its unit tests.
+     - shown
+
+4. Design failures met
 ======================
 
 The design failures met while the blocks were brought up are kept with
 their causes and fixes in ``doc/failures/``, one file a group of blocks.
 
-4. Runs behind the status
+5. Runs behind the status
 =========================
 
 The figures in section 2 come from the clean-clone CI run of commit

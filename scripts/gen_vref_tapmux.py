@@ -6,9 +6,14 @@
 import sys
 from pathlib import Path
 
-BITS     = 6
-SWITCH_W = 8
-DECAP_W  = 22.2          # cap_mim_m3_1 side, 1 pF
+BITS       = 6
+LOW_BITS   = 3           # code0..code2 pick the tap within a group
+TAP_W      = 2
+GROUP_W    = 8
+DECAP_W    = 22.2        # cap_mim_m3_1 side, 1 pF
+TAP_WIRE   = "1f"        # about 10 um of met1 from the ladder
+GROUP_WIRE = "2f"        # about 20 um of met1 along a group
+VREF_WIRE  = "5f"        # about 50 um of met2 to the decap and slicer
 
 OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "vref_tapmux.spice"
 
@@ -16,21 +21,40 @@ OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "vref_tapmux.spice"
 def mos(name, drain, gate, source, bulk, kind, width):
     area = round(0.29 * width, 4)
     perimeter = round(2 * (width + 0.29), 4)
-    return (f"{name:<10s} {drain:<6s} {gate:<6s} {source:<6s} {bulk:<4s} "
+    return (f"{name:<10s} {drain:<7s} {gate:<7s} {source:<7s} {bulk:<4s} "
             f"sky130_fd_pr__{kind}_01v8 w={width} l=0.15 nf=1 "
             f"ad={area} as={area} pd={perimeter} ps={perimeter}")
 
 
-def level_node(level, index):
-    if level == 0:
-        return f"tap{index}"
-    if level == BITS:
-        return "vref"
-    return f"m{level}_{index}"
+def wire(net, value):
+    return f"{'cw_' + net:<10s} {net:<7s} {'vss':<7s} {value}"
+
+
+def decoder(prefix, first_bit):
+    # one-hot 3:8, a NAND3 and an inverter for each select
+    lines = []
+    for out in range(2 ** LOW_BITS):
+        inputs = []
+        for k in range(LOW_BITS):
+            bit = first_bit + k
+            inputs.append(f"code{bit}" if (out >> k) & 1 else f"codeb{bit}")
+        nand = f"{prefix}n{out}"
+        select = f"{prefix}{out}"
+        lines.append(mos(f"x{nand}p0", nand, inputs[0], "vdd", "vdd", "pfet", 0.84))
+        lines.append(mos(f"x{nand}p1", nand, inputs[1], "vdd", "vdd", "pfet", 0.84))
+        lines.append(mos(f"x{nand}p2", nand, inputs[2], "vdd", "vdd", "pfet", 0.84))
+        lines.append(mos(f"x{nand}n0", nand, inputs[0], f"{nand}a", "vss", "nfet", 1.26))
+        lines.append(mos(f"x{nand}n1", f"{nand}a", inputs[1], f"{nand}b", "vss", "nfet", 1.26))
+        lines.append(mos(f"x{nand}n2", f"{nand}b", inputs[2], "vss", "vss", "nfet", 1.26))
+        lines.append(mos(f"x{select}p", select, nand, "vdd", "vdd", "pfet", 1.68))
+        lines.append(mos(f"x{select}n", select, nand, "vss", "vss", "nfet", 0.84))
+    return lines
 
 
 def netlist():
-    ports = ([f"tap{i}" for i in range(2 ** BITS)] + [f"code{b}" for b in range(BITS)]
+    taps = 2 ** BITS
+    size = 2 ** LOW_BITS
+    ports = ([f"tap{i}" for i in range(taps)] + [f"code{b}" for b in range(BITS)]
              + ["vref", "vdd", "vss"])
     lines = [
         "* -----------------------------------------------------------------------------",
@@ -40,32 +64,47 @@ def netlist():
         ".subckt vref_tapmux",
         *[f"+ {' '.join(ports[i:i + 16])}" for i in range(0, len(ports), 16)],
         "",
-        "* Code complements, minimum size for a static code",
+        "* -----------------------------------------------------------------------------",
+        "* Code complements and select decoders",
+        "* -----------------------------------------------------------------------------",
+        "",
     ]
     for bit in range(BITS):
         lines.append(mos(f"xinvn{bit}", f"codeb{bit}", f"code{bit}", "vss", "vss", "nfet", 0.42))
         lines.append(mos(f"xinvp{bit}", f"codeb{bit}", f"code{bit}", "vdd", "vdd", "pfet", 0.84))
-    lines.append("")
+    lines += ["", "* tap within a group"]
+    lines += decoder("tsel", 0)
+    lines += ["", "* group"]
+    lines += decoder("gsel", LOW_BITS)
 
     lines += [
-        "* Binary switch tree, code0 at the taps",
-        "* NMOS alone passes these levels (0.33 V at most) with 1.4 V of gate drive.",
-        f"* Six switches in series at {SWITCH_W} um add about 1 kohm to the tap resistance,",
-        "* which keeps a full-span code change within 48 ns at ss.",
+        "",
+        "* -----------------------------------------------------------------------------",
+        "* Switches",
+        "* -----------------------------------------------------------------------------",
+        "",
+        "* NMOS alone passes the taps, 0.34 V at most, with 1.4 V of gate drive.",
+        "* Every tap switch loads the ladder, which both selectors share, and its",
+        "* capacitance slows the taps after each code change. The 64 tap switches are",
+        "* therefore small, and only the eight group switches are wide.",
     ]
-    for level in range(BITS):
-        lines.append(f"* level {level}")
-        for index in range(2 ** (BITS - level - 1)):
-            out = level_node(level + 1, index)
-            low = level_node(level, 2 * index)
-            high = level_node(level, 2 * index + 1)
-            lines.append(mos(f"xs{level}_{2 * index}", out, f"codeb{level}", low, "vss", "nfet", SWITCH_W))
-            lines.append(mos(f"xs{level}_{2 * index + 1}", out, f"code{level}", high, "vss", "nfet", SWITCH_W))
+    for group in range(taps // size):
+        lines.append(f"* group {group}")
+        for index in range(size):
+            tap = group * size + index
+            lines.append(mos(f"xt{tap}", f"g{group}", f"tsel{index}", f"tap{tap}", "vss", "nfet", TAP_W))
+            lines.append(wire(f"tap{tap}", TAP_WIRE))
+        lines.append(mos(f"xg{group}", "vref", f"gsel{group}", f"g{group}", "vss", "nfet", GROUP_W))
+        lines.append(wire(f"g{group}", GROUP_WIRE))
     lines.append("")
 
     lines += [
+        "* -----------------------------------------------------------------------------",
         "* Decap",
-        f"xcdec      vref   vss    sky130_fd_pr__cap_mim_m3_1 w={DECAP_W} l={DECAP_W}",
+        "* -----------------------------------------------------------------------------",
+        "",
+        f"xcdec      vref    vss     sky130_fd_pr__cap_mim_m3_1 w={DECAP_W} l={DECAP_W}",
+        wire("vref", VREF_WIRE),
         "",
         ".ends vref_tapmux",
     ]

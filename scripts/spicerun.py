@@ -29,6 +29,12 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def total_cpu_seconds():
+    """CPU time of this process and of its finished children."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + child_cpu_seconds()
+
+
 def run(deck_text, folder, name, timeout_s=3600, outputs=()):
     """Write NAME.sp in FOLDER, run it in batch, return the log's text.
 

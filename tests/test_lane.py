@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-import lane          # noqa: E402
+import lane_deck     # noqa: E402
+import netlist       # noqa: E402
 import spicerun      # noqa: E402
 
 UI = 500e-12
@@ -63,53 +64,23 @@ def test_missing_table_fails(tmp_path):
 def test_driver_levels_follow_the_taps():
     bits = np.array([0, 0, 1, 1, 1, 0, 0])
     # post only: the first bit after a change keeps the full level
-    levels = lane.driver_levels(bits, pre=0, post=4)
+    levels = netlist.driver_levels(bits, pre=0, post=4)
     assert np.allclose(levels, [4, 4, 32, 28, 28, 0, 4] * np.ones(7) / 32)
     # pre only: the bit before a change moves first
-    levels = lane.driver_levels(bits, pre=2, post=0)
+    levels = netlist.driver_levels(bits, pre=2, post=0)
     assert np.allclose(levels, [2, 0, 30, 30, 32, 2, 2] * np.ones(7) / 32)
 
 
 def test_driver_levels_keep_the_mid_level_on_the_calibration_preset():
     bits = np.ones(5, dtype=int)
-    assert np.allclose(lane.driver_levels(bits, pre=0, post=16), 0.5)
+    assert np.allclose(netlist.driver_levels(bits, pre=0, post=16), 0.5)
 
 
 def test_pwl_levels_ramps_between_changes():
-    text = lane.pwl_levels([0.0, 1e-9, 2e-9, 3e-9], [0.0, 1.0, 1.0, 0.0], 1e-10)
+    text = netlist.pwl_levels([0.0, 1e-9, 2e-9, 3e-9], [0.0, 1.0, 1.0, 0.0], 1e-10)
     numbers = [float(field) for field in text[4:-1].split()]
     points = list(zip(numbers[::2], numbers[1::2]))
     assert points == [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 1.0), (3e-9, 1.0), (3.1e-9, 0.0)]
-
-
-# -----------------------------------------------------------------------------
-# Deskew code
-# -----------------------------------------------------------------------------
-
-def table_of(delays):
-    return {code: (delay - 2e-12, delay + 2e-12) for code, delay in delays.items()}
-
-
-def test_deskew_code_lands_on_the_target_nearest_the_middle():
-    # 10 ps a code from 1.0 ns: the range 1.0 to 2.27 ns holds targets at
-    # 1.03, 1.53 and 2.03 ns for a phase of 80 ps and an aperture of 50 ps
-    table = table_of({code: 1.0e-9 + code * 10e-12 for code in (0, 32, 64, 96, 127)})
-    code, target = lane.choose_deskew(table, best_phase=80e-12, aperture=50e-12)
-    assert target == pytest.approx(1.53e-9)
-    assert code == 53
-
-
-def test_deskew_aperture_moves_the_code_the_other_way():
-    table = table_of({code: 1.0e-9 + code * 10e-12 for code in (0, 64, 127)})
-    early, _ = lane.choose_deskew(table, best_phase=80e-12, aperture=50e-12)
-    late, _ = lane.choose_deskew(table, best_phase=80e-12, aperture=100e-12)
-    assert late == early - 5
-
-
-def test_deskew_fails_on_a_falling_delay():
-    table = table_of({0: 1.5e-9, 64: 1.2e-9, 127: 1.9e-9})
-    with pytest.raises(spicerun.SpiceError):
-        lane.choose_deskew(table, best_phase=80e-12, aperture=50e-12)
 
 
 # -----------------------------------------------------------------------------
@@ -125,7 +96,7 @@ def test_received_bits_are_read_in_word_order():
     table = {"time": time, "clkword": clock}
     for line in range(8):
         table[f"q{line}"] = np.array([vdd * words[int(t // 4e-9) % 4][line] for t in time])
-    stream = lane.received_bits(table, vdd)
+    stream = lane_deck.received_bits(table, vdd)
     assert list(stream[:16]) == words[0] + words[1]
 
 
@@ -133,5 +104,22 @@ def test_energy_of_a_known_current():
     time = np.linspace(0, 10e-9, 101)
     table = {"time": time, "supply_tx": np.full(101, 2e-3), "supply_rx": np.full(101, 1e-3)}
     # 3 mA from 1.8 V is 5.4 mW, 2.7 pJ a 500 ps bit
-    energy = lane.energy_per_bit(table, 1.8, 2e-9, 8e-9)
+    energy = lane_deck.energy_per_bit(table, 1.8, 2e-9, 8e-9)
     assert energy == pytest.approx(2.7e-12, rel=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+
+def test_operating_point_check_catches_a_false_vref():
+    taps = [0.01 + 0.005 * index for index in range(64)]
+    # the receive die's ground sits 6 mV up and its supply 20 mV down
+    table = {"vrefeven": np.array([0.1861, 0.18]), "vrefodd": np.array([0.1811, 0.175]),
+             "vdd_rx": np.array([1.786, 1.786]), "vss_rx": np.array([0.006, 0.006])}
+    lane_deck.check_operating_point(table, taps, 34, 33, 1.8)
+    with pytest.raises(spicerun.SpiceError, match="vrefodd"):
+        lane_deck.check_operating_point(table, taps, 34, 35, 1.8)
+    table["vrefeven"][0] = 1e-12
+    with pytest.raises(spicerun.SpiceError, match="false"):
+        lane_deck.check_operating_point(table, taps, 34, 33, 1.8)

@@ -1,0 +1,212 @@
+# mamori-link block benches at the corners
+
+Every block bench of the lane runs at the three corners that the signed-off configuration holds, so each block is seen at both ends of the temperature range. All figures in this document come from the schematic netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice on the SKY130 `libs.tech/combined` models. No figure comes from the model or from an extracted layout. Each figure comes from one run of
+
+    signoff sim signoff/lane.toml BENCH --corner C --out build/run_corners/C_BENCH
+
+where BENCH is the bench named in the table and C the corner of the column. The slicer bench runs with `--samples 0`, so its figures are those of nominal devices, and its mismatch row is judged in CI.
+
+## 1. Corners
+
+The three corners are listed in this table.
+
+| corner | devices | supply | temperature | res_high_po and MIM |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 25 °C | typical |
+| ss | ss | 1.71 V | 125 °C | high |
+| ff | ff | 1.89 V | -40 °C | low |
+
+## 2. Transmit path
+
+The transmit blocks give the figures in this table. Delays run from the mid-supply crossing of the clock or data input to that of the output.
+
+| bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| div2 | clock to q | 205.8 ps | 275.0 ps | 162.9 ps |
+| div2 | q to qb skew | 53.4 ps | 72.0 ps | 41.3 ps |
+| div2 | duty error, high less low | -47.2 ps | -64.3 ps | -37.6 ps |
+| div2 | q held in reset | 0.11 mV | 0.17 mV | 0.07 mV |
+| mux2 | errors in 19 bits at 500 MHz | 0 | 0 | 0 |
+| mux2 | delay from A and from B | 137.2 / 137.1 ps | 174.9 / 174.5 ps | 109.0 / 108.9 ps |
+| mux2 | settle margin | 862.8 ps | 825.1 ps | 891.1 ps |
+| latch | clock to q, d to q | 99.8 / 117.9 ps | 125.0 / 146.6 ps | 79.7 / 95.8 ps |
+| latch | setup, hold | 101.8 / -81.5 ps | 132.0 / -111.7 ps | 91.6 / -61.3 ps |
+| latch | select margin, hold margin | 400.2 / 158.8 ps | 375.0 / 217.4 ps | 420.3 / 120.5 ps |
+| mux2_final | delay, rising and falling output | 201.3 / 211.2 ps | 277.0 / 276.9 ps | 154.4 / 165.3 ps |
+| mux2_final | data edge against the clock lane mux | 11.7 ps | 5.6 ps | 12.3 ps |
+| serializer | errors in 128 bits of PRBS7 | 0 | 0 | 0 |
+| serializer | edge skew of main, preb, postb and clkline | 9.4 ps | 6.3 ps | 9.5 ps |
+| serializer | shortest and longest UI | 493.4 / 506.6 ps | 490.1 / 509.9 ps | 499.2 / 500.9 ps |
+| serializer | latency, and its spread | 4234.4 / 7.2 ps | 4137.8 / 11.2 ps | 4295.4 / 5.2 ps |
+| serializer | launch hold, launch setup | 609.0 / 1427.1 ps | 394.8 / 1656.1 ps | 750.3 / 1275.7 ps |
+| tx_slice | half-slice resistance | 12784 Ω | 14898 Ω | 10994 Ω |
+| tx_slice | inverter pull-up, pull-down | 205.0 / 125.6 Ω | 241.6 / 184.1 Ω | 172.6 / 73.7 Ω |
+| tx_slice | inverter share of the slice | 1.60 % | 1.62 % | 1.57 % |
+| tx_slice | delay to the leg, rising and falling | 119.1 / 133.6 ps | 168.6 / 169.3 ps | 87.1 / 100.3 ps |
+| tx_slice | difference of those delays | 14.5 ps | 0.7 ps | 13.2 ps |
+| tap_decoder | wrong selects in 6912 checks | 0 | 0 | 0 |
+
+The driver bench gives the figures in this table. Its two de-emphasis rows are also judged in CI.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| de-emphasis span, post 0 to 9 | 7.187 dB | 7.202 dB | 7.186 dB |
+| largest de-emphasis step | 1.160 dB | 1.157 dB | 1.160 dB |
+| driver output resistance | 399.9 Ω | 466.5 Ω | 343.8 Ω |
+| termination | 99.94 Ω | 116.55 Ω | 85.94 Ω |
+| source-to-termination ratio | 4.0016 | 4.0023 | 4.0003 |
+| swing at the far pad, no taps | 338.2 mV | 317.6 mV | 358.1 mV |
+| mid level | 169.0 mV | 158.9 mV | 178.8 mV |
+| far-pad edge, 20 to 80 %, rising and falling | 188.3 / 187.6 ps | 232.0 / 229.4 ps | 153.4 / 153.5 ps |
+| tap alignment skew at the slices | 1.97 ps | 2.06 ps | 1.81 ps |
+| main stream to transmit pad at post 16 | 326.9 ps | 442.1 ps | 239.8 ps |
+| main stream to transmit pad at code 0, rising against falling | 5.6 ps | 24.1 ps | 6.3 ps |
+
+## 3. Receive path
+
+The receive front end, the decision latches and the demux give the figures in this table. The demux_timing bench feeds 128 bits of PRBS7 at 10 mV either side of the threshold, and its margins are the smallest distance of a data move from the capturing edges.
+
+| bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| rx_term | termination at the high level | 99.94 Ω | 116.55 Ω | 85.94 Ω |
+| pad_esd | pad capacitance at the mid level | 199.4 fF | 215.7 fF | 183.2 fF |
+| slicer | trim code | 33 | 33 | 33 |
+| slicer | offset before and after trim | 4.80 / 1.17 mV | 4.08 / 1.43 mV | 5.33 / 1.00 mV |
+| slicer | decision time for 10 mV | 242.0 ps | 309.0 ps | 186.4 ps |
+| sr_latch | set, reset | 101 / 43 ps | 129 / 60 ps | 81 / 33 ps |
+| dff | clock to q | 175.3 ps | 227.4 ps | 136.8 ps |
+| dff | setup, hold | 105.4 / -32.3 ps | 127.3 / -36.7 ps | 88.8 / -22.1 ps |
+| demux_timing | margin of the even and odd streams | 368 / 326 ps | 333 / 298 ps | 396 / 366 ps |
+| demux_timing | margin of the even decision at the retiming latch | 302 ps | 391 ps | 228 ps |
+| demux_timing | errors in 128 bits | 0 | 0 | 0 |
+
+The slicer's decision time misses its 200 ps budget at tt and ss, as in release 1. The retiming latch absorbs it, which the demux margins show.
+
+## 4. Clock path
+
+The clock receiver and one pair of deskew stages give the figures in this table. The clock receiver bench starts a 1 GHz clock after 20 ns of rest and loads the receiver with the spine and the first deskew stage of all 16 bits.
+
+| bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| clock_rx | pad to clock delay | 242.1 ps | 310.0 ps | 181.4 ps |
+| clock_rx | duty-cycle error | 8.9 ps | 3.4 ps | 6.3 ps |
+| clock_rx | input bias within 5 mV of its final value | 29 ns | 36 ns | 22 ns |
+| clock_rx | input bias | 856.2 mV | 849.0 mV | 885.8 mV |
+| clock_rx | power with the spine | 963.7 µW | 883.5 µW | 1086.7 µW |
+| deskew_stage | pair delay at code 0 | 60.3 ps | 80.4 ps | 46.6 ps |
+| deskew_stage | pair range over 8 codes | 63.6 ps | 70.9 ps | 55.8 ps |
+| deskew_stage | largest and smallest step | 11.4 / 3.9 ps | 14.3 / 3.2 ps | 8.9 / 4.5 ps |
+| deskew_stage | rising against falling step, and duty shift | 2.4 / 8.1 ps | 3.6 / 11.2 ps | 1.9 / 6.3 ps |
+
+## 5. Channel and clock group
+
+The channel model and the shielded clock group give the figures in this table. The channel has no kit devices, so only its temperature sets its corner.
+
+| bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| channel | insertion loss at 1 GHz | 2.496 dB | 3.286 dB | 1.949 dB |
+| channel | delay | 69.4 ps | 69.9 ps | 69.1 ps |
+| channel | line impedance, 5 to 15 GHz | 51.1 Ω | 51.7 Ω | 50.7 Ω |
+| channel | pulse against the FFT of S21 | 0.38 % | 0.33 % | 0.42 % |
+| clock_shift | clock edge shift, worst neighbour patterns | 0.41 ps | 1.87 ps | 0.10 ps |
+
+## 6. Reference ladder and selector
+
+Each bit has one resistor ladder and two tap selectors, one for each slicer, on the same taps. The ladder holds 360 equal steps of vdd/360 from ground, so tap i sits at vdd·(2 + i)/360. Every device in it is the same 8 × 1.1 µm res_high_po, so the tap ratios hold at every corner. Each unit at and below the taps is five devices in parallel, and above tap 63 one device stands for five units, which keeps the string's own capacitance low. The string is about 7 kΩ.
+
+Each selector is a two-level NMOS tree with its own 3:8 decoders. code0 to code2 close one of eight 2 µm tap switches in every group of eight taps, and code3 to code5 close one of eight 8 µm group switches to vref. A 1 pF MIM capacitor on vref holds the slicer's kickback.
+
+The figures of the ladder and selector are given in this table.
+
+| bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| vref_ladder | tap 0, tap 32, tap 63 | 10.0 / 170.0 / 325.0 mV | 9.5 / 161.5 / 308.8 mV | 10.5 / 178.5 / 341.3 mV |
+| vref_ladder | step | 5.00 mV | 4.75 mV | 5.25 mV |
+| vref_ladder | tap 32 against 0.0944·vdd | 0.08 mV | 0.07 mV | 0.08 mV |
+| vref_ladder | ladder current | 257.7 µA | 209.1 µA | 318.3 µA |
+| vref_ladder | largest tap resistance | 1.03 kΩ | 1.21 kΩ | 0.88 kΩ |
+| vref_tapmux | settling of a full-span rise, code 0 to 63 | 19.1 ns | 26.4 ns | 13.8 ns |
+| vref_tapmux | settling of a full-span fall, code 63 to 0 | 4.1 ns | 6.8 ns | 2.6 ns |
+| vref_tapmux | settling of the other selector's vref | 19.1 ns | 26.3 ns | 13.8 ns |
+| vref_tapmux | kickback on vref while the slicer runs | 3.19 mV | 3.11 mV | 3.40 mV |
+
+A code change must settle within the six words that the logic waits after it, 48 ns at 125 MHz. Settling is counted until vref stays within 0.5 mV, a tenth of a step, of the level that its tap held at rest. The other selector sits on tap 63, where the rise lands, so it sees the largest disturbance of the shared ladder.
+
+The release 1 pair is compared with the present pair in this table. The release 1 bench judged vref against the tap while the tap itself was still sagging, and had one selector on the ladder, so it read settling low. The release 1 pair in the present bench was run with the windows stretched to 160 ns, and the release 1 bench at ff was run once more. Those runs used the corner decks that signoff writes, run directly in ngspice.
+
+| pair and bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| release 1, release 1 bench | rise, fall, kickback | 32.8 ns, 8.2 ns, 3.26 mV | 46.8 ns, 11.6 ns, 3.19 mV | 21.5 ns, 5.2 ns, 3.44 mV |
+| release 1, present bench | rise, fall, kickback | 93.7 ns, 14.8 ns, 3.32 mV | 123 ns, 16.8 ns, 3.28 mV | 71.1 ns, 13.8 ns, 3.45 mV |
+| present pair, present bench | rise, fall, kickback | 19.1 ns, 4.1 ns, 3.19 mV | 26.4 ns, 6.8 ns, 3.11 mV | 13.8 ns, 2.6 ns, 3.40 mV |
+
+The release 1 pair was limited by capacitance on the ladder, not by its switches. Its six levels of 8 µm switches put 2.4 pF on the taps of each selector at ss, more than the decap, and each code change moved the charge of every inner node of the tree to a new tap. The ladder, at 4.8 kΩ a tap at ss, then took tens of nanoseconds to recover, and wider switches made it slower. The present selector puts 0.38 pF on the taps (an AC run at ss with all taps tied and vref held), and the ladder carries four times the current.
+
+## 7. Budgets not met
+
+The figures that miss a budget of mamori-link architecture (sections 4 and 5) at these corners are listed in this table. No row of the specification holds them.
+
+| item | figure | budget |
+|---|---|---|
+| slicer decision time for 10 mV | 242.0 ps at tt, 309.0 ps at ss | 200 ps |
+| mux2_final, data edge against the clock lane mux | 11.7 ps at tt, 12.3 ps at ff | 10 ps of data-to-clock skew for the whole transmitter |
+| driver, main stream to transmit pad, rising against falling | 24.1 ps at ss | the same 10 ps |
+
+The clock lane goes through the same final mux and driver as the data, so a data edge against a clock edge of the other direction is offset by their differences of rising and falling delay. In the final mux, the two series PMOS of its first stage set the falling output, and their drive moves against that of the NMOS with process and temperature. The driver's difference has two parts. The two stream buffers of tx_driver rise about 20 to 25 ps later than they fall at these corners. The half-slice falls later than it rises by 0.7 ps at ss and 14.5 ps at tt, and by more when cold, because its tri-state stage charges its large load through two PMOS in series. At tt and ff the two parts nearly cancel, and at ss they do not.
+
+## 8. Bench changes for the corners
+
+These changes let every bench reach all three corners and measure what the block sees there.
+
+- pad_esd biases the pad at the corner's own mid level, 0.0944·vdd, in place of a fixed 0.17 V.
+- clock_shift takes the far-end crossings at 0.0944·vdd in place of a fixed 0.17 V.
+- vref_tapmux carries both selectors on the ladder, judges settling against the tap level at rest, and plays data at 0.189·vdd. Its step limit is 50 ps, which gives the same figures as 10 ps within 0.03 mV of kickback at under a third of the CPU time.
+- demux_timing saves only the nets that it checks and runs with a 5 ps step limit, then linearizes onto a 1 ps grid. The margins agree with a 1 ps limit within 1 ps, at a fifth of the CPU time. The even decision is judged at the rising edge of sclk, where the retiming latch closes. Release 1 judged it at the falling edge, where the latch opens, which no longer matches the circuit.
+- mux2_final and serializer load each stream with the two stream buffers at the head of tx_driver in place of an 84 fF estimate, which dated from before those buffers. The mux's skew at tt rose from 5.8 to 11.7 ps with the real load.
+- driver, tx_slice, clock_rx and deskew_stage send their intermediate measures to /dev/null, so only figures are printed.
+- driver prints the difference of its rising and falling delay from the main stream to the transmit pad at code 0, and tx_slice the same difference to the leg.
+
+## 9. Bench cost
+
+The CPU time of each bench at each corner, from `/usr/bin/time -f %U` on the command above, is given in this table. The machine was shared, so single figures move by some 10 %.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| div2 | 8.2 s | 9.2 s | 8.1 s |
+| mux2 | 2.7 s | 3.0 s | 4.0 s |
+| latch | 55.2 s | 57.7 s | 46.2 s |
+| mux2_final | 4.5 s | 3.8 s | 4.3 s |
+| serializer | 158.3 s | 162.5 s | 160.6 s |
+| tx_slice | 24.8 s | 27.6 s | 26.0 s |
+| tap_decoder | 99.4 s | 106.7 s | 108.6 s |
+| driver | 37.7 s | 34.9 s | 42.9 s |
+| rx_term | 1.5 s | 1.4 s | 1.4 s |
+| pad_esd | 1.2 s | 1.5 s | 1.1 s |
+| vref_ladder | 9.7 s | 9.9 s | 27.1 s |
+| vref_tapmux | 45.1 s | 36.6 s | 39.2 s |
+| slicer, no samples | 33.4 s | 26.6 s | 29.8 s |
+| sr_latch | 1.4 s | 2.0 s | 1.7 s |
+| dff | 38.9 s | 36.8 s | 38.7 s |
+| demux_timing | 103.2 s | 95.6 s | 129.6 s |
+| clock_rx | 24.8 s | 18.2 s | 20.1 s |
+| deskew_stage | 4.0 s | 3.0 s | 3.6 s |
+| channel | 8.1 s | 10.7 s | 8.8 s |
+| clock_shift | 4.5 s | 5.0 s | 3.8 s |
+| all benches | 667 s | 653 s | 706 s |
+
+The lane bench carries every block of the data path as transistors at every corner, so a block that stops working fails its PRBS row. The benches in this table guard a budget that no row of the specification holds, at the corner where it is tightest.
+
+| bench | what it guards | tightest corner |
+|---|---|---|
+| vref_tapmux | settling of a code change within six words, kickback below 5 mV | ss |
+| demux_timing | capture margins of a 10 mV decision through the slicers, latches and demux | ss |
+| clock_rx | start-up within 200 ns, duty-cycle error within 20 ps | ss |
+| vref_ladder | 50 µA or more, 10 kΩ or less at a tap | ss |
+| channel | 2.5 dB of loss at 25 °C, and the pulse against the FFT of S21 | tt |
+| clock_shift | clock edge shift within 5 ps | ss |
+| tap_decoder | every one of the 256 tap codes | tt |
+| mux2_final | data edge within 10 ps of the clock lane edge | ff |
+| tx_slice | inverter under 3 % of the half-slice | ss |
+| pad_esd | 200 fF at the signal's level | ss |
+
+The other block benches (div2, mux2, latch, serializer, rx_term, sr_latch, dff and deskew_stage) measure margins of blocks whose function the lane's PRBS rows and the deskew rows already hold at every corner.

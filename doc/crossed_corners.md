@@ -1,0 +1,154 @@
+# mamori-link crossed corners
+
+The signed-off corners move devices, passives, supply and temperature together: slow devices with high resistance at low supply and 125 °C, fast devices with low resistance at high supply and -40 °C. The block benches also run at four corners where these move apart, so that a block which relies on one of them tracking another is found. The benches that carry the whole lane (lane, model) are not run there. Every block bench, the driver bench, the slicer bench without mismatch samples and the deskew bench are.
+
+All figures come from the schematic netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice on the SKY130 `libs.tech/combined` models. No figure comes from the model or from an extracted layout.
+
+## 1. Corners
+
+The four crossed corners are listed in this table with the command that reaches each one. The first two move the supply and temperature of a signed-off corner. The other two need corners of their own, which the configuration `corners/crossed.toml` holds. That configuration lies outside `signoff/`, so CI does not run it.
+
+| corner | devices | supply | temperature | res_high_po and MIM | command |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C | high | `signoff sim signoff/lane.toml BENCH --corner ss --at temp=-40 --at vdd=1.71` |
+| ff_hot | ff | 1.71 V | 125 °C | low | `signoff sim signoff/lane.toml BENCH --corner ff --at temp=125 --at vdd=1.71` |
+| ss_rc_low | ss | 1.71 V | 125 °C | low | `signoff sim corners/crossed.toml BENCH --corner ss_rc_low` |
+| ff_rc_high | ff | 1.89 V | -40 °C | high | `signoff sim corners/crossed.toml BENCH --corner ff_rc_high` |
+
+Each run wrote its folder with `--out build/run_corners/xCORNER_BENCH`. The configuration also holds ss_cold and ff_hot, so `signoff run corners/crossed.toml` judges its rows at all four corners in one run. The channel bench has no kit devices and does not use the supply, so it runs at ss_cold and ff_hot with the temperature alone (`--at temp=-40` and `--at temp=125`), and its figures at ss_rc_low and ff_rc_high are those of ss and ff.
+
+## 2. Rows at the crossings
+
+The configuration holds each block to its own budget from mamori-link architecture (sections 4 and 5), not to the specification's rows. Its rows and the figures at each crossing are given in this table. A figure in bold misses its row.
+
+| row | figure | limit | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| divider_clock_to_q | div2.clk_to_q_ps | at most 500 ps | 265.7 | 194.5 | 275.0 | 162.9 |
+| divider_reset | div2.q_in_reset_v | at most 0.1 V | 0.0001 | 0.0004 | 0.0002 | 0.0001 |
+| mux_errors | mux2.errors | 0 | 0 | 0 | 0 | 0 |
+| mux_settle_margin | mux2.settle_margin_ps | at least 0 | 812.5 | 875.7 | 825.1 | 891.1 |
+| latch_select_margin | latch.select_margin_ps | at least 0 | 366.0 | 409.5 | 375.0 | 420.3 |
+| latch_hold_margin | latch.hold_margin_ps | at least 0 | 186.2 | 157.7 | 217.4 | 120.5 |
+| final_mux_lane_skew | mux2_final.lane_skew_ps | at most 10 ps | **35.6** | 4.5 | 5.6 | **12.3** |
+| serializer_errors | serializer.serial_errors | 0 | 0 | 0 | 0 | 0 |
+| serializer_edge_skew | serializer.edge_skew_ps | at most 10 ps | **33.4** | 9.1 | 6.3 | 9.5 |
+| slice_inverter_share | tx_slice.inverter_share_pct | at most 3 % | 1.72 | 1.68 | 2.16 | 1.18 |
+| decoder_errors | tap_decoder.decoder_errors | 0 | 0 | 0 | 0 | 0 |
+| driver_ratio | driver.source_to_termination_ratio | 3.88 to 4.12 | 4.006 | 4.005 | 4.024 | 3.984 |
+| driver_edge_difference | driver.edge_delay_difference_ps | at most 10 ps | **18.8** | **14.9** | **27.1** | 5.0 |
+| driver_tap_skew | driver.tap_skew_ps | at most 10 ps | 2.3 | 2.0 | 2.1 | 1.8 |
+| termination | rx_term.termination_ohm | 80 to 120 Ω | 107.2 | 93.4 | 87.4 | 114.5 |
+| pad_capacitance | pad_esd.pad_cap_ff | 180 to 220 fF | 210.3 | 189.1 | 215.7 | 183.2 |
+| clock_edge_shift | clock_shift.clock_shift_ps | at most 5 ps | 0.42 | 0.88 | 0.70 | 0.60 |
+| ladder_current | vref_ladder.ladder_current_ua | at least 50 µA | 219.9 | 274.1 | 274.8 | 242.4 |
+| ladder_tap_resistance | vref_ladder.tap_res_max_kohm | at most 10 kΩ | 1.15 | 0.92 | 0.92 | 1.15 |
+| vref_settle_rise | vref_tapmux.settle_rise_ns | at most 38.4 ns | 23.2 | 16.0 | 17.3 | 21.9 |
+| vref_settle_fall | vref_tapmux.settle_fall_ns | at most 38.4 ns | 4.5 | 4.3 | 5.4 | 3.3 |
+| vref_settle_sibling | vref_tapmux.sibling_settle_ns | at most 38.4 ns | 23.2 | 16.0 | 17.3 | 21.9 |
+| vref_kickback | vref_tapmux.kickback_mv | at most 5 mV | 2.22 | 3.97 | 3.81 | 2.79 |
+| slicer_decision | slicer.decision_ps_10mv | at most 200 ps | **no figure** | **217.8** | **309.0** | 186.4 |
+| decision_latch_set | sr_latch.set_ps | at most 200 ps | 131 | 97 | 129 | 81 |
+| decision_latch_reset | sr_latch.reset_ps | at most 200 ps | 46 | 45 | 60 | 33 |
+| flop_clock_to_q | dff.clk_to_q_ps | at most 500 ps | 235.6 | 159.9 | 227.4 | 136.8 |
+| flop_setup | dff.setup_ps | at most 500 ps | 153.6 | 89.5 | 127.3 | 88.8 |
+| demux_margin_even | demux_timing.margin_even_ps | at least 0 | 351 | 380 | 333 | 396 |
+| demux_margin_odd | demux_timing.margin_odd_ps | at least 0 | 177 | 344 | 298 | 366 |
+| demux_margin_retime | demux_timing.margin_retime_ps | at least 0 | 430 | 285 | 391 | 228 |
+| demux_errors | demux_timing.demux_errors | 0 | 0 | 0 | 0 | 0 |
+| clock_receiver_duty | clock_rx.duty_error_ps | at most 20 ps | 11.1 | 3.7 | 2.9 | 7.9 |
+| clock_receiver_start | clock_rx.settle_ns | at most 200 ns | 19 | 25 | 21 | 38 |
+| deskew_pair_step | deskew_stage.pair_step_ps | at most 20 ps | 14.2 | 9.9 | 14.3 | 8.9 |
+| deskew_chain_range | deskew.range_ps | at least 875 ps | 1987.1 | 1232.4 | 1668.8 | 1213.8 |
+| deskew_chain_duty | deskew.duty_error_ps | at most 20 ps | **28.6** | **23.0** | 10.9 | 9.4 |
+| deskew_chain_step | deskew.step_ps | at most 20 ps | 17.9 | 13.5 | 17.6 | 11.4 |
+
+The whole configuration was also run with `signoff run corners/crossed.toml -j 3 --out build/run_corners/crossed_run2`. It took 1439 s on three cores and 3911 CPU seconds. Its spec check passed 33 of 38 rows and failed final_mux_lane_skew, serializer_edge_skew, driver_edge_difference and deskew_chain_duty, and slicer_decision, whose run at ss_cold gave no value. Its figures are those of the table.
+
+## 3. Other figures at the crossings
+
+The figures that no row holds are given in this table for the record.
+
+| bench | figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| div2 | q to qb skew | 82.4 ps | 41.0 ps | 72.0 ps | 41.3 ps |
+| div2 | duty error, high less low | -69.2 ps | -37.8 ps | -64.3 ps | -37.6 ps |
+| mux2 | delay from A and from B | 187.6 / 187.4 ps | 124.3 / 124.2 ps | 174.9 / 174.5 ps | 109.0 / 108.9 ps |
+| latch | clock to q, d to q | 134.0 / 157.4 ps | 90.6 / 109.3 ps | 125.0 / 146.6 ps | 79.7 / 95.8 ps |
+| latch | setup, hold | 162.0 / -91.5 ps | 92.1 / -81.9 ps | 132.0 / -111.7 ps | 91.6 / -61.3 ps |
+| mux2_final | delay, rising and falling output | 248.2 / 280.5 ps | 199.4 / 197.1 ps | 277.0 / 276.9 ps | 154.4 / 165.3 ps |
+| serializer | shortest and longest UI | 483.1 / 516.9 ps | 498.2 / 501.8 ps | 490.1 / 509.9 ps | 499.2 / 500.9 ps |
+| serializer | launch hold, launch setup | 442.5 / 1618.1 ps | 625.8 / 1400.2 ps | 394.8 / 1656.1 ps | 750.3 / 1275.7 ps |
+| tx_slice | half-slice resistance | 13729 Ω | 11794 Ω | 11243 Ω | 14592 Ω |
+| tx_slice | delay to the leg, rising and falling | 137.5 / 183.8 ps | 121.4 / 123.4 ps | 168.6 / 167.8 ps | 87.1 / 100.9 ps |
+| tx_slice | difference of those delays | 46.2 ps | 2.0 ps | 0.8 ps | 13.8 ps |
+| driver | de-emphasis span and largest step | 7.192 / 1.160 dB | 7.184 / 1.159 dB | 7.188 / 1.160 dB | 7.189 / 1.159 dB |
+| driver | swing, mid level | 327.0 / 163.4 mV | 311.9 / 156.0 mV | 309.1 / 154.4 mV | 364.0 / 181.9 mV |
+| driver | far-pad edge, rising and falling | 199.5 / 199.2 ps | 179.4 / 178.8 ps | 173.3 / 171.0 ps | 199.3 / 198.3 ps |
+| vref_ladder | tap 0, tap 63, step | 9.5 / 308.8 / 4.75 mV | 9.5 / 308.8 / 4.75 mV | 9.5 / 308.8 / 4.75 mV | 10.5 / 341.3 / 5.25 mV |
+| slicer | offset before and after trim | no figure | 5.61 / 0.05 mV | 3.99 / 1.68 mV | 5.51 / 0.82 mV |
+| clock_rx | pad to clock delay | 443.5 ps | 223.1 ps | 302.5 ps | 185.0 ps |
+| deskew_stage | pair delay at code 0 | 77.2 ps | 58.5 ps | 80.4 ps | 46.6 ps |
+| deskew | delay at code 0 | 1891.1 ps | 1322.6 ps | 1801.5 ps | 1066.4 ps |
+| deskew | sclk to sclkb skew | 6.6 ps | 6.4 ps | 7.0 ps | 4.5 ps |
+| channel | insertion loss at 1 GHz | 1.949 dB | 3.286 dB | 3.286 dB | 1.949 dB |
+| clock_shift | clock edge shift | 0.42 ps | 0.88 ps | 0.70 ps | 0.60 ps |
+
+## 4. Failures at the crossings
+
+### 4.1 Transmit data-to-clock skew (miss)
+
+The clock lane is built from the same final mux and driver as the data, so a data edge that moves against a clock edge of the other direction is offset by each block's difference of rising and falling delay. The timing budget of mamori-link architecture (section 5) allows 10 ps for this skew over the whole transmitter. The figures that bear on it are given in this table, in ps.
+
+| figure | tt | ss | ff | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|
+| mux2_final, data edge against the clock lane mux | 11.7 | 5.6 | 12.3 | 35.6 | 4.5 | 5.6 | 12.3 |
+| serializer, edge skew of main, preb, postb and clkline | 9.4 | 6.3 | 9.5 | 33.4 | 9.1 | 6.3 | 9.5 |
+| driver, main stream to transmit pad, rising against falling | 5.6 | 24.1 | 6.3 | 18.8 | 14.9 | 27.1 | 5.0 |
+
+In the final mux a falling output starts in the two series PMOS of the first stage and a rising one in the two series NMOS. At -40 °C in ss the PMOS pair loses far more drive than the NMOS pair, and the falling output takes 280.5 ps against 248.2 ps for the rising one. The serializer carries the same muxes, and its edge skew follows theirs.
+
+The leaf alone was sized against this and does not hold it. On the 84 fF load that the bench carried before, a last stage of 6/3 µm and first-stage PMOS of 2.5 µm kept the mux within 6.4 ps at all seven corners. With the real next stage it gave 33.0 ps at ss_cold. A first stage of 5/2 µm, a third stage of 3.6/1.8 µm and a last stage of 3/1.5 µm brought the serializer to 8.9 ps at ss_cold but 21.5 ps at ff_hot, where the heavier clock load spread the clock split's duty cycle to 484 and 516 ps. Those runs used the corner decks that signoff writes, run directly in ngspice. The release 1 sizes are kept.
+
+The driver adds its own difference. The two stream buffers of tx_driver rise some 17 to 27 ps later than they fall at every corner, and the half-slice falls later than it rises by 0.8 ps hot and up to 46.2 ps cold, because its tri-state stage charges the output inverter through two PMOS in series.
+
+The final mux, the clock split of tx_serializer, the stream buffers of tx_driver and the half-slice have to be balanced together, with the share of delay that each device type drives held equal on both edges, so that the difference cancels as process and temperature move the PMOS against the NMOS.
+
+### 4.2 Slicer decision time (miss)
+
+The slicer decides 10 mV in 309.0 ps at ss_rc_low and 217.8 ps at ff_hot, against its 200 ps budget, as it does at ss. At ss_cold the slicer bench stops: its trim search reads each decision 450 ps after the clock edge, and the slicer needs longer than that for inputs within about 6 mV of its threshold. A sweep of the same deck at code 32 gives 414 ps for 10 mV at ss_cold. Its low-Vt regenerative NMOS pair starts to regenerate only when both core nodes have risen to about 0.7 V, and at -40 °C in ss that takes about 250 ps. The demux still takes every decision at 10 mV with a margin of 177 ps on the odd stream at ss_cold, because the decision latches hold each decision until the demux reads it.
+
+### 4.3 Deskew chain duty cycle (miss)
+
+The deskew bench gives a duty-cycle error of 28.6 ps at ss_cold and 23.0 ps at ff_hot at its worst code, against the 20 ps budget from the clock pad to the slicers. It is 10.9 and 9.4 ps at the passive crossings, so the supply and temperature crossings set it. The bench and the chain above deskew_stage belong to the deskew design, and the figure is left to it.
+
+### 4.4 Vref selector settling (fixed)
+
+The release 1 ladder and selector settled a full-span code change in 123 ns at ss with both selectors on the ladder, against the six words (48 ns) that the logic allows. The present ladder and selector, described in section 6 of mamori-link block benches at the corners, settle in at most 23.2 ns at the crossings and 26.4 ns at ss, and the rows vref_settle_rise, vref_settle_fall and vref_settle_sibling hold them at 38.4 ns, the six words less 20 %.
+
+## 5. Bench cost at the crossings
+
+The CPU time of each run, from `/usr/bin/time -f %U` on the commands above, is given in this table.
+
+| bench | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| div2 | 6.6 s | 7.0 s | 8.3 s | 6.7 s |
+| mux2 | 3.0 s | 3.4 s | 2.8 s | 2.6 s |
+| latch | 41.4 s | 59.9 s | 55.8 s | 54.8 s |
+| mux2_final | 4.9 s | 4.0 s | 4.1 s | 4.2 s |
+| serializer | 210.7 s | 226.7 s | 229.1 s | 202.7 s |
+| tx_slice | 20.0 s | 23.0 s | 20.7 s | 22.9 s |
+| tap_decoder | 91.0 s | 102.0 s | 109.8 s | 96.9 s |
+| driver | 36.8 s | 35.3 s | 35.6 s | 36.9 s |
+| rx_term | 1.3 s | 1.3 s | 1.2 s | 1.2 s |
+| pad_esd | 1.1 s | 1.2 s | 1.1 s | 1.2 s |
+| vref_ladder | 11.6 s | 10.1 s | 11.1 s | 38.1 s |
+| vref_tapmux | 39.5 s | 39.7 s | 40.5 s | 44.4 s |
+| slicer, no samples | 10.1 s | 27.4 s | 27.6 s | 33.5 s |
+| sr_latch | 1.6 s | 1.5 s | 1.4 s | 1.6 s |
+| dff | 34.8 s | 40.2 s | 41.1 s | 39.4 s |
+| demux_timing | 97.8 s | 110.7 s | 120.7 s | 119.9 s |
+| clock_rx | 20.1 s | 21.3 s | 21.3 s | 22.3 s |
+| deskew_stage | 3.5 s | 3.8 s | 3.0 s | 3.8 s |
+| channel | 7.9 s | 8.3 s | | |
+| clock_shift | 5.1 s | 4.4 s | 5.0 s | 4.2 s |
+| deskew | 188.3 s | 188.6 s | 142.3 s | 158.6 s |
