@@ -80,14 +80,19 @@ params:
 # Sweeps too long for CI, recorded in doc/corners.md and doc/crossed_corners.md
 # -----------------------------------------------------------------------------
 
-corners: $(foreach bench,$(BLOCK_BENCHES),$(addprefix corner-$(bench).,tt ss ff))
+corners: $(foreach bench,$(BLOCK_BENCHES) driver,$(addprefix corner-$(bench).,tt ss ff)) \
+         corner-slicer.tt corner-slicer.ss corner-slicer.ff
+
+# The slicer once without its mismatch samples; this rule's shorter stem wins
+corner-slicer.%:
+	$(TIME) $(SIGNOFF) sim $(CONFIG) slicer --corner $* --samples 0 --out build/corners/slicer.$*
 
 corner-%:
 	$(TIME) $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst ., ,$*)) \
 	    --corner $(word 2,$(subst ., ,$*)) --out build/corners/$*
 
 crossed:
-	$(SIGNOFF) run $(CROSSED) --out build/crossed
+	$(TIME) $(SIGNOFF) run $(CROSSED) -j 3 --out build/crossed
 
 # -----------------------------------------------------------------------------
 # Plots

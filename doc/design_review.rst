@@ -60,8 +60,8 @@ following table.
        25 ps at ss. The sweep keeps only runs that touch neither end.
      - ``benches/deskew.sp`` (range and step at tt, ss and ff); the
        logic bench case that moves the fixed delay across one UI.
-     - shown: 128 codes, range {{DESKEW_RANGE}} ps and largest step
-       {{DESKEW_STEP}} ps at tt, ss and ff; ``skew_across_ui`` lands
+     - shown: 128 codes, range 1441, 1669 and 1214 ps and largest step
+       14.5, 17.4 and 11.0 ps at tt, ss and ff; ``skew_across_ui`` lands
        within one code of the eye centre at all 10 skews
    * - 3
      - Every 16-bit rotation of a PRBS7 stream is itself PRBS7, so word
@@ -83,7 +83,7 @@ following table.
        is checked around that code.
      - ``benches/slicer.sp`` (trim on a mid-level input, 30 mismatch
        samples); the lane's Vref codes come from the same trim.
-     - shown: {{SLICER_OFFSET}}; in ``offsets_40mv`` every slicer's
+     - shown: 5.1 mV worst after trim over 30 samples (52.6 mV before); in ``offsets_40mv`` every slicer's
        threshold ends within one Vref step of the line (worst 4.66 mV),
        and the window check of step 5 passes
    * - 5
@@ -94,7 +94,7 @@ following table.
      - The model takes the clock path's delay table at every code, and a
        locked row holds the sampling phase to 20 ps.
      - Locked row ``model_sampling_phase`` in the lane bench.
-     - {{PHASE_STATUS}}
+     - shown at tt and ss: 7.5 and 15.9 ps (CI run); ff has no figure, because the lane bench stopped there on a false operating point (README, section 2.1)
    * - 6
      - From decision to error counter the path is 3.5 to 4.5 words against
        3 settling words, and the self-synchronising checker counts each
@@ -133,7 +133,7 @@ following table.
        measured on a short run first.
      - The lane bench prints ``cpu_s_per_bit``; the CI wall time of a
        clean clone is in section 4.
-     - {{LANE_COST}}
+     - open: 5.3 and 4.4 CPU s a bit at tt and ss in the CI run, beside the other benches; the budget stands in ``signoff/pending``
    * - R1
      - Nothing keeps the far die's transmitter in step with the
        receiver's training. A receiver that leaves reset 10 us after the
@@ -174,7 +174,7 @@ following table.
        the fixed delay over one UI.
      - ``benches/deskew.sp`` range at ff; logic bench case
        ``skew_across_ui``.
-     - shown: {{DESKEW_RANGE_FF}} ps at ff; the fixed delay moved
+     - shown: 1214 ps at ff; the fixed delay moved
        across one UI in 10 steps, each trained within one code of the
        eye centre
    * - R4
@@ -238,7 +238,7 @@ following table.
      - ``benches/deskew_jump.sp`` at ss; logic bench case
        ``deskew_write_in_hold``.
      - shown: a jump from code 127 to 20 at ss shortens an sclk half
-       period to {{JUMP_HALF}} ps against 485 ps for a one-step change;
+       period to 215 ps against 485 ps for a one-step change;
        the dividers did not slip in this run, so the slip itself was not
        reproduced. In the logic case the codes move one step a word,
        framing runs again and 64 mission words are right on all 16 bits
@@ -251,7 +251,7 @@ following table.
        (the delay table from the chain with its real driver and load plus
        one run of the fixed path), and short benches for the faults.
      - The CPU table in the README, from the CI run.
-     - {{CI_COST}}
+     - open: the CPU table is in the README; the whole run is estimated at 160 to 175 CPU minutes and stands in ``signoff/pending``
 
 3. Repairs from the review of release 1
 =======================================
@@ -287,9 +287,9 @@ following table.
        settled a full-span step in 46.8 ns at ss against its 48 ns
        allowance.
      - Every block bench runs at tt, ss and ff by ``make corners``;
-       {{TAPMUX_FIX}}
+       the Vref selector was rebuilt as a two-level one-hot tree of NMOS switches on a ladder of about 7 kOhm, because the release 1 pair, measured against the tap at rest with both selectors on the ladder, took 123 ns at ss.
      - ``make corners``, recorded in ``doc/corners.md``.
-     - {{CORNERS_STATUS}}
+     - shown: every block bench at tt, ss and ff, and a full-span Vref change settles in 26.4 ns at ss (CI run); the budgets missed at the corners stand in ``signoff/pending``
    * - C
      - The lane bench held 975 lines of every stage in one file.
      - The stages are split one a file, and the block runs are a module
@@ -306,7 +306,12 @@ their causes and fixes in ``doc/failures/``, one file a group of blocks.
 5. Runs behind the status
 =========================
 
-The figures in section 2 come from the clean-clone CI run of commit
-6e55670 (``signoff run signoff/lane.toml`` and ``make blocks``), from the
-schematic. The ss clock-shift figure and the ss ladder current come from
-single runs of those benches while the blocks were designed.
+The figures in sections 2 and 3 come from the clean-clone CI run of commit
+6e4a802 (``bash .ci/run``: ``signoff run signoff/lane.toml`` and
+``make blocks``), from the schematic for the block, deskew, slicer and lane
+benches, and from the model for the logic bench's cases, which ran the real
+RTL around the model with the parameter files in ``tb/params``. The static
+deskew runs of repair A, the crossed corners and the release 1 selector's
+settling come from single runs recorded in ``doc/corners.md`` and
+``doc/crossed_corners.md``. The clock-shift and ladder figures of findings 7
+and 8 are those of release 1.

@@ -26,12 +26,11 @@ LANE_OUTPUTS = ["v(farv)"] + [f"v(q{index})" for index in range(8)] + [
 
 # The trapezoidal rule at 10 ps keeps the slicer clocks within 2 ps of Gear at
 # 5 ps over the first 30 ns of the lane in 60 % of the CPU time. Device bypass
-# skips the static ladder, tap selects and decoders and saves a further
-# 30 %. Bypass once let an operating point settle on a false solution (the
-# ladder at ff, every tap near 0 V), so each run checks its Vref nodes at
+# saved a further 30 % at tt but let the operating point at ff settle on a
+# false solution, so it stays off. Each run still checks its Vref nodes at
 # time zero against the ladder taps of the block runs, scaled to the receive
 # die's own supply behind its package.
-LANE_SIMULATOR = ".option klu method=trap bypass=1"
+LANE_SIMULATOR = ".option klu method=trap"
 LANE_STEP = "10p"
 VREF_TOLERANCE = 3e-3
 

@@ -67,7 +67,7 @@ def main(argv=None):
     axes.axhline(1e3 * mid, color="gray", linewidth=0.6)
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("slicer input (mV)")
-    axes.set_title(args.title, fontsize=9)
+    axes.set_title(args.title, fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     args.out.parent.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,6 @@
-# mamori-link datasheet, release 1
+# mamori-link datasheet
 
-Every figure in this datasheet comes from the schematic netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. No figure comes from the model or from an extracted layout in this release. The figures of the driver, slicer, deskew and lane benches come from `signoff run signoff/lane.toml` in the clean-clone CI run of commit 6e55670 (the CI run). The other block figures come from `signoff sim signoff/lane.toml BENCH --corner C` in the same CI run (`make blocks`, tt, and ss for `demux_timing`) or, where a corner other than tt is given, from single runs of that bench at that corner while the block was designed.
+This datasheet still holds the figures of release 1, except where a row says otherwise. The figures of release 2 (the lane on the logic's codes, the model, training and the logic bench) are in `README.md` section 2, each with its run, and the block figures at every corner are in `doc/corners.md` and `doc/crossed_corners.md`. Every figure of release 1 below comes from the schematic netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models, from `signoff run signoff/lane.toml` in the clean-clone CI run of commit 6e55670 or from single runs of the named bench.
 
 ## 1. Operation
 
@@ -36,7 +36,7 @@ The line levels and the Vref ladder are given in this table for the three corner
 | termination | 99.94 Ω | 116.55 Ω | 85.94 Ω |
 | source-to-termination ratio | 4.0016 | 4.0023 | 4.0003 |
 | Vref step | 5.00 mV | 4.75 mV | |
-| ladder current | 64.3 µA | 52.2 µA | |
+| ladder current (release 2 ladder, `make corners`) | 257.7 µA | 209.1 µA | 318.3 µA |
 
 The ladder's tap i sits at vdd·(2 + i)/360, from 10 mV (tap 0) to 325 mV (tap 63) at tt. Training sweeps a window of 32 codes, whose start (0, 16 or 32) shifts the window by 80 mV either way around the nominal window 16 to 47.
 

@@ -25,3 +25,7 @@ In ngspice, a `<` inside a `let` expression is taken as input redirection, so co
 ## 6. Even retiming moved to a latch
 
 Failure 3 was closed by holding the even decision in a latch that is open while sclk is low, in place of the flip-flop on the falling edge. A late decision now passes as soon as it lands and is held through the demux's capturing edge. The demux timing testbench at ss with a 10 mV input then gave 0 errors in 128 bits, with margins of 334 ps on the even stream and 297 ps on the odd stream (run `signoff sim signoff/lane.toml demux_timing --corner ss`, schematic).
+
+## 7. Even margin judged at the wrong edge
+
+The demux timing bench judged the even decision at the falling edge of sclk, where the retiming latch opens. Since the retiming became a latch, the decision must be in place when the latch closes, at the rising edge, and the bench read a margin of 0 at ss, -40 °C for the wrong reason. It now judges the even margin at the rising edge. It also saves only the nets that it checks and runs with a 5 ps step limit, which agrees with a 1 ps limit within 1 ps at a fifth of the CPU time.

@@ -47,3 +47,11 @@ ngspice prints every `meas` result as a line of the form `name = value`, which t
 ## Pad clamps in place of junction diodes
 
 The kit's junction diodes in pad_esd carry a series resistance of under a nanoohm. In the whole-lane deck, Gear integration stopped 2.7 ps into the run with a time step of 6e-24 s on the transmit pad's diode, and the trapezoidal rule that still ran took three times as long. The diodes were replaced by gate-tied NMOS and PMOS clamps of 204 um in 20 fingers, whose drains give 182 fF at 0.17 V at tt (an AC run at 100 MHz, schematic), so the pad stays at 200 fF with its metal.
+
+## 4. Vref selector settling hidden by its bench
+
+The release 1 vref_tapmux bench compared vref against its tap while the tap itself was still sagging, and it carried one selector on the ladder where rx_bit has two. Measured against the tap's level at rest with the second selector on the ladder, the release 1 pair settled a full-span code change in 123 ns at ss against the 48 ns that six words allow. Its six-level tree of 8 µm switches put 2.4 pF on the ladder's taps for each selector, and every code change dumped the tree's internal charge onto taps of 4.8 kΩ, so wider switches made it slower. The selector is now a two-level one-hot tree of 8 by 8 NMOS switches (2 µm at the taps, 8 µm at the groups) with its own 3:8 decoders, which puts 0.38 pF on the taps, and the ladder is about 7 kΩ (209 µA at ss) instead of 28 kΩ. A full-span change now settles in 26.4 ns at ss and at most 23.2 ns at the crossed corners, with at most 3.97 mV of kickback.
+
+## 5. Fixed levels in two benches
+
+The pad_esd and clock_shift benches set their signal level at a fixed 0.17 V, which fits tt alone. Both now take 0.0944·vdd, the mid level at every corner.

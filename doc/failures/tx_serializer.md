@@ -29,3 +29,7 @@ The tap latches now run on c1d and c1db, two inverters behind c1 and c1b, so a d
 ## 6. Only the first divider was reset
 
 The first div2 reset by holding its input node low, so q fell on the next rising edge of clk. In the tree the 500 MHz divider then held its output low, and the 250 and 125 MHz dividers saw no edge during reset and kept whatever state they had. The serialiser still worked, because every stage follows clk250, but the state of clk250 and clk125 after reset was left to the initial conditions. A reset device now pulls the output stage low at once. The div2 bench asserts reset a second time while the next divider is high and checks that it falls with its own clock stopped.
+
+## 7. Final mux bench on an outdated load
+
+The mux2_final and serializer benches loaded the final mux with 84 fF, an estimate made before tx_driver had its stream buffers. With the buffers as the real next stage, the final mux's data edge lies 11.7 ps from the clock lane's edge at tt instead of 5.8 ps. A resize tuned on the old load (last stage 6/3 µm) held every corner within 6.4 ps there, but gave 33 ps at ss, -40 °C on the real load, so it was withdrawn and the release 1 sizes were kept. The benches now carry the real load, and the skew is open (doc/crossed_corners.md, section 4.1).
