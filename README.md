@@ -45,7 +45,7 @@ The lane's figures from the CI run are given in this table (schematic). The desk
 | deskew code, Vref codes (even, odd), from the logic | 25; 34, 34 | 26; 33, 33 | 67; 35, 35 (model bench) | |
 | CPU seconds a simulated bit | 5.3 | 4.4 | | |
 
-At ff the lane bench of the CI run stopped before its transistor run, on its own check of the Vref nodes at time zero, which read vrefeven at 129.3 mV where it expected 297.5 mV for tap 35. The deck then ran with ngspice's device bypass, which had let an operating point at ff settle on a false solution before. Bypass is now off in the lane deck, but that change has not been through a run at ff and the cause is not confirmed, so the lane has no figure at ff from this release yet; release 1's CI run met every lane row at ff (0 errors in 159 bits, 312 mV, 0.952 UI).
+At ff the lane bench of the CI run stopped before its transistor run, on its own check of the Vref nodes at time zero, which read vrefeven at 129.3 mV where it expected 297.5 mV for tap 35. The deck then ran with ngspice's device bypass, which had let an operating point at ff settle on a false solution before. In that operating point the receive die's ground sat at 129 mV and its supply drew 246 mA. Bypass is now off in the lane deck. An operating point of the same ff deck with bypass off (ngspice, run by hand) gave the receive ground at 9.3 mV and vrefeven at 202.5 mV, where the check expects 202.5 mV, but the whole lane has not been run at ff since, so it has no figure at ff from this release yet; release 1's CI run met every lane row at ff (0 errors in 159 bits, 312 mV, 0.952 UI).
 
 ### 2.2 Model and training
 
