@@ -251,7 +251,7 @@ following table.
        (the delay table from the chain with its real driver and load plus
        one run of the fixed path), and short benches for the faults.
      - The CPU table in the README, from the CI run.
-     - open: the CPU table is in the README; the whole run is estimated at 160 to 175 CPU minutes and stands in ``signoff/pending``
+     - open: the CI run took 145 CPU minutes with its ff lane stopped early and bypass on; with bypass off it is estimated at 170 to 180, over the budget (README, section 2.4)
 
 3. Repairs from the review of release 1
 =======================================

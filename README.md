@@ -103,7 +103,7 @@ The CPU time of each bench in the CI run is given in this table, in CPU minutes.
 | block benches of `make blocks` | 9.2 in all | | | Makefile timing, CI run |
 | unit tests | 1.2 | | | Makefile timing, CI run |
 
-The lane simulated 160 bits at 5.3 CPU seconds a bit at tt and 4.4 at ss, against 4.6 to 5 alone and 7.9 to 9.6 under load in release 1. The three planted faults rerun the model bench and the deskew bench at every corner and the logic bench once, some 26 CPU minutes by the figures above. The total of the CI run was not read before this release was cut, and the lane at ff, with bypass now off, will cost some 30% more than with it, so the whole run is estimated at 160 to 175 CPU minutes, at or over the 160-minute budget. The budget stands open in `signoff/pending`.
+The lane simulated 160 bits at 5.3 CPU seconds a bit at tt and 4.4 at ss, against 4.6 to 5 alone and 7.9 to 9.6 under load in release 1. The three planted faults rerun the model bench and the deskew bench at every corner and the logic bench once, some 26 CPU minutes by the figures above. The whole CI run took 38.8 minutes of wall time on 8 cores and 145 CPU minutes (8,579 s user and 114 s system of `/usr/bin/time bash .ci/run`), but its ff lane stopped before the transistor run and its lanes ran with device bypass on. With bypass off and the ff lane run whole, the run is estimated at 170 to 180 CPU minutes, over the 160-minute budget, which stands open in `signoff/pending`. In the same run the deskew and Vref faults were caught, and the slice resistor fault was not, because the model bench stopped in its clock block run (listed in `signoff/pending`).
 
 ## 3. Use
 
