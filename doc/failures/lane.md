@@ -25,3 +25,7 @@ ngspice passes an instance's `m` down to a kit transistor only when some kit dev
 ## 6. Word clock edge
 
 The first lane read the demux's words on the falling edge of the word clock. The demux's outputs change just after that edge, so the words were read while they moved. They are now read on the rising edge, in the middle of the word.
+
+## 7. Device bypass and a false operating point
+
+The lane deck ran with the trapezoidal rule at 10 ps and ngspice's device bypass, which skips the static ladder, tap selects and decoders and saved about 30% of the lane's CPU time at tt. In the CI run of commit 6e4a802 the lane at ff settled on a false operating point with bypass on: the receive die's ground sat at 129 mV, its supply drew 246 mA, and vrefeven started at 129.3 mV. The bench's own check of the Vref nodes at time zero against the block runs' ladder taps refused the run. Bypass is now off in the lane deck. An operating point of the same ff deck without bypass gave the ground at 9.3 mV and vrefeven at 202.5 mV, as the check expects.
