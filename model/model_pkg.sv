@@ -249,6 +249,7 @@ package model_pkg;
     real   resolution_mv;
     real   tap_v[VREF_TAPS];
     real   offset_even_mv, offset_odd_mv;
+    bit    clock_path;        // 0 for a data-path file: driver and channel alone
 
     // line of each keyword, for the range checks
     int    line_of[string];
@@ -294,9 +295,11 @@ package model_pkg;
 
       // header and scalars
       tokens = take("format", 2);
-      if (tokens[1] != "mamori-model-params" || tokens[2] != "1")
-        reader.fail($sformatf("format must be 'mamori-model-params 1', found '%s %s'",
-                              tokens[1], tokens[2]));
+      if ((tokens[1] != "mamori-model-params" && tokens[1] != "mamori-model-data") ||
+          tokens[2] != "1")
+        reader.fail($sformatf({"format must be 'mamori-model-params 1' or ",
+                               "'mamori-model-data 1', found '%s %s'"}, tokens[1], tokens[2]));
+      clock_path = tokens[1] == "mamori-model-params";
       tokens = take("corner", 1);
       corner = tokens[1];
       vdd_v        = value("vdd_v");
@@ -326,6 +329,12 @@ package model_pkg;
           step_v[column * step_count + row] = reader.number(tokens[column + 2]);
       end
 
+      // A data-path file ends here
+      if (!clock_path) begin
+        finish();
+        return;
+      end
+
       // clock path
       clock_far_ps = value("clock_far_ps");
       void'(count("delay_count", DELAY_CODES, DELAY_CODES));
@@ -352,7 +361,11 @@ package model_pkg;
       tokens = take("offset_mv", 2);
       offset_even_mv = reader.number(tokens[1]);
       offset_odd_mv  = reader.number(tokens[2]);
+      finish();
+    endfunction
 
+    protected function void finish();
+      token_list tokens;
       void'(take("end", 0));
       tokens = reader.next();
       if (tokens.size() > 0)
@@ -380,6 +393,8 @@ package model_pkg;
       check_range(problems, "r_term_ohm",    r_term_ohm,    10.0,   10000.0);
       check_range(problems, "r_line_ohm",    r_line_ohm,    0.0,    1000.0);
       check_range(problems, "step_dt_ps",    step_dt_ps,    0.01,   ui_ps / 4);
+      if (!clock_path)
+        return problems;
       check_range(problems, "clock_far_ps",  clock_far_ps,  0.0,    20000.0);
       check_range(problems, "aperture_ps",   aperture_ps,   -ui_ps, ui_ps);
       check_range(problems, "resolution_mv", resolution_mv, 0.0,    50.0);

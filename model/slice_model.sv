@@ -130,6 +130,9 @@ module slice_model
       params_rx = params_tx;
     else
       params_rx = new(path_rx);
+    if (!params_tx.clock_path || !params_rx.clock_path)
+      $fatal(1, "slice_model: %s holds the driver and channel alone, without the clock path and slicers",
+             params_tx.clock_path ? path_rx : path_tx);
     knobs = new(BITS, params_rx.offset_even_mv, params_rx.offset_odd_mv);
     path_case = plusarg("case");
     if (path_case.len() > 0)

@@ -27,6 +27,10 @@ STAGES = 32
 TAPS = 64
 
 
+class ClockPathFailure(SpiceError):
+    """The clock lane ran but delivered no usable clock to the spine."""
+
+
 def ladder_nominal(vdd, index):
     return vdd * (2 + index) / 360
 
@@ -366,7 +370,7 @@ def far_delays(time_axis, driver_input, pad, vdd, cycles=4):
     recent = time_axis > last - cycles * CLOCK_PERIOD
     high, low = pad[recent].max(), pad[recent].min()
     if high - low < 0.05:
-        raise SpiceError(f"clock: the far pad swings {1e3 * (high - low):.1f} mV")
+        raise ClockPathFailure(f"clock: the far pad swings {1e3 * (high - low):.1f} mV")
     middle = 0.5 * (high + low)
     delays = {}
     for name, rising in (("rise", True), ("fall", False)):
@@ -379,7 +383,7 @@ def far_delays(time_axis, driver_input, pad, vdd, cycles=4):
             if end is not None:
                 found.append(end - start)
         if len(found) < cycles:
-            raise SpiceError(f"clock: {len(found)} {name} edges reached the far pad")
+            raise ClockPathFailure(f"clock: {len(found)} {name} edges reached the far pad")
         delays[name] = float(np.mean(found[-cycles:]))
     return {"rise": delays["rise"], "fall": delays["fall"], "high": high, "low": low}
 
@@ -402,13 +406,14 @@ def receiver_delays(time_axis, pad, pad_middle, spine, vdd, cycles=4):
             if end is not None:
                 delays.append(end - start)
         if len(delays) < 2 * cycles:
-            raise SpiceError(f"clock: {len(delays)} {name} edges reached the spine")
+            raise ClockPathFailure(f"clock: {len(delays)} {name} edges reached the spine")
         recent = np.array(delays[-cycles:])
         drift = recent.mean() - np.mean(delays[-2 * cycles:-cycles])
         if np.ptp(recent) > 2e-12 or abs(drift) > 1e-12:
-            raise SpiceError(f"clock: the receiver's {name} delay spreads by "
-                             f"{1e12 * np.ptp(recent):.1f} ps and drifts by {1e12 * drift:.1f} ps "
-                             "over the last cycles; it has not settled")
+            raise ClockPathFailure(f"clock: the receiver's {name} delay spreads by "
+                                   f"{1e12 * np.ptp(recent):.1f} ps and drifts by "
+                                   f"{1e12 * drift:.1f} ps over the last cycles; it has not "
+                                   "settled")
         result[name] = float(recent.mean())
     return result
 
@@ -781,15 +786,35 @@ def ramp(corner, mid_level):
 # All runs of a corner
 # -----------------------------------------------------------------------------
 
-def measure(corner):
-    """Every block run of the corner, and the model's parameters from them."""
+def measure_data(corner):
+    """The driver and channel runs: slice edge and step responses."""
     cpu = {}
     log(f"{corner.name}: slice edge and step responses")
     ramp_width, cpu["edge"] = slice_edge(corner)
     slice_ramp = ramp_width / 0.6
     steps = step_responses(corner, slice_ramp)
     cpu["step"] = steps["cpu_s"]
-    mid_level = 0.5 * steps["step"][-1][1]
+    params = {
+        "corner":        corner.name,
+        "vdd_v":         corner.vdd,
+        "temp_c":        corner.temp,
+        "ui_ps":         UI * 1e12,
+        "r_source_ohm":  steps["r_source_ohm"],
+        "r_term_ohm":    steps["r_term_ohm"],
+        "r_line_ohm":    steps["r_line_ohm"],
+        "step_dt_ps":    STEP_DT * 1e12,
+        "step":          steps["step"],
+    }
+    return {"params": params, "step_file": steps["step_file"],
+            "driver_delay": steps["driver_delay"], "slice_ramp": slice_ramp,
+            "mid_level": 0.5 * steps["step"][-1][1], "fall_lead": steps["fall_lead"],
+            "cpu_s": cpu}
+
+
+def measure_clock(corner, data):
+    """The clock path and slicer runs, completing DATA's parameters."""
+    cpu = data["cpu_s"]
+    mid_level = data["mid_level"]
 
     log("clock lane and receiver")
     lane = clock_lane(corner)
@@ -809,33 +834,28 @@ def measure(corner):
     slicers = ramp(corner, mid_level)
     cpu["ramp"] = slicers["cpu_s"]
 
-    params = {
-        "corner":        corner.name,
-        "vdd_v":         corner.vdd,
-        "temp_c":        corner.temp,
-        "ui_ps":         UI * 1e12,
-        "r_source_ohm":  steps["r_source_ohm"],
-        "r_term_ohm":    steps["r_term_ohm"],
-        "r_line_ohm":    steps["r_line_ohm"],
-        "step_dt_ps":    STEP_DT * 1e12,
-        "step":          steps["step"],
+    params = dict(data["params"])
+    params.update({
         "clock_far_ps":  1e12 * far["rise"],
         "delay":         [(1e12 * even, 1e12 * odd) for even, odd in delays],
         "aperture_ps":   1e12 * sampling["aperture"],
         "resolution_mv": 1e3 * slicers["resolution"],
         "tap":           slicers["taps"],
         "offset_mv":     tuple(1e3 * offset for offset in slicers["offsets"]),
-    }
+    })
     record = {"cpu_s": cpu, "clock_far_s": {"rise": far["rise"], "fall": far["fall"]},
-              "data_fall_lead_s": steps["fall_lead"],
+              "data_fall_lead_s": data["fall_lead"],
               "receiver_s": lane["receiver"],
               "ramp_code": slicers["code"], "mid_level_v": mid_level}
     (corner.folder / "block_runs.json").write_text(json.dumps(record, indent=1))
     for name, seconds in cpu.items():
         log(f"block run {name}: {seconds:.1f} CPU s")
-    return {"params": params, "step_file": steps["step_file"],
-            "driver_delay": steps["driver_delay"], "slice_ramp": slice_ramp,
-            "mid_level": mid_level, "cpu_s": cpu}
+    return dict(data, params=params)
+
+
+def measure(corner):
+    """Every block run of the corner, and the model's parameters from them."""
+    return measure_clock(corner, measure_data(corner))
 
 
 # -----------------------------------------------------------------------------

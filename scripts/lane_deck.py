@@ -12,10 +12,13 @@ from transmit import transmit_sources
 # The clock receiver starts from the operating point, not its running bias,
 # and its duty cycle settles over some 20 ns. The eye is wide enough that the
 # words read from 8 ns on are error-free, which every run's count proves, but
-# the sampling phase is compared only on the edges after 30 ns.
+# the sampling phase is compared only on the edges after 30 ns. At tt the
+# word holding the last sent bit was read 11 bit times after that bit ended,
+# so 16 bits of flush leave 2.5 ns for slower corners. A word that still
+# misses the end only shortens the comparison by the tail's bits.
 RECEIVER_READY = 8e-9
 PHASE_SETTLED = 30e-9
-FLUSH_BITS = 24
+FLUSH_BITS = 16
 
 LANE_VECTORS = ["farv", "q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "clkword",
                 "supply_tx", "supply_rx", "sclk", "sclkb", "vrefeven", "vrefodd", "vdd_rx",

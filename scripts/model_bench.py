@@ -98,53 +98,77 @@ def error_rate_log10(time_axis, voltage, bits, start, samples, used, ui=UI,
 # Model stage, shared with the lane bench
 # -----------------------------------------------------------------------------
 
-def model_stage(corner, bench, need_ready=True):
-    """Block runs, budget, training and the model's eye of one corner."""
-    runs = block_runs.measure(corner)
+def model_stage(corner, bench, need_ready=True, need_clock=True):
+    """Block runs, budget, training and the model's eye of one corner.
+
+    When the clock lane carries no clock and NEED_CLOCK is false, the stage
+    goes on with the driver and channel alone: the model's eye on a
+    data-path file, with no training, codes or error rate.
+    """
+    data = block_runs.measure_data(corner)
+    try:
+        runs = block_runs.measure_clock(corner, data)
+    except block_runs.ClockPathFailure as error:
+        if need_clock:
+            raise
+        log(f"{error}; the clock path does not work at this corner, so nothing is trained, "
+            "and the eye below comes from the driver and channel alone")
+        runs = None
     params_file = corner.folder / "params.txt"
-    model_params.write_params(params_file, runs["params"],
-                              f"block runs of the {bench} bench at {corner.name}")
+    model_params.write_params(params_file, (runs or data)["params"],
+                              f"block runs of the {bench} bench at {corner.name}",
+                              data_only=runs is None)
 
     log("budget: worst-case eye and taps")
-    result = budget.budget(budget.read_steps(runs["step_file"]))
+    result = budget.budget(budget.read_steps(data["step_file"]))
     (corner.folder / "budget.json").write_text(json.dumps(result, indent=1, default=float))
     pre, post = result["pre"], result["post"]
-
-    log("training all 16 bits on the model")
-    before = spicerun.child_cpu_seconds()
-    trained = training.train(params_file, corner.folder / "training",
-                             bit_under_test=BIT_UNDER_TEST, taps=(pre, post))
-    trained["trained"] = bool(trained["ready"] and not trained["failed"])
-    if not trained["trained"]:
-        message = (f"training ended without ready (failed {int(trained['failed'])}, "
-                   f"status {trained['status']})")
-        if need_ready:
-            raise training.TrainingError(message)
-        log(f"{message}; the eye below is taken at the codes the logic held at the end")
-    codes = trained["codes"][BIT_UNDER_TEST]
-
-    log(f"model eye at bit {BIT_UNDER_TEST}'s deskew code {codes['deskew']}")
     stim = stimulus(result)
-    wave = model_eye.eye_waveform(params_file, corner.folder / "model_eye", stim["victim"],
-                                  stim["a"], stim["b"], pre, post, codes["deskew"])
-    model_cpu = spicerun.child_cpu_seconds() - before
     used = counted_bits(stim)
     mid_level = result["mid_level_v"]
+    stage = {"runs": runs or data, "params_file": params_file, "budget": result,
+             "stimulus": stim, "clock_path": runs is not None}
+
+    before = spicerun.child_cpu_seconds()
+    if runs is None:
+        trained = {"trained": False, "training_us": None}
+        codes = None
+        wave = model_eye.eye_waveform(params_file, corner.folder / "model_eye", stim["victim"],
+                                      stim["a"], stim["b"], pre, post, 0, instants=False)
+    else:
+        log("training all 16 bits on the model")
+        trained = training.train(params_file, corner.folder / "training",
+                                 bit_under_test=BIT_UNDER_TEST, taps=(pre, post))
+        trained["trained"] = bool(trained["ready"] and not trained["failed"])
+        if not trained["trained"]:
+            message = (f"training ended without ready (failed {int(trained['failed'])}, "
+                       f"status {trained['status']})")
+            if need_ready:
+                raise training.TrainingError(message)
+            log(f"{message}; the eye below is taken at the codes the logic held at the end")
+        codes = trained["codes"][BIT_UNDER_TEST]
+        log(f"model eye at bit {BIT_UNDER_TEST}'s deskew code {codes['deskew']}")
+        wave = model_eye.eye_waveform(params_file, corner.folder / "model_eye", stim["victim"],
+                                      stim["a"], stim["b"], pre, post, codes["deskew"])
+    stage["model_cpu_s"] = spicerun.child_cpu_seconds() - before
+
     start = eye.find_start(wave["time"], wave["voltage"], stim["victim"], ui=UI,
                            threshold=mid_level)
     opening = eye.fold(wave["time"], wave["voltage"], stim["victim"], start, ui=UI,
                        threshold=mid_level, skip=~used)
+    stage.update({"training": trained, "codes": codes, "wave": wave, "start": start,
+                  "eye": opening, "ber_log10": None})
+    if runs is None:
+        return stage
 
     params = runs["params"]
     samples = [(wave["samples_even"],
                 params["tap"][codes["vref_even"]] + 1e-3 * params["offset_mv"][0]),
                (wave["samples_odd"],
                 params["tap"][codes["vref_odd"]] + 1e-3 * params["offset_mv"][1])]
-    ber = error_rate_log10(wave["time"], wave["voltage"], stim["victim"], start, samples, used)
-
-    return {"runs": runs, "params_file": params_file, "budget": result, "training": trained,
-            "codes": codes, "stimulus": stim, "wave": wave, "start": start,
-            "eye": opening, "ber_log10": ber, "model_cpu_s": model_cpu}
+    stage["ber_log10"] = error_rate_log10(wave["time"], wave["voltage"], stim["victim"], start,
+                                          samples, used)
+    return stage
 
 
 def print_model(stage):
@@ -156,9 +180,10 @@ def print_model(stage):
     if stage["training"]["trained"]:
         figure("training_us", stage["training"]["training_us"])
         figure("ber_log10", stage["ber_log10"])
-    figure("deskew_code", codes["deskew"])
-    figure("vref_code_even", codes["vref_even"])
-    figure("vref_code_odd", codes["vref_odd"])
+    if codes is not None:
+        figure("deskew_code", codes["deskew"])
+        figure("vref_code_even", codes["vref_even"])
+        figure("vref_code_odd", codes["vref_odd"])
     figure("tap_pre", stage["budget"]["pre"])
     figure("tap_post", stage["budget"]["post"])
 
@@ -170,9 +195,9 @@ def print_model(stage):
 def main():
     corner = Corner()
     started = time.time()
-    stage = model_stage(corner, "model", need_ready=False)
+    stage = model_stage(corner, "model", need_ready=False, need_clock=False)
     report = {"corner": corner.name, "source": "real-number model",
-              "codes": stage["codes"], "training_us": stage["training"]["training_us"],
+              "clock_path": stage["clock_path"], "codes": stage["codes"], "training_us": stage["training"]["training_us"],
               "eye": {key: stage["eye"][key] for key in ("eye_height_v", "eye_width_ui",
                                                           "best_phase_s", "bits_used")},
               "ber_log10": stage["ber_log10"], "block_cpu_s": stage["runs"]["cpu_s"],

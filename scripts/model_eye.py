@@ -58,8 +58,12 @@ def compile_eye(folder):
 
 
 def run_eye(binary, params_file, folder, victim, aggressor_a, aggressor_b, pre, post,
-            deskew_code):
-    """Run a built model eye top on one set of bits and read its result."""
+            deskew_code, instants=True):
+    """Run a built model eye top on one set of bits and read its result.
+
+    Without INSTANTS the parameter file is a data-path file, and the result
+    must hold no sampling instant.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = [as_bits(victim, "victim bits"), as_bits(aggressor_a, "aggressor a bits"),
@@ -89,11 +93,11 @@ def run_eye(binary, params_file, folder, victim, aggressor_a, aggressor_b, pre, 
     if done.returncode != 0:
         raise ModelError(f"model eye: run failed (exit {done.returncode}):\n"
                          f"{_tail(done.stdout + done.stderr)}")
-    return read_eye(out_file, lines[0].size)
+    return read_eye(out_file, lines[0].size, instants)
 
 
 def eye_waveform(params_file, folder, victim, aggressor_a, aggressor_b, pre, post, deskew_code,
-                 binary=None):
+                 binary=None, instants=True):
     """Victim's slicer input on a 1 ps grid and both slicers' sampling instants.
 
     Returns arrays in seconds and volts: time, voltage, samples_even and
@@ -103,14 +107,14 @@ def eye_waveform(params_file, folder, victim, aggressor_a, aggressor_b, pre, pos
     if binary is None:
         binary = compile_eye(folder)
     return run_eye(binary, params_file, folder, victim, aggressor_a, aggressor_b, pre, post,
-                   deskew_code)
+                   deskew_code, instants)
 
 
 # -----------------------------------------------------------------------------
 # Result file
 # -----------------------------------------------------------------------------
 
-def read_eye(path, bits):
+def read_eye(path, bits, instants=True):
     """Read the model eye's output, raising ModelError on anything unexpected."""
     try:
         lines = Path(path).read_text().splitlines()
@@ -134,6 +138,8 @@ def read_eye(path, bits):
         if position + count > len(lines):
             raise ModelError(f"{path}: {count} rows expected from line {position + 1}, "
                              f"the file ends at line {len(lines)}")
+        if count == 0:
+            return np.zeros((0, columns))
         block = lines[position:position + count]
         try:
             table = np.array([[float(field) for field in line.split()] for line in block])
@@ -155,8 +161,10 @@ def read_eye(path, bits):
     wave = rows(header("wave"), 2)
     if position >= len(lines) or lines[position] != "end" or position + 1 != len(lines):
         raise ModelError(f"{path}:{position + 1}: 'end' expected as the last line")
-    if even.size != (bits + 1) // 2 or odd.size != bits // 2:
-        raise ModelError(f"{path}: {even.size} even and {odd.size} odd instants for {bits} bits")
+    expected = ((bits + 1) // 2, bits // 2) if instants else (0, 0)
+    if (even.size, odd.size) != expected:
+        raise ModelError(f"{path}: {even.size} even and {odd.size} odd instants for {bits} bits, "
+                         f"{expected[0]} and {expected[1]} expected")
     if wave.shape[0] < 2 or np.any(np.diff(wave[:, 0]) != 1):
         raise ModelError(f"{path}: the waveform is not on a 1 ps grid")
 

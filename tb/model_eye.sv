@@ -109,14 +109,15 @@ module model_eye;
     $fwrite(handle, "format mamori-model-eye 1\n");
     $fwrite(handle, "bits %0d\n", bits);
 
-    // Bit n leaves at n UI, even bits with the clock's rising pad edge
-    $fwrite(handle, "samples_even %0d\n", (bits + 1) / 2);
-    for (int index = 0; index < bits; index += 2)
+    // Bit n leaves at n UI, even bits with the clock's rising pad edge. A
+    // data-path file has no clock, so no instant is written.
+    $fwrite(handle, "samples_even %0d\n", params.clock_path ? (bits + 1) / 2 : 0);
+    for (int index = 0; params.clock_path && index < bits; index += 2)
       $fwrite(handle, "%.4f\n", sampling_instant(index * params.ui_ps, params.clock_far_ps,
                                                  params.delay_even_ps[code], params.aperture_ps,
                                                  0.0));
-    $fwrite(handle, "samples_odd %0d\n", bits / 2);
-    for (int index = 1; index < bits; index += 2)
+    $fwrite(handle, "samples_odd %0d\n", params.clock_path ? bits / 2 : 0);
+    for (int index = 1; params.clock_path && index < bits; index += 2)
       $fwrite(handle, "%.4f\n", sampling_instant(index * params.ui_ps, params.clock_far_ps,
                                                  params.delay_odd_ps[code], params.aperture_ps,
                                                  0.0));

@@ -93,6 +93,21 @@ def test_garbled_parameter_file_names_its_line(tmp_path, edit, line):
         assert f"bad.txt:{line}:" in str(caught.value)
 
 
+def test_data_path_file_stops_after_the_steps(tmp_path):
+    path = model_params.write_params(tmp_path / "tt.txt", sample_params(), data_only=True)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "format mamori-model-data 1"
+    assert lines[-2].startswith("step 495 ") and lines[-1] == "end"
+    back = model_params.read_params(path)
+    assert len(back["step"]) == 100 and "delay" not in back
+
+    # A whole file relabelled as a data-path file ends in the wrong place
+    whole = model_params.format_params(sample_params())
+    (tmp_path / "bad.txt").write_text(whole.replace("mamori-model-params", "mamori-model-data"))
+    with pytest.raises(model_params.ParamError, match="'end' expected, found 'clock_far_ps'"):
+        model_params.read_params(tmp_path / "bad.txt")
+
+
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(model_params.ParamError, match=":0:"):
         model_params.read_params(tmp_path / "none.txt")

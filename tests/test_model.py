@@ -182,6 +182,45 @@ def test_calibration_preset_sits_at_mid_level(eye_binary, tmp_path):
     assert settled == pytest.approx(rc.SWING_V / 2, abs=1e-4)
 
 
+def data_path_file(folder, source=STRONG_WEAK):
+    """The driver and channel records of SOURCE, as a data-path file."""
+    lines = source.read_text().splitlines()
+    last_step = max(index for index, line in enumerate(lines) if line.startswith("step "))
+    text = [line.replace("mamori-model-params", "mamori-model-data") for line in
+            lines[:last_step + 1]] + ["end"]
+    path = folder / "data_path.txt"
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def test_data_path_file_gives_the_wave_without_instants(eye_binary, tmp_path):
+    victim, first, second = eye_patterns()
+    whole = model_eye.run_eye(eye_binary, STRONG_WEAK, tmp_path / "whole", victim, first,
+                              second, 1, 4, 0)
+    data = data_path_file(tmp_path)
+    alone = model_eye.run_eye(eye_binary, data, tmp_path / "alone", victim, first, second,
+                              1, 4, 0, instants=False)
+    assert alone["samples_even"].size == 0 and alone["samples_odd"].size == 0
+    assert np.array_equal(alone["voltage"], whole["voltage"])
+
+    # Instants are expected from a whole file and refused from a data-path file
+    with pytest.raises(model_eye.ModelError, match="0 even and 0 odd instants"):
+        model_eye.run_eye(eye_binary, data, tmp_path / "alone", victim, first, second,
+                          1, 4, 0)
+    with pytest.raises(model_eye.ModelError, match="0 and 0 expected"):
+        model_eye.run_eye(eye_binary, STRONG_WEAK, tmp_path / "whole", victim, first, second,
+                          1, 4, 0, instants=False)
+
+
+def test_slice_model_refuses_a_data_path_file(slice_binary, tmp_path):
+    data = data_path_file(tmp_path)
+    for tx, rx in ((data, STRONG_WEAK), (STRONG_WEAK, data)):
+        done = subprocess.run([str(slice_binary), f"+params_tx={tx}", f"+params_rx={rx}",
+                               "+stop_ns=20"], cwd=tmp_path, capture_output=True, text=True)
+        assert done.returncode != 0
+        assert f"{data} holds the driver and channel alone" in done.stdout + done.stderr
+
+
 # -----------------------------------------------------------------------------
 # Parameter and bit files that must stop the model
 # -----------------------------------------------------------------------------
