@@ -827,11 +827,16 @@ module slice_tb;
   endtask
 
   // Centres of the error-free runs that touch neither end of the range and
-  // come within two codes of the longest one
+  // come within two codes of the longest one. The scan and the logic's sweep
+  // read the codes at different Vref codes and word counts, so an eye edge
+  // can move by a code between them; an eye that starts at code 1 or ends at
+  // code 126 may therefore touch the end in the logic's sweep, and is not
+  // counted when the longest run is taken.
   function automatic void find_centres(int lane);
     int starts[$];
     int ends[$];
     int longest;
+    int inner;
     int start;
     start = -1;
     for (int code = 0; code <= CODES; code++) begin
@@ -846,9 +851,14 @@ module slice_tb;
         start = -1;
       end
     end
+    inner = 0;
+    foreach (starts[run])
+      if (starts[run] > 1 && ends[run] < CODES - 2) inner++;
     longest = 0;
     foreach (starts[run])
-      if (ends[run] - starts[run] + 1 > longest) longest = ends[run] - starts[run] + 1;
+      if ((inner == 0 || (starts[run] > 1 && ends[run] < CODES - 2))
+          && ends[run] - starts[run] + 1 > longest)
+        longest = ends[run] - starts[run] + 1;
     eye_codes[lane] = longest;
     centre_candidates[lane].delete();
     centre_best[lane] = -1.0;
@@ -857,7 +867,8 @@ module slice_tb;
       length = ends[run] - starts[run] + 1;
       if (length >= longest - 2)
         centre_candidates[lane].push_back(0.5 * (starts[run] + ends[run]));
-      if (length == longest && centre_best[lane] < 0.0) begin
+      if (length == longest && centre_best[lane] < 0.0
+          && (inner == 0 || (starts[run] > 1 && ends[run] < CODES - 2))) begin
         centre_best[lane] = 0.5 * (starts[run] + ends[run]);
         eye_first[lane] = starts[run];
         eye_last[lane] = ends[run];

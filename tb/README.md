@@ -19,7 +19,7 @@ The testbench sits between the parts as listed in this table.
 
 Each slicer sees every second bit of its bit's PRBS7 stream, and that stream obeys the same recurrence, so each monitor checks one slicer on its own. A wrong bit counts once and against its own slicer, and a slicer stuck at zero counts every bit as an error.
 
-The eye scan runs before the receive half leaves reset. It requests PRBS7 from the transmit half itself, sets each slicer's Vref code to the tap nearest the line's mid level less that slicer's offset, and steps the deskew code of every bit from 0 to 127, one code a local word. At each code the monitors settle for 4 local words and count for 16 (128 bits a slicer). The eye centres of a bit are the centres of its error-free runs that touch neither end of the range and come within two codes of the longest such run. The scan never looks at the receive logic.
+The eye scan runs before the receive half leaves reset. It requests PRBS7 from the transmit half itself, sets each slicer's Vref code to the tap nearest the line's mid level less that slicer's offset, and steps the deskew code of every bit from 0 to 127, one code a local word. At each code the monitors settle for 4 local words and count for 16 (128 bits a slicer). The eye centres of a bit are the centres of its error-free runs that touch neither end of the range and come within two codes of the longest such run. The longest run is taken among the runs that start after code 1 and end before code 126, because an eye edge can sit a code apart in the scan and in the logic's sweep, which read at other Vref codes and word counts, so a run that starts at code 1 in the scan may start at code 0 in the sweep and be dropped there as touching the end. The scan never looks at the receive logic.
 
 Every run is given an expectation file written by `scripts/training.py` from the parameter files and the case's knobs. It holds the Vref taps, the delay table and, for every bit, the line's mid level at the calibration preset and both slicer offsets. The mid level is found as the model finds it: half the victim's step response plus those of the bit's neighbours (one at bits 0 and 15), averaged over the UI at the end of the model's span, times the cross-die ratio and the level scale, plus the mid shift.
 

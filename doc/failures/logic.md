@@ -37,3 +37,7 @@ Verilator copies every task into each place that calls it, and the first testben
 ## 9. A checker blind to a dead slicer
 
 The testbench's own per-slicer monitor, seeded from all zeros, never flagged an error, so a slicer stuck at zero passed. An all-zero monitor state now counts every bit as an error, as in the logic.
+
+## Eye reference at the end of the range
+
+After the parameter files were written anew from the block runs of the present netlists (`make params`), the logic bench failed 6 of its 130,838 checks, all in the second step of the skew case (50 ps on every bit): bits 1 to 6 trained at deskew code 66 where the scan's eye centre was 21.5. The trace of bit 1 showed the logic's sweep error-free from code 0 to 42, 47 to 85 and 91 to 127. The logic drops the runs that touch an end of the range, as it must, and took the centre of 47 to 85. The scan, at its own Vref codes, failed code 0 and so counted 1 to 42 as a whole eye of 42 codes, which left the 39-code eye outside its two-code tolerance. The fault was in the testbench's reference, not in the logic. The scan now takes the longest run among those that start after code 1 and end before code 126, and still accepts every run within two codes of it as a centre.
