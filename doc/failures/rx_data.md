@@ -29,3 +29,11 @@ Failure 3 was closed by holding the even decision in a latch that is open while 
 ## 7. Even margin judged at the wrong edge
 
 The demux timing bench judged the even decision at the falling edge of sclk, where the retiming latch opens. Since the retiming became a latch, the decision must be in place when the latch closes, at the rising edge, and the bench read a margin of 0 at ss, -40 °C for the wrong reason. It now judges the even margin at the rising edge. It also saves only the nets that it checks and runs with a 5 ps step limit, which agrees with a 1 ps limit within 1 ps at a fifth of the CPU time.
+
+## 8. Slicer trim bench: integration method lost on every reset
+
+The slicer bench set `option method=gear` in its control block and called `reset` before every trial, and `reset` rebuilds the circuit without the options set there, so every trial ran on the trapezoidal method. The bench now changes its line and code sources with `alter`, so nothing is re-read and the sample's mismatch holds, and it states `method=trap`, the method that every earlier figure was measured with. With the trials guided by the slicer's own decision times, the bench runs 10.4 transients a sample instead of 29, and 30 samples take 4.3 to 4.6 CPU minutes at tt against 16.3 (`signoff sim signoff/lane.toml slicer --corner tt --samples 30`, schematic). The worst trimmed offset moved from 5.12 to 5.14 mV and every trim code stayed the same.
+
+The threshold is not converged in the time step: on one sample a 5 ps step moves it by 0.29 mV and Gear at 10 ps by 0.10 mV, against the search's 0.1 mV resolution. The 15 mV limit leaves a wide margin, so the step was kept.
+
+A hand run of a signoff deck must use signoff's start-up file (`SPICE_USERINIT_DIR` pointed at the run's `spice/` folder), because without it ngspice draws another mismatch sample.
