@@ -224,10 +224,25 @@ let tolerance = 1p
 let hold      = 8
 let end_time  = 2u
 
+* Device bypass takes about a quarter off the transient and moves no step by
+* more than 0.6 ps. With gmin stepping it let the operating point at ff settle
+* with the whole chain near mid supply, so the transient's operating point is
+* found by source stepping and checked against one solved without bypass.
 op
+let op_chain = vector(stages)
+let node = 1
+while node <= stages
+  let op_chain[node - 1] = v(xrxclk.chain$&node)
+  let node = node + 1
+end
 setplot const
 let level = op1.supply
 let half  = level / 2
+let op_pad   = op1.pad
+let op_sclk  = op1.sclk
+let op_sclkb = op1.sclkb
+let op_chain = op1.op_chain
+option bypass=1 gminsteps=0
 
 * The transient is paused at every code change and never reaches end_time.
 * ngspice reports the first pause as too many iterations without convergence,
@@ -235,6 +250,27 @@ let half  = level / 2
 * other pause.
 stop when time > $&settle
 tran 10p $&end_time 0 10p
+
+* start of the transient against the operating point
+let op_error = abs(v(pad)[0] - op_pad)
+if abs(v(sclk)[0] - op_sclk) > op_error
+  let op_error = abs(v(sclk)[0] - op_sclk)
+end
+if abs(v(sclkb)[0] - op_sclkb) > op_error
+  let op_error = abs(v(sclkb)[0] - op_sclkb)
+end
+let node = 1
+while node <= stages
+  if abs(v(xrxclk.chain$&node)[0] - op_chain[node - 1]) > op_error
+    let op_error = abs(v(xrxclk.chain$&node)[0] - op_chain[node - 1])
+  end
+  let node = node + 1
+end
+if op_error > 10m
+  let op_error_mv = 1e3 * op_error
+  echo "ERROR: transient starts $&op_error_mv mV away from the operating point"
+  quit 1
+end
 
 let pad_max = -1
 let pad_min = -1

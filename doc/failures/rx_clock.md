@@ -73,3 +73,7 @@ Two successive sclk edges of a fully settled code differ by 0.82 ps at ff, 0.91 
 ## 7. ngspice control-language traps in the sweep
 
 `alter $var[pwl]` is ignored without a message, so the bench uses `{$var}[pwl]`. `vector(n)` holds 0 to n-1, not zeros. `delete all` also drops the save list, although the running transient is not affected. The first pause of the transient is logged as too many iterations without convergence after an operating point that has converged, and the deck says so where it pauses.
+
+## 14. Deskew bench: false operating point under device bypass
+
+Device bypass takes about a quarter off the deskew bench's transient (a ratio of 0.75 in a side-by-side run at tt) and moves no step by more than 0.52 ps. With bypass and gmin stepping, the operating point at ff settled with every chain node near 0.92 V, the pad at 0.27 V and sclk at 0.91 V, where the solution without bypass has the chain at the rails, the pad at 0.182 V and sclk at 1.89 V. The bench now solves `op` without bypass, keeps the pad, sclk, sclkb and chain nodes, turns bypass on with `gminsteps=0` so that the transient's own operating point is found by source stepping, and fails if the transient starts more than 10 mV from the kept solution. Option changes made at a pause of the transient are ignored by ngspice, so bypass cannot be turned on after the first step instead. With the final deck, `signoff sim signoff/lane.toml deskew` gave a range of 1440.4, 1665.3 and 1213.7 ps and a largest step of 14.58, 17.43 and 11.03 ps at tt, ss and ff (schematic), against 1441.4, 1668.6 and 1214.3 ps and 14.55, 17.39 and 11.03 ps before, and the planted wrong code line still gave steps of 28.1 ps at tt and 34.3 ps at ss.
