@@ -62,15 +62,15 @@ The settled duty-cycle errors at code 0 after this change are given in the table
 
 The same deck also reads about 7 ps less delay under signoff, which runs ngspice with `ngbehavior=hsa`, than with the default behaviour. The steps and the range agree within a picosecond, so only the absolute delay is affected.
 
-## 5. Deskew bench read moving edges
+## 11. Deskew bench read moving edges
 
 The release 1 deskew bench read each code on the first edge after its switch, at a fixed clock phase, so the edge could pass the loaded stage while its unit was still switching. At ss it gave steps of 5.1 and 21.7 ps around codes 102 to 104 where static runs give 16.1 and 11.6 ps. The bench now switches each code line 150 ps after the last edge of the previous code has passed the stage it loads, and reads every code on two cycles of both sclk and sclkb. A code whose two cycles differ by more than 1 ps is held again for up to 8 cycles after the sweep, and the bench fails if it never settles. Switching 75 ps after an edge added 0.5 ps to that edge's sclkb delay, and 150 ps leaves at most 0.2 ps.
 
-## 6. Alternating sclk edges
+## 12. Alternating sclk edges
 
 Two successive sclk edges of a fully settled code differ by 0.82 ps at ff, 0.91 ps at ss and 1.04 ps at tt, because the divider on sclk loads alternate edges differently. A plain 1 ps agreement test would have failed every code at tt. The bench measures the alternation on code 0 and removes it before the test, and each code's delay is the mean of its two cycles. sclkb alternates by about 0.1 ps.
 
-## 7. ngspice control-language traps in the sweep
+## 13. ngspice control-language traps in the sweep
 
 `alter $var[pwl]` is ignored without a message, so the bench uses `{$var}[pwl]`. `vector(n)` holds 0 to n-1, not zeros. `delete all` also drops the save list, although the running transient is not affected. The first pause of the transient is logged as too many iterations without convergence after an operating point that has converged, and the deck says so where it pauses.
 
