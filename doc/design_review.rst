@@ -49,8 +49,8 @@ following table.
        first and failed at ss (section 3).
      - ``benches/demux_timing.sp`` at ss with a 10 mV slicer input; the
        lane's PRBS rows.
-     - shown: 0 errors in 128 bits at ss, capture margins 334 ps
-       (even) and 297 ps (odd)
+     - shown: 0 errors in 128 bits at ss, capture margins 333 ps
+       (even) and 298 ps (odd)
    * - 2
      - 64 deskew codes give 504 ps at ff, about 1 UI. With the eye centre
        at the end of the range the sweep keeps a cut eye and samples 64 ps
@@ -60,8 +60,8 @@ following table.
        25 ps at ss. The sweep keeps only runs that touch neither end.
      - ``benches/deskew.sp`` (range and step at tt, ss and ff); the
        logic bench case that moves the fixed delay across one UI.
-     - shown: 128 codes, range 1441, 1669 and 1214 ps and largest step
-       14.5, 17.4 and 11.0 ps at tt, ss and ff; ``skew_across_ui`` lands
+     - shown: 128 codes, range 1440, 1665 and 1214 ps and largest step
+       14.6, 17.4 and 11.0 ps at tt, ss and ff; ``skew_across_ui`` lands
        within one code of the eye centre at all 10 skews
    * - 3
      - Every 16-bit rotation of a PRBS7 stream is itself PRBS7, so word
@@ -83,8 +83,8 @@ following table.
        is checked around that code.
      - ``benches/slicer.sp`` (trim on a mid-level input, 30 mismatch
        samples); the lane's Vref codes come from the same trim.
-     - shown: 5.1 mV worst after trim over 30 samples (52.6 mV before); in ``offsets_40mv`` every slicer's
-       threshold ends within one Vref step of the line (worst 4.66 mV),
+     - shown: 5.1 mV worst after trim over 30 samples (52.7 mV before); in ``offsets_40mv`` every slicer's
+       threshold ends within one Vref step of the line (worst 4.69 mV),
        and the window check of step 5 passes
    * - 5
      - The model's sampling phase is never compared with the transistors,
@@ -94,7 +94,7 @@ following table.
      - The model takes the clock path's delay table at every code, and a
        locked row holds the sampling phase to 20 ps.
      - Locked row ``model_sampling_phase`` in the lane bench.
-     - shown at tt and ss: 7.5 and 15.9 ps (CI run); ff has no figure, because the lane bench stopped there on a false operating point (README, section 2.1)
+     - shown: 5.4, 12.1 and 11.5 ps at tt, ss and ff (CI run)
    * - 6
      - From decision to error counter the path is 3.5 to 4.5 words against
        3 settling words, and the self-synchronising checker counts each
@@ -103,7 +103,7 @@ following table.
      - 6 settling words per code; the checker re-seeds while settling and
        runs free while counting.
      - Logic bench case ``window_edge``.
-     - shown: eye from code 2 to 44, kept code 23 at its centre; an
+     - shown: eye from code 47 to 84, kept code 65 at its centre; an
        even-only error shows in the even count alone
    * - 7
      - A forwarded clock between switching neighbours moves its 0.17 V
@@ -133,7 +133,8 @@ following table.
        measured on a short run first.
      - The lane bench prints ``cpu_s_per_bit``; the CI wall time of a
        clean clone is in section 4.
-     - open: 5.3 and 4.4 CPU s a bit at tt and ss in the CI run, beside the other benches; the budget stands in ``signoff/pending``
+     - shown: 6.5, 5.4 and 7.8 CPU s a bit at tt, ss and ff in the CI run,
+       beside the other benches, within the whole run's budget (finding 14)
    * - R1
      - Nothing keeps the far die's transmitter in step with the
        receiver's training. A receiver that leaves reset 10 us after the
@@ -203,7 +204,7 @@ following table.
      - Logic bench case ``opposite_offsets_mid_levels``.
      - shown: 16 mid levels one code apart, 16 positions between taps;
        all 16 runs reach ready, every threshold within one Vref step of
-       the line (worst 4.97 mV)
+       the line (worst 4.93 mV)
    * - 11
      - The deskew sweep ran before any Vref trim, so with +40 mV of offset
        and dies at opposite corners every code counts errors and the kept
@@ -251,7 +252,9 @@ following table.
        (the delay table from the chain with its real driver and load plus
        one run of the fixed path), and short benches for the faults.
      - The CPU table in the README, from the CI run.
-     - open: the CI run took 145 CPU minutes with its ff lane stopped early and bypass on; with bypass off it is estimated at 170 to 180, over the budget (README, section 2.4)
+     - shown: the CI run took 152.1 CPU minutes, faults included, and
+       42.9 minutes of wall time on 8 cores, over the 30-minute aim that
+       the three lane benches set (README, section 2.4)
 
 3. Repairs from the review of release 1
 =======================================
@@ -307,11 +310,13 @@ their causes and fixes in ``doc/failures/``, one file a group of blocks.
 =========================
 
 The figures in sections 2 and 3 come from the clean-clone CI run of commit
-6e4a802 (``bash .ci/run``: ``signoff run signoff/lane.toml`` and
+285670c (``bash .ci/run``: ``signoff run signoff/lane.toml`` and
 ``make blocks``), from the schematic for the block, deskew, slicer and lane
 benches, and from the model for the logic bench's cases, which ran the real
 RTL around the model with the parameter files in ``tb/params``. The static
 deskew runs of repair A, the crossed corners and the release 1 selector's
 settling come from single runs recorded in ``doc/corners.md`` and
-``doc/crossed_corners.md``. The clock-shift and ladder figures of findings 7
+``doc/crossed_corners.md``. The steps from code 101 to 105 in repair A come
+from the CI run of commit 6e4a802, before the deskew bench ran with device
+bypass, which moves no step by more than 0.52 ps. The clock-shift and ladder figures of findings 7
 and 8 are those of release 1.

@@ -26,7 +26,7 @@ RX  data pad > pad_esd, rx_term 100 ohm > 2 PMOS StrongARM slicers (vref_ladder,
 
 ## 2. Results
 
-Every figure below names the run that made it and whether it comes from the schematic or the model. No figure comes from an extracted layout. The CI run is the clean-clone run of `bash .ci/run` on commit 6e4a802, which ran `signoff run signoff/lane.toml` and the block benches of `make blocks`. Each bit count is the number of received bits compared with those sent, so a count of zero errors proves no low error rate.
+Every figure below names the run that made it and whether it comes from the schematic or the model. No figure comes from an extracted layout. The CI run is the clean-clone run of `bash .ci/run` on commit 285670c, which ran the unit tests, the block benches of `make blocks` and `signoff run signoff/lane.toml`, and ended in `SIGNOFF OPEN`: every row was met except the six rows of the logic's stock flow, which is not built yet (`signoff/pending`). Each bit count is the number of received bits compared with those sent, so a count of zero errors proves no low error rate.
 
 ### 2.1 Lane on transistors
 
@@ -34,18 +34,18 @@ The lane's figures from the CI run are given in this table (schematic). The desk
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| PRBS7 errors through pads and channel, neighbours on the worst pattern | 0 of 160 bits | 0 of 160 bits | no figure (see below) | 0, at least 127 bits |
-| eye height at the slicer input | 289 mV | 246 mV | | at least 100 mV |
-| eye width at the slicer input | 0.922 UI | 0.841 UI | | at least 0.55 UI (0.65 stretch) |
-| energy, data bit with the clock lane, receiver and deskew | 13.4 pJ/bit | 12.1 pJ/bit | | at most 30 pJ/bit at tt |
-| model eye height against the lane | 2.8% | 1.6% | | at most 20% |
-| model eye width against the lane | 1.1% | 5.9% | | at most 20% |
-| model sampling phase against the lane | 7.5 ps | 15.9 ps | | at most 20 ps |
-| taps chosen by the budget (pre, post half-slices) | 0, 1 | 0, 2 | 0, 0 (model bench) | |
-| deskew code, Vref codes (even, odd), from the logic | 25; 34, 34 | 26; 33, 33 | 67; 35, 35 (model bench) | |
-| CPU seconds a simulated bit | 5.3 | 4.4 | | |
+| PRBS7 errors through pads and channel, neighbours on the worst pattern | 0 of 160 bits | 0 of 160 bits | 0 of 152 bits | 0, at least 127 bits |
+| eye height at the slicer input | 289 mV | 246 mV | 318 mV | at least 100 mV |
+| eye width at the slicer input | 0.921 UI | 0.842 UI | 0.932 UI | at least 0.55 UI (0.65 stretch) |
+| energy, data bit with the clock lane, receiver and deskew | 13.4 pJ/bit | 12.1 pJ/bit | 15.3 pJ/bit | at most 30 pJ/bit at tt |
+| model eye height against the lane | 2.9% | 1.6% | 4.8% | at most 20% |
+| model eye width against the lane | 1.2% | 5.8% | 5.1% | at most 20% |
+| model sampling phase against the lane | 5.4 ps | 12.1 ps | 11.5 ps | at most 20 ps |
+| taps chosen by the budget (pre, post half-slices) | 0, 1 | 0, 2 | 0, 0 | |
+| deskew code, Vref codes (even, odd), from the logic | 25; 34, 34 | 26; 33, 33 | 67; 35, 35 | |
+| CPU seconds a simulated bit, beside the other benches | 6.5 | 5.4 | 7.8 | |
 
-At ff the lane bench of the CI run stopped before its transistor run, on its own check of the Vref nodes at time zero, which read vrefeven at 129.3 mV where it expected 297.5 mV for tap 35. The deck then ran with ngspice's device bypass, which had let an operating point at ff settle on a false solution before. In that operating point the receive die's ground sat at 129 mV and its supply drew 246 mA. Bypass is now off in the lane deck. An operating point of the same ff deck with bypass off (ngspice, run by hand) gave the receive ground at 9.3 mV and vrefeven at 202.5 mV, where the check expects 202.5 mV, but the whole lane has not been run at ff since, so it has no figure at ff from this release yet; release 1's CI run met every lane row at ff (0 errors in 159 bits, 312 mV, 0.952 UI).
+The lane at ff plays 152 bits because the budget's worst-case patterns at taps 0, 0 are shorter. The lane deck runs without ngspice's device bypass, which had let the operating point at ff settle on a false solution in an earlier CI run (`doc/failures/lane.md`), and each run checks its Vref nodes at time zero against the ladder taps of its block runs.
 
 ### 2.2 Model and training
 
@@ -57,9 +57,11 @@ The model bench's figures from the CI run are given in this table. They come fro
 | model eye width | 0.932 UI | 0.891 UI | 0.979 UI | at least 0.55 UI |
 | training of all 16 bits | 21.8 us | 21.8 us | 21.4 us | at most 100 us |
 | estimated error rate, log10 (stretch) | -2029 | -1278 | -2848 | at most -12 |
-| CPU seconds of the bench | 283 | 282 | 337 | |
+| CPU seconds of the bench | 301 | 289 | 362 | |
 
-The logic bench (`signoff run`, bench `logic`, no corner) runs the real RTL of both dies around the model with the parameter files in `tb/params`. Its figures from the CI run are given in this table, and each case is described in `tb/README.md`.
+When the clock lane's block run finds no clock at the spine, the model bench goes on with the driver and channel alone. It prints the model's eye from a parameter file that holds only the step responses, and leaves out the training time, codes and error rate, so their rows fail.
+
+The logic bench (`signoff run`, bench `logic`, no corner) runs the real RTL of both dies around the model with the parameter files in `tb/params`, which `make params` wrote from the block runs of the present netlists. Its figures from the CI run are given in this table, and each case is described in `tb/README.md`.
 
 | figure | value | limit |
 |---|---|---|
@@ -67,10 +69,10 @@ The logic bench (`signoff run`, bench `logic`, no corner) runs the real RTL of b
 | checks | 130,838 | at least 1000 |
 | no-window case ends in the calibration failure state | 1 | 1 |
 | outputs unknown after reset (Icarus) | 0 | 0 |
-| nominal training time | 21.76 us, 0 restarts | |
+| nominal training time | 21.78 us, 0 restarts | |
 | transmit half released 5 and 50 us late | ready 21.4 and 22.3 us after its release | at most 100 us |
-| fixed skew moved across one UI in 10 steps | every kept code within 1 code of the eye centre | |
-| CPU seconds of the bench | 113 | |
+| fixed skew moved across one UI in 10 steps | every kept code within 1 code of an eye centre | |
+| CPU seconds of the bench | 108 | |
 
 ### 2.3 Blocks on transistors
 
@@ -80,9 +82,11 @@ The block rows of the specification from the CI run are given in this table (sch
 |---|---|---|---|---|
 | post-tap de-emphasis span, post 0 to 9 | 7.19 dB | 7.20 dB | 7.19 dB | at least 6 dB |
 | largest de-emphasis step | 1.16 dB | 1.16 dB | 1.16 dB | at most 2 dB |
-| slicer offset after Vref trim, worst of 30 mismatch samples | 5.1 mV (52.6 mV before) | | | at most 15 mV |
-| deskew range, code 0 to 127 | 1441 ps | 1669 ps | 1214 ps | at least 250 ps (1000 ps at ff, own goal) |
-| largest deskew step, sclk and sclkb | 14.5 ps | 17.4 ps | 11.0 ps | at most 25 ps |
+| slicer offset after Vref trim, worst of 30 mismatch samples | 5.1 mV (52.7 mV before) | | | at most 15 mV |
+| deskew range, code 0 to 127 | 1440 ps | 1665 ps | 1214 ps | at least 250 ps (1000 ps at ff, own goal) |
+| largest deskew step, sclk and sclkb | 14.6 ps | 17.4 ps | 11.0 ps | at most 25 ps |
+
+The three planted faults of this release were caught in the same run: the slice resistor drawn as res_xhigh_po by the model's eye height (13.8 mV at ss, 28.0 mV at tt and 44.6 mV at ff, model), a deskew load switch on the wrong code line by the deskew step (28.1 ps at tt and 34.3 ps at ss; at ff the doubled step of 22.1 ps stays under the limit), and a Vref search that keeps the first good code by the logic bench (1,106 failed checks).
 
 Every block bench was also run at tt, ss and ff, and once at four crossed corners, outside CI. Those figures are in `doc/corners.md` and `doc/crossed_corners.md`, with their runs. The eyes at tt and ss are plotted in `doc/img/eye_tt.png` and `doc/img/eye_ss.png`, the channel's loss in `doc/img/channel_loss.png`, a training run at tt in `doc/img/training_tt.png`, and the model's margin scan at ss in `doc/img/bathtub_ss.png`.
 
@@ -90,20 +94,23 @@ The open items, with their reasons, are listed in `signoff/pending`, which CI pr
 
 ### 2.4 CPU time
 
-The CPU time of each bench in the CI run is given in this table, in CPU minutes. The command benches print their own CPU time (`cpu_s`). The deck benches print none, so their figures come from single runs of `signoff sim` under `/usr/bin/time` on the same commit while the machine was otherwise idle, as noted. The block benches of `make blocks` were timed by the Makefile in the CI run.
+The CPU time of each bench in the CI run is given in this table, in CPU minutes. The command benches print their own CPU time (`cpu_s`), and the block benches of `make blocks` and the unit tests were timed by the Makefile. The deck benches print none, so their figures come from single runs of `signoff sim` under `/usr/bin/time` on the same decks, as noted.
 
 | bench | tt | ss | ff | source |
 |---|---|---|---|---|
-| lane (block runs, training, model eye, transistor lane) | 23.4 | 20.0 | stopped | `cpu_s`, CI run |
-| model | 4.7 | 4.7 | 5.6 | `cpu_s`, CI run |
-| logic (no corner) | 1.9 | | | `cpu_s`, CI run |
-| deskew | 3.1 | 3.0 | 3.2 | single runs, commit d070d3c |
+| lane (block runs, training, model eye, transistor lane) | 28.0 | 24.4 | 31.9 | `cpu_s`, CI run |
+| model | 5.0 | 4.8 | 6.0 | `cpu_s`, CI run |
+| logic (no corner) | 1.8 | | | `cpu_s`, CI run |
+| deskew | 2.5 | 2.6 | 3.3 | single runs, commit 15cabde, beside other runs |
 | driver | 0.6 | 0.6 | 0.7 | single runs (`doc/corners.md`) |
-| slicer, 30 mismatch samples | 13.0 | | | single run, commit 06f5740 |
-| block benches of `make blocks` | 9.2 in all | | | Makefile timing, CI run |
-| unit tests | 1.2 | | | Makefile timing, CI run |
+| slicer, 30 mismatch samples | 4.3 to 4.6 | | | single runs, commit 6542cd5 |
+| fault: slice resistor, model bench | 5.7 | 1.2 | 6.0 | `cpu_s`, CI run |
+| fault: deskew code line, deskew bench | 2.5 | 2.6 | 3.3 | as the deskew bench |
+| fault: Vref first good code, logic bench | 1.7 | | | `cpu_s`, CI run |
+| block benches of `make blocks` | 8.7 in all | | | Makefile timing, CI run |
+| unit tests | 1.3 | | | Makefile timing, CI run |
 
-The lane simulated 160 bits at 5.3 CPU seconds a bit at tt and 4.4 at ss, against 4.6 to 5 alone and 7.9 to 9.6 under load in release 1. The three planted faults rerun the model bench and the deskew bench at every corner and the logic bench once, some 26 CPU minutes by the figures above. The whole CI run took 38.8 minutes of wall time on 8 cores and 145 CPU minutes (8,579 s user and 114 s system of `/usr/bin/time bash .ci/run`), but its ff lane stopped before the transistor run and its lanes ran with device bypass on. With bypass off and the ff lane run whole, the run is estimated at 170 to 180 CPU minutes, over the 160-minute budget, which stands open in `signoff/pending`. In the same run the deskew and Vref faults were caught, and the slice resistor fault was not, because the model bench stopped in its clock block run (listed in `signoff/pending`).
+The whole CI run took 42.9 minutes of wall time on 8 cores and 152.1 CPU minutes (9,010 s user and 116 s system of `/usr/bin/time bash .ci/run`), within the 160-minute budget but over the 30-minute aim for the wall time, which the three lane benches of 24 to 32 minutes each set. The lane costs 5.4 to 7.8 CPU seconds a simulated bit beside the other benches. This release cut the slicer bench from 16.3 to under 5 CPU minutes by guiding its trim searches with the slicer's own decision times, the deskew bench by a quarter with device bypass from a checked operating point, and the lane's flush after the last bit from 24 to 16 bits.
 
 ## 3. Use
 

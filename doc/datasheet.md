@@ -1,6 +1,6 @@
 # mamori-link datasheet
 
-This datasheet still holds the figures of release 1, except where a row says otherwise. The figures of release 2 (the lane on the logic's codes, the model, training and the logic bench) are in `README.md` section 2, each with its run, and the block figures at every corner are in `doc/corners.md` and `doc/crossed_corners.md`. Every figure of release 1 below comes from the schematic netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models, from `signoff run signoff/lane.toml` in the clean-clone CI run of commit 6e55670 or from single runs of the named bench.
+Every figure below names its run and whether it comes from the schematic or the model. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The model figures come from the real-number model in `model/`, with its parameters from block runs on the schematic at the same corner. "CI run" is the clean-clone run of `bash .ci/run` on commit 285670c. No figure comes from an extracted layout.
 
 ## 1. Operation
 
@@ -42,7 +42,7 @@ The ladder's tap i sits at vdd·(2 + i)/360, from 10 mV (tap 0) to 325 mV (tap 6
 
 ## 4. Block results
 
-The figures of the blocks are given in this table, each with its bench and corner.
+The figures of the blocks are given in this table, each with its bench and corner (schematic). A bench without a named run was run singly, with its figures in `doc/corners.md`.
 
 | block | figure | value | run |
 |---|---|---|---|
@@ -52,40 +52,75 @@ The figures of the blocks are given in this table, each with its bench and corne
 | tx_driver | far-pad edge, 20 to 80% | 188 / 234 / 145 ps | `driver` bench |
 | tx_serializer | serial errors, 128 bits of PRBS7 | 0 at tt, ss and ff | `serializer` bench |
 | tx_serializer | edge skew of main, preb, postb and clkline | 3.6 / 8.0 / 6.3 ps | `serializer` bench |
-| slicer | offset after Vref trim, worst of 30 mismatch samples | 5.2 mV at tt | `slicer` bench, CI run |
-| slicer | offset before trim, worst of 30 samples | 47.7 mV at tt | `slicer` bench, CI run |
-| slicer | trim codes over the 30 samples | 28 to 41 | `slicer` bench, CI run |
-| slicer | decision time for 10 mV | 242 ps at tt, 309 ps at ss | `slicer` bench |
-| vref_tapmux | kickback on vref | 3.3 mV at tt | `vref_tapmux` bench |
-| pad_esd | capacitance at 0.17 V | 199.4 fF | `pad_esd` bench, CI run |
-| rx_data | demux capture margin, 10 mV input | 334 ps even, 297 ps odd, 0 errors at ss | `demux_timing` bench at ss |
-| channel | insertion loss at 1 GHz | 2.50 / 3.29 / 1.95 dB | `channel` bench |
+| slicer | offset after Vref trim, worst of 30 mismatch samples | 5.1 mV at tt | `slicer` bench, CI run |
+| slicer | offset before trim, worst of 30 samples | 52.7 mV at tt | `slicer` bench, CI run |
+| slicer | trim codes over the 30 samples | 26 to 42 | `slicer` bench, CI run |
+| slicer | decision time for 10 mV | 242 to 253 ps over the 30 samples at tt, 309 ps at ss | `slicer` bench, CI run and a nominal run at ss |
+| vref_tapmux | kickback on vref; full-span settling | 3.11 mV and 26.4 ns at ss | `vref_tapmux` bench at ss, CI run |
+| pad_esd | capacitance at the mid level | 199.4 / 215.7 / 183.2 fF | `pad_esd` bench, `make corners`; 215.7 fF at ss in the CI run |
+| rx_data | demux capture margin, 10 mV input | 333 ps even, 298 ps odd, 0 errors at ss | `demux_timing` bench at ss, CI run |
+| channel | insertion loss at 1 GHz | 2.50 / 3.29 / 1.95 dB | `channel` bench; 2.50 dB at tt in the CI run |
 | channel | pulse against the FFT of S21 | 0.38% of the peak at tt | `channel` bench |
-| clock group | clock edge shift, worst neighbour patterns | 0.41 ps at tt (CI run); 2.78 / 0.10 ps at ss / ff before the pad clamps | `clock_shift` bench |
+| clock group | clock edge shift, worst neighbour patterns | 0.41 / 1.87 / 0.10 ps | `clock_shift` bench, `make corners`; 1.87 ps at ss in the CI run |
 
 The deskew chain's figures from the CI run are given in this table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| range, code 0 to code 127 | 1445 ps | 1671 ps | 1220 ps |
-| largest step | 14.7 ps | 21.7 ps | 12.1 ps |
-| smallest step | 8.8 ps | 5.1 ps | 8.1 ps |
-| duty-cycle error, worst code | 12.4 ps | 15.8 ps | 8.4 ps |
-| sclk to sclkb crossing skew | 1.3 ps | 7.1 ps | 4.2 ps |
-| pad to sclk delay at code 0 | 1369 ps | 1804 ps | 1053 ps |
+| range, code 0 to code 127 | 1440 ps | 1665 ps | 1214 ps |
+| largest step, sclk and sclkb | 14.6 ps | 17.4 ps | 11.0 ps |
+| smallest step | 8.4 ps | 8.8 ps | 7.3 ps |
+| duty-cycle error, worst code | 11.0 ps | 10.7 ps | 8.3 ps |
+| sclk to sclkb crossing skew | 1.6 ps | 7.0 ps | 4.7 ps |
+| pad to sclk delay at code 0 | 1377 ps | 1809 ps | 1063 ps |
 
 ## 5. Lane results
 
-The lane's figures are given in `README.md` section 2, from the CI run. The lane plays 224 bits at tt and ss and 216 at ff: 40 bits of warm-up, 136 bits of PRBS7, the budget's two worst-case patterns with both neighbours on their worst patterns, and a tail. The neighbours are bench drivers, a PWL source at the slice's open-circuit level with the slice's own edge and the chosen taps, behind 32 leg resistors of res_high_po. Supplies come through 0.5 Ω and 100 pH of bump and package, with 20 pF of MIM decap on each die. Energy is the supply energy of both dies over the counted bits, so it holds every transistor of the data bit, the whole clock lane, the clock receiver, the spine's loads and the deskew chain.
+The lane's figures from the CI run are given in this table (schematic). The deskew and Vref codes are those that the logic found for bit 7 when it trained all 16 bits on the model with the same corner's block runs.
 
-## 6. Limits not met
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| PRBS7 errors through pads and channel | 0 of 160 bits | 0 of 160 bits | 0 of 152 bits | 0, at least 127 bits |
+| eye height at the slicer input | 289 mV | 246 mV | 318 mV | at least 100 mV |
+| eye width at the slicer input | 0.921 UI | 0.842 UI | 0.932 UI | at least 0.55 UI |
+| energy, both dies | 13.4 pJ/bit | 12.1 pJ/bit | 15.3 pJ/bit | at most 30 pJ/bit at tt |
+| taps (pre, post half-slices) | 0, 1 | 0, 2 | 0, 0 | |
+| deskew code; Vref codes (even, odd) | 25; 34, 34 | 26; 33, 33 | 67; 35, 35 | |
 
-The figures that miss a budget in this release are listed in this table. The specification's rows that are not met stand in `signoff/pending` with their reasons.
+The lane plays a whole PRBS7 period of 128 bits, the budget's two worst-case patterns with both neighbours on their worst patterns, and a tail, after about 10 ns of idle line from reset. The neighbours are bench drivers, a PWL source at the slice's open-circuit level with the slice's own edge and the chosen taps, behind 32 leg resistors of res_high_po. Supplies come through 0.5 Ω and 100 pH of bump and package, with 20 pF of MIM decap on each die. Energy is the supply energy of both dies over the counted bits, so it holds every transistor of the data bit, the whole clock lane, the clock receiver, the spine's loads and the deskew chain.
 
-| item | figure | budget |
-|---|---|---|
-| slicer decision time for 10 mV at ss | 309 ps | 200 ps |
+## 6. Model, training and logic
 
-## 7. Channel model
+The model's agreement with the lane, from the same lane benches of the CI run, is given in this table. The model's eye is taken on the lane's own bit patterns at the trained deskew code, and the phase is each sampling instant's place between the crossing points of its own eye.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| eye height, model against lane | 2.9% | 1.6% | 4.8% | at most 20% |
+| eye width, model against lane | 1.2% | 5.8% | 5.1% | at most 20% |
+| sampling phase, model against lane | 5.4 ps | 12.1 ps | 11.5 ps | at most 20 ps |
+
+The model bench's figures from the CI run are given in this table (model). The error rate assumes 1 mV rms of noise at the slicer input and 2 ps rms of random jitter, which the model does not simulate.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| eye height | 297 mV | 250 mV | 333 mV | at least 100 mV |
+| eye width | 0.932 UI | 0.891 UI | 0.979 UI | at least 0.55 UI |
+| training of all 16 bits | 21.8 us | 21.8 us | 21.4 us | at most 100 us |
+| estimated error rate, log10 | -2029 | -1278 | -2848 | at most -12 (stretch) |
+
+The logic bench ran the RTL of both dies around the model in the CI run, with 0 failed checks in 130,838, the no-window case ending in the calibration failure state, and 0 unknown outputs after reset in Icarus. Its cases and their figures are listed in `tb/README.md` and `README.md` section 2.2.
+
+## 7. Limits not met
+
+The budgets that this release misses are listed in this table, each with its run. They stand in `signoff/pending` with their reasons.
+
+| item | figure | budget | run |
+|---|---|---|---|
+| slicer decision time for 10 mV at ss | 309 ps | 200 ps | `slicer` bench, nominal at ss |
+| slicer decision time at ss, 1.71 V, -40 C | 414 ps | 200 ps | `make crossed` (`doc/crossed_corners.md`) |
+| transmitter data-to-clock skew | 11.7 ps (tt), 12.3 ps (ff), 35.6 ps at ss, 1.71 V, -40 C | 10 ps | `doc/corners.md`, `doc/crossed_corners.md` |
+| deskew duty-cycle error at ss, 1.71 V, -40 C | 28.6 ps | 20 ps | `make crossed` |
+
+## 8. Channel model
 
 The channel is the project's own model of a 10 mm interposer trace: three coupled RLGC lines of 20 sections with a skin branch in series and a dielectric branch in shunt, 50 Ω and 69 ps of delay, 15% mutual capacitance and inductance to each neighbour, and copper's +0.39 %/K on the series resistance. It is a bench model, and no compliance with any standard is claimed. Its insertion loss and crosstalk are plotted in `img/channel_loss.png`, made by `scripts/plot_channel.py` from a run of the `channel` bench at tt.
