@@ -81,13 +81,7 @@ xslice    main 0 0 vdd_tx 0 0 pad vdd_tx 0 tx_slice
 rline     pad 0 80
 {SIMULATOR}
 .tran 2p 3n
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-wrdata edge.txt v(xslice.leg)
-.endc
+{spicerun.control('edge.txt', 'v(xslice.leg)')}
 """
     _, cpu = timed_run(corner, corner.deck(f"slice edge, {corner.name}", body, ASSEMBLIES),
                        "edge", outputs=("edge.txt",))
@@ -110,6 +104,7 @@ STEP_LENGTH = 6e-9
 STEP_EDGE = 50e-12
 STEP_DT = 5e-12
 STEP_RECORD = STEP_LENGTH - 1.2e-9
+STEP_OUTPUTS = "v(farv) v(main) v(xdriver.xseg8.leg) v(padv) v(vdd_tx) supply_tx"
 
 
 def step_deck(corner, edge):
@@ -157,14 +152,7 @@ xchannel  pada padv padb fara farv farb channel3
 {slicer_front('farv', 'vdd_rx', 'vss_rx').format(vref=f'{0.0944 * vdd:.4f}')}
 {SIMULATOR_STEP}
 .tran 5p {STEP_LAUNCH['fall'] + STEP_LENGTH:.4e}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-let supply_tx = -i(vboard_tx)
-wrdata step.txt v(farv) v(main) v(xdriver.xseg8.leg) v(padv) v(vdd_tx) supply_tx
-.endc
+{spicerun.control('step.txt', STEP_OUTPUTS, (('supply_tx', '-i(vboard_tx)'),))}
 """
     return corner.deck(f"step responses of the data group, {corner.name}", body, ASSEMBLIES)
 
@@ -333,13 +321,7 @@ xreceiver farc spine vdd_rx vss_rx clock_rx
 xspine    spine vdd_rx vss_rx spine_load
 {SIMULATOR_TRAP}
 .tran 10p {CLOCK_LANE_STOP:.4e}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-wrdata lane.txt v(clkline) v(farc) v(spine)
-.endc
+{spicerun.control('lane.txt', 'v(clkline) v(farc) v(spine)')}
 """
     return corner.deck(f"clock lane and receiver, {corner.name}", body, ASSEMBLIES)
 
@@ -477,13 +459,7 @@ xpath     gain {ports}
 {clock_loads('vdd_rx', '0').format(mid=f'{mid_level:.4f}')}
 {SIMULATOR_TRAP}
 .tran 10p {stop:.5e}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-wrdata chain.txt v(gain) v(xpath.clk) {nodes} v(sclk) v(sclkb)
-.endc
+{spicerun.control('chain.txt', f'v(gain) v(xpath.clk) {nodes} v(sclk) v(sclkb)')}
 """
     return corner.deck(f"deskew chain at every code, {corner.name}", body,
                        ("benches/lib/bench_sources.spice",))
@@ -598,13 +574,7 @@ xslicer   inp vref sclk outp outn vdd_rx 0 slicer
 xlatch    outp outn q vdd_rx 0 sr_latch
 {SIMULATOR}
 .tran 5p {stop:.5e}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-wrdata aperture.txt v(sclk) v(input) v(q)
-.endc
+{spicerun.control('aperture.txt', 'v(sclk) v(input) v(q)')}
 """
     return corner.deck(f"slicer aperture, {corner.name}", body,
                        ("benches/lib/bench_sources.spice",))

@@ -26,6 +26,7 @@ LANE_VECTORS = ["farv", "q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "clkword
 LANE_OUTPUTS = ["v(farv)"] + [f"v(q{index})" for index in range(8)] + [
     "v(clkword)", "supply_tx", "supply_rx", "v(xrx.sclk)", "v(xrx.sclkb)",
     "v(xrx.vrefeven)", "v(xrx.vrefodd)", "v(vdd_rx)", "v(vss_rx)"]
+SUPPLY_CURRENTS = (("supply_tx", "-i(vboard_tx)"), ("supply_rx", "-i(vboard_rx)"))
 
 # The trapezoidal rule at 10 ps keeps the slicer clocks within 2 ps of Gear at
 # 5 ps over the first 30 ns of the lane in 60 % of the CPU time. Device bypass
@@ -80,15 +81,7 @@ cq6 q6 0 5f
 cq7 q7 0 5f
 {LANE_SIMULATOR}
 .tran {LANE_STEP} {stop:.5e}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-let supply_tx = -i(vboard_tx)
-let supply_rx = -i(vboard_rx)
-wrdata lane.txt {' '.join(LANE_OUTPUTS)}
-.endc
+{spicerun.control('lane.txt', ' '.join(LANE_OUTPUTS), SUPPLY_CURRENTS)}
 """
     return corner.deck(f"lane, {corner.name}", body, ASSEMBLIES)
 

@@ -152,6 +152,17 @@ def read_params(path):
             fail(f"{keyword} {value:g} is not a count from {low} to {high}")
         return int(value)
 
+    def indexed(keyword, rows, columns):
+        """A KEYWORD_count line of ROWS, then ROWS lines of index and COLUMNS values."""
+        count(f"{keyword}_count", rows, rows)
+        table = []
+        for index in range(rows):
+            fields = values(keyword, columns + 1)
+            if fields[0] != index:
+                fail(f"{keyword} row {index} expected, found {fields[0]:g}")
+            table.append(tuple(fields[1:]))
+        return table
+
     file_format = " ".join(take("format", 2))
     if file_format not in (FORMAT, DATA_FORMAT):
         fail(f"format is neither '{FORMAT}' nor '{DATA_FORMAT}'")
@@ -168,21 +179,9 @@ def read_params(path):
     if file_format == DATA_FORMAT:
         return finish(params)
     params["clock_far_ps"] = values("clock_far_ps", 1)[0]
-    count("delay_count", DELAY_CODES, DELAY_CODES)
-    params["delay"] = []
-    for code in range(DELAY_CODES):
-        fields = values("delay", 3)
-        if fields[0] != code:
-            fail(f"delay row of code {code} expected, found {fields[0]:g}")
-        params["delay"].append((fields[1], fields[2]))
+    params["delay"] = indexed("delay", DELAY_CODES, 2)
     params["aperture_ps"] = values("aperture_ps", 1)[0]
     params["resolution_mv"] = values("resolution_mv", 1)[0]
-    count("tap_count", LADDER_TAPS, LADDER_TAPS)
-    params["tap"] = []
-    for index in range(LADDER_TAPS):
-        fields = values("tap", 2)
-        if fields[0] != index:
-            fail(f"tap row {index} expected, found {fields[0]:g}")
-        params["tap"].append(fields[1])
+    params["tap"] = [volts for volts, in indexed("tap", LADDER_TAPS, 1)]
     params["offset_mv"] = tuple(values("offset_mv", 2))
     return finish(params)

@@ -35,6 +35,18 @@ def total_cpu_seconds():
     return usage.ru_utime + usage.ru_stime + child_cpu_seconds()
 
 
+def control(table, vectors, lets=()):
+    """Control block that runs the transient and writes VECTORS to TABLE.
+
+    LETS are (name, expression) pairs defined after the run, such as a
+    supply current with its sign turned.
+    """
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run"]
+    lines += [f"let {name} = {expression}" for name, expression in lets]
+    lines += [f"wrdata {table} {vectors}", ".endc"]
+    return "\n".join(lines)
+
+
 def run(deck_text, folder, name, timeout_s=3600, outputs=()):
     """Write NAME.sp in FOLDER, run it in batch, return the log's text.
 

@@ -40,13 +40,7 @@ def logic_launches(corner, count):
 {serializer_alone()}
 {SIMULATOR}
 .tran 5p 24n
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-wrdata launch.txt v(clk250)
-.endc
+{spicerun.control('launch.txt', 'v(clk250)')}
 """
     folder = corner.folder / "launch"
     spicerun.run(corner.deck(f"transmit clock phase, {corner.name}", body, ASSEMBLIES),
@@ -68,13 +62,7 @@ def victim_grid(corner, victim, launches, pre, post):
 {serializer_alone()}
 {SIMULATOR}
 .tran 5p {launches[0] + (count / 8 + 3) * WORD:.4e}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-wrdata grid.txt v(main)
-.endc
+{spicerun.control('grid.txt', 'v(main)')}
 """
     folder = corner.folder / "grid"
     spicerun.run(corner.deck(f"transmit bit grid, {corner.name}", body, ASSEMBLIES),

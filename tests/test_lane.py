@@ -57,6 +57,15 @@ def test_missing_table_fails(tmp_path):
         spicerun.read_table(tmp_path / "none.txt", ["a"])
 
 
+def test_control_block_runs_then_writes_in_order():
+    lines = spicerun.control("lane.txt", "v(a) v(b) supply",
+                             (("supply", "-i(vboard)"),)).splitlines()
+    assert lines == [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                     "run", "let supply = -i(vboard)", "wrdata lane.txt v(a) v(b) supply",
+                     ".endc"]
+    assert spicerun.control("t.txt", "v(a)").splitlines()[-2:] == ["wrdata t.txt v(a)", ".endc"]
+
+
 # -----------------------------------------------------------------------------
 # Driver levels and neighbour sources
 # -----------------------------------------------------------------------------
