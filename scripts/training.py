@@ -11,9 +11,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_params  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 16
-CODES = 128
 TAPS = 64
 TOP = "slice_tb"
 TESTBENCH = ("tb/slicer_monitor.sv", "tb/slice_tb.sv")
@@ -122,75 +124,26 @@ def _integer(text, path, number):
 
 
 def read_params(path):
-    """Read a model parameter file, whose keywords come in a fixed order."""
-    records = _records(path)
-    last = [0]
+    """A whole model parameter file, in the layout that the expectations use."""
+    try:
+        raw = model_params.read_params(path)
+    except model_params.ParamError as error:
+        raise TrainingError(str(error)) from None
+    if "delay" not in raw:
+        raise TrainingError(f"{path}:1: a data-path file holds no clock path or slicers to train")
+    if raw["step_dt_ps"] <= 0:
+        raise TrainingError(f"{path}: step_dt_ps must be positive")
+    if any(upper <= lower for lower, upper in zip(raw["tap"], raw["tap"][1:])):
+        raise TrainingError(f"{path}: the taps do not rise from tap 0 to tap {TAPS - 1}")
 
-    def take(keyword, count):
-        try:
-            number, fields = next(records)
-        except StopIteration:
-            raise TrainingError(f"{path}:{last[0] + 1}: file ends where '{keyword}' is "
-                                f"expected") from None
-        last[0] = number
-        if fields[0] != keyword:
-            raise TrainingError(f"{path}:{number}: expected '{keyword}', found '{fields[0]}'")
-        if len(fields) != count + 1:
-            raise TrainingError(f"{path}:{number}: '{keyword}' takes {count} values, "
-                                f"found {len(fields) - 1}")
-        return fields[1:]
-
-    def values(keyword, count):
-        return [_number(text, path, last[0]) for text in take(keyword, count)]
-
-    def count(keyword, low, high):
-        value = _integer(take(keyword, 1)[0], path, last[0])
-        if not low <= value <= high:
-            raise TrainingError(f"{path}:{last[0]}: '{keyword}' must be {low} to {high}")
-        return value
-
-    if take("format", 2) != ["mamori-model-params", "1"]:
-        raise TrainingError(f"{path}:{last[0]}: 'format mamori-model-params 1' expected")
-    params = {"path": str(Path(path).resolve()), "corner": take("corner", 1)[0]}
-    for keyword in ("vdd_v", "temp_c", "ui_ps", "r_source_ohm", "r_term_ohm", "r_line_ohm",
-                    "step_dt_ps"):
-        params[keyword] = values(keyword, 1)[0]
-    if params["step_dt_ps"] <= 0:
-        raise TrainingError(f"{path}:{last[0]}: step_dt_ps must be positive")
-
-    rows = count("step_count", 2, 10_000_000)
-    params["step"] = []
-    for row in range(rows):
-        row_values = values("step", 4)
-        if abs(row_values[0] - row * params["step_dt_ps"]) > 1e-3 * params["step_dt_ps"]:
-            raise TrainingError(f"{path}:{last[0]}: step row {row} is at {row_values[0]} ps")
-        params["step"].append(row_values[1:])
-
-    params["clock_far_ps"] = values("clock_far_ps", 1)[0]
-    count("delay_count", CODES, CODES)
-    params["delay_even_ps"], params["delay_odd_ps"] = [], []
-    for code in range(CODES):
-        index, even, odd = values("delay", 3)
-        if index != code:
-            raise TrainingError(f"{path}:{last[0]}: delay row of code {code} expected")
-        params["delay_even_ps"].append(even)
-        params["delay_odd_ps"].append(odd)
-    params["aperture_ps"] = values("aperture_ps", 1)[0]
-    params["resolution_mv"] = values("resolution_mv", 1)[0]
-    count("tap_count", TAPS, TAPS)
-    params["tap_v"] = []
-    for tap in range(TAPS):
-        index, volts = values("tap", 2)
-        if index != tap:
-            raise TrainingError(f"{path}:{last[0]}: tap row {tap} expected")
-        params["tap_v"].append(volts)
-    params["offset_even_mv"], params["offset_odd_mv"] = values("offset_mv", 2)
-    take("end", 0)
-    extra = next(records, None)
-    if extra is not None:
-        raise TrainingError(f"{path}:{extra[0]}: '{extra[1][0]}' after 'end'")
-    if any(upper <= lower for lower, upper in zip(params["tap_v"], params["tap_v"][1:])):
-        raise TrainingError(f"{path}: the taps do not rise from tap 0 to tap 63")
+    params = {"path": str(Path(path).resolve())}
+    params.update({key: raw[key] for key in ("corner",) + model_params.SCALARS
+                   + ("clock_far_ps", "aperture_ps", "resolution_mv")})
+    params["step"] = [list(row[1:]) for row in raw["step"]]
+    params["delay_even_ps"] = [even for even, _ in raw["delay"]]
+    params["delay_odd_ps"] = [odd for _, odd in raw["delay"]]
+    params["tap_v"] = list(raw["tap"])
+    params["offset_even_mv"], params["offset_odd_mv"] = raw["offset_mv"]
     return params
 
 

@@ -301,3 +301,25 @@ def test_run_passes_files_and_returns_results(tmp_path):
 def test_train_refuses_a_wrong_bit_or_taps(tmp_path, arguments, message):
     with pytest.raises(TrainingError, match=message):
         training.train(tmp_path / "p.txt", tmp_path / "run", **arguments)
+
+
+def test_training_reads_a_whole_parameter_file_only(tmp_path):
+    whole = Path(__file__).resolve().parent.parent / "tb" / "params" / "tt.txt"
+    params = training.read_params(whole)
+    assert len(params["delay_even_ps"]) == 128 and len(params["tap_v"]) == 64
+    assert params["delay_even_ps"][0] < params["delay_even_ps"][127]
+
+    lines = whole.read_text().splitlines()
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(line.replace("aperture_ps ", "aperture_ps x") if
+                                 line.startswith("aperture_ps") else line for line in lines) + "\n")
+    number = next(index for index, line in enumerate(lines, 1) if line.startswith("aperture_ps"))
+    with pytest.raises(TrainingError, match=rf"garbled\.txt:{number}:"):
+        training.read_params(garbled)
+
+    last_step = max(index for index, line in enumerate(lines) if line.startswith("step "))
+    data = tmp_path / "data.txt"
+    data.write_text("\n".join(line.replace("mamori-model-params", "mamori-model-data")
+                              for line in lines[:last_step + 1]) + "\nend\n")
+    with pytest.raises(TrainingError, match="no clock path"):
+        training.read_params(data)
