@@ -133,7 +133,7 @@ following table.
        measured on a short run first.
      - The lane bench prints ``cpu_s_per_bit``; the CI wall time of a
        clean clone is in section 4.
-     - shown: 6.5, 5.4 and 7.8 CPU s a bit at tt, ss and ff in the CI run,
+     - shown: 6.2, 4.9 and 7.8 CPU s a bit at tt, ss and ff in the CI run,
        beside the other benches, within the whole run's budget (finding 14)
    * - R1
      - Nothing keeps the far die's transmitter in step with the
@@ -252,8 +252,8 @@ following table.
        (the delay table from the chain with its real driver and load plus
        one run of the fixed path), and short benches for the faults.
      - The CPU table in the README, from the CI run.
-     - shown: the CI run took 152.1 CPU minutes, faults included, and
-       42.9 minutes of wall time on 8 cores, over the 30-minute aim that
+     - shown: the CI run took 142.7 CPU minutes, faults included, and
+       41.8 minutes of wall time on 8 cores, over the 30-minute aim that
        the three lane benches set (README, section 2.4)
 
 3. Repairs from the review of release 1
@@ -310,7 +310,7 @@ their causes and fixes in ``doc/failures/``, one file a group of blocks.
 =========================
 
 The figures in sections 2 and 3 come from the clean-clone CI run of commit
-285670c (``bash .ci/run``: ``signoff run signoff/lane.toml`` and
+8250595 (``bash .ci/run``: ``signoff run signoff/lane.toml`` and
 ``make blocks``), from the schematic for the block, deskew, slicer and lane
 benches, and from the model for the logic bench's cases, which ran the real
 RTL around the model with the parameter files in ``tb/params``. The static

@@ -26,7 +26,7 @@ RX  data pad > pad_esd, rx_term 100 ohm > 2 PMOS StrongARM slicers (vref_ladder,
 
 ## 2. Results
 
-Every figure below names the run that made it and whether it comes from the schematic or the model. No figure comes from an extracted layout. The CI run is the clean-clone run of `bash .ci/run` on commit 285670c, which ran the unit tests, the block benches of `make blocks` and `signoff run signoff/lane.toml`, and ended in `SIGNOFF OPEN`: every row was met except the six rows of the logic's stock flow, which is not built yet (`signoff/pending`). Each bit count is the number of received bits compared with those sent, so a count of zero errors proves no low error rate.
+Every figure below names the run that made it and whether it comes from the schematic or the model. No figure comes from an extracted layout. The CI run is the clean-clone run of `bash .ci/run` on commit 8250595, which ran the unit tests, the block benches of `make blocks` and `signoff run signoff/lane.toml`, and ended in `SIGNOFF OPEN`: every row was met except the six rows of the logic's stock flow, which is not built yet (`signoff/pending`). Each bit count is the number of received bits compared with those sent, so a count of zero errors proves no low error rate.
 
 ### 2.1 Lane on transistors
 
@@ -43,7 +43,7 @@ The lane's figures from the CI run are given in this table (schematic). The desk
 | model sampling phase against the lane | 5.4 ps | 12.1 ps | 11.5 ps | at most 20 ps |
 | taps chosen by the budget (pre, post half-slices) | 0, 1 | 0, 2 | 0, 0 | |
 | deskew code, Vref codes (even, odd), from the logic | 25; 34, 34 | 26; 33, 33 | 67; 35, 35 | |
-| CPU seconds a simulated bit, beside the other benches | 6.5 | 5.4 | 7.8 | |
+| CPU seconds a simulated bit, beside the other benches | 6.2 | 4.9 | 7.8 | |
 
 The lane at ff plays 152 bits because the budget's worst-case patterns at taps 0, 0 are shorter. The lane deck runs without ngspice's device bypass, which had let the operating point at ff settle on a false solution in an earlier CI run (`doc/failures/lane.md`), and each run checks its Vref nodes at time zero against the ladder taps of its block runs.
 
@@ -57,7 +57,7 @@ The model bench's figures from the CI run are given in this table. They come fro
 | model eye width | 0.932 UI | 0.891 UI | 0.979 UI | at least 0.55 UI |
 | training of all 16 bits | 21.8 us | 21.8 us | 21.4 us | at most 100 us |
 | estimated error rate, log10 (stretch) | -2029 | -1278 | -2848 | at most -12 |
-| CPU seconds of the bench | 301 | 289 | 362 | |
+| CPU seconds of the bench | 262 | 263 | 288 | |
 
 When the clock lane's block run finds no clock at the spine, the model bench goes on with the driver and channel alone. It prints the model's eye from a parameter file that holds only the step responses, and leaves out the training time, codes and error rate, so their rows fail.
 
@@ -72,7 +72,7 @@ The logic bench (`signoff run`, bench `logic`, no corner) runs the real RTL of b
 | nominal training time | 21.78 us, 0 restarts | |
 | transmit half released 5 and 50 us late | ready 21.4 and 22.3 us after its release | at most 100 us |
 | fixed skew moved across one UI in 10 steps | every kept code within 1 code of an eye centre | |
-| CPU seconds of the bench | 108 | |
+| CPU seconds of the bench | 85 | |
 
 ### 2.3 Blocks on transistors
 
@@ -98,19 +98,19 @@ The CPU time of each bench in the CI run is given in this table, in CPU minutes.
 
 | bench | tt | ss | ff | source |
 |---|---|---|---|---|
-| lane (block runs, training, model eye, transistor lane) | 28.0 | 24.4 | 31.9 | `cpu_s`, CI run |
-| model | 5.0 | 4.8 | 6.0 | `cpu_s`, CI run |
-| logic (no corner) | 1.8 | | | `cpu_s`, CI run |
+| lane (block runs, training, model eye, transistor lane) | 26.5 | 21.6 | 31.4 | `cpu_s`, CI run |
+| model | 4.4 | 4.4 | 4.8 | `cpu_s`, CI run |
+| logic (no corner) | 1.4 | | | `cpu_s`, CI run |
 | deskew | 2.5 | 2.6 | 3.3 | single runs, commit 15cabde, beside other runs |
 | driver | 0.6 | 0.6 | 0.7 | single runs (`doc/corners.md`) |
 | slicer, 30 mismatch samples | 4.3 to 4.6 | | | single runs, commit 6542cd5 |
-| fault: slice resistor, model bench | 5.7 | 1.2 | 6.0 | `cpu_s`, CI run |
+| fault: slice resistor, model bench | 5.3 | 1.0 | 5.6 | `cpu_s`, CI run |
 | fault: deskew code line, deskew bench | 2.5 | 2.6 | 3.3 | as the deskew bench |
-| fault: Vref first good code, logic bench | 1.7 | | | `cpu_s`, CI run |
-| block benches of `make blocks` | 8.7 in all | | | Makefile timing, CI run |
+| fault: Vref first good code, logic bench | 1.6 | | | `cpu_s`, CI run |
+| block benches of `make blocks` | 8.6 in all | | | Makefile timing, CI run |
 | unit tests | 1.3 | | | Makefile timing, CI run |
 
-The whole CI run took 42.9 minutes of wall time on 8 cores and 152.1 CPU minutes (9,010 s user and 116 s system of `/usr/bin/time bash .ci/run`), within the 160-minute budget but over the 30-minute aim for the wall time, which the three lane benches of 24 to 32 minutes each set. The lane costs 5.4 to 7.8 CPU seconds a simulated bit beside the other benches. This release cut the slicer bench from 16.3 to under 5 CPU minutes by guiding its trim searches with the slicer's own decision times, the deskew bench by a quarter with device bypass from a checked operating point, and the lane's flush after the last bit from 24 to 16 bits.
+The whole CI run took 41.8 minutes of wall time on 8 cores and 142.7 CPU minutes (8,456 s user and 107 s system of `/usr/bin/time bash .ci/run`), within the 160-minute budget but over the 30-minute aim for the wall time, which the three lane benches of 22 to 31 minutes each set. An earlier clean-clone run of the same decks (commit 285670c) took 42.9 minutes and 152.1 CPU minutes with the same figures, so the CPU time moves by some 6% from run to run. The lane costs 4.9 to 7.8 CPU seconds a simulated bit beside the other benches. This release cut the slicer bench from 16.3 to under 5 CPU minutes by guiding its trim searches with the slicer's own decision times, the deskew bench by a quarter with device bypass from a checked operating point, and the lane's flush after the last bit from 24 to 16 bits.
 
 ## 3. Use
 

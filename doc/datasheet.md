@@ -1,6 +1,6 @@
 # mamori-link datasheet
 
-Every figure below names its run and whether it comes from the schematic or the model. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The model figures come from the real-number model in `model/`, with its parameters from block runs on the schematic at the same corner. "CI run" is the clean-clone run of `bash .ci/run` on commit 285670c. No figure comes from an extracted layout.
+Every figure below names its run and whether it comes from the schematic or the model. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The model figures come from the real-number model in `model/`, with its parameters from block runs on the schematic at the same corner. "CI run" is the clean-clone run of `bash .ci/run` on commit 8250595. No figure comes from an extracted layout.
 
 ## 1. Operation
 
