@@ -3,9 +3,12 @@
 # -----------------------------------------------------------------------------
 
 CONFIG  := signoff/lane.toml
+PAIR    := signoff/slicer_pair.toml
 CROSSED := corners/crossed.toml
 PYTHON  := python3
 SIGNOFF := signoff
+PDK_ROOT ?= /opt/pdk
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TIME     = /usr/bin/time -f "%e s wall, %U s user, %S s system: $@"
 
 # Block benches kept in CI, each guarding something that no row of the
@@ -19,7 +22,7 @@ BLOCK_BENCHES := div2 mux2 latch mux2_final serializer tx_slice tap_decoder \
                  rx_term pad_esd vref_ladder vref_tapmux sr_latch dff \
                  demux_timing clock_rx deskew_stage deskew_jump channel clock_shift
 
-.PHONY: all build unit blocks signoff test lane logic model params corners \
+.PHONY: all build layout unit blocks signoff test lane logic model params corners \
         crossed plots clean
 
 all: test
@@ -38,6 +41,16 @@ build:
 	@git diff --exit-code --stat -- spice || \
 	    { echo "build: generated netlists differ from the committed ones"; exit 1; }
 
+# The drawn slicer pair; Magic carries on past a script error, so the GDS
+# that the script writes last is the test of a whole run
+layout:
+	@rm -rf build/layout
+	@mkdir -p build
+	$(TIME) $(MAGIC) layout/slicer_pair.tcl < /dev/null > build/layout.log 2>&1 || \
+	    { tail -20 build/layout.log; exit 1; }
+	@test -s build/layout/slicer_pair.gds || \
+	    { tail -20 build/layout.log; echo "layout: no GDS written"; exit 1; }
+
 # -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
@@ -51,11 +64,16 @@ ci-%:
 	$(TIME) $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst ., ,$*)) \
 	    --corner $(word 2,$(subst ., ,$*)) --out build/blocks/$*
 
+# Every configuration is run, the pair's first, and any that fails fails
 signoff:
-	$(TIME) $(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	for config in $(PAIR) $(CONFIG); do \
+	    $(TIME) $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 # Block benches run four at a time, one ngspice thread each
-test: build unit
+test: build layout unit
 	$(MAKE) -j4 blocks
 	$(MAKE) signoff
 
@@ -98,8 +116,9 @@ crossed:
 # Plots
 # -----------------------------------------------------------------------------
 
-plots:
+plots: layout
 	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) layout/plot_layout.py build/layout/slicer_pair.gds doc/img/slicer_pair_layout.png
 
 clean:
 	rm -rf build spec

@@ -181,15 +181,14 @@ xrxclk    pad
 + t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126
 + sclk sclkb supply vss rx_clock
 
-* sclk and sclkb loads as in rx_data: a slicer on each, the first divider on
+* sclk and sclkb loads as in rx_data: the slicer pair, the first divider on
 * sclk and the even retiming latch on both. The slicers see a fixed 30 mV
 * input, so they switch every cycle.
 vinp      inp     vss     0.20
 vref      vref    vss     0.17
-xeven     inp     vref    sclk    even_set even_clear supply vss slicer
-xodd      inp     vref    sclkb   odd_set  odd_clear  supply vss slicer
+xpair     inp     vref    vref    sclk    sclkb   even_raw odd supply vss slicer_pair
 xdivider  sclk    vss     c500    c500b    supply vss div2
-xretime   vss     sclkb   sclk    retimed  supply vss latch
+xretime   even_raw sclkb  sclk    even     supply vss latch
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ vdd   vdd  0 {vdd}
 vss   vss  0 0
 
 * -----------------------------------------------------------------------------
-* Ladder, both selectors and the slicer
+* Ladder, both selectors and the slicer pair
 * -----------------------------------------------------------------------------
 
 xladder
@@ -37,12 +37,12 @@ xsibling
 + tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
 + vdd vdd vdd vdd vdd vdd vrefsib vdd vss vref_tapmux
 
-xslicer  inp vref    clk outp outn vdd vss slicer
-xslicsib inp vrefsib clkb sibp sibn vdd vss slicer
-xlatch   outp outn q vdd vss sr_latch
+* The even slicer reads the selector under test and the odd one its sibling.
+xpair   inp vref vrefsib clk clkb q qsib vdd vss slicer_pair
 
-* next stage is a dff data input, estimated at 3 fF
-cq      q vss 3f
+* next stages as in rx_data, estimated
+cq      q    vss 6f    $ retiming latch input and about 20 um of met1
+cqsib   qsib vss 9f    $ two dff inputs and about 40 um of met2
 
 * -----------------------------------------------------------------------------
 * Stimulus

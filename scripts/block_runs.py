@@ -544,7 +544,10 @@ def delay_table(receiver, chain_rows, pad_duty=0.0):
 # Slicer aperture
 # -----------------------------------------------------------------------------
 
-APERTURE_OFFSETS = np.arange(-150e-12, 211e-12, 3e-12)
+# The drawn slicer samples about 95 ps after its buffered clock at ss, and
+# the buffer adds some 110 ps, so the steps run from 60 ps before the source
+# edge to 420 ps after it.
+APERTURE_OFFSETS = np.arange(-60e-12, 421e-12, 3e-12)
 APERTURE_FIRST = 2e-9
 APERTURE_STEP = 40e-3
 APERTURE_RAMP = 20e-12
@@ -570,8 +573,8 @@ vinput    input 0 pwl({source})
 rinput    input inp 80
 cw_slicer inp 0 15f
 vref      vref 0 {vref:.5f}
-xslicer   inp vref sclk outp outn vdd_rx 0 slicer
-xlatch    outp outn q vdd_rx 0 sr_latch
+* The odd slicer is held in reset, so the even one alone kicks the input.
+xpair     inp vref vref sclk 0 q odd vdd_rx 0 slicer_pair
 {SIMULATOR}
 .tran 5p {stop:.5e}
 {spicerun.control('aperture.txt', 'v(sclk) v(input) v(q)')}
@@ -649,10 +652,7 @@ vclock_in clock_in 0 pulse(0 {vdd} {RAMP_FIRST:.5e} 50p 50p 450p 1n)
 vclockbin clockb_in 0 pulse({vdd} 0 {RAMP_FIRST:.5e} 50p 50p 450p 1n)
 xclockbuf clock_in sclk vdd_rx 0 bench_buffer
 xclockbbf clockb_in sclkb vdd_rx 0 bench_buffer
-xslicer_e inp vrefeven sclk  se re vdd_rx 0 slicer
-xslicer_o inp vrefodd  sclkb so ro vdd_rx 0 slicer
-xlatch_e  se re even vdd_rx 0 sr_latch
-xlatch_o  so ro odd  vdd_rx 0 sr_latch
+xpair     inp vrefeven vrefodd sclk sclkb even odd vdd_rx 0 slicer_pair
 {SIMULATOR_TRAP}
 .control
 set num_threads=1
@@ -661,7 +661,8 @@ set wr_vecnames
 op
 print {' '.join(f'v(tap{index})' for index in range(TAPS))}
 tran 10p {stop:.5e}
-wrdata ramp.txt v(level) v(sclk) v(sclkb) v(se) v(re) v(so) v(ro) v(even) v(odd)
+wrdata ramp.txt v(level) v(sclk) v(sclkb) v(xpair.even_set) v(xpair.even_clear)
++ v(xpair.odd_set) v(xpair.odd_clear) v(even) v(odd)
 .endc
 """
     return corner.deck(f"ladder taps and slicer offsets, {corner.name}", body, ASSEMBLIES)

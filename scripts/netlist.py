@@ -127,8 +127,7 @@ xtermv    {pad} {ground} rx_term
 cw_slicer {pad} {ground} 15f
 vref_b    vref_b 0 {{vref}}
 vclk_b    clk_b  0 0
-xslicer_e {pad} vref_b clk_b outpe outne {supply} {ground} slicer
-xslicer_o {pad} vref_b clk_b outpo outno {supply} {ground} slicer
+xpair     {pad} vref_b vref_b clk_b clk_b even odd {supply} {ground} slicer_pair
 """
 
 
@@ -138,9 +137,8 @@ def clock_loads(supply, ground):
 vinp_b    inp_src 0 {{mid}}
 rinp_b    inp_src inp_b 80
 vref_b    vref_b  0 {{mid}}
-xslicer_e inp_b vref_b sclk  se re {supply} {ground} slicer
-xslicer_o inp_b vref_b sclkb so ro {supply} {ground} slicer
-xretime   se sclkb sclk retimed {supply} {ground} latch
+xpair     inp_b vref_b vref_b sclk sclkb even_raw odd {supply} {ground} slicer_pair
+xretime   even_raw sclkb sclk even {supply} {ground} latch
 xdivider  sclk {ground} c500 c500b {supply} {ground} div2
 """
 

@@ -9,11 +9,7 @@
 * Slicers and decision latches
 * -----------------------------------------------------------------------------
 
-xslicer_even  inp vrefeven sclk  even_set even_clear vdd vss slicer
-xslicer_odd   inp vrefodd  sclkb odd_set  odd_clear  vdd vss slicer
-
-xlatch_even   even_set even_clear even_raw vdd vss sr_latch
-xlatch_odd    odd_set  odd_clear  odd      vdd vss sr_latch
+xpair         inp vrefeven vrefodd sclk sclkb even_raw odd vdd vss slicer_pair
 
 * even decision held from the falling edge of sclk
 * A latch open while sclk is low, not a flip-flop on its falling edge, because

@@ -1,0 +1,401 @@
+# -----------------------------------------------------------------------------
+# slicer_pair.tcl    Magic layout of the slicer pair
+# -----------------------------------------------------------------------------
+
+# Run from the project root with the kit's magicrc; writes build/layout/.
+# Coordinates are Magic internal units of 5 nm.
+
+# Magic reads a cell from disk before it draws one anew, so every earlier
+# view is removed first.
+snap internal
+file delete -force build/layout
+file mkdir build/layout
+cd build/layout
+
+# -----------------------------------------------------------------------------
+# Grid
+# -----------------------------------------------------------------------------
+
+# Units stand on a 1.3 um pitch. Gate wires jog half a pitch away from the
+# slicer's axis before they rise, so that in every channel they clear the
+# diffusion wires falling from the row above by 0.17 um.
+set pitch        260
+set jog          130
+set track_pitch  88       ;# met2 tracks 0.28 um wide, 0.16 um apart
+set wire         26       ;# half width of met1 risers
+set column       34       ;# half width of met3 columns
+set margin       60       ;# riser end to device
+
+# gate pad above the diffusion top, and diffusion top above the origin
+array set pad_beyond  {p 87 n 78}
+array set edge_offset {p 36 n 31}
+
+# -----------------------------------------------------------------------------
+# One slicer and its latch
+# -----------------------------------------------------------------------------
+
+# Rows from the top, each a list of units: slot, device, width, gate, left
+# and right diffusion, or slot and tap. A unit is one finger with its own
+# diffusion and stands at 260 * slot + 130, so slots s and -1 - s mirror
+# each other about the slicer's axis. Gates rise into the channel above the
+# row and diffusions fall into the one below.
+#
+# The first three rows share one well: the tail, then the input pair as a
+# common-centroid quad of 2 um units with dummies at both ends. Below them
+# the well narrows to a stem over slots -3 to 2, and NMOS stand either side.
+# Wiring on the cross-coupled nodes sets the decision time (about 12 ps at ss
+# for each fF on both xp and xn), and wiring that differs between the two
+# sides moves the threshold (some 25 mV for each fF between dp and dn), so
+# both cross pairs and all four resets share row four, every core row is
+# mirror-symmetric with dp and xp on the left, and the buffers and latch
+# follow in rows five and six.
+set rows {
+    {
+        {-6 ntap}
+        {-5 pfet_01v8 2.5 clk vdd clkb}
+        {-4 pfet_01v8 2.5 clk clkb vdd}
+        {-3 pfet_01v8 5 clkb vdd tail}
+        {-2 pfet_01v8 5 clkb tail vdd}
+        {-1 pfet_01v8 5 clkb vdd tail}
+        { 0 pfet_01v8 5 clkb tail vdd}
+        { 1 pfet_01v8 5 clkb vdd tail}
+        { 2 pfet_01v8 5 clkb tail vdd}
+        { 3 pfet_01v8 2.5 clk vdd clkb}
+        { 4 ntap}
+    }
+    {
+        {-3 ntap}
+        {-2 pfet_01v8 2 vdd vdd vdd}
+        {-1 pfet_01v8 2 inp dn tail}
+        { 0 pfet_01v8 2 vref tail dp}
+        { 1 pfet_01v8 2 vdd vdd vdd}
+        { 2 ntap}
+    }
+    {
+        {-3 ntap}
+        {-2 pfet_01v8 2 vdd vdd vdd}
+        {-1 pfet_01v8 2 vref dp tail}
+        { 0 pfet_01v8 2 inp tail dn}
+        { 1 pfet_01v8 2 vdd vdd vdd}
+        { 2 ntap}
+    }
+    {
+        {-8 ptap}
+        {-7 nfet_01v8 1 clkb vss dp}
+        {-6 nfet_01v8 2 clkb vss xp}
+        {-5 nfet_01v8_lvt 2 xn bn vss}
+        {-4 nfet_01v8_lvt 1.5 xn vss xp}
+        {-3 pfet_01v8 0.84 xn bn vdd}
+        {-2 pfet_01v8 2.5 xn xp dp}
+        {-1 pfet_01v8 2.5 xn dp xp}
+        { 0 pfet_01v8 2.5 xp xn dn}
+        { 1 pfet_01v8 2.5 xp dn xn}
+        { 2 pfet_01v8 0.84 xp vdd bp}
+        { 3 nfet_01v8_lvt 1.5 xp xn vss}
+        { 4 nfet_01v8_lvt 2 xp vss bp}
+        { 5 nfet_01v8 2 clkb xn vss}
+        { 6 nfet_01v8 1 clkb dn vss}
+        { 7 ptap}
+    }
+    {
+        {-6 ptap}
+        {-5 nfet_01v8 0.84 bn outn vss}
+        {-3 ntap}
+        {-2 pfet_01v8 3 bn outn vdd}
+        {-1 ntap}
+        { 0 ntap}
+        { 1 pfet_01v8 3 bp vdd outp}
+        { 2 ntap}
+        { 4 nfet_01v8 0.84 bp vss outp}
+        { 5 ptap}
+    }
+    {
+        {-9 ptap}
+        {-8 nfet_01v8_lvt 2.5 clk clkb vss}
+        {-7 nfet_01v8_lvt 2.5 clk vss clkb}
+        {-6 nfet_01v8_lvt 2.5 clk clkb vss}
+        {-5 nfet_01v8 0.84 qb vss q}
+        {-4 nfet_01v8 0.84 outn q vss}
+        {-3 ntap}
+        {-2 pfet_01v8 2 outn vdd mq}
+        {-1 pfet_01v8 2 qb mq q}
+        { 0 pfet_01v8 2 q qb mb}
+        { 1 pfet_01v8 2 outp mb vdd}
+        { 2 ntap}
+        { 3 nfet_01v8 0.84 outp vss qb}
+        { 4 nfet_01v8 0.84 q qb vss}
+        { 5 ptap}
+    }
+}
+set well_rows 3
+set stem      {-3 2}
+
+# Tracks of each channel from the top. A pair written a/b shares one track,
+# a left of the axis and b right of it; a dash is a track left empty, which
+# keeps the cross-coupled nodes clear of their neighbours.
+set channel_order {
+    {clk clkb}
+    {clkb vdd tail inp vref}
+    {vdd vref/inp - dp dn - tail}
+    {clkb vdd tail dp/dn - xn/xp}
+    {xp xn - dp/dn vdd bn/bp vss}
+    {vdd outn/outp vss q qb clk}
+    {clkb vss q qb vdd mq/mb}
+}
+
+# met3 columns: the net's places, left of the axis negative. inp runs on the
+# inner edge, where the mirrored half meets it, and vref on the outer edge.
+# The cross-coupled nodes and dp and dn stand in mirrored pairs, and clkb on
+# the axis, so that both sides of the slicer load alike.
+set columns {
+    clkb {0}
+    dp   {-136}
+    dn   {136}
+    xn   {-272}
+    xp   {272}
+    tail {-408 408}
+    vdd  {-544 544}
+    vss  {-680 680}
+    q    {-816}
+    qb   {816}
+    clk  {-2108}
+}
+set top_ports    {vref vdd}
+set bottom_ports {clk q vss}
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc device_cell {name width} {
+    global cells
+    set key $name/$width
+    if {![info exists cells($key)]} {
+        set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$name \
+            w $width l 0.15 nf 1 guard 0 topc 1 botc 0]
+    }
+    return $cells($key)
+}
+
+# tap whose diffusion spans y1 to y1 + 82
+proc tap {x y1 kind} {
+    set diffusion [expr {$kind eq "ntap" ? "nsd" : "psd"}]
+    set contact   [expr {$kind eq "ntap" ? "nsc" : "psc"}]
+    rect $diffusion [expr {$x - 41}] $y1 [expr {$x + 41}] [expr {$y1 + 82}]
+    rect $contact   [expr {$x - 17}] [expr {$y1 + 24}] [expr {$x + 17}] [expr {$y1 + 58}]
+    rect li         [expr {$x - 17}] [expr {$y1 + 8}]  [expr {$x + 17}] [expr {$y1 + 74}]
+    rect mcon       [expr {$x - 17}] [expr {$y1 + 24}] [expr {$x + 17}] [expr {$y1 + 58}]
+    rect m1         [expr {$x - 26}] [expr {$y1 + 12}] [expr {$x + 26}] [expr {$y1 + 70}]
+}
+
+# -----------------------------------------------------------------------------
+# Half cell: devices and tracks
+# -----------------------------------------------------------------------------
+
+load slicer_half
+snap internal
+
+set row_count [llength $rows]
+if {[llength $channel_order] != $row_count + 1} {
+    error "need one track order for each of [expr {$row_count + 1}] channels"
+}
+
+# tracks of channel c from y down; sets track(c,net) and returns the next y
+proc lay_tracks {c y} {
+    global channel_order track track_pitch
+    foreach entry [lindex $channel_order $c] {
+        foreach net [split $entry /] {
+            if {$net ne "-"} { set track($c,$net) $y }
+        }
+        set y [expr {$y - $track_pitch}]
+    }
+    return $y
+}
+
+set terminals {}        ;# {channel x net end}
+set all_x {}
+set track_y 0
+for {set r 0} {$r < $row_count} {incr r} {
+    set track_y [lay_tracks $r $track_y]
+    set top [expr {$track_y + $track_pitch - 28 - $margin - $pad_beyond(p)}]
+    set bottom [expr {$top - 82}]
+
+    foreach unit [lindex $rows $r] {
+        lassign $unit slot name
+        set x [expr {$slot * $pitch + 130}]
+        lappend all_x $x
+        if {$name in {ntap ptap}} {
+            tap $x [expr {$top - 82}] $name
+            set net [expr {$name eq "ntap" ? "vdd" : "vss"}]
+            lappend terminals [list [expr {$r + 1}] $x $net [expr {$top - 70}]]
+            continue
+        }
+        lassign $unit slot name width gate left right
+        set well   [string index $name 0]
+        set height [expr {round($width * 200)}]
+        box $x $top $x $top
+        getcell [device_cell $name $width] child 0 0 parent $x \
+            [expr {$top - round($width * 100) + $edge_offset($well)}]
+        set bottom [expr {min($bottom, $top - $height)}]
+
+        # gate pad, jogged away from the axis
+        set pad_top [expr {$top + $pad_beyond($well)}]
+        set gate_x  [expr {$x > 0 ? $x + $jog : $x - $jog}]
+        rect m1 [expr {min($x, $gate_x) - $wire}] [expr {$pad_top - 46}] \
+                [expr {max($x, $gate_x) + $wire}] $pad_top
+        lappend terminals [list $r $gate_x $gate [expr {$pad_top - 46}]]
+        lappend terminals [list [expr {$r + 1}] [expr {$x - 44}] $left [expr {$top - $height}]]
+        lappend terminals [list [expr {$r + 1}] [expr {$x + 44}] $right [expr {$top - $height}]]
+    }
+    set row_span($r) [list [expr {$top + $pad_beyond(p)}] $bottom]
+    set track_y [expr {$bottom - $margin - 28}]
+}
+set lowest_track [expr {[lay_tracks $row_count $track_y] + $track_pitch}]
+
+# -----------------------------------------------------------------------------
+# Half cell: wires
+# -----------------------------------------------------------------------------
+
+# risers, met1 from each terminal to its track, with a via on the track
+foreach term $terminals {
+    lassign $term c x net end
+    if {![info exists track($c,$net)]} { error "net $net has no track in channel $c" }
+    set y $track($c,$net)
+    if {$end > $y} {
+        rect m1 [expr {$x - $wire}] [expr {$y - $wire - 17}] [expr {$x + $wire}] $end
+    } else {
+        rect m1 [expr {$x - $wire}] $end [expr {$x + $wire}] [expr {$y + $wire + 17}]
+    }
+    rect via1 [expr {$x - $wire}] [expr {$y - $wire}] [expr {$x + $wire}] [expr {$y + $wire}]
+    lappend track_xs($c,$net) $x
+    if {![info exists net_channels($net)] || $c ni $net_channels($net)} {
+        lappend net_channels($net) $c
+    }
+}
+
+# inner and outer edges
+set edge_x  [expr {[tcl::mathfunc::max {*}$all_x] + 300}]
+set outer_x [expr {[tcl::mathfunc::min {*}$all_x] - 300}]
+dict set columns inp  [list $edge_x]
+dict set columns vref [list $outer_x]
+
+# tracks, reaching the net's columns
+foreach key [array names track] {
+    lassign [split $key ,] c net
+    if {![info exists track_xs($key)]} { error "track of $net in channel $c has no terminal" }
+    set xs $track_xs($key)
+    if {[dict exists $columns $net] && [llength $net_channels($net)] > 1 \
+            || $net in $top_ports || $net in $bottom_ports || $net eq "inp"} {
+        lappend xs {*}[dict get $columns $net]
+    }
+    set low  [expr {[tcl::mathfunc::min {*}$xs] - $wire - 17}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + $wire + 17}]
+    set span($key) [list $low $high]
+    set y $track($key)
+    rect m2 $low [expr {$y - 28}] $high [expr {$y + 28}]
+}
+
+# a shared track must keep its two nets apart
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach entry [lindex $channel_order $c] {
+        set pair [split $entry /]
+        if {[llength $pair] != 2} continue
+        lassign $pair left right
+        if {![info exists span($c,$left)] || ![info exists span($c,$right)]} continue
+        if {[lindex $span($c,$left) 1] + 28 > [lindex $span($c,$right) 0]} {
+            error "$left and $right overlap on their shared track in channel $c"
+        }
+    }
+}
+
+# supply rails on met4, which the mirrored half continues
+set vdd_rail    [expr {200}]
+set vss_rail    [expr {$lowest_track - 200}]
+set top_edge    [expr {$vdd_rail + 150}]
+set bottom_edge [expr {$vss_rail - 150}]
+rect m4 [expr {$outer_x - 200}] [expr {$vdd_rail - 50}] $edge_x [expr {$vdd_rail + 50}]
+rect m4 [expr {$outer_x - 200}] [expr {$vss_rail - 50}] $edge_x [expr {$vss_rail + 50}]
+
+# columns, with their vias to the tracks
+foreach {net places} $columns {
+    if {![info exists net_channels($net)]} { error "column for $net, which has no track" }
+    set ys {}
+    foreach c $net_channels($net) { lappend ys $track($c,$net) }
+    set high [tcl::mathfunc::max {*}$ys]
+    set low  [tcl::mathfunc::min {*}$ys]
+    switch -- $net {
+        vdd     { set high $vdd_rail }
+        vss     { set low  $vss_rail }
+        inp     { set high $top_edge; set low $bottom_edge }
+        default {
+            if {$net in $top_ports}    { set high $top_edge }
+            if {$net in $bottom_ports} { set low  $bottom_edge }
+        }
+    }
+    foreach x $places {
+        foreach y $ys {
+            rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+        }
+        rect m3 [expr {$x - $column}] [expr {$low - 40}] [expr {$x + $column}] [expr {$high + 40}]
+        if {$net eq "vdd"} { rect via3 [expr {$x - 32}] [expr {$vdd_rail - 32}] [expr {$x + 32}] [expr {$vdd_rail + 32}] }
+        if {$net eq "vss"} { rect via3 [expr {$x - 32}] [expr {$vss_rail - 32}] [expr {$x + 32}] [expr {$vss_rail + 32}] }
+    }
+    set column_end($net) [list [lindex $places 0] $low $high]
+}
+
+# The well reaches the inner edge, so that both halves share it.
+set well_top    [expr {[lindex $row_span(0) 0] + 200}]
+set well_bottom [expr {[lindex $row_span([expr {$well_rows - 1}]) 1] - 100}]
+set stem_bottom [expr {[lindex $row_span([expr {$row_count - 1}]) 1] - 100}]
+lassign $stem first last
+rect nwell $outer_x $well_bottom $edge_x $well_top
+rect nwell [expr {$first * $pitch + 130 - 113}] $stem_bottom [expr {$last * $pitch + 130 + 113}] $well_bottom
+save slicer_half
+
+# -----------------------------------------------------------------------------
+# Top cell
+# -----------------------------------------------------------------------------
+
+# The odd half is the even half mirrored about the input line, so both see
+# the same input, clock and Vref wiring.
+load slicer_pair
+snap internal
+box 0 0 0 0
+getcell slicer_half child $edge_x 0 parent 0 0
+box 0 0 0 0
+getcell slicer_half h child $edge_x 0 parent 0 0
+
+# Each label sits on a piece of the port's own metal, 0.8 um along its wire.
+proc port_label {name layer x y half_width} {
+    rect $layer [expr {$x - $half_width}] [expr {$y - 80}] [expr {$x + $half_width}] [expr {$y + 80}]
+    label $name c $layer
+    port make
+}
+
+foreach {net even_name odd_name} {vref vrefeven vrefodd clk sclk sclkb q even odd} {
+    lassign $column_end($net) x low high
+    set y [expr {$net eq "vref" ? $high : $low}]
+    port_label $even_name m3 [expr {$x - $edge_x}] $y $column
+    port_label $odd_name  m3 [expr {$edge_x - $x}] $y $column
+}
+lassign $column_end(inp) x low high
+port_label inp m3 0 $high $column
+port_label vdd m4 0 $vdd_rail 50
+port_label vss m4 0 $vss_rail 50
+
+# ports in the schematic's order
+set index 1
+foreach name {inp vrefeven vrefodd sclk sclkb even odd vdd vss} {
+    port $name index $index
+    incr index
+}
+
+writeall force
+load slicer_pair
+gds write slicer_pair.gds
+quit -noprompt

@@ -2,11 +2,11 @@
 
 mamori-link is a 16-bit die-to-die data slice for chiplets on a silicon interposer, in SKY130 at 1.8 V. Each bit runs at 2 Gb/s, single-ended and ground-referenced, and a 1 GHz half-rate clock is forwarded beside the data on a shielded line. The line is underdriven: a 400 Ω segmented inverter driver feeds a 100 Ω termination to ground, which gives about 0.34 V of swing. The three transmit taps (pre, main and post) are chosen from the step-response worst-case eye. From the victim's step response and both neighbours' coupled step responses, the budget derives the worst bit patterns and picks the taps that maximise the ratio of the lower to the upper bound of the high level, following *Optimization of FIR Filter to Improve Eye Diagram for General Transmission Line Systems* (Cheng, Lai and Wu), section II.
 
-This release holds the logic of one slice in SystemVerilog, a real-number model of everything between the 250 MHz gearboxes, and one data bit with its forwarded clock at transistor level. The logic trains all 16 bits on the model, and the transistor lane then carries PRBS7 through pads and the project's own coupled channel model at the deskew and Vref codes that the logic found, at the typical, slow and fast corners. The drawn slicers and the logic's stock flow come in later releases.
+This release holds the logic of one slice in SystemVerilog, a real-number model of everything between the 250 MHz gearboxes, and one data bit with its forwarded clock at transistor level. The pair of slicers with their decision latches is drawn in Magic, and every bench simulates it as extracted from that layout. The logic trains all 16 bits on the model, and the transistor lane then carries PRBS7 through pads and the project's own coupled channel model at the deskew and Vref codes that the logic found, at the typical, slow and fast corners. The logic's stock flow comes in a later release.
 
 ## 1. Block diagram
 
-The data path of one bit and the clock is shown below. Every block between the 250 MHz gearboxes is a transistor netlist in `spice/`, and the levels above it are in `spice/top/`. The logic is in `rtl/` and the model in `model/`.
+The data path of one bit and the clock is shown below. Every block between the 250 MHz gearboxes is a transistor netlist in `spice/`, and the levels above it are in `spice/top/`. The slicer pair is also drawn, by `layout/slicer_pair.tcl`. The logic is in `rtl/` and the model in `model/`.
 
 ```
 TX  mamori_tx: 16 x (PRBS7, framing, calibration preset, tap presets, 16:8 gearbox) @125/250M, sideband responder
@@ -16,8 +16,8 @@ TX  mamori_tx: 16 x (PRBS7, framing, calibration preset, tap presets, 16:8 gearb
     clock lane: mux2_final tied 1/0 @1G > tx_driver, every slice on main > pad_esd > clock pad
 CH  10 mm coupled RLGC trace (bench model), 200 fF pad and ESD at each end,
     data line between two switching neighbours, clock line between grounded shields
-RX  data pad > pad_esd, rx_term 100 ohm > 2 PMOS StrongARM slicers (vref_ladder, vref_tapmux each)
-        > sr_latch > even retimed by a latch > 2:8 demux (dff, div2) > 8 bits @250M
+RX  data pad > pad_esd, rx_term 100 ohm > slicer_pair, drawn: 2 PMOS StrongARM slicers and their
+        SR latches (vref_ladder, vref_tapmux each) > even retimed by a latch > 2:8 demux (dff, div2) > 8 bits @250M
     clock pad > pad_esd, rx_term > clock_rx > spine (16 loads) > deskew chain (deskew_stage, 128 codes)
         > sclk, sclkb to the slicers
     mamori_rx: per-bit elastic FIFO and 8:16 gearbox, PRBS7 checkers per slicer, word alignment,
@@ -119,13 +119,13 @@ Two commands do all of the set-up on a fresh machine of this kind:
 | command | what it does |
 |---|---|
 | `make lane` | runs the whole lane at tt through `signoff sim signoff/lane.toml lane --corner tt` and prints its figures |
-| `make test` | the test command: rebuilds the generated netlists, runs the unit tests, runs the block benches that guard what no row guards, then `signoff run signoff/lane.toml` |
+| `make test` | the test command: rebuilds the generated netlists, draws the slicer pair, runs the unit tests, runs the block benches that guard what no row guards, then `signoff run` on `signoff/slicer_pair.toml` and `signoff/lane.toml` |
 
 `.ci/run` installs the Python packages that the project imports (`requirements.txt`) and any missing system tools (make, git, rsync, patch, g++, Icarus Verilog, Verilator), then calls `make test` and prints `signoff/pending`.
 
-The sweeps too long for CI are make targets whose results are recorded: `make corners` runs every block bench at tt, ss and ff (`doc/corners.md`), `make crossed` runs the crossed corners of `corners/crossed.toml` (`doc/crossed_corners.md`), and `make params` writes the logic bench's parameter files in `tb/params` from the block runs of each corner. `make model` and `make logic` run those benches alone.
+`make layout` draws the slicer pair into `build/layout/` (GDS and Magic views, never committed), and `make plots` renders it into `doc/img/slicer_pair_layout.png` with the other plots. The sweeps too long for CI are make targets whose results are recorded: `make corners` runs every block bench at tt, ss and ff (`doc/corners.md`), `make crossed` runs the crossed corners of `corners/crossed.toml` (`doc/crossed_corners.md`), and `make params` writes the logic bench's parameter files in `tb/params` from the block runs of each corner. `make model` and `make logic` run those benches alone.
 
-The project needs these tools, which are installed on the machine image: ngspice 45, the SKY130 PDK under `$PDK_ROOT` (the `libs.tech/combined` models), Icarus Verilog 13, Verilator 5, Python 3 with NumPy, and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/lane.limits.toml` at the typical, slow and fast corners. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
+The project needs these tools, which are installed on the machine image: ngspice 45, the SKY130 PDK under `$PDK_ROOT` (the `libs.tech/combined` models and the Magic set-up), Magic 8.3 with Netgen and KLayout for the drawn pair, Icarus Verilog 13, Verilator 5, Python 3 with NumPy and the KLayout module, and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/lane.limits.toml` at the typical, slow and fast corners, and the drawn pair's DRC, LVS, extraction and offset row in `signoff/slicer_pair.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
 
 ## 4. Layout of the repository
 
@@ -134,6 +134,7 @@ The repository is organised as follows.
 | path | contents |
 |---|---|
 | `spice/` | one leaf block a file, the cells that signoff lists |
+| `layout/` | the Magic script that draws the slicer pair with the kit's device generators, and its plot script |
 | `spice/top/` | the levels above: tx_serializer, tx_driver, tx_bit, rx_clock, rx_data, rx_bit |
 | `benches/` | ngspice decks, one a block, and the row benches driver, slicer and deskew |
 | `benches/lib/` | bench-only models: the channel, the package and the bench drivers |

@@ -117,6 +117,15 @@ The final mux, the clock split of tx_serializer, the stream buffers of tx_driver
 
 The slicer decides 10 mV in 309.0 ps at ss_rc_low and 217.8 ps at ff_hot, against its 200 ps budget, as it does at ss. At ss_cold the slicer bench stops: its trim search reads each decision 450 ps after the clock edge, and the slicer needs longer than that for inputs within about 6 mV of its threshold. A sweep of the same deck at code 32 gives 414 ps for 10 mV at ss_cold. Its low-Vt regenerative NMOS pair starts to regenerate only when both core nodes have risen to about 0.7 V, and at -40 °C in ss that takes about 250 ps. The demux still takes every decision at 10 mV with a margin of 177 ps on the odd stream at ss_cold, because the decision latches hold each decision until the demux reads it.
 
+The figures above are those of the release 2 schematic. The slicer pair has since been drawn and resized, and its slicer bench was run again at the four crossings on the extracted pair (`signoff sim corners/crossed.toml slicer --corner C --samples 0`). The results are given in this table.
+
+| figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| decision time for 10 mV | no figure | 250.0 ps | 390 ps | 243.7 ps |
+| offset before and after trim, worse slicer | no figure | 8.72 / 1.63 mV | 10.69 / 1.96 mV | 10.10 / 0.86 mV |
+
+At ss_cold the bench still stops, because the drawn slicer does not decide 10 mV within the 450 ps that it reads. The attempts to speed the slicer up are recorded in `doc/slicer_decision.md`.
+
 ### 4.3 Deskew chain duty cycle (miss)
 
 The deskew bench gives a duty-cycle error of 28.6 ps at ss_cold and 23.0 ps at ff_hot at its worst code, against the 20 ps budget from the clock pad to the slicers. It is 10.9 and 9.4 ps at the passive crossings, so the supply and temperature crossings set it. The bench and the chain above deskew_stage belong to the deskew design, and the figure is left to it.

@@ -37,3 +37,15 @@ The slicer bench set `option method=gear` in its control block and called `reset
 The threshold is not converged in the time step: on one sample a 5 ps step moves it by 0.29 mV and Gear at 10 ps by 0.10 mV, against the search's 0.1 mV resolution. The 15 mV limit leaves a wide margin, so the step was kept.
 
 A hand run of a signoff deck must use signoff's start-up file (`SPICE_USERINIT_DIR` pointed at the run's `spice/` folder), because without it ngspice draws another mismatch sample.
+
+## 9. Latch bench read the pair's outputs too early
+
+When the sr_latch bench moved onto the pair's latches, its check that each state holds while both slicer outputs are low read the outputs 250 ps after sclk fell. At ss the resized slicer's outputs fall only about 350 ps after that edge, so the check failed on a sound latch. It now reads the last 40 ps before the next edge and judges each state from 200 ps after its own edge.
+
+## 10. PWL source changed in place
+
+The pair's slicer bench sets each slicer's input level for its own half period with one PWL source, changed between trials in place. `alter vline[pwl]` is refused, and the form that ngspice takes is `alter @vline[pwl]`.
+
+## 11. Slicer bench too slow for two runs in CI
+
+The pair's slicer bench runs 30 mismatch samples in each of two configurations. On the extracted pair it first took 1129 CPU s for 30 samples at tt (`signoff sim signoff/lane.toml slicer --corner tt --samples 30`), four times the single-slicer bench of release 2, because every trial simulates two Vref selectors and both slicers, and the slower drawn slicer needed more trials. On a mismatch sample the bench now stops once both trimmed thresholds are found, which the row needs, and leaves the offset before trim and the decision times to the nominal runs. A sample also runs at a 20 ps step limit, which moved the trimmed thresholds by at most 0.6 mV against 10 ps, and its guided searches fall back to bisection after three guided trials instead of five. The same 30 samples then took 427 CPU s, with the worst trimmed offset at 5.00 mV against 5.14 mV before.
