@@ -22,6 +22,7 @@ demux timing: rx_data capture margins with a 10 mV slicer input
 .option method=gear
 
 .csparam supply  = {vdd}
+.csparam mid_level = {mid}
 .csparam tfirst  = {tclock}
 .csparam tperiod = {period}
 
@@ -128,9 +129,10 @@ rdata  data_source inp 33
 xpad   inp vdd 0 pad_esd
 
 * ladder tap and tap switch, with the 1 pF decap of the tap multiplexer
-vvref       vref_source 0 {mid}
-rvref_even  vref_source vrefeven 2k
-rvref_odd   vref_source vrefodd  2k
+vvref_even  vref_even_source 0 {mid}
+vvref_odd   vref_odd_source  0 {mid}
+rvref_even  vref_even_source vrefeven 2k
+rvref_odd   vref_odd_source  vrefodd  2k
 cdecap_even vrefeven 0 1p
 cdecap_odd  vrefodd  0 1p
 
@@ -174,6 +176,50 @@ set num_threads=1
 save v(xdut.even) v(xdut.odd) v(xdut.even_raw) v(xdut.c500) v(xdut.c500b)
 + v(sclk) v(sclkb) v(clk250) v(inp) v(vrefeven) v(vrefodd)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+* Each slicer's Vref is first trimmed so that its threshold sits on the mid
+* level, as training does, because the drawn pair carries some 10 mV of
+* offset, which would leave one side of a 10 mV input at the threshold. The
+* line holds its low level, 10 mV under mid, until the first bit at 5.7 ns,
+* so six trials to 3.5 ns bisect each Vref for the level at which that
+* slicer's held decision turns, and the Vref is then raised by 10 mV.
+let trim_low  = vector(2)
+let trim_high = vector(2)
+let trim_low[0]  = mid_level - 40m
+let trim_low[1]  = mid_level - 40m
+let trim_high[0] = mid_level + 40m
+let trim_high[1] = mid_level + 40m
+let trial = 0
+while trial < 6
+  let vref_even = (trim_low[0] + trim_high[0])/2
+  let vref_odd  = (trim_low[1] + trim_high[1])/2
+  alter vvref_even dc = $&vref_even
+  alter vvref_odd  dc = $&vref_odd
+  tran 1p 3.5n 0 5p
+  let last = length(time) - 1
+  if v(xdut.even_raw)[last] gt supply/2
+    let trim_low[0] = vref_even
+  else
+    let trim_high[0] = vref_even
+  end
+  if v(xdut.odd)[last] gt supply/2
+    let trim_low[1] = vref_odd
+  else
+    let trim_high[1] = vref_odd
+  end
+  destroy $curplot
+  let trial = trial + 1
+end
+let vref_even = (trim_low[0] + trim_high[0])/2 + 10m
+let vref_odd  = (trim_low[1] + trim_high[1])/2 + 10m
+if abs(vref_even - mid_level) gt 38m or abs(vref_odd - mid_level) gt 38m
+  echo "ERROR: a slicer threshold lies outside the trim range"
+  quit 1
+end
+alter vvref_even dc = $&vref_even
+alter vvref_odd  dc = $&vref_odd
+let vref_even_offset_mv = (vref_even - mid_level)*1e3
+let vref_odd_offset_mv  = (vref_odd - mid_level)*1e3
+
 tran 1p 72.5n 0 5p
 linearize
 
@@ -307,15 +353,18 @@ while cycle <= maxword + 4
       meas tran input  find v(inp)      at=$&sample > /dev/null
       if index % 2 eq 0
         meas tran ref  find v(vrefeven) at=$&sample > /dev/null
+        let shift = vref_even_offset_mv*1m
       else
         meas tran ref  find v(vrefodd)  at=$&sample > /dev/null
+        let shift = vref_odd_offset_mv*1m
       end
       meas tran output find v($out)     at=$&read   > /dev/null
       if input < -5 or ref < -5 or output < -5
         echo "ERROR: word measure failed"
         quit 1
       end
-      let expect = input gt ref
+      * the slicer's threshold: its Vref less the trim that put it on mid
+      let expect = input gt ref - shift
       if abs(output - expect*supply) > 0.2*supply
         let errors = errors + 1
       end
@@ -344,6 +393,8 @@ echo "margin_odd_ps = $&margin_odd_ps"
 echo "margin_retime_ps = $&margin_retime_ps"
 echo "demux_errors = $&errors"
 echo "demux_bits = $&bits"
+echo "vref_trim_even_mv = $&vref_even_offset_mv"
+echo "vref_trim_odd_mv = $&vref_odd_offset_mv"
 .endc
 
 .end

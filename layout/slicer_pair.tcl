@@ -138,7 +138,7 @@ set channel_order {
     {clkb vdd tail inp vref}
     {vdd vref/inp - dp dn - tail}
     {clkb vdd tail dp/dn - xn/xp}
-    {xp xn - dp/dn vdd bn/bp vss}
+    {xp/xn - dp/dn vdd bn/bp vss}
     {vdd outn/outp vss q qb clk}
     {clkb vss q qb vdd mq/mb}
 }
@@ -151,8 +151,6 @@ set columns {
     clkb {0}
     dp   {-136}
     dn   {136}
-    xn   {-272}
-    xp   {272}
     tail {-408 408}
     vdd  {-544 544}
     vss  {-680 680}
@@ -162,6 +160,17 @@ set columns {
 }
 set top_ports    {vref vdd}
 set bottom_ports {clk q vss}
+
+# Each cross-coupled node leaves its gate track above row four at one place
+# and meets its drain track below the row at the mirror of the other node's
+# place, over a met4 bridge across the row: the upper column, the lower
+# column and the bridge's height as a share of the row. So both nodes carry
+# the same wiring, and each pair shares one track on either side of the row.
+set crossing_row 3
+set crossings {
+    xp {272 -408 0.33}
+    xn {-272 408 0.67}
+}
 
 # -----------------------------------------------------------------------------
 # Helpers
@@ -293,6 +302,10 @@ foreach key [array names track] {
             || $net in $top_ports || $net in $bottom_ports || $net eq "inp"} {
         lappend xs {*}[dict get $columns $net]
     }
+    if {[dict exists $crossings $net]} {
+        lassign [dict get $crossings $net] upper lower
+        lappend xs [expr {$c == $crossing_row ? $upper : $lower}]
+    }
     set low  [expr {[tcl::mathfunc::min {*}$xs] - $wire - 17}]
     set high [expr {[tcl::mathfunc::max {*}$xs] + $wire + 17}]
     set span($key) [list $low $high]
@@ -346,6 +359,23 @@ foreach {net places} $columns {
         if {$net eq "vss"} { rect via3 [expr {$x - 32}] [expr {$vss_rail - 32}] [expr {$x + 32}] [expr {$vss_rail + 32}] }
     }
     set column_end($net) [list [lindex $places 0] $low $high]
+}
+
+# bridges of the cross-coupled nodes
+lassign $row_span($crossing_row) row_top row_bottom
+foreach {net place} $crossings {
+    lassign $place upper lower share
+    set y_upper $track($crossing_row,$net)
+    set y_lower $track([expr {$crossing_row + 1}],$net)
+    set y_bridge [expr {round($row_top - $share * ($row_top - $row_bottom))}]
+    rect via2 [expr {$upper - 28}] [expr {$y_upper - 28}] [expr {$upper + 28}] [expr {$y_upper + 28}]
+    rect via2 [expr {$lower - 28}] [expr {$y_lower - 28}] [expr {$lower + 28}] [expr {$y_lower + 28}]
+    rect m3 [expr {$upper - $column}] [expr {$y_bridge - 40}] [expr {$upper + $column}] [expr {$y_upper + 40}]
+    rect m3 [expr {$lower - $column}] [expr {$y_lower - 40}] [expr {$lower + $column}] [expr {$y_bridge + 40}]
+    rect via3 [expr {$upper - 32}] [expr {$y_bridge - 32}] [expr {$upper + 32}] [expr {$y_bridge + 32}]
+    rect via3 [expr {$lower - 32}] [expr {$y_bridge - 32}] [expr {$lower + 32}] [expr {$y_bridge + 32}]
+    rect m4 [expr {min($upper, $lower) - 40}] [expr {$y_bridge - 40}] \
+            [expr {max($upper, $lower) + 40}] [expr {$y_bridge + 40}]
 }
 
 # The well reaches the inner edge, so that both halves share it.

@@ -1,12 +1,12 @@
 # mamori-link datasheet
 
-Every figure below names its run and whether it comes from the schematic or the model. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The model figures come from the real-number model in `model/`, with its parameters from block runs on the schematic at the same corner. "CI run" is the clean-clone run of `bash .ci/run` on commit 8250595. No figure comes from an extracted layout.
+Every figure below names its run and whether it comes from the model, the schematic or an extracted layout. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The slicer pair is drawn, and every bench simulates it as extracted from its layout by Magic (capacitance only), so its own figures and those of the lane are marked extracted: the lane is then the schematic of every other block with the extracted pair. The model figures come from the real-number model in `model/`, with its parameters from block runs at the same corner. "CI run" is the clean-clone run of `bash .ci/run` on commit {CI_COMMIT}.
 
 ## 1. Operation
 
 One data bit and its forwarded clock make up a lane. The transmitter serialises eight bits from the logic at 250 MHz into a 2 Gb/s stream, together with the stream one bit ahead (pre) and one bit behind (post). A segmented inverter driver of 32 half-slices of 12.8 kΩ sums the three streams on its pad. The forwarded clock leaves through a copy of the same driver from a final mux whose inputs are tied, so the clock's edges leave on the data's edges.
 
-At the receiver, a 100 Ω termination to ground sets the swing. Two PMOS-input StrongARM slicers sample the data at half rate, one on each edge of the deskewed clock, against their own Vref taps. The even decision is held through the falling edge and a 2:8 demux gives eight bits and a 250 MHz word clock to the logic.
+At the receiver, a 100 Ω termination to ground sets the swing. Two PMOS-input StrongARM slicers sample the data at half rate, one on each edge of the deskewed clock, against their own Vref taps, and each sets an SR latch. Both slicers and their latches are one drawn block, slicer_pair (section 5). The even decision is held through the falling edge and a 2:8 demux gives eight bits and a 250 MHz word clock to the logic.
 
 ## 2. Ports of the lane
 
@@ -52,13 +52,14 @@ The figures of the blocks are given in this table, each with its bench and corne
 | tx_driver | far-pad edge, 20 to 80% | 188 / 234 / 145 ps | `driver` bench |
 | tx_serializer | serial errors, 128 bits of PRBS7 | 0 at tt, ss and ff | `serializer` bench |
 | tx_serializer | edge skew of main, preb, postb and clkline | 3.6 / 8.0 / 6.3 ps | `serializer` bench |
-| slicer | offset after Vref trim, worst of 30 mismatch samples | 5.1 mV at tt | `slicer` bench, CI run |
-| slicer | offset before trim, worst of 30 samples | 52.7 mV at tt | `slicer` bench, CI run |
-| slicer | trim codes over the 30 samples | 26 to 42 | `slicer` bench, CI run |
-| slicer | decision time for 10 mV | 242 to 253 ps over the 30 samples at tt, 309 ps at ss | `slicer` bench, CI run and a nominal run at ss |
+| slicer_pair | offset after Vref trim, worse slicer, worst of 30 mismatch samples (extracted) | {CI_OFFSET} mV at tt | `slicer` bench, CI run, in `signoff/lane.toml` and `signoff/slicer_pair.toml` |
+| slicer_pair | trim codes over the 30 samples (extracted) | {CI_CODES} | `slicer` bench, CI run |
+| slicer_pair | offset before trim, worse slicer, nominal devices (extracted) | 10.19 / 10.33 / 10.81 mV | `slicer` bench with `--samples 0` (`doc/corners.md`) |
+| slicer_pair | decision time for 10 mV, slower slicer, nominal devices (extracted) | 319.2 / 390 / 243.7 ps | `slicer` bench with `--samples 0` |
+| slicer_pair | latch set and reset, from slicer output to latch output (extracted) | 233 / 86 ps at tt, 189 / 63 ps at ff; no figure at ss | `sr_latch` bench (`doc/corners.md`) |
 | vref_tapmux | kickback on vref; full-span settling | 3.11 mV and 26.4 ns at ss | `vref_tapmux` bench at ss, CI run |
 | pad_esd | capacitance at the mid level | 199.4 / 215.7 / 183.2 fF | `pad_esd` bench, `make corners`; 215.7 fF at ss in the CI run |
-| rx_data | demux capture margin, 10 mV input | 333 ps even, 298 ps odd, 0 errors at ss | `demux_timing` bench at ss, CI run |
+| rx_data | demux capture margin, 10 mV about each slicer's trimmed threshold (extracted pair) | {CI_DEMUX} | `demux_timing` bench at ss, CI run |
 | channel | insertion loss at 1 GHz | 2.50 / 3.29 / 1.95 dB | `channel` bench; 2.50 dB at tt in the CI run |
 | channel | pulse against the FFT of S21 | 0.38% of the peak at tt | `channel` bench |
 | clock group | clock edge shift, worst neighbour patterns | 0.41 / 1.87 / 0.10 ps | `clock_shift` bench, `make corners`; 1.87 ps at ss in the CI run |
@@ -74,7 +75,31 @@ The deskew chain's figures from the CI run are given in this table.
 | sclk to sclkb crossing skew | 1.6 ps | 7.0 ps | 4.7 ps |
 | pad to sclk delay at code 0 | 1377 ps | 1809 ps | 1063 ps |
 
-## 5. Lane results
+## 5. Slicer pair layout
+
+The two slicers and their SR latches are drawn as one block, slicer_pair, by `layout/slicer_pair.tcl` in Magic with the kit's own device generators. Every device is a sum of single-finger units, each with its own diffusion, on a 1.3 µm pitch. The odd half is the even half mirrored about the input line, which runs on met3 between them, so both slicers see the same input, clock and Vref wiring. In each half the tail and the input pair share one well, and the input pair is a common-centroid quad of 2 µm units over two rows with dummies at both ends. Below them both cross-coupled pairs share one row, PMOS in a stem of the well and NMOS either side, then the output inverters and the latch. Every core row is mirror-symmetric about the slicer's own axis. Gates rise and diffusions fall on met1 to one met2 track a net in the channel between rows, and met3 columns join a net's tracks. Substrate and well taps stand in every row. The supplies run on met4 along the top and bottom edges. The layout is plotted in `img/slicer_pair_layout.png`.
+
+The pair's figures from `signoff run signoff/slicer_pair.toml` in the CI run are given in this table (extracted, capacitance only).
+
+| figure | value |
+|---|---|
+| area | 2146 µm² |
+| DRC, Magic's full rules and the kit's KLayout deck | no violation |
+| LVS against `spice/slicer_pair.spice` | match, 9 ports |
+| extracted wiring capacitance, all nets | 370.3 fF |
+| offset after Vref trim, worse slicer, worst of 30 mismatch samples at tt | 5.00 mV (limit 15 mV) |
+| planted fault, one via left out | caught by LVS |
+
+The extracted wiring of one slicer's inner nodes is given in this table, each the sum of its capacitance to the substrate, the well and every other net.
+
+| node | wiring | node | wiring |
+|---|---|---|---|
+| xp, xn | 7.97 fF, 8.54 fF | bp, bn | 4.37 fF, 4.37 fF |
+| dp, dn | 9.33 fF, 9.47 fF | outp, outn | 4.18 fF, 4.20 fF |
+| tail | 19.6 fF | clkb | 24.2 fF |
+| latch outputs (even, qb) | 8.85 fF, 7.47 fF | input (both slicers) | 12.4 fF |
+
+## 6. Lane results
 
 The lane's figures from the CI run are given in this table (schematic). The deskew and Vref codes are those that the logic found for bit 7 when it trained all 16 bits on the model with the same corner's block runs.
 
@@ -89,7 +114,7 @@ The lane's figures from the CI run are given in this table (schematic). The desk
 
 The lane plays a whole PRBS7 period of 128 bits, the budget's two worst-case patterns with both neighbours on their worst patterns, and a tail, after about 10 ns of idle line from reset. The neighbours are bench drivers, a PWL source at the slice's open-circuit level with the slice's own edge and the chosen taps, behind 32 leg resistors of res_high_po. Supplies come through 0.5 Ω and 100 pH of bump and package, with 20 pF of MIM decap on each die. Energy is the supply energy of both dies over the counted bits, so it holds every transistor of the data bit, the whole clock lane, the clock receiver, the spine's loads and the deskew chain.
 
-## 6. Model, training and logic
+## 7. Model, training and logic
 
 The model's agreement with the lane, from the same lane benches of the CI run, is given in this table. The model's eye is taken on the lane's own bit patterns at the trained deskew code, and the phase is each sampling instant's place between the crossing points of its own eye.
 
@@ -110,17 +135,18 @@ The model bench's figures from the CI run are given in this table (model). The e
 
 The logic bench ran the RTL of both dies around the model in the CI run, with 0 failed checks in 130,838, the no-window case ending in the calibration failure state, and 0 unknown outputs after reset in Icarus. Its cases and their figures are listed in `tb/README.md` and `README.md` section 2.2.
 
-## 7. Limits not met
+## 8. Limits not met
 
 The budgets that this release misses are listed in this table, each with its run. They stand in `signoff/pending` with their reasons.
 
 | item | figure | budget | run |
 |---|---|---|---|
-| slicer decision time for 10 mV at ss | 309 ps | 200 ps | `slicer` bench, nominal at ss |
-| slicer decision time at ss, 1.71 V, -40 C | 414 ps | 200 ps | `make crossed` (`doc/crossed_corners.md`) |
+| slicer decision time for 10 mV at ss (extracted) | 390 ps | 200 ps | `slicer` bench, nominal at ss; three attempts in `doc/slicer_decision.md` |
+| slicer decision time at ss, 1.71 V, -40 C (extracted) | not decided within 450 ps | 200 ps | `signoff sim corners/crossed.toml slicer --corner ss_cold --samples 0` |
+| demux at ss with 10 mV about the trimmed thresholds (extracted pair) | {CI_DEMUX_ERR} | 0 errors | `demux_timing` bench, CI run |
 | transmitter data-to-clock skew | 11.7 ps (tt), 12.3 ps (ff), 35.6 ps at ss, 1.71 V, -40 C | 10 ps | `doc/corners.md`, `doc/crossed_corners.md` |
 | deskew duty-cycle error at ss, 1.71 V, -40 C | 28.6 ps | 20 ps | `make crossed` |
 
-## 8. Channel model
+## 9. Channel model
 
 The channel is the project's own model of a 10 mm interposer trace: three coupled RLGC lines of 20 sections with a skin branch in series and a dielectric branch in shunt, 50 Ω and 69 ps of delay, 15% mutual capacitance and inductance to each neighbour, and copper's +0.39 %/K on the series resistance. It is a bench model, and no compliance with any standard is claimed. Its insertion loss and crosstalk are plotted in `img/channel_loss.png`, made by `scripts/plot_channel.py` from a run of the `channel` bench at tt.

@@ -39,3 +39,7 @@ The planted fault, which leaves out one via, first passed LVS. Magic reads a cel
 The slicer had been sized on the schematic alone, which carries no wiring inside the pair, to decide 10 mV in 231 ps at ss (slicer bench, schematic). Drawn and extracted, it failed the slicer bench at tt with a decision time that was not found: after each decision the outputs were still high at the next clock edge. Extraction put 26 fF on clkb, 10 fF on each of dp and dn and 8 fF on each of xp and xn. clkb rose late, and the winning side's xp could only fall as fast as its dp was drained through the 0.42 um reset, because the cross-coupled PMOS joins the two. In hand runs at ss the wiring on xp and xn alone cost about 90 ps of decision time and that on dp and dn about 40 ps.
 
 The slicer was then resized with the extraction's wiring added to the schematic as capacitance to ground: the clock PMOS is three 2.5 um units, the xp and xn resets 2 um and the dp and dn resets 1 um, the first inverter's low-Vt NMOS 2 um, the reset-side devices of both inverters 0.84 um, the second inverter's PMOS 3 um, the tail six 5 um units and the cross-coupled PMOS two 2.5 um units a side. The extracted pair then resets fully and decides 10 mV in 320 ps at tt, 390 ps at ss and 244 ps at ff (slicer bench, extracted, `signoff sim signoff/lane.toml slicer --samples 0`). At ss with 1.71 V and -40 C it still decides too late for the bench to read, which stands open with the crossed corners.
+
+## 10. Ten millivolts of offset from the wiring
+
+The drawn pair's nominal threshold sits about 10 mV above its schematic's (offset before trim 10.3 mV at tt on the extracted pair against 4.3 mV on the schematic, slicer bench with `--samples 0`). Removing the extracted capacitors from the netlist brings the threshold back to the schematic's in a hand run, so the wiring causes it, and in hand runs it changed by 17 mV when only the order of the xp and xn tracks below row four was swapped. xp and xn then crossed the slicer's axis on separate tracks below the row. They now change sides on met4 bridges over the row, so that each pair shares one track on either side and both nodes carry 8.4 fF, but the threshold moved by less than 2 mV: the remaining differences, a tenth of a fF between tail and dp or dn and between each node and the supplies, still set it. The offset is removed by the Vref trim like any other, and the trim range of the selector's window covers it.

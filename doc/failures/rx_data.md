@@ -49,3 +49,7 @@ The pair's slicer bench sets each slicer's input level for its own half period w
 ## 11. Slicer bench too slow for two runs in CI
 
 The pair's slicer bench runs 30 mismatch samples in each of two configurations. On the extracted pair it first took 1129 CPU s for 30 samples at tt (`signoff sim signoff/lane.toml slicer --corner tt --samples 30`), four times the single-slicer bench of release 2, because every trial simulates two Vref selectors and both slicers, and the slower drawn slicer needed more trials. On a mismatch sample the bench now stops once both trimmed thresholds are found, which the row needs, and leaves the offset before trim and the decision times to the nominal runs. A sample also runs at a 20 ps step limit, which moved the trimmed thresholds by at most 0.6 mV against 10 ps, and its guided searches fall back to bisection after three guided trials instead of five. The same 30 samples then took 427 CPU s, with the worst trimmed offset at 5.00 mV against 5.14 mV before.
+
+## 12. Demux timing with the drawn pair
+
+On the extracted pair the demux timing bench at ss stopped with "too few data moves": its input lies 10 mV either side of the mid level with Vref on the mid level, and the drawn pair's systematic offset of about 10 mV put one side of that input on the threshold. The bench now trims each slicer's Vref first, as training does, by bisection on the line's low level before the first bit, and then sets its 10 mV input about the slicer's own threshold. It then runs to its end, and at ss it finds 12 of 128 bits wrong, with capture margins of 394 ps (even), 96 ps (odd) and 343 ps (retiming). The drawn slicer needs about 390 ps to decide 10 mV at ss, and its latch sets 233 ps after it at tt and later at ss, so a 10 mV decision reaches the demux late in its cycle. Which bits fail, and why, was not analysed further in this release. This stands open in `signoff/pending`; the lane's own data lie far from the threshold and carry no errors at ss.
