@@ -59,6 +59,8 @@ module rx_lane_trainer (
   logic [6:0] best_start;
   logic [6:0] best_length;
   logic       best_valid;
+  logic [6:0] edge_length;
+  logic       edge_valid;
   logic [7:0] error_sum;
   logic [6:0] run_length;
 
@@ -167,6 +169,8 @@ module rx_lane_trainer (
       best_start         <= 7'd0;
       best_length        <= 7'd0;
       best_valid         <= 1'b0;
+      edge_length        <= 7'd0;
+      edge_valid         <= 1'b0;
       best_distance_even <= 7'd127;
       best_distance_odd  <= 7'd127;
       first_even         <= 5'd0;
@@ -215,6 +219,7 @@ module rx_lane_trainer (
           if (begin_step) begin
             deskew_target <= 7'd0;
             best_valid    <= 1'b0;
+            edge_valid    <= 1'b0;
             deskew_ok     <= 1'b0;
           end
           if (apply) deskew_target <= apply_index;
@@ -231,14 +236,35 @@ module rx_lane_trainer (
                 best_start  <= run_start;
                 best_length <= run_length;
               end
+              if (run_start == 7'd0 && run_value == 8'd0) begin
+                edge_valid  <= 1'b1;
+                edge_length <= run_length;
+              end
               run_start <= result_index;
               run_value <= error_sum;
             end
           end
-          // The run still open at code 127 touches the other end and is dropped
+          // The run still open at code 127 touches the other end. An eye that
+          // nearly fills the UI can show a single crossing in the range, and
+          // then no error-free run stays clear of both ends. The longer
+          // error-free end run is then kept, centred on its visible part,
+          // which lies at least half its length from that crossing, rather
+          // than an inner run with errors.
           if (finish) begin
-            deskew_ok <= best_valid;
-            if (best_valid) deskew_target <= best_start + ((best_length - 7'd1) >> 1);
+            if (best_valid && best_value == 8'd0) begin
+              deskew_ok     <= 1'b1;
+              deskew_target <= best_start + ((best_length - 7'd1) >> 1);
+            end else if (run_value == 8'd0 && run_start != 7'd0
+                         && (!edge_valid || 7'd127 - run_start >= edge_length)) begin
+              deskew_ok     <= 1'b1;
+              deskew_target <= run_start + ((7'd127 - run_start) >> 1);
+            end else if (edge_valid) begin
+              deskew_ok     <= 1'b1;
+              deskew_target <= (edge_length - 7'd1) >> 1;
+            end else begin
+              deskew_ok <= best_valid;
+              if (best_valid) deskew_target <= best_start + ((best_length - 7'd1) >> 1);
+            end
           end
         end
 

@@ -1,6 +1,6 @@
 # mamori-link datasheet
 
-Every figure below names its run and whether it comes from the model, the schematic or an extracted layout. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The slicer pair is drawn, and every bench simulates it as extracted from its layout by Magic (capacitance only), so its own figures and those of the lane are marked extracted: the lane is then the schematic of every other block with the extracted pair. The model figures come from the real-number model in `model/`, with its parameters from block runs at the same corner. "CI run" is the clean-clone run of `bash .ci/run` on commit {CI_COMMIT}.
+Every figure below names its run and whether it comes from the model, the schematic or an extracted layout. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The slicer pair is drawn, and every bench simulates it as extracted from its layout by Magic (capacitance only), so its own figures and those of the lane are marked extracted: the lane is then the schematic of every other block with the extracted pair. The model figures come from the real-number model in `model/`, with its parameters from block runs at the same corner. "CI run" is the clean-clone run of `bash .ci/run` on commit 6460ccf.
 
 ## 1. Operation
 
@@ -42,7 +42,7 @@ The ladder's tap i sits at vdd·(2 + i)/360, from 10 mV (tap 0) to 325 mV (tap 6
 
 ## 4. Block results
 
-The figures of the blocks are given in this table, each with its bench and corner (schematic). A bench without a named run was run singly, with its figures in `doc/corners.md`.
+The figures of the blocks are given in this table, each with its bench and corner (schematic, except where the slicer pair is marked extracted). A bench without a named run was run singly, with its figures in `doc/corners.md`.
 
 | block | figure | value | run |
 |---|---|---|---|
@@ -52,14 +52,14 @@ The figures of the blocks are given in this table, each with its bench and corne
 | tx_driver | far-pad edge, 20 to 80% | 188 / 234 / 145 ps | `driver` bench |
 | tx_serializer | serial errors, 128 bits of PRBS7 | 0 at tt, ss and ff | `serializer` bench |
 | tx_serializer | edge skew of main, preb, postb and clkline | 3.6 / 8.0 / 6.3 ps | `serializer` bench |
-| slicer_pair | offset after Vref trim, worse slicer, worst of 30 mismatch samples (extracted) | {CI_OFFSET} mV at tt | `slicer` bench, CI run, in `signoff/lane.toml` and `signoff/slicer_pair.toml` |
-| slicer_pair | trim codes over the 30 samples (extracted) | {CI_CODES} | `slicer` bench, CI run |
+| slicer_pair | offset after Vref trim, worse slicer, worst of 30 mismatch samples (extracted) | 4.75 mV at tt | `slicer` bench, CI run, in `signoff/lane.toml` and `signoff/slicer_pair.toml` |
+| slicer_pair | trim codes over the 30 samples (extracted) | 25 to 39 | `slicer` bench, CI run |
 | slicer_pair | offset before trim, worse slicer, nominal devices (extracted) | 10.19 / 10.33 / 10.81 mV | `slicer` bench with `--samples 0` (`doc/corners.md`) |
 | slicer_pair | decision time for 10 mV, slower slicer, nominal devices (extracted) | 319.2 / 390 / 243.7 ps | `slicer` bench with `--samples 0` |
 | slicer_pair | latch set and reset, from slicer output to latch output (extracted) | 233 / 86 ps at tt, 189 / 63 ps at ff; no figure at ss | `sr_latch` bench (`doc/corners.md`) |
 | vref_tapmux | kickback on vref; full-span settling | 3.11 mV and 26.4 ns at ss | `vref_tapmux` bench at ss, CI run |
 | pad_esd | capacitance at the mid level | 199.4 / 215.7 / 183.2 fF | `pad_esd` bench, `make corners`; 215.7 fF at ss in the CI run |
-| rx_data | demux capture margin, 10 mV about each slicer's trimmed threshold (extracted pair) | {CI_DEMUX} | `demux_timing` bench at ss, CI run |
+| rx_data | demux capture margin, 10 mV about each slicer's trimmed threshold (extracted pair) | 394 ps even, 96 ps odd, 343 ps retiming; 12 of 128 bits wrong at ss | `demux_timing` bench at ss, CI run |
 | channel | insertion loss at 1 GHz | 2.50 / 3.29 / 1.95 dB | `channel` bench; 2.50 dB at tt in the CI run |
 | channel | pulse against the FFT of S21 | 0.38% of the peak at tt | `channel` bench |
 | clock group | clock edge shift, worst neighbour patterns | 0.41 / 1.87 / 0.10 ps | `clock_shift` bench, `make corners`; 1.87 ps at ss in the CI run |
@@ -77,27 +77,27 @@ The deskew chain's figures from the CI run are given in this table.
 
 ## 5. Slicer pair layout
 
-The two slicers and their SR latches are drawn as one block, slicer_pair, by `layout/slicer_pair.tcl` in Magic with the kit's own device generators. Every device is a sum of single-finger units, each with its own diffusion, on a 1.3 µm pitch. The odd half is the even half mirrored about the input line, which runs on met3 between them, so both slicers see the same input, clock and Vref wiring. In each half the tail and the input pair share one well, and the input pair is a common-centroid quad of 2 µm units over two rows with dummies at both ends. Below them both cross-coupled pairs share one row, PMOS in a stem of the well and NMOS either side, then the output inverters and the latch. Every core row is mirror-symmetric about the slicer's own axis. Gates rise and diffusions fall on met1 to one met2 track a net in the channel between rows, and met3 columns join a net's tracks. Substrate and well taps stand in every row. The supplies run on met4 along the top and bottom edges. The layout is plotted in `img/slicer_pair_layout.png`.
+The two slicers and their SR latches are drawn as one block, slicer_pair, by `layout/slicer_pair.tcl` in Magic with the kit's own device generators. Every device is a sum of single-finger units, each with its own diffusion, on a 1.3 µm pitch. The odd half is the even half mirrored about the input line, which runs on met3 between them, so both slicers see the same input, clock and Vref wiring. In each half the tail and the input pair share one well, and the input pair is a common-centroid quad of 2 µm units over two rows with dummies at both ends. Below them both cross-coupled pairs and all four resets share one row, PMOS in a stem of the well and NMOS either side, then the output inverters and the latch. The cross-coupled nodes change sides of the slicer's axis on met4 bridges over their row, so that both carry the same wiring. Every core row is mirror-symmetric about the slicer's own axis. Gates rise and diffusions fall on met1 to one met2 track a net in the channel between rows, and met3 columns join a net's tracks. Substrate and well taps stand in every row. The supplies run on met4 along the top and bottom edges. The layout is plotted in `img/slicer_pair_layout.png`.
 
 The pair's figures from `signoff run signoff/slicer_pair.toml` in the CI run are given in this table (extracted, capacitance only).
 
 | figure | value |
 |---|---|
-| area | 2146 µm² |
+| area | 2124 µm² |
 | DRC, Magic's full rules and the kit's KLayout deck | no violation |
 | LVS against `spice/slicer_pair.spice` | match, 9 ports |
-| extracted wiring capacitance, all nets | 370.3 fF |
-| offset after Vref trim, worse slicer, worst of 30 mismatch samples at tt | 5.00 mV (limit 15 mV) |
+| extracted wiring capacitance, all nets | 368.5 fF |
+| offset after Vref trim, worse slicer, worst of 30 mismatch samples at tt | 4.75 mV (limit 15 mV) |
 | planted fault, one via left out | caught by LVS |
 
 The extracted wiring of one slicer's inner nodes is given in this table, each the sum of its capacitance to the substrate, the well and every other net.
 
 | node | wiring | node | wiring |
 |---|---|---|---|
-| xp, xn | 7.97 fF, 8.54 fF | bp, bn | 4.37 fF, 4.37 fF |
-| dp, dn | 9.33 fF, 9.47 fF | outp, outn | 4.18 fF, 4.20 fF |
-| tail | 19.6 fF | clkb | 24.2 fF |
-| latch outputs (even, qb) | 8.85 fF, 7.47 fF | input (both slicers) | 12.4 fF |
+| xp, xn | 8.37 fF, 8.40 fF | bp, bn | 4.23 fF, 4.23 fF |
+| dp, dn | 9.16 fF, 9.14 fF | outp, outn | 4.18 fF, 4.20 fF |
+| tail | 19.7 fF | clkb | 24.2 fF |
+| latch outputs (even, qb) | 8.85 fF, 7.47 fF | input (both slicers) | 12.35 fF |
 
 ## 6. Lane results
 
@@ -143,7 +143,7 @@ The budgets that this release misses are listed in this table, each with its run
 |---|---|---|---|
 | slicer decision time for 10 mV at ss (extracted) | 390 ps | 200 ps | `slicer` bench, nominal at ss; three attempts in `doc/slicer_decision.md` |
 | slicer decision time at ss, 1.71 V, -40 C (extracted) | not decided within 450 ps | 200 ps | `signoff sim corners/crossed.toml slicer --corner ss_cold --samples 0` |
-| demux at ss with 10 mV about the trimmed thresholds (extracted pair) | {CI_DEMUX_ERR} | 0 errors | `demux_timing` bench, CI run |
+| demux at ss with 10 mV about the trimmed thresholds (extracted pair) | 12 of 128 bits wrong | 0 errors | `demux_timing` bench, CI run |
 | transmitter data-to-clock skew | 11.7 ps (tt), 12.3 ps (ff), 35.6 ps at ss, 1.71 V, -40 C | 10 ps | `doc/corners.md`, `doc/crossed_corners.md` |
 | deskew duty-cycle error at ss, 1.71 V, -40 C | 28.6 ps | 20 ps | `make crossed` |
 

@@ -91,7 +91,7 @@ With ramps of about 115 words the whole training takes about 2,730 words (21.8 Â
 The codes are chosen by these rules:
 
 - Pre-trim keeps a bit of the search when the slicer returns more than 32 ones in 64. Each slicer's window of 32 codes starts 16 codes below its pre-trim code and is clamped to 0 to 32.
-- The deskew sweep runs at the pre-trimmed Vref codes. The errors of both slicers are summed at each code, and runs of equal count are formed. A run that contains code 0 or code 127 is never kept. Of the other runs, the one of lowest count is kept, the longest one of those, and the first of equal length. The code kept is its start plus half its length less one, rounded down.
+- The deskew sweep runs at the pre-trimmed Vref codes. The errors of both slicers are summed at each code, and runs of equal count are formed. A run that contains code 0 or code 127 is kept only in one case, below. Of the other runs, the one of lowest count is kept, the longest one of those, and the first of equal length. The code kept is its start plus half its length less one, rounded down. When no error-free run stays clear of both ends, as when an eye that nearly fills the UI shows a single crossing in the range, the longer error-free run at an end is kept instead, centred on its part within the range, the one at code 0 on equal length.
 - The Vref sweep keeps, for each slicer, the code whose ones count is nearest 32. Equal distances give the centre of the first and last such code, rounded down. A window has a crossing when some code gives 32 or more ones and some code gives 32 or fewer.
 - The check passes when every slicer has a crossing in its window and no errors at its chosen code. The errors at the two codes either side are recorded and do not decide.
 

@@ -41,3 +41,7 @@ The testbench's own per-slicer monitor, seeded from all zeros, never flagged an 
 ## Eye reference at the end of the range
 
 After the parameter files were written anew from the block runs of the present netlists (`make params`), the logic bench failed 6 of its 130,838 checks, all in the second step of the skew case (50 ps on every bit): bits 1 to 6 trained at deskew code 66 where the scan's eye centre was 21.5. The trace of bit 1 showed the logic's sweep error-free from code 0 to 42, 47 to 85 and 91 to 127. The logic drops the runs that touch an end of the range, as it must, and took the centre of 47 to 85. The scan, at its own Vref codes, failed code 0 and so counted 1 to 42 as a whole eye of 42 codes, which left the 39-code eye outside its two-code tolerance. The fault was in the testbench's reference, not in the logic. The scan now takes the longest run among those that start after code 1 and end before code 126, and still accepts every run within two codes of it as a centre.
+
+## 8. Deskew sweep kept a crossing at ff
+
+With the drawn slicer pair the transistor lane at ff stopped because training ended without ready (cause 4, no Vref window). The drawn slicer samples about 14 ps later than the schematic did at ff (aperture 54.8 ps against 40.4 ps in the parameter files), and at ff the model's eye is 0.98 UI wide. The sweep of bit 0 then found errors at one code alone (code 90, the odd slicer's crossing), because the other crossing fell between two codes. Every error-free run touched an end of the range and was dropped, so the sweep kept the one inner run, the crossing itself, and the check at that code failed. Training with the release 2 parameter files, or at taps 0 and 0, happened to place a second crossing on a code. The sweep now keeps the longer error-free run at an end when no error-free run stays clear of both ends, centred on its part within the range, and keeps an inner run with errors only when there is neither. Training at ff then reaches ready at deskew code 64 with 0 failed checks (`python3 scripts/training.py tb/params/ff.txt FOLDER --taps 0 1`, model), and the logic bench still gives 0 failed checks in 130,838.
