@@ -49,8 +49,10 @@ following table.
        first and failed at ss (section 3).
      - ``benches/demux_timing.sp`` at ss with a 10 mV slicer input; the
        lane's PRBS rows.
-     - shown: 0 errors in 128 bits at ss, capture margins 333 ps
-       (even) and 298 ps (odd)
+     - open: with the drawn slicer pair (extracted) and each slicer's
+       Vref trimmed to its threshold, 12 errors in 128 bits at ss,
+       capture margins 394 ps (even) and 96 ps (odd); the lane's PRBS
+       rows hold (``doc/failures/rx_data.md``, section 12)
    * - 2
      - 64 deskew codes give 504 ps at ff, about 1 UI. With the eye centre
        at the end of the range the sweep keeps a cut eye and samples 64 ps
@@ -83,7 +85,8 @@ following table.
        is checked around that code.
      - ``benches/slicer.sp`` (trim on a mid-level input, 30 mismatch
        samples); the lane's Vref codes come from the same trim.
-     - shown: 5.1 mV worst after trim over 30 samples (52.7 mV before); in ``offsets_40mv`` every slicer's
+     - shown: 4.75 mV worst after trim over 30 samples of the
+       drawn pair (extracted, trim codes 25 to 39); in ``offsets_40mv`` every slicer's
        threshold ends within one Vref step of the line (worst 4.69 mV),
        and the window check of step 5 passes
    * - 5
@@ -310,9 +313,10 @@ their causes and fixes in ``doc/failures/``, one file a group of blocks.
 =========================
 
 The figures in sections 2 and 3 come from the clean-clone CI run of commit
-8250595 (``bash .ci/run``: ``signoff run signoff/lane.toml`` and
-``make blocks``), from the schematic for the block, deskew, slicer and lane
-benches, and from the model for the logic bench's cases, which ran the real
+528eab1 (``bash .ci/run``: ``signoff run`` on ``signoff/slicer_pair.toml``
+and ``signoff/lane.toml``, and ``make blocks``), from the extracted slicer
+pair and the schematic of every other block for the block, deskew, slicer
+and lane benches, and from the model for the logic bench's cases, which ran the real
 RTL around the model with the parameter files in ``tb/params``. The static
 deskew runs of repair A, the crossed corners and the release 1 selector's
 settling come from single runs recorded in ``doc/corners.md`` and

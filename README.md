@@ -26,38 +26,38 @@ RX  data pad > pad_esd, rx_term 100 ohm > slicer_pair, drawn: 2 PMOS StrongARM s
 
 ## 2. Results
 
-Every figure below names the run that made it and whether it comes from the schematic or the model. No figure comes from an extracted layout. The CI run is the clean-clone run of `bash .ci/run` on commit 8250595, which ran the unit tests, the block benches of `make blocks` and `signoff run signoff/lane.toml`, and ended in `SIGNOFF OPEN`: every row was met except the six rows of the logic's stock flow, which is not built yet (`signoff/pending`). Each bit count is the number of received bits compared with those sent, so a count of zero errors proves no low error rate.
+Every figure below names the run that made it and whether it comes from the schematic, the extracted layout or the model. The slicer pair is drawn, and every bench simulates it as extracted from its layout (capacitance only), so its figures and those of the lane are marked extracted; the other blocks are schematic. The CI run is the clean-clone run of `bash .ci/run` on commit 528eab1, which drew the pair, ran the unit tests and the block benches of `make blocks`, and then `signoff run` on `signoff/slicer_pair.toml`, which ended in `SIGNOFF PASS`, and on `signoff/lane.toml`, which ended in `SIGNOFF OPEN`: every row was met except the six rows of the logic's stock flow, which is not built yet (`signoff/pending`). Each bit count is the number of received bits compared with those sent, so a count of zero errors proves no low error rate.
 
 ### 2.1 Lane on transistors
 
-The lane's figures from the CI run are given in this table (schematic). The deskew and Vref codes are those that the real logic found for bit 7 when it trained all 16 bits on the model with the same corner's block runs.
+The lane's figures from the CI run are given in this table (extracted slicer pair, every other block schematic). The deskew and Vref codes are those that the real logic found for bit 7 when it trained all 16 bits on the model with the same corner's block runs.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | PRBS7 errors through pads and channel, neighbours on the worst pattern | 0 of 160 bits | 0 of 160 bits | 0 of 152 bits | 0, at least 127 bits |
-| eye height at the slicer input | 289 mV | 246 mV | 318 mV | at least 100 mV |
-| eye width at the slicer input | 0.921 UI | 0.842 UI | 0.932 UI | at least 0.55 UI (0.65 stretch) |
-| energy, data bit with the clock lane, receiver and deskew | 13.4 pJ/bit | 12.1 pJ/bit | 15.3 pJ/bit | at most 30 pJ/bit at tt |
-| model eye height against the lane | 2.9% | 1.6% | 4.8% | at most 20% |
-| model eye width against the lane | 1.2% | 5.8% | 5.1% | at most 20% |
-| model sampling phase against the lane | 5.4 ps | 12.1 ps | 11.5 ps | at most 20 ps |
-| taps chosen by the budget (pre, post half-slices) | 0, 1 | 0, 2 | 0, 0 | |
-| deskew code, Vref codes (even, odd), from the logic | 25; 34, 34 | 26; 33, 33 | 67; 35, 35 | |
-| CPU seconds a simulated bit, beside the other benches | 6.2 | 4.9 | 7.8 | |
+| eye height at the slicer input | 288 mV | 230 mV | 314 mV | at least 100 mV |
+| eye width at the slicer input | 0.919 UI | 0.831 UI | 0.939 UI | at least 0.55 UI (0.65 stretch) |
+| energy, data bit with the clock lane, receiver and deskew | 13.8 pJ/bit | 12.5 pJ/bit | 15.6 pJ/bit | at most 30 pJ/bit at tt |
+| model eye height against the lane | 2.8% | 1.5% | 2.9% | at most 20% |
+| model eye width against the lane | 1.1% | 6.4% | 4.4% | at most 20% |
+| model sampling phase against the lane | 5.2 ps | 13.6 ps | 12.2 ps | at most 20 ps |
+| taps chosen by the budget (pre, post half-slices) | 0, 1 | 1, 2 | 0, 1 | |
+| deskew code, Vref codes (even, odd), from the logic | 22; 31, 31 | 23; 30, 30 | 64; 31, 31 | |
+| CPU seconds a simulated bit, beside the other benches | 6.0 | 4.8 | 7.1 | |
 
-The lane at ff plays 152 bits because the budget's worst-case patterns at taps 0, 0 are shorter. The lane deck runs without ngspice's device bypass, which had let the operating point at ff settle on a false solution in an earlier CI run (`doc/failures/lane.md`), and each run checks its Vref nodes at time zero against the ladder taps of its block runs.
+The lane at ff plays 152 bits because the budget's worst-case patterns there are shorter. The lane deck runs without ngspice's device bypass, which had let the operating point at ff settle on a false solution in an earlier CI run (`doc/failures/lane.md`), and each run checks its Vref nodes at time zero against the ladder taps of its block runs.
 
 ### 2.2 Model and training
 
-The model bench's figures from the CI run are given in this table. They come from the model, with its parameters from block runs on the schematic at the same corner. The error rate is an estimate from the margin of the model's eye at the trained sampling instants, with 1 mV rms of noise at the slicer input and 2 ps rms of random jitter, which the model assumes and does not simulate.
+The model bench's figures from the CI run are given in this table. They come from the model, with its parameters from block runs at the same corner, which simulate the extracted slicer pair and the other blocks' schematics. The error rate is an estimate from the margin of the model's eye at the trained sampling instants, with 1 mV rms of noise at the slicer input and 2 ps rms of random jitter, which the model assumes and does not simulate.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| model eye height on the lane's bit patterns | 297 mV | 250 mV | 333 mV | at least 100 mV |
-| model eye width | 0.932 UI | 0.891 UI | 0.979 UI | at least 0.55 UI |
-| training of all 16 bits | 21.8 us | 21.8 us | 21.4 us | at most 100 us |
-| estimated error rate, log10 (stretch) | -2029 | -1278 | -2848 | at most -12 |
-| CPU seconds of the bench | 262 | 263 | 288 | |
+| model eye height on the lane's bit patterns | 296 mV | 233 mV | 323 mV | at least 100 mV |
+| model eye width | 0.930 UI | 0.884 UI | 0.980 UI | at least 0.55 UI |
+| training of all 16 bits | 21.8 us | 21.8 us | 21.6 us | at most 100 us |
+| estimated error rate, log10 (stretch) | -1894 | -1020 | -2610 | at most -12 |
+| CPU seconds of the bench | 338 | 319 | 342 | |
 
 When the clock lane's block run finds no clock at the spine, the model bench goes on with the driver and channel alone. It prints the model's eye from a parameter file that holds only the step responses, and leaves out the training time, codes and error rate, so their rows fail.
 
@@ -72,21 +72,25 @@ The logic bench (`signoff run`, bench `logic`, no corner) runs the real RTL of b
 | nominal training time | 21.78 us, 0 restarts | |
 | transmit half released 5 and 50 us late | ready 21.4 and 22.3 us after its release | at most 100 us |
 | fixed skew moved across one UI in 10 steps | every kept code within 1 code of an eye centre | |
-| CPU seconds of the bench | 85 | |
+| CPU seconds of the bench | 91 | |
 
 ### 2.3 Blocks on transistors
 
-The block rows of the specification from the CI run are given in this table (schematic).
+The block rows of the specification from the CI run are given in this table (schematic, except the slicer pair, which is extracted).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | post-tap de-emphasis span, post 0 to 9 | 7.19 dB | 7.20 dB | 7.19 dB | at least 6 dB |
 | largest de-emphasis step | 1.16 dB | 1.16 dB | 1.16 dB | at most 2 dB |
-| slicer offset after Vref trim, worst of 30 mismatch samples | 5.1 mV (52.7 mV before) | | | at most 15 mV |
-| deskew range, code 0 to 127 | 1440 ps | 1665 ps | 1214 ps | at least 250 ps (1000 ps at ff, own goal) |
-| largest deskew step, sclk and sclkb | 14.6 ps | 17.4 ps | 11.0 ps | at most 25 ps |
+| slicer pair offset after Vref trim, worse slicer, worst of 30 mismatch samples (extracted) | 4.75 mV, trim codes 25 to 39 | | | at most 15 mV |
+| deskew range, code 0 to 127 | 1441 ps | 1665 ps | 1214 ps | at least 250 ps (1000 ps at ff, own goal) |
+| largest deskew step, sclk and sclkb | 14.8 ps | 17.5 ps | 11.1 ps | at most 25 ps |
 
-The three planted faults of this release were caught in the same run: the slice resistor drawn as res_xhigh_po by the model's eye height (13.8 mV at ss, 28.0 mV at tt and 44.6 mV at ff, model), a deskew load switch on the wrong code line by the deskew step (28.1 ps at tt and 34.3 ps at ss; at ff the doubled step of 22.1 ps stays under the limit), and a Vref search that keeps the first good code by the logic bench (1,106 failed checks).
+The drawn slicer pair's own configuration, `signoff/slicer_pair.toml`, gave these figures in the same run (extracted): an area of 2124 µm², no DRC violation in Magic's full rules or the kit's KLayout deck, an LVS match with its 9 ports, 368.5 fF of extracted wiring capacitance over all nets, and a worst trimmed offset of 4.75 mV over 30 mismatch samples at tt. Its layout is described in `doc/datasheet.md`, section 5, and plotted in `doc/img/slicer_pair_layout.png`.
+
+The four planted faults were caught in the same run: the slice resistor drawn as res_xhigh_po by the model's eye height (12.8 mV at ss, up to 44.7 mV at the other corners, model), a deskew load switch on the wrong code line by the deskew step (34.4 ps at ss; at ff the doubled step of 22.1 ps stays under the limit), a Vref search that keeps the first good code by the logic bench (1,108 failed checks), and a via left out of the drawn pair by LVS (30 PMOS in the layout against 28 in the schematic).
+
+The demux timing bench, which plays 128 bits 10 mV either side of each slicer's threshold at ss, now trims each slicer's Vref first, because the drawn pair carries about 10 mV of systematic offset. It finds 12 of the 128 bits wrong through the drawn pair, with capture margins of 394, 96 and 343 ps on the even, odd and retimed streams; this stands open in `signoff/pending` (`doc/failures/rx_data.md`, section 12). The drawn slicer decides 10 mV in 319, 390 and 244 ps at tt, ss and ff (`doc/corners.md`), against a budget of 200 ps at ss, and its three attempts at that budget are recorded in `doc/slicer_decision.md`.
 
 Every block bench was also run at tt, ss and ff, and once at four crossed corners, outside CI. Those figures are in `doc/corners.md` and `doc/crossed_corners.md`, with their runs. The eyes at tt and ss are plotted in `doc/img/eye_tt.png` and `doc/img/eye_ss.png`, the channel's loss in `doc/img/channel_loss.png`, a training run at tt in `doc/img/training_tt.png`, and the model's margin scan at ss in `doc/img/bathtub_ss.png`.
 
@@ -94,23 +98,23 @@ The open items, with their reasons, are listed in `signoff/pending`, which CI pr
 
 ### 2.4 CPU time
 
-The CPU time of each bench in the CI run is given in this table, in CPU minutes. The command benches print their own CPU time (`cpu_s`), and the block benches of `make blocks` and the unit tests were timed by the Makefile. The deck benches print none, so their figures come from single runs of `signoff sim` under `/usr/bin/time` on the same decks, as noted.
+The CPU time of each bench in the CI run is given in this table, in CPU minutes. The command benches print their own CPU time (`cpu_s`), and the block benches of `make blocks`, the drawing of the pair, the unit tests and each `signoff run` were timed by the Makefile. The deck benches inside `signoff run` print none, so their figures come from single runs of `signoff sim` under `/usr/bin/time` on the same decks, as noted.
 
 | bench | tt | ss | ff | source |
 |---|---|---|---|---|
-| lane (block runs, training, model eye, transistor lane) | 26.5 | 21.6 | 31.4 | `cpu_s`, CI run |
-| model | 4.4 | 4.4 | 4.8 | `cpu_s`, CI run |
-| logic (no corner) | 1.4 | | | `cpu_s`, CI run |
+| lane (block runs, training, model eye, transistor lane) | 26.8 | 22.7 | 30.3 | `cpu_s`, CI run |
+| model | 5.6 | 5.3 | 5.7 | `cpu_s`, CI run |
+| logic (no corner) | 1.5 | | | `cpu_s`, CI run |
 | deskew | 2.5 | 2.6 | 3.3 | single runs, commit 15cabde, beside other runs |
 | driver | 0.6 | 0.6 | 0.7 | single runs (`doc/corners.md`) |
-| slicer, 30 mismatch samples | 4.3 to 4.6 | | | single runs, commit 6542cd5 |
-| fault: slice resistor, model bench | 5.3 | 1.0 | 5.6 | `cpu_s`, CI run |
-| fault: deskew code line, deskew bench | 2.5 | 2.6 | 3.3 | as the deskew bench |
-| fault: Vref first good code, logic bench | 1.6 | | | `cpu_s`, CI run |
-| block benches of `make blocks` | 8.6 in all | | | Makefile timing, CI run |
-| unit tests | 1.3 | | | Makefile timing, CI run |
+| slicer pair, 30 mismatch samples, in each of the two configurations | 7.1 | | | single run of `signoff sim signoff/lane.toml slicer --samples 30`, commit 0e95e93 |
+| `signoff run signoff/slicer_pair.toml` whole (DRC, LVS, extraction, 30 samples, fault) | 9.4 | | | Makefile timing, CI run |
+| the rest of `signoff run signoff/lane.toml`: the deskew, driver and slicer benches and the three fault reruns | 45.4 in all | | | the Makefile's timing of the run (143.3) less the command benches' `cpu_s`, CI run |
+| drawing the pair in Magic | under 0.1 | | | Makefile timing |
+| block benches of `make blocks` | 8.4 in all | | | Makefile timing, CI run |
+| unit tests | 1.2 | | | Makefile timing, CI run |
 
-The whole CI run took 41.8 minutes of wall time on 8 cores and 142.7 CPU minutes (8,456 s user and 107 s system of `/usr/bin/time bash .ci/run`), within the 160-minute budget but over the 30-minute aim for the wall time, which the three lane benches of 22 to 31 minutes each set. An earlier clean-clone run of the same decks (commit 285670c) took 42.9 minutes and 152.1 CPU minutes with the same figures, so the CPU time moves by some 6% from run to run. The lane costs 4.9 to 7.8 CPU seconds a simulated bit beside the other benches. This release cut the slicer bench from 16.3 to under 5 CPU minutes by guiding its trim searches with the slicer's own decision times, the deskew bench by a quarter with device bypass from a checked operating point, and the lane's flush after the last bit from 24 to 16 bits.
+The whole CI run took 42.5 minutes of wall time on 8 cores and 162.3 CPU minutes (9,595 s user and 143 s system of `/usr/bin/time bash .ci/run`), 2.3 minutes over the 160-minute budget, which stands open in `signoff/pending`. The lane costs 4.8 to 7.1 CPU seconds a simulated bit beside the other benches. This release added the drawn pair's own configuration, whose 30 mismatch samples repeat those of the lane's configuration, and the pair's bench simulates two Vref selectors and both slicers in every trial. To hold its cost down, a mismatch sample now stops once both trimmed thresholds are found and runs at a 20 ps step limit (`doc/failures/rx_data.md`, section 11). The previous release's CI runs of the same decks moved by about 6% from run to run.
 
 ## 3. Use
 

@@ -80,7 +80,7 @@ The receive front end, the decision latches and the demux give the figures in th
 | slicer pair, extracted | set and reset of the latches, worse latch | 233 / 86 ps | no figure | 189 / 63 ps |
 | slicer pair, extracted | clock edge to the set latch output, worse latch | 482 ps | no figure | 386 ps |
 
-The rows above the slicer pair's are those of release 2, when the slicer and its latch were separate cells and schematic. The slicer pair's rows come from `signoff sim signoff/lane.toml slicer --corner C --samples 0` and `signoff sim signoff/lane.toml sr_latch --corner C` on the drawn pair as extracted (commit 0e95e93). The sr_latch bench now drives the latches through the pair's own slicers at the full eye, and it looks for each latch edge within 500 ps of its slicer's clock edge. At ss the drawn pair's latch output moves later than that, so the bench stops with "even latch edge not found" and gives no figure. The latch sets through two 2 um PMOS in series into about 15 fF of extracted wiring and next stage, which makes its set 233 ps at tt against 138 ps on the schematic pair. The lane's even decision is passed on by a latch that is open while sclk is low, and the demux timing bench at ss holds the capture margins in CI. The drawn pair is slower than the schematic slicer, and it carries about 10 mV of systematic offset from its wiring, which the trim removes (`doc/slicer_decision.md`, `doc/failures/layout.md`).
+The rows above the slicer pair's are those of release 2, when the slicer and its latch were separate cells and schematic. The slicer pair's rows come from `signoff sim signoff/lane.toml slicer --corner C --samples 0` and `signoff sim signoff/lane.toml sr_latch --corner C` on the drawn pair as extracted (commit 6460ccf, whose pair and benches are those of the CI run). The sr_latch bench now drives the latches through the pair's own slicers at the full eye, and it looks for each latch edge within 500 ps of its slicer's clock edge. At ss the drawn pair's latch output moves later than that, so the bench stops with "even latch edge not found" and gives no figure. The latch sets through two 2 um PMOS in series into about 15 fF of extracted wiring and next stage, which makes its set 233 ps at tt against 138 ps on the schematic pair. The lane's even decision is passed on by a latch that is open while sclk is low, and the demux timing bench at ss reports the capture margins in CI, where it finds 12 of 128 bits wrong at 10 mV, which stands open. The drawn pair is slower than the schematic slicer, and it carries about 10 mV of systematic offset from its wiring, which the trim removes (`doc/slicer_decision.md`, `doc/failures/layout.md`).
 | dff | clock to q | 175.3 ps | 227.4 ps | 136.8 ps |
 | dff | setup, hold | 105.4 / -32.3 ps | 127.3 / -36.7 ps | 88.8 / -22.1 ps |
 | demux_timing | margin of the even and odd streams | 368 / 326 ps | 333 / 298 ps | 396 / 366 ps |

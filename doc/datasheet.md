@@ -1,6 +1,6 @@
 # mamori-link datasheet
 
-Every figure below names its run and whether it comes from the model, the schematic or an extracted layout. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The slicer pair is drawn, and every bench simulates it as extracted from its layout by Magic (capacitance only), so its own figures and those of the lane are marked extracted: the lane is then the schematic of every other block with the extracted pair. The model figures come from the real-number model in `model/`, with its parameters from block runs at the same corner. "CI run" is the clean-clone run of `bash .ci/run` on commit 6460ccf.
+Every figure below names its run and whether it comes from the model, the schematic or an extracted layout. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The slicer pair is drawn, and every bench simulates it as extracted from its layout by Magic (capacitance only), so its own figures and those of the lane are marked extracted: the lane is then the schematic of every other block with the extracted pair. The model figures come from the real-number model in `model/`, with its parameters from block runs at the same corner. "CI run" is the clean-clone run of `bash .ci/run` on commit 528eab1.
 
 ## 1. Operation
 
@@ -101,16 +101,16 @@ The extracted wiring of one slicer's inner nodes is given in this table, each th
 
 ## 6. Lane results
 
-The lane's figures from the CI run are given in this table (schematic). The deskew and Vref codes are those that the logic found for bit 7 when it trained all 16 bits on the model with the same corner's block runs.
+The lane's figures from the CI run are given in this table (extracted slicer pair, every other block schematic). The deskew and Vref codes are those that the logic found for bit 7 when it trained all 16 bits on the model with the same corner's block runs.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | PRBS7 errors through pads and channel | 0 of 160 bits | 0 of 160 bits | 0 of 152 bits | 0, at least 127 bits |
-| eye height at the slicer input | 289 mV | 246 mV | 318 mV | at least 100 mV |
-| eye width at the slicer input | 0.921 UI | 0.842 UI | 0.932 UI | at least 0.55 UI |
-| energy, both dies | 13.4 pJ/bit | 12.1 pJ/bit | 15.3 pJ/bit | at most 30 pJ/bit at tt |
-| taps (pre, post half-slices) | 0, 1 | 0, 2 | 0, 0 | |
-| deskew code; Vref codes (even, odd) | 25; 34, 34 | 26; 33, 33 | 67; 35, 35 | |
+| eye height at the slicer input | 288 mV | 230 mV | 314 mV | at least 100 mV |
+| eye width at the slicer input | 0.919 UI | 0.831 UI | 0.939 UI | at least 0.55 UI |
+| energy, both dies | 13.8 pJ/bit | 12.5 pJ/bit | 15.6 pJ/bit | at most 30 pJ/bit at tt |
+| taps (pre, post half-slices) | 0, 1 | 1, 2 | 0, 1 | |
+| deskew code; Vref codes (even, odd) | 22; 31, 31 | 23; 30, 30 | 64; 31, 31 | |
 
 The lane plays a whole PRBS7 period of 128 bits, the budget's two worst-case patterns with both neighbours on their worst patterns, and a tail, after about 10 ns of idle line from reset. The neighbours are bench drivers, a PWL source at the slice's open-circuit level with the slice's own edge and the chosen taps, behind 32 leg resistors of res_high_po. Supplies come through 0.5 Ω and 100 pH of bump and package, with 20 pF of MIM decap on each die. Energy is the supply energy of both dies over the counted bits, so it holds every transistor of the data bit, the whole clock lane, the clock receiver, the spine's loads and the deskew chain.
 
@@ -120,18 +120,18 @@ The model's agreement with the lane, from the same lane benches of the CI run, i
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| eye height, model against lane | 2.9% | 1.6% | 4.8% | at most 20% |
-| eye width, model against lane | 1.2% | 5.8% | 5.1% | at most 20% |
-| sampling phase, model against lane | 5.4 ps | 12.1 ps | 11.5 ps | at most 20 ps |
+| eye height, model against lane | 2.8% | 1.5% | 2.9% | at most 20% |
+| eye width, model against lane | 1.1% | 6.4% | 4.4% | at most 20% |
+| sampling phase, model against lane | 5.2 ps | 13.6 ps | 12.2 ps | at most 20 ps |
 
-The model bench's figures from the CI run are given in this table (model). The error rate assumes 1 mV rms of noise at the slicer input and 2 ps rms of random jitter, which the model does not simulate.
+The model bench's figures from the CI run are given in this table (model, with parameters from block runs on the extracted slicer pair). The error rate assumes 1 mV rms of noise at the slicer input and 2 ps rms of random jitter, which the model does not simulate.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| eye height | 297 mV | 250 mV | 333 mV | at least 100 mV |
-| eye width | 0.932 UI | 0.891 UI | 0.979 UI | at least 0.55 UI |
-| training of all 16 bits | 21.8 us | 21.8 us | 21.4 us | at most 100 us |
-| estimated error rate, log10 | -2029 | -1278 | -2848 | at most -12 (stretch) |
+| eye height | 296 mV | 233 mV | 323 mV | at least 100 mV |
+| eye width | 0.930 UI | 0.884 UI | 0.980 UI | at least 0.55 UI |
+| training of all 16 bits | 21.8 us | 21.8 us | 21.6 us | at most 100 us |
+| estimated error rate, log10 | -1894 | -1020 | -2610 | at most -12 (stretch) |
 
 The logic bench ran the RTL of both dies around the model in the CI run, with 0 failed checks in 130,838, the no-window case ending in the calibration failure state, and 0 unknown outputs after reset in Icarus. Its cases and their figures are listed in `tb/README.md` and `README.md` section 2.2.
 
