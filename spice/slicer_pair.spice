@@ -28,6 +28,8 @@ xckn  clkb clk  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 nf=3 ad=2.175
 xckp  clkb clk  vdd  vdd sky130_fd_pr__pfet_01v8     w=7.5  l=0.15 nf=3 ad=2.175  as=2.175  pd=16.74 ps=16.74
 
 * tail, on while clk is high
+* Six 5 um units: with the drawn wiring on dp and dn a wider tail still
+* shortened the decision at ss, by a few ps a unit width step.
 xtail tail clkb vdd  vdd sky130_fd_pr__pfet_01v8     w=30   l=0.15 nf=6 ad=8.7    as=8.7    pd=63.48 ps=63.48
 
 * input pair, the inp side charges dn and so pulls outn up
