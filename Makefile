@@ -4,6 +4,7 @@
 
 CONFIG  := signoff/lane.toml
 PAIR    := signoff/slicer_pair.toml
+BLOCKS  := signoff/blocks.toml
 CROSSED := corners/crossed.toml
 PYTHON  := python3
 SIGNOFF := signoff
@@ -23,7 +24,7 @@ BLOCK_BENCHES := div2 mux2 latch mux2_final serializer tx_slice tap_decoder \
                  demux_timing clock_rx deskew_stage deskew_jump channel clock_shift
 
 .PHONY: all build layout unit blocks signoff test lane logic model params corners \
-        crossed plots clean
+        crossed lane-crossed plots clean
 
 all: test
 
@@ -67,7 +68,7 @@ ci-%:
 # Every configuration is run, the pair's first, and any that fails fails
 signoff:
 	@status=0; \
-	for config in $(PAIR) $(CONFIG); do \
+	for config in $(PAIR) $(BLOCKS) $(CONFIG); do \
 	    $(TIME) $(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
@@ -81,17 +82,17 @@ test: build layout unit
 # Single benches while designing
 # -----------------------------------------------------------------------------
 
-lane:
+lane: layout
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
-model:
+model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
 
 # The logic bench's parameter files, from the block runs of each corner
-params:
+params: layout
 	$(SIGNOFF) sim scripts/params.toml params --corner tt,ss,ff --out build/params
 
 # -----------------------------------------------------------------------------
@@ -102,15 +103,28 @@ corners: $(foreach bench,$(BLOCK_BENCHES) driver,$(addprefix corner-$(bench).,tt
          corner-slicer.tt corner-slicer.ss corner-slicer.ff
 
 # The slicer once without its mismatch samples; this rule's shorter stem wins
-corner-slicer.%:
+corner-slicer.%: layout
 	$(TIME) $(SIGNOFF) sim $(CONFIG) slicer --corner $* --samples 0 --out build/corners/slicer.$*
 
-corner-%:
+corner-%: layout
 	$(TIME) $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst ., ,$*)) \
 	    --corner $(word 2,$(subst ., ,$*)) --out build/corners/$*
 
-crossed:
+crossed: layout
 	$(TIME) $(SIGNOFF) run $(CROSSED) -j 3 --out build/crossed
+
+# The whole lane on the logic's codes at the two crossings of supply and
+# temperature, recorded in doc/crossed_corners.md
+lane-crossed:
+	$(MAKE) -j2 lane-crossed-ss-cold lane-crossed-ff-hot
+
+lane-crossed-ss-cold: layout
+	$(TIME) $(SIGNOFF) sim $(CONFIG) lane --corner ss --at temp=-40,vdd=1.71 \
+	    --out build/lane-crossed/ss-cold
+
+lane-crossed-ff-hot: layout
+	$(TIME) $(SIGNOFF) sim $(CONFIG) lane --corner ff --at temp=125,vdd=1.71 \
+	    --out build/lane-crossed/ff-hot
 
 # -----------------------------------------------------------------------------
 # Plots
