@@ -255,9 +255,11 @@ following table.
        (the delay table from the chain with its real driver and load plus
        one run of the fixed path), and short benches for the faults.
      - The CPU table in the README, from the CI run.
-     - shown: the CI run took 142.7 CPU minutes, faults included, and
-       41.8 minutes of wall time on 8 cores, over the 30-minute aim that
-       the three lane benches set (README, section 2.4)
+     - open: the clean-clone CI run of commit 528eab1 took 162.3 CPU
+       minutes, and a clean-clone run of commit 8da33eb on another
+       machine of the same kind 262.8 CPU minutes and 70.2 minutes of
+       wall time; the budget is now 100 CPU minutes by the project's own
+       measure (``budget_ci_cpu`` in ``signoff/pending``)
 
 3. Repairs from the review of release 1
 =======================================
