@@ -101,10 +101,10 @@ set rows {
         {-6 ptap}
         {-5 nfet_01v8 0.84 bn outn vss}
         {-3 ntap}
-        {-2 pfet_01v8 3 bn outn vdd}
-        {-1 ntap}
-        { 0 ntap}
-        { 1 pfet_01v8 3 bp vdd outp}
+        {-2 pfet_01v8 1.5 bn outn vdd}
+        {-1 pfet_01v8 4 bn vdd qb}
+        { 0 pfet_01v8 4 bp q vdd}
+        { 1 pfet_01v8 1.5 bp vdd outp}
         { 2 ntap}
         { 4 nfet_01v8 0.84 bp vss outp}
         { 5 ptap}
@@ -114,16 +114,16 @@ set rows {
         {-8 nfet_01v8_lvt 2.5 clk clkb vss}
         {-7 nfet_01v8_lvt 2.5 clk vss clkb}
         {-6 nfet_01v8_lvt 2.5 clk clkb vss}
-        {-5 nfet_01v8 0.84 qb vss q}
-        {-4 nfet_01v8 0.84 outn q vss}
+        {-5 nfet_01v8 0.42 qb vss q}
+        {-4 nfet_01v8 0.6 outn q vss}
         {-3 ntap}
-        {-2 pfet_01v8 2 outn vdd mq}
-        {-1 pfet_01v8 2 qb mq q}
-        { 0 pfet_01v8 2 q qb mb}
-        { 1 pfet_01v8 2 outp mb vdd}
+        {-2 pfet_01v8 0.42 qb vdd q}
+        {-1 ntap}
+        { 0 ntap}
+        { 1 pfet_01v8 0.42 q qb vdd}
         { 2 ntap}
-        { 3 nfet_01v8 0.84 outp vss qb}
-        { 4 nfet_01v8 0.84 q qb vss}
+        { 3 nfet_01v8 0.6 outp vss qb}
+        { 4 nfet_01v8 0.42 q qb vss}
         { 5 ptap}
     }
 }
@@ -140,7 +140,7 @@ set channel_order {
     {clkb vdd tail dp/dn - xn/xp}
     {xp/xn - dp/dn vdd bn/bp vss}
     {vdd outn/outp vss q qb clk}
-    {clkb vss q qb vdd mq/mb}
+    {clkb vss q qb vdd}
 }
 
 # met3 columns: the net's places, left of the axis negative. inp runs on the

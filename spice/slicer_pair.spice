@@ -7,11 +7,11 @@
 
 .subckt slicer_pair inp vrefeven vrefodd sclk sclkb even odd vdd vss
 
-xslicer_even  inp vrefeven sclk  even_set even_clear vdd vss slicer
-xslicer_odd   inp vrefodd  sclkb odd_set  odd_clear  vdd vss slicer
+xslicer_even  inp vrefeven sclk  even_set even_clear even_set_b even_clear_b vdd vss slicer
+xslicer_odd   inp vrefodd  sclkb odd_set  odd_clear  odd_set_b  odd_clear_b  vdd vss slicer
 
-xlatch_even   even_set even_clear even vdd vss sr_latch
-xlatch_odd    odd_set  odd_clear  odd  vdd vss sr_latch
+xlatch_even   even_set_b even_clear even_set even_clear_b even vdd vss sr_latch
+xlatch_odd    odd_set_b  odd_clear  odd_set  odd_clear_b  odd  vdd vss sr_latch
 
 .ends slicer_pair
 
@@ -19,7 +19,7 @@ xlatch_odd    odd_set  odd_clear  odd  vdd vss sr_latch
 * PMOS-input StrongARM comparator
 * -----------------------------------------------------------------------------
 
-.subckt slicer inp vref clk outp outn vdd vss
+.subckt slicer inp vref clk outp outn bp bn vdd vss
 
 * clock
 * Three units each way. The low-Vt NMOS pulls clkb down and starts the
@@ -57,41 +57,44 @@ xrdp  dp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 
 xrdn  dn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * output buffers
-* Two inverters per side keep the common-mode step and the latch state off
-* the core. Driving the sr_latch directly gave the slicer hysteresis at ss,
-* because the latch inputs load xp and xn differently in each state. Both are
-* skewed for the decision edge (strong low-Vt xb1, strong PMOS xb4), and the
-* reset-direction devices xb2 and xb3 are 0.84 um so that bp and outp recover
-* before the next edge.
+* Inverters keep the common-mode step and the latch state off the core.
+* Driving the latch from xp and xn directly gave the slicer hysteresis at ss,
+* because the latch inputs load xp and xn differently in each state. The first
+* inverter drives the latch's pull-up and the second its pull-down, so a rising
+* output passes one stage and a falling output two. Both are skewed for the
+* decision edge (strong low-Vt xb1, strong PMOS xb4), and the reset-direction
+* devices xb2 and xb3 are 0.84 um so that bp and outp recover before the next
+* edge. xb4 drives only one latch NMOS.
 xb1p  bp   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xb2p  bp   xp   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xb3p  outp bp   vss  vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xb4p  outp bp   vdd  vdd sky130_fd_pr__pfet_01v8     w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xb4p  outp bp   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
 xb1n  bn   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xb2n  bn   xn   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xb3n  outn bn   vss  vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xb4n  outn bn   vdd  vdd sky130_fd_pr__pfet_01v8     w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xb4n  outn bn   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 .ends slicer
 
 * -----------------------------------------------------------------------------
-* NOR set-reset latch holding a decision
+* One-stage decision latch
 * -----------------------------------------------------------------------------
 
-.subckt sr_latch s r q vdd vss
+.subckt sr_latch set_b clear set clear_b q vdd vss
 
-* q side, NOR(r, qb)
-* Series PMOS at 2 um give about the pull-up of the 0.84 um NMOS, so set and
-* reset both finish within a few gate delays.
-xnq1  q   r   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnq2  q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpq1  mq  r   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
-xpq2  q   qb  mq  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* drivers
+* q rises through its PMOS as soon as the first buffer falls, and falls
+* through its NMOS from the second buffer of the other side. qb is the mirror
+* image, so both sides of the slicer carry the same load.
+xpq   q   set_b   vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+xnq   q   clear   vss vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 nf=1 ad=0.174  as=0.174  pd=1.78 ps=1.78
+xpb   qb  clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+xnb   qb  set     vss vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 nf=1 ad=0.174  as=0.174  pd=1.78 ps=1.78
 
-* qb side, NOR(s, q)
-xnb1  qb  s   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnb2  qb  q   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpb1  mb  s   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
-xpb2  qb  q   mb  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* keepers, minimum width so that every driver overpowers them
+xkpq  q   qb      vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xknq  q   qb      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkpb  qb  q       vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xknb  qb  q       vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends sr_latch
