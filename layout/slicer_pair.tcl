@@ -66,47 +66,45 @@ set rows {
     {
         {-3 ntap}
         {-2 pfet_01v8 2 vdd vdd vdd}
-        {-1 pfet_01v8 2 inp dn tail}
-        { 0 pfet_01v8 2 vref tail dp}
+        {-1 pfet_01v8 2 inp xn tail}
+        { 0 pfet_01v8 2 vref tail xp}
         { 1 pfet_01v8 2 vdd vdd vdd}
         { 2 ntap}
     }
     {
         {-3 ntap}
         {-2 pfet_01v8 2 vdd vdd vdd}
-        {-1 pfet_01v8 2 vref dp tail}
-        { 0 pfet_01v8 2 inp tail dn}
+        {-1 pfet_01v8 2 vref xp tail}
+        { 0 pfet_01v8 2 inp tail xn}
         { 1 pfet_01v8 2 vdd vdd vdd}
         { 2 ntap}
     }
     {
-        {-8 ptap}
-        {-7 nfet_01v8 1 clkb vss dp}
-        {-6 nfet_01v8 2 clkb vss xp}
-        {-5 nfet_01v8_lvt 2 xn bn vss}
-        {-4 nfet_01v8_lvt 1.5 xn vss xp}
-        {-3 pfet_01v8 0.84 xn bn vdd}
-        {-2 pfet_01v8 2.5 xn xp dp}
-        {-1 pfet_01v8 2.5 xn dp xp}
-        { 0 pfet_01v8 2.5 xp xn dn}
-        { 1 pfet_01v8 2.5 xp dn xn}
-        { 2 pfet_01v8 0.84 xp vdd bp}
-        { 3 nfet_01v8_lvt 1.5 xp xn vss}
-        { 4 nfet_01v8_lvt 2 xp vss bp}
-        { 5 nfet_01v8 2 clkb xn vss}
-        { 6 nfet_01v8 1 clkb dn vss}
-        { 7 ptap}
+        {-7 ptap}
+        {-6 nfet_01v8 2 clkb vss xn}
+        {-5 nfet_01v8_lvt 2 xp bp vss}
+        {-4 nfet_01v8_lvt 3 xp vss xn}
+        {-3 pfet_01v8 0.84 xp bp vdd}
+        {-2 pfet_01v8 2.5 xp xn tail}
+        {-1 pfet_01v8 2.5 xp tail xn}
+        { 0 pfet_01v8 2.5 xn xp tail}
+        { 1 pfet_01v8 2.5 xn tail xp}
+        { 2 pfet_01v8 0.84 xn vdd bn}
+        { 3 nfet_01v8_lvt 3 xn xp vss}
+        { 4 nfet_01v8_lvt 2 xn vss bn}
+        { 5 nfet_01v8 2 clkb xp vss}
+        { 6 ptap}
     }
     {
         {-6 ptap}
-        {-5 nfet_01v8 0.84 bn outn vss}
+        {-5 nfet_01v8 0.84 bp outp vss}
         {-3 ntap}
-        {-2 pfet_01v8 1.5 bn outn vdd}
-        {-1 pfet_01v8 4 bn vdd qb}
-        { 0 pfet_01v8 4 bp q vdd}
-        { 1 pfet_01v8 1.5 bp vdd outp}
+        {-2 pfet_01v8 1.5 bp outp vdd}
+        {-1 pfet_01v8 4 bp vdd q}
+        { 0 pfet_01v8 4 bn qb vdd}
+        { 1 pfet_01v8 1.5 bn vdd outn}
         { 2 ntap}
-        { 4 nfet_01v8 0.84 bp vss outp}
+        { 4 nfet_01v8 0.84 bn vss outn}
         { 5 ptap}
     }
     {
@@ -114,16 +112,16 @@ set rows {
         {-8 nfet_01v8_lvt 2.5 clk clkb vss}
         {-7 nfet_01v8_lvt 2.5 clk vss clkb}
         {-6 nfet_01v8_lvt 2.5 clk clkb vss}
-        {-5 nfet_01v8 0.42 qb vss q}
-        {-4 nfet_01v8 0.6 outn q vss}
+        {-5 nfet_01v8 0.42 q vss qb}
+        {-4 nfet_01v8 0.6 outp qb vss}
         {-3 ntap}
-        {-2 pfet_01v8 0.42 qb vdd q}
+        {-2 pfet_01v8 0.42 q vdd qb}
         {-1 ntap}
         { 0 ntap}
-        { 1 pfet_01v8 0.42 q qb vdd}
+        { 1 pfet_01v8 0.42 qb q vdd}
         { 2 ntap}
-        { 3 nfet_01v8 0.6 outp vss qb}
-        { 4 nfet_01v8 0.42 q qb vss}
+        { 3 nfet_01v8 0.6 outn vss q}
+        { 4 nfet_01v8 0.42 qb q vss}
         { 5 ptap}
     }
 }
@@ -136,21 +134,21 @@ set stem      {-3 2}
 set channel_order {
     {clk clkb}
     {clkb vdd tail inp vref}
-    {vdd vref/inp - dp dn - tail}
-    {clkb vdd tail dp/dn - xn/xp}
-    {xp/xn - dp/dn vdd bn/bp vss}
-    {vdd outn/outp vss q qb clk}
+    {vdd vref/inp - xp xn - tail}
+    {clkb vdd tail - xp/xn}
+    {xn/xp - tail vdd bp/bn vss}
+    {vdd outp/outn vss q qb clk}
     {clkb vss q qb vdd}
 }
 
 # met3 columns: the net's places, left of the axis negative. inp runs on the
 # inner edge, where the mirrored half meets it, and vref on the outer edge.
-# The cross-coupled nodes and dp and dn stand in mirrored pairs, and clkb on
-# the axis, so that both sides of the slicer load alike.
+# The cross-coupled nodes stand in mirrored pairs, and clkb on the axis, so
+# that both sides of the slicer load alike.
 set columns {
     clkb {0}
-    dp   {-136}
-    dn   {136}
+    xp   {-136}
+    xn   {136}
     tail {-408 408}
     vdd  {-544 544}
     vss  {-680 680}
@@ -158,6 +156,11 @@ set columns {
     qb   {816}
     clk  {-2108}
 }
+# The columns of xp and xn join the input quads' drains in channels two and
+# three only. Below row four each node lies on the other side, where its
+# bridge reaches it.
+set column_reach {xp {2 3} xn {2 3}}
+
 set top_ports    {vref vdd}
 set bottom_ports {clk q vss}
 
@@ -168,8 +171,8 @@ set bottom_ports {clk q vss}
 # the same wiring, and each pair shares one track on either side of the row.
 set crossing_row 3
 set crossings {
-    xp {272 -408 0.33}
-    xn {-272 408 0.67}
+    xp {-272 952 0.67}
+    xn {272 -952 0.33}
 }
 
 # -----------------------------------------------------------------------------
@@ -298,13 +301,15 @@ foreach key [array names track] {
     lassign [split $key ,] c net
     if {![info exists track_xs($key)]} { error "track of $net in channel $c has no terminal" }
     set xs $track_xs($key)
-    if {[dict exists $columns $net] && [llength $net_channels($net)] > 1 \
-            || $net in $top_ports || $net in $bottom_ports || $net eq "inp"} {
+    set reached [expr {![dict exists $column_reach $net] || $c in [dict get $column_reach $net]}]
+    if {$reached && ([dict exists $columns $net] && [llength $net_channels($net)] > 1 \
+            || $net in $top_ports || $net in $bottom_ports || $net eq "inp")} {
         lappend xs {*}[dict get $columns $net]
     }
     if {[dict exists $crossings $net]} {
         lassign [dict get $crossings $net] upper lower
-        lappend xs [expr {$c == $crossing_row ? $upper : $lower}]
+        if {$c == $crossing_row} { lappend xs $upper }
+        if {$c == $crossing_row + 1} { lappend xs $lower }
     }
     set low  [expr {[tcl::mathfunc::min {*}$xs] - $wire - 17}]
     set high [expr {[tcl::mathfunc::max {*}$xs] + $wire + 17}]
@@ -338,7 +343,11 @@ rect m4 [expr {$outer_x - 200}] [expr {$vss_rail - 50}] $edge_x [expr {$vss_rail
 foreach {net places} $columns {
     if {![info exists net_channels($net)]} { error "column for $net, which has no track" }
     set ys {}
-    foreach c $net_channels($net) { lappend ys $track($c,$net) }
+    foreach c $net_channels($net) {
+        if {![dict exists $column_reach $net] || $c in [dict get $column_reach $net]} {
+            lappend ys $track($c,$net)
+        }
+    }
     set high [tcl::mathfunc::max {*}$ys]
     set low  [tcl::mathfunc::min {*}$ys]
     switch -- $net {

@@ -28,33 +28,32 @@ xckn  clkb clk  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 nf=3 ad=2.175
 xckp  clkb clk  vdd  vdd sky130_fd_pr__pfet_01v8     w=7.5  l=0.15 nf=3 ad=2.175  as=2.175  pd=16.74 ps=16.74
 
 * tail, on while clk is high
-* Six 5 um units: with the drawn wiring on dp and dn a wider tail still
-* shortened the decision at ss, by a few ps a unit width step.
+* Six 5 um units feed the input pair and the cross-coupled PMOS together.
 xtail tail clkb vdd  vdd sky130_fd_pr__pfet_01v8     w=30   l=0.15 nf=6 ad=8.7    as=8.7    pd=63.48 ps=63.48
 
-* input pair, the inp side charges dn and so pulls outn up
+* input pair, the inp side charges xn and so pulls outn up
 * Kept at 4 um because its gate charge kicks vref on the 1 pF decap by about
 * 0.9 mV per um of width. Each side is two 2 um units of a common-centroid quad.
-xinp  dn   inp  tail vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2 ad=1.16   as=1.16   pd=9.16  ps=9.16
-xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2 ad=1.16   as=1.16   pd=9.16  ps=9.16
+xinp  xn   inp  tail vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2 ad=1.16   as=1.16   pd=9.16  ps=9.16
+xinn  xp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2 ad=1.16   as=1.16   pd=9.16  ps=9.16
 
 * regenerative pair
-* Low-Vt NMOS lower the common-mode step of xp and xn to about 0.78 V at ss,
-* which leaves each device of the stack about 0.3 V of overdrive there. Wide
-* PMOS units add gm against the wiring of xp and xn without adding units.
-xcpp  xp   xn   dp   vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
-xcpn  xn   xp   dn   vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
-xcnp  xp   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
-xcnn  xn   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
+* The input pair drains straight onto xp and xn, and the cross-coupled PMOS
+* hang from the tail beside it, so no path has more than three devices. With
+* the PMOS in series under the input pair, each device kept about 0.3 V of
+* overdrive at ss, 1.71 V and regeneration took 600 ps at -40 C once drawn.
+* The loser is held low against its input device by the low-Vt NMOS, which are
+* 3 um for that and for gm against the wiring of xp and xn.
+xcpp  xp   xn   tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
+xcpn  xn   xp   tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
+xcnp  xp   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xcnn  xn   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 * reset to ground while clk is low
-* xp and dp drain together through the cross-coupled PMOS, so both resets are
-* wide. Narrower ones leave the outputs high at the next edge once the drawn
-* wiring is on these nodes, and the slicer then remembers its last bit.
+* Wide enough to clear xp and xn through their drawn wiring before the next
+* edge, so that the slicer never remembers its last bit.
 xrxp  xp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xrdp  dp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xrdn  dn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * output buffers
 * Inverters keep the common-mode step and the latch state off the core.
