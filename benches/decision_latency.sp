@@ -80,7 +80,8 @@ cw_c500b      c500b      0 6f    $ about 60 um of met2
 .control
 set num_threads=1
 option method=gear
-save sclk sclkb even odd v(xdut.even_set_b) v(xdut.even_clear) v(xdut.odd_set_b) v(xdut.odd_clear)
+save sclk sclkb even odd v(xdut.even_set) v(xdut.even_clear) v(xdut.even_set_b)
++ v(xdut.odd_set) v(xdut.odd_clear) v(xdut.odd_set_b)
 let half = supply/2
 
 * -----------------------------------------------------------------------------
@@ -156,6 +157,8 @@ let worst_rise = 0
 let worst_fall = 0
 let worst_set  = 0
 let worst_reset = 0
+let worst_glitch = 0
+let worst_left   = 0
 let moves = 0
 let side = 0
 while side < 2
@@ -170,7 +173,8 @@ while side < 2
   end
   let slot = 0
   while slot < 6
-    let start = edges[slot] - 200p
+    let at_edge = edges[slot]
+    let start = at_edge - 200p
     let check = edges[slot] + 950p
     let level = -1
     if side eq 0
@@ -185,6 +189,38 @@ while side < 2
     if (level gt half) ne wants[slot]
       echo "ERROR: wrong decision of slicer $&side in slot $&slot"
       quit 1
+    end
+
+    * Both slicer outputs must be back low at the edge, and the losing one
+    * must stay low through the decision. Slot 0 follows a decision on the
+    * threshold itself, which may take longer than a period.
+    if slot gt 0
+      let left   = -1
+      let other  = -1
+      let glitch = -1
+      if side eq 0
+        meas tran left  find v(xdut.even_set)   at=$&at_edge > /dev/null
+        meas tran other find v(xdut.even_clear) at=$&at_edge > /dev/null
+        if wants[slot]
+          meas tran glitch max v(xdut.even_clear) from=$&at_edge to=$&check > /dev/null
+        else
+          meas tran glitch max v(xdut.even_set)   from=$&at_edge to=$&check > /dev/null
+        end
+      else
+        meas tran left  find v(xdut.odd_set)   at=$&at_edge > /dev/null
+        meas tran other find v(xdut.odd_clear) at=$&at_edge > /dev/null
+        if wants[slot]
+          meas tran glitch max v(xdut.odd_clear) from=$&at_edge to=$&check > /dev/null
+        else
+          meas tran glitch max v(xdut.odd_set)   from=$&at_edge to=$&check > /dev/null
+        end
+      end
+      if left < -0.5 or other < -0.5 or glitch < -0.5
+        echo "ERROR: slicer outputs not measured"
+        quit 1
+      end
+      let worst_left   = max(worst_left, max(left, other))
+      let worst_glitch = max(worst_glitch, glitch)
     end
 
     if steps[slot] ne 0
@@ -250,10 +286,14 @@ let latency_fall_ps = worst_fall*1e12
 let latch_set_ps    = worst_set*1e12
 let latch_reset_ps  = worst_reset*1e12
 let latch_set_reset_mismatch_pct = 100*abs(worst_set - worst_reset)/min(worst_set, worst_reset)
+let left_at_edge_mv = worst_left*1e3
+let loser_peak_mv   = worst_glitch*1e3
 let offset_even_mv = (vref_even - mid_level)*1e3
 let offset_odd_mv  = (vref_odd - mid_level)*1e3
 echo "offset_even_mv = $&offset_even_mv"
 echo "offset_odd_mv = $&offset_odd_mv"
+echo "left_at_edge_mv = $&left_at_edge_mv"
+echo "loser_peak_mv = $&loser_peak_mv"
 echo "latency_rise_ps = $&latency_rise_ps"
 echo "latency_fall_ps = $&latency_fall_ps"
 echo "latch_set_ps = $&latch_set_ps"

@@ -46,8 +46,8 @@ xinn  xp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2 ad=1.16 
 * 3 um for that and for gm against the wiring of xp and xn.
 xcpp  xp   xn   tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
 xcpn  xn   xp   tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
-xcnp  xp   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xcnn  xn   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xcnp  xp   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xcnn  xn   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 * reset to ground while clk is low
 * Wide enough to clear xp and xn through their drawn wiring before the next
@@ -65,12 +65,12 @@ xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58 
 * devices xb2 and xb3 are 0.84 um so that bp and outp recover before the next
 * edge. xb4 drives only one latch NMOS.
 xb1p  bp   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xb2p  bp   xp   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xb3p  outp bp   vss  vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xb2p  bp   xp   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xb3p  outp bp   vss  vss sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98  ps=2.98
 xb4p  outp bp   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
 xb1n  bn   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xb2n  bn   xn   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xb3n  outn bn   vss  vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xb2n  bn   xn   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xb3n  outn bn   vss  vss sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98  ps=2.98
 xb4n  outn bn   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 .ends slicer
@@ -86,9 +86,9 @@ xb4n  outn bn   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435
 * through its NMOS from the second buffer of the other side. qb is the mirror
 * image, so both sides of the slicer carry the same load.
 xpq   q   set_b   vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-xnq   q   clear   vss vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 nf=1 ad=0.174  as=0.174  pd=1.78 ps=1.78
+xnq   q   clear   vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xpb   qb  clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-xnb   qb  set     vss vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 nf=1 ad=0.174  as=0.174  pd=1.78 ps=1.78
+xnb   qb  set     vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * keepers, minimum width so that every driver overpowers them
 xkpq  q   qb      vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
