@@ -113,14 +113,14 @@ set rows {
         {-7 nfet_01v8_lvt 2.5 clk vss clkb}
         {-6 nfet_01v8_lvt 2.5 clk clkb vss}
         {-5 nfet_01v8 0.42 q vss qb}
-        {-4 nfet_01v8 1 outp qb vss}
+        {-4 nfet_01v8 1.2 outp qb vss}
         {-3 ntap}
         {-2 pfet_01v8 0.42 q vdd qb}
         {-1 ntap}
         { 0 ntap}
         { 1 pfet_01v8 0.42 qb q vdd}
         { 2 ntap}
-        { 3 nfet_01v8 1 outn vss q}
+        { 3 nfet_01v8 1.2 outn vss q}
         { 4 nfet_01v8 0.42 qb q vss}
         { 5 ptap}
     }
