@@ -43,3 +43,8 @@ The slicer was then resized with the extraction's wiring added to the schematic 
 ## 10. Ten millivolts of offset from the wiring
 
 The drawn pair's nominal threshold sits about 10 mV above its schematic's (offset before trim 10.3 mV at tt on the extracted pair against 4.3 mV on the schematic, slicer bench with `--samples 0`). Removing the extracted capacitors from the netlist brings the threshold back to the schematic's in a hand run, so the wiring causes it, and in hand runs it changed by 17 mV when only the order of the xp and xn tracks below row four was swapped. xp and xn then crossed the slicer's axis on separate tracks below the row. They now change sides on met4 bridges over the row, so that each pair shares one track on either side and both nodes carry 8.4 fF, but the threshold moved by less than 2 mV: the remaining differences, a tenth of a fF between tail and dp or dn and between each node and the supplies, still set it. The offset is removed by the Vref trim like any other, and the trim range of the selector's window covers it.
+
+## 11. Wiring of the cross-coupled and latch nodes at ss, -40 C
+
+With its one-stage latch the pair decided in 345 ps at ss, 1.71 V, -40 C as a schematic and in 603 ps once drawn (decision latency bench, commit baccad6). Added one group at a time to the schematic as capacitors, the extraction's wiring cost 92 ps on xp and xn, 88 ps on the buffer and latch nodes, 13 ps on clkb and almost nothing on the tail, dp and dn. The layout could not take that much off these nodes, so the core was redesigned to regenerate through three devices instead of four (`doc/failures/rx_data.md`, section 13), and the drawn pair then gave 351 ps. Merging dp into xp put 14.1 fF on each cross-coupled node, and the tail now reaches the channel below the core row, so the bridges of xp and xn land on columns 4.76 um either side of the axis, clear of the tail's columns.
+

@@ -53,3 +53,20 @@ The pair's slicer bench runs 30 mismatch samples in each of two configurations. 
 ## 12. Demux timing with the drawn pair
 
 On the extracted pair the demux timing bench at ss stopped with "too few data moves": its input lies 10 mV either side of the mid level with Vref on the mid level, and the drawn pair's systematic offset of about 10 mV put one side of that input on the threshold. The bench now trims each slicer's Vref first, as training does, by bisection on the line's low level before the first bit, and then sets its 10 mV input about the slicer's own threshold. It then runs to its end, and at ss it finds 12 of 128 bits wrong, with capture margins of 394 ps (even), 96 ps (odd) and 343 ps (retiming). The drawn slicer needs about 390 ps to decide 10 mV at ss, and its latch sets 233 ps after it at tt and later at ss, so a 10 mV decision reaches the demux late in its cycle. Which bits fail, and why, was not analysed further in this release. This stands open in `signoff/pending`; the lane's own data lie far from the threshold and carry no errors at ss.
+
+## 13. Decision latency of the four-high slicer core
+
+At ss, 1.71 V and -40 C the pair took about 620 ps from the clock edge to its latch output, which left the odd stream's first capture without setup time. Replacing the two-stage NOR latch by a one-stage latch alone brought it to 603 ps (decision latency bench, extracted, commit baccad6): the core still needed 370 ps to bring the winning node to half supply. The cross-coupled PMOS stood in series under the input pair, so every path of the core held four devices, and at 1.71 V and -40 C both cross-coupled pairs were barely on at the common-mode step. In schematic runs with the extraction's wiring added as capacitors, the 8.4 fF on each of xp and xn cost 92 ps and the wiring of the buffer and latch nodes 88 ps at that crossing. The input pair now drains onto xp and xn and the cross-coupled PMOS hang from the tail, so no path holds more than three devices, and the same bench gave 351 ps at ss, 1.71 V, -40 C (commit 7b66f6e).
+
+## 14. Both first inverters switched on the common-mode step
+
+In the three-high core both cross-coupled PMOS are fully on at the clock edge, so xp and xn rose together to 0.85 to 0.9 V at ff and 125 C before they parted. That is above the threshold of the first inverters, whose strong low-Vt NMOS favour the decision edge, so the losing side's inverters switched as well. Its active-high output reached 1.29 V, the wrong side's latch driver fought the right one, and the reset took 84 ps against a set of 45 ps (decision latency bench with its check on the losing output, on the pair of commit 7b66f6e). The low-Vt NMOS pair was widened from 3 to 4 um, which lowers the common-mode step, and the first inverters' PMOS from 0.84 to 1.5 um, which raises their threshold. The losing output now peaks at 71.5 mV at ff and 125 C and under 23 mV elsewhere (commit fc8c025).
+
+## 15. First inverters not recovered by the next edge
+
+At ss, 1.71 V and -40 C the first inverter's output rose back through its 0.84 um PMOS against the gate of the latch's 4 um PMOS and its wiring. It reached 1.29 V only at the next clock edge, so the active-high output behind it was still at 0.87 V there (decision latency bench, 933 mV left at the edge, pair of commit 7b66f6e). The first inverters' PMOS are now 1.5 um and the second inverters' NMOS 1.2 um, and at most 7.2 mV is left at any corner.
+
+## 16. Latch set and reset apart over temperature
+
+The one-stage latch sets through its PMOS from the slow edge of the first inverter, which also drives the latch's gate load, and resets through its NMOS from the fast edge of the second inverter. At the cold corners the PMOS set slows and at ss and 125 C the NMOS reset slows. With 1 um pull-downs the reset took 83 ps against a set of 65 ps at ss and 125 C (commit 9b21b85). At 1.2 um they lie within 10% of each other at tt and 25 C and at ff and 125 C, but 21 to 25% apart at -40 C and 16% apart at ss and 125 C (commit fc8c025). Longer keepers changed the reset and not the set. The plan's 10% is not met at the temperature extremes, and the latency row, which includes both, is met at every corner.
+
