@@ -43,12 +43,12 @@ array set edge_offset {p 36 n 31}
 # The first three rows share one well: the tail, then the input pair as a
 # common-centroid quad of 2 um units with dummies at both ends. Below them
 # the well narrows to a stem over slots -3 to 2, and NMOS stand either side.
-# Wiring on the cross-coupled nodes sets the decision time (about 12 ps at ss
-# for each fF on both xp and xn), and wiring that differs between the two
-# sides moves the threshold (some 25 mV for each fF between dp and dn), so
-# both cross pairs and all four resets share row four, every core row is
-# mirror-symmetric with dp and xp on the left, and the buffers and latch
-# follow in rows five and six.
+# Wiring on the cross-coupled nodes sets the decision time (about 11 ps at
+# ss, -40 C for each fF on both xp and xn), and wiring that differs between
+# the two sides moves the threshold, so both cross pairs and both resets share
+# row four, every core row is mirror-symmetric with the gates of xp on the
+# left, and the buffers and latch follow in rows five and six. The latch's
+# pull-ups stand beside the second inverters in row five.
 set rows {
     {
         {-6 ntap}

@@ -40,10 +40,11 @@ xinn  xp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2 ad=1.16 
 * regenerative pair
 * The input pair drains straight onto xp and xn, and the cross-coupled PMOS
 * hang from the tail beside it, so no path has more than three devices. With
-* the PMOS in series under the input pair, each device kept about 0.3 V of
-* overdrive at ss, 1.71 V and regeneration took 600 ps at -40 C once drawn.
-* The loser is held low against its input device by the low-Vt NMOS, which are
-* 3 um for that and for gm against the wiring of xp and xn.
+* the PMOS in series under the input pair, both pairs were barely on at the
+* common-mode step at ss, 1.71 V, -40 C, and the drawn pair took 603 ps from
+* the clock edge to its latch output there. The low-Vt NMOS are 4 um: they
+* hold the loser low against its input device and keep the common-mode step
+* under the first inverters' threshold at ff, 125 C.
 xcpp  xp   xn   tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
 xcpn  xn   xp   tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
 xcnp  xp   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
@@ -61,9 +62,10 @@ xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58 
 * because the latch inputs load xp and xn differently in each state. The first
 * inverter drives the latch's pull-up and the second its pull-down, so a rising
 * output passes one stage and a falling output two. Both are skewed for the
-* decision edge (strong low-Vt xb1, strong PMOS xb4), and the reset-direction
-* devices xb2 and xb3 are 0.84 um so that bp and outp recover before the next
-* edge. xb4 drives only one latch NMOS.
+* decision edge (strong low-Vt xb1, strong PMOS xb4). xb2 is 1.5 um so that
+* the common-mode step stays under the first inverter's threshold and bp
+* recovers against the latch's PMOS gate before the next edge, and xb3 is
+* 1.2 um so that outp follows. xb4 drives only one latch NMOS.
 xb1p  bp   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xb2p  bp   xp   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
 xb3p  outp bp   vss  vss sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98  ps=2.98
@@ -84,7 +86,9 @@ xb4n  outn bn   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435
 * drivers
 * q rises through its PMOS as soon as the first buffer falls, and falls
 * through its NMOS from the second buffer of the other side. qb is the mirror
-* image, so both sides of the slicer carry the same load.
+* image, so both sides of the slicer carry the same load. The PMOS is 4 um for
+* the 15 to 20 fF of next stage and wiring on q, and the NMOS 1.2 um so that
+* set and reset match at tt.
 xpq   q   set_b   vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
 xnq   q   clear   vss vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98 ps=2.98
 xpb   qb  clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
