@@ -38,7 +38,7 @@ The layout keeps its rows and mirror symmetry. The input quads' drains join xp a
 
 ### 4.2 Decision latency
 
-The pair's own row comes from the decision latency bench, which drives the extracted pair alone through inverters the size of the final slicer clock buffers, fed through 100 ohm with 50 ps edges, and loads it with the retiming latch, the first-row flip-flops and the divider of rx_data. It first trims each slicer's Vref by seven bisection trials, then plays 50 mV either side of the trimmed threshold so that each latch output rises and falls. The latch's set delay runs from the active-low set through half supply to the output through half supply, and its reset delay from the active-high clear. The figures of `signoff run signoff/slicer_pair.toml` on commit fc8c025 (extracted) are given in this table.
+The pair's own row comes from the decision latency bench, which drives the extracted pair alone through inverters the size of the final slicer clock buffers, fed through 100 ohm with 50 ps edges, and loads it with the retiming latch, the first-row flip-flops and the divider of rx_data. It first trims each slicer's Vref by seven bisection trials, then plays 50 mV either side of the trimmed threshold so that each latch output rises and falls. The latch's set delay runs from the active-low set through half supply to the output through half supply, and its reset delay from the active-high clear. The figures of `signoff run signoff/slicer_pair.toml` on commit afc4922, whose pair is that of fc8c025 with its comments brought up to date, are given in this table (extracted).
 
 | figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | limit |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The pair's own row comes from the decision latency bench, which drives the extra
 | peak of the losing slicer output | 8.7 mV | 22.9 mV | 6.2 mV | 14.9 mV | 13.7 mV | 71.5 mV | |
 | threshold before trim, even and odd | -8.4 / -8.4 mV | -9.7 / -9.1 mV | -7.8 / -7.8 mV | -9.1 / -9.1 mV | -9.1 / -9.1 mV | -9.7 / -9.7 mV | |
 
-The same run found no DRC violation in Magic's full rules or the kit's KLayout deck, matched 54 devices and 9 ports in LVS, caught the planted missing via by LVS, and ended in `SIGNOFF PASS`. It took 64 s of user CPU time, against 9.4 CPU minutes for the configuration's former 30-sample slicer row.
+The same run found no DRC violation in Magic's full rules or the kit's KLayout deck, matched 54 devices and 9 ports in LVS, caught the planted missing via by LVS, and ended in `SIGNOFF PASS`. It took 64 s of user CPU time (`/usr/bin/time`), against 9.4 CPU minutes for the configuration's former 30-sample slicer row.
 
 The latch's set and reset stay within 10% of each other at tt and 25 C (57.8 and 54.1 ps, 6.9%, with a latency of 253.1 ps, from `signoff sim signoff/slicer_pair.toml decision_latency --corner tt --at temp=25` on commit fc8c025) and at ff and 125 C, but not at the cold corners, where the PMOS set slows, or at ss and 125 C, where the NMOS reset slows. Keepers of 0.5 um length moved the reset and not the set in a schematic run with the extraction's wiring added as capacitors, so the spread comes from the drivers themselves. The falling output, which passes the extra inverter, sets the latency at every corner.
 
