@@ -28,13 +28,13 @@ The lane carries data whose eye at the slicer input is 246 mV high at ss, so a s
 
 ### 4.1 Design
 
-The decision of release 3's pair took about 620 ps from the clock edge to the latch output at ss, 1.71 V, -40 C. Two changes bring it within the 400 ps of the pair's own row.
+The decision of release 3's pair took about 620 ps from the clock edge to the latch output at ss, 1.71 V, -40 C (design review, finding 15). Two changes bring it within the 400 ps of the pair's own row.
 
 The NOR latch is replaced by one symmetric stage. The output q is pulled up by a 4 um PMOS whose gate is the first inverter after xp (the active-low set), and pulled down by a 1.2 um NMOS whose gate is the second inverter after xn (the active-high clear). qb is the mirror image, and 0.42 um cross-coupled inverters keep the state. A rising output thus passes one inverter after the core and a falling output two, against two inverters and two NOR stages before.
 
-The latch alone brought the latency at ss, 1.71 V, -40 C only to 603 ps, because the core itself took 370 ps to bring the winning node to half supply. In the core of release 3 the cross-coupled PMOS stood in series under the input pair, so every path from vdd to ground held four devices, and at 1.71 V and -40 C the cross-coupled pairs were barely on at the common-mode step. The input pair now drains straight onto xp and xn, and the cross-coupled PMOS hang from the tail beside it, so no path holds more than three devices. The low-Vt NMOS pair is 4 um, which keeps the losing node near ground against its input device and holds the common-mode step below the first inverters' threshold. The nets dp and dn and their resets are gone.
+The latch alone brought the latency at ss, 1.71 V, -40 C only to 603 ps (decision latency bench, extracted, commit baccad6), because the core itself took 370 ps to bring the winning node to half supply in a hand run of the same extracted netlist. In the core of release 3 the cross-coupled PMOS stood in series under the input pair, so every path from vdd to ground held four devices, and at 1.71 V and -40 C the cross-coupled pairs were barely on at the common-mode step. The input pair now drains straight onto xp and xn, and the cross-coupled PMOS hang from the tail beside it, so no path holds more than three devices. The low-Vt NMOS pair is 4 um, which keeps the losing node near ground against its input device and holds the common-mode step below the first inverters' threshold. The nets dp and dn and their resets are gone.
 
-The layout keeps its rows and mirror symmetry. The input quads' drains join xp and xn through met3 columns in the two channels between the quads and the core row, and the bridges over the core row land on columns 4.76 um either side of the axis, because the tail now reaches the channel below the core row. The pair takes 2089.2 um² (2124.4 before) and 369.3 fF of extracted wiring (368.5 before). Each cross-coupled node carries 14.1 fF, as xp and dp together did before, the tail 27.4 fF and clkb 23.0 fF.
+The layout keeps its rows and mirror symmetry. The input quads' drains join xp and xn through met3 columns in the two channels between the quads and the core row, and the bridges over the core row land on columns 4.76 um either side of the axis, because the tail now reaches the channel below the core row. The pair takes 2089.2 um² (2124.4 before) and 369.3 fF of extracted wiring (368.5 before). Each cross-coupled node carries 14.1 fF, against 17.6 fF on xp and dp together before, the tail 27.4 fF and clkb 23.0 fF.
 
 ### 4.2 Decision latency
 
