@@ -47,47 +47,67 @@ codd  odd  vss 9f    $ two dff inputs and about 40 um of met2
 .control
 set num_threads=1
 save vdd sclk sclkb even odd v(xdut.even_set) v(xdut.even_clear) v(xdut.odd_set) v(xdut.odd_clear)
++ v(xdut.xslicer_even_xp) v(xdut.xslicer_even_xn) v(xdut.xslicer_odd_xp) v(xdut.xslicer_odd_xn)
 tran 1p 4.95n 0 1p
+let half = v(vdd)[0]/2
 
 * -----------------------------------------------------------------------------
-* Set and reset, from the slicer output to the latch output
+* Set and reset, from the slicer decision to the latch output
 * -----------------------------------------------------------------------------
 
-* First sample past half supply on a 1 ps grid, inside each decision's
-* half period. The set is read on the second decision and the reset on the
+* Both run from the winning cross-coupled node of the slicer through half
+* supply to the latch output through half supply, so each includes the
+* buffers on its path. The node names are those of the extracted pair. The
+* set is read on the second decision of each slicer and the reset on the
 * third.
-let half  = v(vdd)[0]/2
-let never = 1e3
+let even_set_from   = 2n - 100p
+let even_reset_from = 3n - 100p
+let odd_set_from    = 2.5n - 100p
+let odd_reset_from  = 3.5n - 100p
 
-let t_s      = vecmin(time + never*((v(xdut.even_set) lt half) + (time lt 2n) + (time gt 2.5n)))
-let t_set    = vecmin(time + never*((v(even) lt half) + (time lt 2n) + (time gt 2.5n)))
-let t_r      = vecmin(time + never*((v(xdut.even_clear) lt half) + (time lt 3n) + (time gt 3.5n)))
-let t_clr    = vecmin(time + never*((v(even) gt half) + (time lt 3n) + (time gt 3.5n)))
-let t_clock  = vecmin(time + never*((v(sclk) lt half) + (time lt 1.9n)))
-let set_even_ps   = (t_set - t_s)*1e12
-let reset_even_ps = (t_clr - t_r)*1e12
-let clock_to_set_even_ps = (t_set - t_clock)*1e12
-let even_set_at   = t_set
-let even_clear_at = t_clr
-if t_s gt 1 or t_set gt 1 or t_r gt 1 or t_clr gt 1 or t_clock gt 1
-  echo "ERROR: even latch edge not found"
+let t_node  = -1
+let t_out   = -1
+meas tran t_node when v(xdut.xslicer_even_xp)=$&half rise=1 td=$&even_set_from > /dev/null
+meas tran t_out  when v(even)=$&half rise=1 td=$&even_set_from > /dev/null
+if t_node < 0 or t_out < 0 or t_out lt t_node or t_out gt 2.5n
+  echo "ERROR: even latch set not timed"
   quit 1
 end
+let set_even_ps = (t_out - t_node)*1e12
+let even_set_at = t_out
 
-let t_s      = vecmin(time + never*((v(xdut.odd_set) lt half) + (time lt 2.5n) + (time gt 3n)))
-let t_set    = vecmin(time + never*((v(odd) lt half) + (time lt 2.5n) + (time gt 3n)))
-let t_r      = vecmin(time + never*((v(xdut.odd_clear) lt half) + (time lt 3.5n) + (time gt 4n)))
-let t_clr    = vecmin(time + never*((v(odd) gt half) + (time lt 3.5n) + (time gt 4n)))
-let t_clock  = vecmin(time + never*((v(sclkb) lt half) + (time lt 2.4n)))
-let set_odd_ps   = (t_set - t_s)*1e12
-let reset_odd_ps = (t_clr - t_r)*1e12
-let clock_to_set_odd_ps = (t_set - t_clock)*1e12
-let odd_set_at   = t_set
-let odd_clear_at = t_clr
-if t_s gt 1 or t_set gt 1 or t_r gt 1 or t_clr gt 1 or t_clock gt 1
-  echo "ERROR: odd latch edge not found"
+let t_node  = -1
+let t_out   = -1
+meas tran t_node when v(xdut.xslicer_even_xn)=$&half rise=1 td=$&even_reset_from > /dev/null
+meas tran t_out  when v(even)=$&half fall=1 td=$&even_reset_from > /dev/null
+if t_node < 0 or t_out < 0 or t_out lt t_node or t_out gt 3.5n
+  echo "ERROR: even latch reset not timed"
   quit 1
 end
+let reset_even_ps = (t_out - t_node)*1e12
+let even_clear_at = t_out
+
+let t_node  = -1
+let t_out   = -1
+meas tran t_node when v(xdut.xslicer_odd_xp)=$&half rise=1 td=$&odd_set_from > /dev/null
+meas tran t_out  when v(odd)=$&half rise=1 td=$&odd_set_from > /dev/null
+if t_node < 0 or t_out < 0 or t_out lt t_node or t_out gt 3n
+  echo "ERROR: odd latch set not timed"
+  quit 1
+end
+let set_odd_ps = (t_out - t_node)*1e12
+let odd_set_at = t_out
+
+let t_node  = -1
+let t_out   = -1
+meas tran t_node when v(xdut.xslicer_odd_xn)=$&half rise=1 td=$&odd_reset_from > /dev/null
+meas tran t_out  when v(odd)=$&half fall=1 td=$&odd_reset_from > /dev/null
+if t_node < 0 or t_out < 0 or t_out lt t_node or t_out gt 4n
+  echo "ERROR: odd latch reset not timed"
+  quit 1
+end
+let reset_odd_ps = (t_out - t_node)*1e12
+let odd_clear_at = t_out
 
 * -----------------------------------------------------------------------------
 * State held while the slicer resets
@@ -95,19 +115,42 @@ end
 
 * Both slicer outputs fall while the slicer resets. At ss they are low only
 * in the last 50 ps before its next clock edge, and the latch alone holds the
-* decision there. Each state is
-* judged from 200 ps after its edge to just before the next decision.
-let even_idle = vecmax((v(xdut.even_set) + v(xdut.even_clear))*(time gt 2.95n)*(time lt 2.99n))
-let odd_idle  = vecmax((v(xdut.odd_set) + v(xdut.odd_clear))*(time gt 3.45n)*(time lt 3.49n))
-let even_held  = vecmin(v(even) + never*((time lt even_set_at + 200p) + (time gt 2.99n)))
-let even_clear = vecmax(v(even) - never*((time lt even_clear_at + 200p) + (time gt 3.99n)))
-let odd_held   = vecmin(v(odd) + never*((time lt odd_set_at + 200p) + (time gt 3.49n)))
-let odd_clear  = vecmax(v(odd) - never*((time lt odd_clear_at + 200p) + (time gt 4.49n)))
+* decision there. Each state is judged from 200 ps after its edge to just
+* before the next decision.
 if even_set_at gt 2.79n or even_clear_at gt 3.79n or odd_set_at gt 3.29n or odd_clear_at gt 4.29n
   echo "ERROR: latch output too late to judge its hold"
   quit 1
 end
-if even_idle gt 0.1*v(vdd)[0] or odd_idle gt 0.1*v(vdd)[0]
+let even_idle_set   = -1
+let even_idle_clear = -1
+let odd_idle_set    = -1
+let odd_idle_clear  = -1
+let even_held       = -1
+let even_clear      = -1
+let odd_held        = -1
+let odd_clear       = -1
+meas tran even_idle_set   max v(xdut.even_set)   from=2.95n to=2.99n > /dev/null
+meas tran even_idle_clear max v(xdut.even_clear) from=2.95n to=2.99n > /dev/null
+meas tran odd_idle_set    max v(xdut.odd_set)    from=3.45n to=3.49n > /dev/null
+meas tran odd_idle_clear  max v(xdut.odd_clear)  from=3.45n to=3.49n > /dev/null
+let from = even_set_at + 200p
+meas tran even_held  min v(even) from=$&from to=2.99n > /dev/null
+let from = even_clear_at + 200p
+meas tran even_clear max v(even) from=$&from to=3.99n > /dev/null
+let from = odd_set_at + 200p
+meas tran odd_held   min v(odd)  from=$&from to=3.49n > /dev/null
+let from = odd_clear_at + 200p
+meas tran odd_clear  max v(odd)  from=$&from to=4.49n > /dev/null
+if even_idle_set < -0.5 or even_idle_clear < -0.5 or odd_idle_set < -0.5 or odd_idle_clear < -0.5
+  echo "ERROR: slicer outputs not measured while the slicer resets"
+  quit 1
+end
+if even_held < -0.5 or even_clear < -0.5 or odd_held < -0.5 or odd_clear < -0.5
+  echo "ERROR: held latch state not measured"
+  quit 1
+end
+let idle_limit = 0.1*v(vdd)[0]
+if even_idle_set + even_idle_clear gt idle_limit or odd_idle_set + odd_idle_clear gt idle_limit
   echo "ERROR: slicer outputs not low while the slicer resets"
   quit 1
 end
@@ -120,16 +163,20 @@ if odd_held lt 0.9*v(vdd)[0] or odd_clear gt 0.1*v(vdd)[0]
   quit 1
 end
 
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+
 let set_ps   = max(set_even_ps, set_odd_ps)
 let reset_ps = max(reset_even_ps, reset_odd_ps)
+let set_reset_mismatch_pct = 200*abs(set_ps - reset_ps)/(set_ps + reset_ps)
 echo "set_even_ps = $&set_even_ps"
 echo "set_odd_ps = $&set_odd_ps"
 echo "reset_even_ps = $&reset_even_ps"
 echo "reset_odd_ps = $&reset_odd_ps"
-echo "clock_to_set_even_ps = $&clock_to_set_even_ps"
-echo "clock_to_set_odd_ps = $&clock_to_set_odd_ps"
 echo "set_ps = $&set_ps"
 echo "reset_ps = $&reset_ps"
+echo "set_reset_mismatch_pct = $&set_reset_mismatch_pct"
 quit 0
 .endc
 .end
