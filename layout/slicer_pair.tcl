@@ -97,14 +97,14 @@ set rows {
     }
     {
         {-6 ptap}
-        {-5 nfet_01v8 1.2 bp outp vss}
+        {-5 nfet_01v8 1.6 bp outp vss}
         {-3 ntap}
-        {-2 pfet_01v8 1.5 bp outp vdd}
-        {-1 pfet_01v8 4 bp vdd q}
-        { 0 pfet_01v8 4 bn qb vdd}
-        { 1 pfet_01v8 1.5 bn vdd outn}
+        {-2 pfet_01v8 2.5 bp outp vdd}
+        {-1 pfet_01v8 3 bp vdd q}
+        { 0 pfet_01v8 3 bn qb vdd}
+        { 1 pfet_01v8 2.5 bn vdd outn}
         { 2 ntap}
-        { 4 nfet_01v8 1.2 bn vss outn}
+        { 4 nfet_01v8 1.6 bn vss outn}
         { 5 ptap}
     }
     {
@@ -113,14 +113,14 @@ set rows {
         {-7 nfet_01v8_lvt 2.5 clk vss clkb}
         {-6 nfet_01v8_lvt 2.5 clk clkb vss}
         {-5 nfet_01v8 0.42 q vss qb}
-        {-4 nfet_01v8 1.2 outp qb vss}
+        {-4 nfet_01v8 2.2 outp qb vss}
         {-3 ntap}
         {-2 pfet_01v8 0.42 q vdd qb}
         {-1 ntap}
         { 0 ntap}
         { 1 pfet_01v8 0.42 qb q vdd}
         { 2 ntap}
-        { 3 nfet_01v8 1.2 outn vss q}
+        { 3 nfet_01v8 2.2 outn vss q}
         { 4 nfet_01v8 0.42 qb q vss}
         { 5 ptap}
     }

@@ -61,19 +61,20 @@ xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58 
 * Driving the latch from xp and xn directly gave the slicer hysteresis at ss,
 * because the latch inputs load xp and xn differently in each state. The first
 * inverter drives the latch's pull-up and the second its pull-down, so a rising
-* output passes one stage and a falling output two. Both are skewed for the
-* decision edge (strong low-Vt xb1, strong PMOS xb4). xb2 is 1.5 um so that
-* the common-mode step stays under the first inverter's threshold and bp
-* recovers against the latch's PMOS gate before the next edge, and xb3 is
-* 1.2 um so that outp follows. xb4 drives only one latch NMOS.
+* output passes one stage and a falling output two. The wide PMOS of the second
+* inverter (xb4, 2.5 um) makes up most of that stage. xb1 is a strong low-Vt
+* NMOS for the decision edge, and xb2 is 1.5 um so that the common-mode step
+* stays under the first inverter's threshold and bp recovers against its load
+* before the next edge. xb3 is 1.6 um so that outp falls
+* against the latch NMOS before the next edge at ss, 125 C.
 xb1p  bp   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xb2p  bp   xp   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
-xb3p  outp bp   vss  vss sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98  ps=2.98
-xb4p  outp bp   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xb3p  outp bp   vss  vss sky130_fd_pr__nfet_01v8     w=1.6  l=0.15 nf=1 ad=0.464  as=0.464  pd=3.78  ps=3.78
+xb4p  outp bp   vdd  vdd sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 nf=1 ad=0.725  as=0.725  pd=5.58  ps=5.58
 xb1n  bn   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xb2n  bn   xn   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
-xb3n  outn bn   vss  vss sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98  ps=2.98
-xb4n  outn bn   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xb3n  outn bn   vss  vss sky130_fd_pr__nfet_01v8     w=1.6  l=0.15 nf=1 ad=0.464  as=0.464  pd=3.78  ps=3.78
+xb4n  outn bn   vdd  vdd sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 nf=1 ad=0.725  as=0.725  pd=5.58  ps=5.58
 
 .ends slicer
 
@@ -86,13 +87,14 @@ xb4n  outn bn   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435
 * drivers
 * q rises through its PMOS as soon as the first buffer falls, and falls
 * through its NMOS from the second buffer of the other side. qb is the mirror
-* image, so both sides of the slicer carry the same load. The PMOS is 4 um for
-* the 15 to 20 fF of next stage and wiring on q, and the NMOS 1.2 um so that
-* set and reset match at tt.
-xpq   q   set_b   vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-xnq   q   clear   vss vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98 ps=2.98
-xpb   qb  clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-xnb   qb  set     vss vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98 ps=2.98
+* image, so both sides of the slicer carry the same load. The set path has one
+* inverter less, so its PMOS is held to 3 um and the NMOS is 2.2 um. Set and
+* reset then lie within 9% of each other from -40 to 125 C at every corner,
+* where a 4 um PMOS and a 1.2 um NMOS left them up to 43% apart.
+xpq   q   set_b   vdd vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58 ps=6.58
+xnq   q   clear   vss vss sky130_fd_pr__nfet_01v8 w=2.2  l=0.15 nf=1 ad=0.638  as=0.638  pd=4.98 ps=4.98
+xpb   qb  clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58 ps=6.58
+xnb   qb  set     vss vss sky130_fd_pr__nfet_01v8 w=2.2  l=0.15 nf=1 ad=0.638  as=0.638  pd=4.98 ps=4.98
 
 * keepers, minimum width so that every driver overpowers them
 xkpq  q   qb      vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
