@@ -80,8 +80,8 @@ cw_c500b      c500b      0 6f    $ about 60 um of met2
 .control
 set num_threads=1
 option method=gear
-save sclk sclkb even odd v(xdut.even_set) v(xdut.even_clear) v(xdut.even_set_b)
-+ v(xdut.odd_set) v(xdut.odd_clear) v(xdut.odd_set_b)
+save sclk sclkb even odd v(xdut.even_set) v(xdut.even_clear) v(xdut.odd_set) v(xdut.odd_clear)
++ v(xdut.xslicer_even_xp) v(xdut.xslicer_even_xn) v(xdut.xslicer_odd_xp) v(xdut.xslicer_odd_xn)
 let half = supply/2
 
 * -----------------------------------------------------------------------------
@@ -223,6 +223,8 @@ while side < 2
       let worst_glitch = max(worst_glitch, glitch)
     end
 
+    * The latch and its buffers are timed from the winning cross-coupled
+    * node, named as in the extracted pair, so set and reset compare alike.
     if steps[slot] ne 0
       let t_clock = -1
       let t_out   = -1
@@ -238,19 +240,19 @@ while side < 2
       end
       if side eq 0 and steps[slot] eq 1
         meas tran t_out   when v(even)=$&half rise=1 td=$&t_clock > /dev/null
-        meas tran t_drive when v(xdut.even_set_b)=$&half fall=1 td=$&t_clock > /dev/null
+        meas tran t_drive when v(xdut.xslicer_even_xp)=$&half rise=1 td=$&t_clock > /dev/null
       end
       if side eq 0 and steps[slot] eq 2
         meas tran t_out   when v(even)=$&half fall=1 td=$&t_clock > /dev/null
-        meas tran t_drive when v(xdut.even_clear)=$&half rise=1 td=$&t_clock > /dev/null
+        meas tran t_drive when v(xdut.xslicer_even_xn)=$&half rise=1 td=$&t_clock > /dev/null
       end
       if side eq 1 and steps[slot] eq 1
         meas tran t_out   when v(odd)=$&half rise=1 td=$&t_clock > /dev/null
-        meas tran t_drive when v(xdut.odd_set_b)=$&half fall=1 td=$&t_clock > /dev/null
+        meas tran t_drive when v(xdut.xslicer_odd_xp)=$&half rise=1 td=$&t_clock > /dev/null
       end
       if side eq 1 and steps[slot] eq 2
         meas tran t_out   when v(odd)=$&half fall=1 td=$&t_clock > /dev/null
-        meas tran t_drive when v(xdut.odd_clear)=$&half rise=1 td=$&t_clock > /dev/null
+        meas tran t_drive when v(xdut.xslicer_odd_xn)=$&half rise=1 td=$&t_clock > /dev/null
       end
       if t_out < 0 or t_drive < 0 or t_out gt check or t_drive gt t_out
         echo "ERROR: decision of slicer $&side in slot $&slot not timed"
@@ -285,7 +287,7 @@ let latency_rise_ps = worst_rise*1e12
 let latency_fall_ps = worst_fall*1e12
 let latch_set_ps    = worst_set*1e12
 let latch_reset_ps  = worst_reset*1e12
-let latch_set_reset_mismatch_pct = 100*abs(worst_set - worst_reset)/min(worst_set, worst_reset)
+let latch_set_reset_mismatch_pct = 200*abs(worst_set - worst_reset)/(worst_set + worst_reset)
 let left_at_edge_mv = worst_left*1e3
 let loser_peak_mv   = worst_glitch*1e3
 let offset_even_mv = (vref_even - mid_level)*1e3
