@@ -1,6 +1,6 @@
 # Slicer decision time
 
-The plan budgets the slicer to decide a 10 mV input in 200 ps at ss (ss devices, 1.71 V, 125 C, res and cap high), and the drawn pair to carry a decision from the clock edge to its latch output within 400 ps for 50 mV either side of the trimmed threshold at every corner and at both ends of the temperature range. Sections 1 to 3 record release 3's pair and its three attempts at the 10 mV budget, which ended at 390 ps. Section 4 describes the redesign that followed, which decides 10 mV in 260 ps at ss and carries a 50 mV decision to the latch output within 342 ps everywhere (extracted). The 10 mV budget stands open in `signoff/pending` as `budget_slicer_decision_ss`.
+The plan budgets the slicer to decide a 10 mV input in 200 ps at ss (ss devices, 1.71 V, 125 C, res and cap high), and the drawn pair to carry a decision from the clock edge to its latch output within 400 ps for 50 mV either side of the trimmed threshold at every corner and at both ends of the temperature range. Sections 1 to 3 record release 3's pair and its three attempts at the 10 mV budget, which ended at 390 ps. Section 4 describes the redesign that followed, which decides 10 mV in 250 ps at ss and carries a 50 mV decision to the latch output within 325 ps everywhere (extracted). The 10 mV budget stands open in `signoff/pending` as `budget_slicer_decision_ss`.
 
 ## 1. Where the time goes
 
@@ -30,39 +30,72 @@ The lane carries data whose eye at the slicer input is 246 mV high at ss, so a s
 
 The decision of release 3's pair took about 620 ps from the clock edge to the latch output at ss, 1.71 V, -40 C (design review, finding 15). Two changes bring it within the 400 ps of the pair's own row.
 
-The NOR latch is replaced by one symmetric stage. The output q is pulled up by a 4 um PMOS whose gate is the first inverter after xp (the active-low set), and pulled down by a 1.2 um NMOS whose gate is the second inverter after xn (the active-high clear). qb is the mirror image, and 0.42 um cross-coupled inverters keep the state. A rising output thus passes one inverter after the core and a falling output two, against two inverters and two NOR stages before.
+The NOR latch is replaced by one symmetric stage. The output q is pulled up by a 3 um PMOS whose gate is the first inverter after xp (the active-low set), and pulled down by a 2.2 um NMOS whose gate is the second inverter after xn (the active-high clear). qb is the mirror image, and 0.42 um cross-coupled inverters keep the state. A rising output thus passes one inverter after the core and a falling output two, against two inverters and two NOR stages before. The widths of the latch drivers and of the second inverters make up the extra inverter (section 4.4).
 
 The latch alone brought the latency at ss, 1.71 V, -40 C only to 603 ps (decision latency bench, extracted, commit baccad6), because the core itself took 370 ps to bring the winning node to half supply in a hand run of the same extracted netlist. In the core of release 3 the cross-coupled PMOS stood in series under the input pair, so every path from vdd to ground held four devices, and at 1.71 V and -40 C the cross-coupled pairs were barely on at the common-mode step. The input pair now drains straight onto xp and xn, and the cross-coupled PMOS hang from the tail beside it, so no path holds more than three devices. The low-Vt NMOS pair is 4 um, which keeps the losing node near ground against its input device and holds the common-mode step below the first inverters' threshold. The nets dp and dn and their resets are gone.
 
-The layout keeps its rows and mirror symmetry. The input quads' drains join xp and xn through met3 columns in the two channels between the quads and the core row, and the bridges over the core row land on columns 4.76 um either side of the axis, because the tail now reaches the channel below the core row. The pair takes 2089.2 um² (2124.4 before) and 369.3 fF of extracted wiring (368.5 before). Each cross-coupled node carries 14.1 fF, against 17.6 fF on xp and dp together before, the tail 27.4 fF and clkb 23.0 fF.
+The layout keeps its rows and mirror symmetry. The input quads' drains join xp and xn through met3 columns in the two channels between the quads and the core row, and the bridges over the core row land on columns 4.76 um either side of the axis, because the tail now reaches the channel below the core row. The pair takes 2042.2 um² (2124.4 before the redesign) and 365.1 fF of extracted wiring (368.5 before). Each cross-coupled node carries 14.1 fF, against 17.6 fF on xp and dp together before, the tail 27.4 fF and clkb 22.9 fF (extraction of `signoff run -j 2 signoff/slicer_pair.toml` on commit 12a77fb).
 
 ### 4.2 Decision latency
 
-The pair's own row comes from the decision latency bench, which drives the extracted pair alone through inverters the size of the final slicer clock buffers, fed through 100 ohm with 50 ps edges, and loads it with the retiming latch, the first-row flip-flops and the divider of rx_data. It first trims each slicer's Vref by seven bisection trials, then plays 50 mV either side of the trimmed threshold so that each latch output rises and falls. The latch's set delay runs from the active-low set through half supply to the output through half supply, and its reset delay from the active-high clear. The figures of `signoff run signoff/slicer_pair.toml` on commit afc4922, whose pair is that of fc8c025 with its comments brought up to date, are given in this table (extracted).
+The pair's own row comes from the decision latency bench, which drives the extracted pair alone through inverters the size of the final slicer clock buffers, fed through 100 ohm with 50 ps edges, and loads it with the retiming latch, the first-row flip-flops and the divider of rx_data. It first trims each slicer's Vref by seven bisection trials, then plays 50 mV either side of the trimmed threshold so that each latch output rises and falls. The latch's set delay runs from the winning cross-coupled node (xp) through half supply to the output through half supply, and its reset delay likewise from xn, so that both include the buffers on their path. The figures of `signoff run -j 2 signoff/slicer_pair.toml` on commit 12a77fb are given in this table (extracted).
 
 | figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | limit |
 |---|---|---|---|---|---|---|---|
-| clock edge to latch output, worst of rising and falling | 254.1 ps | 257.4 ps | 341.5 ps | 327.3 ps | 196.0 ps | 207.1 ps | at most 400 ps |
-| rising output | 220.7 ps | 210.6 ps | 301.0 ps | 265.7 ps | 168.4 ps | 170.4 ps | |
-| latch set, reset | 62.4 / 51.6 ps | 53.6 / 58.6 ps | 82.0 / 67.7 ps | 64.9 / 75.3 ps | 50.6 / 40.6 ps | 46.2 / 46.5 ps | |
-| set and reset apart | 20.9% | 9.3% | 21.1% | 16.0% | 24.6% | 0.7% | 10% (plan) |
-| slicer outputs left at the next edge | 0.2 mV | 0.6 mV | 1.6 mV | 7.2 mV | 0.1 mV | 0.4 mV | |
-| peak of the losing slicer output | 8.7 mV | 22.9 mV | 6.2 mV | 14.9 mV | 13.7 mV | 71.5 mV | |
+| clock edge to latch output, worst of rising and falling | 238.9 ps | 235.1 ps | 325.0 ps | 296.9 ps | 185.1 ps | 190.5 ps | at most 400 ps |
+| rising output | 238.9 ps | 229.0 ps | 325.0 ps | 286.5 ps | 185.1 ps | 188.8 ps | |
+| falling output | 232.5 ps | 235.1 ps | 311.7 ps | 296.9 ps | 179.4 ps | 190.5 ps | |
+| latch set, reset, from the winning slicer node | 116.0 / 113.1 ps | 115.3 / 123.2 ps | 161.8 / 154.4 ps | 144.9 / 157.8 ps | 86.0 / 82.4 ps | 93.1 / 96.2 ps | |
+| set and reset apart, difference over mean | 2.6% | 6.6% | 4.7% | 8.6% | 4.3% | 3.3% | 10% (plan) |
+| slicer outputs left at the next edge | 0.2 mV | 0.7 mV | 1.9 mV | 6.6 mV | 0.1 mV | 0.4 mV | |
+| peak of the losing slicer output | 7.8 mV | 20.7 mV | 5.6 mV | 13.3 mV | 11.8 mV | 73.4 mV | |
 | threshold before trim, even and odd | -8.4 / -8.4 mV | -9.7 / -9.1 mV | -7.8 / -7.8 mV | -9.1 / -9.1 mV | -9.1 / -9.1 mV | -9.7 / -9.7 mV | |
 
-The same run found no DRC violation in Magic's full rules or the kit's KLayout deck, matched 54 devices and 9 ports in LVS, caught the planted missing via by LVS, and ended in `SIGNOFF PASS`. It took 64 s of user CPU time (`/usr/bin/time`), against 9.4 CPU minutes for the configuration's former 30-sample slicer row.
+The same run found no DRC violation in Magic's full rules or the kit's KLayout deck, matched 54 devices and 9 ports in LVS, caught the planted missing via by LVS, and ended in `SIGNOFF PASS`. It took 61 s of user CPU time (`/usr/bin/time`), against 9.4 CPU minutes for the configuration's former 30-sample slicer row.
 
-The latch's set and reset stay within 10% of each other at tt and 25 C (57.8 and 54.1 ps, 6.9%, with a latency of 253.1 ps, from `signoff sim signoff/slicer_pair.toml decision_latency --corner tt --at temp=25` on commit fc8c025) and at ff and 125 C, but not at the cold corners, where the PMOS set slows, or at ss and 125 C, where the NMOS reset slows. Keepers of 0.5 um length moved the reset and not the set in a schematic run with the extraction's wiring added as capacitors, so the spread comes from the drivers themselves. The falling output, which passes the extra inverter, sets the latency at every corner.
+Against the pair of commit afc4922, whose sign-off run gave 254.1, 257.4, 341.5, 327.3, 196.0 and 207.1 ps in the order of the table, the falling output is 17 to 30 ps earlier and the rising output 17 to 24 ps later. The worst latency is therefore 11 to 30 ps lower at every corner, and the rising and falling outputs lie within 14 ps of each other, against 28 to 62 ps before. A capture clock timed from a replica of this path sees both changes.
 
 ### 4.3 Offset and 10 mV decision
 
-The lane configuration's slicer bench gave the figures in this table on the pair of commit fc8c025 (extracted).
+The lane configuration's slicer bench gave the figures in this table (extracted). The 30-sample run was made on the pair of commit fc8c025 and was not repeated, because the core and the first inverters, which alone load xp and xn, are the same in commit 12a77fb.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | offset after trim, worse slicer, worst of 30 mismatch samples, tt | 4.79 mV, trim codes 24 to 39 | at most 15 mV | `signoff sim signoff/lane.toml slicer --corner tt --out build/pair_slicer` |
-| offset before and after trim, worse slicer, nominal devices, ss | 7.29 / 3.46 mV, trim code 31 | | `signoff sim signoff/lane.toml slicer --corner ss --samples 0` |
-| decision time for 10 mV, slower slicer, ss | 260 ps | 200 ps (plan) | same run |
+| offset before and after trim, worse slicer, nominal devices, tt | 7.49 / 2.86 mV, trim code 31 | | `signoff sim signoff/lane.toml slicer --corner tt --samples 0`, commit 12a77fb |
+| offset before and after trim, worse slicer, nominal devices, ss | 7.48 / 3.47 mV, trim code 31 | | `signoff sim signoff/lane.toml slicer --corner ss --samples 0`, commit 12a77fb |
+| decision time for 10 mV, slower slicer, ss | 250 ps | 200 ps (plan) | same run |
 
-The decision latency bench finds both slicer outputs within 7.2 mV of ground at every clock edge at every corner (section 4.2), so the slicer keeps no memory of its last bit.
+The decision latency bench finds both slicer outputs within 6.6 mV of ground at every clock edge at every corner (section 4.2), so the slicer keeps no memory of its last bit.
 
+### 4.4 Set and reset of the latch
+
+The plan holds the latch's set and reset within 10% of each other. The sr_latch bench of the lane configuration times both from the winning cross-coupled node of the slicer through half supply to the latch output through half supply, on both edges of both latches of the extracted pair, with the line at the full eye. The mismatch is the difference of the worse set and the worse reset over their mean. The set passes the first inverter and the latch PMOS, and the reset the first and second inverters and the latch NMOS, so the reset carries one stage more and no choice of gates removes it: a PMOS needs a falling gate and an NMOS a rising one, and only the inverters lie between the core and the latch. The widths therefore make up that stage. The figures of `signoff sim signoff/lane.toml sr_latch --corner X --at temp=T` on commit 0881a82, whose pair is that of 12a77fb, are given in this table (extracted).
+
+| corner | -40 C set / reset | -40 C apart | 125 C set / reset | 125 C apart |
+|---|---|---|---|---|
+| tt | 112.9 / 106.7 ps | 5.7% | 108.7 / 114.7 ps | 5.4% |
+| ss | 155.6 / 143.4 ps | 8.1% | 135.9 / 145.1 ps | 6.6% |
+| ff | 86.9 / 82.2 ps | 5.5% | 90.2 / 92.6 ps | 2.6% |
+
+At tt and 25 C they are 109.4 and 108.8 ps (0.6%). The set, which ends in the latch PMOS, is the slower path at -40 C (by up to 8.1%), and the reset, which ends in the NMOS, at 125 C (by up to 6.6%). Timed the same way, the pair of commit afc4922 (latch PMOS 4 um, NMOS 1.2 um, second inverters 1.5 um PMOS and 1.2 um NMOS) left the set 28 to 43% ahead of the reset: 94.6 / 129.1 ps at tt and -40 C, 114.4 / 176.7 ps at ss and 125 C (same bench on commit 731336f).
+
+The attempts are given in this table. Each is a set of widths applied to both the schematic and the layout script, redrawn and extracted, and run by the sr_latch bench at tt, ss and ff at -40 and 125 C; those kept as candidates also ran the decision latency bench at the same six points. The runs are `signoff sim signoff/lane.toml sr_latch --corner X --at temp=T` and `signoff sim signoff/slicer_pair.toml decision_latency --corner X --at temp=T` on commit 731336f with the widths shown (not committed). Widths are given as latch PMOS, latch NMOS, second inverter PMOS and NMOS, in um.
+
+| No. | What was tried | Widths | Set and reset apart, range over the six points | Worst latency, outputs left at the edge at ss 125 C |
+|---|---|---|---|---|
+| 0 | pair of commit afc4922 | 4, 1.2, 1.5, 1.2 | 27.9 to 42.8% | 341.5 ps, 7.2 mV |
+| 1 | slow the set with a narrower latch PMOS | 2.5, 1.2, 1.5, 1.2 | 2.7 to 20.3% (ss 125 C) | not run |
+| 2 | speed the reset with a wider latch NMOS and second inverter PMOS | 4, 2, 2.5, 1.2 | 6.8 to 21.7% (ff 125 C) | not run |
+| 2 | same, wider still | 4, 3, 3.5, 1.2 | 0.7 to 7.0% | 311.6 ps, 269.9 mV |
+| 2 | same, with a wider second inverter NMOS | 4, 3, 3.5, 2.2 | 1.0 to 8.9% | 315.9 ps, 21.9 mV |
+| 3 | both | 3, 2, 2.5, 1.2 | 3.3 to 7.8% | not run |
+| 3 | both, with a narrower latch PMOS | 2, 2, 2.5, 1.2 | 11.0 to 25.6%, set now slower (ss -40 C) | not run |
+| 3 | both | 3, 1.6, 2.5, 1.2 | 1.0 to 12.6% (ss 125 C) | not run |
+| 3 | both | 3, 2.5, 3, 1.2 | 0.2 to 13.7% (ss -40 C) | not run |
+| 3 | both | 3.5, 2.5, 3, 1.2 | 2.1 to 7.1% | 315.3 ps, 83.8 mV |
+| 3 | both | 3.5, 2.5, 3, 1.8 | 0.9 to 8.5% | 318.2 ps, 11.9 mV |
+| 3 | both | 3, 2, 2.5, 1.6 | 4.1 to 8.5% | 324.4 ps, 6.1 mV |
+| 3 | both, kept | 3, 2.2, 2.5, 1.6 | 2.6 to 8.1% | 325.0 ps, 6.6 mV |
+
+A wider latch NMOS loads the second inverter, whose 1.2 um NMOS must pull outp and outn back down while the slicer resets. With latch NMOS of 2.5 and 3 um, and second inverter PMOS of 3 and 3.5 um, it left 84 and 270 mV on them at the next edge at ss and 125 C, so the second inverters' NMOS went to 1.6 um. Two candidates leave the outputs no higher at the next edge than the pair of commit afc4922, and the one kept has the smaller spread over temperature (8.1% against 8.5%).

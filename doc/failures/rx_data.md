@@ -70,3 +70,10 @@ At ss, 1.71 V and -40 C the first inverter's output rose back through its 0.84 u
 
 The one-stage latch sets through its PMOS from the slow edge of the first inverter, which also drives the latch's gate load, and resets through its NMOS from the fast edge of the second inverter. At the cold corners the PMOS set slows and at ss and 125 C the NMOS reset slows. With 1 um pull-downs the reset took 83 ps against a set of 65 ps at ss and 125 C (commit 9b21b85). At 1.2 um they lie within 10% of each other at tt and 25 C and at ff and 125 C, but 21 to 25% apart at -40 C and 16% apart at ss and 125 C (commit fc8c025). Longer keepers changed the reset and not the set. The plan's 10% is not met at the temperature extremes, and the latency row, which includes both, is met at every corner.
 
+## 17. Latch set and reset apart once timed from the slicer
+
+Timed from the active-low set and the active-high clear, the latch's set and reset hid the inverter that only the reset passes. Timed alike from the winning cross-coupled node, the reset of the pair of commit afc4922 trailed the set by 28 to 43% at every corner and temperature (sr_latch bench, commit 731336f). No choice of gates removes the extra stage, because the latch PMOS needs a falling gate and its NMOS a rising one. The latch PMOS was narrowed from 4 to 3 um, the latch NMOS widened from 1.2 to 2.2 um and the second inverters' PMOS from 1.5 to 2.5 um, and set and reset now lie within 8.1% of each other at tt, ss and ff at -40 and 125 C (commit 0881a82).
+
+## 18. Second inverters not recovered against a wider latch NMOS
+
+With latch NMOS of 2.5 um and 3 um, the second inverters pulled outp and outn back down through their 1.2 um NMOS against the larger gate and its wiring, and left 84 and 270 mV on them at the next clock edge at ss and 125 C (decision latency bench, commit 731336f with those widths). The second inverters' NMOS are now 1.6 um, and with the 2.2 um latch NMOS at most 6.6 mV is left at any corner (commit 12a77fb).
