@@ -50,15 +50,53 @@ def first_after(times, moment, limit):
     return times[index]
 
 
-def trace(crossings, start, limit):
-    """Follow one edge from node to node: the first crossing after the last."""
-    path = [start]
-    for times in crossings:
-        moment = first_after(times, path[-1], limit)
-        if moment is None:
-            return None
-        path.append(moment)
-    return path
+def edges(time_axis, value, level):
+    """Crossings of LEVEL both ways, in order, and whether each one rises."""
+    rises = spicerun.crossings(time_axis, value, level, True)
+    falls = spicerun.crossings(time_axis, value, level, False)
+    times = np.concatenate((rises, falls))
+    order = np.argsort(times, kind="stable")
+    rising = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
+    return times[order], rising[order]
+
+
+def count_pairs(time_axis, source, source_level, target, target_level, what,
+                inverting=False, passes_over=True, period=CLOCK_PERIOD):
+    """Pair every edge of TARGET with the SOURCE edge that made it, by count.
+
+    Both waveforms are counted from SOURCE's first edge, so a delay of any
+    length up to a period is paired correctly. A first source edge that finds
+    TARGET already at the level it drives it to made no edge there, as when
+    the receiver's output rests on that side before the clock starts, and is
+    passed over, unless PASSES_OVER is false. Returns the source edges, their
+    directions and the delays.
+    """
+    inputs, rising = edges(time_axis, source, source_level)
+    if inputs.size == 0:
+        raise ClockPathFailure(f"{what}: no edge at the input")
+    outputs, output_rising = edges(time_axis, target, target_level)
+    output_rising = output_rising[outputs > inputs[0]]
+    outputs = outputs[outputs > inputs[0]]
+    already = np.interp(inputs[0], time_axis, target) > target_level
+    skip = int(already == (rising[0] != inverting))
+    if skip and not passes_over:
+        raise ClockPathFailure(f"{what}: the first edge at the input made none at the output")
+    inputs, rising = inputs[skip:], rising[skip:]
+    if outputs.size > inputs.size or outputs.size < inputs.size - 2:
+        raise ClockPathFailure(f"{what}: {outputs.size} edges at the output for {inputs.size} "
+                               "at the input; an edge is missing or extra")
+    inputs, rising = inputs[:outputs.size], rising[:outputs.size]
+    if np.any(output_rising != (rising != inverting)):
+        index = int(np.argmax(output_rising != (rising != inverting)))
+        raise ClockPathFailure(f"{what}: edge {index + skip} goes the wrong way at the output; "
+                               "an edge is missing or extra")
+    delays = outputs - inputs
+    if np.any(delays <= 0) or np.any(delays > period):
+        index = int(np.argmax((delays <= 0) | (delays > period)))
+        raise ClockPathFailure(f"{what}: edge {index + skip} takes {1e12 * delays[index]:.1f} ps, "
+                               f"outside one period; the delay is above a period or an edge "
+                               "is missing or extra")
+    return inputs, rising, delays
 
 
 def both_ways(time_axis, value, level):
@@ -354,20 +392,15 @@ def far_delays(time_axis, driver_input, pad, vdd, cycles=4):
     if high - low < 0.05:
         raise ClockPathFailure(f"clock: the far pad swings {1e3 * (high - low):.1f} mV")
     middle = 0.5 * (high + low)
-    delays = {}
-    for name, rising in (("rise", True), ("fall", False)):
-        starts = spicerun.crossings(time_axis, driver_input, vdd / 2, rising,
-                                    after=last - (cycles + 1) * CLOCK_PERIOD)
-        ends = spicerun.crossings(time_axis, pad, middle, rising)
-        found = []
-        for start in starts:
-            end = first_after(ends, start, 0.9 * CLOCK_PERIOD)
-            if end is not None:
-                found.append(end - start)
+    _, rising, delays = count_pairs(time_axis, driver_input, vdd / 2, pad, middle,
+                                    "clock: driver input to far pad")
+    result = {}
+    for name, direction in (("rise", True), ("fall", False)):
+        found = delays[rising == direction]
         if len(found) < cycles:
             raise ClockPathFailure(f"clock: {len(found)} {name} edges reached the far pad")
-        delays[name] = float(np.mean(found[-cycles:]))
-    return {"rise": delays["rise"], "fall": delays["fall"], "high": high, "low": low}
+        result[name] = float(np.mean(found[-cycles:]))
+    return {"rise": result["rise"], "fall": result["fall"], "high": high, "low": low}
 
 
 def receiver_delays(time_axis, pad, pad_middle, spine, vdd, cycles=4):
@@ -377,16 +410,11 @@ def receiver_delays(time_axis, pad, pad_middle, spine, vdd, cycles=4):
     and a falling one reaches sclkb (odd). The receiver's coupling settles
     slowly, so the last cycles must agree with the cycles before them.
     """
-    limit = 0.45 * CLOCK_PERIOD
+    _, rising, paired = count_pairs(time_axis, pad, pad_middle, spine, vdd / 2,
+                                    "clock: far pad to spine")
     result = {}
-    for name, rising in (("even", True), ("odd", False)):
-        starts = spicerun.crossings(time_axis, pad, pad_middle, rising, after=CLOCK_START)
-        ends = spicerun.crossings(time_axis, spine, vdd / 2, rising)
-        delays = []
-        for start in starts:
-            end = first_after(ends, start, limit)
-            if end is not None:
-                delays.append(end - start)
+    for name, direction in (("even", True), ("odd", False)):
+        delays = paired[rising == direction]
         if len(delays) < 2 * cycles:
             raise ClockPathFailure(f"clock: {len(delays)} {name} edges reached the spine")
         recent = np.array(delays[-cycles:])
@@ -491,22 +519,36 @@ def chain_delays(table, starts, vdd, codes=CODES):
     sclkb (falling input) and labelled with the code it met; the last clean
     edge of each code and direction is kept.
     """
-    limit = 0.45 * CLOCK_PERIOD
     time_axis = table["time"]
-    inner = [both_ways(time_axis, table["clk"], vdd / 2)]
-    inner += [both_ways(time_axis, table[f"chain{node}"], vdd / 2)
-              for node in range(1, STAGES + 1)]
+    level = vdd / 2
+    nodes = ["clk"] + [f"chain{node}" for node in range(1, STAGES + 1)]
+
+    # Every node passes each edge on, so edge k of the input is edge k of each
+    # node along the chain, and sclk and sclkb are counted from the last stage.
+    inputs, rising, delays = count_pairs(time_axis, table["gain"], level, table["clk"], level,
+                                         "chain: input to spine", passes_over=False)
+    path = [inputs, inputs + delays]
+    for number, (before, after) in enumerate(zip(nodes[:-1], nodes[1:]), start=1):
+        _, _, hop = count_pairs(time_axis, table[before], level, table[after], level,
+                                f"chain: stage {number - 1}", inverting=True,
+                                passes_over=False)
+        count = min(path[-1].size, hop.size)
+        path = [times[:count] for times in path] + [path[-1][:count] + hop[:count]]
+        rising = rising[:count]
+    ends = {}
+    for clock, inverting in (("sclk", STAGES % 2 == 1), ("sclkb", STAGES % 2 == 0)):
+        _, _, hop = count_pairs(time_axis, table[nodes[-1]], level, table[clock], level,
+                                f"chain: last stage to {clock}", inverting=inverting,
+                                passes_over=False)
+        ends[clock] = hop
+    count = min(path[-1].size, ends["sclk"].size, ends["sclkb"].size)
     found = {"even": {}, "odd": {}}
-    for name, rising, clock in (("even", True, "sclk"), ("odd", False, "sclkb")):
-        inputs = spicerun.crossings(time_axis, table["gain"], vdd / 2, rising, after=CLOCK_START)
-        ends = spicerun.crossings(time_axis, table[clock], vdd / 2, True)
-        for start in inputs:
-            path = trace(inner + [ends], start, limit)
-            if path is None:
-                continue
-            code = edge_code(path[1:], starts)
-            if code is not None:
-                found[name][code] = path[-1] - path[1]
+    for index in range(count):
+        name, clock = ("even", "sclk") if rising[index] else ("odd", "sclkb")
+        crossings = [times[index] for times in path[1:]]
+        code = edge_code(crossings + [crossings[-1] + ends[clock][index]], starts)
+        if code is not None:
+            found[name][code] = ends[clock][index] + crossings[-1] - crossings[0]
     missing = [code for code in range(codes)
                if code not in found["even"] or code not in found["odd"]]
     if missing:

@@ -202,6 +202,84 @@ def test_receiver_delays_fail_while_the_coupling_settles():
         block_runs.receiver_delays(time_axis, pad, 0.165, spine, VDD)
 
 
+def receiver_case(rise_delay, fall_delay, spine_high=False, drop=(), extra=()):
+    """Far pad and spine of a settled clock whose edges take the given delays."""
+    time_axis = np.arange(0, 12e-9, GRID)
+    pad_edges = 0.6e-9 + 0.5e-9 * np.arange(22)
+    rising = np.arange(22) % 2 == 0
+    spine_edges = pad_edges + np.where(rising, rise_delay, fall_delay)
+    if spine_high:
+        spine_edges = spine_edges[1:]
+    spine_edges = [moment for index, moment in enumerate(spine_edges) if index not in drop]
+    spine = square(time_axis, list(spine_edges) + list(extra), starts_high=spine_high)
+    pad = 0.33 * square(time_axis, pad_edges) / VDD
+    return time_axis, pad, spine
+
+
+@pytest.mark.parametrize("share", [0.3, 0.6, 0.9])
+def test_receiver_delays_up_to_a_period(share):
+    delay = share * block_runs.CLOCK_PERIOD
+    time_axis, pad, spine = receiver_case(delay, delay)
+    result = block_runs.receiver_delays(time_axis, pad, 0.165, spine, VDD)
+    assert result["even"] == pytest.approx(delay, abs=0.5e-12)
+    assert result["odd"] == pytest.approx(delay, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(596e-12, 507e-12), (507e-12, 596e-12)])
+def test_receiver_delays_unequal_each_way(rise, fall):
+    time_axis, pad, spine = receiver_case(rise, fall)
+    result = block_runs.receiver_delays(time_axis, pad, 0.165, spine, VDD)
+    assert result["even"] == pytest.approx(rise, abs=0.5e-12)
+    assert result["odd"] == pytest.approx(fall, abs=0.5e-12)
+
+
+def test_receiver_delays_pass_over_a_spine_resting_high():
+    time_axis, pad, spine = receiver_case(596e-12, 507e-12, spine_high=True)
+    result = block_runs.receiver_delays(time_axis, pad, 0.165, spine, VDD)
+    assert result["even"] == pytest.approx(596e-12, abs=0.5e-12)
+    assert result["odd"] == pytest.approx(507e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("case", [
+    {"drop": (9,)},                         # one spine edge lost
+    {"drop": (9, 10)},                      # one pulse lost
+    {"extra": (5.95e-9, 6.0e-9)},           # a glitch pulse
+    {"extra": (6.0e-9,)},                   # one extra edge
+])
+def test_receiver_delays_fail_on_a_missing_or_extra_edge(case):
+    time_axis, pad, spine = receiver_case(596e-12, 507e-12, **case)
+    with pytest.raises(block_runs.ClockPathFailure, match="missing or extra"):
+        block_runs.receiver_delays(time_axis, pad, 0.165, spine, VDD)
+
+
+def test_receiver_delay_above_a_period_fails():
+    time_axis, pad, spine = receiver_case(1.2e-9, 1.2e-9)
+    with pytest.raises(block_runs.ClockPathFailure, match="above a period"):
+        block_runs.receiver_delays(time_axis, pad, 0.165, spine, VDD)
+
+
+@pytest.mark.parametrize("rise, fall", [(410e-12, 393e-12), (393e-12, 610e-12)])
+def test_far_delays_unequal_each_way(rise, fall):
+    time_axis = np.arange(0, 8e-9, GRID)
+    driver_edges = 0.5e-9 + 0.5e-9 * np.arange(13)
+    pad_edges = driver_edges + np.where(np.arange(13) % 2 == 0, fall, rise)
+    driver = square(time_axis, driver_edges, starts_high=True)
+    pad = 0.01 + 0.32 * square(time_axis, pad_edges, starts_high=True, edge=200e-12) / VDD
+    result = block_runs.far_delays(time_axis, driver, pad, VDD)
+    assert result["rise"] == pytest.approx(rise, abs=0.5e-12)
+    assert result["fall"] == pytest.approx(fall, abs=0.5e-12)
+
+
+def test_far_delays_fail_on_a_lost_pad_pulse():
+    time_axis = np.arange(0, 8e-9, GRID)
+    driver_edges = 0.5e-9 + 0.5e-9 * np.arange(13)
+    pad_edges = np.delete(driver_edges + 410e-12, [6, 7])
+    driver = square(time_axis, driver_edges)
+    pad = 0.01 + 0.32 * square(time_axis, pad_edges, edge=200e-12) / VDD
+    with pytest.raises(block_runs.ClockPathFailure, match="missing or extra"):
+        block_runs.far_delays(time_axis, driver, pad, VDD)
+
+
 # Each stage takes BASE, and BASE + UNIT for each load unit switched on
 BASE, UNIT, SPINE, SQUARE, SKEW = 30e-12, 4e-12, 80e-12, 120e-12, 6e-12
 
@@ -229,8 +307,10 @@ def synthetic_chain(codes, window=block_runs.CHAIN_WINDOW):
         sclkb.append(moment + SQUARE + extra + 2e-12)
     table = {"time": time_axis, "gain": square(time_axis, inputs),
              "sclk": square(time_axis, sclk), "sclkb": square(time_axis, sclkb, True)}
+    # the stages invert, so odd chain nodes rest high
     for name, times in crossings.items():
-        table[name] = square(time_axis, times)
+        odd = name != "clk" and int(name[5:]) % 2 == 1
+        table[name] = square(time_axis, times, starts_high=odd)
     return table, starts
 
 
