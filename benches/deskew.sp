@@ -210,13 +210,13 @@ save v(supply) v(pad) v(sclk) v(sclkb)
 * -----------------------------------------------------------------------------
 
 * A 10 ps time step reads the steps within 1 ps of a 2.5 ps step at ff, at
-* half the cost of 5 ps. Code 0 is read after 28 ns, when the receiver bias
-* drifts by less than 0.1 ps a cycle.
+* half the cost of 5 ps. Code 0 is read after 40 ns, when the receiver bias
+* and its duty-cycle loop drift by less than 0.1 ps a cycle.
 let codes     = 128
 let lines     = 127
 let stages    = 32
 let period    = 1n
-let settle    = 28n
+let settle    = 40n
 let ramp      = 50p
 let quiet     = 150p
 let tolerance = 1p
@@ -444,6 +444,7 @@ let sclk_delay  = vector(codes)
 let sclkb_delay = vector(codes)
 let duty        = vector(codes)
 let skew        = vector(codes)
+let interval    = vector(codes)
 let settled     = 0 * vector(codes)
 let revisits    = 0
 
@@ -586,6 +587,7 @@ while pass <= 2
           let sclkb_delay[k] = (sclkb_first + sclkb_second) / 2
           let duty[k] = abs(sclk_high - 500p)
           let skew[k] = abs(sclkb_cross - sclk_rise)
+          let interval[k] = sclkb_rise - sclk_rise - period / 2
           if abs(sclkb_high - 500p) > duty[k]
             let duty[k] = abs(sclkb_high - 500p)
           end
@@ -612,7 +614,8 @@ while pass <= 2
         let sclkb_ps = 1e12 * sclkb_delay[k]
         let duty_ps  = 1e12 * duty[k]
         let skew_ps  = 1e12 * skew[k]
-        echo "code $&k sclk $&sclk_ps sclkb $&sclkb_ps duty $&duty_ps skew $&skew_ps"
+        let interval_ps = 1e12 * interval[k]
+        echo "code $&k sclk $&sclk_ps sclkb $&sclkb_ps duty $&duty_ps skew $&skew_ps interval $&interval_ps"
       end
     end
     let k = k + 1
@@ -642,6 +645,15 @@ let min_step_ps    = 1e12 * vecmin(sclk_steps)
 let duty_error_ps  = 1e12 * vecmax(duty)
 let skew_ps        = 1e12 * vecmax(skew)
 let delay_code0_ps = 1e12 * sclk_delay[0]
+
+* The odd slicer samples on sclkb's rise and shares the even slicer's code,
+* so the interval from sclk's rise to sclkb's rise is judged beside each
+* clock's high time. The worst code's sign is kept in its own figure.
+let interval_error_signed_ps = 1e12 * vecmax(interval)
+if abs(1e12 * vecmin(interval)) > interval_error_signed_ps
+  let interval_error_signed_ps = 1e12 * vecmin(interval)
+end
+let interval_error_ps = abs(interval_error_signed_ps)
 if step_sclkb_ps > step_ps
   let step_ps = step_sclkb_ps
 end
@@ -657,6 +669,8 @@ echo "min_step_ps = $&min_step_ps"
 echo "duty_error_ps = $&duty_error_ps"
 echo "skew_ps = $&skew_ps"
 echo "delay_code0_ps = $&delay_code0_ps"
+echo "interval_error_ps = $&interval_error_ps"
+echo "interval_error_signed_ps = $&interval_error_signed_ps"
 echo "revisited_codes = $&revisits"
 quit 0
 .endc
