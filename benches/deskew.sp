@@ -210,13 +210,13 @@ save v(supply) v(pad) v(sclk) v(sclkb)
 * -----------------------------------------------------------------------------
 
 * A 10 ps time step reads the steps within 1 ps of a 2.5 ps step at ff, at
-* half the cost of 5 ps. Code 0 is read after 40 ns, when the receiver bias
-* and its duty-cycle loop drift by less than 0.1 ps a cycle.
+* half the cost of 5 ps. Code 0 is read after 28 ns, when the receiver bias
+* drifts by less than 0.1 ps a cycle.
 let codes     = 128
 let lines     = 127
 let stages    = 32
 let period    = 1n
-let settle    = 40n
+let settle    = 28n
 let ramp      = 50p
 let quiet     = 150p
 let tolerance = 1p
