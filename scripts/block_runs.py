@@ -61,17 +61,21 @@ def edges(time_axis, value, level):
 
 
 def count_pairs(time_axis, source, source_level, target, target_level, what,
-                inverting=False, passes_over=True, period=CLOCK_PERIOD):
+                inverting=False, passes_over=True, after=None, period=CLOCK_PERIOD):
     """Pair every edge of TARGET with the SOURCE edge that made it, by count.
 
     Both waveforms are counted from SOURCE's first edge, so a delay of any
     length up to a period is paired correctly. A first source edge that finds
     TARGET already at the level it drives it to made no edge there, as when
     the receiver's output rests on that side before the clock starts, and is
-    passed over, unless PASSES_OVER is false. Returns the source edges, their
-    directions and the delays.
+    passed over, unless PASSES_OVER is false. AFTER starts the count at a
+    later source edge, which is sound only where TARGET follows within half a
+    period. Returns the source edges, their directions and the delays.
     """
     inputs, rising = edges(time_axis, source, source_level)
+    if after is not None:
+        keep = inputs >= after
+        inputs, rising = inputs[keep], rising[keep]
     if inputs.size == 0:
         raise ClockPathFailure(f"{what}: no edge at the input")
     outputs, output_rising = edges(time_axis, target, target_level)
@@ -436,6 +440,7 @@ CHAIN_FIRST = 4e-9        # first code switch; code 0 holds before
 CHAIN_WINDOW = 1.3e-9     # one code a window
 CHAIN_RAMP = 30e-12       # code line edge
 CHAIN_GUARD = 60e-12      # switch settling, and half an output edge
+CHAIN_LEAD = 2e-9         # start-up pulses left out of the count
 
 
 def spine_driver(netlist_text):
@@ -525,13 +530,18 @@ def chain_delays(table, starts, vdd, codes=CODES):
 
     # Every node passes each edge on, so edge k of the input is edge k of each
     # node along the chain, and sclk and sclkb are counted from the last stage.
+    # The count starts two periods after the clock, because the first pulse
+    # leaves the chain's loads uncharged and can shrink to a runt that dies
+    # before sclk. Each stage follows within half a period, so the count is
+    # then taken up at the edge that the first counted input edge became.
     inputs, rising, delays = count_pairs(time_axis, table["gain"], level, table["clk"], level,
-                                         "chain: input to spine", passes_over=False)
+                                         "chain: input to spine", passes_over=False,
+                                         after=CLOCK_START + CHAIN_LEAD)
     path = [inputs, inputs + delays]
     for number, (before, after) in enumerate(zip(nodes[:-1], nodes[1:]), start=1):
         _, _, hop = count_pairs(time_axis, table[before], level, table[after], level,
                                 f"chain: stage {number - 1}", inverting=True,
-                                passes_over=False)
+                                passes_over=False, after=path[-1][0] - 1e-15)
         count = min(path[-1].size, hop.size)
         path = [times[:count] for times in path] + [path[-1][:count] + hop[:count]]
         rising = rising[:count]
@@ -539,7 +549,7 @@ def chain_delays(table, starts, vdd, codes=CODES):
     for clock, inverting in (("sclk", STAGES % 2 == 1), ("sclkb", STAGES % 2 == 0)):
         _, _, hop = count_pairs(time_axis, table[nodes[-1]], level, table[clock], level,
                                 f"chain: last stage to {clock}", inverting=inverting,
-                                passes_over=False)
+                                passes_over=False, after=path[-1][0] - 1e-15)
         ends[clock] = hop
     count = min(path[-1].size, ends["sclk"].size, ends["sclkb"].size)
     found = {"even": {}, "odd": {}}

@@ -284,8 +284,12 @@ def test_far_delays_fail_on_a_lost_pad_pulse():
 BASE, UNIT, SPINE, SQUARE, SKEW = 30e-12, 4e-12, 80e-12, 120e-12, 6e-12
 
 
-def synthetic_chain(codes, window=block_runs.CHAIN_WINDOW):
-    """Chain waveforms of a stepped run with a known delay at every code."""
+def synthetic_chain(codes, window=block_runs.CHAIN_WINDOW, runt=False):
+    """Chain waveforms of a stepped run with a known delay at every code.
+
+    RUNT adds a start-up pulse of 100 ps along the second half of the chain
+    that dies before sclk, as the first pulse does at ss, 1.71 V and -40 C.
+    """
     starts = block_runs.switch_times(codes=codes, window=window)
     stop = starts[-1] + window + 4e-9
     time_axis = np.arange(0, stop, GRID)
@@ -307,8 +311,12 @@ def synthetic_chain(codes, window=block_runs.CHAIN_WINDOW):
         sclkb.append(moment + SQUARE + extra + 2e-12)
     table = {"time": time_axis, "gain": square(time_axis, inputs),
              "sclk": square(time_axis, sclk), "sclkb": square(time_axis, sclkb, True)}
+    if runt:
+        for node in range(17, 33):
+            crossings[f"chain{node}"] += [0.9e-9 + 10e-12 * node, 1.0e-9 + 10e-12 * node]
     # the stages invert, so odd chain nodes rest high
     for name, times in crossings.items():
+        times.sort()
         odd = name != "clk" and int(name[5:]) % 2 == 1
         table[name] = square(time_axis, times, starts_high=odd)
     return table, starts
@@ -326,6 +334,23 @@ def test_chain_delays_at_every_code():
         even, odd = rows[code]
         assert even == pytest.approx(expected_chain(code), abs=0.3e-12)
         assert odd == pytest.approx(expected_chain(code) + SKEW + 2e-12, abs=0.3e-12)
+
+
+def test_chain_delays_leave_out_a_start_up_runt():
+    table, starts = synthetic_chain(codes=12, runt=True)
+    rows = block_runs.chain_delays(table, starts, VDD, codes=12)
+    assert rows[11][0] == pytest.approx(expected_chain(11), abs=0.3e-12)
+    assert rows[11][1] == pytest.approx(expected_chain(11) + SKEW + 2e-12, abs=0.3e-12)
+
+
+def test_chain_delays_fail_on_a_lost_stage_pulse():
+    table, starts = synthetic_chain(codes=12)
+    edges, _ = block_runs.edges(table["time"], table["chain20"], VDD / 2)
+    keep = np.ones(edges.size, bool)
+    keep[[10, 11]] = False
+    table["chain20"] = square(table["time"], edges[keep], starts_high=False)
+    with pytest.raises(block_runs.ClockPathFailure, match="missing or extra"):
+        block_runs.chain_delays(table, starts, VDD, codes=12)
 
 
 def test_chain_delays_fail_when_the_window_is_too_short():
