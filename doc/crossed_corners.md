@@ -128,7 +128,17 @@ At ss_cold the bench still stops, because the drawn slicer does not decide 10 mV
 
 ### 4.3 Deskew chain duty cycle (miss)
 
-The deskew bench gives a duty-cycle error of 28.6 ps at ss_cold and 23.0 ps at ff_hot at its worst code, against the 20 ps budget from the clock pad to the slicers. It is 10.9 and 9.4 ps at the passive crossings, so the supply and temperature crossings set it. The bench and the chain above deskew_stage belong to the deskew design, and the figure is left to it.
+The even and odd slicers share one deskew code, so the interval from sclk's rise to sclkb's rise sets the odd sampling instant, and mamori-link architecture (section 5) holds its error from half a period within 20 ps. The deskew bench prints that interval's error at its worst code beside each clock's high time, and the clock path bench gives it for the whole path from the transmit clock lane through the channel, the receiver and the chain at code 64. Their figures at the two supply and temperature crossings are given in this table (schematic). The deskew runs are `signoff sim signoff/lane.toml deskew --corner C --at temp=T --at vdd=1.71` on commit 45dbb18, and the clock path runs come from `signoff run signoff/blocks.toml --only spec` on commit b48b9c9.
+
+| figure | ss_cold | ff_hot | budget |
+|---|---|---|---|
+| deskew, worst high time of sclk or sclkb against half a period | 25.1 ps | 19.8 ps | |
+| deskew, sclk rise to sclkb rise less half a period, worst code | -10.4 ps | -12.3 ps | at most 20 ps |
+| deskew, range and largest step | 1992.4 / 17.5 ps | 1230.3 / 13.6 ps | at least 875 ps, at most 20 ps |
+| clock path, sclk rise to sclkb rise less half a period, code 64 | -36.3 ps | -11.2 ps | at most 20 ps |
+| clock path, far pad high time less half a period | +49.1 ps | -18.5 ps | |
+
+From the clock pad the interval holds its budget at both crossings, while each clock's own high time misses it by 5 ps at ss_cold. The release figures of 28.6 and 23.0 ps were those high times, which the row deskew_chain_duty still judges. The whole path misses at ss_cold, because the transmit clock lane delivers a far pad 49 ps long and the receiver turns it into a spine 40 ps short. Its cause and the repairs tried are recorded in RX clock path design failures, section 15, and FIR driver design failures, section 8.
 
 ### 4.4 Vref selector settling (fixed)
 

@@ -77,3 +77,32 @@ Two successive sclk edges of a fully settled code differ by 0.82 ps at ff, 0.91 
 ## 14. Deskew bench: false operating point under device bypass
 
 Device bypass takes about a quarter off the deskew bench's transient (a ratio of 0.75 in a side-by-side run at tt) and moves no step by more than 0.52 ps. With bypass and gmin stepping, the operating point at ff settled with every chain node near 0.92 V, the pad at 0.27 V and sclk at 0.91 V, where the solution without bypass has the chain at the rails, the pad at 0.182 V and sclk at 1.89 V. The bench now solves `op` without bypass, keeps the pad, sclk, sclkb and chain nodes, turns bypass on with `gminsteps=0` so that the transient's own operating point is found by source stepping, and fails if the transient starts more than 10 mV from the kept solution. Option changes made at a pause of the transient are ignored by ngspice, so bypass cannot be turned on after the first step instead. With the final deck, `signoff sim signoff/lane.toml deskew` gave a range of 1440.4, 1665.3 and 1213.7 ps and a largest step of 14.58, 17.43 and 11.03 ps at tt, ss and ff (schematic), against 1441.4, 1668.6 and 1214.3 ps and 14.55, 17.39 and 11.03 ps before, and the planted wrong code line still gave steps of 28.1 ps at tt and 34.3 ps at ss.
+
+## 15. Duty cycle of the whole clock path at ss, 1.71 V and -40 °C (open)
+
+The clock_rx bench drives the receiver through the driver's leg resistors with clean 80 ps edges and gives 11.1 ps of duty-cycle error at ss, 1.71 V and -40 °C. The clock path bench (`benches/clock_path.sp`) drives it from the transmit clock lane through the channel's clock group and gives the figures in the table below, from `signoff run signoff/blocks.toml --only spec` on commit b48b9c9 (schematic).
+
+| figure | tt | ss | ff | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C |
+|---|---|---|---|---|---|
+| far pad high time less half a period | +1.4 ps | -36.5 ps | +6.8 ps | +49.1 ps | -18.5 ps |
+| spine high time less half a period | +2.2 ps | -2.9 ps | +5.7 ps | -40.0 ps | -9.6 ps |
+| sclk rise to sclkb rise less half a period, code 64 | +6.0 ps | -1.6 ps | +10.1 ps | -36.3 ps | -11.2 ps |
+
+At that crossing the far pad is 49 ps long (FIR driver design failures, section 8). The receiver's self-bias holds amp's mean at that of its input, which leaves amp within 5 ps of half a period, but amp swings only from 0.35 to 1.14 V there with slow edges, and the second stage switches below amp's mean and shortens the high time by about 35 ps. The spine is 460 ps high, and sclk's rise leads sclkb's rise by 36 ps less than half a period. At ss and 125 °C the far pad is 36 ps short and the receiver brings the spine within 3 ps of half a period, so the transmit lane's error and the receiver's own do not keep a fixed relation that a size could cancel.
+
+Two repairs were tried at ss, 1.71 V and -40 °C and at the plain corners, with `signoff sim signoff/blocks.toml clock_path` (schematic):
+
+- The second stage was AC-coupled from amp through 200 fF with its own 50 kΩ self-bias, so that it switches at amp's mean. The interval error grew to -60.9 ps at ss, 1.71 V and -40 °C, and the change was dropped.
+- A duty-cycle loop was added to clock_rx (commit 818cf1e): trim legs beside the second stage, half of the spine's mean against a quarter of the supply, and a PMOS-pair amplifier into 300 fF that sets the trim voltage. With the bench run to 40 ns, the interval error came to +10.6, +11.3 and +0.5 ps at tt, ss and ss, 1.71 V, -40 °C and +3.3 ps at ff, 1.71 V, 125 °C, and +10.4 ps at ff in a direct ngspice run of the same deck. The loop needs about 35 ns to settle at ss, 1.71 V and -40 °C, because the receiver's start-up holds the spine high for 4 ns and winds the trim voltage the wrong way first. Its operating point holds the spine at half the supply, which leaves every deskew stage at its switching point. The deskew bench then found the transient's start 715.5 mV away from its operating point at tt, and under signoff the operating point at ff failed gmin and source stepping and the run was stopped after 17 CPU minutes. The loop was taken out (commit 45dbb18).
+
+A loop can only be kept once its operating point puts the spine at a rail, for example with the trim legs held off until the clock runs, and once it settles within the 30 ns after which the lane compares its sampling phase.
+
+## 16. Clock lane block run lost the clock at ss, 1.71 V and -40 °C (fixed)
+
+The block runs paired each spine edge with the far-pad edge before it within 0.45 of a period, and each chain node's edge with the node before it the same way. At ss, 1.71 V and -40 °C the receiver takes 596 ps on the rising edge and 507 ps on the falling one, so no spine edge was found and the model bench went on without a clock. The runs now count edges from the clock's start on both waveforms, pass over a first input edge that finds the output already on its new side, and fail when an edge is missing or extra or a delay exceeds a period. In the chain run at that crossing the first pulse leaves the switched loads uncharged and shrinks to a runt of about 110 ps at the last stage, which dies before sclk. The chain's count therefore starts 2 ns after the clock, and each stage takes up the count at the edge that the first counted edge became.
+
+The model bench at that crossing (`signoff sim signoff/lane.toml model --corner ss --at temp=-40 --at vdd=1.71`) first stopped at the runt on commit 45dbb18, with 334 sclk edges for 337 at the last stage. On commit b48b9c9 it passes the clock lane run (25.8 CPU s) and the chain run (172.0 CPU s) and stops later: the slicer's resolution from the ramp run is 394.9 mV, outside the model's 0 to 50 mV, training ends without ready, and the model eye refuses the parameter file.
+
+## 17. Slicer inputs on ideal sources in the clock path bench
+
+The first run of the clock path bench stopped at 22 ps with a time step too small at the Vref source. The slicer pair's operating point leaves one of its decision latches at mid level, and with ideal sources on the pair's gates its regeneration stalled the first time steps. The data input is now driven through 80 Ω, as in the block runs, and Vref through 1 kΩ.

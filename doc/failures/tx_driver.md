@@ -33,3 +33,13 @@ The slices were not the cause. The bench now times each stream from its input to
 The driver was segmented to cut its size: every group of half-slices that always shares its selects became one tx_slice instance with `m` set to the group size (segments of 1, 2, 4, 8 and 1 slices for post, 1, 2 and 1 for pre, and 12 for main only), and each decoder gate carries the `m` of the segment it drives. The first run at tt gave a driver resistance of 444 ohm, a ratio of 4.44 and a swing of 312 mV. ngspice passes an instance multiplier down into a kit device, which is itself a subcircuit, only when that kit subcircuit is called with `m` somewhere in the deck. The bench called res_high_po with `m` (in rx_term) but never the MOSFETs, so each segment had m leg resistors behind a single output inverter. A small deck showed the same for an inverter alone: with `m=4` it drove a 25 ohm load exactly as one inverter did, until any line in the deck called the PMOS subcircuit with `m`. Every kit device in tx_slice and tap_decoder now carries `m=1`, which makes the cells independent of what else is in the deck. A tx_slice with `m=4` then matches four separate slices to within a nanovolt over a full transition, and the driver is back at 399.9 ohm and a ratio of 4.00 at tt. At ff the segmented driver matches the 32-instance driver on the driver bench to 0.0001 dB on both de-emphasis rows, exactly on the ratio and the swing, and within 0.8 ps on every edge and delay, and the bench runs in 66 s instead of 7 min 51 s.
 
 The same trap applies to every cell that is instantiated with `m`. Once tx_slice is in a deck, the MOSFET subcircuits are called with `m` and every multiplier in that deck takes effect, so a cell instantiated with `m` whose own devices carry no `m=1` behaves differently in its block bench and in the lane. For example, a deskew_stage driving another with `m=15` switches in 32 ps without such a line and in 141 ps with it at tt.
+
+## 8. Duty cycle of the forwarded clock at the far pad
+
+The clock lane is the data's final mux tied high and low, driving the data driver with every slice on main. Each of its rising pad edges starts in the two series NMOS of the mux's first stage and passes the two series NMOS of the slices' tri-state stage, and each falling edge passes the two PMOS stacks instead, whatever the ties, because the driver does not invert. The pad's high time therefore follows the strength of the PMOS against the NMOS. The clock path bench (`signoff sim signoff/blocks.toml clock_path`, schematic) gives the far pad's high time less half a period in this table, from `signoff run signoff/blocks.toml --only spec` on commit b48b9c9, whose transmit netlists are those of the release.
+
+| tt | ss | ff | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C |
+|---|---|---|---|---|
+| +1.4 ps | -36.5 ps | +6.8 ps | +49.1 ps | -18.5 ps |
+
+Neither tie-off of the mux changes which stacks set each edge. A repair on the transmit side needs an odd number of extra inversions ahead of half of the clock lane's slices, so that each pad edge takes one PMOS and one NMOS stack, or the balancing of the final mux and the half-slice together that section 4.1 of mamori-link crossed corners describes. The receive clock path has to carry the error meanwhile (RX clock path design failures, section 15).
