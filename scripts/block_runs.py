@@ -98,14 +98,9 @@ def count_pairs(time_axis, source, source_level, target, target_level, what,
     if np.any(delays <= 0) or np.any(delays > period):
         index = int(np.argmax((delays <= 0) | (delays > period)))
         raise ClockPathFailure(f"{what}: edge {index + skip} takes {1e12 * delays[index]:.1f} ps, "
-                               f"outside one period; the delay is above a period or an edge "
+                               "outside one period; the delay is above a period or an edge "
                                "is missing or extra")
     return inputs, rising, delays
-
-
-def both_ways(time_axis, value, level):
-    return np.sort(np.concatenate((spicerun.crossings(time_axis, value, level, True),
-                                   spicerun.crossings(time_axis, value, level, False))))
 
 
 # -----------------------------------------------------------------------------
