@@ -115,7 +115,7 @@ The deskew bench and the clock path bench give the figures in the next table. Th
 | clock_path | interval error | +6.0 ps | -1.6 ps | +10.1 ps |
 | clock_path | high-time error at the far pad, the spine and sclk | +1.4 / +2.2 / +0.4 ps | -36.5 / -2.9 / +2.5 ps | +6.8 / +5.7 / +0.6 ps |
 
-The deskew bench took 217, 243 and 242 CPU seconds at tt, ss and ff (`/usr/bin/time -f %U`), and the clock path bench 63 to 96 CPU seconds a run in single runs of `signoff sim signoff/blocks.toml clock_path` beside other runs.
+The deskew bench took 217, 243 and 242 CPU seconds at tt, ss and ff (`/usr/bin/time -f %U`), and the clock path bench 63 to 115 CPU seconds a run beside other runs. The whole `signoff run` of the configuration's four rows (five clock path runs and three deskew runs) took 1274 CPU seconds on one core and failed only clock_path_interval_ss_cold.
 
 ## 5. Channel and clock group
 

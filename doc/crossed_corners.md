@@ -138,7 +138,7 @@ The even and odd slicers share one deskew code, so the interval from sclk's rise
 | clock path, sclk rise to sclkb rise less half a period, code 64 | -36.3 ps | -11.2 ps | at most 20 ps |
 | clock path, far pad high time less half a period | +49.1 ps | -18.5 ps | |
 
-From the clock pad the interval holds its budget at both crossings, while each clock's own high time misses it by 5 ps at ss_cold. The release figures of 28.6 and 23.0 ps were those high times, which the row deskew_chain_duty still judges. The whole path misses at ss_cold, because the transmit clock lane delivers a far pad 49 ps long and the receiver turns it into a spine 40 ps short. Its cause and the repairs tried are recorded in RX clock path design failures, section 15, and FIR driver design failures, section 8.
+From the clock pad the interval holds its budget at both crossings, while each clock's own high time misses it by 5 ps at ss_cold. The release figures of 28.6 and 23.0 ps were those high times, which the row deskew_chain_duty still judges. The whole path misses at ss_cold, because the transmit clock lane delivers a far pad 49 ps long and the receiver turns it into a spine 40 ps short. The row clock_path_interval_ss_cold of `signoff/blocks.toml` fails on it (36.34 ps against 20 ps), while clock_path_interval_ff_hot passes with 11.17 ps. Its cause and the repairs tried are recorded in RX clock path design failures, section 15, and FIR driver design failures, section 8.
 
 ### 4.4 Vref selector settling (fixed)
 
