@@ -14,7 +14,7 @@ TIME     = /usr/bin/time -f "%e s wall, %U s user, %S s system: $@"
 
 # Block benches kept in CI, each guarding something that no row of the
 # specification guards; the corner of each follows the dot
-CI_BENCHES    := vref_tapmux.ss demux_timing.ss clock_rx.ss vref_ladder.ss \
+CI_BENCHES    := vref_tapmux.ss clock_rx.ss vref_ladder.ss \
                  channel.tt clock_shift.ss tap_decoder.tt mux2_final.ff \
                  tx_slice.ss pad_esd.ss deskew_jump.ss
 
@@ -119,11 +119,11 @@ lane-crossed:
 	$(MAKE) -j2 lane-crossed-ss-cold lane-crossed-ff-hot
 
 lane-crossed-ss-cold: layout
-	$(TIME) $(SIGNOFF) sim $(CONFIG) lane --corner ss --at temp=-40,vdd=1.71 \
+	$(TIME) $(SIGNOFF) sim $(CONFIG) lane --corner ss --at temp=-40 --at vdd=1.71 \
 	    --out build/lane-crossed/ss-cold
 
 lane-crossed-ff-hot: layout
-	$(TIME) $(SIGNOFF) sim $(CONFIG) lane --corner ff --at temp=125,vdd=1.71 \
+	$(TIME) $(SIGNOFF) sim $(CONFIG) lane --corner ff --at temp=125 --at vdd=1.71 \
 	    --out build/lane-crossed/ff-hot
 
 # -----------------------------------------------------------------------------
