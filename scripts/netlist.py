@@ -137,9 +137,10 @@ def clock_loads(supply, ground):
 vinp_b    inp_src 0 {{mid}}
 rinp_b    inp_src inp_b 80
 vref_b    vref_b  0 {{mid}}
-xpair     inp_b vref_b vref_b sclk sclkb even_raw odd {supply} {ground} slicer_pair
-xretime   even_raw sclkb sclk even {supply} {ground} latch
-xdivider  sclk {ground} c500 c500b {supply} {ground} div2
+xpair     inp_b vref_b vref_b sclk sclkb even odd {supply} {ground} slicer_pair
+xpattern  sclk {ground} pattern patternb {supply} {ground} div2
+xrclk_p   rclk_b sclkb {supply} {supply} sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xrclk_n   rclk_b sclkb {ground} {ground} sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 """
 
 
