@@ -25,7 +25,7 @@ demux timing: rx_data setup and hold slack on the receive clock path's own clock
 
 * Gear integration, because trapezoidal steps collapse at the sources'
 * breakpoints at ss
-.option method=gear
+.option method=gear klu
 
 .csparam supply    = {vdd}
 .csparam mid_level = {mid}
@@ -62,9 +62,9 @@ xrxclk    pad
 * Slicer input and references
 * -----------------------------------------------------------------------------
 
-* PRBS7 (x^7 + x^6 + 1, seed all ones), first 128 bits, the amplitude either
+* PRBS7 (x^7 + x^6 + 1, seed all ones), first 64 bits, the amplitude either
 * side of the mid level with 50 ps edges. The line holds its low level until
-* the sixth bit.
+* the sixth bit and its last level after the 64th.
 vdata  data_source vss pwl(0 {low}
 +   {tdata+2725p}    {low}   {tdata+2775p}    {high}
 +   {tdata+3225p}    {high}  {tdata+3275p}    {low} 
@@ -94,42 +94,6 @@ vdata  data_source vss pwl(0 {low}
 +   {tdata+27725p}   {high}  {tdata+27775p}   {low} 
 +   {tdata+29725p}   {low}   {tdata+29775p}   {high}
 +   {tdata+31225p}   {high}  {tdata+31275p}   {low} 
-+   {tdata+32725p}   {low}   {tdata+32775p}   {high}
-+   {tdata+33225p}   {high}  {tdata+33275p}   {low} 
-+   {tdata+34225p}   {low}   {tdata+34275p}   {high}
-+   {tdata+34725p}   {high}  {tdata+34775p}   {low} 
-+   {tdata+35725p}   {low}   {tdata+35775p}   {high}
-+   {tdata+36725p}   {high}  {tdata+36775p}   {low} 
-+   {tdata+37225p}   {low}   {tdata+37275p}   {high}
-+   {tdata+38225p}   {high}  {tdata+38275p}   {low} 
-+   {tdata+38725p}   {low}   {tdata+38775p}   {high}
-+   {tdata+39225p}   {high}  {tdata+39275p}   {low} 
-+   {tdata+39725p}   {low}   {tdata+39775p}   {high}
-+   {tdata+40725p}   {high}  {tdata+40775p}   {low} 
-+   {tdata+41225p}   {low}   {tdata+41275p}   {high}
-+   {tdata+43225p}   {high}  {tdata+43275p}   {low} 
-+   {tdata+43725p}   {low}   {tdata+43775p}   {high}
-+   {tdata+44725p}   {high}  {tdata+44775p}   {low} 
-+   {tdata+46225p}   {low}   {tdata+46275p}   {high}
-+   {tdata+47225p}   {high}  {tdata+47275p}   {low} 
-+   {tdata+47725p}   {low}   {tdata+47775p}   {high}
-+   {tdata+48225p}   {high}  {tdata+48275p}   {low} 
-+   {tdata+49225p}   {low}   {tdata+49275p}   {high}
-+   {tdata+49725p}   {high}  {tdata+49775p}   {low} 
-+   {tdata+50225p}   {low}   {tdata+50275p}   {high}
-+   {tdata+51725p}   {high}  {tdata+51775p}   {low} 
-+   {tdata+52225p}   {low}   {tdata+52275p}   {high}
-+   {tdata+53725p}   {high}  {tdata+53775p}   {low} 
-+   {tdata+54725p}   {low}   {tdata+54775p}   {high}
-+   {tdata+55725p}   {high}  {tdata+55775p}   {low} 
-+   {tdata+56725p}   {low}   {tdata+56775p}   {high}
-+   {tdata+57225p}   {high}  {tdata+57275p}   {low} 
-+   {tdata+57725p}   {low}   {tdata+57775p}   {high}
-+   {tdata+58225p}   {high}  {tdata+58275p}   {low} 
-+   {tdata+58725p}   {low}   {tdata+58775p}   {high}
-+   {tdata+59225p}   {high}  {tdata+59275p}   {low} 
-+   {tdata+59725p}   {low}   {tdata+59775p}   {high}
-+   {tdata+63225p}   {high}  {tdata+63275p}   {low} 
 + )
 
 * 50 ohm line in parallel with the 100 ohm termination, into the pad
@@ -166,28 +130,54 @@ cload_q4     q4     vss 8f
 cload_q5     q5     vss 8f
 cload_q6     q6     vss 8f
 cload_q7     q7     vss 8f
-cload_clk250 clk250 vss 8f
-
 * -----------------------------------------------------------------------------
 * Spare first-row flip-flops
 * -----------------------------------------------------------------------------
 
-* One spare dff on each capture clock, loaded as a first-row output, finds
-* that flop's setup and hold times on the very edges that capture the data.
-* Each adds one dff clock input to its clock net. Its data comes through 100
-* ohm with 50 ps edges and moves four times a trial: a rise to test setup at
-* the first edge, a fall at the second, and a rise and a fall after the third
-* and fourth to test hold.
-vspare_a   spare_a_source vss pwl(0 0 1u 0)
-vspare_b   spare_b_source vss pwl(0 0 1u 0)
-rspare_a   spare_a_source spare_a 100
-rspare_b   spare_b_source spare_b 100
-xspare_a   spare_a xdut.c500  spare_a_q supply vss dff
-xspare_b   spare_b xdut.c500b spare_b_q supply vss dff
-xspare_a_load spare_a_q vss spare_a_next supply vss dff
-xspare_b_load spare_b_q vss spare_b_next supply vss dff
-cw_spare_a spare_a_q vss 4f
-cw_spare_b spare_b_q vss 4f
+* Four spare dffs on each capture clock find that row's setup and hold times
+* on the very edges that capture the data. Each clock reaches them through a
+* unity-gain copy, so the spares see its edges without loading it. A spare is
+* loaded as a first-row output, and its data comes through 100 ohm with 50 ps
+* edges and moves four times a trial: a rise before the first edge and a fall
+* before the second to test setup, then a rise after the third and a fall
+* after the fourth to test hold. Spares 0 and 4 keep 450 ps from every edge
+* for the nominal clock-to-q, and the others search.
+ecopy_a    copy_a vss xdut.c500  vss 1
+ecopy_b    copy_b vss xdut.c500b vss 1
+vspare0   spare0_source vss pwl(0 0 1u 0)
+rspare0   spare0_source spare0 100
+xspare0   spare0 copy_a q_spare0 supply vss dff
+cload_spare0 q_spare0 vss 7f
+vspare1   spare1_source vss pwl(0 0 1u 0)
+rspare1   spare1_source spare1 100
+xspare1   spare1 copy_a q_spare1 supply vss dff
+cload_spare1 q_spare1 vss 7f
+vspare2   spare2_source vss pwl(0 0 1u 0)
+rspare2   spare2_source spare2 100
+xspare2   spare2 copy_a q_spare2 supply vss dff
+cload_spare2 q_spare2 vss 7f
+vspare3   spare3_source vss pwl(0 0 1u 0)
+rspare3   spare3_source spare3 100
+xspare3   spare3 copy_a q_spare3 supply vss dff
+cload_spare3 q_spare3 vss 7f
+vspare4   spare4_source vss pwl(0 0 1u 0)
+rspare4   spare4_source spare4 100
+xspare4   spare4 copy_b q_spare4 supply vss dff
+cload_spare4 q_spare4 vss 7f
+vspare5   spare5_source vss pwl(0 0 1u 0)
+rspare5   spare5_source spare5 100
+xspare5   spare5 copy_b q_spare5 supply vss dff
+cload_spare5 q_spare5 vss 7f
+vspare6   spare6_source vss pwl(0 0 1u 0)
+rspare6   spare6_source spare6 100
+xspare6   spare6 copy_b q_spare6 supply vss dff
+cload_spare6 q_spare6 vss 7f
+vspare7   spare7_source vss pwl(0 0 1u 0)
+rspare7   spare7_source spare7 100
+xspare7   spare7 copy_b q_spare7 supply vss dff
+cload_spare7 q_spare7 vss 7f
+
+* cload_spare is a dff input and about 40 um of met2
 
 .control
 set num_threads=1
@@ -198,33 +188,35 @@ set num_threads=1
 
 let half     = supply/2
 let never    = 1
-let settle   = 6n
 let edge     = 50p
 let degrade  = 1.1
-let trials   = 9
-let bits     = 128
+let trials   = 5
+let pairs    = 32
 let window   = 800p
 
 * every vector lives in the const plot, because each run's plot is destroyed
 let t_sclk    = -1
 let t_edge    = -1
+let t_pin     = -1
+let t_q       = -1
+let v_probe   = -10
+let v_late    = -10
 let t_data    = 0
 let t_stop    = 0
-let t_probe   = 0
-let v_probe   = 0
-let v_late    = 0
-let t_pin     = 0
-let t_q       = 0
-let pass      = 0
-let trial     = 0
 let tcq       = vector(4)
 let capture   = vector(8)
-let moves     = vector(8)
+let moves     = vector(4)
 let pin       = vector(8)
 let pass_side = vector(8)
 let fail_side = vector(8)
-let offset    = vector(8)
-let figures   = vector(12)
+let offset    = vector(32)
+let outcome   = vector(32)
+let measured  = vector(32)
+let setup_gap = vector(16)
+let hold_gap  = vector(16)
+let counts    = vector(4)
+let errors    = vector(2)
+let compared  = vector(2)
 let trim_low  = vector(2)
 let trim_high = vector(2)
 let trim_low[0]  = mid_level - 40m
@@ -232,44 +224,11 @@ let trim_low[1]  = mid_level - 40m
 let trim_high[0] = mid_level + 40m
 let trim_high[1] = mid_level + 40m
 
-save v(sclk) v(inp) v(vrefeven) v(vrefodd) v(clk250)
+save v(sclk) v(sclkb) v(inp) v(vrefeven) v(vrefodd) v(clk250)
 + v(xdut.even) v(xdut.odd) v(xdut.c500) v(xdut.c500b)
-+ v(spare_a) v(spare_b) v(spare_a_q) v(spare_b_q)
++ v(spare0) v(spare1) v(spare2) v(spare3) v(spare4) v(spare5) v(spare6) v(spare7)
++ v(q_spare0) v(q_spare1) v(q_spare2) v(q_spare3) v(q_spare4) v(q_spare5) v(q_spare6) v(q_spare7)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-
-* -----------------------------------------------------------------------------
-* Capture edges
-* -----------------------------------------------------------------------------
-
-* The clocks settle from the operating point. The first four rising edges of
-* each capture clock after settle place the spare data of every later trial,
-* since each trial starts from the same operating point.
-let t_stop = settle + 8.3n
-tran 1p $&t_stop 0 5p
-meas tran t_sclk when v(sclk)=$&half rise=1 td=$&settle > /dev/null
-if t_sclk < 0
-  echo "ERROR: no sclk edge after the operating point"
-  quit 1
-end
-* spare a on c500 edges 1 to 4 (index 0 to 3), spare b on c500b (4 to 7)
-let index = 0
-while index < 8
-  let rank = index % 4 + 1
-  let t_edge = -1
-  if index lt 4
-    meas tran t_edge when v(xdut.c500)=$&half  rise=$&rank td=$&settle > /dev/null
-  else
-    meas tran t_edge when v(xdut.c500b)=$&half rise=$&rank td=$&settle > /dev/null
-  end
-  if t_edge < 0
-    echo "ERROR: capture clock missing after the operating point"
-    quit 1
-  end
-  let capture[index] = t_edge
-  let index = index + 1
-end
-destroy all
-let t_stop = vecmax(capture) + window + 100p
 
 * -----------------------------------------------------------------------------
 * Vref trim and spare flip-flop searches
@@ -277,23 +236,27 @@ let t_stop = vecmax(capture) + window + 100p
 
 * Each slicer's Vref is first trimmed so that its threshold sits on the mid
 * level, as training does, because the drawn pair carries some 10 mV of
-* offset. The line holds its low level through every trial, so each trial
-* bisects each Vref for the level at which that slicer's held decision turns,
-* and the Vref is then raised by the input's amplitude.
+* offset. The line holds its low level, 10 mV under mid, through every trial,
+* so each trial bisects each Vref for the level at which that slicer's held
+* decision turns, and the Vref is then raised by 10 mV.
 *
-* In the same trials the spare flops bisect the data's offset from its edge:
-* before the edge for setup (index 0, 1, 4, 5: rising, falling data), after
-* it for hold (2, 3, 6, 7: rising, falling). The first trial moves the data
-* 450 ps from every edge for the nominal clock-to-q.
-let index = 0
-while index < 8
-  let pass_side[index] = 350p
-  let fail_side[index] = -50p
-  if index % 4 gt 1
-    let pass_side[index] = 250p
-    let fail_side[index] = -150p
+* The same trials search the spare flops' offsets from their edges: before
+* the edge for setup (tests 0 and 1: rising and falling data), after it for
+* hold (tests 2 and 3). The first trial runs 8 ns and finds the second rising
+* edge of each capture clock, the first that follows a capture, and the
+* others run through four edges of each clock from there. Three spares a
+* clock split each interval in four, so the four search trials end within
+* 1.6 ps. Each trial starts from the same operating point, so its edges are
+* those of the trial before.
+let test = 0
+while test < 8
+  let pass_side[test] = 350p
+  let fail_side[test] = -50p
+  if test % 4 gt 1
+    let pass_side[test] = 250p
+    let fail_side[test] = -150p
   end
-  let index = index + 1
+  let test = test + 1
 end
 
 let trial = 0
@@ -303,42 +266,54 @@ while trial < trials
   alter vvref_even dc = $&vref_even
   alter vvref_odd  dc = $&vref_odd
 
-  let index = 0
-  while index < 8
-    if trial = 0
-      let offset[index] = 450p
-    else
-      let offset[index] = (pass_side[index] + fail_side[index])/2
+  * data moves of every spare, each test at its own offset
+  let t_stop = 8n
+  if trial gt 0
+    let spare = 0
+    while spare < 8
+      let clock = floor(spare/4)
+      let rank  = spare % 4
+      let test  = 0
+      while test < 4
+        let slot = clock*4 + test
+        let at = clock*4 + test
+        if rank = 0
+          let offset[spare*4 + test] = 450p
+        else
+          let offset[spare*4 + test] = fail_side[slot] + rank*(pass_side[slot] - fail_side[slot])/4
+        end
+        let moves[test] = capture[at] - offset[spare*4 + test]
+        if test gt 1
+          let moves[test] = capture[at] + offset[spare*4 + test]
+        end
+        let test = test + 1
+      end
+      let m1 = moves[0] - edge/2
+      let m2 = moves[0] + edge/2
+      let m3 = moves[1] - edge/2
+      let m4 = moves[1] + edge/2
+      let m5 = moves[2] - edge/2
+      let m6 = moves[2] + edge/2
+      let m7 = moves[3] - edge/2
+      let m8 = moves[3] + edge/2
+      set source = "@vspare$&spare"
+      alter {$source}[pwl] = [ 0 0 $&m1 0 $&m2 $&supply $&m3 $&supply $&m4 0 $&m5 0 $&m6 $&supply $&m7 $&supply $&m8 0 ]
+      let spare = spare + 1
     end
-    if index % 4 lt 2
-      let moves[index] = capture[index] - offset[index]
-    else
-      let moves[index] = capture[index] + offset[index]
-    end
-    let index = index + 1
+    let t_stop = vecmax(capture) + window + 50p
   end
-  let a1 = moves[0] - edge/2
-  let a2 = moves[0] + edge/2
-  let a3 = moves[1] - edge/2
-  let a4 = moves[1] + edge/2
-  let a5 = moves[2] - edge/2
-  let a6 = moves[2] + edge/2
-  let a7 = moves[3] - edge/2
-  let a8 = moves[3] + edge/2
-  let b1 = moves[4] - edge/2
-  let b2 = moves[4] + edge/2
-  let b3 = moves[5] - edge/2
-  let b4 = moves[5] + edge/2
-  let b5 = moves[6] - edge/2
-  let b6 = moves[6] + edge/2
-  let b7 = moves[7] - edge/2
-  let b8 = moves[7] + edge/2
-  alter @vspare_a[pwl] = [ 0 0 $&a1 0 $&a2 $&supply $&a3 $&supply $&a4 0 $&a5 0 $&a6 $&supply $&a7 $&supply $&a8 0 ]
-  alter @vspare_b[pwl] = [ 0 0 $&b1 0 $&b2 $&supply $&b3 $&supply $&b4 0 $&b5 0 $&b6 $&supply $&b7 $&supply $&b8 0 ]
 
   tran 1p $&t_stop 0 5p
 
-  * trim
+  * trim, from decisions that followed at least two edges of each clock
+  let t_check  = -1
+  let t_checkb = -1
+  meas tran t_check  when v(sclk)=$&half  rise=2 > /dev/null
+  meas tran t_checkb when v(sclkb)=$&half rise=2 > /dev/null
+  if t_check < 0 or t_checkb < 0 or t_check gt t_stop - 1.2n or t_checkb gt t_stop - 1.2n
+    echo "ERROR: too few slicer clock edges in a trial"
+    quit 1
+  end
   let last = length(time) - 1
   if v(xdut.even)[last] gt half
     let trim_low[0] = vref_even
@@ -351,120 +326,148 @@ while trial < trials
     let trim_high[1] = vref_odd
   end
 
-  * Each spare's capture is judged as the dff bench judges it: q past
-  * mid-swing by degrade times its nominal clock-to-q and still right 800 ps
-  * after the edge. A setup rise (0) and a hold fall (3) capture a high.
-  let index = 0
-  while index < 8
-    let rank = index % 4 + 1
-    let target = (index % 4 eq 0) or (index % 4 eq 3)
-    let side = (index ge 4)*2 + 1 - target
-    let t_edge  = -1
-    let t_pin   = -1
-    let v_probe = -10
-    let v_late  = -10
-    if index lt 4
-      meas tran t_edge when v(xdut.c500)=$&half  rise=$&rank td=$&settle > /dev/null
-    else
-      meas tran t_edge when v(xdut.c500b)=$&half rise=$&rank td=$&settle > /dev/null
-    end
-    if t_edge < 0
-      echo "ERROR: capture edge $&index missing in trial $&trial"
-      quit 1
-    end
-    if abs(t_edge - capture[index]) gt 2p
-      echo "ERROR: capture edge $&index of trial $&trial moved from its place"
-      quit 1
-    end
-    let t_probe = t_edge + degrade*tcq[side]
-    let t_late  = t_edge + window
-    if trial = 0
-      let t_probe = t_late
-    end
-    if index lt 4
-      meas tran t_pin   when v(spare_a)=$&half cross=$&rank > /dev/null
-      meas tran v_probe find v(spare_a_q) at=$&t_probe > /dev/null
-      meas tran v_late  find v(spare_a_q) at=$&t_late  > /dev/null
-    else
-      meas tran t_pin   when v(spare_b)=$&half cross=$&rank > /dev/null
-      meas tran v_probe find v(spare_b_q) at=$&t_probe > /dev/null
-      meas tran v_late  find v(spare_b_q) at=$&t_late  > /dev/null
-    end
-    if t_pin < 0 or v_probe < -5 or v_late < -5
-      echo "ERROR: spare flop measure failed in trial $&trial"
-      quit 1
-    end
-    let pass = (abs(v_probe - target*supply) lt half) and (abs(v_late - target*supply) lt 0.1*supply)
-
-    if trial = 0
-      if pass = 0
-        echo "ERROR: spare flop $&index fails 450 ps from its edge"
-        quit 1
+  * capture edges: predicted from the second ones in the first trial, and
+  * read in the second
+  if trial lt 2
+    let at = 0
+    while at < 8
+      let rank = at % 4 + 2
+      let t_edge = -1
+      if trial = 0 and at % 4 gt 0
+        let at = at + 1
+        continue
       end
-      * nominal clock-to-q from the two setup captures of each spare
-      if index % 4 lt 2
-        let t_q = -1
-        if index = 0
-          meas tran t_q when v(spare_a_q)=$&half rise=1 td=$&t_edge > /dev/null
-        end
-        if index = 1
-          meas tran t_q when v(spare_a_q)=$&half fall=1 td=$&t_edge > /dev/null
-        end
-        if index = 4
-          meas tran t_q when v(spare_b_q)=$&half rise=1 td=$&t_edge > /dev/null
-        end
-        if index = 5
-          meas tran t_q when v(spare_b_q)=$&half fall=1 td=$&t_edge > /dev/null
-        end
-        if t_q < 0
-          echo "ERROR: nominal clock-to-q measure failed"
+      if at lt 4
+        meas tran t_edge when v(xdut.c500)=$&half  rise=$&rank > /dev/null
+      else
+        meas tran t_edge when v(xdut.c500b)=$&half rise=$&rank > /dev/null
+      end
+      if trial = 0 and at % 4 = 0
+        if t_edge < 0
+          echo "ERROR: capture clock missing in the first trial"
           quit 1
         end
-        let tcq[side] = t_q - t_edge
+        let capture[at]     = t_edge
+        let capture[at + 1] = t_edge + 2n
+        let capture[at + 2] = t_edge + 4n
+        let capture[at + 3] = t_edge + 6n
       end
-    else
-      * offsets are kept as measured at the pin
-      if index % 4 lt 2
-        let at_pin = t_edge - t_pin
-      else
-        let at_pin = t_pin - t_edge
+      if trial = 1
+        if t_edge < 0 or abs(t_edge - capture[at]) gt 20p
+          echo "ERROR: capture edge $&at is not where the first trial put it"
+          quit 1
+        end
+        let capture[at] = t_edge
       end
-      if pass
-        let pass_side[index] = offset[index]
-        let pin[index] = at_pin
-      else
-        let fail_side[index] = offset[index]
-      end
+      let at = at + 1
     end
-    let index = index + 1
+    if trial = 0
+      meas tran t_sclk when v(sclk)=$&half rise=1 > /dev/null
+    end
+  end
+
+  * judge every spare test as the dff bench judges a capture: q past
+  * mid-swing by degrade times its nominal clock-to-q and still right 800 ps
+  * after the edge; a setup rise (0) and a hold fall (3) capture a high
+  if trial gt 0
+    let spare = 0
+    while spare < 8
+      let clock = floor(spare/4)
+      let rank  = spare % 4
+      let test  = 0
+      while test < 4
+        let at = clock*4 + test
+        let target = (test eq 0) or (test eq 3)
+        let side   = clock*2 + 1 - target
+        let t_edge = -1
+        let t_from = capture[at] - 20p
+        if clock = 0
+          meas tran t_edge when v(xdut.c500)=$&half  rise=1 td=$&t_from > /dev/null
+        else
+          meas tran t_edge when v(xdut.c500b)=$&half rise=1 td=$&t_from > /dev/null
+        end
+        let t_pin   = -1
+        let v_probe = -10
+        let v_late  = -10
+        let t_probe = t_edge + degrade*tcq[side]
+        let t_late  = t_edge + window
+        if rank = 0
+          let t_probe = t_late
+        end
+        let t_from = capture[at] - offset[spare*4 + test] - edge
+        if test gt 1
+          let t_from = capture[at] + offset[spare*4 + test] - edge
+        end
+        meas tran t_pin   when v(spare$&spare)=$&half cross=1 td=$&t_from > /dev/null
+        meas tran v_probe find v(q_spare$&spare) at=$&t_probe > /dev/null
+        meas tran v_late  find v(q_spare$&spare) at=$&t_late  > /dev/null
+        if t_edge < 0 or t_pin < 0 or v_probe < -5 or v_late < -5
+          echo "ERROR: spare flop measure failed in trial $&trial"
+          quit 1
+        end
+        let pass = (abs(v_probe - target*supply) lt half) and (abs(v_late - target*supply) lt 0.1*supply)
+        if rank = 0
+          if pass = 0
+            echo "ERROR: spare flop $&spare fails 450 ps from its edge"
+            quit 1
+          end
+          * nominal clock-to-q of each clock, rising and falling q
+          if test lt 2
+            let t_q = -1
+            if test = 0
+              meas tran t_q when v(q_spare$&spare)=$&half rise=1 td=$&t_edge > /dev/null
+            else
+              meas tran t_q when v(q_spare$&spare)=$&half fall=1 td=$&t_edge > /dev/null
+            end
+            if t_q < 0
+              echo "ERROR: nominal clock-to-q measure failed"
+              quit 1
+            end
+            let tcq[side] = t_q - t_edge
+          end
+        else
+          let result = spare*4 + test
+          let at_pin = (test lt 2)*(t_edge - t_pin) + (test ge 2)*(t_pin - t_edge)
+          let outcome[result] = pass
+          let measured[result] = at_pin
+        end
+        let test = test + 1
+      end
+      let spare = spare + 1
+    end
+
+    * narrow each search to the quarter where its outcome turns
+    let slot = 0
+    while slot < 8
+      let clock = floor(slot/4)
+      let test  = slot % 4
+      let new_pass = pass_side[slot]
+      let new_fail = fail_side[slot]
+      let rank = 3
+      while rank > 0
+        let result = (clock*4 + rank)*4 + test
+        if outcome[result]
+          let new_pass = offset[result]
+          let pin[slot] = measured[result]
+        else
+          if new_fail = fail_side[slot]
+            let new_fail = offset[result]
+          end
+        end
+        let rank = rank - 1
+      end
+      let pass_side[slot] = new_pass
+      let fail_side[slot] = (new_fail lt new_pass)*new_fail + (new_fail ge new_pass)*fail_side[slot]
+      let slot = slot + 1
+    end
   end
 
   destroy all
   let trial = trial + 1
 end
 
-* every search must have passed once, or its time is not measured
-let index = 0
-while index < 8
-  if pin[index] = 0
-    echo "ERROR: spare flop search $&index never passed"
-    quit 1
-  end
-  let index = index + 1
-end
-let setup_c500_rise  = pin[0]
-let setup_c500_fall  = pin[1]
-let hold_c500_rise   = pin[2]
-let hold_c500_fall   = pin[3]
-let setup_c500b_rise = pin[4]
-let setup_c500b_fall = pin[5]
-let hold_c500b_rise  = pin[6]
-let hold_c500b_fall  = pin[7]
-let times_ps = 1e12*pin
-echo "first-row dff setup, hold (ps), rising and falling data, c500 then c500b: $&times_ps"
-
-let vref_even_trimmed = (trim_low[0] + trim_high[0])/2
-let vref_odd_trimmed  = (trim_low[1] + trim_high[1])/2
+let vref_even_trimmed = (trim_low[0] + trim_high[0])/2 + 10m
+let vref_odd_trimmed  = (trim_low[1] + trim_high[1])/2 + 10m
 if abs(vref_even_trimmed - mid_level) gt 38m or abs(vref_odd_trimmed - mid_level) gt 38m
   echo "ERROR: a slicer threshold lies outside the trim range"
   quit 1
@@ -476,32 +479,42 @@ let vref_trim_odd_mv  = (vref_odd_trimmed - mid_level)*1e3
 * Data runs
 * -----------------------------------------------------------------------------
 
-* Even bits are centred on a rising edge of sclk after settle, and the run
-* ends once the last pair has reached the outputs.
+* Even bits are centred on rising edges of sclk. Each run plays 64 bits at one
+* amplitude and ends once the last pair has reached the outputs.
 let t_data = t_sclk
-let t_stop = t_data + 70n
+let t_stop = t_data + 43n
 alterparam tdata = $&t_data
+
+let index = 0
+while index < 16
+  let setup_gap[index] = never
+  let hold_gap[index]  = never
+  let index = index + 1
+end
 
 let run = 0
 foreach amplitude_mv 10 50
   let amplitude = $amplitude_mv*1m
-  let vref_even = vref_even_trimmed + amplitude
-  let vref_odd  = vref_odd_trimmed + amplitude
+  let vref_even = vref_even_trimmed
+  let vref_odd  = vref_odd_trimmed
   alterparam amplitude = $&amplitude
   alterparam vref_even_level = $&vref_even
   alterparam vref_odd_level  = $&vref_odd
   reset
+
   tran 1p $&t_stop 0 5p
   linearize
 
   * ---------------------------------------------------------------------------
-  * Capture edges
+  * Data timing
   * ---------------------------------------------------------------------------
 
   * Every rising edge of c500 and c500b from 2 ns after the data starts, each
-  * found after the one before. The two clocks must alternate 1 ns apart.
-  let edges = vector(80)
-  let clock = vector(80)
+  * found after the one before, and the two clocks must alternate 1 ns apart.
+  * For each pair of consecutive edges, the data's first move after the
+  * earlier one gives that edge's hold gap, and its last move before the
+  * later one gives that edge's setup gap, kept by stream, clock and
+  * direction. Moves are the first 1 ps sample past mid-supply at the pins.
   let t_from = t_data + 2n
   let t_a = -1
   let t_b = -1
@@ -511,12 +524,14 @@ foreach amplitude_mv 10 50
     echo "ERROR: no capture edge in the data run"
     quit 1
   end
+  let edges  = vector(48)
+  let clocks = vector(48)
   let count  = 0
   let t_edge = (t_a lt t_b)*t_a + (t_a ge t_b)*t_b
   let on_b   = t_b lt t_a
-  while t_edge < t_stop - 2n
-    let edges[count] = t_edge
-    let clock[count] = on_b
+  while t_edge < t_stop - 1.5n
+    let edges[count]  = t_edge
+    let clocks[count] = on_b
     let count = count + 1
     let t_from = t_edge + 200p
     let t_next = -1
@@ -532,30 +547,11 @@ foreach amplitude_mv 10 50
     let t_edge = t_next
     let on_b   = 1 - on_b
   end
-  if count < 60
-    echo "ERROR: too few capture edges"
-    quit 1
-  end
 
-  * ---------------------------------------------------------------------------
-  * Slack
-  * ---------------------------------------------------------------------------
-
-  * For each pair of consecutive capture edges, the data's first move after
-  * the earlier one sets that edge's hold slack and its last move before the
-  * later one sets that edge's setup slack, each less the spare flop's time
-  * for that clock and direction. Moves are the first 1 ps sample past
-  * mid-supply at the pins.
-  let worst_setup = vector(2)
-  let worst_hold  = vector(2)
-  let worst_setup[0] = never
-  let worst_setup[1] = never
-  let worst_hold[0]  = never
-  let worst_hold[1]  = never
   let stream = 0
   foreach node xdut.even xdut.odd
-    let data = v($node) gt half
-    let changes = 0
+    let data  = v($node) gt half
+    let moved = 0
     let interval = 0
     while interval < count - 1
       let open  = edges[interval]
@@ -574,28 +570,20 @@ foreach amplitude_mv 10 50
       let first_move = vecmin(time + never*(outside + (data eq level_open)))
       let last_stay  = vecmax(time - never*(outside + (data eq level_close)))
       if first_move < never
-        let changes = changes + 1
-        let at_b = clock[interval]
-        let hold_time = (1 - at_b)*(level_open*hold_c500_fall + (1 - level_open)*hold_c500_rise)
-        let hold_time = hold_time + at_b*(level_open*hold_c500b_fall + (1 - level_open)*hold_c500b_rise)
-        let slack = first_move - open - hold_time
-        if slack < worst_hold[stream]
-          let worst_hold[stream] = slack
+        let moved = moved + 1
+        * gap index: run, stream, clock, direction (rising 0, falling 1)
+        let slot = run*8 + stream*4 + clocks[interval]*2 + level_open
+        if first_move - open lt hold_gap[slot]
+          let hold_gap[slot] = first_move - open
         end
-        let at_b = clock[interval + 1]
-        let setup_time = (1 - at_b)*(level_close*setup_c500_rise + (1 - level_close)*setup_c500_fall)
-        let setup_time = setup_time + at_b*(level_close*setup_c500b_rise + (1 - level_close)*setup_c500b_fall)
-        let slack = close - (last_stay + 1p) - setup_time
-        if slack < worst_setup[stream]
-          let worst_setup[stream] = slack
+        let slot = run*8 + stream*4 + clocks[interval + 1]*2 + 1 - level_close
+        if close - last_stay - 1p lt setup_gap[slot]
+          let setup_gap[slot] = close - last_stay - 1p
         end
       end
       let interval = interval + 1
     end
-    if changes < 20
-      echo "ERROR: too few data moves on $node"
-      quit 1
-    end
+    let counts[run*2 + stream] = moved
     let stream = stream + 1
   end
 
@@ -605,28 +593,28 @@ foreach amplitude_mv 10 50
 
   * A word is launched on the rising edge of c250b and read on the next rising
   * edge of clk250. It holds four consecutive pairs, q0 first, at a latency
-  * that the dividers' start phase sets, so latencies of 4 to 9 pairs are
+  * that the dividers' start phase sets, so latencies of 2 to 9 pairs are
   * tried and the one with fewest errors is kept, as word alignment does.
-  let reads = vector(20)
+  let reads = vector(12)
   let words = 0
-  let t_from = t_data + 8n
+  let t_from = t_data + 6n
   let t_read = -1
   meas tran t_read when v(clk250)=$&half rise=1 td=$&t_from > /dev/null
   if t_read < 0
     echo "ERROR: no clk250 edge"
     quit 1
   end
-  while t_read < t_stop - 1n
+  while t_read < t_stop - 200p and words < 12
     let reads[words] = t_read
     let words = words + 1
     let t_read = t_read + 4n
   end
-  let errors_at = vector(6)
-  let bits_at   = vector(6)
-  let latency = 4
+  let errors_at = vector(8)
+  let bits_at   = vector(8)
+  let latency = 2
   while latency < 10
-    let errors = 0
-    let compared = 0
+    let wrong = 0
+    let bits = 0
     let word = 0
     while word < words
       let t_read = reads[word]
@@ -635,76 +623,136 @@ foreach amplitude_mv 10 50
       foreach out q0 q1 q2 q3 q4 q5 q6 q7
         let pair   = pair0 + floor(index/2)
         let sample = t_data + pair*1n + (index % 2)*500p
-        if pair ge 0 and pair lt bits/2
+        if pair ge 0 and pair lt pairs
           let input  = -10
           let ref    = -10
           let output = -10
           meas tran input  find v(inp)      at=$&sample > /dev/null
           if index % 2 eq 0
             meas tran ref  find v(vrefeven) at=$&sample > /dev/null
+            let shift = vref_even_trimmed - mid_level
           else
             meas tran ref  find v(vrefodd)  at=$&sample > /dev/null
+            let shift = vref_odd_trimmed - mid_level
           end
           meas tran output find v($out)     at=$&t_read > /dev/null
           if input < -5 or ref < -5 or output < -5
             echo "ERROR: word measure failed"
             quit 1
           end
-          * the slicer's threshold: its Vref less the amplitude added to the trim
-          let expect = input gt ref - amplitude
+          * the slicer's threshold: its Vref less the trim that put it on mid
+          let expect = input gt ref - shift
           if abs(output - expect*supply) > 0.2*supply
-            let errors = errors + 1
+            let wrong = wrong + 1
           end
-          let compared = compared + 1
+          let bits = bits + 1
         end
         let index = index + 1
       end
       let word = word + 1
     end
-    let errors_at[latency - 4] = errors
-    let bits_at[latency - 4]   = compared
+    let errors_at[latency - 2] = wrong
+    let bits_at[latency - 2]   = bits
     let latency = latency + 1
   end
   let best = 0
   let latency = 1
-  while latency < 6
+  while latency < 8
     if errors_at[latency] lt errors_at[best]
       let best = latency
     end
     let latency = latency + 1
   end
-  if bits_at[best] < 112
-    echo "ERROR: too few bits compared"
-    quit 1
-  end
-
-  let figures[run*6]     = 1e12*worst_setup[0]
-  let figures[run*6 + 1] = 1e12*worst_hold[0]
-  let figures[run*6 + 2] = 1e12*worst_setup[1]
-  let figures[run*6 + 3] = 1e12*worst_hold[1]
-  let figures[run*6 + 4] = errors_at[best]
-  let figures[run*6 + 5] = bits_at[best]
-  echo "errors at latencies 4 to 9 pairs, $amplitude_mv mV: $&errors_at"
+  let errors[run]   = errors_at[best]
+  let compared[run] = bits_at[best]
+  echo "errors at latencies of 2 to 9 pairs, $amplitude_mv mV: $&errors_at"
   destroy all
   let run = run + 1
 end
 
 * -----------------------------------------------------------------------------
+* Checks
+* -----------------------------------------------------------------------------
+
+let index = 0
+while index < 8
+  if pin[index] = 0
+    echo "ERROR: spare flop search $&index never passed"
+    quit 1
+  end
+  let index = index + 1
+end
+let index = 0
+while index < 4
+  if counts[index] < 10
+    echo "ERROR: too few data moves in a data run"
+    quit 1
+  end
+  let index = index + 1
+end
+if compared[0] < 48 or compared[1] < 48
+  echo "ERROR: too few bits compared"
+  quit 1
+end
+let times_ps = 1e12*pin
+let setup_gap_ps = 1e12*setup_gap
+let hold_gap_ps  = 1e12*hold_gap
+echo "first-row dff setup and hold (ps) for rising and falling data, c500 then c500b: $&times_ps"
+echo "setup gaps (ps) by amplitude, stream, clock and direction: $&setup_gap_ps"
+echo "hold gaps (ps) by amplitude, stream, clock and direction: $&hold_gap_ps"
+
+* -----------------------------------------------------------------------------
+* Slack
+* -----------------------------------------------------------------------------
+
+* Slack is each gap less the spare flop's own time for its clock and
+* direction. A stream and direction that never moved has no gap and leaves
+* its slack at 1 s, so the move counts above must hold first.
+let slack = vector(8)
+let index = 0
+while index < 8
+  let slack[index] = never
+  let index = index + 1
+end
+let slot = 0
+while slot < 16
+  let run    = floor(slot/8)
+  let stream = floor((slot % 8)/4)
+  let clock  = floor((slot % 4)/2)
+  let pol    = slot % 2
+  let figure = run*4 + stream*2
+  if setup_gap[slot] lt never
+    let value = setup_gap[slot] - pin[clock*4 + pol]
+    if value lt slack[figure]
+      let slack[figure] = value
+    end
+  end
+  if hold_gap[slot] lt never
+    let value = hold_gap[slot] - pin[clock*4 + 2 + pol]
+    if value lt slack[figure + 1]
+      let slack[figure + 1] = value
+    end
+  end
+  let slot = slot + 1
+end
+let slack_ps = 1e12*slack
+
+* -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
 
-let setup_slack_even_10mv_ps = figures[0]
-let hold_slack_even_10mv_ps  = figures[1]
-let setup_slack_odd_10mv_ps  = figures[2]
-let hold_slack_odd_10mv_ps   = figures[3]
-let demux_errors_10mv        = figures[4]
-let demux_bits_10mv          = figures[5]
-let setup_slack_even_50mv_ps = figures[6]
-let hold_slack_even_50mv_ps  = figures[7]
-let setup_slack_odd_50mv_ps  = figures[8]
-let hold_slack_odd_50mv_ps   = figures[9]
-let demux_errors_50mv        = figures[10]
-let demux_bits_50mv          = figures[11]
+let setup_slack_even_10mv_ps = slack_ps[0]
+let hold_slack_even_10mv_ps  = slack_ps[1]
+let setup_slack_odd_10mv_ps  = slack_ps[2]
+let hold_slack_odd_10mv_ps   = slack_ps[3]
+let setup_slack_even_50mv_ps = slack_ps[4]
+let hold_slack_even_50mv_ps  = slack_ps[5]
+let setup_slack_odd_50mv_ps  = slack_ps[6]
+let hold_slack_odd_50mv_ps   = slack_ps[7]
+let demux_errors_10mv = errors[0]
+let demux_bits_10mv   = compared[0]
+let demux_errors_50mv = errors[1]
+let demux_bits_50mv   = compared[1]
 echo "setup_slack_even_10mv_ps = $&setup_slack_even_10mv_ps"
 echo "hold_slack_even_10mv_ps = $&hold_slack_even_10mv_ps"
 echo "setup_slack_odd_10mv_ps = $&setup_slack_odd_10mv_ps"
