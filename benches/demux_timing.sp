@@ -331,33 +331,30 @@ while trial < trials
   if trial lt 2
     let at = 0
     while at < 8
-      let rank = at % 4 + 2
-      let t_edge = -1
-      if trial = 0 and at % 4 gt 0
-        let at = at + 1
-        continue
-      end
-      if at lt 4
-        meas tran t_edge when v(xdut.c500)=$&half  rise=$&rank > /dev/null
-      else
-        meas tran t_edge when v(xdut.c500b)=$&half rise=$&rank > /dev/null
-      end
-      if trial = 0 and at % 4 = 0
+      if (trial gt 0) or (at % 4 eq 0)
+        let rank = at % 4 + 2
+        let t_edge = -1
+        if at lt 4
+          meas tran t_edge when v(xdut.c500)=$&half  rise=$&rank > /dev/null
+        else
+          meas tran t_edge when v(xdut.c500b)=$&half rise=$&rank > /dev/null
+        end
         if t_edge < 0
-          echo "ERROR: capture clock missing in the first trial"
+          echo "ERROR: capture clock missing in trial $&trial"
           quit 1
         end
-        let capture[at]     = t_edge
-        let capture[at + 1] = t_edge + 2n
-        let capture[at + 2] = t_edge + 4n
-        let capture[at + 3] = t_edge + 6n
-      end
-      if trial = 1
-        if t_edge < 0 or abs(t_edge - capture[at]) gt 20p
-          echo "ERROR: capture edge $&at is not where the first trial put it"
-          quit 1
+        if trial = 0
+          let capture[at]     = t_edge
+          let capture[at + 1] = t_edge + 2n
+          let capture[at + 2] = t_edge + 4n
+          let capture[at + 3] = t_edge + 6n
+        else
+          if abs(t_edge - capture[at]) gt 20p
+            echo "ERROR: capture edge $&at is not where the first trial put it"
+            quit 1
+          end
+          let capture[at] = t_edge
         end
-        let capture[at] = t_edge
       end
       let at = at + 1
     end
@@ -682,14 +679,6 @@ while index < 8
   end
   let index = index + 1
 end
-let index = 0
-while index < 4
-  if counts[index] < 10
-    echo "ERROR: too few data moves in a data run"
-    quit 1
-  end
-  let index = index + 1
-end
 if compared[0] < 48 or compared[1] < 48
   echo "ERROR: too few bits compared"
   quit 1
@@ -753,16 +742,31 @@ let demux_errors_10mv = errors[0]
 let demux_bits_10mv   = compared[0]
 let demux_errors_50mv = errors[1]
 let demux_bits_50mv   = compared[1]
-echo "setup_slack_even_10mv_ps = $&setup_slack_even_10mv_ps"
-echo "hold_slack_even_10mv_ps = $&hold_slack_even_10mv_ps"
-echo "setup_slack_odd_10mv_ps = $&setup_slack_odd_10mv_ps"
-echo "hold_slack_odd_10mv_ps = $&hold_slack_odd_10mv_ps"
+let moves_even = counts[0]
+let moves_odd  = counts[1]
+
+* A run whose streams barely moved has no slack to show, so its slack
+* figures are left out and their rows fail.
+if moves_even ge 10 and moves_odd ge 10
+  echo "setup_slack_even_10mv_ps = $&setup_slack_even_10mv_ps"
+  echo "hold_slack_even_10mv_ps = $&hold_slack_even_10mv_ps"
+  echo "setup_slack_odd_10mv_ps = $&setup_slack_odd_10mv_ps"
+  echo "hold_slack_odd_10mv_ps = $&hold_slack_odd_10mv_ps"
+else
+  echo "no slack at 10 mV: the even and odd streams moved $&moves_even and $&moves_odd times"
+end
 echo "demux_errors_10mv = $&demux_errors_10mv"
 echo "demux_bits_10mv = $&demux_bits_10mv"
-echo "setup_slack_even_50mv_ps = $&setup_slack_even_50mv_ps"
-echo "hold_slack_even_50mv_ps = $&hold_slack_even_50mv_ps"
-echo "setup_slack_odd_50mv_ps = $&setup_slack_odd_50mv_ps"
-echo "hold_slack_odd_50mv_ps = $&hold_slack_odd_50mv_ps"
+let moves_even = counts[2]
+let moves_odd  = counts[3]
+if moves_even ge 10 and moves_odd ge 10
+  echo "setup_slack_even_50mv_ps = $&setup_slack_even_50mv_ps"
+  echo "hold_slack_even_50mv_ps = $&hold_slack_even_50mv_ps"
+  echo "setup_slack_odd_50mv_ps = $&setup_slack_odd_50mv_ps"
+  echo "hold_slack_odd_50mv_ps = $&hold_slack_odd_50mv_ps"
+else
+  echo "no slack at 50 mV: the even and odd streams moved $&moves_even and $&moves_odd times"
+end
 echo "demux_errors_50mv = $&demux_errors_50mv"
 echo "demux_bits_50mv = $&demux_bits_50mv"
 echo "vref_trim_even_mv = $&vref_trim_even_mv"

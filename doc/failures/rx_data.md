@@ -77,3 +77,23 @@ Timed from the active-low set and the active-high clear, the latch's set and res
 ## 18. Second inverters not recovered against a wider latch NMOS
 
 With latch NMOS of 2.5 um and 3 um, the second inverters pulled outp and outn back down through their 1.2 um NMOS against the larger gate and its wiring, and left 84 and 270 mV on them at the next clock edge at ss and 125 C (decision latency bench, commit 731336f with those widths). The second inverters' NMOS are now 1.6 um, and with the 2.2 um latch NMOS at most 6.6 mV is left at any corner (commit 12a77fb).
+
+## 19. Capture margins that hid the odd stream's missing setup
+
+The demux bench reported the distance from each data move to the nearest capturing edge, with ideal antiphase clocks, and called it a margin. The first demux row captured both streams one divider clock-to-q after a rising edge of sclk, while the decision from the odd slicer's clock edge to its latch output took about 620 ps at ss, 1.71 V and -40 °C. At that crossing a copy of the bench with ±115 mV lost 2 of 128 bits, the odd data arriving 65 ps before the capturing edge against the flip-flop's 153.6 ps of setup, and the margin of 96 ps that the bench printed at ss did not show it. The first row is now clocked from a second drawn slicer pair on a copy of sclkb, so its edge follows the decision over process, supply, temperature and wiring, and the even retiming latch is gone (section 20). The bench now prints setup and hold slack: the data's gap to the capturing edge less the first-row flip-flop's own setup or hold time, found by spare flip-flops on the same edges in the same deck, with the clocks taken from rx_clock itself.
+
+## 20. Replica-timed capture clock
+
+The even decision is stable from about D after a rising edge of sclk until D after the next, and the odd one from D after the falling edge until D after the next, where D is the clock edge to latch output time. An edge at about sclk's fall plus D plus a fixed delay therefore lands inside both windows, after the odd decision has settled and before the next even one arrives, and the even decision no longer needs a latch to hold it. The replica pair decides ±50 mV about its own input each cycle, with its Vrefs switched by a divider on sclk, and its two latch outputs set on alternate cycles, so they form the 500 MHz two-phase clock of the first row directly, each phase rising on a latch set. The fixed delay is the two inverters that copy sclkb and the four of each capture clock buffer. At tt the capture edge comes 799 ps after sclkb rises on the first pair and about 530 ps after it at ff, 1.71 V and 125 °C on the second. The divider for the 250 MHz row runs on the replica's c500, as it did on the old divider's.
+
+## 21. Spare flip-flop searches during a paused transient
+
+The first slack bench searched the spare flip-flops' setup and hold by pausing the data run before each group of four capture edges and changing the spares' PWL sources in place. In ngspice 45 a PWL source changed while the transient is paused kept its old waveform, so no spare ever saw data and every search failed. Separate trials from the operating point cost about 6 CPU seconds a simulated ns once the receive clock path is in the deck, so the searches now run in the five trials that trim the Vrefs, with three searching spares a clock on a unity-gain copy of each capture clock, which split each interval in four.
+
+## 22. Coarse time step in the receive clock path
+
+With a 10 ps step limit the clock path's edges came 16 ps later than with 5 ps (Gear, tt), because the error adds up along the 32 deskew stages. The data runs and the spare searches keep the 5 ps limit. The trims read only held decisions.
+
+## 23. Trim trials too short at ss, -40 °C
+
+From the operating point the first rising edge of sclk comes 4.13 ns into the run at ss, 1.71 V and -40 °C, against 2.62 ns at tt, so a 5 ns trim trial read a decision that had not been taken. The first trial now runs 8 ns, the others through four capture edges, and each checks that both slicer clocks have risen twice at least 1.2 ns before the decision is read.
