@@ -192,6 +192,7 @@ let edge     = 50p
 let degrade  = 1.1
 let trials   = 5
 let pairs    = 32
+let first_pair = 3
 let window   = 800p
 
 * every vector lives in the const plot, because each run's plot is destroyed
@@ -592,6 +593,8 @@ foreach amplitude_mv 10 50
   * edge of clk250. It holds four consecutive pairs, q0 first, at a latency
   * that the dividers' start phase sets, so latencies of 2 to 9 pairs are
   * tried and the one with fewest errors is kept, as word alignment does.
+  * Pairs 0 to 2 are left out: they hold the line's idle level and are
+  * captured while the capture clocks start up.
   let reads = vector(12)
   let words = 0
   let t_from = t_data + 6n
@@ -620,7 +623,7 @@ foreach amplitude_mv 10 50
       foreach out q0 q1 q2 q3 q4 q5 q6 q7
         let pair   = pair0 + floor(index/2)
         let sample = t_data + pair*1n + (index % 2)*500p
-        if pair ge 0 and pair lt pairs
+        if pair ge first_pair and pair lt pairs
           let input  = -10
           let ref    = -10
           let output = -10
