@@ -84,7 +84,7 @@ The demux bench reported the distance from each data move to the nearest capturi
 
 ## 20. Replica-timed capture clock
 
-The even decision is stable from about D after a rising edge of sclk until D after the next, and the odd one from D after the falling edge until D after the next, where D is the clock edge to latch output time. An edge at about sclk's fall plus D plus a fixed delay therefore lands inside both windows, after the odd decision has settled and before the next even one arrives, and the even decision no longer needs a latch to hold it. The replica pair decides ±50 mV about its own input each cycle, with its Vrefs switched by a divider on sclk, and its two latch outputs set on alternate cycles, so they form the 500 MHz two-phase clock of the first row directly, each phase rising on a latch set. The fixed delay is the two inverters that copy sclkb and the four of each capture clock buffer. At tt the capture edge comes 799 ps after sclkb rises on the first pair and about 530 ps after it at ff, 1.71 V and 125 °C on the second. The divider for the 250 MHz row runs on the replica's c500, as it did on the old divider's.
+The even decision is stable from about D after a rising edge of sclk until D after the next, and the odd one from D after the falling edge until D after the next, where D is the clock edge to latch output time. An edge at about sclk's fall plus D plus a fixed delay therefore lands inside both windows, after the odd decision has settled and before the next even one arrives, and the even decision no longer needs a latch to hold it. The replica pair decides ±50 mV about its own input each cycle, with its Vrefs switched by a divider on sclk, and its two latch outputs set on alternate cycles, so they form the 500 MHz two-phase clock of the first row directly, each phase rising on a latch set. The fixed delay is the two inverters that copy sclkb and the four of each capture clock buffer. On the pair of commit 8206e7f at tt, the capture edge comes 495 ps after sclkb rises and both decisions reach the first row about 230 ps after their clock edges at 50 mV, which leaves the odd decision 270 ps ahead of the edge and the next even decision 230 ps behind it (a trace of the demux bench's 50 mV run, commit ddb085e, extracted). The 250 MHz divider runs on the replica's c500, as it ran on the old divider's. The pattern divider stays on sclk, because it must move the replica's Vrefs well before the replica's next edge.
 
 ## 21. Spare flip-flop searches during a paused transient
 
@@ -97,3 +97,7 @@ With a 10 ps step limit the clock path's edges came 16 ps later than with 5 ps (
 ## 23. Trim trials too short at ss, -40 °C
 
 From the operating point the first rising edge of sclk comes 4.13 ns into the run at ss, 1.71 V and -40 °C, against 2.62 ns at tt, so a 5 ns trim trial read a decision that had not been taken. The first trial now runs 8 ns, the others through four capture edges, and each checks that both slicer clocks have risen twice at least 1.2 ns before the decision is read.
+
+## 24. First word captured while the capture clocks start
+
+At tt the demux bench found one wrong bit at each amplitude, in the first word at both, with the slack well above 0. A trace of the same run showed every pair captured right from the fourth on. The wrong bit belonged to a pair of the line's idle level, captured in the first nanoseconds after the operating point while the replica and its clock buffers start. The word check now leaves out the first three pairs, which hold only the idle level.
