@@ -243,7 +243,7 @@ save v(sclk) v(sclkb) v(inp) v(vrefeven) v(vrefodd) v(clk250)
 *
 * The same trials search the spare flops' offsets from their edges: before
 * the edge for setup (tests 0 and 1: rising and falling data), after it for
-* hold (tests 2 and 3). The first trial runs 8 ns and finds the second rising
+* hold (tests 2 and 3). The first trial runs 9 ns and finds the second rising
 * edge of each capture clock, the first that follows a capture, and the
 * others run through four edges of each clock from there. Three spares a
 * clock split each interval in four, so the four search trials end within
@@ -268,7 +268,7 @@ while trial < trials
   alter vvref_odd  dc = $&vref_odd
 
   * data moves of every spare, each test at its own offset
-  let t_stop = 8n
+  let t_stop = 9n
   if trial gt 0
     let spare = 0
     while spare < 8
