@@ -96,7 +96,7 @@ With a 10 ps step limit the clock path's edges came 16 ps later than with 5 ps (
 
 ## 23. Trim trials too short at ss, -40 °C
 
-From the operating point the first rising edge of sclk comes 4.13 ns into the run at ss, 1.71 V and -40 °C, against 2.62 ns at tt, so a 5 ns trim trial read a decision that had not been taken. The first trial now runs 8 ns, the others through four capture edges, and each checks that both slicer clocks have risen twice at least 1.2 ns before the decision is read.
+From the operating point the first rising edge of sclk comes 4.13 ns into the run at ss, 1.71 V and -40 °C, against 2.62 ns at tt, so a 5 ns trim trial read a decision that had not been taken. The first trial ran 8 ns, and at ss, 1.71 V and -40 °C the second rising edge of c500b, which places the spare flip-flops' data, came after its end (`signoff run signoff/blocks.toml`, commit 3e9220c, "capture clock missing in trial 0"). The first trial now runs 9 ns, the others through four capture edges, and each checks that both slicer clocks have risen twice at least 1.2 ns before the decision is read.
 
 ## 24. First word captured while the capture clocks start
 
