@@ -64,7 +64,7 @@ The driver bench gives the figures in this table. Its two de-emphasis rows are a
 
 ## 3. Receive path
 
-The receive front end, the decision latches and the demux give the figures in this table. The demux_timing bench feeds 128 bits of PRBS7 at 10 mV either side of the threshold, and its margins are the smallest distance of a data move from the capturing edges.
+The receive front end, the decision latches and the demux give the figures in this table. The demux_timing bench drives rx_data from the receive clock path at deskew code 0 and plays 64 bits of PRBS7 at 10 mV and 64 at 50 mV about each slicer's trimmed threshold. Its slack is the data's gap to a capturing edge of the first demux row less that row's own setup or hold time, which spare flip-flops find on the same edges in the same deck, and the worst gap of either direction is taken.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -80,14 +80,17 @@ The receive front end, the decision latches and the demux give the figures in th
 | slicer pair, extracted | set and reset of the latches, worse latch | 233 / 86 ps | no figure | 189 / 63 ps |
 | slicer pair, extracted | clock edge to the set latch output, worse latch | 482 ps | no figure | 386 ps |
 
-The rows above the slicer pair's are those of release 2, when the slicer and its latch were separate cells and schematic. The slicer pair's rows come from `signoff sim signoff/lane.toml slicer --corner C --samples 0` and `signoff sim signoff/lane.toml sr_latch --corner C` on the drawn pair as extracted (commit 6460ccf, whose pair and benches are those of the CI run). The sr_latch bench now drives the latches through the pair's own slicers at the full eye, and it looks for each latch edge within 500 ps of its slicer's clock edge. At ss the drawn pair's latch output moves later than that, so the bench stops with "even latch edge not found" and gives no figure. The latch sets through two 2 um PMOS in series into about 15 fF of extracted wiring and next stage, which makes its set 233 ps at tt against 138 ps on the schematic pair. The lane's even decision is passed on by a latch that is open while sclk is low, and the demux timing bench at ss reports the capture margins in CI, where it finds 12 of 128 bits wrong at 10 mV, which stands open. The drawn pair is slower than the schematic slicer, and it carries about 10 mV of systematic offset from its wiring, which the trim removes (`doc/slicer_decision.md`, `doc/failures/layout.md`).
+The rows above the slicer pair's are those of release 2, when the slicer and its latch were separate cells and schematic. The slicer pair's rows come from `signoff sim signoff/lane.toml slicer --corner C --samples 0` and `signoff sim signoff/lane.toml sr_latch --corner C` on the drawn pair as extracted (commit 6460ccf, whose pair and benches are those of the CI run). The sr_latch bench now drives the latches through the pair's own slicers at the full eye, and it looks for each latch edge within 500 ps of its slicer's clock edge. At ss the drawn pair's latch output moves later than that, so the bench stops with "even latch edge not found" and gives no figure. The latch sets through two 2 um PMOS in series into about 15 fF of extracted wiring and next stage, which makes its set 233 ps at tt against 138 ps on the schematic pair. The first demux row is now clocked from a second drawn pair on a copy of sclkb, so its edge follows the decision, and the even retiming latch is gone (`doc/failures/rx_data.md`, sections 19 and 20). The drawn pair is slower than the schematic slicer, and it carries about 10 mV of systematic offset from its wiring, which the trim removes (`doc/slicer_decision.md`, `doc/failures/layout.md`).
 | dff | clock to q | 175.3 ps | 227.4 ps | 136.8 ps |
 | dff | setup, hold | 105.4 / -32.3 ps | 127.3 / -36.7 ps | 88.8 / -22.1 ps |
-| demux_timing | margin of the even and odd streams | 368 / 326 ps | 333 / 298 ps | 396 / 366 ps |
-| demux_timing | margin of the even decision at the retiming latch | 302 ps | 391 ps | 228 ps |
-| demux_timing | errors in 128 bits | 0 | 0 | 0 |
+| demux_timing | setup slack, even / odd, 10 mV | 695 / 180 ps | 756 / 247 ps | not run |
+| demux_timing | hold slack, even / odd, 10 mV | 277 / 793 ps | 224 / 735 ps | not run |
+| demux_timing | setup slack, even / odd, 50 mV | 718 / 206 ps | 787 / 276 ps | not run |
+| demux_timing | hold slack, even / odd, 50 mV | 253 / 772 ps | 193 / 708 ps | not run |
+| demux_timing | errors at 10 mV / 50 mV, of 64 bits at tt and 58 at ss | 1 / 1 | 0 / 0 | not run |
+| demux_timing | first-row setup / hold on the capture clocks, worse direction | 55.9 / -34.0 ps | 64.3 / -46.8 ps | not run |
 
-The slicer's decision time misses its 200 ps budget at tt and ss, as in release 1. The retiming latch absorbs it, which the demux margins show.
+The slicer's decision time misses its 200 ps budget at tt and ss, as in release 1. The first demux row's capture clock follows the decision, and the demux slack shows what is left of the bit there. The demux_timing rows come from the extracted pair of commit 8206e7f: the tt column from `signoff sim signoff/lane.toml demux_timing --corner tt` on commit ddb085e, and the ss column from `signoff run signoff/blocks.toml` on commit 3e9220c. The bench was not run at ff in this release; its hold side was run at ff, 1.71 V, 125 °C instead (`doc/crossed_corners.md`). The one error at tt at each amplitude lies in the first word, in a pair of the line's idle level captured while the capture clocks start, and a trace of the same run at 50 mV showed every pair captured right from the fourth on. The bench of commit 3e9220c leaves those pairs out.
 
 ## 4. Clock path
 
@@ -168,7 +171,7 @@ These changes let every bench reach all three corners and measure what the block
 - pad_esd biases the pad at the corner's own mid level, 0.0944·vdd, in place of a fixed 0.17 V.
 - clock_shift takes the far-end crossings at 0.0944·vdd in place of a fixed 0.17 V.
 - vref_tapmux carries both selectors on the ladder, judges settling against the tap level at rest, and plays data at 0.189·vdd. Its step limit is 50 ps, which gives the same figures as 10 ps within 0.03 mV of kickback at under a third of the CPU time.
-- demux_timing saves only the nets that it checks and runs with a 5 ps step limit, then linearizes onto a 1 ps grid. The margins agree with a 1 ps limit within 1 ps, at a fifth of the CPU time. The even decision is judged at the rising edge of sclk, where the retiming latch closes. Release 1 judged it at the falling edge, where the latch opens, which no longer matches the circuit.
+- demux_timing saves only the nets that it checks and runs its data with a 5 ps step limit, then linearizes onto a 1 ps grid. It now takes its clocks from rx_clock and reads slack against the first row's own setup and hold times (`doc/failures/rx_data.md`, section 19).
 - mux2_final and serializer load each stream with the two stream buffers at the head of tx_driver in place of an 84 fF estimate, which dated from before those buffers. The mux's skew at tt rose from 5.8 to 11.7 ps with the real load.
 - driver, tx_slice, clock_rx and deskew_stage send their intermediate measures to /dev/null, so only figures are printed.
 - driver prints the difference of its rising and falling delay from the main stream to the transmit pad at code 0, and tx_slice the same difference to the leg.
@@ -201,12 +204,14 @@ The CPU time of each bench at each corner, from `/usr/bin/time -f %U` on the com
 | clock_shift | 4.5 s | 5.0 s | 3.8 s |
 | all benches | 667 s | 653 s | 706 s |
 
+The demux_timing figures above are those of the release 2 bench. The present bench simulates the receive clock path and the replica pair as well, and took 1068 CPU s at tt (commit ddb085e) and 1181.71 s at ss, 1.71 V, -40 °C (commit 0652226).
+
 The lane bench carries every block of the data path as transistors at every corner, so a block that stops working fails its PRBS row. The benches in this table guard a budget that no row of the specification holds, at the corner where it is tightest.
 
 | bench | what it guards | tightest corner |
 |---|---|---|
 | vref_tapmux | settling of a code change within six words, kickback below 5 mV | ss |
-| demux_timing | capture margins of a 10 mV decision through the slicers, latches and demux | ss |
+| demux_timing | setup and hold slack of the first demux row at 10 mV and 50 mV, on the receive clock path's clocks | ss, at -40 and 125 °C (`signoff/blocks.toml`) |
 | clock_rx | start-up within 200 ns, duty-cycle error within 20 ps | ss |
 | vref_ladder | 50 µA or more, 10 kΩ or less at a tap | ss |
 | channel | 2.5 dB of loss at 25 °C, and the pulse against the FFT of S21 | tt |

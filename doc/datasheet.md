@@ -6,7 +6,7 @@ Every figure below names its run and whether it comes from the model, the schema
 
 One data bit and its forwarded clock make up a lane. The transmitter serialises eight bits from the logic at 250 MHz into a 2 Gb/s stream, together with the stream one bit ahead (pre) and one bit behind (post). A segmented inverter driver of 32 half-slices of 12.8 kΩ sums the three streams on its pad. The forwarded clock leaves through a copy of the same driver from a final mux whose inputs are tied, so the clock's edges leave on the data's edges.
 
-At the receiver, a 100 Ω termination to ground sets the swing. Two PMOS-input StrongARM slicers sample the data at half rate, one on each edge of the deskewed clock, against their own Vref taps, and each sets an SR latch. Both slicers and their latches are one drawn block, slicer_pair (section 5). The even decision is held through the falling edge and a 2:8 demux gives eight bits and a 250 MHz word clock to the logic.
+At the receiver, a 100 Ω termination to ground sets the swing. Two PMOS-input StrongARM slicers sample the data at half rate, one on each edge of the deskewed clock, against their own Vref taps, and each sets an SR latch. Both slicers and their latches are one drawn block, slicer_pair (section 5). A second drawn pair on a copy of sclkb decides a known input every cycle, and its two latch outputs clock the first row of a 2:8 demux after both decisions of a cycle have landed. The demux gives eight bits and a 250 MHz word clock to the logic.
 
 ## 2. Ports of the lane
 
@@ -59,7 +59,7 @@ The figures of the blocks are given in this table, each with its bench and corne
 | slicer_pair | latch set and reset, from slicer output to latch output (extracted) | 233 / 86 ps at tt, 189 / 63 ps at ff; no figure at ss | `sr_latch` bench (`doc/corners.md`) |
 | vref_tapmux | kickback on vref; full-span settling | 3.11 mV and 26.4 ns at ss | `vref_tapmux` bench at ss, CI run |
 | pad_esd | capacitance at the mid level | 199.4 / 215.7 / 183.2 fF | `pad_esd` bench, `make corners`; 215.7 fF at ss in the CI run |
-| rx_data | demux capture margin, 10 mV about each slicer's trimmed threshold (extracted pair) | 394 ps even, 96 ps odd, 343 ps retiming; 12 of 128 bits wrong at ss | `demux_timing` bench at ss, CI run |
+| rx_data | first demux row slack at ss, worst stream and side, 10 mV and 50 mV about each trimmed threshold (extracted pair) | 247 ps and 276 ps odd setup, 224 ps and 193 ps even hold; 0 and 0 of 58 bits wrong | `demux_timing` bench, `signoff run signoff/blocks.toml`, commit 3e9220c |
 | channel | insertion loss at 1 GHz | 2.50 / 3.29 / 1.95 dB | `channel` bench; 2.50 dB at tt in the CI run |
 | channel | pulse against the FFT of S21 | 0.38% of the peak at tt | `channel` bench |
 | clock group | clock edge shift, worst neighbour patterns | 0.41 / 1.87 / 0.10 ps | `clock_shift` bench, `make corners`; 1.87 ps at ss in the CI run |
@@ -143,7 +143,6 @@ The budgets that this release misses are listed in this table, each with its run
 |---|---|---|---|
 | slicer decision time for 10 mV at ss (extracted) | 390 ps | 200 ps | `slicer` bench, nominal at ss; three attempts in `doc/slicer_decision.md` |
 | slicer decision time at ss, 1.71 V, -40 C (extracted) | not decided within 450 ps | 200 ps | `signoff sim corners/crossed.toml slicer --corner ss_cold --samples 0` |
-| demux at ss with 10 mV about the trimmed thresholds (extracted pair) | 12 of 128 bits wrong | 0 errors | `demux_timing` bench, CI run |
 | transmitter data-to-clock skew | 11.7 ps (tt), 12.3 ps (ff), 35.6 ps at ss, 1.71 V, -40 C | 10 ps | `doc/corners.md`, `doc/crossed_corners.md` |
 | deskew duty-cycle error at ss, 1.71 V, -40 C | 28.6 ps | 20 ps | `make crossed` |
 
