@@ -51,16 +51,16 @@ The configuration holds each block to its own budget from mamori-link architectu
 | decision_latch_reset | sr_latch.reset_ps | at most 200 ps | 46 | 45 | 60 | 33 |
 | flop_clock_to_q | dff.clk_to_q_ps | at most 500 ps | 235.6 | 159.9 | 227.4 | 136.8 |
 | flop_setup | dff.setup_ps | at most 500 ps | 153.6 | 89.5 | 127.3 | 88.8 |
-| demux_setup_slack_even_10mv | demux_timing.setup_slack_even_10mv_ps | at least 0 | 740 | not run | not run | not run |
-| demux_hold_slack_even_10mv | demux_timing.hold_slack_even_10mv_ps | at least 0 | 208 | not run | not run | not run |
-| demux_setup_slack_odd_10mv | demux_timing.setup_slack_odd_10mv_ps | at least 0 | 239 | not run | not run | not run |
-| demux_hold_slack_odd_10mv | demux_timing.hold_slack_odd_10mv_ps | at least 0 | 724 | not run | not run | not run |
-| demux_errors_10mv | demux_timing.demux_errors_10mv | 0 | 0 | not run | not run | not run |
-| demux_setup_slack_even_50mv | demux_timing.setup_slack_even_50mv_ps | at least 0 | 773 | not run | not run | not run |
-| demux_hold_slack_even_50mv | demux_timing.hold_slack_even_50mv_ps | at least 0 | 180 | not run | not run | not run |
-| demux_setup_slack_odd_50mv | demux_timing.setup_slack_odd_50mv_ps | at least 0 | 271 | not run | not run | not run |
-| demux_hold_slack_odd_50mv | demux_timing.hold_slack_odd_50mv_ps | at least 0 | 695 | not run | not run | not run |
-| demux_errors_50mv | demux_timing.demux_errors_50mv | 0 | 0 | not run | not run | not run |
+| demux_setup_slack_even_10mv | demux_timing.setup_slack_even_10mv_ps | at least 0 | 740 | 679 | not run | not run |
+| demux_hold_slack_even_10mv | demux_timing.hold_slack_even_10mv_ps | at least 0 | 208 | 291 | not run | not run |
+| demux_setup_slack_odd_10mv | demux_timing.setup_slack_odd_10mv_ps | at least 0 | 239 | 178 | not run | not run |
+| demux_hold_slack_odd_10mv | demux_timing.hold_slack_odd_10mv_ps | at least 0 | 724 | 795 | not run | not run |
+| demux_errors_10mv | demux_timing.demux_errors_10mv | 0 | 0 | 0 | not run | not run |
+| demux_setup_slack_even_50mv | demux_timing.setup_slack_even_50mv_ps | at least 0 | 773 | 698 | not run | not run |
+| demux_hold_slack_even_50mv | demux_timing.hold_slack_even_50mv_ps | at least 0 | 180 | 273 | not run | not run |
+| demux_setup_slack_odd_50mv | demux_timing.setup_slack_odd_50mv_ps | at least 0 | 271 | 199 | not run | not run |
+| demux_hold_slack_odd_50mv | demux_timing.hold_slack_odd_50mv_ps | at least 0 | 695 | 774 | not run | not run |
+| demux_errors_50mv | demux_timing.demux_errors_50mv | 0 | 0 | 0 | not run | not run |
 | clock_receiver_duty | clock_rx.duty_error_ps | at most 20 ps | 11.1 | 3.7 | 2.9 | 7.9 |
 | clock_receiver_start | clock_rx.settle_ns | at most 200 ns | 19 | 25 | 21 | 38 |
 | deskew_pair_step | deskew_stage.pair_step_ps | at most 20 ps | 14.2 | 9.9 | 14.3 | 8.9 |
@@ -121,7 +121,7 @@ The final mux, the clock split of tx_serializer, the stream buffers of tx_driver
 
 ### 4.2 Slicer decision time (miss)
 
-The slicer decides 10 mV in 309.0 ps at ss_rc_low and 217.8 ps at ff_hot, against its 200 ps budget, as it does at ss. At ss_cold the slicer bench stops: its trim search reads each decision 450 ps after the clock edge, and the slicer needs longer than that for inputs within about 6 mV of its threshold. A sweep of the same deck at code 32 gives 414 ps for 10 mV at ss_cold. Its low-Vt regenerative NMOS pair starts to regenerate only when both core nodes have risen to about 0.7 V, and at -40 °C in ss that takes about 250 ps. The demux figure of 177 ps on the odd stream at ss_cold came from the release 2 schematic, whose bench read the distance from a data move to an ideal clock edge. The demux bench now reads slack on the receive clock path's own clocks with the first row clocked from the replica pair (`doc/failures/rx_data.md`, sections 19 and 20). At ss_cold, through `signoff sim signoff/blocks.toml demux_timing --corner ss --at temp=-40` on commit 0652226 (the same corner as the lane configuration's ss at -40 °C and 1.71 V, extracted pair), the odd stream's setup slack is 271 ps at 50 mV and the even stream's hold slack 180 ps, with 0 of 58 bits wrong. At 10 mV the odd setup slack is 239 ps and the even hold slack 208 ps, with 0 of 58 bits wrong.
+The slicer decides 10 mV in 309.0 ps at ss_rc_low and 217.8 ps at ff_hot, against its 200 ps budget, as it does at ss. At ss_cold the slicer bench stops: its trim search reads each decision 450 ps after the clock edge, and the slicer needs longer than that for inputs within about 6 mV of its threshold. A sweep of the same deck at code 32 gives 414 ps for 10 mV at ss_cold. Its low-Vt regenerative NMOS pair starts to regenerate only when both core nodes have risen to about 0.7 V, and at -40 °C in ss that takes about 250 ps. The demux figure of 177 ps on the odd stream at ss_cold came from the release 2 schematic, whose bench read the distance from a data move to an ideal clock edge. The demux bench now reads slack on the receive clock path's own clocks with the first row clocked from the replica pair (`doc/failures/rx_data.md`, sections 19 and 20). At ss_cold, through `signoff sim signoff/blocks.toml demux_timing --corner ss --at temp=-40` on commit 0652226 (the same corner as the lane configuration's ss at -40 °C and 1.71 V, extracted pair), the odd stream's setup slack is 271 ps at 50 mV and the even stream's hold slack 180 ps, with 0 of 58 bits wrong. At 10 mV the odd setup slack is 239 ps and the even hold slack 208 ps, with 0 of 58 bits wrong. At ff_hot (commit 0652226) the even stream's hold slack is 273 ps at 50 mV and 291 ps at 10 mV, and the odd setup slack 199 and 178 ps, with no bit wrong.
 
 The figures above are those of the release 2 schematic. The slicer pair has since been drawn and resized, and its slicer bench was run again at the four crossings on the extracted pair (`signoff sim corners/crossed.toml slicer --corner C --samples 0`). The results are given in this table.
 
