@@ -1,63 +1,71 @@
-demux timing: rx_data capture margins with a 10 mV slicer input
+demux timing: rx_data setup and hold slack on the receive clock path's own clocks
 * -----------------------------------------------------------------------------
-* demux_timing.sp    Capture margins and word check of rx_data
+* demux_timing.sp    Setup and hold slack and word check of rx_data
 * -----------------------------------------------------------------------------
+
+* The clocks come from rx_clock at deskew code 0, driven at its pad as in the
+* lane: receiver, spine, deskew chain and slicer clock split. The forwarded
+* clock's jitter, the spine's resistance and the other bits' switching are
+* not included, and the receiver's bias still drifts by a few ps when the
+* figures are read, about 6 ns after the operating point.
 
 * -----------------------------------------------------------------------------
 * Timing and levels
 * -----------------------------------------------------------------------------
 
-* sclk rises at tclock + j*period (cycle j, plus the bench buffer delay).
-* Bit 0 is centred on cycle 2, so even bit 2m lands on cycle m+2.
-.param period = 1n
-.param tedge  = 50p
-.param tclock = 1n
-.param tdata  = {tclock+2*period}
-.param mid    = {0.0944*vdd}
-.param high   = {mid+0.01}
-.param low    = {mid-0.01}
+* Bit n of the PRBS is centred on tdata + n*500 ps. The control block puts
+* tdata on a rising edge of sclk, so even bits are centred on sclk's rise.
+.param tdata     = 100n
+.param amplitude = 10m
+.param mid       = {0.0944*vdd}
+.param high      = {mid+amplitude}
+.param low       = {mid-amplitude}
+.param vref_even_level = {mid}
+.param vref_odd_level  = {mid}
 
-* Gear integration, because trapezoidal steps collapse at the clock source's
-* breakpoints at ss with a 1 ps step limit
-.option method=gear
+* Gear integration, because trapezoidal steps collapse at the sources'
+* breakpoints at ss
+.option method=gear klu
 
-.csparam supply  = {vdd}
+.csparam supply    = {vdd}
 .csparam mid_level = {mid}
-.csparam tfirst  = {tclock}
-.csparam tperiod = {period}
 
 * -----------------------------------------------------------------------------
-* Supply
+* Supplies
 * -----------------------------------------------------------------------------
 
-vsupply vdd 0 {vdd}
+* The supply net is not called vdd. ngspice replaces a node that shares a
+* parameter's name by the parameter on an instance line of more than 100
+* nodes, which would leave rx_clock unpowered.
+vsupply   supply  0       {vdd}
+vss       vss     0       0
 
 * -----------------------------------------------------------------------------
-* Slicer clocks
+* Forwarded clock and receive clock path
 * -----------------------------------------------------------------------------
 
-* Two sources in antiphase, each through 100 ohm into an inverter the size of
-* a final clock buffer.
-vclock_even  clock_even_source 0 pulse({vdd} 0 {tclock-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
-vclock_odd   clock_odd_source  0 pulse(0 {vdd} {tclock-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
-rclock_even  clock_even_source clock_even_in 100
-rclock_odd   clock_odd_source  clock_odd_in  100
+* The source rests at half swing for the operating point and starts toggling
+* at 200 ps with 150 ps edges and a 1 ns period, through the driver's 32
+* slices and the line.
+vclock    source  vss     pwl(0 {vdd/2} 200p {vdd/2} 275p {vdd} 625p {vdd} 775p 0 1125p 0 1275p {vdd}) r=275p
+xdriver   source  line    vss     sky130_fd_pr__res_high_po w=0.35 l=11.7 m=32
+rline     line    pad     29      tc1=0.0039
+xesd      pad     supply  vss     pad_esd
+xterm     pad     vss     rx_term
 
-xbuffer_even_p  sclk  clock_even_in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbuffer_even_n  sclk  clock_even_in 0   0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xbuffer_odd_p   sclkb clock_odd_in  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbuffer_odd_n   sclkb clock_odd_in  0   0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-
-cw_sclk   sclk  0 10f    $ about 100 um of met2 from the final buffers
-cw_sclkb  sclkb 0 10f    $ about 100 um of met2 from the final buffers
+* every code line low
+xrxclk    pad
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ sclk sclkb supply vss rx_clock
 
 * -----------------------------------------------------------------------------
 * Slicer input and references
 * -----------------------------------------------------------------------------
 
-* PRBS7 (x^7 + x^6 + 1, seed all ones), first 128 bits, 10 mV either side of
-* the mid level with 50 ps edges
-vdata  data_source 0 pwl(0 {low}
+* PRBS7 (x^7 + x^6 + 1, seed all ones), first 64 bits, the amplitude either
+* side of the mid level with 50 ps edges. The line holds its low level until
+* the sixth bit and its last level after the 64th.
+vdata  data_source vss pwl(0 {low}
 +   {tdata+2725p}    {low}   {tdata+2775p}    {high}
 +   {tdata+3225p}    {high}  {tdata+3275p}    {low} 
 +   {tdata+5725p}    {low}   {tdata+5775p}    {high}
@@ -86,142 +94,93 @@ vdata  data_source 0 pwl(0 {low}
 +   {tdata+27725p}   {high}  {tdata+27775p}   {low} 
 +   {tdata+29725p}   {low}   {tdata+29775p}   {high}
 +   {tdata+31225p}   {high}  {tdata+31275p}   {low} 
-+   {tdata+32725p}   {low}   {tdata+32775p}   {high}
-+   {tdata+33225p}   {high}  {tdata+33275p}   {low} 
-+   {tdata+34225p}   {low}   {tdata+34275p}   {high}
-+   {tdata+34725p}   {high}  {tdata+34775p}   {low} 
-+   {tdata+35725p}   {low}   {tdata+35775p}   {high}
-+   {tdata+36725p}   {high}  {tdata+36775p}   {low} 
-+   {tdata+37225p}   {low}   {tdata+37275p}   {high}
-+   {tdata+38225p}   {high}  {tdata+38275p}   {low} 
-+   {tdata+38725p}   {low}   {tdata+38775p}   {high}
-+   {tdata+39225p}   {high}  {tdata+39275p}   {low} 
-+   {tdata+39725p}   {low}   {tdata+39775p}   {high}
-+   {tdata+40725p}   {high}  {tdata+40775p}   {low} 
-+   {tdata+41225p}   {low}   {tdata+41275p}   {high}
-+   {tdata+43225p}   {high}  {tdata+43275p}   {low} 
-+   {tdata+43725p}   {low}   {tdata+43775p}   {high}
-+   {tdata+44725p}   {high}  {tdata+44775p}   {low} 
-+   {tdata+46225p}   {low}   {tdata+46275p}   {high}
-+   {tdata+47225p}   {high}  {tdata+47275p}   {low} 
-+   {tdata+47725p}   {low}   {tdata+47775p}   {high}
-+   {tdata+48225p}   {high}  {tdata+48275p}   {low} 
-+   {tdata+49225p}   {low}   {tdata+49275p}   {high}
-+   {tdata+49725p}   {high}  {tdata+49775p}   {low} 
-+   {tdata+50225p}   {low}   {tdata+50275p}   {high}
-+   {tdata+51725p}   {high}  {tdata+51775p}   {low} 
-+   {tdata+52225p}   {low}   {tdata+52275p}   {high}
-+   {tdata+53725p}   {high}  {tdata+53775p}   {low} 
-+   {tdata+54725p}   {low}   {tdata+54775p}   {high}
-+   {tdata+55725p}   {high}  {tdata+55775p}   {low} 
-+   {tdata+56725p}   {low}   {tdata+56775p}   {high}
-+   {tdata+57225p}   {high}  {tdata+57275p}   {low} 
-+   {tdata+57725p}   {low}   {tdata+57775p}   {high}
-+   {tdata+58225p}   {high}  {tdata+58275p}   {low} 
-+   {tdata+58725p}   {low}   {tdata+58775p}   {high}
-+   {tdata+59225p}   {high}  {tdata+59275p}   {low} 
-+   {tdata+59725p}   {low}   {tdata+59775p}   {high}
-+   {tdata+63225p}   {high}  {tdata+63275p}   {low} 
 + )
 
 * 50 ohm line in parallel with the 100 ohm termination, into the pad
-rdata  data_source inp 33
-xpad   inp vdd 0 pad_esd
+rdata     data_source inp 33
+xpad      inp supply vss pad_esd
 
 * ladder tap and tap switch, with the 1 pF decap of the tap multiplexer
-vvref_even  vref_even_source 0 {mid}
-vvref_odd   vref_odd_source  0 {mid}
+vvref_even  vref_even_source vss {vref_even_level}
+vvref_odd   vref_odd_source  vss {vref_odd_level}
 rvref_even  vref_even_source vrefeven 2k
 rvref_odd   vref_odd_source  vrefodd  2k
-cdecap_even vrefeven 0 1p
-cdecap_odd  vrefodd  0 1p
+cdecap_even vrefeven vss 1p
+cdecap_odd  vrefodd  vss 1p
 
 * -----------------------------------------------------------------------------
 * Device
 * -----------------------------------------------------------------------------
 
+.include $ROOT/spice/top/rx_clock.spice
 .include $ROOT/spice/top/rx_data.spice
 
-xdut inp vrefeven vrefodd sclk sclkb q0 q1 q2 q3 q4 q5 q6 q7 clk250 vdd 0 rx_data
+xdut inp vrefeven vrefodd sclk sclkb q0 q1 q2 q3 q4 q5 q6 q7 clk250 supply vss rx_data
 
 * -----------------------------------------------------------------------------
 * Elastic FIFO inputs
 * -----------------------------------------------------------------------------
 
 * 3 fF for a logic flip-flop input on each net, plus about 50 um of met2
-cload_q0     q0     0 3f
-cload_q1     q1     0 3f
-cload_q2     q2     0 3f
-cload_q3     q3     0 3f
-cload_q4     q4     0 3f
-cload_q5     q5     0 3f
-cload_q6     q6     0 3f
-cload_q7     q7     0 3f
-cload_clk250 clk250 0 3f
-cw_q0        q0     0 5f
-cw_q1        q1     0 5f
-cw_q2        q2     0 5f
-cw_q3        q3     0 5f
-cw_q4        q4     0 5f
-cw_q5        q5     0 5f
-cw_q6        q6     0 5f
-cw_q7        q7     0 5f
-cw_clk250    clk250 0 5f
+cload_q0     q0     vss 8f
+cload_q1     q1     vss 8f
+cload_q2     q2     vss 8f
+cload_q3     q3     vss 8f
+cload_q4     q4     vss 8f
+cload_q5     q5     vss 8f
+cload_q6     q6     vss 8f
+cload_q7     q7     vss 8f
+* -----------------------------------------------------------------------------
+* Spare first-row flip-flops
+* -----------------------------------------------------------------------------
+
+* Four spare dffs on each capture clock find that row's setup and hold times
+* on the very edges that capture the data. Each clock reaches them through a
+* unity-gain copy, so the spares see its edges without loading it. A spare is
+* loaded as a first-row output, and its data comes through 100 ohm with 50 ps
+* edges and moves four times a trial: a rise before the first edge and a fall
+* before the second to test setup, then a rise after the third and a fall
+* after the fourth to test hold. Spares 0 and 4 keep 450 ps from every edge
+* for the nominal clock-to-q, and the others search.
+ecopy_a    copy_a vss xdut.c500  vss 1
+ecopy_b    copy_b vss xdut.c500b vss 1
+vspare0   spare0_source vss pwl(0 0 1u 0)
+rspare0   spare0_source spare0 100
+xspare0   spare0 copy_a q_spare0 supply vss dff
+cload_spare0 q_spare0 vss 7f
+vspare1   spare1_source vss pwl(0 0 1u 0)
+rspare1   spare1_source spare1 100
+xspare1   spare1 copy_a q_spare1 supply vss dff
+cload_spare1 q_spare1 vss 7f
+vspare2   spare2_source vss pwl(0 0 1u 0)
+rspare2   spare2_source spare2 100
+xspare2   spare2 copy_a q_spare2 supply vss dff
+cload_spare2 q_spare2 vss 7f
+vspare3   spare3_source vss pwl(0 0 1u 0)
+rspare3   spare3_source spare3 100
+xspare3   spare3 copy_a q_spare3 supply vss dff
+cload_spare3 q_spare3 vss 7f
+vspare4   spare4_source vss pwl(0 0 1u 0)
+rspare4   spare4_source spare4 100
+xspare4   spare4 copy_b q_spare4 supply vss dff
+cload_spare4 q_spare4 vss 7f
+vspare5   spare5_source vss pwl(0 0 1u 0)
+rspare5   spare5_source spare5 100
+xspare5   spare5 copy_b q_spare5 supply vss dff
+cload_spare5 q_spare5 vss 7f
+vspare6   spare6_source vss pwl(0 0 1u 0)
+rspare6   spare6_source spare6 100
+xspare6   spare6 copy_b q_spare6 supply vss dff
+cload_spare6 q_spare6 vss 7f
+vspare7   spare7_source vss pwl(0 0 1u 0)
+rspare7   spare7_source spare7 100
+xspare7   spare7 copy_b q_spare7 supply vss dff
+cload_spare7 q_spare7 vss 7f
+
+* cload_spare is a dff input and about 40 um of met2
 
 .control
 set num_threads=1
-
-* A 5 ps step limit, then linearize onto a 1 ps grid, gives the margins of a
-* 1 ps limit within 1 ps at a fifth of the CPU time.
-save v(xdut.even) v(xdut.odd) v(xdut.even_raw) v(xdut.c500) v(xdut.c500b)
-+ v(sclk) v(sclkb) v(clk250) v(inp) v(vrefeven) v(vrefodd)
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-* Each slicer's Vref is first trimmed so that its threshold sits on the mid
-* level, as training does, because the drawn pair carries some 10 mV of
-* offset, which would leave one side of a 10 mV input at the threshold. The
-* line holds its low level, 10 mV under mid, until the first bit at 5.7 ns,
-* so six trials to 3.5 ns bisect each Vref for the level at which that
-* slicer's held decision turns, and the Vref is then raised by 10 mV.
-let trim_low  = vector(2)
-let trim_high = vector(2)
-let trim_low[0]  = mid_level - 40m
-let trim_low[1]  = mid_level - 40m
-let trim_high[0] = mid_level + 40m
-let trim_high[1] = mid_level + 40m
-let trial = 0
-while trial < 6
-  let vref_even = (trim_low[0] + trim_high[0])/2
-  let vref_odd  = (trim_low[1] + trim_high[1])/2
-  alter vvref_even dc = $&vref_even
-  alter vvref_odd  dc = $&vref_odd
-  tran 1p 3.5n 0 5p
-  let last = length(time) - 1
-  if v(xdut.even_raw)[last] gt supply/2
-    let trim_low[0] = vref_even
-  else
-    let trim_high[0] = vref_even
-  end
-  if v(xdut.odd)[last] gt supply/2
-    let trim_low[1] = vref_odd
-  else
-    let trim_high[1] = vref_odd
-  end
-  destroy $curplot
-  let trial = trial + 1
-end
-let vref_even = (trim_low[0] + trim_high[0])/2 + 10m
-let vref_odd  = (trim_low[1] + trim_high[1])/2 + 10m
-if abs(vref_even - mid_level) gt 38m or abs(vref_odd - mid_level) gt 38m
-  echo "ERROR: a slicer threshold lies outside the trim range"
-  quit 1
-end
-alter vvref_even dc = $&vref_even
-alter vvref_odd  dc = $&vref_odd
-let vref_even_offset_mv = (vref_even - mid_level)*1e3
-let vref_odd_offset_mv  = (vref_odd - mid_level)*1e3
-
-tran 1p 72.5n 0 5p
-linearize
 
 * -----------------------------------------------------------------------------
 * Settings
@@ -229,172 +188,592 @@ linearize
 
 let half     = supply/2
 let never    = 1
-let first    = 1
-let last     = 67
-let maxword  = 66
-let minmoves = 20
+let edge     = 50p
+let degrade  = 1.1
+let trials   = 5
+let pairs    = 32
+let first_pair = 3
+let window   = 800p
+
+* every vector lives in the const plot, because each run's plot is destroyed
+let t_sclk    = -1
+let t_edge    = -1
+let t_pin     = -1
+let t_q       = -1
+let v_probe   = -10
+let v_late    = -10
+let t_data    = 0
+let t_stop    = 0
+let tcq       = vector(4)
+let capture   = vector(8)
+let moves     = vector(4)
+let pin       = vector(8)
+let pass_side = vector(8)
+let fail_side = vector(8)
+let offset    = vector(32)
+let outcome   = vector(32)
+let measured  = vector(32)
+let setup_gap = vector(16)
+let hold_gap  = vector(16)
+let counts    = vector(4)
+let errors    = vector(2)
+let compared  = vector(2)
+let trim_low  = vector(2)
+let trim_high = vector(2)
+let trim_low[0]  = mid_level - 40m
+let trim_low[1]  = mid_level - 40m
+let trim_high[0] = mid_level + 40m
+let trim_high[1] = mid_level + 40m
+
+save v(sclk) v(sclkb) v(inp) v(vrefeven) v(vrefodd) v(clk250)
++ v(xdut.even) v(xdut.odd) v(xdut.c500) v(xdut.c500b)
++ v(spare0) v(spare1) v(spare2) v(spare3) v(spare4) v(spare5) v(spare6) v(spare7)
++ v(q_spare0) v(q_spare1) v(q_spare2) v(q_spare3) v(q_spare4) v(q_spare5) v(q_spare6) v(q_spare7)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 * -----------------------------------------------------------------------------
-* Capture margins
+* Vref trim and spare flip-flop searches
 * -----------------------------------------------------------------------------
 
-* For each pair of consecutive capture edges, the data's single move between
-* them sets the hold side of the first edge and the setup side of the second.
-* Times are the first 1 ps sample past mid-supply at the pins of the dffs.
-* even_raw is judged at the rising edge of sclk, where the retiming latch
-* closes. It is open while sclk is low, so a decision that lands after the
-* falling edge still passes.
-let margin = vector(3)
-let moves  = vector(3)
-let setup_ps = 0
-let hold_ps  = 0
-let stream = 0
-foreach node xdut.even xdut.odd xdut.even_raw
-  if stream < 2
-    let clocka = v(xdut.c500)
-    let clockb = v(xdut.c500b)
-    let offset = 0
+* Each slicer's Vref is first trimmed so that its threshold sits on the mid
+* level, as training does, because the drawn pair carries some 10 mV of
+* offset. The line holds its low level, 10 mV under mid, through every trial,
+* so each trial bisects each Vref for the level at which that slicer's held
+* decision turns, and the Vref is then raised by 10 mV.
+*
+* The same trials search the spare flops' offsets from their edges: before
+* the edge for setup (tests 0 and 1: rising and falling data), after it for
+* hold (tests 2 and 3). The first trial runs 9 ns and finds the second rising
+* edge of each capture clock, the first that follows a capture, and the
+* others run through four edges of each clock from there. Three spares a
+* clock split each interval in four, so the four search trials end within
+* 1.6 ps. Each trial starts from the same operating point, so its edges are
+* those of the trial before.
+let test = 0
+while test < 8
+  let pass_side[test] = 350p
+  let fail_side[test] = -50p
+  if test % 4 gt 1
+    let pass_side[test] = 250p
+    let fail_side[test] = -150p
+  end
+  let test = test + 1
+end
+
+let trial = 0
+while trial < trials
+  let vref_even = (trim_low[0] + trim_high[0])/2
+  let vref_odd  = (trim_low[1] + trim_high[1])/2
+  alter vvref_even dc = $&vref_even
+  alter vvref_odd  dc = $&vref_odd
+
+  * data moves of every spare, each test at its own offset
+  let t_stop = 9n
+  if trial gt 0
+    let spare = 0
+    while spare < 8
+      let clock = floor(spare/4)
+      let rank  = spare % 4
+      let test  = 0
+      while test < 4
+        let slot = clock*4 + test
+        let at = clock*4 + test
+        if rank = 0
+          let offset[spare*4 + test] = 450p
+        else
+          let offset[spare*4 + test] = fail_side[slot] + rank*(pass_side[slot] - fail_side[slot])/4
+        end
+        let moves[test] = capture[at] - offset[spare*4 + test]
+        if test gt 1
+          let moves[test] = capture[at] + offset[spare*4 + test]
+        end
+        let test = test + 1
+      end
+      let m1 = moves[0] - edge/2
+      let m2 = moves[0] + edge/2
+      let m3 = moves[1] - edge/2
+      let m4 = moves[1] + edge/2
+      let m5 = moves[2] - edge/2
+      let m6 = moves[2] + edge/2
+      let m7 = moves[3] - edge/2
+      let m8 = moves[3] + edge/2
+      set source = "@vspare$&spare"
+      alter {$source}[pwl] = [ 0 0 $&m1 0 $&m2 $&supply $&m3 $&supply $&m4 0 $&m5 0 $&m6 $&supply $&m7 $&supply $&m8 0 ]
+      let spare = spare + 1
+    end
+    let t_stop = vecmax(capture) + window + 50p
+  end
+
+  tran 1p $&t_stop 0 5p
+
+  * trim, from decisions that followed at least two edges of each clock
+  let t_check  = -1
+  let t_checkb = -1
+  meas tran t_check  when v(sclk)=$&half  rise=2 > /dev/null
+  meas tran t_checkb when v(sclkb)=$&half rise=2 > /dev/null
+  if t_check < 0 or t_checkb < 0 or t_check gt t_stop - 1.2n or t_checkb gt t_stop - 1.2n
+    echo "ERROR: too few slicer clock edges in a trial"
+    quit 1
+  end
+  let last = length(time) - 1
+  if v(xdut.even)[last] gt half
+    let trim_low[0] = vref_even
   else
-    let clocka = v(sclk)
-    let clockb = v(sclk)
-    let offset = -tperiod/4
+    let trim_high[0] = vref_even
   end
-  let data  = v($node)
-  let worst_setup = never
-  let worst_hold  = never
-  let count = 0
-  let edge  = vector(2)
-
-  let cycle = first
-  while cycle <= last
-    let side = 0
-    while side < 2
-      let start = tfirst + (cycle+side)*tperiod + offset
-      let stop  = start + tperiod
-      let rise_a = vecmin(time + never*((time lt start) + (time ge stop) + (clocka lt half)))
-      let rise_b = vecmin(time + never*((time lt start) + (time ge stop) + (clockb lt half)))
-      let edge[side] = (rise_a gt rise_b)*rise_a + (rise_a le rise_b)*rise_b
-      let side = side + 1
-    end
-    let open  = edge[0]
-    let close = edge[1]
-    if open >= never or close >= never
-      echo "ERROR: capture edge missing in cycle $&cycle"
-      quit 1
-    end
-
-    let state = -10
-    meas tran state find v($node) at=$&open > /dev/null
-    if state < -5
-      echo "ERROR: data level measure failed"
-      quit 1
-    end
-    let level = state gt half
-    let move  = vecmin(time + never*((time le open) + (time ge close) + ((data gt half) eq level)))
-    if move < never
-      let back = vecmin(time + never*((time le move) + (time ge close) + ((data gt half) ne level)))
-      let setup = close - move
-      let hold  = move - open
-      if back < never
-        echo "glitch on $node in cycle $&cycle"
-        let setup = 0
-      end
-      if setup < worst_setup
-        let worst_setup = setup
-      end
-      if hold < worst_hold
-        let worst_hold = hold
-      end
-      let count = count + 1
-    end
-    let cycle = cycle + 1
+  if v(xdut.odd)[last] gt half
+    let trim_low[1] = vref_odd
+  else
+    let trim_high[1] = vref_odd
   end
 
-  if count < minmoves
-    echo "ERROR: too few data moves on $node"
-    quit 1
+  * capture edges: predicted from the second ones in the first trial, and
+  * read in the second
+  if trial lt 2
+    let at = 0
+    while at < 8
+      if (trial gt 0) or (at % 4 eq 0)
+        let rank = at % 4 + 2
+        let t_edge = -1
+        if at lt 4
+          meas tran t_edge when v(xdut.c500)=$&half  rise=$&rank > /dev/null
+        else
+          meas tran t_edge when v(xdut.c500b)=$&half rise=$&rank > /dev/null
+        end
+        if t_edge < 0
+          echo "ERROR: capture clock missing in trial $&trial"
+          quit 1
+        end
+        if trial = 0
+          let capture[at]     = t_edge
+          let capture[at + 1] = t_edge + 2n
+          let capture[at + 2] = t_edge + 4n
+          let capture[at + 3] = t_edge + 6n
+        else
+          if abs(t_edge - capture[at]) gt 20p
+            echo "ERROR: capture edge $&at is not where the first trial put it"
+            quit 1
+          end
+          let capture[at] = t_edge
+        end
+      end
+      let at = at + 1
+    end
+    if trial = 0
+      meas tran t_sclk when v(sclk)=$&half rise=1 > /dev/null
+    end
   end
-  let margin[stream] = (worst_setup lt worst_hold)*worst_setup + (worst_setup ge worst_hold)*worst_hold
-  let moves[stream]  = count
-  let setup_ps = 1e12*worst_setup
-  let hold_ps  = 1e12*worst_hold
-  echo "$node: setup side $&setup_ps ps, hold side $&hold_ps ps, $&count moves"
-  let stream = stream + 1
+
+  * judge every spare test as the dff bench judges a capture: q past
+  * mid-swing by degrade times its nominal clock-to-q and still right 800 ps
+  * after the edge; a setup rise (0) and a hold fall (3) capture a high
+  if trial gt 0
+    let spare = 0
+    while spare < 8
+      let clock = floor(spare/4)
+      let rank  = spare % 4
+      let test  = 0
+      while test < 4
+        let at = clock*4 + test
+        let target = (test eq 0) or (test eq 3)
+        let side   = clock*2 + 1 - target
+        let t_edge = -1
+        let t_from = capture[at] - 20p
+        if clock = 0
+          meas tran t_edge when v(xdut.c500)=$&half  rise=1 td=$&t_from > /dev/null
+        else
+          meas tran t_edge when v(xdut.c500b)=$&half rise=1 td=$&t_from > /dev/null
+        end
+        let t_pin   = -1
+        let v_probe = -10
+        let v_late  = -10
+        let t_probe = t_edge + degrade*tcq[side]
+        let t_late  = t_edge + window
+        if rank = 0
+          let t_probe = t_late
+        end
+        let t_from = capture[at] - offset[spare*4 + test] - edge
+        if test gt 1
+          let t_from = capture[at] + offset[spare*4 + test] - edge
+        end
+        meas tran t_pin   when v(spare$&spare)=$&half cross=1 td=$&t_from > /dev/null
+        meas tran v_probe find v(q_spare$&spare) at=$&t_probe > /dev/null
+        meas tran v_late  find v(q_spare$&spare) at=$&t_late  > /dev/null
+        if t_edge < 0 or t_pin < 0 or v_probe < -5 or v_late < -5
+          echo "ERROR: spare flop measure failed in trial $&trial"
+          quit 1
+        end
+        let pass = (abs(v_probe - target*supply) lt half) and (abs(v_late - target*supply) lt 0.1*supply)
+        if rank = 0
+          if pass = 0
+            echo "ERROR: spare flop $&spare fails 450 ps from its edge"
+            quit 1
+          end
+          * nominal clock-to-q of each clock, rising and falling q
+          if test lt 2
+            let t_q = -1
+            if test = 0
+              meas tran t_q when v(q_spare$&spare)=$&half rise=1 td=$&t_edge > /dev/null
+            else
+              meas tran t_q when v(q_spare$&spare)=$&half fall=1 td=$&t_edge > /dev/null
+            end
+            if t_q < 0
+              echo "ERROR: nominal clock-to-q measure failed"
+              quit 1
+            end
+            let tcq[side] = t_q - t_edge
+          end
+        else
+          let result = spare*4 + test
+          let at_pin = (test lt 2)*(t_edge - t_pin) + (test ge 2)*(t_pin - t_edge)
+          let outcome[result] = pass
+          let measured[result] = at_pin
+        end
+        let test = test + 1
+      end
+      let spare = spare + 1
+    end
+
+    * narrow each search to the quarter where its outcome turns
+    let slot = 0
+    while slot < 8
+      let clock = floor(slot/4)
+      let test  = slot % 4
+      let new_pass = pass_side[slot]
+      let new_fail = fail_side[slot]
+      let rank = 3
+      while rank > 0
+        let result = (clock*4 + rank)*4 + test
+        if outcome[result]
+          let new_pass = offset[result]
+          let pin[slot] = measured[result]
+        else
+          if new_fail = fail_side[slot]
+            let new_fail = offset[result]
+          end
+        end
+        let rank = rank - 1
+      end
+      let pass_side[slot] = new_pass
+      let fail_side[slot] = (new_fail lt new_pass)*new_fail + (new_fail ge new_pass)*fail_side[slot]
+      let slot = slot + 1
+    end
+  end
+
+  destroy all
+  let trial = trial + 1
 end
 
-* -----------------------------------------------------------------------------
-* Word check
-* -----------------------------------------------------------------------------
-
-* A word is launched on the rising edge of c250b and read on the next rising
-* edge of clk250. The word read in cycle j holds pairs j-7 to j-4, q0 first.
-let errors = 0
-let bits   = 0
-let words  = 0
-let cycle  = 8
-while cycle <= maxword + 4
-  let start = tfirst + cycle*tperiod
-  let stop  = start + tperiod
-  let level = -10
-  meas tran level find v(clk250) at=$&start > /dev/null
-  if level < -5
-    echo "ERROR: clk250 level measure failed"
-    quit 1
-  end
-  let read = vecmin(time + never*((time lt start) + (time ge stop) + (v(clk250) lt half)))
-  if level < half and read < never
-    let index = 0
-    foreach out q0 q1 q2 q3 q4 q5 q6 q7
-      let pair   = cycle - 7 + floor(index/2)
-      let sample = tfirst + pair*tperiod + (index % 2)*tperiod/2
-      let input  = -10
-      let ref    = -10
-      let output = -10
-      meas tran input  find v(inp)      at=$&sample > /dev/null
-      if index % 2 eq 0
-        meas tran ref  find v(vrefeven) at=$&sample > /dev/null
-        let shift = vref_even_offset_mv*1m
-      else
-        meas tran ref  find v(vrefodd)  at=$&sample > /dev/null
-        let shift = vref_odd_offset_mv*1m
-      end
-      meas tran output find v($out)     at=$&read   > /dev/null
-      if input < -5 or ref < -5 or output < -5
-        echo "ERROR: word measure failed"
-        quit 1
-      end
-      * the slicer's threshold: its Vref less the trim that put it on mid
-      let expect = input gt ref - shift
-      if abs(output - expect*supply) > 0.2*supply
-        let errors = errors + 1
-      end
-      let bits  = bits + 1
-      let index = index + 1
-    end
-    let words = words + 1
-  end
-  let cycle = cycle + 1
-end
-
-if words < 12
-  echo "ERROR: too few words read"
+let vref_even_trimmed = (trim_low[0] + trim_high[0])/2 + 10m
+let vref_odd_trimmed  = (trim_low[1] + trim_high[1])/2 + 10m
+if abs(vref_even_trimmed - mid_level) gt 38m or abs(vref_odd_trimmed - mid_level) gt 38m
+  echo "ERROR: a slicer threshold lies outside the trim range"
   quit 1
 end
+let vref_trim_even_mv = (vref_even_trimmed - mid_level)*1e3
+let vref_trim_odd_mv  = (vref_odd_trimmed - mid_level)*1e3
+
+* -----------------------------------------------------------------------------
+* Data runs
+* -----------------------------------------------------------------------------
+
+* Even bits are centred on rising edges of sclk. Each run plays 64 bits at one
+* amplitude and ends once the last pair has reached the outputs.
+let t_data = t_sclk
+let t_stop = t_data + 43n
+alterparam tdata = $&t_data
+
+let index = 0
+while index < 16
+  let setup_gap[index] = never
+  let hold_gap[index]  = never
+  let index = index + 1
+end
+
+let run = 0
+foreach amplitude_mv 10 50
+  let amplitude = $amplitude_mv*1m
+  let vref_even = vref_even_trimmed
+  let vref_odd  = vref_odd_trimmed
+  alterparam amplitude = $&amplitude
+  alterparam vref_even_level = $&vref_even
+  alterparam vref_odd_level  = $&vref_odd
+  reset
+
+  tran 1p $&t_stop 0 5p
+  linearize
+
+  * ---------------------------------------------------------------------------
+  * Data timing
+  * ---------------------------------------------------------------------------
+
+  * Every rising edge of c500 and c500b from 2 ns after the data starts, each
+  * found after the one before, and the two clocks must alternate 1 ns apart.
+  * For each pair of consecutive edges, the data's first move after the
+  * earlier one gives that edge's hold gap, and its last move before the
+  * later one gives that edge's setup gap, kept by stream, clock and
+  * direction. Moves are the first 1 ps sample past mid-supply at the pins.
+  let t_from = t_data + 2n
+  let t_a = -1
+  let t_b = -1
+  meas tran t_a when v(xdut.c500)=$&half  rise=1 td=$&t_from > /dev/null
+  meas tran t_b when v(xdut.c500b)=$&half rise=1 td=$&t_from > /dev/null
+  if t_a < 0 or t_b < 0
+    echo "ERROR: no capture edge in the data run"
+    quit 1
+  end
+  let edges  = vector(48)
+  let clocks = vector(48)
+  let count  = 0
+  let t_edge = (t_a lt t_b)*t_a + (t_a ge t_b)*t_b
+  let on_b   = t_b lt t_a
+  while t_edge < t_stop - 1.5n
+    let edges[count]  = t_edge
+    let clocks[count] = on_b
+    let count = count + 1
+    let t_from = t_edge + 200p
+    let t_next = -1
+    if on_b
+      meas tran t_next when v(xdut.c500)=$&half  rise=1 td=$&t_from > /dev/null
+    else
+      meas tran t_next when v(xdut.c500b)=$&half rise=1 td=$&t_from > /dev/null
+    end
+    if t_next < 0 or abs(t_next - t_edge - 1n) gt 100p
+      echo "ERROR: capture clocks do not alternate 1 ns apart"
+      quit 1
+    end
+    let t_edge = t_next
+    let on_b   = 1 - on_b
+  end
+
+  let stream = 0
+  foreach node xdut.even xdut.odd
+    let data  = v($node) gt half
+    let moved = 0
+    let interval = 0
+    while interval < count - 1
+      let open  = edges[interval]
+      let close = edges[interval + 1]
+      let level_open  = -10
+      let level_close = -10
+      meas tran level_open  find v($node) at=$&open  > /dev/null
+      meas tran level_close find v($node) at=$&close > /dev/null
+      if level_open < -5 or level_close < -5
+        echo "ERROR: data level measure failed"
+        quit 1
+      end
+      let level_open  = level_open gt half
+      let level_close = level_close gt half
+      let outside = (time le open) + (time ge close)
+      let first_move = vecmin(time + never*(outside + (data eq level_open)))
+      let last_stay  = vecmax(time - never*(outside + (data eq level_close)))
+      if first_move < never
+        let moved = moved + 1
+        * gap index: run, stream, clock, direction (rising 0, falling 1)
+        let slot = run*8 + stream*4 + clocks[interval]*2 + level_open
+        if first_move - open lt hold_gap[slot]
+          let hold_gap[slot] = first_move - open
+        end
+        let slot = run*8 + stream*4 + clocks[interval + 1]*2 + 1 - level_close
+        if close - last_stay - 1p lt setup_gap[slot]
+          let setup_gap[slot] = close - last_stay - 1p
+        end
+      end
+      let interval = interval + 1
+    end
+    let counts[run*2 + stream] = moved
+    let stream = stream + 1
+  end
+
+  * ---------------------------------------------------------------------------
+  * Word check
+  * ---------------------------------------------------------------------------
+
+  * A word is launched on the rising edge of c250b and read on the next rising
+  * edge of clk250. It holds four consecutive pairs, q0 first, at a latency
+  * that the dividers' start phase sets, so latencies of 2 to 9 pairs are
+  * tried and the one with fewest errors is kept, as word alignment does.
+  * Pairs 0 to 2 are left out: they hold the line's idle level and are
+  * captured while the capture clocks start up.
+  let reads = vector(12)
+  let words = 0
+  let t_from = t_data + 6n
+  let t_read = -1
+  meas tran t_read when v(clk250)=$&half rise=1 td=$&t_from > /dev/null
+  if t_read < 0
+    echo "ERROR: no clk250 edge"
+    quit 1
+  end
+  while t_read < t_stop - 200p and words < 12
+    let reads[words] = t_read
+    let words = words + 1
+    let t_read = t_read + 4n
+  end
+  let errors_at = vector(8)
+  let bits_at   = vector(8)
+  let latency = 2
+  while latency < 10
+    let wrong = 0
+    let bits = 0
+    let word = 0
+    while word < words
+      let t_read = reads[word]
+      let pair0 = floor((t_read - t_data)/1n) - latency - 3
+      let index = 0
+      foreach out q0 q1 q2 q3 q4 q5 q6 q7
+        let pair   = pair0 + floor(index/2)
+        let sample = t_data + pair*1n + (index % 2)*500p
+        if pair ge first_pair and pair lt pairs
+          let input  = -10
+          let ref    = -10
+          let output = -10
+          meas tran input  find v(inp)      at=$&sample > /dev/null
+          if index % 2 eq 0
+            meas tran ref  find v(vrefeven) at=$&sample > /dev/null
+            let shift = vref_even_trimmed - mid_level
+          else
+            meas tran ref  find v(vrefodd)  at=$&sample > /dev/null
+            let shift = vref_odd_trimmed - mid_level
+          end
+          meas tran output find v($out)     at=$&t_read > /dev/null
+          if input < -5 or ref < -5 or output < -5
+            echo "ERROR: word measure failed"
+            quit 1
+          end
+          * the slicer's threshold: its Vref less the trim that put it on mid
+          let expect = input gt ref - shift
+          if abs(output - expect*supply) > 0.2*supply
+            let wrong = wrong + 1
+          end
+          let bits = bits + 1
+        end
+        let index = index + 1
+      end
+      let word = word + 1
+    end
+    let errors_at[latency - 2] = wrong
+    let bits_at[latency - 2]   = bits
+    let latency = latency + 1
+  end
+  let best = 0
+  let latency = 1
+  while latency < 8
+    if errors_at[latency] lt errors_at[best]
+      let best = latency
+    end
+    let latency = latency + 1
+  end
+  let errors[run]   = errors_at[best]
+  let compared[run] = bits_at[best]
+  echo "errors at latencies of 2 to 9 pairs, $amplitude_mv mV: $&errors_at"
+  destroy all
+  let run = run + 1
+end
+
+* -----------------------------------------------------------------------------
+* Checks
+* -----------------------------------------------------------------------------
+
+let index = 0
+while index < 8
+  if pin[index] = 0
+    echo "ERROR: spare flop search $&index never passed"
+    quit 1
+  end
+  let index = index + 1
+end
+if compared[0] < 48 or compared[1] < 48
+  echo "ERROR: too few bits compared"
+  quit 1
+end
+let times_ps = 1e12*pin
+let setup_gap_ps = 1e12*setup_gap
+let hold_gap_ps  = 1e12*hold_gap
+echo "first-row dff setup and hold (ps) for rising and falling data, c500 then c500b: $&times_ps"
+echo "setup gaps (ps) by amplitude, stream, clock and direction: $&setup_gap_ps"
+echo "hold gaps (ps) by amplitude, stream, clock and direction: $&hold_gap_ps"
+
+* -----------------------------------------------------------------------------
+* Slack
+* -----------------------------------------------------------------------------
+
+* Slack is each gap less the spare flop's own time for its clock and
+* direction. A stream and direction that never moved has no gap and leaves
+* its slack at 1 s, so the move counts above must hold first.
+let slack = vector(8)
+let index = 0
+while index < 8
+  let slack[index] = never
+  let index = index + 1
+end
+let slot = 0
+while slot < 16
+  let run    = floor(slot/8)
+  let stream = floor((slot % 8)/4)
+  let clock  = floor((slot % 4)/2)
+  let pol    = slot % 2
+  let figure = run*4 + stream*2
+  if setup_gap[slot] lt never
+    let value = setup_gap[slot] - pin[clock*4 + pol]
+    if value lt slack[figure]
+      let slack[figure] = value
+    end
+  end
+  if hold_gap[slot] lt never
+    let value = hold_gap[slot] - pin[clock*4 + 2 + pol]
+    if value lt slack[figure + 1]
+      let slack[figure + 1] = value
+    end
+  end
+  let slot = slot + 1
+end
+let slack_ps = 1e12*slack
 
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
 
-let margin_even_ps   = 1e12*margin[0]
-let margin_odd_ps    = 1e12*margin[1]
-let margin_retime_ps = 1e12*margin[2]
-echo "margin_even_ps = $&margin_even_ps"
-echo "margin_odd_ps = $&margin_odd_ps"
-echo "margin_retime_ps = $&margin_retime_ps"
-echo "demux_errors = $&errors"
-echo "demux_bits = $&bits"
-echo "vref_trim_even_mv = $&vref_even_offset_mv"
-echo "vref_trim_odd_mv = $&vref_odd_offset_mv"
+let setup_slack_even_10mv_ps = slack_ps[0]
+let hold_slack_even_10mv_ps  = slack_ps[1]
+let setup_slack_odd_10mv_ps  = slack_ps[2]
+let hold_slack_odd_10mv_ps   = slack_ps[3]
+let setup_slack_even_50mv_ps = slack_ps[4]
+let hold_slack_even_50mv_ps  = slack_ps[5]
+let setup_slack_odd_50mv_ps  = slack_ps[6]
+let hold_slack_odd_50mv_ps   = slack_ps[7]
+let demux_errors_10mv = errors[0]
+let demux_bits_10mv   = compared[0]
+let demux_errors_50mv = errors[1]
+let demux_bits_50mv   = compared[1]
+let moves_even = counts[0]
+let moves_odd  = counts[1]
+
+* A run whose streams barely moved has no slack to show, so its slack
+* figures are left out and their rows fail.
+if moves_even ge 10 and moves_odd ge 10
+  echo "setup_slack_even_10mv_ps = $&setup_slack_even_10mv_ps"
+  echo "hold_slack_even_10mv_ps = $&hold_slack_even_10mv_ps"
+  echo "setup_slack_odd_10mv_ps = $&setup_slack_odd_10mv_ps"
+  echo "hold_slack_odd_10mv_ps = $&hold_slack_odd_10mv_ps"
+else
+  echo "no slack at 10 mV: the even and odd streams moved $&moves_even and $&moves_odd times"
+end
+echo "demux_errors_10mv = $&demux_errors_10mv"
+echo "demux_bits_10mv = $&demux_bits_10mv"
+let moves_even = counts[2]
+let moves_odd  = counts[3]
+if moves_even ge 10 and moves_odd ge 10
+  echo "setup_slack_even_50mv_ps = $&setup_slack_even_50mv_ps"
+  echo "hold_slack_even_50mv_ps = $&hold_slack_even_50mv_ps"
+  echo "setup_slack_odd_50mv_ps = $&setup_slack_odd_50mv_ps"
+  echo "hold_slack_odd_50mv_ps = $&hold_slack_odd_50mv_ps"
+else
+  echo "no slack at 50 mV: the even and odd streams moved $&moves_even and $&moves_odd times"
+end
+echo "demux_errors_50mv = $&demux_errors_50mv"
+echo "demux_bits_50mv = $&demux_bits_50mv"
+echo "vref_trim_even_mv = $&vref_trim_even_mv"
+echo "vref_trim_odd_mv = $&vref_trim_odd_mv"
 .endc
 
 .end
