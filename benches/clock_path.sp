@@ -68,18 +68,19 @@ xrx        farc
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + sclk sclkb supply vss rx_clock
 
-* sclk and sclkb loads as in rx_data: the slicer pair, the retiming latch and
-* the first divider. The slicers see a fixed 30 mV input. Both inputs come
-* through a source resistance, because with ideal sources on the gates the
-* pair's regeneration from its mid-level operating point stalled the first
-* time steps.
+* sclk and sclkb loads as in rx_data: the slicer pair, the replica pattern
+* divider on sclk and the replica clock inverter on sclkb. The slicers see a
+* fixed 30 mV input. Both inputs come through a source resistance, because
+* with ideal sources on the gates the pair's regeneration from its mid-level
+* operating point stalled the first time steps.
 vinp       inp_source  vss 0.20
 rinp       inp_source  inp  80
 vref       vref_source vss 0.17
 rvref      vref_source vref 1k
-xpair      inp vref vref sclk sclkb even_raw odd supply vss slicer_pair
-xretime    even_raw sclkb sclk even supply vss latch
-xdivider   sclk vss c500 c500b supply vss div2
+xpair      inp vref vref sclk sclkb even odd supply vss slicer_pair
+xpattern   sclk vss pattern patternb supply vss div2
+xrclk_p    rclk_b sclkb supply supply sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xrclk_n    rclk_b sclkb vss    vss    sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
 
 .option klu method=trap
 

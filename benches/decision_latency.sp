@@ -66,14 +66,18 @@ cdecap_odd  vrefodd  0 1p
 
 xdut  inp vrefeven vrefodd sclk sclkb even odd vdd 0 slicer_pair
 
-xretime        even  sclkb sclk even_held vdd 0 latch
-xdivider       sclk  0     c500 c500b     vdd 0 div2
+* The first-row flip-flops are clocked here from the pattern divider on sclk,
+* which loads sclk as in rx_data; their inputs load even and odd alike.
+xpattern       sclk  0     c500 c500b     vdd 0 div2
+xfirst_even_a  even  c500  first_even_a   vdd 0 dff
+xfirst_even_b  even  c500b first_even_b   vdd 0 dff
 xfirst_odd_a   odd   c500  first_odd_a    vdd 0 dff
 xfirst_odd_b   odd   c500b first_odd_b    vdd 0 dff
+xrclk_p        rclk_b sclkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xrclk_n        rclk_b sclkb 0   0   sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
 
-cw_even       even       0 2f    $ about 20 um of met1
+cw_even       even       0 4f    $ about 40 um of met2 to the first demux row
 cw_odd        odd        0 4f    $ about 40 um of met2 to the first demux row
-cw_even_held  even_held  0 4f    $ about 40 um of met2 to the first demux row
 cw_c500       c500       0 6f    $ about 60 um of met2
 cw_c500b      c500b      0 6f    $ about 60 um of met2
 

@@ -181,14 +181,15 @@ xrxclk    pad
 + t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126
 + sclk sclkb supply vss rx_clock
 
-* sclk and sclkb loads as in rx_data: the slicer pair, the first divider on
-* sclk and the even retiming latch on both. The slicers see a fixed 30 mV
-* input, so they switch every cycle.
+* sclk and sclkb loads as in rx_data: the slicer pair, the replica pattern
+* divider on sclk and the replica clock inverter on sclkb. The slicers see a
+* fixed 30 mV input, so they switch every cycle.
 vinp      inp     vss     0.20
 vref      vref    vss     0.17
-xpair     inp     vref    vref    sclk    sclkb   even_raw odd supply vss slicer_pair
-xdivider  sclk    vss     c500    c500b    supply vss div2
-xretime   even_raw sclkb  sclk    even     supply vss latch
+xpair     inp     vref    vref    sclk    sclkb   even     odd supply vss slicer_pair
+xpattern  sclk    vss     pattern patternb supply vss div2
+xrclk_p   rclk_b  sclkb   supply  supply  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xrclk_n   rclk_b  sclkb   vss     vss     sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
 
 .control
 set num_threads=1
