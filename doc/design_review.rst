@@ -12,7 +12,9 @@ plan raised four more cases, listed as R1 to R4. The plan's sections on
 the logic, the model and verification were reviewed in the same way when
 they were written, which raised findings 10 to 14, and the review of
 release 1's runs asked for three repairs, listed as A to C in section 3.
-Each case below was worked through and the plan was changed where it held.
+The review of the built lane, logic and drawn pair of releases 2 and 3
+raised finding 15, on the decision, the demux capture and the forwarded
+clock at ss, 1.71 V, -40 C. Each case below was worked through and the plan was changed where it held.
 No limit was eased.
 
 The status column uses three words. *Shown* means the covering run exists
@@ -49,10 +51,11 @@ following table.
        first and failed at ss (section 3).
      - ``benches/demux_timing.sp`` at ss with a 10 mV slicer input; the
        lane's PRBS rows.
-     - open: with the drawn slicer pair (extracted) and each slicer's
-       Vref trimmed to its threshold, 12 errors in 128 bits at ss,
-       capture margins 394 ps (even) and 96 ps (odd); the lane's PRBS
-       rows hold (``doc/failures/rx_data.md``, section 12)
+     - superseded by finding 15: the retiming latch was taken out when
+       the first demux row was clocked from the replica pair, whose edge
+       falls after both decisions of a cycle; the demux bench at ss then
+       finds 0 of 58 bits wrong at 10 mV (``doc/failures/rx_data.md``,
+       sections 12 and 19)
    * - 2
      - 64 deskew codes give 504 ps at ff, about 1 UI. With the eye centre
        at the end of the range the sweep keeps a cut eye and samples 64 ps
@@ -260,6 +263,33 @@ following table.
        machine of the same kind 262.8 CPU minutes and 70.2 minutes of
        wall time; the budget is now 100 CPU minutes by the project's own
        measure (``budget_ci_cpu`` in ``signoff/pending``)
+   * - 15
+     - The odd stream's first demux capture has no margin at ss, 1.71 V,
+       -40 C: clock edge to latch output took about 620 ps there through
+       the two-stage NOR latch, and the first row captured one divider
+       clock-to-q after the next sclk rise. A copy of the demux bench
+       with 115 mV lost 2 of 128 bits, and the lane bench stopped in its
+       clock block run, which looked for each spine edge within 0.45 of a
+       period of its far-pad edge. The forwarded clock is 40 to 50 ps off
+       its half period through the whole path there.
+     - high
+     - A one-stage symmetric decision latch on a slicer core with no
+       four-high stack; the first demux row clocked from a second drawn
+       pair, the replica, on a copy of sclkb, so that its edge follows the
+       decision and falls after both decisions of a cycle (the even
+       retiming latch is then not needed and was taken out); the demux
+       bench reads slack against the first row's own setup and hold,
+       measured in the same deck, on the receive clock path's own clocks;
+       the block runs pair clock edges by count from the clock's start.
+     - ``signoff/slicer_pair.toml`` (decision latency at tt, ss and ff,
+       -40 and 125 C); the demux rows of ``signoff/blocks.toml`` at ss,
+       -40 and 125 C; the clock path rows of ``signoff/blocks.toml``;
+       ``make lane-crossed``.
+     - open: the decision latency is 185 to 325 ps against 400 ps and the
+       demux slack at least 178 ps with 0 bits wrong at ss, -40 and
+       125 C, at 10 and 50 mV (extracted pair); the whole clock path's
+       sclk-to-sclkb interval is 29.2 ps off at ss, 1.71 V, -40 C
+       against 20 ps (``blocks:spec:clock_path_interval_ss_cold``)
 
 3. Repairs from the review of release 1
 =======================================

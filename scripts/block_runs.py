@@ -50,18 +50,38 @@ def first_after(times, moment, limit):
     return times[index]
 
 
-def edges(time_axis, value, level):
-    """Crossings of LEVEL both ways, in order, and whether each one rises."""
+def edges(time_axis, value, level, band=0.0):
+    """Crossings of LEVEL both ways, in order, and whether each one rises.
+
+    With BAND, a crossing counts only if the waveform goes on past LEVEL by
+    BAND before it crosses back, and of several crossings the same way the
+    last one before that is kept, so that chatter about the level at rest is
+    no edge.
+    """
     rises = spicerun.crossings(time_axis, value, level, True)
     falls = spicerun.crossings(time_axis, value, level, False)
     times = np.concatenate((rises, falls))
     order = np.argsort(times, kind="stable")
     rising = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
-    return times[order], rising[order]
+    times, rising = times[order], rising[order]
+    if band <= 0 or times.size == 0:
+        return times, rising
+
+    kept_times, kept_rising = [], []
+    bounds = np.append(times[1:], time_axis[-1])
+    for moment, up, until in zip(times, rising, bounds):
+        segment = value[(time_axis >= moment) & (time_axis <= until)]
+        reached = segment.size > 0 and (segment.max() >= level + band if up
+                                        else segment.min() <= level - band)
+        if reached and (not kept_rising or kept_rising[-1] != up):
+            kept_times.append(moment)
+            kept_rising.append(up)
+    return np.array(kept_times), np.array(kept_rising, dtype=bool)
 
 
 def count_pairs(time_axis, source, source_level, target, target_level, what,
-                inverting=False, passes_over=True, after=None, period=CLOCK_PERIOD):
+                inverting=False, passes_over=True, after=None, period=CLOCK_PERIOD,
+                source_band=0.0, target_band=0.0):
     """Pair every edge of TARGET with the SOURCE edge that made it, by count.
 
     Both waveforms are counted from SOURCE's first edge, so a delay of any
@@ -70,15 +90,16 @@ def count_pairs(time_axis, source, source_level, target, target_level, what,
     the receiver's output rests on that side before the clock starts, and is
     passed over, unless PASSES_OVER is false. AFTER starts the count at a
     later source edge, which is sound only where TARGET follows within half a
-    period. Returns the source edges, their directions and the delays.
+    period. SOURCE_BAND and TARGET_BAND pass over chatter about each level.
+    Returns the source edges, their directions and the delays.
     """
-    inputs, rising = edges(time_axis, source, source_level)
+    inputs, rising = edges(time_axis, source, source_level, source_band)
     if after is not None:
         keep = inputs >= after
         inputs, rising = inputs[keep], rising[keep]
     if inputs.size == 0:
         raise ClockPathFailure(f"{what}: no edge at the input")
-    outputs, output_rising = edges(time_axis, target, target_level)
+    outputs, output_rising = edges(time_axis, target, target_level, target_band)
     output_rising = output_rising[outputs > inputs[0]]
     outputs = outputs[outputs > inputs[0]]
     already = np.interp(inputs[0], time_axis, target) > target_level
@@ -383,6 +404,11 @@ def clock_lane(corner):
     return {"far": far, "receiver": receiver, "cpu_s": cpu}
 
 
+# The far pad rests at its mid level under the preset and wanders about it as
+# the clock starts, so its edges are counted past a band of a tenth of its swing.
+PAD_BAND = 0.1
+
+
 def far_delays(time_axis, driver_input, pad, vdd, cycles=4):
     """Delays from driver input to far pad over the last CYCLES periods."""
     last = time_axis[-1]
@@ -392,7 +418,8 @@ def far_delays(time_axis, driver_input, pad, vdd, cycles=4):
         raise ClockPathFailure(f"clock: the far pad swings {1e3 * (high - low):.1f} mV")
     middle = 0.5 * (high + low)
     _, rising, delays = count_pairs(time_axis, driver_input, vdd / 2, pad, middle,
-                                    "clock: driver input to far pad")
+                                    "clock: driver input to far pad",
+                                    target_band=PAD_BAND * (high - low))
     result = {}
     for name, direction in (("rise", True), ("fall", False)):
         found = delays[rising == direction]
@@ -409,8 +436,10 @@ def receiver_delays(time_axis, pad, pad_middle, spine, vdd, cycles=4):
     and a falling one reaches sclkb (odd). The receiver's coupling settles
     slowly, so the last cycles must agree with the cycles before them.
     """
+    recent = time_axis > time_axis[-1] - cycles * CLOCK_PERIOD
+    swing = pad[recent].max() - pad[recent].min()
     _, rising, paired = count_pairs(time_axis, pad, pad_middle, spine, vdd / 2,
-                                    "clock: far pad to spine")
+                                    "clock: far pad to spine", source_band=PAD_BAND * swing)
     result = {}
     for name, direction in (("even", True), ("odd", False)):
         delays = paired[rising == direction]

@@ -225,6 +225,37 @@ def test_receiver_delays_up_to_a_period(share):
     assert result["odd"] == pytest.approx(delay, abs=0.5e-12)
 
 
+def chattering_pad(time_axis, pad):
+    """The pad held at its mid level until 0.55 ns, wandering 5 mV about it."""
+    resting = time_axis < 0.55e-9
+    wander = 0.165 + 0.005 * np.sin(2 * np.pi * time_axis / 40e-12)
+    return np.where(resting, wander, pad)
+
+
+def test_receiver_delays_pass_over_chatter_at_rest():
+    time_axis, pad, spine = receiver_case(596e-12, 507e-12)
+    pad = chattering_pad(time_axis, pad)
+    result = block_runs.receiver_delays(time_axis, pad, 0.165, spine, VDD)
+    assert result["even"] == pytest.approx(596e-12, abs=0.5e-12)
+    assert result["odd"] == pytest.approx(507e-12, abs=0.5e-12)
+
+
+def test_chatter_counts_as_edges_without_a_band():
+    time_axis, pad, spine = receiver_case(596e-12, 507e-12)
+    pad = chattering_pad(time_axis, pad)
+    with pytest.raises(SpiceError, match="missing or extra"):
+        block_runs.count_pairs(time_axis, pad, 0.165, spine, VDD / 2, "test")
+
+
+def test_band_keeps_the_last_crossing_before_the_swing():
+    time_axis = np.arange(0, 2e-9, GRID)
+    wave = np.interp(time_axis, [0, 0.4e-9, 0.45e-9, 0.5e-9, 0.6e-9, 1.2e-9, 1.3e-9],
+                     [0.0, 0.0, 0.2, 0.1, 0.9, 0.9, 0.0])
+    moments, rising = block_runs.edges(time_axis, wave, 0.15, band=0.1)
+    assert list(rising) == [True, False]
+    assert moments[0] == pytest.approx(0.5e-9 + 0.1e-9 * 0.05 / 0.8, abs=2e-12)
+
+
 @pytest.mark.parametrize("rise, fall", [(596e-12, 507e-12), (507e-12, 596e-12)])
 def test_receiver_delays_unequal_each_way(rise, fall):
     time_axis, pad, spine = receiver_case(rise, fall)

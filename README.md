@@ -17,9 +17,10 @@ TX  mamori_tx: 16 x (PRBS7, framing, calibration preset, tap presets, 16:8 gearb
 CH  10 mm coupled RLGC trace (bench model), 200 fF pad and ESD at each end,
     data line between two switching neighbours, clock line between grounded shields
 RX  data pad > pad_esd, rx_term 100 ohm > slicer_pair, drawn: 2 PMOS StrongARM slicers and their
-        SR latches (vref_ladder, vref_tapmux each) > even retimed by a latch > 2:8 demux (dff, div2) > 8 bits @250M
+        one-stage decision latches (vref_ladder, vref_tapmux each) > 2:8 demux (dff, div2) > 8 bits @250M
+        first demux row clocked by c500, c500b from a second drawn slicer_pair, the replica, on a copy of sclkb
     clock pad > pad_esd, rx_term > clock_rx > spine (16 loads) > deskew chain (deskew_stage, 128 codes)
-        > sclk, sclkb to the slicers
+        > sclk, sclkb to the slicers and the replica
     mamori_rx: per-bit elastic FIFO and 8:16 gearbox, PRBS7 checkers per slicer, word alignment,
         sequencer on the local 125 MHz clock with watchdogs and restarts, registers, sideband requester
 ```

@@ -130,7 +130,19 @@ The figures above are those of the release 2 schematic. The slicer pair has sinc
 | decision time for 10 mV | no figure | 250.0 ps | 390 ps | 243.7 ps |
 | offset before and after trim, worse slicer | no figure | 8.72 / 1.63 mV | 10.69 / 1.96 mV | 10.10 / 0.86 mV |
 
-At ss_cold the bench still stops, because the drawn slicer does not decide 10 mV within the 450 ps that it reads. The attempts to speed the slicer up are recorded in `doc/slicer_decision.md`.
+At ss_cold that bench stopped, because the release 3 pair did not decide 10 mV within the 450 ps that it reads.
+
+The pair was then redesigned with a one-stage decision latch and a core without a four-high stack, and redrawn (`doc/slicer_decision.md`, section 4). Its slicer and latch benches were run at the four crossings on the extracted pair (`signoff sim corners/crossed.toml slicer sr_latch -j 3 --samples 0`, commit 324c8fe). The results are given in this table.
+
+| figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| decision time for 10 mV | 280 ps | 180 ps | 250 ps | 165.6 ps |
+| offset before and after trim, worse slicer | 6.43 / 2.26 mV | 7.55 / 3.53 mV | 8.31 / 4.13 mV | 6.75 / 2.21 mV |
+| latch set, from the winning core node | 155.6 ps | 102.9 ps | 135.9 ps | 86.9 ps |
+| latch reset, from the winning core node | 143.4 ps | 105.6 ps | 145.1 ps | 82.2 ps |
+| set and reset mismatch | 8.1% | 2.6% | 6.6% | 5.5% |
+
+The 10 mV decision still misses the plan's 200 ps at ss_cold and ss_rc_low, and stands in `signoff/pending` as `crossed_slicer_decision`. The decision for 50 mV about the trimmed threshold, from clock edge to latch output, is held by the pair's own row to 400 ps at every corner and at -40 and 125 °C, and the demux slack above rests on it.
 
 ### 4.3 Deskew chain duty cycle (miss)
 

@@ -106,3 +106,9 @@ The model bench at that crossing (`signoff sim signoff/lane.toml model --corner 
 ## 17. Slicer inputs on ideal sources in the clock path bench
 
 The first run of the clock path bench stopped at 22 ps with a time step too small at the Vref source. The slicer pair's operating point leaves one of its decision latches at mid level, and with ideal sources on the pair's gates its regeneration stalled the first time steps. The data input is now driven through 80 Ω, as in the block runs, and Vref through 1 kΩ.
+
+## 18. Far pad chatter broke the edge count at ss and ff (fixed)
+
+With the count from the clock's start, the parameter runs of `make params` (commit baf4990) stopped at ss and ff with "far pad to spine: 69 edges at the output for 80 at the input" (72 for 76 at ff), while tt and ss at 1.71 V and -40 °C passed. The far pad rests at its mid level under the calibration preset, and as the clock starts it wanders a few millivolts about that level, which the count read as ten or so extra pad edges. Pad edges are now counted only where the pad goes on past its mid level by a tenth of its swing, and of several crossings the same way the last one before that is kept. The far-pad delays read back from the same runs are 501.4 and 464.3 ps at ss and 316.0 and 306.5 ps at ff, against 501.4 and 316.0 ps in the parameter files of the previous release, and unit tests cover the chatter with and without the band.
+
+The model bench at ss, 1.71 V and -40 °C on the redrawn pair (`signoff sim signoff/lane.toml model --corner ss --at temp=-40 --at vdd=1.71`, commit c7a2083) passes its block runs and trains all 16 bits in 21.6 µs, with a model eye of 278.6 mV and 0.934 UI, so the stop recorded in section 16 on the slicer's resolution is gone with the faster decision.
