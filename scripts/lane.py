@@ -97,7 +97,8 @@ def main():
 
     # bits
     sent = stim["victim"]
-    received = lane_deck.received_bits(table, corner.vdd, after=lane_deck.RECEIVER_READY)
+    received = lane_deck.received_bits(table, corner.vdd,
+                                       after=lane_deck.count_start(table, corner.vdd))
     compared = bitlib.compare(sent, received, min_bits=127)
 
     # eye at the slicer input, over the counted bits

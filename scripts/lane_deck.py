@@ -11,14 +11,20 @@ from transmit import transmit_sources
 
 # The clock receiver starts from the operating point, not its running bias,
 # and its duty cycle settles over some 20 ns. The eye is wide enough that the
-# words read from 8 ns on are error-free, which every run's count proves, but
-# the sampling phase is compared only on the edges after 30 ns. At tt the
+# words counted from early on are error-free, which every run's count proves,
+# but the sampling phase is compared only on the edges after 30 ns. At tt the
 # word holding the last sent bit was read 11 bit times after that bit ended,
 # so 16 bits of flush leave 2.5 ns for slower corners. A word that still
 # misses the end only shortens the comparison by the tail's bits.
-RECEIVER_READY = 8e-9
 PHASE_SETTLED = 30e-9
 FLUSH_BITS = 16
+
+# The demux's dividers and the replica pair's capture clocks start with the
+# forwarded clock, which reaches the slicers 12.8 ns into the run at ss,
+# 1.71 V, -40 C against about 5 ns at tt. Words are counted only from eight
+# clock periods after its first edge, because the logic itself counts nothing
+# until the clock receiver's 200 ns valid time has passed.
+CAPTURE_START_PERIODS = 8
 
 LANE_VECTORS = ["farv", "q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "clkword",
                 "supply_tx", "supply_rx", "sclk", "sclkb", "vrefeven", "vrefodd", "vdd_rx",
@@ -93,6 +99,16 @@ def run_lane(corner, plan, stop, name):
                  timeout_s=3 * 3600)
     cpu = spicerun.child_cpu_seconds() - before
     return spicerun.read_table(folder / "lane.txt", LANE_VECTORS), cpu
+
+
+def count_start(table, vdd, period=2 * UI):
+    """Time from which the demux's words are counted: CAPTURE_START_PERIODS
+    clock periods after the first rising edge of sclk. A run in which sclk
+    never rises has no start and fails."""
+    edges = spicerun.crossings(table["time"], table["sclk"], vdd / 2, True)
+    if edges.size == 0:
+        raise spicerun.SpiceError("lane: sclk never rises, so no word can be counted")
+    return float(edges[0]) + CAPTURE_START_PERIODS * period
 
 
 def received_bits(table, vdd, after=0.0):

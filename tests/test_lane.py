@@ -109,6 +109,24 @@ def test_received_bits_are_read_in_word_order():
     assert list(stream[:16]) == words[0] + words[1]
 
 
+def clock_from(start, vdd=1.8, stop=40e-9):
+    time = np.linspace(0, stop, 40001)
+    running = (time >= start) & (((time - start) % 1e-9) < 0.5e-9)
+    return {"time": time, "sclk": np.where(running, vdd, 0.0)}
+
+
+@pytest.mark.parametrize("start", [12.8e-9, 3e-9])
+def test_count_start_follows_the_first_clock_edge(start):
+    table = clock_from(start)
+    assert lane_deck.count_start(table, 1.8) == pytest.approx(start + 8e-9, abs=2e-12)
+
+
+def test_count_start_fails_without_a_clock():
+    table = clock_from(50e-9)
+    with pytest.raises(spicerun.SpiceError, match="never rises"):
+        lane_deck.count_start(table, 1.8)
+
+
 def test_energy_of_a_known_current():
     time = np.linspace(0, 10e-9, 101)
     table = {"time": time, "supply_tx": np.full(101, 2e-3), "supply_rx": np.full(101, 1e-3)}

@@ -124,13 +124,13 @@ Two commands do all of the set-up on a fresh machine of this kind:
 | command | what it does |
 |---|---|
 | `make lane` | runs the whole lane at tt through `signoff sim signoff/lane.toml lane --corner tt` and prints its figures |
-| `make test` | the test command: rebuilds the generated netlists, draws the slicer pair, runs the unit tests, runs the block benches that guard what no row guards, then `signoff run` on `signoff/slicer_pair.toml` and `signoff/lane.toml` |
+| `make test` | the test command: rebuilds the generated netlists, draws the slicer pair, runs the unit tests, runs the block benches that guard what no row guards yet, then `signoff run` on `signoff/slicer_pair.toml`, `signoff/blocks.toml` and `signoff/lane.toml` |
 
 `.ci/run` installs the Python packages that the project imports (`requirements.txt`) and any missing system tools (make, git, rsync, patch, g++, Icarus Verilog, Verilator), then calls `make test` and prints `signoff/pending`.
 
-`make layout` draws the slicer pair into `build/layout/` (GDS and Magic views, never committed), and `make plots` renders it into `doc/img/slicer_pair_layout.png` with the other plots. The sweeps too long for CI are make targets whose results are recorded: `make corners` runs every block bench at tt, ss and ff (`doc/corners.md`), `make crossed` runs the crossed corners of `corners/crossed.toml` (`doc/crossed_corners.md`), and `make params` writes the logic bench's parameter files in `tb/params` from the block runs of each corner. `make model` and `make logic` run those benches alone.
+`make layout` draws the slicer pair into `build/layout/` (GDS and Magic views, never committed), and every target that simulates the pair draws it first. `make plots` renders it into `doc/img/slicer_pair_layout.png` with the other plots. The sweeps too long for CI are make targets whose results are recorded: `make corners` runs every block bench at tt, ss and ff (`doc/corners.md`), `make crossed` runs the crossed corners of `corners/crossed.toml` (`doc/crossed_corners.md`), `make lane-crossed` runs the whole lane on the logic's codes at ss, 1.71 V, -40 °C and at ff, 1.71 V, 125 °C (`doc/crossed_corners.md`), and `make params` writes the logic bench's parameter files in `tb/params` from the block runs of each corner. `make model` and `make logic` run those benches alone.
 
-The project needs these tools, which are installed on the machine image: ngspice 45, the SKY130 PDK under `$PDK_ROOT` (the `libs.tech/combined` models and the Magic set-up), Magic 8.3 with Netgen and KLayout for the drawn pair, Icarus Verilog 13, Verilator 5, Python 3 with NumPy and the KLayout module, and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/lane.limits.toml` at the typical, slow and fast corners, and the drawn pair's DRC, LVS, extraction and offset row in `signoff/slicer_pair.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
+The project needs these tools, which are installed on the machine image: ngspice 45, the SKY130 PDK under `$PDK_ROOT` (the `libs.tech/combined` models and the Magic set-up), Magic 8.3 with Netgen and KLayout for the drawn pair, Icarus Verilog 13, Verilator 5, Python 3 with NumPy and the KLayout module, and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/lane.limits.toml` at the typical, slow and fast corners, the drawn pair's DRC, LVS, extraction and decision-latency row in `signoff/slicer_pair.toml`, and the blocks' own budgets in `signoff/blocks.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
 
 ## 4. Layout of the repository
 
@@ -149,5 +149,5 @@ The repository is organised as follows.
 | `scripts/` | the budget, the measurements, the block runs, the model, logic and lane benches, one stage a file, and the netlist generators |
 | `corners/` | the crossed-corner configuration, outside CI |
 | `tests/` | unit tests of the measurements; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the lane, the drawn pair and the block budgets), the locked limits and the pending list |
 | `doc/` | the datasheet, the design review, the corner records, the design failures and the plots |

@@ -1,6 +1,6 @@
 # mamori-link block benches at the corners
 
-Every block bench of the lane runs at the three corners that the signed-off configuration holds, so each block is seen at both ends of the temperature range. All figures in this document come from the schematic netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice on the SKY130 `libs.tech/combined` models. No figure comes from the model or from an extracted layout. Each figure comes from one run of
+Every block bench of the lane runs at the three corners that the signed-off configuration holds, so each block is seen at both ends of the temperature range. The figures in this document come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice on the SKY130 `libs.tech/combined` models. The slicer pair is simulated as extracted from its layout (capacitance only) in every bench that holds it, so the figures of the slicer, latch, demux and deskew benches come from the extracted pair and the schematic of every other block, and every other figure is schematic. No figure comes from the model. Each figure comes from one run of
 
     signoff sim signoff/lane.toml BENCH --corner C --out build/run_corners/C_BENCH
 

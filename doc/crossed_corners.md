@@ -1,8 +1,8 @@
 # mamori-link crossed corners
 
-The signed-off corners move devices, passives, supply and temperature together: slow devices with high resistance at low supply and 125 °C, fast devices with low resistance at high supply and -40 °C. The block benches also run at four corners where these move apart, so that a block which relies on one of them tracking another is found. The benches that carry the whole lane (lane, model) are not run there. Every block bench, the driver bench, the slicer bench without mismatch samples and the deskew bench are.
+The signed-off corners move devices, passives, supply and temperature together: slow devices with high resistance at low supply and 125 °C, fast devices with low resistance at high supply and -40 °C. The block benches also run at four corners where these move apart, so that a block which relies on one of them tracking another is found. Every block bench, the driver bench, the slicer bench without mismatch samples and the deskew bench are run there, and the whole lane on the logic's codes is run at the two crossings of supply and temperature (section 5).
 
-All figures come from the schematic netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice on the SKY130 `libs.tech/combined` models. No figure comes from the model or from an extracted layout.
+The figures come from the schematic netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice on the SKY130 `libs.tech/combined` models, except the slicer pair, which every bench simulates as extracted from its layout (capacitance only) since it was drawn. The slicer, latch and demux rows of section 2 come from the redrawn pair as extracted (sections 4.2 and 2 name their runs), and the first slicer table of section 4.2 holds the schematic pair of release 2 for the record. The lane's training and codes in section 5 come from the model.
 
 ## 1. Corners
 
@@ -46,9 +46,9 @@ The configuration holds each block to its own budget from mamori-link architectu
 | vref_settle_fall | vref_tapmux.settle_fall_ns | at most 38.4 ns | 4.5 | 4.3 | 5.4 | 3.3 |
 | vref_settle_sibling | vref_tapmux.sibling_settle_ns | at most 38.4 ns | 23.2 | 16.0 | 17.3 | 21.9 |
 | vref_kickback | vref_tapmux.kickback_mv | at most 5 mV | 2.22 | 3.97 | 3.81 | 2.79 |
-| slicer_decision | slicer.decision_ps_10mv | at most 200 ps | **no figure** | **217.8** | **309.0** | 186.4 |
-| decision_latch_set | sr_latch.set_ps | at most 200 ps | 131 | 97 | 129 | 81 |
-| decision_latch_reset | sr_latch.reset_ps | at most 200 ps | 46 | 45 | 60 | 33 |
+| slicer_decision | slicer.decision_ps_10mv | at most 200 ps | **280** | 180 | **250** | 165.6 |
+| decision_latch_set | sr_latch.set_ps | at most 200 ps | 155.6 | 102.9 | 135.9 | 86.9 |
+| decision_latch_reset | sr_latch.reset_ps | at most 200 ps | 143.4 | 105.6 | 145.1 | 82.2 |
 | flop_clock_to_q | dff.clk_to_q_ps | at most 500 ps | 235.6 | 159.9 | 227.4 | 136.8 |
 | flop_setup | dff.setup_ps | at most 500 ps | 153.6 | 89.5 | 127.3 | 88.8 |
 | demux_setup_slack_even_10mv | demux_timing.setup_slack_even_10mv_ps | at least 0 | 740 | 679 | not run | not run |
@@ -68,7 +68,7 @@ The configuration holds each block to its own budget from mamori-link architectu
 | deskew_chain_duty | deskew.duty_error_ps | at most 20 ps | **28.6** | **23.0** | 10.9 | 9.4 |
 | deskew_chain_step | deskew.step_ps | at most 20 ps | 17.9 | 13.5 | 17.6 | 11.4 |
 
-The whole configuration was also run with `signoff run corners/crossed.toml -j 3 --out build/run_corners/crossed_run2`. It took 1439 s on three cores and 3911 CPU seconds. Its spec check passed 33 of 38 rows and failed final_mux_lane_skew, serializer_edge_skew, driver_edge_difference and deskew_chain_duty, and slicer_decision, whose run at ss_cold gave no value. Its figures are those of the table.
+The whole configuration was also run with `signoff run corners/crossed.toml -j 3 --out build/run_corners/crossed_run2`. It took 1439 s on three cores and 3911 CPU seconds. Its spec check passed 33 of 38 rows and failed final_mux_lane_skew, serializer_edge_skew, driver_edge_difference and deskew_chain_duty, and slicer_decision, whose run at ss_cold gave no value. Its figures are those of the table, except the slicer, latch and demux rows, which were run again on the redrawn pair (`signoff sim corners/crossed.toml slicer sr_latch -j 3 --samples 0`, commit 324c8fe, and the demux runs of section 4.2). The whole configuration has not been run again since.
 
 ## 3. Other figures at the crossings
 
@@ -162,7 +162,29 @@ From the clock pad the interval holds its budget at both crossings, while each c
 
 The release 1 ladder and selector settled a full-span code change in 123 ns at ss with both selectors on the ladder, against the six words (48 ns) that the logic allows. The present ladder and selector, described in section 6 of mamori-link block benches at the corners, settle in at most 23.2 ns at the crossings and 26.4 ns at ss, and the rows vref_settle_rise, vref_settle_fall and vref_settle_sibling hold them at 38.4 ns, the six words less 20 %.
 
-## 5. Bench cost at the crossings
+## 5. Whole lane at the crossings
+
+The whole lane runs on the logic's codes at the two crossings of supply and temperature by `make lane-crossed`, which calls `signoff sim signoff/lane.toml lane` at each with `--at temp=T --at vdd=1.71`. Each run makes the corner's block runs, trains all 16 bits on the model with the real RTL, and plays 160 bits of PRBS7 and the budget's worst-case patterns through the transistor lane at bit 7's codes, with both neighbours on the worst aggressor pattern. The figures of the runs of commit baf4990 are given in this table (extracted slicer pairs, every other block schematic, training and codes from the model).
+
+| figure | ss_cold | ff_hot | lane row |
+|---|---|---|---|
+| PRBS7 errors | **2 of 160 bits** | 0 of 160 bits | 0, at least 127 bits |
+| eye height at the slicer input | 263.3 mV | 265.9 mV | at least 100 mV |
+| eye width at the slicer input | 0.781 UI | 0.881 UI | at least 0.55 UI |
+| energy, data bit with the clock lane, receiver and deskew | 13.4 pJ/bit | 16.3 pJ/bit | at most 30 pJ/bit at tt |
+| model eye height against the lane | 5.8% | 3.1% | at most 20% |
+| model eye width against the lane | 19.7% | 4.9% | at most 20% |
+| model sampling phase against the lane | **44.0 ps** | 9.3 ps | at most 20 ps |
+| training of all 16 bits, model | 21.6 us | 21.7 us | at most 100 us |
+| deskew code, Vref codes (even, odd) of bit 7 | 42; 32, 32 | 34; 31, 30 | |
+| taps (pre, post half-slices) | 0, 1 | 0, 1 | |
+| CPU time of the run | 1928 s | 1729 s | |
+
+At ff_hot the lane carries every bit and meets every lane row. At ss_cold it does not yet. The two wrong bits are the first two of the even stream that the comparison counts (sent bits 0 and 2), and every later bit is right. The forwarded clock reaches the slicers only 12.8 ns into that run, against about 5 ns at tt, and the bench counts words from a fixed 8 ns, so its first word, read at 17.1 ns, holds decisions captured in the first four clock cycles, while the replica pair's pattern divider and capture clocks start. The logic waits for the clock receiver's 200 ns valid time before it releases the FIFO pointers, so such bits never reach it. The bench must start its count a stated number of clock cycles after the first slicer clock edge, and the run must then be made again. The model also places the odd sampling instant 64 ps before the even one within the eye, where the transistor lane puts it 24 ps before, which gives the 44.0 ps phase error. The whole clock path's sclk-to-sclkb interval there is 29.2 ps off (`signoff/blocks.toml`), so the model's odd instant carries more of the far pad's 49 ps duty error than the receiver passes on. Both stand in `signoff/pending` as `crossed_lane_ss_cold`.
+
+At ss_cold the training reaches ready on every bit with no PRBS error at its check step, but bits 0 and 15 keep deskew code 58, which lies on the crossing between the eyes centred on codes 42 and 74. The crossing there is about one code wide, the sweep never sees it, and the two eyes merge into one run whose centre is the crossing. The testbench's mission check after ready then finds 960 of 1,024 words wrong with 63 slips, because it follows bit 0. This is the narrow crossing that the review's finding 17 describes at ff, and it stands in `signoff/pending` as `crossed_training_ss_cold` for the repair of the training at every corner. The transistor lane plays bit 7, whose code 42 is an eye centre.
+
+## 6. Bench cost at the crossings
 
 The CPU time of each run, from `/usr/bin/time -f %U` on the commands above, is given in this table.
 
