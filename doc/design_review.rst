@@ -285,11 +285,16 @@ following table.
        -40 and 125 C); the demux rows of ``signoff/blocks.toml`` at ss,
        -40 and 125 C; the clock path rows of ``signoff/blocks.toml``;
        ``make lane-crossed``.
-     - open: the decision latency is 185 to 325 ps against 400 ps and the
-       demux slack at least 178 ps with 0 bits wrong at ss, -40 and
-       125 C, at 10 and 50 mV (extracted pair); the whole clock path's
+     - open: in the clean-clone CI run of commit adfd67e the decision
+       latency is 185.7 to 328.0 ps against 400 ps at tt, ss and ff,
+       -40 and 125 C, and the demux slack at least 180 ps with 0 of 58
+       bits wrong at ss, -40 and 125 C, at 10 and 50 mV (extracted
+       pairs); the whole lane carries 155 bits at ss, 1.71 V, -40 C and
+       160 at ff, 1.71 V, 125 C with no error (``make lane-crossed``,
+       ``doc/crossed_corners.md``, section 5); the whole clock path's
        sclk-to-sclkb interval is 29.2 ps off at ss, 1.71 V, -40 C
-       against 20 ps (``blocks:spec:clock_path_interval_ss_cold``)
+       against 20 ps (``blocks:spec:clock_path_interval_ss_cold``), and
+       there the model's sampling phase is 44.0 ps off the lane's
 
 3. Repairs from the review of release 1
 =======================================

@@ -164,11 +164,11 @@ The release 1 ladder and selector settled a full-span code change in 123 ns at s
 
 ## 5. Whole lane at the crossings
 
-The whole lane runs on the logic's codes at the two crossings of supply and temperature by `make lane-crossed`, which calls `signoff sim signoff/lane.toml lane` at each with `--at temp=T --at vdd=1.71`. Each run makes the corner's block runs, trains all 16 bits on the model with the real RTL, and plays 160 bits of PRBS7 and the budget's worst-case patterns through the transistor lane at bit 7's codes, with both neighbours on the worst aggressor pattern. The figures of the runs of commit baf4990 are given in this table (extracted slicer pairs, every other block schematic, training and codes from the model).
+The whole lane runs on the logic's codes at the two crossings of supply and temperature by `make lane-crossed`, which calls `signoff sim signoff/lane.toml lane` at each with `--at temp=T --at vdd=1.71`. Each run makes the corner's block runs, trains all 16 bits on the model with the real RTL, and plays 160 bits of PRBS7 and the budget's worst-case patterns through the transistor lane at bit 7's codes, with both neighbours on the worst aggressor pattern. The figures of the ff_hot run of commit baf4990 and the ss_cold run of commit adfd67e are given in this table (extracted slicer pairs, every other block schematic, training and codes from the model). The two commits differ only in where the bench starts counting words (`doc/failures/lane.md`, section 8).
 
 | figure | ss_cold | ff_hot | lane row |
 |---|---|---|---|
-| PRBS7 errors | **2 of 160 bits** | 0 of 160 bits | 0, at least 127 bits |
+| PRBS7 errors | 0 of 155 bits | 0 of 160 bits | 0, at least 127 bits |
 | eye height at the slicer input | 263.3 mV | 265.9 mV | at least 100 mV |
 | eye width at the slicer input | 0.781 UI | 0.881 UI | at least 0.55 UI |
 | energy, data bit with the clock lane, receiver and deskew | 13.4 pJ/bit | 16.3 pJ/bit | at most 30 pJ/bit at tt |
@@ -178,9 +178,9 @@ The whole lane runs on the logic's codes at the two crossings of supply and temp
 | training of all 16 bits, model | 21.6 us | 21.7 us | at most 100 us |
 | deskew code, Vref codes (even, odd) of bit 7 | 42; 32, 32 | 34; 31, 30 | |
 | taps (pre, post half-slices) | 0, 1 | 0, 1 | |
-| CPU time of the run | 1928 s | 1729 s | |
+| CPU time of the run | 1944 s | 1729 s | |
 
-At ff_hot the lane carries every bit and meets every lane row. At ss_cold it does not yet. The two wrong bits are the first two of the even stream that the comparison counts (sent bits 0 and 2), and every later bit is right. The forwarded clock reaches the slicers only 12.8 ns into that run, against about 5 ns at tt, and the bench counts words from a fixed 8 ns, so its first word, read at 17.1 ns, holds decisions captured in the first four clock cycles, while the replica pair's pattern divider and capture clocks start. The logic waits for the clock receiver's 200 ns valid time before it releases the FIFO pointers, so such bits never reach it. The bench must start its count a stated number of clock cycles after the first slicer clock edge, and the run must then be made again. The model also places the odd sampling instant 64 ps before the even one within the eye, where the transistor lane puts it 24 ps before, which gives the 44.0 ps phase error. The whole clock path's sclk-to-sclkb interval there is 29.2 ps off (`signoff/blocks.toml`), so the model's odd instant carries more of the far pad's 49 ps duty error than the receiver passes on. Both stand in `signoff/pending` as `crossed_lane_ss_cold`.
+Both runs carry every bit compared with no error. At ff_hot every lane row is met. At ss_cold the eye is 263.3 mV high and 0.781 UI wide, but the model places the odd sampling instant 64 ps before the even one within the eye, where the transistor lane puts it 24 ps before, which gives a sampling-phase error of 44.0 ps against the 20 ps that the locked row holds at the three signed-off corners, and the model's eye is 19.7% wider than the lane's. The whole clock path's sclk-to-sclkb interval there is 29.2 ps off (`signoff/blocks.toml`), so the model's odd instant carries more of the far pad's 49 ps duty error than the receiver passes on. The first run of commit baf4990 counted 2 wrong bits at ss_cold, both captured before the capture clocks ran (`doc/failures/lane.md`, section 8). The model's phase at ss_cold stands in `signoff/pending` as `crossed_model_phase_ss_cold`.
 
 At ss_cold the training reaches ready on every bit with no PRBS error at its check step, but bits 0 and 15 keep deskew code 58, which lies on the crossing between the eyes centred on codes 42 and 74. The crossing there is about one code wide, the sweep never sees it, and the two eyes merge into one run whose centre is the crossing. The testbench's mission check after ready then finds 960 of 1,024 words wrong with 63 slips, because it follows bit 0. This is the narrow crossing that the review's finding 17 describes at ff, and it stands in `signoff/pending` as `crossed_training_ss_cold` for the repair of the training at every corner. The transistor lane plays bit 7, whose code 42 is an eye centre.
 

@@ -6,7 +6,7 @@ Every figure below names its run and whether it comes from the model, the schema
 
 One data bit and its forwarded clock make up a lane. The transmitter serialises eight bits from the logic at 250 MHz into a 2 Gb/s stream, together with the stream one bit ahead (pre) and one bit behind (post). A segmented inverter driver of 32 half-slices of 12.8 kΩ sums the three streams on its pad. The forwarded clock leaves through a copy of the same driver from a final mux whose inputs are tied, so the clock's edges leave on the data's edges.
 
-At the receiver, a 100 Ω termination to ground sets the swing. Two PMOS-input StrongARM slicers sample the data at half rate, one on each edge of the deskewed clock, against their own Vref taps, and each sets an SR latch. Both slicers and their latches are one drawn block, slicer_pair (section 5). A second drawn pair on a copy of sclkb decides a known input every cycle, and its two latch outputs clock the first row of a 2:8 demux after both decisions of a cycle have landed. The demux gives eight bits and a 250 MHz word clock to the logic.
+At the receiver, a 100 Ω termination to ground sets the swing. Two PMOS-input StrongARM slicers sample the data at half rate, one on each edge of the deskewed clock, against their own Vref taps, and each sets a one-stage decision latch. Both slicers and their latches are one drawn block, slicer_pair (section 5). A second drawn pair on a copy of sclkb decides a known input every cycle, and its two latch outputs clock the first row of a 2:8 demux after both decisions of a cycle have landed. The demux gives eight bits and a 250 MHz word clock to the logic.
 
 ## 2. Ports of the lane
 
@@ -52,11 +52,11 @@ The figures of the blocks are given in this table, each with its bench and corne
 | tx_driver | far-pad edge, 20 to 80% | 188 / 234 / 145 ps | `driver` bench |
 | tx_serializer | serial errors, 128 bits of PRBS7 | 0 at tt, ss and ff | `serializer` bench |
 | tx_serializer | edge skew of main, preb, postb and clkline | 3.6 / 8.0 / 6.3 ps | `serializer` bench |
-| slicer_pair | offset after Vref trim, worse slicer, worst of 30 mismatch samples (extracted) | 4.75 mV at tt | `slicer` bench, CI run, in `signoff/lane.toml` and `signoff/slicer_pair.toml` |
-| slicer_pair | trim codes over the 30 samples (extracted) | 25 to 39 | `slicer` bench, CI run |
-| slicer_pair | offset before trim, worse slicer, nominal devices (extracted) | 10.19 / 10.33 / 10.81 mV | `slicer` bench with `--samples 0` (`doc/corners.md`) |
-| slicer_pair | decision time for 10 mV, slower slicer, nominal devices (extracted) | 319.2 / 390 / 243.7 ps | `slicer` bench with `--samples 0` |
-| slicer_pair | latch set and reset, from slicer output to latch output (extracted) | 233 / 86 ps at tt, 189 / 63 ps at ff; no figure at ss | `sr_latch` bench (`doc/corners.md`) |
+| slicer_pair | offset after Vref trim, worse slicer, worst of 30 mismatch samples (extracted) | 5.16 mV at tt | `slicer` bench, CI run of commit adfd67e, in `signoff/lane.toml` |
+| slicer_pair | clock edge to latch output for 50 mV about the trimmed threshold (extracted) | 240.7 / 328.0 / 185.7 ps at -40 °C, 236.2 / 299.0 / 190.9 ps at 125 °C | `decision_latency` bench, CI run of commit adfd67e, in `signoff/slicer_pair.toml` |
+| slicer_pair | offset before trim, worse slicer, nominal devices (extracted) | 7.49 mV at tt, 7.48 mV at ss | `slicer` bench with `--samples 0`, commit 12a77fb |
+| slicer_pair | decision time for 10 mV at ss, slower slicer, nominal devices (extracted) | 250 ps | `slicer` bench with `--samples 0`, commit 12a77fb |
+| slicer_pair | latch set and reset, from the winning core node to latch output (extracted) | 109.4 / 108.8 ps at tt; within 8.1% of each other at tt, ss and ff, -40 and 125 °C | `sr_latch` bench, commit 0881a82 (`doc/slicer_decision.md`, section 4.4) |
 | vref_tapmux | kickback on vref; full-span settling | 3.11 mV and 26.4 ns at ss | `vref_tapmux` bench at ss, CI run |
 | pad_esd | capacitance at the mid level | 199.4 / 215.7 / 183.2 fF | `pad_esd` bench, `make corners`; 215.7 fF at ss in the CI run |
 | rx_data | first demux row slack at ss, worst stream and side, 10 mV and 50 mV about each trimmed threshold (extracted pair) | 247 ps and 276 ps odd setup, 224 ps and 193 ps even hold; 0 and 0 of 58 bits wrong | `demux_timing` bench, `signoff run signoff/blocks.toml`, commit 3e9220c |
@@ -77,27 +77,27 @@ The deskew chain's figures from the CI run are given in this table.
 
 ## 5. Slicer pair layout
 
-The two slicers and their SR latches are drawn as one block, slicer_pair, by `layout/slicer_pair.tcl` in Magic with the kit's own device generators. Every device is a sum of single-finger units, each with its own diffusion, on a 1.3 µm pitch. The odd half is the even half mirrored about the input line, which runs on met3 between them, so both slicers see the same input, clock and Vref wiring. In each half the tail and the input pair share one well, and the input pair is a common-centroid quad of 2 µm units over two rows with dummies at both ends. Below them both cross-coupled pairs and all four resets share one row, PMOS in a stem of the well and NMOS either side, then the output inverters and the latch. The cross-coupled nodes change sides of the slicer's axis on met4 bridges over their row, so that both carry the same wiring. Every core row is mirror-symmetric about the slicer's own axis. Gates rise and diffusions fall on met1 to one met2 track a net in the channel between rows, and met3 columns join a net's tracks. Substrate and well taps stand in every row. The supplies run on met4 along the top and bottom edges. The layout is plotted in `img/slicer_pair_layout.png`.
+The two slicers and their decision latches are drawn as one block, slicer_pair, by `layout/slicer_pair.tcl` in Magic with the kit's own device generators. Every device is a sum of single-finger units, each with its own diffusion, on a 1.3 µm pitch. The odd half is the even half mirrored about the input line, which runs on met3 between them, so both slicers see the same input, clock and Vref wiring. In each half the tail and the input pair share one well, and the input pair is a common-centroid quad of 2 µm units over two rows with dummies at both ends. Below them both cross-coupled pairs, both resets and the first buffer inverters share one row, PMOS in a stem of the well and NMOS either side, then the second inverters with the latch's pull-ups, and the latch. The cross-coupled nodes change sides of the slicer's axis on met4 bridges over their row, so that both carry the same wiring. Every core row is mirror-symmetric about the slicer's own axis. Gates rise and diffusions fall on met1 to one met2 track a net in the channel between rows, and met3 columns join a net's tracks. Substrate and well taps stand in every row. The supplies run on met4 along the top and bottom edges. The layout is plotted in `img/slicer_pair_layout.png`.
 
-The pair's figures from `signoff run signoff/slicer_pair.toml` in the CI run are given in this table (extracted, capacitance only).
+The pair's figures from `signoff run signoff/slicer_pair.toml` in the CI run of commit adfd67e are given in this table (extracted, capacitance only).
 
 | figure | value |
 |---|---|
-| area | 2124 µm² |
+| area | 2042 µm² |
 | DRC, Magic's full rules and the kit's KLayout deck | no violation |
-| LVS against `spice/slicer_pair.spice` | match, 9 ports |
-| extracted wiring capacitance, all nets | 368.5 fF |
-| offset after Vref trim, worse slicer, worst of 30 mismatch samples at tt | 4.75 mV (limit 15 mV) |
+| LVS against `spice/slicer_pair.spice` | match, 54 devices and 9 ports |
+| extracted wiring capacitance, all nets | 365.1 fF |
+| clock edge to latch output for 50 mV, tt, ss and ff at -40 and 125 °C | 185.7 to 328.0 ps (limit 400 ps) |
 | planted fault, one via left out | caught by LVS |
 
-The extracted wiring of one slicer's inner nodes is given in this table, each the sum of its capacitance to the substrate, the well and every other net.
+The extracted wiring of one slicer's inner nodes in the same run is given in this table, each the sum of its capacitance to the substrate, the well and every other net. The core has no dp and dn nodes since the cross-coupled PMOS hang from the tail.
 
 | node | wiring | node | wiring |
 |---|---|---|---|
-| xp, xn | 8.37 fF, 8.40 fF | bp, bn | 4.23 fF, 4.23 fF |
-| dp, dn | 9.16 fF, 9.14 fF | outp, outn | 4.18 fF, 4.20 fF |
-| tail | 19.7 fF | clkb | 24.2 fF |
-| latch outputs (even, qb) | 8.85 fF, 7.47 fF | input (both slicers) | 12.35 fF |
+| xp, xn | 14.14 fF, 14.01 fF | bp, bn (first buffers) | 5.50 fF, 5.49 fF |
+| tail | 27.36 fF | outp, outn (second buffers) | 3.62 fF, 3.63 fF |
+| clkb | 22.90 fF | input (both slicers) | 11.91 fF |
+| latch outputs (even, qb) | 9.76 fF, 8.97 fF | sclk, sclkb | 8.62 fF, 8.62 fF |
 
 ## 6. Lane results
 
@@ -141,8 +141,8 @@ The budgets that this release misses are listed in this table, each with its run
 
 | item | figure | budget | run |
 |---|---|---|---|
-| slicer decision time for 10 mV at ss (extracted) | 390 ps | 200 ps | `slicer` bench, nominal at ss; three attempts in `doc/slicer_decision.md` |
-| slicer decision time at ss, 1.71 V, -40 C (extracted) | not decided within 450 ps | 200 ps | `signoff sim corners/crossed.toml slicer --corner ss_cold --samples 0` |
+| slicer decision time for 10 mV at ss (extracted) | 250 ps | 200 ps | `slicer` bench, nominal at ss, commit 12a77fb; attempts in `doc/slicer_decision.md` |
+| slicer decision time at ss, 1.71 V, -40 C (extracted) | 280 ps | 200 ps | `signoff sim corners/crossed.toml slicer sr_latch -j 3 --samples 0`, commit 324c8fe |
 | transmitter data-to-clock skew | 11.7 ps (tt), 12.3 ps (ff), 35.6 ps at ss, 1.71 V, -40 C | 10 ps | `doc/corners.md`, `doc/crossed_corners.md` |
 | deskew duty-cycle error at ss, 1.71 V, -40 C | 28.6 ps | 20 ps | `make crossed` |
 

@@ -38,7 +38,7 @@ The layout keeps its rows and mirror symmetry. The input quads' drains join xp a
 
 ### 4.2 Decision latency
 
-The pair's own row comes from the decision latency bench, which drives the extracted pair alone through inverters the size of the final slicer clock buffers, fed through 100 ohm with 50 ps edges, and loads it with the retiming latch, the first-row flip-flops and the divider of rx_data. It first trims each slicer's Vref by seven bisection trials, then plays 50 mV either side of the trimmed threshold so that each latch output rises and falls. The latch's set delay runs from the winning cross-coupled node (xp) through half supply to the output through half supply, and its reset delay likewise from xn, so that both include the buffers on their path. The figures of `signoff run -j 2 signoff/slicer_pair.toml` on commit 12a77fb are given in this table (extracted).
+The pair's own row comes from the decision latency bench, which drives the extracted pair alone through inverters the size of the final slicer clock buffers, fed through 100 ohm with 50 ps edges, and loads it with the first-row flip-flops of both streams, the pattern divider on sclk and the replica's clock inverter on sclkb, as rx_data does since its retiming latch was taken out. The figures below were made while the even output still drove the retiming latch; the CI run of commit adfd67e, with the present loads, gives 185.7 to 328.0 ps (README, section 2.3). It first trims each slicer's Vref by seven bisection trials, then plays 50 mV either side of the trimmed threshold so that each latch output rises and falls. The latch's set delay runs from the winning cross-coupled node (xp) through half supply to the output through half supply, and its reset delay likewise from xn, so that both include the buffers on their path. The figures of `signoff run -j 2 signoff/slicer_pair.toml` on commit 12a77fb are given in this table (extracted).
 
 | figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | limit |
 |---|---|---|---|---|---|---|---|

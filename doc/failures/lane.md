@@ -29,3 +29,7 @@ The first lane read the demux's words on the falling edge of the word clock. The
 ## 7. Device bypass and a false operating point
 
 The lane deck ran with the trapezoidal rule at 10 ps and ngspice's device bypass, which skips the static ladder, tap selects and decoders and saved about 30% of the lane's CPU time at tt. In the CI run of commit 6e4a802 the lane at ff settled on a false operating point with bypass on: the receive die's ground sat at 129 mV, its supply drew 246 mA, and vrefeven started at 129.3 mV. The bench's own check of the Vref nodes at time zero against the block runs' ladder taps refused the run. Bypass is now off in the lane deck. An operating point of the same ff deck without bypass gave the ground at 9.3 mV and vrefeven at 202.5 mV, as the check expects.
+
+## 8. Words counted before the capture clocks ran
+
+The first run of the whole lane at ss, 1.71 V, -40 °C (`make lane-crossed`, commit baf4990) compared 160 bits with 2 wrong, sent bits 0 and 2, and every later bit right. The bench counted the demux's words from a fixed 8 ns. At that crossing the forwarded clock reaches the slicers only 12.8 ns into the run, against about 5 ns at tt, so the first word counted, read at 17.1 ns, held decisions of the first four clock cycles, while the replica pair's pattern divider and capture clocks were starting. The logic counts nothing until the clock receiver's 200 ns valid time has passed, so such bits never reach it. The bench now counts words from eight clock periods after the first rising edge of sclk. Read that way, the same run's waveform gives 0 errors in 155 bits at ss, 1.71 V, -40 °C and 0 in 160 at ff, 1.71 V, 125 °C. The run made again with that count (`make lane-crossed-ss-cold`, commit adfd67e) gave the same figures: 0 errors in 155 bits.
