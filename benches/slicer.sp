@@ -41,7 +41,7 @@ xtapmux_odd
 xdut  inp vrefeven vrefodd sclk sclkb even odd vdd vss slicer_pair
 
 * next stages as in rx_data, estimated
-ceven even vss 6f    $ the retiming latch input of release 3; two first-row dff inputs and 40 um of met2 are about 8 fF
+ceven even vss 9f    $ two dff inputs and about 40 um of met2, as the odd output
 codd  odd  vss 9f    $ two dff inputs and about 40 um of met2
 
 * -----------------------------------------------------------------------------

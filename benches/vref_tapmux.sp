@@ -41,7 +41,7 @@ xsibling
 xpair   inp vref vrefsib clk clkb q qsib vdd vss slicer_pair
 
 * next stages as in rx_data, estimated
-cq      q    vss 6f    $ the retiming latch input of release 3; two first-row dff inputs and 40 um of met2 are about 8 fF
+cq      q    vss 9f    $ two dff inputs and about 40 um of met2, as the sibling output
 cqsib   qsib vss 9f    $ two dff inputs and about 40 um of met2
 
 * -----------------------------------------------------------------------------

@@ -95,14 +95,18 @@ xpass_n       sclk_pre  tie_high  square    vss sky130_fd_pr__nfet_01v8 w=1    l
 xsplit_p      sclkb_pre square    vdd       vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 nf=1 ad=0.638  as=0.638  pd=4.98 ps=4.98
 xsplit_n      sclkb_pre square    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* Each output drives one slicer and a divider or flip-flop clock, about 25 fF.
+* sclk drives one slicer and the replica's pattern divider, sclkb one slicer
+* and the replica's clock inverter (2.52/1.26), each about 25 fF with wire.
 * The p widths differ because the pass gate and the inverter distort the duty
-* cycle differently. They are trimmed on the settled clock at code 0 to put
-* both outputs within 10 ps of half a period at tt, ss and ff.
+* cycle differently. sclkb's pair is trimmed for its replica load on the
+* interval from sclk's rise to sclkb's rise at the worst code: at 4/2 it
+* ran 21.4 ps late at tt; at 5/2.5 it is within 15.0 ps at tt, 10.2 at ss,
+* 12.5 at ff and 17.8 and 13.4 ps at the two crossings of supply and
+* temperature (deskew bench, schematic, doc/failures/rx_clock.md 19).
 xsclk_p       sclk      sclk_pre  vdd       vdd sky130_fd_pr__pfet_01v8 w=5.5  l=0.15 nf=1 ad=1.595  as=1.595  pd=11.58 ps=11.58
 xsclk_n       sclk      sclk_pre  vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
-xsclkb_p      sclkb     sclkb_pre vdd       vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-xsclkb_n      sclkb     sclkb_pre vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xsclkb_p      sclkb     sclkb_pre vdd       vdd sky130_fd_pr__pfet_01v8 w=5    l=0.15 nf=1 ad=1.45   as=1.45   pd=10.58 ps=10.58
+xsclkb_n      sclkb     sclkb_pre vss       vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 nf=1 ad=0.725  as=0.725  pd=5.58 ps=5.58
 
 * weak cross-coupled pair that pulls the two crossings together
 xalign_ap     sclkb     sclk      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

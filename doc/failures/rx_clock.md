@@ -112,3 +112,27 @@ The first run of the clock path bench stopped at 22 ps with a time step too smal
 With the count from the clock's start, the parameter runs of `make params` (commit baf4990) stopped at ss and ff with "far pad to spine: 69 edges at the output for 80 at the input" (72 for 76 at ff), while tt and ss at 1.71 V and -40 °C passed. The far pad rests at its mid level under the calibration preset, and as the clock starts it wanders a few millivolts about that level, which the count read as ten or so extra pad edges. Pad edges are now counted only where the pad goes on past its mid level by a tenth of its swing, and of several crossings the same way the last one before that is kept. The far-pad delays read back from the same runs are 501.4 and 464.3 ps at ss and 316.0 and 306.5 ps at ff, against 501.4 and 316.0 ps in the parameter files of the previous release, and unit tests cover the chatter with and without the band.
 
 The model bench at ss, 1.71 V and -40 °C on the redrawn pair (`signoff sim signoff/lane.toml model --corner ss --at temp=-40 --at vdd=1.71`, commit c7a2083) passes its block runs and trains all 16 bits in 21.6 µs, with a model eye of 278.6 mV and 0.934 UI, so the stop recorded in section 16 on the slicer's resolution is gone with the faster decision.
+
+## 19. sclkb's split untrimmed for the replica's clock load (fixed)
+
+The replica-timed demux put the replica pair's clock inverter (2.52/1.26) on sclkb where the release 3 retiming latch had loaded both sclk and sclkb, and the split's output inverters kept the trim of the old loads (p 4, n 2). The deskew bench then put sclkb's rise 21.4 ps late of half a period at tt at the worst code (15.1 ps at ss, 19.7 ps at ff; CI run of commit adfd67e, schematic with the extracted pair), and the ff parameter file's odd column ran 7.1 ps behind the even one at code 0, where the logic's deskew sweep at ff then found no window for one bit (training ended without ready after 7 restarts, cause 5 at step 3).
+
+The sclkb output pair was resized, and each size was run with the deskew bench at tt, ss and ff (`signoff sim signoff/lane.toml deskew --corner C` on copies of the tree, schematic with the extracted pair), and the likelier sizes at the two crossings of supply and temperature (`signoff sim corners/crossed.toml deskew --corner C`). The interval error at the worst code, with the largest high-time error of the three corners beside it:
+
+| sclkb p/n (µm) | tt | ss | ff | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C | high time, worst of tt, ss, ff |
+|---|---|---|---|---|---|---|
+| 4/2 (before) | +21.4 ps | +15.1 ps | +19.7 ps | not run | not run | 18.2 ps |
+| 5/2 | +11.6 ps | +5.4 ps | +10.0 ps | not run | not run | 23.2 ps at ss |
+| 6/2 | +5.9 ps | -10.7 ps | +4.8 ps | not run | not run | 35.2 ps at ss |
+| 7/2 | -7.5 ps | -13.4 ps | -2.7 ps | not run | not run | 44.2 ps at ss |
+| 5/2.5 (kept) | +15.0 ps | +10.2 ps | +12.5 ps | -17.8 ps | -13.4 ps | 12.8 ps |
+| 5/2.25 | +13.3 ps | +7.8 ps | +11.2 ps | not run | not run | 15.3 ps |
+| 5.5/2.75 | +13.3 ps | +9.2 ps | +10.8 ps | -20.7 ps | -13.9 ps | 12.5 ps |
+| 6/2.75 | +10.9 ps | +6.8 ps | +8.5 ps | not run | not run | 15.2 ps |
+| 6.5/3.25 | +12.1 ps | +9.3 ps | +9.3 ps | not run | not run | 12.4 ps |
+
+Widening the p device alone moves the interval fastest but lengthens sclkb's high time past 20 ps at ss; scaling both widths moves sclkb's rise with its fall. Over the codes the interval still spreads by about 10 ps at each corner (4.9 to 15.0 ps at tt with 5/2.5), which the chain's own duty-cycle drift sets and no size of the split removes, and from ss at 125 °C to ss at -40 °C it moves by some 25 ps. 5/2.5 is the one size of the table that holds the interval within 20 ps at all five conditions run.
+
+Each of three sizes was also taken through `signoff sim scripts/params.toml params --corner C` and the logic's training on the model (`python3 scripts/training.py tb/params/C.txt DIR --taps 0 1`). With 5/2.5 and with 5.5/2.75 all 16 bits train at tt, ss and ff (21.80, 21.80 and 21.46 µs, no failed check). With 6.5/3.25 tt and ss train but at ff the training ended without ready again (7 restarts, cause 5 at step 3), with the odd column 3.8 ps ahead of the even one at code 0, against 0.2 ps with 5/2.5 and 2.1 ps with 5.5/2.75. That the sweep finds a window at ff for one split and not for a neighbouring one, all three within the budget at tt, ss and ff, is the narrow-crossing fault of the review's finding 17: at ff a crossing is about one code wide and the sweep can miss it. The sweep's repair belongs to the training at every corner; until then the training at ff rests on where the crossings of this parameter file happen to fall.
+
+The whole clock path with 5/2.5 (`signoff sim signoff/blocks.toml clock_path --corner C`, run on the same netlists, schematic with the extracted pair) gives +6.2, +0.9 and +8.3 ps at tt, ss and ff, where the CI run of commit adfd67e gave +12.4, +6.0 and +15.4 ps with 4/2, and -11.5 ps at ff, 1.71 V, 125 °C. At ss, 1.71 V, -40 °C, where the receiver shortens the spine's high time by 40 ps (section 15), sclkb's earlier rise adds to that error: -38.4 ps against -29.2 ps with 4/2, which stays on the pending list with section 15's repair.
