@@ -108,17 +108,17 @@ The clock receiver and one pair of deskew stages give the figures in this table.
 | deskew_stage | largest and smallest step | 11.4 / 3.9 ps | 14.3 / 3.2 ps | 8.9 / 4.5 ps |
 | deskew_stage | rising against falling step, and duty shift | 2.4 / 8.1 ps | 3.6 / 11.2 ps | 1.9 / 6.3 ps |
 
-The deskew bench and the clock path bench give the figures in the next table. The deskew bench drives the clock pad through the driver's leg resistors and steps all 128 codes, and its runs are `signoff sim signoff/lane.toml deskew --corner C` on commit 45dbb18. The clock path bench drives the receiver from the transmit clock lane through the channel's clock group, holds the chain at code 64 and loads sclk and sclkb as rx_data does. Its runs come from `signoff run signoff/blocks.toml --only spec --out build/q_blocks_spec` on commit b48b9c9. An interval is the time from sclk's rise to sclkb's rise less half a period, and a high-time error is a clock's high time less half a period.
+The deskew bench and the clock path bench give the figures in the next table. The deskew bench drives the clock pad through the driver's leg resistors and steps all 128 codes, and its runs are `signoff sim signoff/lane.toml deskew --corner C`. The clock path bench drives the receiver from the transmit clock lane through the channel's clock group, holds the chain at code 64 and loads sclk and sclkb as rx_data does, and its runs are `signoff sim signoff/blocks.toml clock_path --corner C`. Both were run on the netlists of commit fa2cdde, with sclkb's split retrimmed for the replica's clock load (RX clock path design failures, section 19); the figures are schematic, with the extracted pair. An interval is the time from sclk's rise to sclkb's rise less half a period, and a high-time error is a clock's high time less half a period.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| deskew | range and largest step | 1440.8 / 14.8 ps | 1665.3 / 17.5 ps | 1213.7 / 11.1 ps |
-| deskew | worst high-time error of sclk or sclkb | 16.3 ps | 13.4 ps | 14.4 ps |
-| deskew | worst interval error, with its sign | +15.8 ps | +8.7 ps | +14.9 ps |
-| clock_path | interval error | +6.0 ps | -1.6 ps | +10.1 ps |
-| clock_path | high-time error at the far pad, the spine and sclk | +1.4 / +2.2 / +0.4 ps | -36.5 / -2.9 / +2.5 ps | +6.8 / +5.7 / +0.6 ps |
+| deskew | range and largest step | 1440.8 / 14.8 ps | 1665.4 / 17.5 ps | 1214.4 / 11.5 ps |
+| deskew | worst high-time error of sclk or sclkb | 12.8 ps | 12.6 ps | 9.3 ps |
+| deskew | worst interval error, with its sign | +15.0 ps | +10.2 ps | +12.5 ps |
+| clock_path | interval error | +6.2 ps | +0.9 ps | +8.3 ps |
+| clock_path | high-time error at the far pad, the spine and sclk | +1.5 / +2.5 / +0.8 ps | -36.4 / -2.7 / +2.6 ps | +6.8 / +5.8 / +0.6 ps |
 
-The deskew bench took 217, 243 and 242 CPU seconds at tt, ss and ff (`/usr/bin/time -f %U`), and the clock path bench 63 to 115 CPU seconds a run beside other runs. The whole `signoff run` of the configuration's four rows (five clock path runs and three deskew runs) took 1274 CPU seconds on one core and failed only clock_path_interval_ss_cold.
+Over the codes the deskew bench's interval spreads by about 10 ps at each corner (+4.9 to +15.0 ps at tt), from the chain's own duty-cycle drift. The deskew bench took 217, 243 and 242 CPU seconds at tt, ss and ff on commit 45dbb18 (`/usr/bin/time -f %U`), and the clock path bench 63 to 115 CPU seconds a run beside other runs.
 
 ## 5. Channel and clock group
 

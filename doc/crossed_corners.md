@@ -68,7 +68,7 @@ The configuration holds each block to its own budget from mamori-link architectu
 | deskew_chain_duty | deskew.duty_error_ps | at most 20 ps | **28.6** | **23.0** | 10.9 | 9.4 |
 | deskew_chain_step | deskew.step_ps | at most 20 ps | 17.9 | 13.5 | 17.6 | 11.4 |
 
-The whole configuration was also run with `signoff run corners/crossed.toml -j 3 --out build/run_corners/crossed_run2`. It took 1439 s on three cores and 3911 CPU seconds. Its spec check passed 33 of 38 rows and failed final_mux_lane_skew, serializer_edge_skew, driver_edge_difference and deskew_chain_duty, and slicer_decision, whose run at ss_cold gave no value. Its figures are those of the table, except the slicer, latch and demux rows, which were run again on the redrawn pair (`signoff sim corners/crossed.toml slicer sr_latch -j 3 --samples 0`, commit 324c8fe, and the demux runs of section 4.2). The whole configuration has not been run again since.
+The whole configuration was also run with `signoff run corners/crossed.toml -j 3 --out build/run_corners/crossed_run2`. It took 1439 s on three cores and 3911 CPU seconds. Its spec check passed 33 of 38 rows and failed final_mux_lane_skew, serializer_edge_skew, driver_edge_difference and deskew_chain_duty, and slicer_decision, whose run at ss_cold gave no value. Its figures are those of the table, except the slicer, latch and demux rows, which were run again on the redrawn pair (`signoff sim corners/crossed.toml slicer sr_latch -j 3 --samples 0`, commit 324c8fe, and the demux runs of section 4.2). The whole configuration has not been run again since. The deskew bench was run again at ss_cold and ff_hot after sclkb's split was retrimmed for the replica's clock load, and section 4.3 gives those figures; the deskew rows of the table are those of the earlier run.
 
 ## 3. Other figures at the crossings
 
@@ -146,17 +146,17 @@ The 10 mV decision still misses the plan's 200 ps at ss_cold and ss_rc_low, and 
 
 ### 4.3 Deskew chain duty cycle (miss)
 
-The even and odd slicers share one deskew code, so the interval from sclk's rise to sclkb's rise sets the odd sampling instant, and mamori-link architecture (section 5) holds its error from half a period within 20 ps. The deskew bench prints that interval's error at its worst code beside each clock's high time, and the clock path bench gives it for the whole path from the transmit clock lane through the channel, the receiver and the chain at code 64. Their figures at the two supply and temperature crossings are given in this table (schematic). The deskew runs are `signoff sim signoff/lane.toml deskew --corner C --at temp=T --at vdd=1.71` on commit 45dbb18, and the clock path runs come from `signoff run signoff/blocks.toml --only spec` on commit b48b9c9.
+The even and odd slicers share one deskew code, so the interval from sclk's rise to sclkb's rise sets the odd sampling instant, and mamori-link architecture (section 5) holds its error from half a period within 20 ps. The deskew bench prints that interval's error at its worst code beside each clock's high time, and the clock path bench gives it for the whole path from the transmit clock lane through the channel, the receiver and the chain at code 64. Their figures at the two supply and temperature crossings, with sclkb's split retrimmed for the replica's clock load (RX clock path design failures, section 19), are given in this table (schematic with the extracted pair). The deskew runs are `signoff sim corners/crossed.toml deskew --corner C` and the clock path runs `signoff sim signoff/blocks.toml clock_path --corner ss` and `--corner ff`, whose runs include the two crossings, all on the netlists of commit fa2cdde.
 
 | figure | ss_cold | ff_hot | budget |
 |---|---|---|---|
-| deskew, worst high time of sclk or sclkb against half a period | 25.1 ps | 19.8 ps | |
-| deskew, sclk rise to sclkb rise less half a period, worst code | -10.4 ps | -12.3 ps | at most 20 ps |
-| deskew, range and largest step | 1992.4 / 17.5 ps | 1230.3 / 13.6 ps | at least 875 ps, at most 20 ps |
-| clock path, sclk rise to sclkb rise less half a period, code 64 | -36.3 ps | -11.2 ps | at most 20 ps |
-| clock path, far pad high time less half a period | +49.1 ps | -18.5 ps | |
+| deskew, worst high time of sclk or sclkb against half a period | 30.3 ps | 23.6 ps | |
+| deskew, sclk rise to sclkb rise less half a period, worst code | -17.8 ps | -13.4 ps | at most 20 ps |
+| deskew, range and largest step | 1986.8 / 17.8 ps | 1230.4 / 13.6 ps | at least 875 ps, at most 20 ps |
+| clock path, sclk rise to sclkb rise less half a period, code 64 | -38.4 ps | -11.5 ps | at most 20 ps |
+| clock path, far pad high time less half a period | +49.0 ps | -18.5 ps | |
 
-From the clock pad the interval holds its budget at both crossings, while each clock's own high time misses it by 5 ps at ss_cold. The release figures of 28.6 and 23.0 ps were those high times, which the row deskew_chain_duty still judges. The whole path misses at ss_cold, because the transmit clock lane delivers a far pad 49 ps long and the receiver turns it into a spine 40 ps short. The row clock_path_interval_ss_cold of `signoff/blocks.toml` fails on it (36.34 ps against 20 ps), while clock_path_interval_ff_hot passes with 11.17 ps. Its cause and the repairs tried are recorded in RX clock path design failures, section 15, and FIR driver design failures, section 8.
+From the clock pad the interval holds its budget at both crossings, while each clock's own high time misses it, by 10.3 ps at ss_cold and 3.6 ps at ff_hot; the row deskew_chain_duty judges those high times. Before the retrim (commit 45dbb18, with the release 3 retiming latch on both clocks) the interval was -10.4 and -12.3 ps and the high time 25.1 and 19.8 ps. The whole path misses at ss_cold, because the transmit clock lane delivers a far pad 49 ps long and the receiver turns it into a spine 40 ps short, and sclkb's earlier rise after the retrim adds about 9 ps to the 29.2 ps that the CI run of commit adfd67e gave. The row clock_path_interval_ss_cold of `signoff/blocks.toml` misses on it, while clock_path_interval_ff_hot is met with 11.5 ps. Its cause and the repairs tried are recorded in RX clock path design failures, section 15, and FIR driver design failures, section 8.
 
 ### 4.4 Vref selector settling (fixed)
 
