@@ -164,25 +164,26 @@ The release 1 ladder and selector settled a full-span code change in 123 ns at s
 
 ## 5. Whole lane at the crossings
 
-The whole lane runs on the logic's codes at the two crossings of supply and temperature by `make lane-crossed`, which calls `signoff sim signoff/lane.toml lane` at each with `--at temp=T --at vdd=1.71`. Each run makes the corner's block runs, trains all 16 bits on the model with the real RTL, and plays 160 bits of PRBS7 and the budget's worst-case patterns through the transistor lane at bit 7's codes, with both neighbours on the worst aggressor pattern. The figures of the ff_hot run of commit baf4990 and the ss_cold run of commit adfd67e are given in this table (extracted slicer pairs, every other block schematic, training and codes from the model). The two commits differ only in where the bench starts counting words (`doc/failures/lane.md`, section 8).
+The whole lane runs on the logic's codes at the two crossings of supply and temperature by `make lane-crossed`, which calls `signoff sim signoff/lane.toml lane` at each with `--at temp=T --at vdd=1.71`. Each run makes the corner's block runs, trains all 16 bits on the model with the real RTL, and plays 160 bits of PRBS7 and the budget's worst-case patterns through the transistor lane at bit 7's codes, with both neighbours on the worst aggressor pattern. The figures of both runs on commit fa2cdde, with sclkb's split retrimmed for the replica's clock load, are given in this table (extracted slicer pairs, every other block schematic, training and codes from the model).
 
 | figure | ss_cold | ff_hot | lane row |
 |---|---|---|---|
-| PRBS7 errors | 0 of 155 bits | 0 of 160 bits | 0, at least 127 bits |
-| eye height at the slicer input | 263.3 mV | 265.9 mV | at least 100 mV |
-| eye width at the slicer input | 0.781 UI | 0.881 UI | at least 0.55 UI |
+| PRBS7 errors | 0 of 151 bits | 0 of 160 bits | 0, at least 127 bits |
+| eye height at the slicer input | 263.5 mV | 265.8 mV | at least 100 mV |
+| eye width at the slicer input | 0.781 UI | 0.882 UI | at least 0.55 UI |
 | energy, data bit with the clock lane, receiver and deskew | 13.4 pJ/bit | 16.3 pJ/bit | at most 30 pJ/bit at tt |
-| model eye height against the lane | 5.8% | 3.1% | at most 20% |
-| model eye width against the lane | 19.7% | 4.9% | at most 20% |
-| model sampling phase against the lane | **44.0 ps** | 9.3 ps | at most 20 ps |
+| model eye height against the lane | 5.7% | 3.1% | at most 20% |
+| model eye width against the lane | 19.6% | 4.8% | at most 20% |
+| model sampling phase against the lane | **44.1 ps** | 10.6 ps | at most 20 ps |
 | training of all 16 bits, model | 21.6 us | 21.7 us | at most 100 us |
-| deskew code, Vref codes (even, odd) of bit 7 | 42; 32, 32 | 34; 31, 30 | |
+| deskew codes of the 16 bits, model | 42 to 45 | | |
+| deskew code, Vref codes (even, odd) of bit 7 | 43; 32, 32 | 35; 31, 30 | |
 | taps (pre, post half-slices) | 0, 1 | 0, 1 | |
-| CPU time of the run | 1944 s | 1729 s | |
+| CPU time of the run, beside two other lane runs | 1559 s | 1345 s | |
 
-Both runs carry every bit compared with no error. At ff_hot every lane row is met. At ss_cold the eye is 263.3 mV high and 0.781 UI wide, but the model places the odd sampling instant 64 ps before the even one within the eye, where the transistor lane puts it 24 ps before, which gives a sampling-phase error of 44.0 ps against the 20 ps that the locked row holds at the three signed-off corners, and the model's eye is 19.7% wider than the lane's. The whole clock path's sclk-to-sclkb interval there is 29.2 ps off (`signoff/blocks.toml`), so the model's odd instant carries more of the far pad's 49 ps duty error than the receiver passes on. The first run of commit baf4990 counted 2 wrong bits at ss_cold, both captured before the capture clocks ran (`doc/failures/lane.md`, section 8). The model's phase at ss_cold stands in `signoff/pending` as `crossed_model_phase_ss_cold`.
+Both runs carry every bit compared with no error. At ff_hot every lane row is met. At ss_cold the eye is 263.5 mV high and 0.781 UI wide, but the model's sampling phase is 44.1 ps off the lane's, against the 20 ps that the locked row holds at the three signed-off corners, and the model's eye is 19.6% wider than the lane's. The model places the odd instant with the far pad's 49 ps duty error less the receiver's, and the whole clock path's sclk-to-sclkb interval there is 38.4 ps off (section 4.3), so the model's odd instant carries more of the far pad's error than the receiver passes on. The earlier runs gave nearly the same figures (ss_cold on commit adfd67e: 0 of 155 bits, 263.3 mV, 0.781 UI, 44.0 ps; ff_hot on commit baf4990: 0 of 160 bits, 265.9 mV, 0.881 UI, 9.3 ps); the first run of commit baf4990 counted 2 wrong bits at ss_cold, both captured before the capture clocks ran (`doc/failures/lane.md`, section 8). The model's phase at ss_cold stands in `signoff/pending` as `crossed_model_phase_ss_cold`.
 
-At ss_cold the training reaches ready on every bit with no PRBS error at its check step, but bits 0 and 15 keep deskew code 58, which lies on the crossing between the eyes centred on codes 42 and 74. The crossing there is about one code wide, the sweep never sees it, and the two eyes merge into one run whose centre is the crossing. The testbench's mission check after ready then finds 960 of 1,024 words wrong with 63 slips, because it follows bit 0. This is the narrow crossing that the review's finding 17 describes at ff, and it stands in `signoff/pending` as `crossed_training_ss_cold` for the repair of the training at every corner. The transistor lane plays bit 7, whose code 42 is an eye centre.
+On commit adfd67e the training at ss_cold reached ready on every bit, but bits 0 and 15 kept deskew code 58, on the crossing between the eyes centred on codes 42 and 74, and the testbench's mission check after ready found 960 of 1,024 words wrong with 63 slips. With the parameter file of the run above every bit keeps a code from 42 to 45 and the mission check finds no wrong word in 64. The sweep's fault is not repaired by this: a crossing about one code wide can still be missed wherever the codes fall (the review's finding 17), which the repair of the training at every corner takes up.
 
 ## 6. Bench cost at the crossings
 

@@ -33,3 +33,7 @@ The lane deck ran with the trapezoidal rule at 10 ps and ngspice's device bypass
 ## 8. Words counted before the capture clocks ran
 
 The first run of the whole lane at ss, 1.71 V, -40 °C (`make lane-crossed`, commit baf4990) compared 160 bits with 2 wrong, sent bits 0 and 2, and every later bit right. The bench counted the demux's words from a fixed 8 ns. At that crossing the forwarded clock reaches the slicers only 12.8 ns into the run, against about 5 ns at tt, so the first word counted, read at 17.1 ns, held decisions of the first four clock cycles, while the replica pair's pattern divider and capture clocks were starting. The logic counts nothing until the clock receiver's 200 ns valid time has passed, so such bits never reach it. The bench now counts words from eight clock periods after the first rising edge of sclk. Read that way, the same run's waveform gives 0 errors in 155 bits at ss, 1.71 V, -40 °C and 0 in 160 at ff, 1.71 V, 125 °C. The run made again with that count (`make lane-crossed-ss-cold`, commit adfd67e) gave the same figures: 0 errors in 155 bits.
+
+## 9. Operating point at ff with the replica pair
+
+Once the ff parameter files trained again (RX clock path design failures, section 19), the lane bench at ff (`signoff sim signoff/lane.toml lane --corner ff`, commit fa2cdde) reached its transistor run, where ngspice's operating point failed dynamic gmin stepping, true gmin stepping and source stepping and then stayed in its transient operating point for 47 minutes with no output, until the run was stopped by hand. Runs of the same deck cut to 1 ns, by hand, showed the cause and the fix: without a change the tran's operating point failed dynamic gmin stepping again, and with `.option rshunt=1e12` (1 TΩ from every node to ground, about 2 pA a node) dynamic gmin stepping completed at once, with sclk low and sclkb high as at the other corners. An `op` alone of the full deck converged by true gmin stepping. The deck now carries rshunt, and the check of its Vref nodes at time zero against the ladder taps still guards against a false solution. The lanes at tt and ss and at the two crossings had converged without it.
