@@ -285,16 +285,20 @@ following table.
        -40 and 125 C); the demux rows of ``signoff/blocks.toml`` at ss,
        -40 and 125 C; the clock path rows of ``signoff/blocks.toml``;
        ``make lane-crossed``.
-     - open: in the clean-clone CI run of commit adfd67e the decision
+     - open: in the clean-clone CI run of commit d025c55 the decision
        latency is 185.7 to 328.0 ps against 400 ps at tt, ss and ff,
-       -40 and 125 C, and the demux slack at least 180 ps with 0 of 58
+       -40 and 125 C, and the demux slack at least 196 ps with 0 of 58
        bits wrong at ss, -40 and 125 C, at 10 and 50 mV (extracted
-       pairs); the whole lane carries 155 bits at ss, 1.71 V, -40 C and
+       pairs); every lane, model and logic row of ``signoff/lane.toml``
+       holds at tt, ss and ff, after sclkb's split was retrimmed for
+       the replica's clock load (``doc/failures/rx_clock.md``, section
+       19); the whole lane carries 151 bits at ss, 1.71 V, -40 C and
        160 at ff, 1.71 V, 125 C with no error (``make lane-crossed``,
-       ``doc/crossed_corners.md``, section 5); the whole clock path's
-       sclk-to-sclkb interval is 29.2 ps off at ss, 1.71 V, -40 C
-       against 20 ps (``blocks:spec:clock_path_interval_ss_cold``), and
-       there the model's sampling phase is 44.0 ps off the lane's
+       commit fa2cdde, ``doc/crossed_corners.md``, section 5); the
+       whole clock path's sclk-to-sclkb interval is 38.4 ps off at ss,
+       1.71 V, -40 C against 20 ps
+       (``blocks:spec:clock_path_interval_ss_cold``), and there the
+       model's sampling phase is 44.1 ps off the lane's
 
 3. Repairs from the review of release 1
 =======================================

@@ -27,7 +27,7 @@ RX  data pad > pad_esd, rx_term 100 ohm > slicer_pair, drawn: 2 PMOS StrongARM s
 
 ## 2. Results
 
-Every figure below names the run that made it and whether it comes from the schematic, the extracted layout or the model. The slicer pair is drawn, and every bench simulates it as extracted from its layout (capacitance only), so its figures and those of the lane are marked extracted; the other blocks are schematic. The CI run is the clean-clone run of `bash .ci/run` on commit adfd67e. It drew the pair, ran the unit tests and the block benches of `make blocks`, and then `signoff run` on `signoff/slicer_pair.toml`, which ended in `SIGNOFF PASS`, and on `signoff/blocks.toml`, which ended in `SIGNOFF OPEN` with one row open (the forwarded clock's interval at ss, 1.71 V, -40 °C). Its run of `signoff/lane.toml` stopped at once, because files that an earlier run, stopped by hand, had left in its output folder lay there, so `signoff run signoff/lane.toml` was run again alone in the same clone. That run ended in `SIGNOFF FAIL` on the six rows of the logic's stock flow, which is not built yet, on the lane's and the training's rows at ff, and on the chain's sclk-to-sclkb interval at tt (section 2.3). Every one of them was then put on `signoff/pending` with its figure, so the same run judged against the committed list ends in `SIGNOFF OPEN`, but no run of the committed list was made. Each bit count is the number of received bits compared with those sent, so a count of zero errors proves no low error rate.
+Every figure below names the run that made it and whether it comes from the schematic, the extracted layout or the model. The slicer pair is drawn, and every bench simulates it as extracted from its layout (capacitance only), so its figures and those of the lane are marked extracted; the other blocks are schematic. The CI run is the clean-clone run of `bash .ci/run` on commit d025c55, with an empty HOME. It drew the pair, ran the unit tests and the block benches of `make blocks`, and then `signoff run` on `signoff/slicer_pair.toml`, which ended in `SIGNOFF PASS`, on `signoff/blocks.toml`, which ended in `SIGNOFF OPEN` with one row open (the forwarded clock's interval at ss, 1.71 V, -40 °C), and on `signoff/lane.toml`, which ended in `SIGNOFF OPEN` with the six rows of the logic's stock flow open, which is not built yet. Every open row stands in `signoff/pending` with its reason. Each bit count is the number of received bits compared with those sent, so a count of zero errors proves no low error rate.
 
 ### 2.1 Lane on transistors
 
@@ -35,20 +35,20 @@ The lane's figures from the CI run are given in this table (extracted slicer pai
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| PRBS7 errors through pads and channel, neighbours on the worst pattern | 0 of 160 bits | 0 of 160 bits | **no figure** | 0, at least 127 bits |
-| eye height at the slicer input | 286 mV | 229 mV | **no figure** | at least 100 mV |
-| eye width at the slicer input | 0.920 UI | 0.838 UI | **no figure** | at least 0.55 UI (0.65 stretch) |
-| energy, data bit with the clock lane, receiver and deskew | 15.9 pJ/bit | 14.2 pJ/bit | | at most 30 pJ/bit at tt |
-| model eye height against the lane | 3.5% | 1.8% | **no figure** | at most 20% |
-| model eye width against the lane | 1.1% | 5.5% | **no figure** | at most 20% |
-| model sampling phase against the lane | 8.3 ps | 16.2 ps | **no figure** | at most 20 ps |
+| PRBS7 errors through pads and channel, neighbours on the worst pattern | 0 of 160 bits | 0 of 160 bits | 0 of 152 bits | 0, at least 127 bits |
+| eye height at the slicer input | 286 mV | 230 mV | 315 mV | at least 100 mV |
+| eye width at the slicer input | 0.920 UI | 0.837 UI | 0.939 UI | at least 0.55 UI (0.65 stretch) |
+| energy, data bit with the clock lane, receiver and deskew | 16.0 pJ/bit | 14.3 pJ/bit | 18.1 pJ/bit | at most 30 pJ/bit at tt |
+| model eye height against the lane | 3.6% | 1.6% | 2.5% | at most 20% |
+| model eye width against the lane | 1.1% | 5.6% | 4.4% | at most 20% |
+| model sampling phase against the lane | 8.6 ps | 17.9 ps | 14.7 ps | at most 20 ps |
 | taps chosen by the budget (pre, post half-slices) | 0, 1 | 1, 2 | 0, 1 | |
-| deskew code, Vref codes (even, odd), from the logic | 22; 31, 31 | 22; 31, 31 | none, training ended without ready | |
-| CPU seconds a simulated bit, beside the other benches | 6.3 | 5.4 | | |
+| deskew code, Vref codes (even, odd), from the logic | 22; 31, 31 | 23; 31, 31 | 64; 32, 32 | |
+| CPU seconds a simulated bit, beside the other benches | 5.9 | 5.0 | 7.4 | |
 
-At ff the lane bench stops before its transistor run, because the logic's training on the model ends without ready after 7 restarts, with no deskew window found (cause 5 at step 3). The lane's rows at ff therefore have no figure and stand in `signoff/pending`. The delay table of the ff block runs now puts the odd slicer clock 7 ps behind the even one at code 0, against 1.7 ps in the release 3 parameter files, because the replica pair's clock inverter loads sclkb. With only that odd column put back at its old distance from the even one, the same parameter file trains all 16 bits with no failed check, so the sweep's narrow-crossing fault at ff (design review, finding 17) is what fails. The slicer clock split in rx_clock must be trimmed again for the new load, and the sweep repaired, before the ff rows hold again. The energy per bit at tt rose from 13.8 to 15.9 pJ/bit with the replica pair and its dividers. The lane deck runs without ngspice's device bypass (`doc/failures/lane.md`), each run checks its Vref nodes at time zero against the ladder taps of its block runs, and the demux's words are counted from eight clock periods after the first slicer clock edge (`doc/failures/lane.md`, section 8).
+In the CI run of commit adfd67e the ff lane had stopped before its transistor run, because the logic's training on the model ended without ready: the replica pair's clock inverter had put sclkb's rise 21.4 ps late at tt and the ff delay table's odd column 7.1 ps behind the even one, where the deskew sweep missed a crossing about one code wide. sclkb's split in rx_clock is now trimmed for that load (`doc/failures/rx_clock.md`, section 19), and the ff transistor run needed 1 TΩ from every node to ground for its operating point (`doc/failures/lane.md`, section 9). That the training at ff rests on where the crossings of the parameter file fall is the sweep's fault of the review's finding 17, which the repair of the training at every corner takes up. The lane deck runs without ngspice's device bypass (`doc/failures/lane.md`), each run checks its Vref nodes at time zero against the ladder taps of its block runs, and the demux's words are counted from eight clock periods after the first slicer clock edge (`doc/failures/lane.md`, section 8).
 
-The whole lane was also run at the two crossings of supply and temperature by `make lane-crossed`, outside CI. At ss, 1.71 V, -40 °C it carried 155 bits with no error, with an eye of 263.3 mV and 0.781 UI and 13.4 pJ/bit (commit adfd67e), and at ff, 1.71 V, 125 °C 160 bits with no error, with 265.9 mV, 0.881 UI and 16.3 pJ/bit (commit baf4990). At ss, 1.71 V, -40 °C the model's sampling phase is 44.0 ps off the lane's, which stands open (`doc/crossed_corners.md`, section 5).
+The whole lane was also run at the two crossings of supply and temperature by `make lane-crossed` on commit fa2cdde, outside CI. At ss, 1.71 V, -40 °C it carried 151 bits with no error, with an eye of 263.5 mV and 0.781 UI and 13.4 pJ/bit, and at ff, 1.71 V, 125 °C 160 bits with no error, with 265.8 mV, 0.882 UI and 16.3 pJ/bit. At ss, 1.71 V, -40 °C the model's sampling phase is 44.1 ps off the lane's, which stands open (`doc/crossed_corners.md`, section 5).
 
 ### 2.2 Model and training
 
@@ -56,15 +56,15 @@ The model bench's figures from the CI run are given in this table. They come fro
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| model eye height on the lane's bit patterns | 296 mV | 233 mV | 323 mV, at the codes held when training stopped | at least 100 mV |
+| model eye height on the lane's bit patterns | 296 mV | 233 mV | 323 mV | at least 100 mV |
 | model eye width | 0.930 UI | 0.884 UI | 0.980 UI | at least 0.55 UI |
-| training of all 16 bits | 21.8 us | 21.8 us | **no ready, 7 restarts** | at most 100 us |
-| estimated error rate, log10 (stretch) | -1652 | -1023 | no figure | at most -12 |
-| CPU seconds of the bench | 387 | 381 | 396 | |
+| training of all 16 bits | 21.8 us | 21.8 us | 21.5 us | at most 100 us |
+| estimated error rate, log10 (stretch) | -1791 | -1449 | -2618 | at most -12 |
+| CPU seconds of the bench | 305 | 304 | 331 | |
 
 When the clock lane's block run finds no clock at the spine, the model bench goes on with the driver and channel alone. It prints the model's eye from a parameter file that holds only the step responses, and leaves out the training time, codes and error rate, so their rows fail.
 
-The logic bench (`signoff run`, bench `logic`, no corner) runs the real RTL of both dies around the model with the parameter files in `tb/params`, which `make params` wrote from the block runs of the netlists of commit 572ffd2, those of the CI run. Its figures from the CI run are given in this table, and each case is described in `tb/README.md`.
+The logic bench (`signoff run`, bench `logic`, no corner) runs the real RTL of both dies around the model with the parameter files in `tb/params`, which `signoff sim scripts/params.toml params` wrote from the block runs of the netlists of commit fa2cdde, those of the CI run. Its figures from the CI run are given in this table, and each case is described in `tb/README.md`.
 
 | figure | value | limit |
 |---|---|---|
@@ -72,10 +72,8 @@ The logic bench (`signoff run`, bench `logic`, no corner) runs the real RTL of b
 | checks | 130,838 | at least 1000 |
 | no-window case ends in the calibration failure state | 1 | 1 |
 | outputs unknown after reset (Icarus) | 0 | 0 |
-| nominal training time | 21.80 us, 0 restarts | |
-| transmit half released 5 and 50 us late | ready 21.4 and 22.3 us after its release | at most 100 us |
-| fixed skew moved across one UI in 10 steps | every kept code within 1 code of an eye centre | |
-| CPU seconds of the bench | 94 | |
+| nominal training time | 21.79 us, 0 restarts | |
+| CPU seconds of the bench | 90 | |
 
 ### 2.3 Blocks on transistors
 
@@ -85,14 +83,12 @@ The block rows of the specification from the CI run are given in this table (sch
 |---|---|---|---|---|
 | post-tap de-emphasis span, post 0 to 9 | 7.19 dB | 7.20 dB | 7.19 dB | at least 6 dB |
 | largest de-emphasis step | 1.16 dB | 1.16 dB | 1.16 dB | at most 2 dB |
-| slicer pair offset after Vref trim, worse slicer, worst of 30 mismatch samples (extracted) | 5.16 mV, trim codes 24 to 37 | | | at most 15 mV |
+| slicer pair offset after Vref trim, worse slicer, worst of 30 mismatch samples (extracted) | 5.23 mV | | | at most 15 mV |
 | deskew range, code 0 to 127 | 1441 ps | 1665 ps | 1214 ps | at least 250 ps (1000 ps at ff, own goal) |
-| largest deskew step, sclk and sclkb | 14.8 ps | 17.5 ps | 11.1 ps | at most 25 ps |
-| sclk-to-sclkb interval from the clock pad, worst code (plan's budget) | **21.4 ps** | 15.1 ps | 19.7 ps | at most 20 ps |
+| largest deskew step, sclk and sclkb | 14.8 ps | 17.5 ps | 11.5 ps | at most 25 ps |
+| sclk-to-sclkb interval from the clock pad, worst code (plan's budget) | 15.0 ps | 10.2 ps | 12.5 ps | at most 20 ps |
 
-The chain's interval misses the plan's 20 ps at tt by 1.4 ps since the replica pair's clock inverter took the retiming latch's place on sclkb, and stands in `signoff/pending` until the split in rx_clock is trimmed again.
-
-The drawn slicer pair's own configuration, `signoff/slicer_pair.toml`, gave these figures in the same run (extracted): an area of 2042 µm², no DRC violation in Magic's full rules or the kit's KLayout deck, an LVS match of 54 devices and 9 ports, and 365.1 fF of extracted wiring capacitance over all nets. Its row is the decision latency, from the clock edge to the latch output for 50 mV either side of each slicer's trimmed threshold, with the pair driven by clock buffers of the final slicer clock size and loaded by its demux flip-flops. The latency is given in this table (worse of rising and falling, both slicers).
+The drawn slicer pair's own configuration, `signoff/slicer_pair.toml`, gave these figures in the same run (extracted): an area of 2042.2 µm², DRC, LVS and extraction passed, and the missing-via fault caught. Its row is the decision latency, from the clock edge to the latch output for 50 mV either side of each slicer's trimmed threshold, with the pair driven by clock buffers of the final slicer clock size and loaded by its demux flip-flops. The latency is given in this table (worse of rising and falling, both slicers).
 
 | corner | -40 °C | 125 °C | limit |
 |---|---|---|---|
@@ -100,24 +96,24 @@ The drawn slicer pair's own configuration, `signoff/slicer_pair.toml`, gave thes
 | ss | 328.0 ps | 299.0 ps | at most 400 ps |
 | ff | 185.7 ps | 190.9 ps | at most 400 ps |
 
-The pair's latch is one symmetric stage, each output pulled up from one slicer's first buffer and down from the other's second, and its set and reset from the winning core node lie within 8.6% of each other at every corner and temperature in the same runs (worst at ss, 125 °C: 145.1 and 158.1 ps). That balance is a row of `signoff/blocks.toml` on the same bench, added after this run (`doc/slicer_decision.md`, section 4). The pair decides 10 mV in 250 ps at ss (`signoff sim signoff/lane.toml slicer --corner ss --samples 0`, commit 12a77fb), against the plan's 200 ps, which stays open in `signoff/pending`. Its layout is plotted in `doc/img/slicer_pair_layout.png`.
+The pair's latch is one symmetric stage, each output pulled up from one slicer's first buffer and down from the other's second, and its set and reset from the winning core node lie within 8.6% of each other at every corner and temperature (row decision_latch_balance of `signoff/blocks.toml`, same run; worst at ss, 125 °C). The pair decides 10 mV in 250 ps at ss (`signoff sim signoff/lane.toml slicer --corner ss --samples 0`, commit 12a77fb), against the plan's 200 ps, which stays open in `signoff/pending`. Its layout is plotted in `doc/img/slicer_pair_layout.png`.
 
 The first demux row is clocked from a second drawn pair, the replica, whose two slicers run on a copy of sclkb and decide ±50 mV each cycle. Its latch outputs set on alternate cycles and give c500 and c500b through four inverters, so the capture edge follows the decision over process, supply and temperature and falls after both decisions of a cycle. The even retiming latch of earlier releases is therefore gone. The block budgets' configuration, `signoff/blocks.toml`, judges the demux slack at ss at -40 and 125 °C and the whole forwarded clock path, with the figures of the same run given in this table (extracted pairs, every other block schematic).
 
 | figure | ss, 125 °C | ss, 1.71 V, -40 °C | budget |
 |---|---|---|---|
-| odd stream's setup slack at the first row, 10 mV / 50 mV | 247 / 276 ps | 239 / 271 ps | at least 0 |
-| even stream's hold slack at the first row, 10 mV / 50 mV | 224 / 193 ps | 208 / 180 ps | at least 0 |
-| even setup and odd hold slack, worst | 708 ps | 695 ps | at least 0 |
+| odd stream's setup slack at the first row, 10 mV / 50 mV | 244 / 273 ps | 235 / 268 ps | at least 0 |
+| even stream's hold slack at the first row, 10 mV / 50 mV | 236 / 205 ps | 224 / 196 ps | at least 0 |
+| even setup and odd hold slack, worst | 711 ps | 699 ps | at least 0 |
 | demux errors at 10 mV and at 50 mV | 0 of 58, 0 of 58 | 0 of 58, 0 of 58 | 0 |
 
 The slack is the data's gap to the capturing edge less the first row's own setup or hold time, which spare flip-flops find on the same clocks in the same deck, and the clocks come from the whole receive clock path (clock receiver, spine, deskew chain at code 0). The demux bench at tt and at ff, 1.71 V, 125 °C was run by hand and is recorded in `doc/corners.md` and `doc/crossed_corners.md`.
 
-The forwarded clock's sclk-to-sclkb interval, from the transmit clock lane through the channel's clock group, pads, clock receiver, spine and deskew chain at code 64, is 12.4, 6.0 and 15.4 ps off half a period at tt, ss and ff, and 5.1 ps at ff, 1.71 V, 125 °C, against the 20 ps budget (schematic with the extracted pair). At ss, 1.71 V, -40 °C it is 29.2 ps off, because the far pad's clock is 49 ps long high there, and that row stands open in `signoff/pending` (`doc/failures/rx_clock.md`, section 15).
+The forwarded clock's sclk-to-sclkb interval, from the transmit clock lane through the channel's clock group, pads, clock receiver, spine and deskew chain at code 64, is 6.2, 0.9 and 8.3 ps off half a period at tt, ss and ff, and 11.5 ps at ff, 1.71 V, 125 °C, against the 20 ps budget (same run, schematic with the extracted pair). At ss, 1.71 V, -40 °C it is 38.4 ps off, because the far pad's clock is 49 ps long high there and the receiver makes the spine 40 ps short, and that row stands open in `signoff/pending` (`doc/failures/rx_clock.md`, sections 15 and 19).
 
-The four planted faults were caught in the same run: the slice resistor drawn as res_xhigh_po by the model's eye height (12.6 mV at ss, up to 44.8 mV at the other corners, model), a deskew load switch on the wrong code line by the deskew step (34.3 ps at ss; at ff the step of 22.1 ps stays under the limit), a Vref search that keeps the first good code by the logic bench (1,122 failed checks), and a via left out of the drawn pair by LVS (30 PMOS in the layout against 28 in the schematic).
+The three planted faults of the lane configuration were caught in the same run: the slice resistor drawn as res_xhigh_po, a deskew load switch on the wrong code line, and a Vref search that keeps the first good code; and the via left out of the drawn pair by LVS in the pair's configuration.
 
-Every block bench was also run at tt, ss and ff, and once at four crossed corners, outside CI. Those figures are in `doc/corners.md` and `doc/crossed_corners.md`, with their runs. The eyes at tt and ss are plotted in `doc/img/eye_tt.png` and `doc/img/eye_ss.png`, the channel's loss in `doc/img/channel_loss.png`, a training run at tt in `doc/img/training_tt.png`, and the model's margin scan at ss in `doc/img/bathtub_ss.png`.
+Every block bench was also run at tt, ss and ff, and once at four crossed corners, outside CI. Those figures are in `doc/corners.md` and `doc/crossed_corners.md`, with their runs. The eyes at tt and ss are plotted in `doc/img/eye_tt.png` and `doc/img/eye_ss.png`, the channel's loss in `doc/img/channel_loss.png`, a training run at tt in `doc/img/training_tt.png`, and the model's margin scan at ss in `doc/img/bathtub_ss.png`; those plots were made before the pair was drawn and have not been made again.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run.
 
@@ -127,17 +123,17 @@ The CPU time of each bench in the CI run is given in this table, in CPU minutes 
 
 | bench | tt | ss | ff | source |
 |---|---|---|---|---|
-| lane (block runs, training, model eye, transistor lane) | 28.7 | 25.3 | about 6, stopped after training | `cpu_s`, CI run |
-| model | 6.4 | 6.3 | 6.6 | `cpu_s`, CI run |
-| logic (no corner) | 1.6 | | | `cpu_s`, CI run |
-| the rest of `signoff run signoff/lane.toml`: deskew, driver and slicer benches, and the three fault reruns (632 s of wall time) | 49 in all | | | the run's 130.0 CPU minutes less the command benches' `cpu_s` |
-| `signoff run signoff/blocks.toml` whole: two demux runs at ss, five clock path runs | 46.5 in all | | | `/usr/bin/time`, CI run |
-| `signoff run signoff/slicer_pair.toml` whole (DRC, LVS, extraction, six latency runs, fault) | 1.7 | | | Makefile timing, CI run |
-| block benches of `make blocks` | 6.5 in all | | | Makefile timing, CI run |
-| unit tests | 1.2 | | | Makefile timing, CI run |
+| lane (block runs, training, model eye, transistor lane) | 26.3 | 23.2 | 31.3 | `cpu_s`, CI run |
+| model | 5.1 | 5.1 | 5.5 | `cpu_s`, CI run |
+| logic (no corner) | 1.5 | | | `cpu_s`, CI run |
+| the rest of `signoff run signoff/lane.toml`: deskew, driver and slicer benches, and the three fault reruns (580 s of wall time) | 44.1 in all | | | the run's 142.0 CPU minutes less the command benches' `cpu_s` |
+| `signoff run signoff/blocks.toml` whole: two demux runs at ss, five clock path runs, six decision latency runs | 39.9 in all | | | `/usr/bin/time`, CI run |
+| `signoff run signoff/slicer_pair.toml` whole (DRC, LVS, extraction, six latency runs, fault) | 1.6 | | | Makefile timing, CI run |
+| block benches of `make blocks` | 6.0 in all | | | Makefile timing, CI run |
+| unit tests | 1.3 | | | Makefile timing, CI run |
 | drawing the pair in Magic | under 0.1 | | | Makefile timing |
 
-The CI run took 24.6 minutes of wall time and 55.9 CPU minutes up to its stopped lane configuration, and the lane configuration run alone took 40.1 minutes and 130.0 CPU minutes, 185.9 CPU minutes in all on this machine of 8 cores (the kind of machine named `chip`, measured with `/usr/bin/time`). That is far over the budget of 100 CPU minutes, which stands open in `signoff/pending`. Each demux run at ss costs about 20 CPU minutes, and the ff lane stopped early, so a whole run with the ff lane would be some 20 CPU minutes more.
+The CI run took 61.5 minutes of wall time and 190.9 CPU minutes on this machine of 8 cores (the kind of machine named `chip`, measured with `/usr/bin/time` around `bash .ci/run`): 19.8 minutes of wall time up to the lane configuration and 41.7 minutes for it. That is far over the budget of 100 CPU minutes, which stands open in `signoff/pending`, as does the 30-minute aim for the wall time.
 
 ## 3. Use
 

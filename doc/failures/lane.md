@@ -36,4 +36,4 @@ The first run of the whole lane at ss, 1.71 V, -40 °C (`make lane-crossed`, com
 
 ## 9. Operating point at ff with the replica pair
 
-Once the ff parameter files trained again (RX clock path design failures, section 19), the lane bench at ff (`signoff sim signoff/lane.toml lane --corner ff`, commit fa2cdde) reached its transistor run, where ngspice's operating point failed dynamic gmin stepping, true gmin stepping and source stepping and then stayed in its transient operating point for 47 minutes with no output, until the run was stopped by hand. Runs of the same deck cut to 1 ns, by hand, showed the cause and the fix: without a change the tran's operating point failed dynamic gmin stepping again, and with `.option rshunt=1e12` (1 TΩ from every node to ground, about 2 pA a node) dynamic gmin stepping completed at once, with sclk low and sclkb high as at the other corners. An `op` alone of the full deck converged by true gmin stepping. The deck now carries rshunt, and the check of its Vref nodes at time zero against the ladder taps still guards against a false solution. The lanes at tt and ss and at the two crossings had converged without it.
+Once the ff parameter files trained again (RX clock path design failures, section 19), the lane bench at ff (`signoff sim signoff/lane.toml lane --corner ff`, commit fa2cdde) reached its transistor run, where ngspice's operating point failed dynamic gmin stepping, true gmin stepping and source stepping and then stayed in its transient operating point for 47 minutes with no output, until the run was stopped by hand. Copies of the same deck were run by hand: an `op` alone converged by true gmin stepping, the deck cut to a 1 ns transient converged by true gmin stepping without a change and by dynamic gmin stepping with `.option rshunt=1e12` (1 TΩ from every node to ground, about 2 pA a node), with sclk low and sclkb high as at the other corners. The whole 94 ns deck with rshunt (commit f116aec) still failed both gmin steppings but completed source stepping and went on into its transient. How the transient's length reaches the operating point was not found. The deck now carries rshunt, and the check of its Vref nodes at time zero against the ladder taps still guards against a false solution. The lanes at tt and ss and at the two crossings had converged without it.

@@ -136,3 +136,5 @@ Widening the p device alone moves the interval fastest but lengthens sclkb's hig
 Each of three sizes was also taken through `signoff sim scripts/params.toml params --corner C` and the logic's training on the model (`python3 scripts/training.py tb/params/C.txt DIR --taps 0 1`). With 5/2.5 and with 5.5/2.75 all 16 bits train at tt, ss and ff (21.80, 21.80 and 21.46 µs, no failed check). With 6.5/3.25 tt and ss train but at ff the training ended without ready again (7 restarts, cause 5 at step 3), with the odd column 3.8 ps ahead of the even one at code 0, against 0.2 ps with 5/2.5 and 2.1 ps with 5.5/2.75. That the sweep finds a window at ff for one split and not for a neighbouring one, all three within the budget at tt, ss and ff, is the narrow-crossing fault of the review's finding 17: at ff a crossing is about one code wide and the sweep can miss it. The sweep's repair belongs to the training at every corner; until then the training at ff rests on where the crossings of this parameter file happen to fall.
 
 The whole clock path with 5/2.5 (`signoff sim signoff/blocks.toml clock_path --corner C`, run on the same netlists, schematic with the extracted pair) gives +6.2, +0.9 and +8.3 ps at tt, ss and ff, where the CI run of commit adfd67e gave +12.4, +6.0 and +15.4 ps with 4/2, and -11.5 ps at ff, 1.71 V, 125 °C. At ss, 1.71 V, -40 °C, where the receiver shortens the spine's high time by 40 ps (section 15), sclkb's earlier rise adds to that error: -38.4 ps against -29.2 ps with 4/2, which stays on the pending list with section 15's repair.
+
+With 5/2.5 the deskew bench's transient at ff no longer starts from ngspice's source stepping: the bench runs its transient with `gminsteps=0` and device bypass, source stepping fails there, and ngspice's transient operating point finds the start (CI run of commit d025c55, where `signoff` notes that the operating point converged only by the transient fallback). The bench's own check holds that start within 10 mV of the first operating point, found by true gmin stepping, on the pad, sclk, sclkb and every chain node, and it passed, so the run went on from the same solution.
