@@ -41,8 +41,8 @@ SUPPLY_CURRENTS = (("supply_tx", "-i(vboard_tx)"), ("supply_rx", "-i(vboard_rx)"
 # time zero against the ladder taps of the block runs, scaled to the receive
 # die's own supply behind its package. With the replica pair in rx_data the
 # operating point at ff failed gmin and source stepping and the transient
-# operating point ran for an hour; 1 Tohm from every node to ground (about
-# 2 pA a node) lets dynamic gmin stepping settle it at once.
+# operating point ran for 47 minutes; with 1 Tohm from every node to ground
+# (about 2 pA a node) source stepping settles it (doc/failures/lane.md, 9).
 LANE_SIMULATOR = ".option klu method=trap rshunt=1e12"
 LANE_STEP = "10p"
 VREF_TOLERANCE = 3e-3
