@@ -67,8 +67,9 @@ The configuration holds each block to its own budget from mamori-link architectu
 | deskew_chain_range | deskew.range_ps | at least 875 ps | 1987.1 | 1232.4 | 1668.8 | 1213.8 |
 | deskew_chain_duty | deskew.duty_error_ps | at most 20 ps | **28.6** | **23.0** | 10.9 | 9.4 |
 | deskew_chain_step | deskew.step_ps | at most 20 ps | 17.9 | 13.5 | 17.6 | 11.4 |
+| deskew_chain_interval | deskew.interval_error_ps | at most 20 ps | 17.8 | 13.4 | not run | not run |
 
-The whole configuration was also run with `signoff run corners/crossed.toml -j 3 --out build/run_corners/crossed_run2`. It took 1439 s on three cores and 3911 CPU seconds. Its spec check passed 33 of 38 rows and failed final_mux_lane_skew, serializer_edge_skew, driver_edge_difference and deskew_chain_duty, and slicer_decision, whose run at ss_cold gave no value. Its figures are those of the table, except the slicer, latch and demux rows, which were run again on the redrawn pair (`signoff sim corners/crossed.toml slicer sr_latch -j 3 --samples 0`, commit 324c8fe, and the demux runs of section 4.2). The whole configuration has not been run again since. The deskew bench was run again at ss_cold and ff_hot after sclkb's split was retrimmed for the replica's clock load, and section 4.3 gives those figures; the deskew rows of the table are those of the earlier run.
+The whole configuration was also run with `signoff run corners/crossed.toml -j 3 --out build/run_corners/crossed_run2`. It took 1439 s on three cores and 3911 CPU seconds. Its spec check passed 33 of 38 rows and failed final_mux_lane_skew, serializer_edge_skew, driver_edge_difference and deskew_chain_duty, and slicer_decision, whose run at ss_cold gave no value. Its figures are those of the table, except the slicer, latch and demux rows, which were run again on the redrawn pair (`signoff sim corners/crossed.toml slicer sr_latch -j 3 --samples 0`, commit 324c8fe, and the demux runs of section 4.2). The whole configuration has not been run again since. The deskew bench was run again at ss_cold and ff_hot after sclkb's split was retrimmed for the replica's clock load, and section 4.3 gives those figures; the deskew rows of the table are those of the earlier run, except deskew_chain_interval, a row added with the retrim, whose figures are those of section 4.3 and which was not run at ss_rc_low and ff_rc_high.
 
 ## 3. Other figures at the crossings
 
@@ -156,7 +157,7 @@ The even and odd slicers share one deskew code, so the interval from sclk's rise
 | clock path, sclk rise to sclkb rise less half a period, code 64 | -38.4 ps | -11.5 ps | at most 20 ps |
 | clock path, far pad high time less half a period | +49.0 ps | -18.5 ps | |
 
-From the clock pad the interval holds its budget at both crossings, while each clock's own high time misses it, by 10.3 ps at ss_cold and 3.6 ps at ff_hot; the row deskew_chain_duty judges those high times. Before the retrim (commit 45dbb18, with the release 3 retiming latch on both clocks) the interval was -10.4 and -12.3 ps and the high time 25.1 and 19.8 ps. The whole path misses at ss_cold, because the transmit clock lane delivers a far pad 49 ps long and the receiver turns it into a spine 40 ps short, and sclkb's earlier rise after the retrim adds about 9 ps to the 29.2 ps that the CI run of commit adfd67e gave. The row clock_path_interval_ss_cold of `signoff/blocks.toml` misses on it, while clock_path_interval_ff_hot is met with 11.5 ps. Its cause and the repairs tried are recorded in RX clock path design failures, section 15, and FIR driver design failures, section 8.
+From the clock pad the interval holds its budget at both crossings, while each clock's own high time misses it, by 10.3 ps at ss_cold and 3.6 ps at ff_hot; the row deskew_chain_duty judges those high times and the row deskew_chain_interval the interval. Before the retrim (commit 45dbb18, with the release 3 retiming latch on both clocks) the interval was -10.4 and -12.3 ps and the high time 25.1 and 19.8 ps. The whole path misses at ss_cold, because the transmit clock lane delivers a far pad 49 ps long and the receiver turns it into a spine 40 ps short, and sclkb's earlier rise after the retrim adds about 9 ps to the 29.2 ps that the CI run of commit adfd67e gave. The row clock_path_interval_ss_cold of `signoff/blocks.toml` misses on it, while clock_path_interval_ff_hot is met with 11.5 ps. Its cause and the repairs tried are recorded in RX clock path design failures, section 15, and FIR driver design failures, section 8.
 
 ### 4.4 Vref selector settling (fixed)
 
