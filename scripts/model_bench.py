@@ -192,6 +192,44 @@ def print_model(stage):
 # Bench
 # -----------------------------------------------------------------------------
 
+def data_path(corner):
+    """The model's eye on the driver and channel alone, with no clock path.
+
+    This bench makes only the slice edge and step runs, so the planted slice
+    resistor fault reruns it in about a tenth of the whole model bench's time.
+    """
+    data = block_runs.measure_data(corner)
+    params_file = corner.folder / "params.txt"
+    model_params.write_params(params_file, data["params"],
+                              f"data block runs of the model_data bench at {corner.name}",
+                              data_only=True)
+    result = budget.budget(budget.read_steps(data["step_file"]))
+    stim = stimulus(result)
+    wave = model_eye.eye_waveform(params_file, corner.folder / "model_eye", stim["victim"],
+                                  stim["a"], stim["b"], result["pre"], result["post"], 0,
+                                  instants=False)
+    start = eye.find_start(wave["time"], wave["voltage"], stim["victim"], ui=UI,
+                           threshold=result["mid_level_v"])
+    opening = eye.fold(wave["time"], wave["voltage"], stim["victim"], start, ui=UI,
+                       threshold=result["mid_level_v"], skip=~counted_bits(stim))
+    return data, result, opening
+
+
+def main_data_path():
+    corner = Corner()
+    started = time.time()
+    data, result, opening = data_path(corner)
+    log("the eye below comes from the real-number model on the driver and channel of "
+        f"the {corner.name} block runs, not from transistors")
+    figure("eye_height_mv", 1e3 * opening["eye_height_v"])
+    figure("eye_width_ui", opening["eye_width_ui"])
+    figure("tap_pre", result["pre"])
+    figure("tap_post", result["post"])
+    figure("block_cpu_s", sum(data["cpu_s"].values()))
+    figure("cpu_s", spicerun.total_cpu_seconds())
+    figure("wall_s", time.time() - started)
+
+
 def main():
     corner = Corner()
     started = time.time()
@@ -214,7 +252,12 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["--data-path"]:
+            main_data_path()
+        elif sys.argv[1:]:
+            raise ValueError(f"model_bench.py: unknown arguments {' '.join(sys.argv[1:])}")
+        else:
+            main()
     except (SpiceError, ValueError, training.TrainingError, model_eye.ModelError) as error:
         log(str(error))
         sys.exit(1)
