@@ -36,7 +36,10 @@ def transistor_places(table, vdd, mid_level, aperture, window):
     """Places of the lane's sampling instants in its own eye at the slicer input.
 
     The instants are the mid crossings of sclk and sclkb at the slicers plus
-    the aperture, within WINDOW.
+    the aperture, within WINDOW. The model's instants carry the same aperture
+    from the same block run, so the sampling-phase comparison holds the
+    model's clock path against the lane's and says nothing of the slicer's
+    own aperture, which the aperture block run alone measures.
     """
     start, stop = window
     crossing = comparison.crossing_phase(table["time"], table["farv"], mid_level, start, stop)
