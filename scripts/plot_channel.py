@@ -40,6 +40,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Plot the channel deck's S21 and crosstalk.")
     parser.add_argument("run", nargs="?", default=DEFAULT_RUN, help="run folder of the channel deck")
     parser.add_argument("-o", "--output", default=DEFAULT_OUT)
+    parser.add_argument("--label", dest="run_label", default="", help="the run that made the folder")
+    parser.add_argument("--name", help="the folder's name in the footer")
     options = parser.parse_args(argv[1:])
 
     try:
@@ -74,7 +76,8 @@ def main(argv):
     figure.suptitle("10 mm interposer channel, line 2 between matched 50 ohm ends", fontsize=10)
     figure.text(0.5, 0.005,
                 f"ngspice run of benches/channel.sp at {corner}, schematic model, pads excluded\n"
-                f"data from {os.path.join(options.run, AC_FILE)}",
+                f"data from {os.path.join(options.name or options.run, AC_FILE)}"
+                + (f", {options.run_label}" if options.run_label else ""),
                 ha="center", va="bottom", fontsize=7)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
 
