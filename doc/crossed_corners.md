@@ -2,7 +2,7 @@
 
 The signed-off corners move devices, passives, supply and temperature together: slow devices with high resistance at low supply and 125 °C, fast devices with low resistance at high supply and -40 °C. The block benches also run at four corners where these move apart, so that a block which relies on one of them tracking another is found. Every block bench, the driver bench, the slicer bench without mismatch samples and the deskew bench are run there, and the whole lane on the logic's codes is run at the two crossings of supply and temperature (section 5).
 
-The figures come from the schematic netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice on the SKY130 `libs.tech/combined` models, except the slicer pair, which every bench simulates as extracted from its layout (capacitance only) since it was drawn. The slicer, latch and demux rows of section 2 come from the redrawn pair as extracted (sections 4.2 and 2 name their runs), and the first slicer table of section 4.2 holds the schematic pair of release 2 for the record. The lane's training and codes in section 5 come from the model.
+The figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice on the SKY130 `libs.tech/combined` models. Since the slicer pair was drawn, every bench that holds it simulates it as extracted from its layout (capacitance only). Most rows of sections 2 and 3 come from the whole configuration's run on commit 6e4a802, before the pair was drawn, so they are schematic throughout, the slicer and latch of release 2 included, also where a bench loads a block with them (vref_tapmux, deskew). The slicer, latch and demux rows of section 2, the deskew_chain_interval row, and the tables of sections 4.2, 4.3 and 5 come from a drawn pair as extracted and the schematic of every other block, each with its run named there. The slicer figures in the first paragraph of section 4.2 are those of the release 2 schematic. The lane's training and codes in section 5 come from the model.
 
 ## 1. Corners
 
@@ -124,7 +124,7 @@ The final mux, the clock split of tx_serializer, the stream buffers of tx_driver
 
 The slicer decides 10 mV in 309.0 ps at ss_rc_low and 217.8 ps at ff_hot, against its 200 ps budget, as it does at ss. At ss_cold the slicer bench stops: its trim search reads each decision 450 ps after the clock edge, and the slicer needs longer than that for inputs within about 6 mV of its threshold. A sweep of the same deck at code 32 gives 414 ps for 10 mV at ss_cold. Its low-Vt regenerative NMOS pair starts to regenerate only when both core nodes have risen to about 0.7 V, and at -40 °C in ss that takes about 250 ps. The demux figure of 177 ps on the odd stream at ss_cold came from the release 2 schematic, whose bench read the distance from a data move to an ideal clock edge. The demux bench now reads slack on the receive clock path's own clocks with the first row clocked from the replica pair (`doc/failures/rx_data.md`, sections 19 and 20). At ss_cold, through `signoff sim signoff/blocks.toml demux_timing --corner ss --at temp=-40` on commit 0652226 (the same corner as the lane configuration's ss at -40 °C and 1.71 V, extracted pair), the odd stream's setup slack is 271 ps at 50 mV and the even stream's hold slack 180 ps, with 0 of 58 bits wrong. At 10 mV the odd setup slack is 239 ps and the even hold slack 208 ps, with 0 of 58 bits wrong. At ff_hot (commit 0652226) the even stream's hold slack is 273 ps at 50 mV and 291 ps at 10 mV, and the odd setup slack 199 and 178 ps, with no bit wrong.
 
-The figures above are those of the release 2 schematic. The slicer pair has since been drawn and resized, and its slicer bench was run again at the four crossings on the extracted pair (`signoff sim corners/crossed.toml slicer --corner C --samples 0`). The results are given in this table.
+The slicer figures at the start of this section are those of the release 2 schematic, and the demux figures after them come from the redrawn pair as extracted. The slicer pair has since been drawn and resized, and its slicer bench was run again at the four crossings on the extracted release 3 pair (`signoff sim corners/crossed.toml slicer --corner C --samples 0`). The results are given in this table.
 
 | figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
