@@ -187,7 +187,7 @@ def run_scan(params_file, folder, bit=BIT_UNDER_TEST):
 # Plot
 # -----------------------------------------------------------------------------
 
-def plot(outcome, params_name, output):
+def plot(outcome, params_name, output, run=""):
     scan = outcome["scan"]
     codes = outcome["codes"]
     corner = outcome["params"]["corner"]
@@ -217,19 +217,19 @@ def plot(outcome, params_name, output):
     figure.suptitle(f"Margin across the UI, bit {BIT_UNDER_TEST}, real-number model at {corner}",
                     fontsize=10)
     figure.text(0.5, 0.005,
-                f"Model estimate, not transistors: model eye of {params_name} on the lane's "
-                f"bit patterns (PRBS7 and the budget's\n"
-                f"worst cases, pre {budget_result['pre']} post {budget_result['post']}), "
+                f"Model estimate, not transistors: the model's eye on the lane's bit patterns "
+                f"(PRBS7 and the budget's worst cases,\n"
+                f"pre {budget_result['pre']} post {budget_result['post']}), "
                 f"{scan['bits_used']} bits. At each phase the worst bit against either slicer's "
-                f"threshold, with\n"
-                f"{1e3 * NOISE_RMS:g} mV rms noise at the slicer input and "
-                f"{1e12 * JITTER_RMS:g} ps rms random jitter through the local slope. "
-                f"Values below 1e{FLOOR_LOG10:.0f} are\n"
-                f"drawn at the axis. Trained by the nominal run at {corner} (deskew "
-                f"{codes['deskew']}, Vref {codes['vref_even']} and {codes['vref_odd']}).\n"
-                f"Run: python3 scripts/plot_bathtub.py --params {params_name}",
+                f"threshold, with {1e3 * NOISE_RMS:g} mV rms noise\n"
+                f"at the slicer input and {1e12 * JITTER_RMS:g} ps rms random jitter through the "
+                f"local slope. Values below 1e{FLOOR_LOG10:.0f} are drawn at the axis.\n"
+                f"Trained by the nominal run at {corner} (deskew {codes['deskew']}, "
+                f"Vref {codes['vref_even']} and {codes['vref_odd']}).\n"
+                f"Run: python3 scripts/plot_bathtub.py --params {params_name}"
+                + (f"\nParameter file from {run}" if run else ""),
                 ha="center", va="bottom", fontsize=7)
-    figure.tight_layout(rect=(0, 0.15, 1, 1))
+    figure.tight_layout(rect=(0, 0.17 if run else 0.15, 1, 1))
 
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -246,13 +246,15 @@ def main(argv=None):
     parser.add_argument("--params", type=Path, default=DEFAULT_PARAMS, help="model parameter file")
     parser.add_argument("--folder", type=Path, default=DEFAULT_FOLDER, help="build and run folder")
     parser.add_argument("-o", "--output", type=Path, default=DEFAULT_OUT)
+    parser.add_argument("--run", default="", help="the run that wrote the parameter file")
+    parser.add_argument("--name", help="the parameter file's name in the footer")
     args = parser.parse_args(argv)
 
     try:
         outcome = run_scan(args.params, args.folder)
         name = args.params.resolve()
         name = name.relative_to(ROOT) if name.is_relative_to(ROOT) else name
-        plot(outcome, name, args.output)
+        plot(outcome, args.name or name, args.output, args.run)
     except (TrainingError, model_eye.ModelError, ValueError) as error:
         print(f"plot_bathtub: {error}", file=sys.stderr)
         return 1

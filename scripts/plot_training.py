@@ -216,7 +216,7 @@ def run_training(params_file, folder, bit=BIT_UNDER_TEST):
 # Plot
 # -----------------------------------------------------------------------------
 
-def plot(sweeps, results, corner, params_name, output):
+def plot(sweeps, results, corner, params_name, output, run=""):
     bit = sweeps["bit"]
     figure, (deskew_axes, vref_axes, strip) = plt.subplots(
         3, 1, figsize=(6.4, 7.2), gridspec_kw={"height_ratios": [3, 3, 1.2]})
@@ -282,13 +282,14 @@ def plot(sweeps, results, corner, params_name, output):
     figure.suptitle(f"Training of bit {bit} on the real-number model at {corner}", fontsize=10)
     figure.text(0.5, 0.005,
                 f"Model, not transistors: the RTL of both dies on slice_model (Verilator), "
-                f"nominal case,\n{params_name} for both dies, transmit reset preset "
-                f"(pre 1, post 1). Counts are the receive logic's own.\n"
+                f"nominal case, one parameter file for both dies,\n"
+                f"transmit reset preset (pre 1, post 1). Counts are the receive logic's own. "
                 f"{sweeps['restarts']} restarts, {results['failures']} of {results['checks']} "
-                f"testbench checks failed. Run: python3 scripts/plot_training.py "
-                f"--params {params_name}",
+                f"testbench checks failed.\n"
+                f"Run: python3 scripts/plot_training.py --params {params_name}"
+                + (f"\nParameter file from {run}" if run else ""),
                 ha="center", va="bottom", fontsize=7)
-    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    figure.tight_layout(rect=(0, 0.09 if run else 0.07, 1, 1))
 
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -306,13 +307,15 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=DEFAULT_FOLDER, help="build and run folder")
     parser.add_argument("--bit", type=int, default=BIT_UNDER_TEST)
     parser.add_argument("-o", "--output", type=Path, default=DEFAULT_OUT)
+    parser.add_argument("--run", default="", help="the run that wrote the parameter file")
+    parser.add_argument("--name", help="the parameter file's name in the footer")
     args = parser.parse_args(argv)
 
     try:
         params, results, sweeps = run_training(args.params, args.folder, args.bit)
         name = args.params.resolve()
         name = name.relative_to(ROOT) if name.is_relative_to(ROOT) else name
-        plot(sweeps, results, params["corner"], name, args.output)
+        plot(sweeps, results, params["corner"], args.name or name, args.output, args.run)
     except TrainingError as error:
         print(f"plot_training: {error}", file=sys.stderr)
         return 1
