@@ -13,15 +13,19 @@ the logic, the model and verification were reviewed in the same way when
 they were written, which raised findings 10 to 14, and the review of
 release 1's runs asked for three repairs, listed as A to C in section 3.
 The review of the built lane, logic and drawn pair of releases 2 and 3
-raised finding 15, on the decision, the demux capture and the forwarded
-clock at ss, 1.71 V, -40 C. Each case below was worked through and the plan was changed where it held.
-No limit was eased.
+raised findings 15 to 21: the decision, the demux capture and the
+forwarded clock at ss, 1.71 V, -40 C, block budgets that CI ran without
+judging them, the training at every corner, the logic's synchronisers,
+the model's noise, the measurements' table reader, and figures older than
+their runs. Each case below was worked through and the plan was changed
+where it held. No limit was eased.
 
 The status column uses three words. *Shown* means the covering run exists
 in this release and gave the figure quoted. *Planned* means the part that
-carries the fix is not built yet, and the case stands in
-``signoff/pending``. *Open* means the run exists but does not yet show the
-fix, and the case stands in ``signoff/pending`` with its figure.
+carries the fix is not built yet; where a row already misses on it, the
+case stands in ``signoff/pending``. *Open* means the run exists but does
+not yet show the fix, and the case stands in ``signoff/pending`` with its
+figure.
 
 2. Findings
 ===========
@@ -48,14 +52,15 @@ following table.
      - The even decision is held by a latch that is open while sclk is
        low, so both streams settle after the falling edge and the demux
        captures in mid-bit. A flip-flop on the falling edge was tried
-       first and failed at ss (section 3).
+       first and failed at ss (``doc/failures/rx_data.md``, sections 3
+       and 6).
      - ``benches/demux_timing.sp`` at ss with a 10 mV slicer input; the
        lane's PRBS rows.
      - superseded by finding 15: the retiming latch was taken out when
        the first demux row was clocked from the replica pair, whose edge
        falls after both decisions of a cycle; the demux bench at ss then
        finds 0 of 58 bits wrong at 10 mV (``doc/failures/rx_data.md``,
-       sections 12 and 19)
+       sections 19 and 20)
    * - 2
      - 64 deskew codes give 504 ps at ff, about 1 UI. With the eye centre
        at the end of the range the sweep keeps a cut eye and samples 64 ps
@@ -65,9 +70,12 @@ following table.
        25 ps at ss. The sweep keeps only runs that touch neither end.
      - ``benches/deskew.sp`` (range and step at tt, ss and ff); the
        logic bench case that moves the fixed delay across one UI.
-     - shown: 128 codes, range 1440, 1665 and 1214 ps and largest step
-       14.6, 17.4 and 11.0 ps at tt, ss and ff; ``skew_across_ui`` lands
-       within one code of the eye centre at all 10 skews
+     - shown: 128 codes, range 1440.8, 1665.4 and 1214.4 ps and largest
+       step 14.8, 17.5 and 11.5 ps at tt, ss and ff (deskew bench, CI run
+       of commit 8299d9e, schematic chain loaded by the extracted pairs);
+       ``skew_across_ui`` keeps a code within one code of an eye centre of
+       the scan at all 10 skews (logic bench at tt, same run, model); at ff
+       the sweep can still miss a narrow crossing (finding 17)
    * - 3
      - Every 16-bit rotation of a PRBS7 stream is itself PRBS7, so word
        alignment on PRBS7 reaches ready at an arbitrary rotation.
@@ -88,10 +96,11 @@ following table.
        is checked around that code.
      - ``benches/slicer.sp`` (trim on a mid-level input, 30 mismatch
        samples); the lane's Vref codes come from the same trim.
-     - shown: 4.75 mV worst after trim over 30 samples of the
-       drawn pair (extracted, trim codes 25 to 39); in ``offsets_40mv`` every slicer's
-       threshold ends within one Vref step of the line (worst 4.69 mV),
-       and the window check of step 5 passes
+     - shown: 5.23 mV worst after trim over 30 samples of the drawn pair
+       (slicer bench, CI run of commit 8299d9e, extracted, trim codes 24
+       to 37); in ``offsets_40mv`` every slicer's threshold ends within
+       one Vref step of the line (worst 4.71 mV, logic bench, same run,
+       model), and the window check of step 5 passes
    * - 5
      - The model's sampling phase is never compared with the transistors,
        so a 7% error in the composed clock delay at ss (45 ps) passes the
@@ -100,7 +109,10 @@ following table.
      - The model takes the clock path's delay table at every code, and a
        locked row holds the sampling phase to 20 ps.
      - Locked row ``model_sampling_phase`` in the lane bench.
-     - shown: 5.4, 12.1 and 11.5 ps at tt, ss and ff (CI run)
+     - shown at the signed-off corners: 8.6, 17.9 and 14.7 ps at tt, ss
+       and ff (lane bench, CI run of commit 8299d9e, extracted pairs);
+       open at ss, 1.71 V, -40 C, where the phase is 44.1 ps off
+       (``make lane-crossed``, commit fa2cdde, finding 15)
    * - 6
      - From decision to error counter the path is 3.5 to 4.5 words against
        3 settling words, and the self-synchronising checker counts each
@@ -109,8 +121,10 @@ following table.
      - 6 settling words per code; the checker re-seeds while settling and
        runs free while counting.
      - Logic bench case ``window_edge``.
-     - shown: eye from code 47 to 84, kept code 65 at its centre; an
-       even-only error shows in the even count alone
+     - shown: eye from code 43 to 81, kept code 63 against the scan's
+       centre 62; an even-only error gives 1216 errors in the even count
+       and none in the odd (logic bench at tt, CI run of commit 8299d9e,
+       model)
    * - 7
      - A forwarded clock between switching neighbours moves its 0.17 V
        crossing by 40 to 50 ps.
@@ -119,7 +133,9 @@ following table.
        remains.
      - ``benches/clock_shift.sp`` with the worst neighbour patterns beyond
        the shields.
-     - shown: 0.35 ps at tt, 2.78 ps at ss, 0.10 ps at ff
+     - shown: 0.41 ps at tt, 1.87 ps at ss, 0.10 ps at ff (``clock_shift``,
+       CI run of commit 8299d9e at ss, single runs on commit 5ba53f4 at
+       tt and ff, schematic)
    * - 8
      - res_high_po moves +19% at ss and -15% at ff, which breaks absolute
        resistor budgets and drops the ladder current to 40 uA at ss.
@@ -128,8 +144,10 @@ following table.
        +/-20% absolute; the ladder sized for 50 uA at ss.
      - ``benches/driver.sp`` prints the ratio at each corner;
        ``benches/vref_ladder.sp`` prints the current at ss.
-     - shown: ratio 4.002, 4.002 and 4.000 at tt, ss and ff; ladder
-       current 52.2 uA at ss
+     - shown: ratio 4.002, 4.002 and 4.000 at tt, ss and ff (driver
+       bench, CI run of commit 8299d9e); ladder current 209.1 uA at ss
+       (``vref_ladder`` of ``make blocks``, same run), on the ladder of
+       about 7 kOhm that repair B put in (schematic)
    * - 9
      - The lane could cost 6 CPU seconds a bit rather than one, which puts
        CI past its limit on 2 cores.
@@ -137,10 +155,11 @@ following table.
      - Bench drivers for the neighbours, segmented slices and shared
        loads simulated as one instance with a multiplier, the cost
        measured on a short run first.
-     - The lane bench prints ``cpu_s_per_bit``; the CI wall time of a
-       clean clone is in section 4.
-     - shown: 6.2, 4.9 and 7.8 CPU s a bit at tt, ss and ff in the CI run,
-       beside the other benches, within the whole run's budget (finding 14)
+     - The lane bench prints ``cpu_s_per_bit``; the CPU and wall time of
+       a clean-clone CI run are in the README, section 2.4.
+     - open: 6.0, 4.7 and 7.8 CPU s a bit at tt, ss and ff (lane bench,
+       CI run of commit 8299d9e, beside the other benches), and the whole
+       run misses its budget (finding 14)
    * - R1
      - Nothing keeps the far die's transmitter in step with the
        receiver's training. A receiver that leaves reset 10 us after the
@@ -210,7 +229,7 @@ following table.
      - Logic bench case ``opposite_offsets_mid_levels``.
      - shown: 16 mid levels one code apart, 16 positions between taps;
        all 16 runs reach ready, every threshold within one Vref step of
-       the line (worst 4.93 mV)
+       the line (worst 4.95 mV)
    * - 11
      - The deskew sweep ran before any Vref trim, so with +40 mV of offset
        and dies at opposite corners every code counts errors and the kept
@@ -245,9 +264,11 @@ following table.
      - ``benches/deskew_jump.sp`` at ss; logic bench case
        ``deskew_write_in_hold``.
      - shown: a jump from code 127 to 20 at ss shortens an sclk half
-       period to 215 ps against 485 ps for a one-step change;
-       the dividers did not slip in this run, so the slip itself was not
-       reproduced. In the logic case the codes move one step a word,
+       period to 208.1 ps and slips the capture clock, which counts 9
+       edges in 11 clock cycles, while a one-step change gives 482.5 ps
+       and no slip (``deskew_jump`` of ``make blocks``, CI run of commit
+       8299d9e, schematic with the extracted pairs in rx_data). In the
+       logic case, in the same run, the codes move one step a word,
        framing runs again and 64 mission words are right on all 16 bits
    * - 14
      - The CI budget fails on 2 cores: each lane bench is some 25 CPU
@@ -258,11 +279,13 @@ following table.
        (the delay table from the chain with its real driver and load plus
        one run of the fixed path), and short benches for the faults.
      - The CPU table in the README, from the CI run.
-     - open: the clean-clone CI run of commit 528eab1 took 162.3 CPU
-       minutes, and a clean-clone run of commit 8da33eb on another
-       machine of the same kind 262.8 CPU minutes and 70.2 minutes of
-       wall time; the budget is now 100 CPU minutes by the project's own
-       measure (``budget_ci_cpu`` in ``signoff/pending``)
+     - open: the clean-clone CI run of commit 8299d9e took 191.9 CPU
+       minutes and 60.4 minutes of wall time on 8 cores, and that of
+       commit d025c55 190.9 CPU minutes, against the budget of 100 CPU
+       minutes by the project's own measure (``budget_ci_cpu`` in
+       ``signoff/pending``); earlier, the run of commit 528eab1 took 162.3
+       CPU minutes, and a run of commit 8da33eb on another machine of the
+       same kind 262.8
    * - 15
      - The odd stream's first demux capture has no margin at ss, 1.71 V,
        -40 C: clock edge to latch output took about 620 ps there through
@@ -285,7 +308,7 @@ following table.
        -40 and 125 C); the demux rows of ``signoff/blocks.toml`` at ss,
        -40 and 125 C; the clock path rows of ``signoff/blocks.toml``;
        ``make lane-crossed``.
-     - open: in the clean-clone CI run of commit d025c55 the decision
+     - open: in the clean-clone CI run of commit 8299d9e the decision
        latency is 185.7 to 328.0 ps against 400 ps at tt, ss and ff,
        -40 and 125 C, and the demux slack at least 196 ps with 0 of 58
        bits wrong at ss, -40 and 125 C, at 10 and 50 mV (extracted
@@ -299,6 +322,103 @@ following table.
        1.71 V, -40 C against 20 ps
        (``blocks:spec:clock_path_interval_ss_cold``), and there the
        model's sampling phase is 44.1 ps off the lane's
+   * - 16
+     - The block benches that CI kept judged nothing, since ``signoff
+       sim`` prints figures and holds none of them to a limit: a planted
+       tap-decoder slip printed 128 decoder errors and passed, and the
+       demux bench read a raw distance to an ideal clock edge as margin.
+     - high
+     - A configuration of kind models, ``signoff/blocks.toml``, whose
+       rows are the blocks' budgets at the corners where CI runs them,
+       with the crossings through ``at`` and every known miss on the
+       pending list with its figure; demux slack against the first row's
+       own setup and hold, on the receive clock path's own clocks.
+     - ``signoff run signoff/blocks.toml`` in CI; the planted
+       tap-decoder slip must fail it, checked once by hand.
+     - planned: the configuration exists and judges the demux slack at
+       ss, -40 and 125 C, the decision latch's set and reset balance and
+       the whole clock path's interval (CI run of commit 8299d9e, one
+       row open as ``blocks:spec:clock_path_interval_ss_cold``); the
+       tap decoder's errors, the pad capacitance, the Vref selector's
+       kickback and settling and the transmitter's data-to-clock skew are
+       still printed by ``make blocks`` and judged by no row, so the
+       planted slip would not yet fail it
+   * - 17
+     - At ff the deskew sweep can miss a crossing narrower than one code
+       and keep a code beside an eye edge: ``skew_across_ui`` on the ff
+       parameter files trained bits 0 and 15 to code 42 against a centre
+       of 59.0. The checker re-seeds every slot, so a slicer whose instant
+       moved into the next bit counts no error. CI runs the case at tt
+       only.
+     - high
+     - A free-running reference state per slicer, seeded once, marks a
+       bit boundary wherever a re-seeded state differs; an error-free run
+       longer than one bit in codes is rejected; the check step also tests
+       the kept code a few codes either side.
+     - ``skew_across_ui`` and ``window_edge`` at tt, ss and ff with skew
+       steps finer than one code on bits 0 and 15; a case whose eye is
+       wider than the range.
+     - planned: the repair of the training at every corner is not built;
+       the logic bench runs at tt only, where ``skew_across_ui`` passes in
+       the CI run of commit 8299d9e, and the ff lane's training rests on
+       where the crossings of its parameter file fall
+       (``doc/crossed_corners.md``, section 5); no row of
+       ``signoff/pending`` holds the case
+   * - 18
+     - ``release_pointers`` (17 synchronisers) and ``data_valid`` (one)
+       are combinational decodes of the sequencer's binary state, so a
+       decode glitch on a state change can reset one bit's FIFO write
+       address for a cycle.
+     - high
+     - Every signal that enters a synchroniser comes from a flop.
+     - A test that finds every synchroniser's input in the RTL and fails
+       where logic drives it.
+     - planned: part of the repair of the training at every corner;
+       both signals are still decoded from the state in
+       ``rtl/rx_sequencer.sv``, and the test is not written
+   * - 19
+     - The model's slicer is noiseless, so no Vref code gives a partial
+       ones count: a mutant that returns the window start on partial
+       counts passed 19 of 20 Vref cases. The error-rate estimate's 1 mV
+       and 2 ps are assumed, not simulated.
+     - medium
+     - A seeded input-referred noise in the model's slicer and a random
+       jitter on its sampling instants, sized from ``.noise`` runs of the
+       extracted pair, the clock receiver and the deskew chain at the same
+       corner; the residual limit tightened to about half a step plus
+       three sigma.
+     - Vref cases run with noise; the estimate states its noise and
+       jitter with their runs.
+     - planned: the model has no noise yet, and the datasheet's error
+       rate states the assumed 1 mV and 2 ps
+   * - 20
+     - The measurements' table reader maps columns by position, so a
+       header with two vectors swapped or renamed (sclk and sclkb, or two
+       supplies) is accepted.
+     - medium
+     - The reader checks every header name against what it expects.
+     - Unit tests with a swapped and a renamed column, which must fail.
+     - planned: the reader checks the number of columns only
+   * - 21
+     - Figures marked as from the CI run were older than it: the
+       datasheet's deskew table, kickback, far-pad edge and serializer
+       skew, and seven statuses of this table. The CPU time of a CI run
+       was under-stated. The receive half synthesises to 48,415 sky130hd
+       cells (0.449 mm² of cells, 7,653 flip-flops, 1,690 cells a bit in
+       the lane trainer), which makes the stock flow of release 4 long in
+       CI.
+     - medium
+     - Figures regenerated from the final run's report, each naming its
+       run; a CPU budget of 100 minutes by the project's own measure; one
+       sweep engine shared by the 16 bits, with only per-bit results per
+       bit.
+     - The README's CPU table from the final clean-clone run; the receive
+       half's cell count after synthesis, printed by the flow.
+     - open: the datasheet's figures, this table's statuses and the
+       plots were made again from the CI run of commit 8299d9e or from
+       named single runs; that run took 191.9 CPU minutes against the
+       budget of 100 (``budget_ci_cpu``); the cut of the receive half's
+       48,415 cells is planned in release 4's flow
 
 3. Repairs from the review of release 1
 =======================================
@@ -336,7 +456,10 @@ following table.
      - Every block bench runs at tt, ss and ff by ``make corners``;
        the Vref selector was rebuilt as a two-level one-hot tree of NMOS switches on a ladder of about 7 kOhm, because the release 1 pair, measured against the tap at rest with both selectors on the ladder, took 123 ns at ss.
      - ``make corners``, recorded in ``doc/corners.md``.
-     - shown: every block bench at tt, ss and ff, and a full-span Vref change settles in 26.4 ns at ss (CI run); the budgets missed at the corners stand in ``signoff/pending``
+     - shown: every block bench at tt, ss and ff, and a full-span Vref
+       change settles in 26.5 ns at ss (``vref_tapmux`` of ``make
+       blocks``, CI run of commit 8299d9e, extracted pair); the budgets
+       missed at the corners stand in ``signoff/pending``
    * - C
      - The lane bench held 975 lines of every stage in one file.
      - The stages are split one a file, and the block runs are a module
@@ -354,14 +477,18 @@ their causes and fixes in ``doc/failures/``, one file a group of blocks.
 =========================
 
 The figures in sections 2 and 3 come from the clean-clone CI run of commit
-528eab1 (``bash .ci/run``: ``signoff run`` on ``signoff/slicer_pair.toml``
-and ``signoff/lane.toml``, and ``make blocks``), from the extracted slicer
-pair and the schematic of every other block for the block, deskew, slicer
-and lane benches, and from the model for the logic bench's cases, which ran the real
-RTL around the model with the parameter files in ``tb/params``. The static
-deskew runs of repair A, the crossed corners and the release 1 selector's
-settling come from single runs recorded in ``doc/corners.md`` and
-``doc/crossed_corners.md``. The steps from code 101 to 105 in repair A come
-from the CI run of commit 6e4a802, before the deskew bench ran with device
-bypass, which moves no step by more than 0.52 ps. The clock-shift and ladder figures of findings 7
-and 8 are those of release 1.
+8299d9e (``CI=true bash .ci/run`` with an empty HOME: ``make blocks``,
+then ``signoff run`` on ``signoff/slicer_pair.toml``,
+``signoff/blocks.toml`` and ``signoff/lane.toml``), unless a run is named
+beside them. The block, deskew, slicer, demux, clock path and lane benches
+simulate the extracted slicer pair and the schematic of every other
+block, and the logic bench's cases run the real RTL around the model with
+the parameter files in ``tb/params``. The clock-shift figures of finding 7
+at tt and ff come from single runs of ``signoff sim signoff/lane.toml
+clock_shift`` on commit 5ba53f4, whose netlists and benches are those of
+the CI run. The static deskew runs of repair A, the crossed corners and
+the release 1 selector's settling come from single runs recorded in
+``doc/corners.md`` and ``doc/crossed_corners.md``. The steps from code 101
+to 105 in repair A come from the CI run of commit 6e4a802, before the
+deskew bench ran with device bypass, which moves no step by more than
+0.52 ps.
