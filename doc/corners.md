@@ -1,6 +1,6 @@
 # mamori-link block benches at the corners
 
-Every block bench of the lane runs at the three corners that the signed-off configuration holds, so each block is seen at both ends of the temperature range. The figures in this document come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice on the SKY130 `libs.tech/combined` models. The slicer pair is simulated as extracted from its layout (capacitance only) in every bench that holds it, so the figures of the slicer, latch, demux and deskew benches come from the extracted pair and the schematic of every other block, and every other figure is schematic. No figure comes from the model. Each figure comes from one run of
+Every block bench of the lane runs at the three corners that the signed-off configuration holds, so each block is seen at both ends of the temperature range. The figures in this document come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice on the SKY130 `libs.tech/combined` models. The slicer pair is simulated as extracted from its layout (capacitance only) in every bench that holds it. The rows marked for the slicer pair and the demux_timing rows of section 3, the deskew and clock path rows of section 4 and the vref_tapmux rows of section 6 therefore come from the extracted pair and the schematic of every other block. The slicer and sr_latch rows of section 3 not so marked come from the separate schematic cells of release 2, and every other figure is schematic. No figure comes from the model. Each figure comes from one run of
 
     signoff sim signoff/lane.toml BENCH --corner C --out build/run_corners/C_BENCH
 
@@ -74,13 +74,11 @@ The receive front end, the decision latches and the demux give the figures in th
 | slicer | offset before and after trim | 4.80 / 1.17 mV | 4.08 / 1.43 mV | 5.33 / 1.00 mV |
 | slicer | decision time for 10 mV | 242.0 ps | 309.0 ps | 186.4 ps |
 | sr_latch | set, reset | 101 / 43 ps | 129 / 60 ps | 81 / 33 ps |
-| slicer pair, extracted | trim codes, even and odd | 30, 30 | 30, 30 | 30, 30 |
-| slicer pair, extracted | offset before and after trim, worse slicer | 10.19 / 1.09 mV | 10.33 / 2.14 mV | 10.81 / 1.21 mV |
-| slicer pair, extracted | decision time for 10 mV, slower slicer | 319.2 ps | 390 ps | 243.7 ps |
-| slicer pair, extracted | set and reset of the latches, worse latch | 233 / 86 ps | no figure | 189 / 63 ps |
-| slicer pair, extracted | clock edge to the set latch output, worse latch | 482 ps | no figure | 386 ps |
-
-The rows above the slicer pair's are those of release 2, when the slicer and its latch were separate cells and schematic. The slicer pair's rows come from `signoff sim signoff/lane.toml slicer --corner C --samples 0` and `signoff sim signoff/lane.toml sr_latch --corner C` on the drawn pair as extracted (commit 6460ccf, whose pair and benches are those of the CI run). The sr_latch bench now drives the latches through the pair's own slicers at the full eye, and it looks for each latch edge within 500 ps of its slicer's clock edge. At ss the drawn pair's latch output moves later than that, so the bench stops with "even latch edge not found" and gives no figure. The latch sets through two 2 um PMOS in series into about 15 fF of extracted wiring and next stage, which makes its set 233 ps at tt against 138 ps on the schematic pair. The first demux row is now clocked from a second drawn pair on a copy of sclkb, so its edge follows the decision, and the even retiming latch is gone (`doc/failures/rx_data.md`, sections 19 and 20). The drawn pair is slower than the schematic slicer, and it carries about 10 mV of systematic offset from its wiring, which the trim removes (`doc/slicer_decision.md`, `doc/failures/layout.md`).
+| slicer pair, extracted | trim codes, even and odd | 31, 31 | 31, 31 | 31, 31 |
+| slicer pair, extracted | offset before and after trim, worse slicer | 7.15 / 2.86 mV | 7.52 / 3.40 mV | 7.43 / 2.82 mV |
+| slicer pair, extracted | decision time for 10 mV, slower slicer | 210 ps | 260 ps | 165.6 ps |
+| slicer pair, extracted | set and reset of the latches from the winning core node, worse latch | 109.4 / 108.8 ps | 135.9 / 145.1 ps | 86.9 / 82.2 ps |
+| slicer pair, extracted | clock edge to latch output for 50 mV, worse of -40 and 125 °C | 240.7 ps | 328.0 ps | 190.9 ps |
 | dff | clock to q | 175.3 ps | 227.4 ps | 136.8 ps |
 | dff | setup, hold | 105.4 / -32.3 ps | 127.3 / -36.7 ps | 88.8 / -22.1 ps |
 | demux_timing | setup slack, even / odd, 10 mV | 695 / 180 ps | 756 / 247 ps | not run |
@@ -89,6 +87,8 @@ The rows above the slicer pair's are those of release 2, when the slicer and its
 | demux_timing | hold slack, even / odd, 50 mV | 253 / 772 ps | 193 / 708 ps | not run |
 | demux_timing | errors at 10 mV / 50 mV, of 64 bits at tt and 58 at ss | 1 / 1 | 0 / 0 | not run |
 | demux_timing | first-row setup / hold on the capture clocks, worse direction | 55.9 / -34.0 ps | 64.3 / -46.8 ps | not run |
+
+The rows above the slicer pair's are those of release 2, when the slicer and its latch were separate cells and schematic. The slicer pair's rows come from `signoff sim signoff/lane.toml slicer --corner C --samples 0` and `signoff sim signoff/lane.toml sr_latch --corner C` on commit 5ba53f4, whose pair and benches are those of the clean-clone CI run of commit 8299d9e, and the last row from the decision_latency bench of `signoff/slicer_pair.toml` in that CI run. The sr_latch bench drives the latches through the pair's own slicers at the full eye and times each latch edge from the winning core node. The release 3 pair set its two-stage NOR latch through two 2 um PMOS in series into about 15 fF of extracted wiring and next stage, which made its set 233 ps at tt, and the pair was redesigned with a one-stage latch (`doc/slicer_decision.md`, section 4). The first demux row is now clocked from a second drawn pair on a copy of sclkb, so its edge follows the decision, and the even retiming latch is gone (`doc/failures/rx_data.md`, sections 19 and 20). The redrawn pair decides 10 mV sooner than the schematic slicer of release 2 at every corner, and it carries about 7 mV of systematic offset from its wiring, which the trim removes (`doc/slicer_decision.md`, `doc/failures/layout.md`).
 
 The slicer's decision time misses its 200 ps budget at tt and ss, as in release 1. The first demux row's capture clock follows the decision, and the demux slack shows what is left of the bit there. The demux_timing rows come from the extracted pair of commit 8206e7f: the tt column from `signoff sim signoff/lane.toml demux_timing --corner tt` on commit ddb085e, and the ss column from `signoff run signoff/blocks.toml` on commit 3e9220c. The bench was not run at ff in this release; its hold side was run at ff, 1.71 V, 125 °C instead (`doc/crossed_corners.md`). The one error at tt at each amplitude lies in the first word, in a pair of the line's idle level captured while the capture clocks start, and a trace of the same run at 50 mV showed every pair captured right from the fourth on. The bench of commit 3e9220c leaves those pairs out.
 
@@ -138,29 +138,29 @@ Each bit has one resistor ladder and two tap selectors, one for each slicer, on 
 
 Each selector is a two-level NMOS tree with its own 3:8 decoders. code0 to code2 close one of eight 2 µm tap switches in every group of eight taps, and code3 to code5 close one of eight 8 µm group switches to vref. A 1 pF MIM capacitor on vref holds the slicer's kickback.
 
-The figures of the ladder and selector are given in this table.
+The figures of the ladder and selector are given in this table. The ladder and selector are schematic, and the vref_tapmux bench loads vref with the extracted slicer pair. Their ss column comes from `make blocks` in the clean-clone CI run of commit 8299d9e, and their tt and ff columns from single runs on commit 5ba53f4, whose netlists and benches are those of that run.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| vref_ladder | tap 0, tap 32, tap 63 | 10.0 / 170.0 / 325.0 mV | 9.5 / 161.5 / 308.8 mV | 10.5 / 178.5 / 341.3 mV |
+| vref_ladder | tap 0, tap 32, tap 63 | 10.0 / 170.0 / 325.0 mV | 9.5 / 161.5 / 308.7 mV | 10.5 / 178.5 / 341.3 mV |
 | vref_ladder | step | 5.00 mV | 4.75 mV | 5.25 mV |
 | vref_ladder | tap 32 against 0.0944·vdd | 0.08 mV | 0.07 mV | 0.08 mV |
 | vref_ladder | ladder current | 257.7 µA | 209.1 µA | 318.3 µA |
 | vref_ladder | largest tap resistance | 1.03 kΩ | 1.21 kΩ | 0.88 kΩ |
-| vref_tapmux | settling of a full-span rise, code 0 to 63 | 19.1 ns | 26.4 ns | 13.8 ns |
+| vref_tapmux | settling of a full-span rise, code 0 to 63 | 19.2 ns | 26.5 ns | 13.8 ns |
 | vref_tapmux | settling of a full-span fall, code 63 to 0 | 4.1 ns | 6.8 ns | 2.6 ns |
-| vref_tapmux | settling of the other selector's vref | 19.1 ns | 26.3 ns | 13.8 ns |
-| vref_tapmux | kickback on vref while the slicer runs | 3.19 mV | 3.11 mV | 3.40 mV |
+| vref_tapmux | settling of the other selector's vref | 19.2 ns | 26.5 ns | 13.8 ns |
+| vref_tapmux | kickback on vref while the extracted pair's slicer runs | 3.88 mV | 3.56 mV | 4.38 mV |
 
 A code change must settle within the six words that the logic waits after it, 48 ns at 125 MHz. Settling is counted until vref stays within 0.5 mV, a tenth of a step, of the level that its tap held at rest. The other selector sits on tap 63, where the rise lands, so it sees the largest disturbance of the shared ladder.
 
-The release 1 pair is compared with the present pair in this table. The release 1 bench judged vref against the tap while the tap itself was still sagging, and had one selector on the ladder, so it read settling low. The release 1 pair in the present bench was run with the windows stretched to 160 ns, and the release 1 bench at ff was run once more. Those runs used the corner decks that signoff writes, run directly in ngspice.
+The release 1 pair is compared with the present pair in this table. The release 1 bench judged vref against the tap while the tap itself was still sagging, and had one selector on the ladder, so it read settling low. The release 1 pair in the present bench was run with the windows stretched to 160 ns, and the release 1 bench at ff was run once more. Those runs used the corner decks that signoff writes, run directly in ngspice, and all three rows were run with the schematic slicer of release 2 on vref, before the pair was drawn.
 
 | pair and bench | figure | tt | ss | ff |
 |---|---|---|---|---|
 | release 1, release 1 bench | rise, fall, kickback | 32.8 ns, 8.2 ns, 3.26 mV | 46.8 ns, 11.6 ns, 3.19 mV | 21.5 ns, 5.2 ns, 3.44 mV |
 | release 1, present bench | rise, fall, kickback | 93.7 ns, 14.8 ns, 3.32 mV | 123 ns, 16.8 ns, 3.28 mV | 71.1 ns, 13.8 ns, 3.45 mV |
-| present pair, present bench | rise, fall, kickback | 19.1 ns, 4.1 ns, 3.19 mV | 26.4 ns, 6.8 ns, 3.11 mV | 13.8 ns, 2.6 ns, 3.40 mV |
+| present pair, present bench, release 2 slicer | rise, fall, kickback | 19.1 ns, 4.1 ns, 3.19 mV | 26.4 ns, 6.8 ns, 3.11 mV | 13.8 ns, 2.6 ns, 3.40 mV |
 
 The release 1 pair was limited by capacitance on the ladder, not by its switches. Its six levels of 8 µm switches put 2.4 pF on the taps of each selector at ss, more than the decap, and each code change moved the charge of every inner node of the tree to a new tap. The ladder, at 4.8 kΩ a tap at ss, then took tens of nanoseconds to recover, and wider switches made it slower. The present selector puts 0.38 pF on the taps (an AC run at ss with all taps tied and vref held), and the ladder carries four times the current.
 
@@ -170,7 +170,7 @@ The figures that miss a budget of mamori-link architecture (sections 4 and 5) at
 
 | item | figure | budget |
 |---|---|---|
-| slicer decision time for 10 mV | 319.2 ps at tt, 390 ps at ss (extracted pair; 242.0 and 309.0 ps on the release 2 schematic) | 200 ps |
+| slicer decision time for 10 mV | 210 ps at tt, 260 ps at ss (extracted pair, commit 5ba53f4; 242.0 and 309.0 ps on the release 2 schematic) | 200 ps |
 | mux2_final, data edge against the clock lane mux | 11.7 ps at tt, 12.3 ps at ff | 10 ps of data-to-clock skew for the whole transmitter |
 | driver, main stream to transmit pad, rising against falling | 24.1 ps at ss | the same 10 ps |
 
