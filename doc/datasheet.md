@@ -1,6 +1,8 @@
 # mamori-link datasheet
 
-Every figure below names its run and whether it comes from the model, the schematic or an extracted layout. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The slicer pair is drawn, and every bench simulates it as extracted from its layout by Magic (capacitance only), so its own figures and those of the lane are marked extracted: the lane is then the schematic of every other block with the extracted pair. The model figures come from the real-number model in `model/`, with its parameters from block runs at the same corner. "CI run" is the clean-clone run of `bash .ci/run` on commit 528eab1.
+Every figure below names its run and whether it comes from the model, the schematic or an extracted layout. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The slicer pair is drawn, and every bench that holds it simulates it as extracted from its layout by Magic (capacitance only). Those are the slicer, decision latency, demux, Vref selector, deskew, deskew jump, clock path and lane benches, whose figures are marked extracted: they come from the extracted pair and the schematic of every other block. The model figures come from the real-number model in `model/`, with its parameters from block runs at the same corner.
+
+"CI run" is the clean-clone run of `CI=true bash .ci/run`, with an empty HOME, on commit 8299d9e. Its figures are those of `build/signoff/{lane,blocks,slicer_pair}/report.json` and of the bench logs beside them, and those of the block benches of `make blocks` in `build/blocks/`. A figure that the CI run does not hold comes from a single run of `signoff sim signoff/lane.toml BENCH --corner C` on commit 5ba53f4, whose netlists and benches are those of the CI run. Note that the reports of `signoff/lane.toml` and `signoff/blocks.toml` name the netlist of every row schematic, also where the deck holds the extracted pair.
 
 ## 1. Operation
 
@@ -26,60 +28,65 @@ The assemblies that a user instantiates are listed in this table. Static codes a
 
 ## 3. Levels
 
-The line levels and the Vref ladder are given in this table for the three corners. The driver figures come from `signoff sim signoff/lane.toml driver --corner C`, the ladder from the `vref_ladder` bench.
+The line levels and the Vref ladder are given in this table for the three corners (schematic). The driver figures come from the driver bench of the CI run. The ladder figures come from the `vref_ladder` bench of `make blocks` in the CI run at ss and from single runs on commit 5ba53f4 at tt and ff.
 
 | quantity | tt | ss | ff |
 |---|---|---|---|
 | swing at the far pad, no taps | 338.2 mV | 317.6 mV | 358.1 mV |
-| mid level | 169.2 mV | 159.0 mV | 178.7 mV |
+| mid level | 169.0 mV | 158.9 mV | 178.8 mV |
 | driver output resistance | 399.9 Ω | 466.5 Ω | 343.8 Ω |
 | termination | 99.94 Ω | 116.55 Ω | 85.94 Ω |
 | source-to-termination ratio | 4.0016 | 4.0023 | 4.0003 |
-| Vref step | 5.00 mV | 4.75 mV | |
-| ladder current (release 2 ladder, `make corners`) | 257.7 µA | 209.1 µA | 318.3 µA |
+| Vref step | 5.00 mV | 4.75 mV | 5.25 mV |
+| ladder current | 257.7 µA | 209.1 µA | 318.3 µA |
 
 The ladder's tap i sits at vdd·(2 + i)/360, from 10 mV (tap 0) to 325 mV (tap 63) at tt. Training sweeps a window of 32 codes, whose start (0, 16 or 32) shifts the window by 80 mV either way around the nominal window 16 to 47.
 
 ## 4. Block results
 
-The figures of the blocks are given in this table, each with its bench and corner (schematic, except where the slicer pair is marked extracted). A bench without a named run was run singly, with its figures in `doc/corners.md`.
+The figures of the blocks are given in this table, each with its bench, corner and run. They are schematic, except where the slicer pair is marked extracted.
 
 | block | figure | value | run |
 |---|---|---|---|
 | tx_driver | de-emphasis span, post 0 to 9 | 7.19 / 7.20 / 7.19 dB (tt / ss / ff) | `driver` bench, CI run |
 | tx_driver | largest de-emphasis step | 1.16 / 1.16 / 1.16 dB | `driver` bench, CI run |
 | tx_driver | tap alignment skew at the slices | 2.0 / 2.1 / 1.8 ps | `driver` bench, CI run |
-| tx_driver | far-pad edge, 20 to 80% | 188 / 234 / 145 ps | `driver` bench |
-| tx_serializer | serial errors, 128 bits of PRBS7 | 0 at tt, ss and ff | `serializer` bench |
-| tx_serializer | edge skew of main, preb, postb and clkline | 3.6 / 8.0 / 6.3 ps | `serializer` bench |
-| slicer_pair | offset after Vref trim, worse slicer, worst of 30 mismatch samples (extracted) | 5.16 mV at tt | `slicer` bench, CI run of commit adfd67e, in `signoff/lane.toml` |
-| slicer_pair | clock edge to latch output for 50 mV about the trimmed threshold (extracted) | 240.7 / 328.0 / 185.7 ps at -40 °C, 236.2 / 299.0 / 190.9 ps at 125 °C | `decision_latency` bench, CI run of commit adfd67e, in `signoff/slicer_pair.toml` |
-| slicer_pair | offset before trim, worse slicer, nominal devices (extracted) | 7.49 mV at tt, 7.48 mV at ss | `slicer` bench with `--samples 0`, commit 12a77fb |
-| slicer_pair | decision time for 10 mV at ss, slower slicer, nominal devices (extracted) | 250 ps | `slicer` bench with `--samples 0`, commit 12a77fb |
-| slicer_pair | latch set and reset, from the winning core node to latch output (extracted) | 109.4 / 108.8 ps at tt; within 8.1% of each other at tt, ss and ff, -40 and 125 °C | `sr_latch` bench, commit 0881a82 (`doc/slicer_decision.md`, section 4.4) |
-| vref_tapmux | kickback on vref; full-span settling | 3.11 mV and 26.4 ns at ss | `vref_tapmux` bench at ss, CI run |
-| pad_esd | capacitance at the mid level | 199.4 / 215.7 / 183.2 fF | `pad_esd` bench, `make corners`; 215.7 fF at ss in the CI run |
-| rx_data | first demux row slack at ss, worst stream and side, 10 mV and 50 mV about each trimmed threshold (extracted pair) | 247 ps and 276 ps odd setup, 224 ps and 193 ps even hold; 0 and 0 of 58 bits wrong | `demux_timing` bench, `signoff run signoff/blocks.toml`, commit 3e9220c |
-| channel | insertion loss at 1 GHz | 2.50 / 3.29 / 1.95 dB | `channel` bench; 2.50 dB at tt in the CI run |
-| channel | pulse against the FFT of S21 | 0.38% of the peak at tt | `channel` bench |
-| clock group | clock edge shift, worst neighbour patterns | 0.41 / 1.87 / 0.10 ps | `clock_shift` bench, `make corners`; 1.87 ps at ss in the CI run |
+| tx_driver | far-pad edge, 20 to 80 %, rising and falling | 188.3 and 187.6 / 232.0 and 229.4 / 153.4 and 153.5 ps | `driver` bench, CI run |
+| tx_driver | main stream to transmit pad at code 0, rising against falling | 5.6 / 24.1 / 6.3 ps | `driver` bench, CI run |
+| tx_serializer | serial errors, 128 bits of PRBS7 | 0 at tt, ss and ff | `serializer` bench, single runs on commit 5ba53f4 |
+| tx_serializer | edge skew of main, preb, postb and clkline | 9.4 / 6.3 / 9.5 ps | `serializer` bench, single runs on commit 5ba53f4 |
+| mux2_final | data edge against the clock lane mux | 11.7 / 5.6 / 12.3 ps | `mux2_final` bench, CI run (`make blocks`) at ff, single runs on commit 5ba53f4 at tt and ss |
+| slicer_pair | offset after Vref trim, worse slicer, worst of 30 mismatch samples (extracted) | 5.23 mV at tt (sample 24), trim codes 24 to 37 | `slicer` bench, CI run |
+| slicer_pair | clock edge to latch output for 50 mV about the trimmed threshold (extracted) | 240.7 / 328.0 / 185.7 ps at -40 °C, 236.2 / 299.0 / 190.9 ps at 125 °C | `decision_latency` bench of `signoff/slicer_pair.toml`, CI run |
+| slicer_pair | latch set and reset, from the winning core node to latch output (extracted) | 116.6 and 113.2 ps at tt, -40 °C; within 2.9 to 8.6 % of each other at tt, ss and ff, -40 and 125 °C | `decision_latency` bench, row decision_latch_balance of `signoff/blocks.toml`, CI run |
+| slicer_pair | offset before trim, worse slicer, nominal devices (extracted) | 7.15 mV at tt, 7.52 mV at ss | `slicer` bench with `--samples 0`, single runs on commit 5ba53f4 |
+| slicer_pair | decision time for 10 mV, slower slicer, nominal devices (extracted) | 210 ps at tt, 260 ps at ss | `slicer` bench with `--samples 0`, single runs on commit 5ba53f4 |
+| vref_tapmux | kickback on vref while the slicer runs (extracted pair) | 3.88 / 3.56 / 4.38 mV | `vref_tapmux` bench, CI run (`make blocks`) at ss, single runs on commit 5ba53f4 at tt and ff |
+| vref_tapmux | full-span settling, rise and fall (extracted pair) | 19.2 and 4.1 / 26.5 and 6.8 / 13.8 and 2.6 ns | the same runs |
+| pad_esd | capacitance at the mid level | 199.4 / 215.7 / 183.2 fF | `pad_esd` bench, CI run (`make blocks`) at ss, single runs on commit 5ba53f4 at tt and ff |
+| rx_data | first demux row slack at ss, worse of -40 and 125 °C, 10 mV and 50 mV about each trimmed threshold (extracted pairs) | odd setup 235 and 268 ps, even hold 224 and 196 ps; 0 of 58 bits wrong at each | `demux_timing` bench of `signoff/blocks.toml`, CI run of commit 8299d9e |
+| channel | insertion loss at 1 GHz | 2.50 / 3.29 / 1.95 dB | `channel` bench, CI run (`make blocks`) at tt, single runs on commit 5ba53f4 at ss and ff |
+| channel | pulse against the FFT of S21 | 0.38 % of the peak at tt | `channel` bench, CI run (`make blocks`) |
+| clock group | clock edge shift, worst neighbour patterns | 0.41 / 1.87 / 0.10 ps | `clock_shift` bench, CI run (`make blocks`) at ss, single runs on commit 5ba53f4 at tt and ff |
+| clock path | sclk rise to sclkb rise less half a period, transmit clock lane to slicer clocks at code 64 (extracted pair) | +6.2 / +0.9 / +8.3 ps; -11.5 ps at ff, 1.71 V, 125 °C; -38.4 ps at ss, 1.71 V, -40 °C | `clock_path` bench of `signoff/blocks.toml`, CI run |
 
-The deskew chain's figures from the CI run are given in this table.
+The deskew chain's figures from the deskew bench of the CI run are given in this table (schematic chain, with sclk and sclkb loaded by the extracted pairs as in rx_data).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| range, code 0 to code 127 | 1440 ps | 1665 ps | 1214 ps |
-| largest step, sclk and sclkb | 14.6 ps | 17.4 ps | 11.0 ps |
-| smallest step | 8.4 ps | 8.8 ps | 7.3 ps |
-| duty-cycle error, worst code | 11.0 ps | 10.7 ps | 8.3 ps |
-| sclk to sclkb crossing skew | 1.6 ps | 7.0 ps | 4.7 ps |
-| pad to sclk delay at code 0 | 1377 ps | 1809 ps | 1063 ps |
+| range, code 0 to code 127 | 1440.8 ps | 1665.4 ps | 1214.4 ps |
+| largest step, sclk and sclkb | 14.8 ps | 17.5 ps | 11.5 ps |
+| smallest step | 8.5 ps | 8.9 ps | 7.2 ps |
+| high time of sclk or sclkb less half a period, worst code | 12.8 ps | 12.6 ps | 9.3 ps |
+| sclk rise to sclkb rise less half a period, worst code | +15.0 ps | +10.2 ps | +12.5 ps |
+| sclk to sclkb crossing skew, worst code | 6.1 ps | 8.4 ps | 8.45 ps |
+| pad to sclk delay at code 0 | 1388 ps | 1822 ps | 1072 ps |
 
 ## 5. Slicer pair layout
 
 The two slicers and their decision latches are drawn as one block, slicer_pair, by `layout/slicer_pair.tcl` in Magic with the kit's own device generators. Every device is a sum of single-finger units, each with its own diffusion, on a 1.3 µm pitch. The odd half is the even half mirrored about the input line, which runs on met3 between them, so both slicers see the same input, clock and Vref wiring. In each half the tail and the input pair share one well, and the input pair is a common-centroid quad of 2 µm units over two rows with dummies at both ends. Below them both cross-coupled pairs, both resets and the first buffer inverters share one row, PMOS in a stem of the well and NMOS either side, then the second inverters with the latch's pull-ups, and the latch. The cross-coupled nodes change sides of the slicer's axis on met4 bridges over their row, so that both carry the same wiring. Every core row is mirror-symmetric about the slicer's own axis. Gates rise and diffusions fall on met1 to one met2 track a net in the channel between rows, and met3 columns join a net's tracks. Substrate and well taps stand in every row. The supplies run on met4 along the top and bottom edges. The layout is plotted in `img/slicer_pair_layout.png`.
 
-The pair's figures from `signoff run signoff/slicer_pair.toml` in the CI run of commit adfd67e are given in this table (extracted, capacitance only).
+The pair's figures from `signoff run signoff/slicer_pair.toml` in the CI run are given in this table (extracted, capacitance only).
 
 | figure | value |
 |---|---|
@@ -90,7 +97,7 @@ The pair's figures from `signoff run signoff/slicer_pair.toml` in the CI run of 
 | clock edge to latch output for 50 mV, tt, ss and ff at -40 and 125 °C | 185.7 to 328.0 ps (limit 400 ps) |
 | planted fault, one via left out | caught by LVS |
 
-The extracted wiring of one slicer's inner nodes in the same run is given in this table, each the sum of its capacitance to the substrate, the well and every other net. The core has no dp and dn nodes since the cross-coupled PMOS hang from the tail.
+The extracted wiring of one slicer's inner nodes in the same run is given in this table, each the sum of its capacitance to the substrate, the well and every other net in the run's extracted netlist (`build/signoff/slicer_pair/netlists/slicer_pair.spice`). The core has no dp and dn nodes since the cross-coupled PMOS hang from the tail.
 
 | node | wiring | node | wiring |
 |---|---|---|---|
@@ -101,39 +108,59 @@ The extracted wiring of one slicer's inner nodes in the same run is given in thi
 
 ## 6. Lane results
 
-The lane's figures from the CI run are given in this table (extracted slicer pair, every other block schematic). The deskew and Vref codes are those that the logic found for bit 7 when it trained all 16 bits on the model with the same corner's block runs.
+The lane's figures from the lane bench of the CI run of commit 8299d9e are given in this table (extracted slicer pairs, every other block schematic). The deskew and Vref codes are those that the logic found for bit 7 when it trained all 16 bits on the model with the same corner's block runs.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | PRBS7 errors through pads and channel | 0 of 160 bits | 0 of 160 bits | 0 of 152 bits | 0, at least 127 bits |
-| eye height at the slicer input | 288 mV | 230 mV | 314 mV | at least 100 mV |
-| eye width at the slicer input | 0.919 UI | 0.831 UI | 0.939 UI | at least 0.55 UI |
-| energy, both dies | 13.8 pJ/bit | 12.5 pJ/bit | 15.6 pJ/bit | at most 30 pJ/bit at tt |
+| eye height at the slicer input | 286 mV | 230 mV | 315 mV | at least 100 mV |
+| eye width at the slicer input | 0.920 UI | 0.837 UI | 0.939 UI | at least 0.55 UI |
+| energy, both dies | 16.0 pJ/bit | 14.3 pJ/bit | 18.1 pJ/bit | at most 30 pJ/bit at tt |
 | taps (pre, post half-slices) | 0, 1 | 1, 2 | 0, 1 | |
-| deskew code; Vref codes (even, odd) | 22; 31, 31 | 23; 30, 30 | 64; 31, 31 | |
+| deskew code; Vref codes (even, odd) | 22; 31, 31 | 23; 31, 31 | 64; 32, 32 | |
 
 The lane plays a whole PRBS7 period of 128 bits, the budget's two worst-case patterns with both neighbours on their worst patterns, and a tail, after about 10 ns of idle line from reset. The neighbours are bench drivers, a PWL source at the slice's open-circuit level with the slice's own edge and the chosen taps, behind 32 leg resistors of res_high_po. Supplies come through 0.5 Ω and 100 pH of bump and package, with 20 pF of MIM decap on each die. Energy is the supply energy of both dies over the counted bits, so it holds every transistor of the data bit, the whole clock lane, the clock receiver, the spine's loads and the deskew chain.
 
+The eyes at tt and ss of the same runs are plotted below, the transistor lane in blue and the model on the same bits in orange, with each one's even and odd sampling instants.
+
+![Eye at the slicer input at tt](img/eye_tt.png)
+
+Figure 1. Eye at tt from the lane bench of the CI run of commit 8299d9e (extracted slicer pairs, every other block schematic, with the model behind it), plotted by `scripts/plot_eye.py` from the run's folder `build/signoff/lane/spec/lane/tt`.
+
+![Eye at the slicer input at ss](img/eye_ss.png)
+
+Figure 2. Eye at ss from the same run, plotted from `build/signoff/lane/spec/lane/ss`.
+
 ## 7. Model, training and logic
 
-The model's agreement with the lane, from the same lane benches of the CI run, is given in this table. The model's eye is taken on the lane's own bit patterns at the trained deskew code, and the phase is each sampling instant's place between the crossing points of its own eye.
+The model's agreement with the lane, from the same lane benches of the CI run of commit 8299d9e, is given in this table (model against the extracted slicer pairs and the schematic of every other block). The model's eye is taken on the lane's own bit patterns at the trained deskew code, and the phase is each sampling instant's place between the crossing points of its own eye.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| eye height, model against lane | 2.8% | 1.5% | 2.9% | at most 20% |
-| eye width, model against lane | 1.1% | 6.4% | 4.4% | at most 20% |
-| sampling phase, model against lane | 5.2 ps | 13.6 ps | 12.2 ps | at most 20 ps |
+| eye height, model against lane | 3.6% | 1.6% | 2.5% | at most 20% |
+| eye width, model against lane | 1.1% | 5.6% | 4.4% | at most 20% |
+| sampling phase, model against lane | 8.6 ps | 17.9 ps | 14.7 ps | at most 20 ps |
 
-The model bench's figures from the CI run are given in this table (model, with parameters from block runs on the extracted slicer pair). The error rate assumes 1 mV rms of noise at the slicer input and 2 ps rms of random jitter, which the model does not simulate.
+The model bench's figures from the CI run of commit 8299d9e are given in this table (model, with parameters from block runs on the extracted slicer pair and the schematic of every other block). The error rate assumes 1 mV rms of noise at the slicer input and 2 ps rms of random jitter, which the model does not simulate.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | eye height | 296 mV | 233 mV | 323 mV | at least 100 mV |
 | eye width | 0.930 UI | 0.884 UI | 0.980 UI | at least 0.55 UI |
-| training of all 16 bits | 21.8 us | 21.8 us | 21.6 us | at most 100 us |
-| estimated error rate, log10 | -1894 | -1020 | -2610 | at most -12 (stretch) |
+| training of all 16 bits | 21.8 us | 21.8 us | 21.5 us | at most 100 us |
+| estimated error rate, log10 | -1791 | -1449 | -2618 | at most -12 (stretch) |
 
-The logic bench ran the RTL of both dies around the model in the CI run, with 0 failed checks in 130,838, the no-window case ending in the calibration failure state, and 0 unknown outputs after reset in Icarus. Its cases and their figures are listed in `tb/README.md` and `README.md` section 2.2.
+The logic bench ran the RTL of both dies around the model in the CI run, with the parameter files in `tb/params`, and found 0 failed checks in 130,838, the no-window case ending in the calibration failure state, and 0 unknown outputs after reset in Icarus. Its cases and their figures are listed in `tb/README.md` and `README.md` section 2.2.
+
+One bit's training and the model's margin across the UI are plotted below. Both plots ran the RTL of commit 5ba53f4, which is that of the CI run, on the model with a parameter file that the CI run wrote, so neither is a transistor run.
+
+![Training of bit 7 at tt](img/training_tt.png)
+
+Figure 3. Deskew and Vref sweeps of bit 7 at tt, the logic bench's nominal case (model), on the parameter file of the lane bench at tt of the CI run of commit 8299d9e, by `scripts/plot_training.py --params build/signoff/lane/spec/lane/tt/params.txt`. With the transmit reset preset (pre 1, post 1) it keeps deskew code 23 and Vref codes 31 and 31, where the lane bench's own training with the budget's taps (pre 0, post 1) kept code 22.
+
+![Margin across the UI at ss](img/bathtub_ss.png)
+
+Figure 4. Estimated error rate across the UI of bit 7 at ss (model), on the parameter file of the model bench at ss of the CI run of commit 8299d9e, by `scripts/plot_bathtub.py --params build/signoff/lane/spec/model/ss/params.txt`. Its trained instants give log10 -1444 for both slicers, against -1449 in the model bench's row.
 
 ## 8. Limits not met
 
@@ -141,11 +168,22 @@ The budgets that this release misses are listed in this table, each with its run
 
 | item | figure | budget | run |
 |---|---|---|---|
-| slicer decision time for 10 mV at ss (extracted) | 250 ps | 200 ps | `slicer` bench, nominal at ss, commit 12a77fb; attempts in `doc/slicer_decision.md` |
-| slicer decision time at ss, 1.71 V, -40 C (extracted) | 280 ps | 200 ps | `signoff sim corners/crossed.toml slicer sr_latch -j 3 --samples 0`, commit 324c8fe |
-| transmitter data-to-clock skew | 11.7 ps (tt), 12.3 ps (ff), 35.6 ps at ss, 1.71 V, -40 C | 10 ps | `doc/corners.md`, `doc/crossed_corners.md` |
-| deskew duty-cycle error at ss, 1.71 V, -40 C | 28.6 ps | 20 ps | `make crossed` |
+| slicer decision time for 10 mV at ss (extracted) | 260 ps | 200 ps | `slicer` bench with `--samples 0` at ss, single run on commit 5ba53f4; attempts in `doc/slicer_decision.md` |
+| slicer decision time for 10 mV at ss, 1.71 V, -40 °C (extracted) | 280 ps; 250 ps at ss with res and cap low | 200 ps | `signoff sim corners/crossed.toml slicer sr_latch -j 3 --samples 0`, commit 324c8fe |
+| transmitter data-to-clock skew, final mux | 11.7 ps at tt, 12.3 ps at ff, 35.6 ps at ss, 1.71 V, -40 °C | 10 ps | `mux2_final` bench: single run on commit 5ba53f4 at tt, CI run (`make blocks`) at ff, `make crossed` on commit 6e4a802 at ss, 1.71 V, -40 °C (`doc/crossed_corners.md`) |
+| transmitter data-to-clock skew, driver's rising against falling delay | 24.1 ps at ss | the same 10 ps | `driver` bench, CI run |
+| deskew chain's high time of sclk or sclkb at ss, 1.71 V, -40 °C (schematic, extracted pair) | 30.3 ps; 23.6 ps at ff, 1.71 V, 125 °C | 20 ps | `signoff sim corners/crossed.toml deskew --corner ss_cold`, commit fa2cdde |
+| whole clock path's sclk-to-sclkb interval at ss, 1.71 V, -40 °C (schematic, extracted pair) | -38.4 ps | 20 ps | `clock_path` row of `signoff/blocks.toml`, CI run |
+| model's sampling phase against the lane at ss, 1.71 V, -40 °C (extracted pairs) | 44.1 ps | 20 ps, held by the locked row at tt, ss and ff only | `make lane-crossed`, commit fa2cdde |
+| CPU time of the whole clean-clone CI run | 191.9 CPU minutes | 100 CPU minutes | CI run, `/usr/bin/time` around `bash .ci/run` |
+| wall time of the whole clean-clone CI run on 8 cores | 60.4 minutes | 30 minutes (aim) | CI run, `/usr/bin/time` around `bash .ci/run` |
+
+The demux bench runs in CI at ss only, at -40 and 125 °C. Its last run at tt (commit ddb085e) came before the bench left out the pairs captured while the capture clocks start, and it counted 1 wrong bit of 64 at each amplitude, in that first word. It has not been run at ff, 1.89 V, -40 °C, and it passed at ff, 1.71 V, 125 °C on commit 0652226 (`doc/corners.md`, section 3, and `doc/crossed_corners.md`, section 4.2). This stands in `signoff/pending` as demux_outside_ss.
 
 ## 9. Channel model
 
-The channel is the project's own model of a 10 mm interposer trace: three coupled RLGC lines of 20 sections with a skin branch in series and a dielectric branch in shunt, 50 Ω and 69 ps of delay, 15% mutual capacitance and inductance to each neighbour, and copper's +0.39 %/K on the series resistance. It is a bench model, and no compliance with any standard is claimed. Its insertion loss and crosstalk are plotted in `img/channel_loss.png`, made by `scripts/plot_channel.py` from a run of the `channel` bench at tt.
+The channel is the project's own model of a 10 mm interposer trace: three coupled RLGC lines of 20 sections with a skin branch in series and a dielectric branch in shunt, 50 Ω and 69 ps of delay, 15% mutual capacitance and inductance to each neighbour, and copper's +0.39 %/K on the series resistance. It is a bench model, and no compliance with any standard is claimed. Its insertion loss and crosstalk are plotted below.
+
+![Channel insertion loss and crosstalk](img/channel_loss.png)
+
+Figure 5. Insertion loss and crosstalk of the channel model at tt, from the `channel` bench of `make blocks` in the CI run of commit 8299d9e, plotted by `scripts/plot_channel.py` from the run's folder `build/blocks/channel.tt/spec/channel/tt`.
