@@ -35,13 +35,17 @@ def total_cpu_seconds():
     return usage.ru_utime + usage.ru_stime + child_cpu_seconds()
 
 
-def control(table, vectors, lets=()):
+def control(table, vectors, lets=(), save=None):
     """Control block that runs the transient and writes VECTORS to TABLE.
 
     LETS are (name, expression) pairs defined after the run, such as a
-    supply current with its sign turned.
+    supply current with its sign turned. SAVE, when given, lists the only
+    vectors that ngspice keeps in memory during the run.
     """
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run"]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if save:
+        lines.append(f"save {save}")
+    lines.append("run")
     lines += [f"let {name} = {expression}" for name, expression in lets]
     lines += [f"wrdata {table} {vectors}", ".endc"]
     return "\n".join(lines)

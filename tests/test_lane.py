@@ -66,6 +66,11 @@ def test_control_block_runs_then_writes_in_order():
     assert spicerun.control("t.txt", "v(a)").splitlines()[-2:] == ["wrdata t.txt v(a)", ".endc"]
 
 
+def test_control_block_saves_before_the_run():
+    lines = spicerun.control("t.txt", "v(a)", save="v(a) i(vboard)").splitlines()
+    assert lines.index("save v(a) i(vboard)") == lines.index("run") - 1
+
+
 # -----------------------------------------------------------------------------
 # Driver levels and neighbour sources
 # -----------------------------------------------------------------------------
