@@ -157,11 +157,14 @@ rline     pad 0 80
 # Step responses of the data group
 # -----------------------------------------------------------------------------
 
-STEP_LAUNCH = {"victim": 1.5e-9, "a": 7e-9, "b": 13e-9, "fall": 19e-9}
-STEP_LENGTH = 6e-9
+# Each response is recorded for STEP_RECORD and then holds the mean of the
+# half nanosecond before the next step as its base, so the steps lie 5.5 ns
+# apart. The far end settles to 0.1 mV within 3 ns of a step at every corner.
+STEP_LAUNCH = {"victim": 1.0e-9, "a": 6.5e-9, "b": 12e-9, "fall": 17.5e-9}
+STEP_LENGTH = 5.5e-9
 STEP_EDGE = 50e-12
 STEP_DT = 5e-12
-STEP_RECORD = STEP_LENGTH - 1.2e-9
+STEP_RECORD = 4.8e-9
 STEP_OUTPUTS = "v(farv) v(main) v(xdriver.xseg8.leg) v(padv) v(vdd_tx) supply_tx"
 
 
@@ -169,7 +172,7 @@ def step_deck(corner, edge):
     """Victim driver and the two neighbours' drivers into the data group.
 
     The victim steps up first, then neighbour a, then b, and then the victim
-    steps down, each 6 ns after the last, which is long enough for the line
+    steps down, each 5.5 ns after the last, which is long enough for the line
     to settle. The line is linear, so each response is read as the change
     after its own step.
     """
@@ -319,7 +322,10 @@ def step_responses(corner, edge):
 # Clock lane and receiver
 # -----------------------------------------------------------------------------
 
-CLOCK_LANE_STOP = 36e-9
+# The receiver's delays settle to within 0.6 ps of their value at 36 ns by
+# 26 ns at ss, where they settle slowest, and to within 0.4 ps at ss, 1.71 V,
+# -40 C, so the run stops there.
+CLOCK_LANE_STOP = 26e-9
 PRESET_RELEASE = CLOCK_START - 0.2e-9
 
 
@@ -502,7 +508,10 @@ def chain_deck(corner, mid_level):
     lines = [f"vt{line} t{line} 0 pwl(0 0 {start:.5e} 0 {start + CHAIN_RAMP:.5e} {vdd})"
              for line, start in enumerate(starts)]
     ports = " ".join(f"t{line}" for line in range(THERMOMETER_LINES))
-    stop = starts[-1] + CHAIN_WINDOW + 3e-9
+    # The pattern divider on sclk makes alternate rising edges differ by up to
+    # 0.9 ps, so the tail is cut by whole periods to keep the parity of the
+    # last code's kept edge.
+    stop = starts[-1] + CHAIN_WINDOW + 1e-9
     nodes = " ".join(f"v(xpath.chain{node})" for node in range(1, STAGES + 1))
     body = f"""
 {spine_driver(corner.netlist.read_text())}
@@ -620,10 +629,10 @@ def delay_table(receiver, chain_rows, pad_duty=0.0):
 # Slicer aperture
 # -----------------------------------------------------------------------------
 
-# The drawn slicer samples about 95 ps after its buffered clock at ss, and
-# the buffer adds some 110 ps, so the steps run from 60 ps before the source
-# edge to 420 ps after it.
-APERTURE_OFFSETS = np.arange(-60e-12, 421e-12, 3e-12)
+# The drawn slicer samples 126 ps after the source edge at ff and 210 ps
+# after it at ss, 1.71 V, -40 C (buffer and aperture together), so the steps
+# run from 60 to 330 ps after the source edge.
+APERTURE_OFFSETS = np.arange(60e-12, 331e-12, 3e-12)
 APERTURE_FIRST = 2e-9
 APERTURE_STEP = 40e-3
 APERTURE_RAMP = 20e-12
@@ -700,9 +709,13 @@ def aperture(corner, vref):
 # Ladder taps, slicer offset and resolution
 # -----------------------------------------------------------------------------
 
-RAMP_FIRST = 2e-9
-RAMP_CYCLES = 32
-RAMP_SPAN = 40e-3
+# The ramp climbs 1.25 mV a cycle, from 7.5 mV below the tap to 20 mV above
+# it. Each slicer's threshold lies about 7 mV above its tap at every corner,
+# so the fit range starts five cycles in.
+RAMP_FIRST = 1e-9
+RAMP_CYCLES = 22
+RAMP_BELOW = 7.5e-3
+RAMP_ABOVE = 20e-3
 # An input that the slicer cannot decide within half a clock period is taken
 # as one that decides at random.
 DECISION_BUDGET = 0.5 * CLOCK_PERIOD
@@ -715,7 +728,7 @@ def ramp_deck(corner, code, centre):
     taps = " ".join(f"tap{index}" for index in range(TAPS))
     select = " ".join(code_lines(code, 6, "vdd_rx", "0"))
     stop = RAMP_FIRST + RAMP_CYCLES * CLOCK_PERIOD
-    low, high = centre - RAMP_SPAN / 2, centre + RAMP_SPAN / 2
+    low, high = centre - RAMP_BELOW, centre + RAMP_ABOVE
     body = f"""
 vsupply   vdd_rx 0 {vdd}
 vlevel    level  0 pwl(0 {low:.5f} {RAMP_FIRST:.5e} {low:.5f} {stop:.5e} {high:.5f})
