@@ -13,11 +13,12 @@ from transmit import transmit_sources
 # and its duty cycle settles over some 20 ns. The eye is wide enough that the
 # words counted from early on are error-free, which every run's count proves,
 # but the sampling phase is compared only on the edges after 30 ns. At tt the
-# word holding the last sent bit was read 11 bit times after that bit ended,
-# so 16 bits of flush leave 2.5 ns for slower corners. A word that still
-# misses the end only shortens the comparison by the tail's bits.
+# word holding the last sent bit is read 11 bit times after that bit ends, so
+# 12 bits of flush end the run there. At slower corners the last word, which
+# holds the tail outside the eye, can miss the end, and the comparison is then
+# 8 bits shorter.
 PHASE_SETTLED = 30e-9
-FLUSH_BITS = 16
+FLUSH_BITS = 12
 
 # The demux's dividers and the replica pair's capture clocks start with the
 # forwarded clock, which reaches the slicers 12.8 ns into the run at ss,
@@ -34,6 +35,11 @@ LANE_OUTPUTS = ["v(farv)"] + [f"v(q{index})" for index in range(8)] + [
     "v(xrx.vrefeven)", "v(xrx.vrefodd)", "v(vdd_rx)", "v(vss_rx)"]
 SUPPLY_CURRENTS = (("supply_tx", "-i(vboard_tx)"), ("supply_rx", "-i(vboard_rx)"))
 
+# Only what the bench reads is kept, which holds a run to about a third of the
+# memory that saving every node takes
+LANE_SAVED = " ".join([output for output in LANE_OUTPUTS if output.startswith("v(")] +
+                      ["i(vboard_tx)", "i(vboard_rx)"])
+
 # The trapezoidal rule at 10 ps keeps the slicer clocks within 2 ps of Gear at
 # 5 ps over the first 30 ns of the lane in 60 % of the CPU time. Device bypass
 # saved a further 30 % at tt but let the operating point at ff settle on a
@@ -43,7 +49,11 @@ SUPPLY_CURRENTS = (("supply_tx", "-i(vboard_tx)"), ("supply_rx", "-i(vboard_rx)"
 # operating point at ff failed gmin and source stepping and the transient
 # operating point ran for 47 minutes; with 1 Tohm from every node to ground
 # (about 2 pA a node) source stepping settles it (doc/failures/lane.md, 9).
-LANE_SIMULATOR = ".option klu method=trap rshunt=1e12"
+# A truncation error factor of 14 for the default 7 takes a fifth fewer time
+# points and moves no slicer clock edge by more than 2.5 ps at tt; a 20 ps
+# step limit or device bypass moved them by up to 16 ps (doc/failures/lane.md,
+# section 10).
+LANE_SIMULATOR = ".option klu method=trap rshunt=1e12 trtol=14"
 LANE_STEP = "10p"
 VREF_TOLERANCE = 3e-3
 
@@ -90,7 +100,7 @@ cq6 q6 0 5f
 cq7 q7 0 5f
 {LANE_SIMULATOR}
 .tran {LANE_STEP} {stop:.5e}
-{spicerun.control('lane.txt', ' '.join(LANE_OUTPUTS), SUPPLY_CURRENTS)}
+{spicerun.control('lane.txt', ' '.join(LANE_OUTPUTS), SUPPLY_CURRENTS, LANE_SAVED)}
 """
     return corner.deck(f"lane, {corner.name}", body, ASSEMBLIES)
 

@@ -37,3 +37,18 @@ The first run of the whole lane at ss, 1.71 V, -40 °C (`make lane-crossed`, com
 ## 9. Operating point at ff with the replica pair
 
 Once the ff parameter files trained again (RX clock path design failures, section 19), the lane bench at ff (`signoff sim signoff/lane.toml lane --corner ff`, commit fa2cdde) reached its transistor run, where ngspice's operating point failed dynamic gmin stepping, true gmin stepping and source stepping and then stayed in its transient operating point for 47 minutes with no output, until the run was stopped by hand. Copies of the same deck were run by hand: an `op` alone converged by true gmin stepping, the deck cut to a 1 ns transient converged by true gmin stepping without a change and by dynamic gmin stepping with `.option rshunt=1e12` (1 TΩ from every node to ground, about 2 pA a node), with sclk low and sclkb high as at the other corners. The whole 94 ns deck with rshunt (commit f116aec) still failed both gmin steppings but completed source stepping and went on into its transient. How the transient's length reaches the operating point was not found. The deck now carries rshunt, and the check of its Vref nodes at time zero against the ladder taps still guards against a false solution. The lanes at tt and ss and at the two crossings had converged without it.
+
+## 10. Time step of the lane deck
+
+Each lane run cost 16 to 24 CPU minutes in the CI run of commit 8299d9e, three fifths of the CPU budget for the whole CI. The tt deck of that run (`spec/lane/tt/lane_full/lane.sp`) was run by hand in copies with one setting changed each, several at once on a shared machine, and every result was compared with that of the unchanged deck run beside it. These hand runs lacked the `set ngbehavior=hsa` of signoff's start-up file, so their waveforms differ from the CI run's by about 11 ps in clock edges, and only the differences between copies are meaningful. The results are given in this table.
+
+| setting | time points | CPU s | largest (mean) shift of sclk and sclkb edges after 30 ns | received bits |
+|---|---|---|---|---|
+| unchanged (trap, 10 ps) | 19759 | 1408 | | 168, reference |
+| 20 ps step limit | 18491 | 1369 | 7.9 (3.3) ps | same |
+| device bypass | 19846 | 1177 | 5.3 (3.0) ps | same |
+| reltol 2e-3 | 16046 | 1244 | 2.4 (1.1) ps | same |
+| trtol 14 | 16011 | 1265 | 2.5 (1.1) ps | same |
+| reltol 2e-3 and a 20 ps step limit | 14222 | 1192 | 14.4 (7.7) ps | same |
+
+The CPU seconds moved with the machine's load by more than the settings moved them, so the time points are the firmer measure. Device bypass also settled the ff operating point on a false solution before (section 7). The lane deck now takes trtol 14, which loosens only the truncation error test of the transient, saves only the vectors that the bench reads, and ends 12 bits after the last bit rather than 16. Together these cut the lane's simulated time points by about a quarter. The step limit stays at 10 ps.
