@@ -11,20 +11,21 @@ SIGNOFF := signoff
 PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TIME     = /usr/bin/time -f "%e s wall, %U s user, %S s system: $@"
-
-# Block benches kept in CI, each guarding something that no row of the
-# specification guards; the corner of each follows the dot
-CI_BENCHES    := vref_tapmux.ss clock_rx.ss vref_ladder.ss \
-                 channel.tt clock_shift.ss tap_decoder.tt mux2_final.ff \
-                 tx_slice.ss pad_esd.ss deskew_jump.ss
+LAYOUT  := build/layout/slicer_pair.gds
 
 # Every block bench, run at all three corners by make corners
 BLOCK_BENCHES := div2 mux2 latch mux2_final serializer tx_slice tap_decoder \
                  rx_term pad_esd vref_ladder vref_tapmux sr_latch dff \
                  demux_timing clock_rx deskew_stage deskew_jump channel clock_shift
 
-.PHONY: all build layout unit blocks signoff test lane logic model params corners \
-        crossed lane-crossed plots clean
+# Block benches that the block budgets' configuration defines and judges; the
+# others are defined in the lane configuration
+BUDGET_BENCHES := vref_tapmux clock_rx vref_ladder channel clock_shift tap_decoder \
+                  mux2_final tx_slice pad_esd deskew_jump
+config_of = $(if $(filter $(1),$(BUDGET_BENCHES)),$(BLOCKS),$(CONFIG))
+
+.PHONY: all build layout unit signoff test lane logic model params corners \
+        crossed lane-crossed lane-crossed-ss-cold lane-crossed-ff-hot plots clean
 
 all: test
 
@@ -43,14 +44,19 @@ build:
 	    { echo "build: generated netlists differ from the committed ones"; exit 1; }
 
 # The drawn slicer pair; Magic carries on past a script error, so the GDS
-# that the script writes last is the test of a whole run
-layout:
-	@rm -rf build/layout
+# that the script writes last is the test of a whole run. Every target that
+# simulates the pair depends on the GDS itself, so it is drawn once and never
+# redrawn under a running bench; make layout draws it again on purpose.
+$(LAYOUT): layout/slicer_pair.tcl
 	@mkdir -p build
 	$(TIME) $(MAGIC) layout/slicer_pair.tcl < /dev/null > build/layout.log 2>&1 || \
 	    { tail -20 build/layout.log; exit 1; }
-	@test -s build/layout/slicer_pair.gds || \
+	@test -s $@ || \
 	    { tail -20 build/layout.log; echo "layout: no GDS written"; exit 1; }
+
+layout:
+	@rm -f $(LAYOUT)
+	@$(MAKE) --no-print-directory $(LAYOUT)
 
 # -----------------------------------------------------------------------------
 # Tests
@@ -59,40 +65,33 @@ layout:
 unit:
 	$(TIME) $(PYTHON) -m pytest -q tests
 
-blocks: $(addprefix ci-,$(CI_BENCHES))
-
-ci-%:
-	$(TIME) $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst ., ,$*)) \
-	    --corner $(word 2,$(subst ., ,$*)) --out build/blocks/$*
-
-# Every configuration is run, the pair's first, and any that fails fails
-signoff:
+# Every configuration is run, the pair's first, and any that fails fails.
+# The block budgets' configuration judges every block bench that CI runs.
+signoff: $(LAYOUT)
 	@status=0; \
 	for config in $(PAIR) $(BLOCKS) $(CONFIG); do \
 	    $(TIME) $(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
 
-# Block benches run four at a time, one ngspice thread each
-test: build layout unit
-	$(MAKE) -j4 blocks
+test: build $(LAYOUT) unit
 	$(MAKE) signoff
 
 # -----------------------------------------------------------------------------
 # Single benches while designing
 # -----------------------------------------------------------------------------
 
-lane: layout
+lane: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
-model: layout
+model: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
-logic:
+logic: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) logic
 
 # The logic bench's parameter files, from the block runs of each corner
-params: layout
+params: $(LAYOUT)
 	$(SIGNOFF) sim scripts/params.toml params --corner tt,ss,ff --out build/params
 
 # -----------------------------------------------------------------------------
@@ -103,26 +102,26 @@ corners: $(foreach bench,$(BLOCK_BENCHES) driver,$(addprefix corner-$(bench).,tt
          corner-slicer.tt corner-slicer.ss corner-slicer.ff
 
 # The slicer once without its mismatch samples; this rule's shorter stem wins
-corner-slicer.%: layout
+corner-slicer.%: $(LAYOUT)
 	$(TIME) $(SIGNOFF) sim $(CONFIG) slicer --corner $* --samples 0 --out build/corners/slicer.$*
 
-corner-%: layout
-	$(TIME) $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst ., ,$*)) \
-	    --corner $(word 2,$(subst ., ,$*)) --out build/corners/$*
+corner-%: $(LAYOUT)
+	$(TIME) $(SIGNOFF) sim $(call config_of,$(word 1,$(subst ., ,$*))) \
+	    $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --out build/corners/$*
 
-crossed: layout
+crossed: $(LAYOUT)
 	$(TIME) $(SIGNOFF) run $(CROSSED) -j 3 --out build/crossed
 
 # The whole lane on the logic's codes at the two crossings of supply and
 # temperature, recorded in doc/crossed_corners.md
-lane-crossed:
+lane-crossed: $(LAYOUT)
 	$(MAKE) -j2 lane-crossed-ss-cold lane-crossed-ff-hot
 
-lane-crossed-ss-cold: layout
+lane-crossed-ss-cold: $(LAYOUT)
 	$(TIME) $(SIGNOFF) sim $(CONFIG) lane --corner ss --at temp=-40 --at vdd=1.71 \
 	    --out build/lane-crossed/ss-cold
 
-lane-crossed-ff-hot: layout
+lane-crossed-ff-hot: $(LAYOUT)
 	$(TIME) $(SIGNOFF) sim $(CONFIG) lane --corner ff --at temp=125 --at vdd=1.71 \
 	    --out build/lane-crossed/ff-hot
 
@@ -130,9 +129,9 @@ lane-crossed-ff-hot: layout
 # Plots
 # -----------------------------------------------------------------------------
 
-plots: layout
+plots: $(LAYOUT)
 	$(PYTHON) scripts/plot_channel.py
-	$(PYTHON) layout/plot_layout.py build/layout/slicer_pair.gds doc/img/slicer_pair_layout.png
+	$(PYTHON) layout/plot_layout.py $(LAYOUT) doc/img/slicer_pair_layout.png
 
 clean:
 	rm -rf build spec
