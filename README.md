@@ -111,6 +111,8 @@ The slack is the data's gap to the capturing edge less the first row's own setup
 
 The forwarded clock's sclk-to-sclkb interval, from the transmit clock lane through the channel's clock group, pads, clock receiver, spine and deskew chain at code 64, is 6.2, 0.9 and 8.3 ps off half a period at tt, ss and ff, and 11.5 ps at ff, 1.71 V, 125 °C, against the 20 ps budget (same run, schematic with the extracted pair). At ss, 1.71 V, -40 °C it is 38.4 ps off, because the far pad's clock is 49 ps long high there and the receiver makes the spine 40 ps short, and that row stands open in `signoff/pending` (`doc/failures/rx_clock.md`, sections 15 and 19).
 
+The block budgets' configuration also judges ten block benches, each at the one corner where CI runs it: the tap decoder over all 256 codes, the final mux's data edge against the clock lane's, the half-slice's inverter share, resistance and rising against falling delay, the pad capacitance, the channel's loss and its pulse against the FFT of S21, the forwarded clock's edge shift, the Vref ladder's current and tap resistance, the Vref selector's settling and kickback, the clock receiver's duty-cycle error and start, and the demux dividers through a one-step deskew code change. Their rows and figures, from `signoff sim signoff/blocks.toml BENCH --corner C` on commit 504bc17 (schematic, with the extracted pair where a bench holds it), are given in mamori-link block benches at the corners, section 10. Every row is met except the final mux's data edge, which lies 12.3 ps from the clock lane's at ff against the 10 ps budget and stands open in `signoff/pending`. A tap decoder slip planted by hand in a copy of the tree fails the row decoder_errors (same document, section 10.1).
+
 The three planted faults of the lane configuration were caught in the same run: the slice resistor drawn as res_xhigh_po, a deskew load switch on the wrong code line, and a Vref search that keeps the first good code; and the via left out of the drawn pair by LVS in the pair's configuration.
 
 Every block bench was also run at tt, ss and ff, and once at four crossed corners, outside CI. Those figures are in `doc/corners.md` and `doc/crossed_corners.md`, with their runs. The eyes at tt and ss are plotted in `doc/img/eye_tt.png` and `doc/img/eye_ss.png`, the channel's loss in `doc/img/channel_loss.png`, a training run at tt in `doc/img/training_tt.png`, and the model's margin scan at ss in `doc/img/bathtub_ss.png`; those plots were made before the pair was drawn and have not been made again.
@@ -142,11 +144,11 @@ Two commands do all of the set-up on a fresh machine of this kind:
 | command | what it does |
 |---|---|
 | `make lane` | runs the whole lane at tt through `signoff sim signoff/lane.toml lane --corner tt` and prints its figures |
-| `make test` | the test command: rebuilds the generated netlists, draws the slicer pair, runs the unit tests, runs the block benches that guard what no row guards yet, then `signoff run` on `signoff/slicer_pair.toml`, `signoff/blocks.toml` and `signoff/lane.toml` |
+| `make test` | the test command: rebuilds the generated netlists, draws the slicer pair if it is not drawn yet, runs the unit tests, then `signoff run` on `signoff/slicer_pair.toml`, `signoff/blocks.toml` and `signoff/lane.toml` |
 
 `.ci/run` installs the Python packages that the project imports (`requirements.txt`) and any missing system tools (make, git, rsync, patch, g++, Icarus Verilog, Verilator), then calls `make test` and prints `signoff/pending`.
 
-`make layout` draws the slicer pair into `build/layout/` (GDS and Magic views, never committed), and every target that simulates the pair draws it first. `make plots` renders it into `doc/img/slicer_pair_layout.png` with the other plots. The sweeps too long for CI are make targets whose results are recorded: `make corners` runs every block bench at tt, ss and ff (`doc/corners.md`), `make crossed` runs the crossed corners of `corners/crossed.toml` (`doc/crossed_corners.md`), `make lane-crossed` runs the whole lane on the logic's codes at ss, 1.71 V, -40 °C and at ff, 1.71 V, 125 °C (`doc/crossed_corners.md`), and `make params` writes the logic bench's parameter files in `tb/params` from the block runs of each corner. `make model` and `make logic` run those benches alone.
+The slicer pair is drawn into `build/layout/` (GDS and Magic views, never committed). Every target that simulates the pair depends on `build/layout/slicer_pair.gds`, which is drawn when it is missing or older than `layout/slicer_pair.tcl`, so a fresh clone draws it once and later targets leave it alone until the script changes. `make layout` draws it again. `make plots` renders it into `doc/img/slicer_pair_layout.png` with the other plots. The sweeps too long for CI are make targets whose results are recorded: `make corners` runs every block bench at tt, ss and ff, through `signoff/blocks.toml` for the ten benches that it judges and `signoff/lane.toml` for the others (`doc/corners.md`), `make crossed` runs the crossed corners of `corners/crossed.toml` (`doc/crossed_corners.md`), `make lane-crossed` runs the whole lane on the logic's codes at ss, 1.71 V, -40 °C and at ff, 1.71 V, 125 °C (`doc/crossed_corners.md`), and `make params` writes the logic bench's parameter files in `tb/params` from the block runs of each corner. `make model` and `make logic` run those benches alone.
 
 The project needs these tools, which are installed on the machine image: ngspice 45, the SKY130 PDK under `$PDK_ROOT` (the `libs.tech/combined` models and the Magic set-up), Magic 8.3 with Netgen and KLayout for the drawn pair, Icarus Verilog 13, Verilator 5, Python 3 with NumPy and the KLayout module, and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/lane.limits.toml` at the typical, slow and fast corners, the drawn pair's DRC, LVS, extraction and decision-latency row in `signoff/slicer_pair.toml`, and the blocks' own budgets in `signoff/blocks.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
 
