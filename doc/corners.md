@@ -6,6 +6,8 @@ Every block bench of the lane runs at the three corners that the signed-off conf
 
 where BENCH is the bench named in the table and C the corner of the column. The slicer bench runs with `--samples 0`, so its figures are those of nominal devices, and its mismatch row is judged in CI.
 
+The ten benches that the block budgets judge in CI (section 10) are now defined in `signoff/blocks.toml` with the same decks, and `make corners` runs them through that configuration and every other block bench through `signoff/lane.toml`.
+
 ## 1. Corners
 
 The three corners are listed in this table.
@@ -218,19 +220,46 @@ The CPU time of each bench at each corner, from `/usr/bin/time -f %U` on the com
 
 The demux_timing figures above are those of the release 2 bench. The present bench simulates the receive clock path and the replica pair as well, and took 1068 CPU s at tt (commit ddb085e) and 1181.71 s at ss, 1.71 V, -40 °C (commit 0652226).
 
-The lane bench carries every block of the data path as transistors at every corner, so a block that stops working fails its PRBS row. The benches in this table guard a budget that no row of the specification holds, at the corner where it is tightest.
+## 10. Block budgets in CI
 
-| bench | what it guards | tightest corner |
-|---|---|---|
-| vref_tapmux | settling of a code change within six words, kickback below 5 mV | ss |
-| demux_timing | setup and hold slack of the first demux row at 10 mV and 50 mV, on the receive clock path's clocks | ss, at -40 and 125 °C (`signoff/blocks.toml`) |
-| clock_rx | start-up within 200 ns, duty-cycle error within 20 ps | ss |
-| vref_ladder | 50 µA or more, 10 kΩ or less at a tap | ss |
-| channel | 2.5 dB of loss at 25 °C, and the pulse against the FFT of S21 | tt |
-| clock_shift | clock edge shift within 5 ps | ss |
-| tap_decoder | every one of the 256 tap codes | tt |
-| mux2_final | data edge within 10 ps of the clock lane edge | ff |
-| tx_slice | inverter under 3 % of the half-slice | ss |
-| pad_esd | 200 fF at the signal's level | ss |
+The lane bench carries every block of the data path as transistors at every corner, so a block that stops working fails its PRBS row. The budgets of single blocks in mamori-link architecture (sections 4 and 5) are held by rows of `signoff/blocks.toml`, which `make signoff` runs in CI. Each row is judged at the one corner where CI runs its bench, which the row's reason gives. Beside the demux, decision latch and clock path rows described in the README (section 2.3), ten block benches carry the rows given in this table. Every figure comes from `signoff sim signoff/blocks.toml BENCH --corner C` on commit 504bc17, two benches at a time. The figures are schematic, except that the vref_tapmux and deskew_jump benches hold the extracted slicer pair.
 
-The other block benches (div2, mux2, latch, serializer, rx_term, sr_latch, dff and deskew_stage) measure margins of blocks whose function the lane's PRBS rows and the deskew rows already hold at every corner.
+| bench | row | limit | corner | figure |
+|---|---|---|---|---|
+| tap_decoder | decoder_errors | 0 | tt | 0 |
+| tap_decoder | decoder_checks | at least 6912 | tt | 6912 |
+| mux2_final | final_mux_lane_skew | at most 10 ps | ff | **12.33 ps** |
+| tx_slice | slice_inverter_share | at most 3 % | ss | 1.62 % |
+| tx_slice | slice_resistance | 10.24 to 15.36 kΩ | ss | 14.90 kΩ |
+| tx_slice | slice_edge_difference | at most 10 ps | ss | 0.75 ps |
+| pad_esd | pad_capacitance | 180 to 220 fF | ss | 215.7 fF |
+| channel | channel_loss | 2.45 to 2.55 dB | tt | 2.496 dB |
+| channel | channel_pulse_error | at most 1 % | tt | 0.38 % |
+| clock_shift | clock_edge_shift | at most 5 ps | ss | 1.87 ps |
+| vref_ladder | ladder_current | at least 50 µA | ss | 209.1 µA |
+| vref_ladder | ladder_tap_resistance | at most 10 kΩ | ss | 1.21 kΩ |
+| vref_tapmux | vref_settle_rise | at most 38.4 ns | ss | 26.5 ns |
+| vref_tapmux | vref_settle_fall | at most 38.4 ns | ss | 6.78 ns |
+| vref_tapmux | vref_settle_sibling | at most 38.4 ns | ss | 26.5 ns |
+| vref_tapmux | vref_kickback | at most 5 mV | ss | 3.56 mV |
+| clock_rx | clock_receiver_duty | at most 20 ps | ss | 3.4 ps |
+| clock_rx | clock_receiver_start | at most 200 ns | ss | 36 ns |
+| deskew_jump | deskew_step_slip | 0 | ss | 0 |
+
+The figure in bold misses its row, which stands open in `signoff/pending` with the transmitter's other data-to-clock skew figures of section 7. The settling rows hold six words of 125 MHz (48 ns) less 20 %, as the crossed corners do. The pad row holds the 200 fF that the channel model carries within 10 %, the slice resistance is held within the 20 % budgeted for absolute resistance, and the channel's loss is held to the 2.5 dB of the plan to the tenth of a dB in which it is given. The pulse row keeps the 1 % tolerance of the channel check itself. The deskew jump bench's jump from code 127 to 20 slipped the demux dividers in this run (c500 changed 9 times in 11 pad cycles, with an sclk half period of 208 ps), which is why codes move one step a word, and its one-step change did not slip (half period 482.5 ps).
+
+The plan gives no number for some of the figures that these benches print, so no row holds them: the clock receiver's delay, bias and power, the final mux's delays, the half-slice's pull-up, pull-down, delays and tap skew, the ladder's tap levels, step and mid-level error (the plan gives the levels but no tolerance), the channel's delay and impedance (design values of the model without a tolerance), the pad's bias, and the deskew jump's own figures. The other block benches (div2, mux2, latch, serializer, rx_term, sr_latch, dff and deskew_stage) measure margins of blocks whose function the lane's PRBS rows and the deskew rows already hold at every corner.
+
+### 10.1 Planted tap decoder slip
+
+The tap decoder rows were shown to catch a designer's slip once, by hand and outside CI. The tracked files of commit edf52fd were copied with `git ls-files | tar` into `/work/runs/rows_slip`, with the drawn pair in `build/layout`, and instance xmain1 of `spice/tap_decoder.spice` was wired to post0 in place of post1 in that copy. The copy was then run with
+
+    signoff run signoff/blocks.toml --only spec -j 2
+
+which is the narrowest selection that holds the tap decoder rows.
+
+The run took 1436 s of wall time and 2504 CPU s, most of it in the two demux runs. Its spec check passed 32 of 35 items and failed the tap decoder row with
+
+    fail decoder_errors: 128 selects (at most 0) at tt
+
+beside the final mux's lane skew at ff, which the copy's pending list did not hold yet, and the forwarded clock's interval at ss, 1.71 V, -40 °C, which it holds. The run ended in `SIGNOFF FAIL blocks (not signed off): 0 passed; failed: spec`, with exit status 1. The slip is not a `[[fault]]` entry, so CI does not run it.
