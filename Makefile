@@ -98,6 +98,8 @@ params: $(LAYOUT)
 # Sweeps too long for CI, recorded in doc/corners.md and doc/crossed_corners.md
 # -----------------------------------------------------------------------------
 
+# signoff sim exits non-zero where a bench misses a row of its configuration,
+# as mux2_final does at ff, so make -k corners runs the whole sweep
 corners: $(foreach bench,$(BLOCK_BENCHES) driver,$(addprefix corner-$(bench).,tt ss ff)) \
          corner-slicer.tt corner-slicer.ss corner-slicer.ff
 

@@ -148,7 +148,7 @@ Two commands do all of the set-up on a fresh machine of this kind:
 
 `.ci/run` installs the Python packages that the project imports (`requirements.txt`) and any missing system tools (make, git, rsync, patch, g++, Icarus Verilog, Verilator), then calls `make test` and prints `signoff/pending`.
 
-The slicer pair is drawn into `build/layout/` (GDS and Magic views, never committed). Every target that simulates the pair depends on `build/layout/slicer_pair.gds`, which is drawn when it is missing or older than `layout/slicer_pair.tcl`, so a fresh clone draws it once and later targets leave it alone until the script changes. `make layout` draws it again. `make plots` renders it into `doc/img/slicer_pair_layout.png` with the other plots. The sweeps too long for CI are make targets whose results are recorded: `make corners` runs every block bench at tt, ss and ff, through `signoff/blocks.toml` for the ten benches that it judges and `signoff/lane.toml` for the others (`doc/corners.md`), `make crossed` runs the crossed corners of `corners/crossed.toml` (`doc/crossed_corners.md`), `make lane-crossed` runs the whole lane on the logic's codes at ss, 1.71 V, -40 °C and at ff, 1.71 V, 125 °C (`doc/crossed_corners.md`), and `make params` writes the logic bench's parameter files in `tb/params` from the block runs of each corner. `make model` and `make logic` run those benches alone.
+The slicer pair is drawn into `build/layout/` (GDS and Magic views, never committed). Every target that simulates the pair depends on `build/layout/slicer_pair.gds`, which is drawn when it is missing or older than `layout/slicer_pair.tcl`, so a fresh clone draws it once and later targets leave it alone until the script changes. `make layout` draws it again. `make plots` renders it into `doc/img/slicer_pair_layout.png` with the other plots. The sweeps too long for CI are make targets whose results are recorded: `make corners` runs every block bench at tt, ss and ff, through `signoff/blocks.toml` for the ten benches that it judges and `signoff/lane.toml` for the others (`doc/corners.md`; a bench that misses a row exits non-zero, so `make -k corners` finishes the sweep), `make crossed` runs the crossed corners of `corners/crossed.toml` (`doc/crossed_corners.md`), `make lane-crossed` runs the whole lane on the logic's codes at ss, 1.71 V, -40 °C and at ff, 1.71 V, 125 °C (`doc/crossed_corners.md`), and `make params` writes the logic bench's parameter files in `tb/params` from the block runs of each corner. `make model` and `make logic` run those benches alone.
 
 The project needs these tools, which are installed on the machine image: ngspice 45, the SKY130 PDK under `$PDK_ROOT` (the `libs.tech/combined` models and the Magic set-up), Magic 8.3 with Netgen and KLayout for the drawn pair, Icarus Verilog 13, Verilator 5, Python 3 with NumPy and the KLayout module, and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/lane.limits.toml` at the typical, slow and fast corners, the drawn pair's DRC, LVS, extraction and decision-latency row in `signoff/slicer_pair.toml`, and the blocks' own budgets in `signoff/blocks.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
 
