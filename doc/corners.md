@@ -246,6 +246,8 @@ The lane bench carries every block of the data path as transistors at every corn
 | clock_rx | clock_receiver_start | at most 200 ns | ss | 36 ns |
 | deskew_jump | deskew_step_slip | 0 | ss | 0 |
 
+The whole configuration was then run once with `signoff run signoff/blocks.toml -j 2` on commit bbfca9c, whose netlists and rows are those of 504bc17. It gave the same figure for every row of the table, met every demux and decision latch row, and ended in `SIGNOFF OPEN` with two rows open, the final mux's lane skew and the forwarded clock's interval at ss, 1.71 V, -40 °C. It took 1428 s of wall time on two cores and 2742 CPU s (user and system), against 39.9 CPU minutes for the configuration and 6.0 for `make blocks` in the CI run of d025c55.
+
 The figure in bold misses its row, which stands open in `signoff/pending` with the transmitter's other data-to-clock skew figures of section 7. The settling rows hold six words of 125 MHz (48 ns) less 20 %, as the crossed corners do. The pad row holds the 200 fF that the channel model carries within 10 %, the slice resistance is held within the 20 % budgeted for absolute resistance, and the channel's loss is held to the 2.5 dB of the plan to the tenth of a dB in which it is given. The pulse row keeps the 1 % tolerance of the channel check itself. The deskew jump bench's jump from code 127 to 20 slipped the demux dividers in this run (c500 changed 9 times in 11 pad cycles, with an sclk half period of 208 ps), which is why codes move one step a word, and its one-step change did not slip (half period 482.5 ps).
 
 The plan gives no number for some of the figures that these benches print, so no row holds them: the clock receiver's delay, bias and power, the final mux's delays, the half-slice's pull-up, pull-down, delays and tap skew, the ladder's tap levels, step and mid-level error (the plan gives the levels but no tolerance), the channel's delay and impedance (design values of the model without a tolerance), the pad's bias, and the deskew jump's own figures. The other block benches (div2, mux2, latch, serializer, rx_term, sr_latch, dff and deskew_stage) measure margins of blocks whose function the lane's PRBS rows and the deskew rows already hold at every corner.
