@@ -111,7 +111,7 @@ The slack is the data's gap to the capturing edge less the first row's own setup
 
 The forwarded clock's sclk-to-sclkb interval, from the transmit clock lane through the channel's clock group, pads, clock receiver, spine and deskew chain at code 64, is 6.2, 0.9 and 8.3 ps off half a period at tt, ss and ff, and 11.5 ps at ff, 1.71 V, 125 °C, against the 20 ps budget (same run, schematic with the extracted pair). At ss, 1.71 V, -40 °C it is 38.4 ps off, because the far pad's clock is 49 ps long high there and the receiver makes the spine 40 ps short, and that row stands open in `signoff/pending` (`doc/failures/rx_clock.md`, sections 15 and 19).
 
-The block budgets' configuration also judges ten block benches, each at the one corner where CI runs it: the tap decoder over all 256 codes, the final mux's data edge against the clock lane's, the half-slice's inverter share, resistance and rising against falling delay, the pad capacitance, the channel's loss and its pulse against the FFT of S21, the forwarded clock's edge shift, the Vref ladder's current and tap resistance, the Vref selector's settling and kickback, the clock receiver's duty-cycle error and start, and the demux dividers through a one-step deskew code change. Their rows and figures, from `signoff sim signoff/blocks.toml BENCH --corner C` on commit 504bc17 (schematic, with the extracted pair where a bench holds it), are given in mamori-link block benches at the corners, section 10. Every row is met except the final mux's data edge, which lies 12.3 ps from the clock lane's at ff against the 10 ps budget and stands open in `signoff/pending`. A tap decoder slip planted by hand in a copy of the tree fails the row decoder_errors (same document, section 10.1).
+The block budgets' configuration also judges ten block benches, each at the one corner where CI runs it: the tap decoder over all 256 codes, the final mux's data edge against the clock lane's, the half-slice's inverter share, resistance and rising against falling delay, the pad capacitance, the channel's loss and its pulse against the FFT of S21, the forwarded clock's edge shift, the Vref ladder's current and tap resistance, the Vref selector's settling and kickback, the clock receiver's duty-cycle error and start, and the demux dividers through a one-step deskew code change. Their rows and figures, from `signoff sim signoff/blocks.toml BENCH --corner C` on commit 504bc17 (schematic, with the extracted pair where a bench holds it), are given in mamori-link block benches at the corners, section 10, and one whole run of `signoff run signoff/blocks.toml -j 2` on commit bbfca9c gave the same figures and ended in `SIGNOFF OPEN`. Every row is met except the final mux's data edge, which lies 12.3 ps from the clock lane's at ff against the 10 ps budget and stands open in `signoff/pending`. A tap decoder slip planted by hand in a copy of the tree fails the row decoder_errors (same document, section 10.1).
 
 The three planted faults of the lane configuration were caught in the same run: the slice resistor drawn as res_xhigh_po, a deskew load switch on the wrong code line, and a Vref search that keeps the first good code; and the via left out of the drawn pair by LVS in the pair's configuration.
 
