@@ -335,14 +335,19 @@ following table.
        own setup and hold, on the receive clock path's own clocks.
      - ``signoff run signoff/blocks.toml`` in CI; the planted
        tap-decoder slip must fail it, checked once by hand.
-     - planned: the configuration exists and judges the demux slack at
-       ss, -40 and 125 C, the decision latch's set and reset balance and
-       the whole clock path's interval (CI run of commit 8299d9e, one
-       row open as ``blocks:spec:clock_path_interval_ss_cold``); the
-       tap decoder's errors, the pad capacitance, the Vref selector's
-       kickback and settling and the transmitter's data-to-clock skew are
-       still printed by ``make blocks`` and judged by no row, so the
-       planted slip would not yet fail it
+     - shown: ``signoff/blocks.toml`` now holds 19 more rows on the ten
+       benches that ``make blocks`` used to print (tap decoder errors and
+       checks, pad capacitance, Vref selector kickback and settling, ladder
+       current and tap resistance, clock receiver duty and start, final
+       mux lane skew, half-slice figures, deskew jump slips, channel loss
+       and pulse error, clock edge shift), each at the corner where CI
+       runs its bench, and it replaces ``make blocks`` in CI. The planted
+       slip (xmain1 on post0) fails it: ``decoder_errors`` 128 against 0
+       and ``SIGNOFF FAIL``, exit 1 (``signoff run signoff/blocks.toml
+       --only spec`` in a copy of commit edf52fd, ``doc/corners.md``,
+       section 10). Two rows miss and stand open: the final mux's lane
+       skew at ff (12.33 ps against 10) and the clock path's interval at
+       ss, 1.71 V, -40 C
    * - 17
      - At ff the deskew sweep can miss a crossing narrower than one code
        and keep a code beside an eye edge: ``skew_across_ui`` on the ff
