@@ -479,9 +479,10 @@ let vref_trim_odd_mv  = (vref_odd_trimmed - mid_level)*1e3
 * -----------------------------------------------------------------------------
 
 * Even bits are centred on rising edges of sclk. Each run plays the PRBS at
-* one amplitude and ends 36 ns after its first bit. The word reads before then
-* hold at least pairs 3 to 27 at every divider phase, 50 bits, where 43 ns
-* read no more than pairs 3 to 31.
+* one amplitude and ends 36 ns after its first bit. The word check then
+* compares 56 bits at ss, one pair fewer than in a run of 43 ns, and a later
+* phase of clk250 can leave it three pairs fewer, 50 bits, against the
+* row's 48.
 let t_data = t_sclk
 let t_stop = t_data + 36n
 alterparam tdata = $&t_data
