@@ -25,7 +25,8 @@ BUDGET_BENCHES := vref_tapmux clock_rx vref_ladder channel clock_shift tap_decod
 config_of = $(if $(filter $(1),$(BUDGET_BENCHES)),$(BLOCKS),$(CONFIG))
 
 .PHONY: all build layout unit signoff test lane logic model params corners \
-        crossed lane-crossed lane-crossed-ss-cold lane-crossed-ff-hot plots clean
+        crossed lane-crossed lane-crossed-ss-cold lane-crossed-ff-hot plots clean \
+        $(SIGNOFFS)
 
 all: test
 
@@ -65,14 +66,18 @@ layout:
 unit:
 	$(TIME) $(PYTHON) -m pytest -q tests
 
-# Every configuration is run, the pair's first, and any that fails fails.
-# The block budgets' configuration judges every block bench that CI runs.
+# Every configuration is run, all three at once with the cores that this
+# process may use shared among them, and any that fails fails. Each one's
+# output is printed whole when it ends. The block budgets' configuration
+# judges every block bench that CI runs.
+JOBS    ?= $(shell nproc)
+SIGNOFFS := signoff-slicer_pair signoff-blocks signoff-lane
+
 signoff: $(LAYOUT)
-	@status=0; \
-	for config in $(PAIR) $(BLOCKS) $(CONFIG); do \
-	    $(TIME) $(SIGNOFF) run $$config || status=1; \
-	done; \
-	exit $$status
+	$(MAKE) --no-print-directory -k -j3 --output-sync=target $(SIGNOFFS)
+
+$(SIGNOFFS): signoff-%: $(LAYOUT)
+	$(TIME) $(SIGNOFF) run signoff/$*.toml -j $(JOBS)
 
 test: build $(LAYOUT) unit
 	$(MAKE) signoff

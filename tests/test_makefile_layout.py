@@ -14,11 +14,12 @@ CASES = ROOT / "tests" / "cases"
 
 MAGIC_LINE      = re.compile(r"\bmagic\b.*\blayout/slicer_pair\.tcl\b")
 SIMULATION_LINE = re.compile(r"\bsignoff (sim|run)\b|plot_layout\.py")
-RULE_LINE       = re.compile(r"^([A-Za-z0-9_.%-]+):(?!=)")
+RULE_LINE       = re.compile(r"^([A-Za-z0-9_.%$()-]+):(?!=)")
 
 # Each rule that simulates the drawn pair, with a target that reaches it
 SIMULATING = {
     "signoff":              "signoff",
+    "$(SIGNOFFS)":          "signoff-lane",
     "test":                 "test",
     "lane":                 "lane",
     "model":                "model",
