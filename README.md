@@ -96,7 +96,7 @@ The drawn slicer pair's own configuration, `signoff/slicer_pair.toml`, gave thes
 | ss | 328.0 ps | 299.0 ps | at most 400 ps |
 | ff | 185.7 ps | 190.9 ps | at most 400 ps |
 
-The pair's latch is one symmetric stage, each output pulled up from one slicer's first buffer and down from the other's second, and its set and reset from the winning core node lie within 8.6% of each other at every corner and temperature (row decision_latch_balance of `signoff/blocks.toml`, same run; worst at ss, 125 °C). The pair decides 10 mV in 250 ps at ss (`signoff sim signoff/lane.toml slicer --corner ss --samples 0`, commit 12a77fb), against the plan's 200 ps, which stays open in `signoff/pending`. Its layout is plotted in `doc/img/slicer_pair_layout.png`.
+The pair's latch is one symmetric stage, each output pulled up from one slicer's first buffer and down from the other's second, and its set and reset from the winning core node lie within 8.6% of each other at every corner and temperature (row decision_latch_balance of `signoff/blocks.toml`, same run; worst at ss, 125 °C). The pair decides 10 mV in 250 ps at ss (`signoff sim signoff/lane.toml slicer --corner ss --samples 0`, commit 12a77fb), against the plan's 200 ps, which stays open in `signoff/pending`. Its layout is plotted in `doc/img/slicer_pair_layout.png` by `make plots` on commit 0881a82, from the GDS that `layout/slicer_pair.tcl` draws, which has not changed since.
 
 The first demux row is clocked from a second drawn pair, the replica, whose two slicers run on a copy of sclkb and decide ±50 mV each cycle. Its latch outputs set on alternate cycles and give c500 and c500b through four inverters, so the capture edge follows the decision over process, supply and temperature and falls after both decisions of a cycle. The even retiming latch of earlier releases is therefore gone. The block budgets' configuration, `signoff/blocks.toml`, judges the demux slack at ss at -40 and 125 °C and the whole forwarded clock path, with the figures of the same run given in this table (extracted pairs, every other block schematic).
 
@@ -115,7 +115,7 @@ The block budgets' configuration also judges ten block benches, each at the one 
 
 The three planted faults of the lane configuration were caught in the same run: the slice resistor drawn as res_xhigh_po, a deskew load switch on the wrong code line, and a Vref search that keeps the first good code; and the via left out of the drawn pair by LVS in the pair's configuration.
 
-Every block bench was also run at tt, ss and ff, and once at four crossed corners, outside CI. Those figures are in `doc/corners.md` and `doc/crossed_corners.md`, with their runs. The eyes at tt and ss are plotted in `doc/img/eye_tt.png` and `doc/img/eye_ss.png`, the channel's loss in `doc/img/channel_loss.png`, a training run at tt in `doc/img/training_tt.png`, and the model's margin scan at ss in `doc/img/bathtub_ss.png`; those plots were made before the pair was drawn and have not been made again.
+Every block bench was also run at tt, ss and ff, and once at four crossed corners, outside CI. Those figures are in `doc/corners.md` and `doc/crossed_corners.md`, with their runs. The plots were made from the clean-clone CI run of commit 8299d9e, and each names that run in its footer. The eyes at tt and ss in `doc/img/eye_tt.png` and `doc/img/eye_ss.png` come from that run's lane benches (transistors, extracted pair), the channel's loss in `doc/img/channel_loss.png` from its channel bench, and the training at tt in `doc/img/training_tt.png` and the model's margin scan at ss in `doc/img/bathtub_ss.png` from the model on that run's tt and ss parameter files.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run.
 
