@@ -211,8 +211,11 @@ save v(supply) v(pad) v(sclk) v(sclkb)
 * -----------------------------------------------------------------------------
 
 * A 10 ps time step reads the steps within 1 ps of a 2.5 ps step at ff, at
-* half the cost of 5 ps. Code 0 is read after 28 ns, when the receiver bias
-* drifts by less than 0.1 ps a cycle.
+* half the cost of 5 ps. ngspice keeps that step over the whole transient,
+* since options set at a pause are ignored. Code 0 is read after 28 ns, when
+* the receiver bias drifts by less than 0.1 ps a cycle. It still moves code
+* 0's delay by 0.4 to 0.7 ps over the next 17 ns, so a shorter settle would
+* move the range.
 let codes     = 128
 let lines     = 127
 let stages    = 32
@@ -220,6 +223,7 @@ let period    = 1n
 let settle    = 28n
 let ramp      = 50p
 let quiet     = 150p
+let guard     = 400p
 let tolerance = 1p
 let hold      = 8
 let end_time  = 2u
@@ -288,23 +292,40 @@ let mid = (pad_max + pad_min) / 2
 * -----------------------------------------------------------------------------
 
 * Code k raises line k-1, which loads chain node n = (k-1) mod 32 + 1. The code
-* is read on the first four edges that pass node n after the switch: a rising
-* sclk edge, the sclkb edge after it and the next pair. An sclk edge rises at
-* an even node and falls at an odd one. The next line goes up 150 ps after the
-* last of the four has passed the node it loads, so a code lasts about 2 ns.
-* A later switch reaches the next edge only in part, and an earlier one
-* catches the tail of the last edge.
+* is read on one sclk edge and one sclkb edge, the first two edges that pass
+* node n at least 400 ps after the switch. An edge that passes sooner runs fast
+* at ss while the switch's floating node settles. An sclk edge rises at an even
+* node and falls at an odd one. The next line goes up 150 ps after the second
+* edge has passed the node it loads, which leaves the edge 350 ps after that
+* switch unread, so a code lasts about 1.5 ns and the order of the two edges
+* alternates from code to code.
 let first_edge = vector(codes)
+let first_sclk = vector(codes)
 let edge_node  = vector(codes)
 let state      = 0 * vector(lines)
 
+* Code 0 is read on the last sclk edge at chain1 before the pause. When its
+* sclkb edge has already passed chain1 too, line 0 cannot go up 150 ps after
+* it, so code 0 moves on to the next cycle.
 let t_edge = -1
 meas tran t_edge when v(xrxclk.chain1)=$&half fall=LAST > /dev/null
 if t_edge < 0
   echo "ERROR: no clock edge at the first stage"
   quit 1
 end
+if t_edge + period / 2 + quiet < settle + 50p
+  let t_stop = t_edge + period + 100p
+  delete all
+  stop when time > $&t_stop
+  resume
+  meas tran t_edge when v(xrxclk.chain1)=$&half fall=LAST > /dev/null
+  if t_edge < t_stop - period
+    echo "ERROR: no clock edge at the first stage after the settle"
+    quit 1
+  end
+end
 let first_edge[0] = t_edge
+let first_sclk[0] = 1
 let edge_node[0]  = 1
 
 let k = 1
@@ -312,17 +333,19 @@ while k < codes
   let line = k - 1
   let node = line - floor(line / stages) * stages + 1
   let odd  = node - 2 * floor(node / 2)
-  let last_edge = first_edge[k-1] + 1.5 * period
+  let last_edge   = first_edge[k-1] + period / 2
+  let second_sclk = 1 - first_sclk[k-1]
+  let rising      = odd ne second_sclk
 
-  * quiet time after the last sclkb edge of code k-1
+  * quiet time after the second edge of code k-1
   let t_quiet = -1
-  if odd = 1
+  if rising = 1
     meas tran t_quiet when v(xrxclk.chain$&node)=$&half rise=LAST > /dev/null
   else
     meas tran t_quiet when v(xrxclk.chain$&node)=$&half fall=LAST > /dev/null
   end
   if t_quiet < 0
-    echo "ERROR: no sclkb edge at chain node $&node, code $&k"
+    echo "ERROR: no second edge at chain node $&node, code $&k"
     quit 1
   end
   let t_on  = t_quiet + ceil((last_edge - 100p - t_quiet) / period) * period + quiet
@@ -344,18 +367,34 @@ while k < codes
   stop when time > $&t_stop
   resume
 
-  * first sclk edge of code k
-  let t_edge = -1
-  if odd = 1
-    meas tran t_edge when v(xrxclk.chain$&node)=$&half fall=1 td=$&t_on > /dev/null
+  * first edge of code k, normally the second after the switch
+  let t_skip = -1
+  if rising = 1
+    meas tran t_skip when v(xrxclk.chain$&node)=$&half fall=1 td=$&t_on > /dev/null
   else
-    meas tran t_edge when v(xrxclk.chain$&node)=$&half rise=1 td=$&t_on > /dev/null
+    meas tran t_skip when v(xrxclk.chain$&node)=$&half rise=1 td=$&t_on > /dev/null
   end
-  if t_edge < 0
-    echo "ERROR: no sclk edge at chain node $&node, code $&k"
+  if t_skip < 0
+    echo "ERROR: no edge at chain node $&node after the switch, code $&k"
     quit 1
   end
-  let first_edge[k] = t_edge
+  if t_skip >= t_on + guard
+    let first_edge[k] = t_skip
+    let rising = 1 - rising
+  else
+    let t_edge = -1
+    if rising = 1
+      meas tran t_edge when v(xrxclk.chain$&node)=$&half rise=1 td=$&t_skip > /dev/null
+    else
+      meas tran t_edge when v(xrxclk.chain$&node)=$&half fall=1 td=$&t_skip > /dev/null
+    end
+    if t_edge < t_on + guard
+      echo "ERROR: no edge at chain node $&node within 1.2 ns of the switch, code $&k"
+      quit 1
+    end
+    let first_edge[k] = t_edge
+  end
+  let first_sclk[k] = rising ne odd
   let edge_node[k]  = node
   let k = k + 1
 end
@@ -366,8 +405,7 @@ end
 
 * The divider on sclk loads alternate rising edges differently, so successive
 * sclk delays of a settled code differ by 0.7 to 1 ps. That alternation is
-* measured on four cycles of code 0 and taken out before two cycles are
-* compared.
+* measured on four cycles of code 0 and taken out of every delay.
 let t_stop = first_edge[0] + 5n
 if time[length(time) - 1] < t_stop
   delete all
@@ -400,12 +438,12 @@ end
 let pad_reference = t_pad
 let code0_delay   = t_sclk - t_pad
 
-* four cycles from two before the traced one
+* The four cycles end with the traced one, because code 1 reaches the next.
 let sclk_cycle  = vector(4)
 let sclkb_cycle = vector(4)
 let cycle = 0
 while cycle < 4
-  let read_from  = pad_reference + (cycle - 2.5) * period
+  let read_from  = pad_reference + (cycle - 3.5) * period
   let pad_rise   = -1
   let pad_fall   = -1
   let sclk_rise  = -1
@@ -426,9 +464,9 @@ while cycle < 4
 end
 
 * A delay of cycle j, counted from the traced cycle, is D + c j + a (-1)^j,
-* and the third difference of four cycles removes D and c.
-let sclk_alternation  = (sclk_cycle[0] - 3 * sclk_cycle[1] + 3 * sclk_cycle[2] - sclk_cycle[3]) / 8
-let sclkb_alternation = (sclkb_cycle[0] - 3 * sclkb_cycle[1] + 3 * sclkb_cycle[2] - sclkb_cycle[3]) / 8
+* and the third difference of cycles -3 to 0 gives -8 a.
+let sclk_alternation  = -(sclk_cycle[0] - 3 * sclk_cycle[1] + 3 * sclk_cycle[2] - sclk_cycle[3]) / 8
+let sclkb_alternation = -(sclkb_cycle[0] - 3 * sclkb_cycle[1] + 3 * sclkb_cycle[2] - sclkb_cycle[3]) / 8
 let sclk_alternation_ps  = 2e12 * sclk_alternation
 let sclkb_alternation_ps = 2e12 * sclkb_alternation
 echo "successive cycles of code 0 alternate by $&sclk_alternation_ps ps at sclk and $&sclkb_alternation_ps ps at sclkb"
@@ -437,10 +475,13 @@ echo "successive cycles of code 0 alternate by $&sclk_alternation_ps ps at sclk 
 * Reading
 * -----------------------------------------------------------------------------
 
-* A code is settled when its two sclk delays, and its two sclkb delays, agree
-* within the tolerance once the alternation is taken out. The sweep gives each
-* code one pair of cycles. A code that fails is set again after the sweep and
-* held for up to eight cycles, and one that never agrees fails the bench.
+* In the sweep a code's delays are its two edges' delays with the alternation
+* taken out. Its high times and interval pair the two edges through the pad's
+* own edges, which stand for the clock's missing half cycle when the sclkb
+* edge comes first. The code is settled when the edge it left unread agrees
+* with the later edge of the same clock within the tolerance. A code that
+* fails is set again after the sweep and held for up to eight cycles, where
+* two whole cycles must agree, and one that never agrees fails the bench.
 let sclk_delay  = vector(codes)
 let sclkb_delay = vector(codes)
 let duty        = vector(codes)
@@ -455,14 +496,18 @@ while pass <= 2
   while k < codes
     if pass = 1 or settled[k] = 0
 
-      * first cycle of the code in the sweep
+      * both edges of the code in the sweep
       if pass = 1
         if k = 0
           let guess = code0_delay
         else
-          let guess = sclk_delay[k-1]
+          if first_sclk[k] = 1
+            let guess = sclk_delay[k-1]
+          else
+            let guess = sclkb_delay[k-1]
+          end
         end
-        let t_stop = first_edge[k] + 2.5n + guess
+        let t_stop = first_edge[k] + period + guess
         if time[length(time) - 1] < t_stop
           delete all
           stop when time > $&t_stop
@@ -482,17 +527,111 @@ while pass <= 2
           let t_last = t_node
           let next = next + 4
         end
-        let t_sclk    = -1
+
+        let t_first   = -1
         let first_pad = -1
-        meas tran t_sclk when v(sclk)=$&half rise=1 td=$&t_last > /dev/null
-        let read_from = t_sclk - guess - 500p
-        meas tran first_pad when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
-        if t_sclk < 0 or first_pad < 0
-          echo "ERROR: no first cycle for code $&k"
+        if first_sclk[k] = 1
+          meas tran t_first when v(sclk)=$&half rise=1 td=$&t_last > /dev/null
+          let read_from = t_first - guess - 500p
+          meas tran first_pad when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
+        else
+          meas tran t_first when v(sclkb)=$&half rise=1 td=$&t_last > /dev/null
+          let read_from = t_first - guess - 500p
+          meas tran first_pad when v(pad)=$&mid fall=1 td=$&read_from > /dev/null
+        end
+        if t_first < 0 or first_pad < 0
+          echo "ERROR: no first edge for code $&k"
           quit 1
         end
-        let guess = t_sclk - first_pad
-        let pairs = 1
+        if abs(t_first - first_pad - guess) > 200p
+          echo "ERROR: first edge of code $&k is not a 1 GHz clock edge"
+          quit 1
+        end
+
+        * second edge, the edge left unread and their pad edges
+        let pad_rise       = -1
+        let pad_fall       = -1
+        let pad_rise_after = -1
+        let pad_fall_after = -1
+        let sclk_rise      = -1
+        let sclkb_rise     = -1
+        let sclk_cross     = -1
+        let sclkb_cross    = -1
+        let early_pad      = -1
+        let early_edge     = -1
+        if first_sclk[k] = 1
+          let pad_rise  = first_pad
+          let sclk_rise = t_first
+          meas tran sclkb_rise when v(sclkb)=$&half rise=1 td=$&sclk_rise > /dev/null
+          meas tran pad_fall   when v(pad)=$&mid fall=1 td=$&pad_rise > /dev/null
+          let read_from = sclkb_rise - period - 250p
+          meas tran early_edge when v(sclkb)=$&half rise=1 td=$&read_from > /dev/null
+          let read_from = pad_fall - period - 250p
+          meas tran early_pad  when v(pad)=$&mid fall=1 td=$&read_from > /dev/null
+        else
+          let pad_fall   = first_pad
+          let sclkb_rise = t_first
+          meas tran sclk_rise when v(sclk)=$&half rise=1 td=$&sclkb_rise > /dev/null
+          meas tran pad_rise  when v(pad)=$&mid rise=1 td=$&pad_fall > /dev/null
+          let read_from = sclk_rise - period - 250p
+          meas tran early_edge when v(sclk)=$&half rise=1 td=$&read_from > /dev/null
+          let read_from = pad_rise - period - 250p
+          meas tran early_pad  when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
+        end
+        meas tran pad_fall_after when v(pad)=$&mid fall=1 td=$&pad_rise > /dev/null
+        meas tran pad_rise_after when v(pad)=$&mid rise=1 td=$&pad_fall > /dev/null
+        let read_from = sclk_rise - 250p
+        meas tran sclkb_cross when v(sclkb)=$&half fall=1 td=$&read_from > /dev/null
+        let read_from = sclkb_rise - 250p
+        meas tran sclk_cross  when v(sclk)=$&half fall=1 td=$&read_from > /dev/null
+        if pad_rise < 0 or pad_fall < 0 or pad_rise_after < 0 or pad_fall_after < 0 or early_pad < 0
+          echo "ERROR: pad edge missing, code $&k"
+          quit 1
+        end
+        if sclk_rise < 0 or sclk_cross < 0 or sclkb_rise < 0 or sclkb_cross < 0 or early_edge < 0
+          echo "ERROR: slicer clock edge missing, code $&k"
+          quit 1
+        end
+
+        let sclk_high  = pad_fall_after - pad_fall + sclk_cross - sclk_rise
+        let sclkb_high = pad_rise_after - pad_rise + sclkb_cross - sclkb_rise
+        if abs(sclk_high - 500p) > 200p or abs(sclkb_high - 500p) > 200p
+          echo "ERROR: slicer clock of code $&k is not a 1 GHz clock"
+          quit 1
+        end
+
+        * agreement with the edge left unread, one cycle before the second
+        let cycle       = floor((pad_rise - pad_reference) / period + 0.5)
+        let sclk_sign   = 1 - 2 * (cycle - 2 * floor(cycle / 2))
+        let cycle       = floor((pad_fall - pad_reference) / period)
+        let sclkb_sign  = 1 - 2 * (cycle - 2 * floor(cycle / 2))
+        if first_sclk[k] = 1
+          let cycle      = floor((early_pad - pad_reference) / period)
+          let early_sign = 1 - 2 * (cycle - 2 * floor(cycle / 2))
+          let mismatch   = abs(early_edge - early_pad - (sclkb_rise - pad_fall) - 2 * early_sign * sclkb_alternation)
+        else
+          let cycle      = floor((early_pad - pad_reference) / period + 0.5)
+          let early_sign = 1 - 2 * (cycle - 2 * floor(cycle / 2))
+          let mismatch   = abs(early_edge - early_pad - (sclk_rise - pad_rise) - 2 * early_sign * sclk_alternation)
+        end
+
+        let sclk_delay[k]  = sclk_rise - pad_rise - sclk_sign * sclk_alternation
+        let sclkb_delay[k] = sclkb_rise - pad_fall - sclkb_sign * sclkb_alternation
+        let duty[k]     = abs(sclk_high - 500p)
+        let skew[k]     = abs(sclkb_cross - sclk_rise)
+        let interval[k] = sclkb_delay[k] - sclk_delay[k] + pad_fall_after - pad_rise - period / 2
+        if abs(sclkb_high - 500p) > duty[k]
+          let duty[k] = abs(sclkb_high - 500p)
+        end
+        if abs(sclk_cross - sclkb_rise) > skew[k]
+          let skew[k] = abs(sclk_cross - sclkb_rise)
+        end
+        if mismatch <= tolerance
+          let settled[k] = 1
+        else
+          let mismatch_ps = 1e12 * mismatch
+          echo "code $&k not settled in the sweep: its unread edge differs by $&mismatch_ps ps"
+        end
 
       * code set again and held
       else
@@ -512,105 +651,113 @@ while pass <= 2
           let line = line + 1
         end
         let guess     = sclk_delay[k]
-        let first_pad = pad_reference + ceil((t_top + 100p - pad_reference) / period) * period
-        let t_stop    = first_pad + (hold + 1) * period + guess
-        delete all
-        stop when time > $&t_stop
-        resume
-        let pairs = hold - 1
-      end
+        let first_pad = pad_reference + ceil((t_top + guard - pad_reference) / period) * period
+        let pairs     = hold - 1
 
-      * pairs of cycles until two agree
-      let pair = 0
-      while pair < pairs
-        let read_from       = first_pad + pair * period - 200p
-        let pad_rise        = -1
-        let pad_rise_next   = -1
-        let pad_fall        = -1
-        let pad_fall_next   = -1
-        let sclk_rise       = -1
-        let sclk_rise_next  = -1
-        let sclk_fall       = -1
-        let sclk_cross      = -1
-        let sclkb_rise      = -1
-        let sclkb_rise_next = -1
-        let sclkb_fall      = -1
-        let sclkb_cross     = -1
-        meas tran pad_rise      when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
-        let read_from = pad_rise + 500p
-        meas tran pad_rise_next when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
-        meas tran pad_fall      when v(pad)=$&mid fall=1 td=$&pad_rise > /dev/null
-        meas tran pad_fall_next when v(pad)=$&mid fall=1 td=$&pad_rise_next > /dev/null
-        let read_from = pad_rise + guess - 300p
-        meas tran sclk_rise      when v(sclk)=$&half rise=1 td=$&read_from > /dev/null
-        let read_from = sclk_rise + 500p
-        meas tran sclk_rise_next when v(sclk)=$&half rise=1 td=$&read_from > /dev/null
-        meas tran sclk_fall      when v(sclk)=$&half fall=1 td=$&sclk_rise > /dev/null
-        meas tran sclkb_rise     when v(sclkb)=$&half rise=1 td=$&sclk_rise > /dev/null
-        let read_from = sclkb_rise + 500p
-        meas tran sclkb_rise_next when v(sclkb)=$&half rise=1 td=$&read_from > /dev/null
-        meas tran sclkb_fall      when v(sclkb)=$&half fall=1 td=$&sclkb_rise > /dev/null
-        let read_from = sclk_rise - 250p
-        meas tran sclkb_cross when v(sclkb)=$&half fall=1 td=$&read_from > /dev/null
-        let read_from = sclkb_rise - 250p
-        meas tran sclk_cross  when v(sclk)=$&half fall=1 td=$&read_from > /dev/null
-        if pad_rise < 0 or pad_rise_next < 0 or pad_fall < 0 or pad_fall_next < 0
-          echo "ERROR: pad edge missing, code $&k"
-          quit 1
-        end
-        if sclk_rise < 0 or sclk_rise_next < 0 or sclk_fall < 0 or sclk_cross < 0
-          echo "ERROR: sclk edge missing, code $&k"
-          quit 1
-        end
-        if sclkb_rise < 0 or sclkb_rise_next < 0 or sclkb_fall < 0 or sclkb_cross < 0
-          echo "ERROR: sclkb edge missing, code $&k"
-          quit 1
-        end
-
-        let sclk_first   = sclk_rise - pad_rise
-        let sclk_second  = sclk_rise_next - pad_rise_next
-        let sclkb_first  = sclkb_rise - pad_fall
-        let sclkb_second = sclkb_rise_next - pad_fall_next
-        let sclk_high    = sclk_fall - sclk_rise
-        let sclkb_high   = sclkb_fall - sclkb_rise
-        if abs(sclk_high - 500p) > 200p or abs(sclkb_high - 500p) > 200p or abs(sclk_first - guess) > 200p
-          echo "ERROR: slicer clock of code $&k is not a 1 GHz clock"
-          quit 1
-        end
-
-        * agreement
-        let cycle = floor((pad_rise - pad_reference) / period + 0.5)
-        let sign  = 1 - 2 * (cycle - 2 * floor(cycle / 2))
-        let sclk_mismatch  = abs(sclk_first - sclk_second - 2 * sign * sclk_alternation)
-        let sclkb_mismatch = abs(sclkb_first - sclkb_second - 2 * sign * sclkb_alternation)
-        if sclk_mismatch <= tolerance and sclkb_mismatch <= tolerance
-          let sclk_delay[k]  = (sclk_first + sclk_second) / 2
-          let sclkb_delay[k] = (sclkb_first + sclkb_second) / 2
-          let duty[k] = abs(sclk_high - 500p)
-          let skew[k] = abs(sclkb_cross - sclk_rise)
-          let interval[k] = sclkb_rise - sclk_rise - period / 2
-          if abs(sclkb_high - 500p) > duty[k]
-            let duty[k] = abs(sclkb_high - 500p)
+        * pairs of cycles until two agree, each run only as far as it needs
+        let pair = 0
+        while pair < pairs
+          let t_stop = first_pad + (pair + 2) * period + guess
+          if time[length(time) - 1] < t_stop
+            delete all
+            stop when time > $&t_stop
+            resume
           end
-          if abs(sclk_cross - sclkb_rise) > skew[k]
-            let skew[k] = abs(sclk_cross - sclkb_rise)
+          let read_from       = first_pad + pair * period - 200p
+          let pad_rise        = -1
+          let pad_rise_next   = -1
+          let pad_fall        = -1
+          let pad_fall_next   = -1
+          let sclk_rise       = -1
+          let sclk_rise_next  = -1
+          let sclk_fall       = -1
+          let sclk_cross      = -1
+          let sclkb_rise      = -1
+          let sclkb_rise_next = -1
+          let sclkb_fall      = -1
+          let sclkb_cross     = -1
+          meas tran pad_rise      when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
+          let read_from = pad_rise + 500p
+          meas tran pad_rise_next when v(pad)=$&mid rise=1 td=$&read_from > /dev/null
+          meas tran pad_fall      when v(pad)=$&mid fall=1 td=$&pad_rise > /dev/null
+          meas tran pad_fall_next when v(pad)=$&mid fall=1 td=$&pad_rise_next > /dev/null
+          let read_from = pad_rise + guess - 300p
+          meas tran sclk_rise      when v(sclk)=$&half rise=1 td=$&read_from > /dev/null
+          let read_from = sclk_rise + 500p
+          meas tran sclk_rise_next when v(sclk)=$&half rise=1 td=$&read_from > /dev/null
+          meas tran sclk_fall      when v(sclk)=$&half fall=1 td=$&sclk_rise > /dev/null
+          meas tran sclkb_rise     when v(sclkb)=$&half rise=1 td=$&sclk_rise > /dev/null
+          let read_from = sclkb_rise + 500p
+          meas tran sclkb_rise_next when v(sclkb)=$&half rise=1 td=$&read_from > /dev/null
+          meas tran sclkb_fall      when v(sclkb)=$&half fall=1 td=$&sclkb_rise > /dev/null
+          let read_from = sclk_rise - 250p
+          meas tran sclkb_cross when v(sclkb)=$&half fall=1 td=$&read_from > /dev/null
+          let read_from = sclkb_rise - 250p
+          meas tran sclk_cross  when v(sclk)=$&half fall=1 td=$&read_from > /dev/null
+          if pad_rise < 0 or pad_rise_next < 0 or pad_fall < 0 or pad_fall_next < 0
+            echo "ERROR: pad edge missing, code $&k"
+            quit 1
           end
-          let settled[k] = 1
-          let pair = pairs
-        else
-          let sclk_delay[k] = sclk_first
-          let sclk_mismatch_ps  = 1e12 * sclk_mismatch
-          let sclkb_mismatch_ps = 1e12 * sclkb_mismatch
-          echo "code $&k not settled in pass $&pass: cycles differ by $&sclk_mismatch_ps ps at sclk and $&sclkb_mismatch_ps ps at sclkb"
-          let pair = pair + 1
+          if sclk_rise < 0 or sclk_rise_next < 0 or sclk_fall < 0 or sclk_cross < 0
+            echo "ERROR: sclk edge missing, code $&k"
+            quit 1
+          end
+          if sclkb_rise < 0 or sclkb_rise_next < 0 or sclkb_fall < 0 or sclkb_cross < 0
+            echo "ERROR: sclkb edge missing, code $&k"
+            quit 1
+          end
+
+          let sclk_first   = sclk_rise - pad_rise
+          let sclk_second  = sclk_rise_next - pad_rise_next
+          let sclkb_first  = sclkb_rise - pad_fall
+          let sclkb_second = sclkb_rise_next - pad_fall_next
+          let sclk_high    = sclk_fall - sclk_rise
+          let sclkb_high   = sclkb_fall - sclkb_rise
+          if abs(sclk_high - 500p) > 200p or abs(sclkb_high - 500p) > 200p or abs(sclk_first - guess) > 200p
+            echo "ERROR: slicer clock of code $&k is not a 1 GHz clock"
+            quit 1
+          end
+
+          * agreement
+          let cycle = floor((pad_rise - pad_reference) / period + 0.5)
+          let sign  = 1 - 2 * (cycle - 2 * floor(cycle / 2))
+          let sclk_mismatch  = abs(sclk_first - sclk_second - 2 * sign * sclk_alternation)
+          let sclkb_mismatch = abs(sclkb_first - sclkb_second - 2 * sign * sclkb_alternation)
+          if sclk_mismatch <= tolerance and sclkb_mismatch <= tolerance
+            let sclk_delay[k]  = (sclk_first + sclk_second) / 2
+            let sclkb_delay[k] = (sclkb_first + sclkb_second) / 2
+            let duty[k] = abs(sclk_high - 500p)
+            let skew[k] = abs(sclkb_cross - sclk_rise)
+            let interval[k] = (sclkb_rise + sclkb_rise_next - sclk_rise - sclk_rise_next) / 2 - period / 2
+            if abs(sclkb_high - 500p) > duty[k]
+              let duty[k] = abs(sclkb_high - 500p)
+            end
+            if abs(sclk_cross - sclkb_rise) > skew[k]
+              let skew[k] = abs(sclk_cross - sclkb_rise)
+            end
+            let settled[k] = 1
+            let pair = pairs
+          else
+            let sclk_mismatch_ps  = 1e12 * sclk_mismatch
+            let sclkb_mismatch_ps = 1e12 * sclkb_mismatch
+            echo "code $&k not settled when held: cycles differ by $&sclk_mismatch_ps ps at sclk and $&sclkb_mismatch_ps ps at sclkb"
+            let pair = pair + 1
+          end
+        end
+        if settled[k] = 0
+          echo "ERROR: code $&k did not settle within $&hold cycles"
+          quit 1
         end
       end
 
-      if pass = 2 and settled[k] = 0
-        echo "ERROR: code $&k did not settle within $&hold cycles"
-        quit 1
-      end
+      * The alternation moves the interval of successive cycles both ways, and
+      * the worse cycle is kept.
       if settled[k] = 1
+        if interval[k] < 0
+          let interval[k] = interval[k] - abs(sclkb_alternation - sclk_alternation)
+        else
+          let interval[k] = interval[k] + abs(sclkb_alternation - sclk_alternation)
+        end
         let sclk_ps  = 1e12 * sclk_delay[k]
         let sclkb_ps = 1e12 * sclkb_delay[k]
         let duty_ps  = 1e12 * duty[k]
