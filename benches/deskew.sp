@@ -211,11 +211,11 @@ save v(supply) v(pad) v(sclk) v(sclkb)
 * -----------------------------------------------------------------------------
 
 * A 10 ps time step reads the steps within 1 ps of a 2.5 ps step at ff, at
-* half the cost of 5 ps. ngspice keeps that step over the whole transient,
-* since options set at a pause are ignored. Code 0 is read after 28 ns, when
-* the receiver bias drifts by less than 0.1 ps a cycle. It still moves code
-* 0's delay by 0.4 to 0.7 ps over the next 17 ns, so a shorter settle would
-* move the range.
+* half the cost of 5 ps. The step holds for the whole transient, which is
+* paused rather than restarted at each code, so the settle cannot take a
+* coarser one. Code 0 is read after 28 ns, when the receiver bias drifts by
+* less than 0.1 ps a cycle. It still moves code 0's delay by 0.35 to 0.7 ps
+* over the next 17 ns, so a shorter settle would move the range.
 let codes     = 128
 let lines     = 127
 let stages    = 32
