@@ -138,3 +138,48 @@ Each of three sizes was also taken through `signoff sim scripts/params.toml para
 The whole clock path with 5/2.5 (`signoff sim signoff/blocks.toml clock_path --corner C`, run on the same netlists, schematic with the extracted pair) gives +6.2, +0.9 and +8.3 ps at tt, ss and ff, where the CI run of commit adfd67e gave +12.4, +6.0 and +15.4 ps with 4/2, and -11.5 ps at ff, 1.71 V, 125 °C. At ss, 1.71 V, -40 °C, where the receiver shortens the spine's high time by 40 ps (section 15), sclkb's earlier rise adds to that error: -38.4 ps against -29.2 ps with 4/2, which stays on the pending list with section 15's repair.
 
 With 5/2.5 the deskew bench's transient at ff no longer starts from ngspice's source stepping: the bench runs its transient with `gminsteps=0` and device bypass, source stepping fails there, and ngspice's transient operating point finds the start (CI run of commit d025c55, where `signoff` notes that the operating point converged only by the transient fallback). The bench's own check holds that start within 10 mV of the first operating point, found by true gmin stepping, on the pad, sclk, sclkb and every chain node, and it passed, so the run went on from the same solution.
+
+## 20. Deskew bench cost and its first edge after a code switch
+
+The deskew bench held each code for two clock periods and read it on four edges, a rising sclk edge, the sclkb edge after it and the next pair. The first of them passed the newly loaded stage 350 ps after its code line started to rise, sooner than the 400 ps that a read edge must now keep from a switch so that the switch's floating node has settled. With the 28 ns settle and the 10 ps step, a corner cost 201 to 223 CPU s.
+
+The bench now reads each code on one sclk edge and one sclkb edge, the first two that pass the loaded stage 400 ps or more after the switch. Edges pass a stage every 500 ps, and the next line must wait 150 ps after the code's last edge has passed the stage it loads (section 11). The edge 350 ps after a switch is therefore left out of the figures and a code lasts 1.5 ns. A shorter dwell such as the chain block run's 1.3 ns cannot hold a chosen pair of edges with both margins, because that run keeps whichever edges clear its 60 ps guard. The edge left out is still measured and must agree within 1 ps with the same clock's edge one cycle later once the divider's alternation is taken out. A code that fails is held again after the sweep as before, and no code failed at tt, ss or ff.
+
+When the sclkb edge comes first, the high times and the interval pair it with the sclk edge through the pad's own edges. The interval of successive cycles moves by about ±0.5 ps with the divider's alternation. The old bench read every code on cycles of the same parity, which the timing of its sweep set, and at tt that was the better parity. The bench now gives the interval of the worse cycle, which is 1.0 ps more than before at tt.
+
+A per-cycle readout of code 0 up to 45 ns decided the settle. It was taken with the bench's own netlist, time step and bypass, run by hand. Between 28 and 45 ns code 0's sclk delay still falls by 0.6, 0.7 and 0.35 ps at tt, ss and ff, and its interval rises by 0.7, 0.2 and 0.7 ps. A shorter settle would move the range by more than 0.3 ps, so it stays at 28 ns. At tt, ss and ff the worst intervals and high times come from codes above 90, which are read after 160 ns. The time step cannot be made coarser where no edge is timed, because the bench runs one transient, paused at every code, and its maximum step holds throughout.
+
+The first version of the new sweep measured the first edge after the guard in both directions and kept the one that was found. signoff voided the run because the other measure had found nothing. The bench now measures the edge of the opposite direction first and then the next one in the same direction, so every measure it makes must succeed.
+
+The figures before and after the change are given in the table below, from `signoff sim signoff/lane.toml deskew --corner C --out build/deskew_C` on commit 7c4f58b (before) and commit 477e309 (after), schematic with the extracted slicer pair. CPU time is the user and system time of the whole call.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| range_ps | 1440.8 | 1441.0 | 1665.4 | 1665.5 | 1214.4 | 1214.4 |
+| step_ps | 14.835 | 14.82 | 17.47 | 17.41 | 11.525 | 11.49 |
+| step_sclkb_ps | 13.0 | 13.0 | 16.1 | 16.1 | 10.55 | 10.68 |
+| min_step_ps | 8.46 | 8.23 | 8.88 | 8.78 | 7.20 | 7.26 |
+| duty_error_ps | 12.8 | 12.9 | 12.6 | 12.8 | 9.3 | 9.3 |
+| skew_ps | 6.1 | 6.1 | 8.4 | 8.5 | 8.45 | 8.5 |
+| delay_code0_ps | 1388.1 | 1388.2 | 1822.3 | 1822.3 | 1072.4 | 1072.5 |
+| interval_error_ps | 15.0 | 16.0 | 10.2 | 10.4 | 12.5 | 12.46 |
+| revisited_codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| CPU time | 222.7 s | 179.1 s | 210.3 s | 173.3 s | 201.0 s | 152.0 s |
+
+The two crossings of supply and temperature were run the same way with `--at temp=-40 --at vdd=1.71` at ss and `--at temp=125 --at vdd=1.71` at ff, and give the figures in the table below.
+
+| figure | ss, 1.71 V, -40 °C before | after | ff, 1.71 V, 125 °C before | after |
+|---|---|---|---|---|
+| range_ps | 1986.8 | 1987.1 | 1230.4 | 1230.5 |
+| step_ps | 17.825 | 17.797 | 13.555 | 13.58 |
+| step_sclk_ps | 17.48 | 17.27 | 13.555 | 13.58 |
+| min_step_ps | 13.21 | 13.22 | 6.855 | 6.785 |
+| duty_error_ps | 30.27 | 31.81 | 23.63 | 23.64 |
+| skew_ps | 13.2 | 13.25 | 10.5 | 11.3 |
+| delay_code0_ps | 1906.1 | 1906.1 | 1335.5 | 1335.5 |
+| interval_error_signed_ps | -17.75 | -18.79 | -13.41 | -13.447 |
+| CPU time | 191.6 s | 167.4 s | 197.2 s | 144.1 s |
+
+At both crossings the worst interval and high time come from codes below 11. A per-cycle readout at code 0 up to 77 ns shows the receiver settled there, with the interval moving by about 0.01 ps a cycle after 28 ns. The interval of successive cycles there moves by ±0.39 ps, so the worse cycle accounts for at most 0.78 ps of the interval's 1.04 ps change. The rest has the sign of an sclk edge that runs early, which is what the old bench read 350 ps after each switch, but the two causes were not run apart. The high times and the crossing skew are still read on one cycle each, so they keep the parity that the sweep gives them, and that parity now changes from code to code.
+
+With the planted wrong code line (the deskew load switch fault, applied to a copy of commit c8a17a4), `signoff sim signoff/lane.toml deskew --corner tt` gives a largest step of 28.25 ps, against 28.1 ps in section 14, and fails the step row in 154.1 CPU s.
