@@ -634,6 +634,10 @@ while pass <= 2
         end
 
       * code set again and held
+      * A line switched off here leaves its unit's floating node near 0 V
+      * rather than at its operating-point level. Code 5 held that way read
+      * 5.3 ps more sclk delay at tt than in the sweep, so a held reading is
+      * not comparable with the sweep's.
       else
         let revisits = revisits + 1
         let t_on  = time[length(time) - 1] + 100p

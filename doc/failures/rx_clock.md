@@ -180,6 +180,17 @@ The two crossings of supply and temperature were run the same way with `--at tem
 | interval_error_signed_ps | -17.75 | -18.79 | -13.41 | -13.447 |
 | CPU time | 191.6 s | 167.4 s | 197.2 s | 144.1 s |
 
-At both crossings the worst interval and high time come from codes below 11. A per-cycle readout at code 0 up to 77 ns shows the receiver settled there, with the interval moving by about 0.01 ps a cycle after 28 ns. The interval of successive cycles there moves by ±0.39 ps, so the worse cycle accounts for at most 0.78 ps of the interval's 1.04 ps change. The rest has the sign of an sclk edge that runs early, which is what the old bench read 350 ps after each switch, but the two causes were not run apart. The high times and the crossing skew are still read on one cycle each, so they keep the parity that the sweep gives them, and that parity now changes from code to code.
+At both crossings the worst interval and high time come from codes below 11. A per-cycle readout of code 0 up to 77 ns at ss, 1.71 V and -40 °C shows the receiver settled there, with the interval moving by about 0.01 ps a cycle after 28 ns. The interval of successive cycles there moves by ±0.39 ps, so the worse cycle accounts for at most 0.78 ps of the interval's 1.04 ps change. The rest has the sign of an sclk edge that runs early, which is what the old bench read 350 ps after each switch, but the two causes were not run apart. The high times and the crossing skew are still read on one cycle each, so they keep the parity that the sweep gives them, and that parity now changes from code to code.
 
 With the planted wrong code line (the deskew load switch fault, applied to a copy of commit c8a17a4), `signoff sim signoff/lane.toml deskew --corner tt` gives a largest step of 28.25 ps, against 28.1 ps in section 14, and fails the step row in 154.1 CPU s.
+
+## 21. A lowered deskew code reads more delay than a raised one (open)
+
+The deskew bench's sweep only raises code lines, and a code that does not settle there is set again after the sweep, which switches off every line above it. No code needed it in the runs of section 20, before or after the change. It was run on purpose on a copy of commit c8a17a4 in which codes 5 and 70 were sent to it, with `signoff sim signoff/lane.toml deskew --corner tt` (schematic with the extracted slicer pair). Both held codes settled on their first pair of cycles, but they read more delay than the same codes in the sweep, as the table below gives.
+
+| code | sclk, sweep | sclk, held | sclkb, sweep | sclkb, held |
+|---|---|---|---|---|
+| 5 | 1443.96 ps | 1449.30 ps | 1450.21 ps | 1459.80 ps |
+| 70 | 2157.74 ps | 2159.75 ps | 2170.84 ps | 2174.00 ps |
+
+Code 5 was held after code 127, so 122 units had just been switched off. Code 70 was held after code 5, with 57 units off and 65 switched on again. The likely cause is the units' floating nodes. A unit switched off leaves its node near 0 V, where a unit that has never been on keeps its operating-point level, and the difference does not leak away within the few cycles held. The nodes were not probed. The bench's held reading is therefore not comparable with its sweep and would have moved the largest step from 14.8 to 18.5 ps in that run. In the lane the logic's training raises the code through its sweep and then sets a lower code, so the kept code's delay can differ from what the sweep saw until those nodes leak to their own level. Both are open.
