@@ -128,52 +128,76 @@ cload_q4     q4     vss 8f
 cload_q5     q5     vss 8f
 cload_q6     q6     vss 8f
 cload_q7     q7     vss 8f
+
 * -----------------------------------------------------------------------------
 * Spare first-row flip-flops
 * -----------------------------------------------------------------------------
 
-* Four spare dffs on each capture clock find that row's setup and hold times
-* on the very edges that capture the data. Each clock reaches them through a
-* unity-gain copy, so the spares see its edges without loading it. A spare is
-* loaded as a first-row output, and its data comes through 100 ohm with 50 ps
-* edges and moves four times a trial: a rise before the first edge and a fall
-* before the second to test setup, then a rise after the third and a fall
-* after the fourth to test hold. Spares 0 and 4 keep 450 ps from every edge
-* for the nominal clock-to-q, and the others search.
+* Seven spare dffs on each capture clock find that row's setup and hold times
+* on the very edges that capture the data, during the data runs. Each clock
+* reaches them through a unity-gain copy, so the spares see its edges without
+* loading it. A spare is loaded as a first-row output, and its data comes
+* through 100 ohm with 50 ps edges. Spares 0 to 6 run on c500 and 7 to 13 on
+* c500b. Spares 0 and 7 keep 450 ps from every edge for the nominal
+* clock-to-q, and the others search.
 ecopy_a    copy_a vss xdut.c500  vss 1
 ecopy_b    copy_b vss xdut.c500b vss 1
 vspare0   spare0_source vss pwl(0 0 1u 0)
 rspare0   spare0_source spare0 100
 xspare0   spare0 copy_a q_spare0 supply vss dff
-cload_spare0 q_spare0 vss 7f
+cload_spare0  q_spare0 vss 7f
 vspare1   spare1_source vss pwl(0 0 1u 0)
 rspare1   spare1_source spare1 100
 xspare1   spare1 copy_a q_spare1 supply vss dff
-cload_spare1 q_spare1 vss 7f
+cload_spare1  q_spare1 vss 7f
 vspare2   spare2_source vss pwl(0 0 1u 0)
 rspare2   spare2_source spare2 100
 xspare2   spare2 copy_a q_spare2 supply vss dff
-cload_spare2 q_spare2 vss 7f
+cload_spare2  q_spare2 vss 7f
 vspare3   spare3_source vss pwl(0 0 1u 0)
 rspare3   spare3_source spare3 100
 xspare3   spare3 copy_a q_spare3 supply vss dff
-cload_spare3 q_spare3 vss 7f
+cload_spare3  q_spare3 vss 7f
 vspare4   spare4_source vss pwl(0 0 1u 0)
 rspare4   spare4_source spare4 100
-xspare4   spare4 copy_b q_spare4 supply vss dff
-cload_spare4 q_spare4 vss 7f
+xspare4   spare4 copy_a q_spare4 supply vss dff
+cload_spare4  q_spare4 vss 7f
 vspare5   spare5_source vss pwl(0 0 1u 0)
 rspare5   spare5_source spare5 100
-xspare5   spare5 copy_b q_spare5 supply vss dff
-cload_spare5 q_spare5 vss 7f
+xspare5   spare5 copy_a q_spare5 supply vss dff
+cload_spare5  q_spare5 vss 7f
 vspare6   spare6_source vss pwl(0 0 1u 0)
 rspare6   spare6_source spare6 100
-xspare6   spare6 copy_b q_spare6 supply vss dff
-cload_spare6 q_spare6 vss 7f
+xspare6   spare6 copy_a q_spare6 supply vss dff
+cload_spare6  q_spare6 vss 7f
 vspare7   spare7_source vss pwl(0 0 1u 0)
 rspare7   spare7_source spare7 100
 xspare7   spare7 copy_b q_spare7 supply vss dff
-cload_spare7 q_spare7 vss 7f
+cload_spare7  q_spare7 vss 7f
+vspare8   spare8_source vss pwl(0 0 1u 0)
+rspare8   spare8_source spare8 100
+xspare8   spare8 copy_b q_spare8 supply vss dff
+cload_spare8  q_spare8 vss 7f
+vspare9   spare9_source vss pwl(0 0 1u 0)
+rspare9   spare9_source spare9 100
+xspare9   spare9 copy_b q_spare9 supply vss dff
+cload_spare9  q_spare9 vss 7f
+vspare10  spare10_source vss pwl(0 0 1u 0)
+rspare10  spare10_source spare10 100
+xspare10  spare10 copy_b q_spare10 supply vss dff
+cload_spare10 q_spare10 vss 7f
+vspare11  spare11_source vss pwl(0 0 1u 0)
+rspare11  spare11_source spare11 100
+xspare11  spare11 copy_b q_spare11 supply vss dff
+cload_spare11 q_spare11 vss 7f
+vspare12  spare12_source vss pwl(0 0 1u 0)
+rspare12  spare12_source spare12 100
+xspare12  spare12 copy_b q_spare12 supply vss dff
+cload_spare12 q_spare12 vss 7f
+vspare13  spare13_source vss pwl(0 0 1u 0)
+rspare13  spare13_source spare13 100
+xspare13  spare13 copy_b q_spare13 supply vss dff
+cload_spare13 q_spare13 vss 7f
 
 * cload_spare is a dff input and about 40 um of met2
 
@@ -187,14 +211,19 @@ set num_threads=1
 * Every run steps at most 10 ps by the trapezoidal rule, at about half the
 * Newton iterations of 5 ps steps by Gear's rule. The slacks at ss move by
 * about 1 ps against those, and by up to 5 ps at 20 ps steps.
-let half     = supply/2
-let never    = 1
-let edge     = 50p
-let degrade  = 1.1
-let trials   = 5
-let pairs    = 32
+let rail       = supply
+let half       = supply/2
+let never      = 1
+let edge       = 50p
+let degrade    = 1.1
+let trials     = 5
+let pairs      = 32
 let first_pair = 3
-let window   = 800p
+let window     = 800p
+let spares     = 14
+let ranks      = 7
+let probes     = 12
+let slots      = 15
 
 * every vector lives in the const plot, because each run's plot is destroyed
 let t_sclk    = -1
@@ -203,17 +232,22 @@ let t_pin     = -1
 let t_q       = -1
 let v_probe   = -10
 let v_late    = -10
+let v_before  = -10
 let t_data    = 0
 let t_stop    = 0
+let t_trim    = 9n
 let tcq       = vector(4)
-let capture   = vector(8)
-let moves     = vector(4)
+let second    = vector(2)
+let capture   = vector(30)
+let moves     = vector(12)
+let wave      = vector(50)
+let place     = vector(4)
 let pin       = vector(8)
 let pass_side = vector(8)
 let fail_side = vector(8)
-let offset    = vector(32)
-let outcome   = vector(32)
-let measured  = vector(32)
+let planned   = vector(112)
+let outcome   = vector(96)
+let measured  = vector(96)
 let setup_gap = vector(16)
 let hold_gap  = vector(16)
 let counts    = vector(4)
@@ -226,14 +260,18 @@ let trim_low[1]  = mid_level - 40m
 let trim_high[0] = mid_level + 40m
 let trim_high[1] = mid_level + 40m
 
-save v(sclk) v(sclkb) v(inp) v(vrefeven) v(vrefodd) v(clk250)
+* The list is given again after every reset, which drops it.
+set kept = ( v(sclk) v(sclkb) v(inp) v(vrefeven) v(vrefodd) v(clk250)
 + v(xdut.even) v(xdut.odd) v(xdut.c500) v(xdut.c500b)
-+ v(spare0) v(spare1) v(spare2) v(spare3) v(spare4) v(spare5) v(spare6) v(spare7)
-+ v(q_spare0) v(q_spare1) v(q_spare2) v(q_spare3) v(q_spare4) v(q_spare5) v(q_spare6) v(q_spare7)
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(spare0) v(spare1) v(spare2) v(spare3) v(spare4) v(spare5) v(spare6)
++ v(spare7) v(spare8) v(spare9) v(spare10) v(spare11) v(spare12) v(spare13)
++ v(q_spare0) v(q_spare1) v(q_spare2) v(q_spare3) v(q_spare4) v(q_spare5) v(q_spare6)
++ v(q_spare7) v(q_spare8) v(q_spare9) v(q_spare10) v(q_spare11) v(q_spare12) v(q_spare13)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) )
+save $kept
 
 * -----------------------------------------------------------------------------
-* Vref trim and spare flip-flop searches
+* Vref trim
 * -----------------------------------------------------------------------------
 
 * Each slicer's Vref is first trimmed so that its threshold sits on the mid
@@ -242,68 +280,18 @@ save v(sclk) v(sclkb) v(inp) v(vrefeven) v(vrefodd) v(clk250)
 * so each trial bisects each Vref for the level at which that slicer's held
 * decision turns, and the Vref is then raised by 10 mV.
 *
-* The same trials search the spare flops' offsets from their edges: before
-* the edge for setup (tests 0 and 1: rising and falling data), after it for
-* hold (tests 2 and 3). The first trial runs 9 ns and finds the second rising
-* edge of each capture clock, the first that follows a capture, and the
-* others run through four edges of each clock from there. Three spares a
-* clock split each interval in four, so the four search trials end within
-* 1.6 ps. Each trial starts from the same operating point, so its edges are
-* those of the trial before.
-let test = 0
-while test < 8
-  let pass_side[test] = 350p
-  let fail_side[test] = -50p
-  if test % 4 gt 1
-    let pass_side[test] = 250p
-    let fail_side[test] = -150p
-  end
-  let test = test + 1
-end
-
+* The first trial runs 9 ns and finds the second rising edge of each capture
+* clock, which places the spare flip-flops' data in the first data run. The
+* others stop 1.3 ns after the second rise of the later slicer clock. Each
+* trial starts from the same operating point, so its edges are those of the
+* trial before.
 let trial = 0
 while trial < trials
   let vref_even = (trim_low[0] + trim_high[0])/2
   let vref_odd  = (trim_low[1] + trim_high[1])/2
   alter vvref_even dc = $&vref_even
   alter vvref_odd  dc = $&vref_odd
-
-  * data moves of every spare, each test at its own offset
-  let t_stop = 9n
-  if trial gt 0
-    let spare = 0
-    while spare < 8
-      let clock = floor(spare/4)
-      let rank  = spare % 4
-      let test  = 0
-      while test < 4
-        let slot = clock*4 + test
-        let at = clock*4 + test
-        if rank = 0
-          let offset[spare*4 + test] = 450p
-        else
-          let offset[spare*4 + test] = fail_side[slot] + rank*(pass_side[slot] - fail_side[slot])/4
-        end
-        let moves[test] = capture[at] - offset[spare*4 + test]
-        if test gt 1
-          let moves[test] = capture[at] + offset[spare*4 + test]
-        end
-        let test = test + 1
-      end
-      let m1 = moves[0] - edge/2
-      let m2 = moves[0] + edge/2
-      let m3 = moves[1] - edge/2
-      let m4 = moves[1] + edge/2
-      let m5 = moves[2] - edge/2
-      let m6 = moves[2] + edge/2
-      let m7 = moves[3] - edge/2
-      let m8 = moves[3] + edge/2
-      set source = "@vspare$&spare"
-      alter {$source}[pwl] = [ 0 0 $&m1 0 $&m2 $&supply $&m3 $&supply $&m4 0 $&m5 0 $&m6 $&supply $&m7 $&supply $&m8 0 ]
-      let spare = spare + 1
-    end
-    let t_stop = vecmax(capture) + window + 50p
-  end
+  let t_stop = t_trim
 
   tran 1p $&t_stop 0 10p
 
@@ -328,137 +316,19 @@ while trial < trials
     let trim_high[1] = vref_odd
   end
 
-  * capture edges: predicted from the second ones in the first trial, and
-  * read in the second
-  if trial lt 2
-    let at = 0
-    while at < 8
-      if (trial gt 0) or (at % 4 eq 0)
-        let rank = at % 4 + 2
-        let t_edge = -1
-        if at lt 4
-          meas tran t_edge when v(xdut.c500)=$&half  rise=$&rank > /dev/null
-        else
-          meas tran t_edge when v(xdut.c500b)=$&half rise=$&rank > /dev/null
-        end
-        if t_edge < 0
-          echo "ERROR: capture clock missing in trial $&trial"
-          quit 1
-        end
-        if trial = 0
-          let capture[at]     = t_edge
-          let capture[at + 1] = t_edge + 2n
-          let capture[at + 2] = t_edge + 4n
-          let capture[at + 3] = t_edge + 6n
-        else
-          if abs(t_edge - capture[at]) gt 20p
-            echo "ERROR: capture edge $&at is not where the first trial put it"
-            quit 1
-          end
-          let capture[at] = t_edge
-        end
-      end
-      let at = at + 1
+  if trial = 0
+    let t_edge = -1
+    meas tran t_edge when v(xdut.c500)=$&half rise=2 > /dev/null
+    let second[0] = t_edge
+    let t_edge = -1
+    meas tran t_edge when v(xdut.c500b)=$&half rise=2 > /dev/null
+    let second[1] = t_edge
+    if second[0] < 0 or second[1] < 0
+      echo "ERROR: capture clock missing in the first trial"
+      quit 1
     end
-    if trial = 0
-      meas tran t_sclk when v(sclk)=$&half rise=1 > /dev/null
-    end
-  end
-
-  * judge every spare test as the dff bench judges a capture: q past
-  * mid-swing by degrade times its nominal clock-to-q and still right 800 ps
-  * after the edge; a setup rise (0) and a hold fall (3) capture a high
-  if trial gt 0
-    let spare = 0
-    while spare < 8
-      let clock = floor(spare/4)
-      let rank  = spare % 4
-      let test  = 0
-      while test < 4
-        let at = clock*4 + test
-        let target = (test eq 0) or (test eq 3)
-        let side   = clock*2 + 1 - target
-        let t_edge = -1
-        let t_from = capture[at] - 20p
-        if clock = 0
-          meas tran t_edge when v(xdut.c500)=$&half  rise=1 td=$&t_from > /dev/null
-        else
-          meas tran t_edge when v(xdut.c500b)=$&half rise=1 td=$&t_from > /dev/null
-        end
-        let t_pin   = -1
-        let v_probe = -10
-        let v_late  = -10
-        let t_probe = t_edge + degrade*tcq[side]
-        let t_late  = t_edge + window
-        if rank = 0
-          let t_probe = t_late
-        end
-        let t_from = capture[at] - offset[spare*4 + test] - edge
-        if test gt 1
-          let t_from = capture[at] + offset[spare*4 + test] - edge
-        end
-        meas tran t_pin   when v(spare$&spare)=$&half cross=1 td=$&t_from > /dev/null
-        meas tran v_probe find v(q_spare$&spare) at=$&t_probe > /dev/null
-        meas tran v_late  find v(q_spare$&spare) at=$&t_late  > /dev/null
-        if t_edge < 0 or t_pin < 0 or v_probe < -5 or v_late < -5
-          echo "ERROR: spare flop measure failed in trial $&trial"
-          quit 1
-        end
-        let pass = (abs(v_probe - target*supply) lt half) and (abs(v_late - target*supply) lt 0.1*supply)
-        if rank = 0
-          if pass = 0
-            echo "ERROR: spare flop $&spare fails 450 ps from its edge"
-            quit 1
-          end
-          * nominal clock-to-q of each clock, rising and falling q
-          if test lt 2
-            let t_q = -1
-            if test = 0
-              meas tran t_q when v(q_spare$&spare)=$&half rise=1 td=$&t_edge > /dev/null
-            else
-              meas tran t_q when v(q_spare$&spare)=$&half fall=1 td=$&t_edge > /dev/null
-            end
-            if t_q < 0
-              echo "ERROR: nominal clock-to-q measure failed"
-              quit 1
-            end
-            let tcq[side] = t_q - t_edge
-          end
-        else
-          let result = spare*4 + test
-          let at_pin = (test lt 2)*(t_edge - t_pin) + (test ge 2)*(t_pin - t_edge)
-          let outcome[result] = pass
-          let measured[result] = at_pin
-        end
-        let test = test + 1
-      end
-      let spare = spare + 1
-    end
-
-    * narrow each search to the quarter where its outcome turns
-    let slot = 0
-    while slot < 8
-      let clock = floor(slot/4)
-      let test  = slot % 4
-      let new_pass = pass_side[slot]
-      let new_fail = fail_side[slot]
-      let rank = 3
-      while rank > 0
-        let result = (clock*4 + rank)*4 + test
-        if outcome[result]
-          let new_pass = offset[result]
-          let pin[slot] = measured[result]
-        else
-          if new_fail = fail_side[slot]
-            let new_fail = offset[result]
-          end
-        end
-        let rank = rank - 1
-      end
-      let pass_side[slot] = new_pass
-      let fail_side[slot] = (new_fail lt new_pass)*new_fail + (new_fail ge new_pass)*fail_side[slot]
-      let slot = slot + 1
-    end
+    meas tran t_sclk when v(sclk)=$&half rise=1 > /dev/null
+    let t_trim = (t_check gt t_checkb)*t_check + (t_check le t_checkb)*t_checkb + 1.3n
   end
 
   destroy all
@@ -487,6 +357,62 @@ let t_data = t_sclk
 let t_stop = t_data + 36n
 alterparam tdata = $&t_data
 
+* -----------------------------------------------------------------------------
+* Spare flip-flop searches
+* -----------------------------------------------------------------------------
+
+* The spares are clocked through both data runs, on fifteen edges of each
+* capture clock from the first that follows both the first trial's second
+* rising edge and 2 ns of data. Every spare tests on the even edges, in turn
+* rising data setup (test 0, edges 0 and 8), rising data hold (test 2, edges
+* 2 and 10), falling data setup (test 1, edges 4 and 12) and falling data
+* hold (test 3, edges 6 and 14). Each odd edge captures a level held 1 ns or
+* more either side of it, so every test starts from q at the level opposite
+* to the one that it must capture, and a test that starts elsewhere stops the
+* bench. A hold test's data takes its first level halfway between its edge
+* and the one before.
+*
+* Six spares a clock make two probes of each test a run, twelve offsets that
+* split the interval in thirteen. The first run searches setup offsets from
+* -50 to 350 ps and hold offsets from -150 to 250 ps, and the second the
+* interval between the first run's latest failing and earliest passing probe
+* above it, so each search ends within 2.4 ps.
+let slot = 0
+while slot < 8
+  let pass_side[slot] = 350p
+  let fail_side[slot] = -50p
+  if slot % 4 gt 1
+    let pass_side[slot] = 250p
+    let fail_side[slot] = -150p
+  end
+  let slot = slot + 1
+end
+
+* edges of the first run, predicted from the first trial
+let clock = 0
+while clock < 2
+  let t_edge = second[clock]
+  while t_edge lt t_data + 2n
+    let t_edge = t_edge + 2n
+  end
+  let at = 0
+  while at < slots
+    let capture[clock*slots + at] = t_edge + at*2n
+    let at = at + 1
+  end
+  let clock = clock + 1
+end
+if vecmax(capture) + window + 100p gt t_stop
+  echo "ERROR: the spare tests run past the end of the data runs"
+  quit 1
+end
+
+* edge of each test within a round of eight
+let place[0] = 0
+let place[1] = 4
+let place[2] = 2
+let place[3] = 6
+
 let index = 0
 while index < 16
   let setup_gap[index] = never
@@ -503,6 +429,65 @@ foreach amplitude_mv 10 50
   alterparam vref_even_level = $&vref_even
   alterparam vref_odd_level  = $&vref_odd
   reset
+  save $kept
+
+  * data moves of every spare, each test at its own offset
+  let spare = 0
+  while spare < spares
+    let clock = floor(spare/ranks)
+    let rank  = spare % ranks
+    let round = 0
+    while round < 2
+      let test = 0
+      while test < 4
+        let slot  = clock*4 + test
+        let probe = round*(ranks - 1) + rank
+        let at    = clock*slots + round*8 + place[test]
+        let shift = 450p
+        if rank gt 0
+          let shift = fail_side[slot] + probe*(pass_side[slot] - fail_side[slot])/(probes + 1)
+        end
+        let move = round*4 + test
+        if test lt 2
+          let planned[spare*8 + move] = capture[at] - shift
+        else
+          let planned[spare*8 + move] = capture[at] + shift
+        end
+        if test = 0
+          let moves[round*6] = planned[spare*8 + move]
+        end
+        if test = 2
+          let moves[round*6 + 1] = (capture[at - 1] + capture[at])/2
+          let moves[round*6 + 2] = planned[spare*8 + move]
+        end
+        if test = 1
+          let moves[round*6 + 3] = planned[spare*8 + move]
+        end
+        if test = 3
+          let moves[round*6 + 4] = (capture[at - 1] + capture[at])/2
+          let moves[round*6 + 5] = planned[spare*8 + move]
+        end
+        let test = test + 1
+      end
+      let round = round + 1
+    end
+
+    * every move toggles the level, which starts low
+    let wave[0] = 0
+    let wave[1] = 0
+    let move = 0
+    while move < 12
+      let before = move % 2
+      let wave[2 + move*4] = moves[move] - edge/2
+      let wave[3 + move*4] = before*rail
+      let wave[4 + move*4] = moves[move] + edge/2
+      let wave[5 + move*4] = (1 - before)*rail
+      let move = move + 1
+    end
+    set source = "@vspare$&spare"
+    alter {$source}[pwl] = [ $&wave ]
+    let spare = spare + 1
+  end
 
   tran 1p $&t_stop 0 10p
   linearize
@@ -587,6 +572,133 @@ foreach amplitude_mv 10 50
     end
     let counts[run*2 + stream] = moved
     let stream = stream + 1
+  end
+
+  * ---------------------------------------------------------------------------
+  * Spare flip-flop tests
+  * ---------------------------------------------------------------------------
+
+  * every edge of the spares' clocks, near its predicted time
+  let at = 0
+  while at < 2*slots
+    let t_from = capture[at] - 100p
+    let t_edge = -1
+    if at lt slots
+      meas tran t_edge when v(xdut.c500)=$&half  rise=1 td=$&t_from > /dev/null
+    else
+      meas tran t_edge when v(xdut.c500b)=$&half rise=1 td=$&t_from > /dev/null
+    end
+    if t_edge < 0 or abs(t_edge - capture[at]) gt 50p
+      echo "ERROR: spare clock edge $&at is not where it was predicted"
+      quit 1
+    end
+    let capture[at] = t_edge
+    let at = at + 1
+  end
+
+  * judge every spare test as the dff bench judges a capture: q past
+  * mid-swing by degrade times its nominal clock-to-q and still right 800 ps
+  * after the edge; a setup rise (0) and a hold fall (3) capture a high
+  let spare = 0
+  while spare < spares
+    let clock = floor(spare/ranks)
+    let rank  = spare % ranks
+    let round = 0
+    while round < 2
+      let test = 0
+      while test < 4
+        let at      = clock*slots + round*8 + place[test]
+        let target  = (test eq 0) or (test eq 3)
+        let side    = clock*2 + 1 - target
+        let t_edge  = capture[at]
+        let t_probe = t_edge + degrade*tcq[side]
+        let t_late  = t_edge + window
+        if rank = 0
+          let t_probe = t_late
+        end
+        let t_from   = planned[spare*8 + round*4 + test] - edge
+        let t_pin    = -1
+        let v_before = -10
+        let v_probe  = -10
+        let v_late   = -10
+        meas tran t_pin    when v(spare$&spare)=$&half cross=1 td=$&t_from > /dev/null
+        meas tran v_before find v(q_spare$&spare) at=$&t_edge  > /dev/null
+        meas tran v_probe  find v(q_spare$&spare) at=$&t_probe > /dev/null
+        meas tran v_late   find v(q_spare$&spare) at=$&t_late  > /dev/null
+        if t_pin < 0 or v_before < -5 or v_probe < -5 or v_late < -5
+          echo "ERROR: spare flop measure failed in the $amplitude_mv mV run"
+          quit 1
+        end
+        if abs(v_before - (1 - target)*rail) gt 0.1*rail
+          echo "ERROR: spare flop $&spare starts test $&test of round $&round from the wrong state"
+          quit 1
+        end
+        let pass = (abs(v_probe - target*rail) lt half) and (abs(v_late - target*rail) lt 0.1*rail)
+        if rank = 0
+          if pass = 0
+            echo "ERROR: spare flop $&spare fails 450 ps from its edge"
+            quit 1
+          end
+          * nominal clock-to-q of each clock, rising and falling q
+          if round = 0 and test lt 2
+            let t_q = -1
+            if test = 0
+              meas tran t_q when v(q_spare$&spare)=$&half rise=1 td=$&t_edge > /dev/null
+            else
+              meas tran t_q when v(q_spare$&spare)=$&half fall=1 td=$&t_edge > /dev/null
+            end
+            if t_q < 0
+              echo "ERROR: nominal clock-to-q measure failed"
+              quit 1
+            end
+            let tcq[side] = t_q - t_edge
+          end
+        else
+          let result = (clock*4 + test)*probes + round*(ranks - 1) + rank - 1
+          let outcome[result]  = pass
+          let measured[result] = (test lt 2)*(t_edge - t_pin) + (test ge 2)*(t_pin - t_edge)
+        end
+        let test = test + 1
+      end
+      let round = round + 1
+    end
+    let spare = spare + 1
+  end
+
+  * Each search keeps the earliest passing probe above its latest failing
+  * one, so a pass below a failure counts for nothing. A failure above an
+  * earlier run's pass stops the bench.
+  let slot = 0
+  while slot < 8
+    let latest_fail = fail_side[slot]
+    let probe = 0
+    while probe < probes
+      let result = slot*probes + probe
+      if outcome[result] = 0 and measured[result] gt latest_fail
+        let latest_fail = measured[result]
+      end
+      let probe = probe + 1
+    end
+    let earliest_pass = never
+    let probe = 0
+    while probe < probes
+      let result = slot*probes + probe
+      if outcome[result] and measured[result] gt latest_fail and measured[result] lt earliest_pass
+        let earliest_pass = measured[result]
+      end
+      let probe = probe + 1
+    end
+    if earliest_pass lt never
+      let pass_side[slot] = earliest_pass
+      let pin[slot] = earliest_pass
+    else
+      if pin[slot] ne 0 and latest_fail ge pass_side[slot]
+        echo "ERROR: spare flop search $&slot failed above its passing offset"
+        quit 1
+      end
+    end
+    let fail_side[slot] = latest_fail
+    let slot = slot + 1
   end
 
   * ---------------------------------------------------------------------------
