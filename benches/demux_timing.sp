@@ -282,7 +282,7 @@ save $kept
 *
 * The first trial runs 9 ns and finds the second rising edge of each capture
 * clock, which places the spare flip-flops' data in the first data run. The
-* others stop 1.3 ns after the second rise of the later slicer clock. Each
+* others stop 900 ps after the third rise of the later slicer clock. Each
 * trial starts from the same operating point, so its edges are those of the
 * trial before.
 let trial = 0
@@ -295,22 +295,32 @@ while trial < trials
 
   tran 1p $&t_stop 0 10p
 
-  * trim, from decisions that followed at least two edges of each clock
+  * Each slicer's decision is read 800 ps after its clock's third rise,
+  * after the slowest decision and before the next one can move the latch.
   let t_check  = -1
   let t_checkb = -1
-  meas tran t_check  when v(sclk)=$&half  rise=2 > /dev/null
-  meas tran t_checkb when v(sclkb)=$&half rise=2 > /dev/null
-  if t_check < 0 or t_checkb < 0 or t_check gt t_stop - 1.2n or t_checkb gt t_stop - 1.2n
+  meas tran t_check  when v(sclk)=$&half  rise=3 > /dev/null
+  meas tran t_checkb when v(sclkb)=$&half rise=3 > /dev/null
+  if t_check < 0 or t_checkb < 0 or t_check gt t_stop - 850p or t_checkb gt t_stop - 850p
     echo "ERROR: too few slicer clock edges in a trial"
     quit 1
   end
-  let last = length(time) - 1
-  if v(xdut.even)[last] gt half
+  let t_read     = t_check + 800p
+  let level_even = -10
+  meas tran level_even find v(xdut.even) at=$&t_read > /dev/null
+  let t_read     = t_checkb + 800p
+  let level_odd  = -10
+  meas tran level_odd  find v(xdut.odd)  at=$&t_read > /dev/null
+  if level_even < -5 or level_odd < -5
+    echo "ERROR: slicer decision measure failed in a trial"
+    quit 1
+  end
+  if level_even gt half
     let trim_low[0] = vref_even
   else
     let trim_high[0] = vref_even
   end
-  if v(xdut.odd)[last] gt half
+  if level_odd gt half
     let trim_low[1] = vref_odd
   else
     let trim_high[1] = vref_odd
@@ -328,7 +338,7 @@ while trial < trials
       quit 1
     end
     meas tran t_sclk when v(sclk)=$&half rise=1 > /dev/null
-    let t_trim = (t_check gt t_checkb)*t_check + (t_check le t_checkb)*t_checkb + 1.3n
+    let t_trim = (t_check gt t_checkb)*t_check + (t_check le t_checkb)*t_checkb + 900p
   end
 
   destroy all
