@@ -98,18 +98,18 @@ The drawn slicer pair's own configuration, `signoff/slicer_pair.toml`, gave thes
 
 The pair's latch is one symmetric stage, each output pulled up from one slicer's first buffer and down from the other's second, and its set and reset from the winning core node lie within 8.6% of each other at every corner and temperature (row decision_latch_balance of `signoff/blocks.toml`, same run; worst at ss, 125 °C). The pair decides 10 mV in 250 ps at ss (`signoff sim signoff/lane.toml slicer --corner ss --samples 0`, commit 12a77fb), against the plan's 200 ps, which stays open in `signoff/pending`. Its layout is plotted in `doc/img/slicer_pair_layout.png`.
 
-The first demux row is clocked from a second drawn pair, the replica, whose two slicers run on a copy of sclkb and decide ±50 mV each cycle. Its latch outputs set on alternate cycles and give c500 and c500b through four inverters, so the capture edge follows the decision over process, supply and temperature and falls after both decisions of a cycle. The even retiming latch of earlier releases is therefore gone. The block budgets' configuration, `signoff/blocks.toml`, judges the demux slack at ss at -40 and 125 °C and the whole forwarded clock path, with the figures of the same run given in this table (extracted pairs, every other block schematic).
+The first demux row is clocked from a second drawn pair, the replica, whose two slicers run on a copy of sclkb and decide ±50 mV each cycle. Its latch outputs set on alternate cycles and give c500 and c500b through four inverters, so the capture edge follows the decision over process, supply and temperature and falls after both decisions of a cycle. The even retiming latch of earlier releases is therefore gone. The block budgets' configuration, `signoff/blocks.toml`, judges the demux slack at ss at -40 and 125 °C and the whole forwarded clock path. The demux figures are given in this table, from `signoff sim -j 1 signoff/blocks.toml demux_timing --corner ss --at temp=125` and `--at temp=-40 --at vdd=1.71` on commit f1328e4 (extracted pairs, every other block schematic).
 
 | figure | ss, 125 °C | ss, 1.71 V, -40 °C | budget |
 |---|---|---|---|
-| odd stream's setup slack at the first row, 10 mV / 50 mV | 244 / 273 ps | 235 / 268 ps | at least 0 |
-| even stream's hold slack at the first row, 10 mV / 50 mV | 236 / 205 ps | 224 / 196 ps | at least 0 |
-| even setup and odd hold slack, worst | 711 ps | 699 ps | at least 0 |
-| demux errors at 10 mV and at 50 mV | 0 of 58, 0 of 58 | 0 of 58, 0 of 58 | 0 |
+| odd stream's setup slack at the first row, 10 mV / 50 mV | 177 / 210 ps | 165 / 202 ps | at least 0 |
+| even stream's hold slack at the first row, 10 mV / 50 mV | 221 / 192 ps | 226 / 197 ps | at least 0 |
+| even setup and odd hold slack, worst | 688 ps | 657 ps | at least 0 |
+| demux errors at 10 mV and at 50 mV | 0 of 56, 0 of 56 | 0 of 56, 0 of 56 | 0 |
 
-The slack is the data's gap to the capturing edge less the first row's own setup or hold time, which spare flip-flops find on the same clocks in the same deck, and the clocks come from the whole receive clock path (clock receiver, spine, deskew chain at code 0). The demux bench at tt and at ff, 1.71 V, 125 °C was run by hand and is recorded in `doc/corners.md` and `doc/crossed_corners.md`.
+The slack is the data's gap to the capturing edge less the first row's own setup or hold time, which spare flip-flops find on the same clocks during the same data runs, each test starting from the opposite level at q, and the clocks come from the whole receive clock path (clock receiver, spine, deskew chain at code 0). The demux bench at tt and at ff, 1.71 V, 125 °C was run by hand and is recorded in `doc/corners.md` and `doc/crossed_corners.md`. Those runs were made before the spare tests were corrected (rx_data design failures, section 25), so their slack can be overstated.
 
-The forwarded clock's sclk-to-sclkb interval, from the transmit clock lane through the channel's clock group, pads, clock receiver, spine and deskew chain at code 64, is 6.2, 0.9 and 8.3 ps off half a period at tt, ss and ff, and 11.5 ps at ff, 1.71 V, 125 °C, against the 20 ps budget (same run, schematic with the extracted pair). At ss, 1.71 V, -40 °C it is 38.4 ps off, because the far pad's clock is 49 ps long high there and the receiver makes the spine 40 ps short, and that row stands open in `signoff/pending` (`doc/failures/rx_clock.md`, sections 15 and 19).
+The forwarded clock's sclk-to-sclkb interval, from the transmit clock lane through the channel's clock group, pads, clock receiver, spine and deskew chain at code 64, is 6.2, 0.9 and 8.3 ps off half a period at tt, ss and ff, and 11.5 ps at ff, 1.71 V, 125 °C, against the 20 ps budget (the CI run, schematic with the extracted pair). At ss, 1.71 V, -40 °C it is 38.4 ps off, because the far pad's clock is 49 ps long high there and the receiver makes the spine 40 ps short, and that row stands open in `signoff/pending` (`doc/failures/rx_clock.md`, sections 15 and 19).
 
 The block budgets' configuration also judges ten block benches, each at the one corner where CI runs it: the tap decoder over all 256 codes, the final mux's data edge against the clock lane's, the half-slice's inverter share, resistance and rising against falling delay, the pad capacitance, the channel's loss and its pulse against the FFT of S21, the forwarded clock's edge shift, the Vref ladder's current and tap resistance, the Vref selector's settling and kickback, the clock receiver's duty-cycle error and start, and the demux dividers through a one-step deskew code change. Their rows and figures, from `signoff sim signoff/blocks.toml BENCH --corner C` on commit 504bc17 (schematic, with the extracted pair where a bench holds it), are given in mamori-link block benches at the corners, section 10, and one whole run of `signoff run signoff/blocks.toml -j 2` on commit bbfca9c gave the same figures and ended in `SIGNOFF OPEN`. Every row is met except the final mux's data edge, which lies 12.3 ps from the clock lane's at ff against the 10 ps budget and stands open in `signoff/pending`. A tap decoder slip planted by hand in a copy of the tree fails the row decoder_errors (same document, section 10.1).
 

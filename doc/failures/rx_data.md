@@ -101,3 +101,31 @@ From the operating point the first rising edge of sclk comes 4.13 ns into the ru
 ## 24. First word captured while the capture clocks start
 
 At tt the demux bench found one wrong bit at each amplitude, in the first word at both, with the slack well above 0. A trace of the same run showed every pair captured right from the fourth on. The wrong bit belonged to a pair of the line's idle level, captured in the first nanoseconds after the operating point while the replica and its clock buffers start. The word check now leaves out the first three pairs, which hold only the idle level.
+
+## 25. Spare flip-flop tests that started from the test before
+
+The spare flip-flops of the demux bench ran their four tests on four consecutive edges of one clock: rising data setup, falling data setup, rising data hold and falling data hold. A test passed when q reached the level that it had to capture, but q started from whatever the test before had left. Where the rising setup test failed, q was already low when the falling setup test came, and a falling capture that barely moved the slave passed. The falling hold test depended on the rising hold test in the same way. At ss and 125 °C the bench read falling setup times of 46.2 and 47.6 ps and falling hold times of -48.6 and -48.7 ps (c500, c500b), where a copy that held each preceding test at 450 ps gave 112.5 and 111.2 ps and -29.4 and -28.2 ps, so the slack was overstated by up to about 65 ps.
+
+Every spare now tests on alternate edges only. The edge between two tests captures a level held at least 1 ns either side of it, so each test starts with q at the level opposite to the one that it must capture, and the bench stops if q is elsewhere at the test edge. The searches run in the two data runs, on fifteen edges of each capture clock. Six searching spares a clock make twelve probes of each test a run, and the second run splits the interval that the first left, so each search ends within 2.4 ps. A search keeps the earliest passing probe above its latest failing one. The five trials only trim the Vrefs, and each reads a slicer's decision 800 ps after the third rise of its clock.
+
+The figures before and after are given in this table, from `signoff sim -j 1 signoff/blocks.toml demux_timing --corner ss --at temp=125` and `--at temp=-40 --at vdd=1.71` on commit 7c4f58b (before) and f1328e4 (after), with the extracted pairs and every other block schematic. Setup and hold times are given as c500 / c500b.
+
+| figure | ss, 125 °C, before | after | ss, 1.71 V, -40 °C, before | after |
+|---|---|---|---|---|
+| setup time, rising data | 64.4 / 62.7 ps | 62.4 / 62.1 ps | 45.2 / 46.4 ps | 46.0 / 46.1 ps |
+| setup time, falling data | 46.2 / 47.6 ps | 113.6 / 114.0 ps | 75.9 / 75.1 ps | 139.7 / 137.4 ps |
+| hold time, rising data | -46.6 / -47.1 ps | -45.3 / -45.1 ps | -31.9 / -31.9 ps | -31.8 / -31.9 ps |
+| hold time, falling data | -48.6 / -48.7 ps | -28.9 / -27.2 ps | -74.9 / -74.2 ps | -54.7 / -54.1 ps |
+| odd setup slack, 10 mV / 50 mV | 244.7 / 273.0 ps | 176.9 / 210.4 ps | 233.6 / 267.6 ps | 164.6 / 202.2 ps |
+| even hold slack, 10 mV / 50 mV | 235.0 / 204.0 ps | 221.0 / 192.1 ps | 225.6 / 197.6 ps | 225.7 / 197.2 ps |
+| even setup slack, 10 mV / 50 mV | 745.2 / 776.2 ps | 688.1 / 718.2 ps | 721.1 / 753.8 ps | 656.5 / 689.3 ps |
+| odd hold slack, 10 mV / 50 mV | 738.2 / 710.2 ps | 733.4 / 700.9 ps | 728.0 / 700.0 ps | 723.4 / 698.7 ps |
+| demux errors, 10 mV and 50 mV | 0 of 56, 0 of 56 | 0 of 56, 0 of 56 | 0 of 56, 0 of 56 | 0 of 56, 0 of 56 |
+| Vref trim, even / odd | -6.25 / -8.75 mV | -6.25 / -8.75 mV | -6.25 / -6.25 mV | -6.25 / -8.75 mV |
+| time of one run | 536 s | 444 CPU s | 563 s | 486 CPU s |
+
+The times before are the wall time of each single-thread run, which `signoff sim` does not time, and the times after are user and system time from `/usr/bin/time`. Reading the deck and finding one operating point takes 10 CPU s at ss, 1.71 V, -40 °C, and the bench does it seven times. Every row is still met. At ss, 1.71 V, -40 °C the odd slicer's trim moved by one step of the bisection, 2.5 mV, once the trim trials stopped after the third edges of the slicer clocks instead of running through four capture edges. Reading the last point 1.3 ns after the second rise gave the same trim (commit a1ce072), and the cause was not analysed further.
+
+## 26. Save list dropped by reset
+
+The data runs call `reset` to take the new amplitude and Vrefs, and `reset` drops the list given by `save`. Each data run therefore kept every node and device vector, and in the data run's plot the name supply meant the waveform of the supply node instead of the supply level. A first version of the searches of section 25 judged the spare tests against that vector, the verdicts could not be stored, and every probe counted as passing, which gave setup times near -47 ps and hold times near -147 ps at ss and 125 °C in a run of that version, which was not committed. The deck now gives its list again after every reset and uses a scalar of its own for the supply level in the spare tests.
