@@ -677,7 +677,7 @@ foreach amplitude_mv 10 50
 
   * Each search keeps the earliest passing probe above its latest failing
   * one, so a pass below a failure counts for nothing. A failure above an
-  * earlier run's pass stops the bench.
+  * earlier run's pass with no pass above it stops the bench.
   let slot = 0
   while slot < 8
     let latest_fail = fail_side[slot]
