@@ -49,11 +49,11 @@ LANE_SAVED = " ".join([output for output in LANE_OUTPUTS if output.startswith("v
 # operating point at ff failed gmin and source stepping and the transient
 # operating point ran for 47 minutes; with 1 Tohm from every node to ground
 # (about 2 pA a node) source stepping settles it (doc/failures/lane.md, 9).
-# A truncation error factor of 14 for the default 7 takes a fifth fewer time
-# points and moves no slicer clock edge by more than 2.5 ps at tt; a 20 ps
-# step limit or device bypass moved them by up to 16 ps (doc/failures/lane.md,
-# section 10).
-LANE_SIMULATOR = ".option klu method=trap rshunt=1e12 trtol=14"
+# A truncation error factor of 30 for the default 7 takes about a third fewer
+# time points and moves the slicer clock edges by about 4 ps at most at tt; a
+# 20 ps step limit, device bypass or Gear moved them by up to 16 ps
+# (doc/failures/lane.md, section 10).
+LANE_SIMULATOR = ".option klu method=trap rshunt=1e12 trtol=30"
 LANE_STEP = "10p"
 VREF_TOLERANCE = 3e-3
 

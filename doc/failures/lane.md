@@ -51,7 +51,7 @@ Each lane run cost 16 to 24 CPU minutes in the CI run of commit 8299d9e, three f
 | trtol 14 | 16011 | 1265 | 2.5 (1.1) ps | same |
 | reltol 2e-3 and a 20 ps step limit | 14222 | 1192 | 14.4 (7.7) ps | same |
 
-The CPU seconds moved with the machine's load by more than the settings moved them, so the time points are the firmer measure. Device bypass also settled the ff operating point on a false solution before (section 7). The lane deck now takes trtol 14, which loosens only the truncation error test of the transient, saves only the vectors that the bench reads, and ends 12 bits after the last bit rather than 16. Together these cut the lane's simulated time points by about a quarter. The step limit stays at 10 ps.
+The CPU seconds moved with the machine's load by more than the settings moved them, so the time points are the firmer measure. Device bypass also settled the ff operating point on a false solution before (section 7). The lane deck first took trtol 14, which loosens only the truncation error test of the transient, saved only the vectors that the bench reads, and ended 12 bits after the last bit rather than 16. Together these cut the lane's simulated time points by about a fifth.
 
 The lane benches on the tree of commit fe321d7 (`signoff sim signoff/lane.toml lane --corner C`, three at once, extracted pair) gave the figures in this table, against those of the CI run of commit 8299d9e.
 
@@ -61,4 +61,4 @@ The lane benches on the tree of commit fe321d7 (`signoff sim signoff/lane.toml l
 | ss | 0 of 158 (160) | 229.6 mV, 0.837 UI (229.7, 0.837) | 16.4 ps (17.9) | 830 (935) | 13154 (15215) |
 | ff | 0 of 151 (152) | 314.4 mV, 0.943 UI (314.7, 0.939) | 15.5 ps (14.7) | 1135 (1465) | 15613 (19638) |
 
-Three more settings were then run by hand on the tt deck of that run, this time with signoff's start-up file, against its own result. Gear integration at 10 ps took 13267 time points and moved the clock edges by 12 to 16 ps, a truncation error factor of 30 took 12169 points and moved them by up to 2.6 ps, and reltol 2e-3 with the factor of 14 took 12238 points and moved them by up to 2.8 ps, every run with the same 160 received bits. The factor stays at 14, whose shift against the default (up to 1.9 ps at tt in the table's runs) is the smallest that saves a fifth of the points.
+Three more settings were then run by hand on the tt deck of that run, this time with signoff's start-up file, against its own result. Gear integration at 10 ps took 13267 time points and moved the clock edges by 12 to 16 ps, a truncation error factor of 30 took 12169 points and moved them by up to 2.6 ps, and reltol 2e-3 with the factor of 14 took 12238 points and moved them by up to 2.8 ps, every run with the same 160 received bits. A clean-clone CI run of commit 8c87c18 with the factor of 14, held to two cores with `taskset`, was stopped after 65 minutes with its lane configuration unfinished: the block budgets had taken 36.5 CPU minutes and the lane benches at tt and ss 24.1 and 22.0, which put the whole run near 150 CPU minutes, so that a machine 1.6 times slower would need close to CI's 120 minutes on two cores. The lane deck therefore takes the factor of 30, whose clock edges lie within 2.6 ps of the factor of 14's, which lie within 1.9 ps of the default's, with the same received bits. The step limit stays at 10 ps.
