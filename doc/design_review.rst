@@ -279,13 +279,15 @@ following table.
        (the delay table from the chain with its real driver and load plus
        one run of the fixed path), and short benches for the faults.
      - The CPU table in the README, from the CI run.
-     - open: the clean-clone CI run of commit 8299d9e took 191.9 CPU
-       minutes and 60.4 minutes of wall time on 8 cores, and that of
-       commit d025c55 190.9 CPU minutes, against the budget of 100 CPU
-       minutes by the project's own measure (``budget_ci_cpu`` in
-       ``signoff/pending``); earlier, the run of commit 528eab1 took 162.3
-       CPU minutes, and a run of commit 8da33eb on another machine of the
-       same kind 262.8
+     - open: the clean-clone CI run of commit 39c1719, held to two
+       cores with ``taskset``, took 117.7 CPU minutes and 59.6 minutes of
+       wall time, against the budget of 100 CPU minutes by the project's
+       own measure (``budget_ci_cpu`` in ``signoff/pending``); the faults
+       now rerun short benches at tt, the lane deck, block runs, demux and
+       deskew benches were cut where nothing is measured
+       (``doc/failures/ci.md``). The run of commit 8299d9e had taken
+       191.9 CPU minutes and 60.4 minutes on 8 cores, and a run of commit
+       8da33eb on another machine of the same kind 262.8
    * - 15
      - The odd stream's first demux capture has no margin at ss, 1.71 V,
        -40 C: clock edge to latch output took about 620 ps there through
@@ -421,7 +423,8 @@ following table.
        half's cell count after synthesis, printed by the flow.
      - open: the datasheet's figures, this table's statuses and the
        plots were made again from the CI run of commit 8299d9e or from
-       named single runs; that run took 191.9 CPU minutes against the
+       named single runs, and the README's from the CI run of commit
+       39c1719, which took 117.7 CPU minutes on two cores against the
        budget of 100 (``budget_ci_cpu``); the cut of the receive half's
        48,415 cells is planned in release 4's flow
 

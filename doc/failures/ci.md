@@ -1,0 +1,22 @@
+# CI cost: design failures
+
+The CI run must stay within 100 CPU minutes, the user and system time of `/usr/bin/time` around `bash .ci/run`, so that a machine of this kind 1.6 times slower still finishes on two cores within CI's 120 minutes with release 4's flow added.
+
+## 1. CPU budget of 100 minutes
+
+The clean-clone CI run of commit d025c55 took 190.9 CPU minutes on eight cores, and that of commit 8299d9e 191.9. Eight changes were made where nothing is measured, and every row was kept. They are given in this table, each with the run that measured it (schematic with the extracted pair throughout).
+
+| change | cost before | cost after | run |
+|---|---|---|---|
+| slice resistor fault aimed at a data-path model bench with its own eye row at tt | three model benches of about 5.5 CPU minutes | one bench of 23 to 34 CPU s, caught at 24.6 mV against 100 mV | `signoff sim signoff/lane.toml model_data --corner tt` on commit 5ba53f4, with and without the patch; CI run of 39c1719 |
+| deskew load switch fault aimed at a copy of the step row at tt | three deskew benches | one, caught at 28.25 ps against 25 ps | CI run of 39c1719 |
+| block runs cut to what they measure | 246 to 306 CPU s a set | about 15 % fewer time points a set | real-number model design failures, section 8 |
+| lane deck with a truncation error factor of 30, saving only what it reads, 12 bits of flush | 935 to 1465 CPU s a transistor run | 655 to 790 CPU s | lane design failures, section 10; CI run of 39c1719 |
+| demux bench by the trapezoidal rule at 10 ps, shorter data runs, setup and hold search inside them | about 935 CPU s a run | 444 and 486 CPU s | rx_data design failures, sections 25 and 26 |
+| deskew bench reading each code on the first edges 400 ps after its switch, 1.5 ns a code | 201 to 223 CPU s a corner | 152 to 179 CPU s | RX clock path design failures, section 20 |
+| `make blocks` replaced by rows of the block budgets | its ten benches once unjudged | the same benches once, judged | CI run of 39c1719 |
+| the three configurations run at once | one after another | all at once, each with the cores that CI may use | CI run of 39c1719 |
+
+The clean-clone CI run of commit 39c1719, held to two cores with `taskset -c 0,1`, took 117.7 CPU minutes and 59.6 minutes of wall time, and a run of commit f97d2eb beside it, whose lane deck took a truncation error factor of 14, took 132.8 and 69.0. The budget is missed by 17.7 CPU minutes.
+
+The rows that the locked limits hold set most of what is left. The three transistor lanes took 35.0 CPU minutes between them (`lane_cpu_s`), and the rest of the lane and model benches 33.0, of which the model benches' block runs 10.4 (`block_cpu_s`) and the lane benches' own block runs, training, model eyes and transmit runs 20.0. The slicer's 30 mismatch samples, the deskew and driver benches at three corners and the three fault reruns took 17.4 minutes, and the block budgets' configuration 27.7, of which the two demux runs at ss about 16 and the five clock path runs about 7. A lane deck that carries every block of the data bit and the whole clock lane on transistors cannot be shorter than the 127 compared bits and the worst-case patterns that its rows need, and its settings already move the clock edges by up to 4.5 ps. Reaching 100 minutes needs a cheaper chain block run (its 1.3 ns window per code is three fifths of every set of block runs, and the guard after a code switch asks for more, not less), and demux and clock path benches that reach their settled state in fewer nanoseconds. Those are left with the repair of training at every corner, which changes the chain run anyway, and the budget stays open in `signoff/pending` with this run's figure.
