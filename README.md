@@ -46,7 +46,7 @@ The lane's figures from the CI run are given in this table (extracted slicer pai
 | deskew code, Vref codes (even, odd), from the logic | 22; 31, 31 | 22; 31, 31 | 64; 32, 32 | |
 | CPU seconds a simulated bit, transistor run alone | 3.4 | 3.4 | 4.3 | |
 
-In the CI run of commit adfd67e the ff lane had stopped before its transistor run, because the logic's training on the model ended without ready: the replica pair's clock inverter had put sclkb's rise 21.4 ps late at tt and the ff delay table's odd column 7.1 ps behind the even one, where the deskew sweep missed a crossing about one code wide. sclkb's split in rx_clock is now trimmed for that load (`doc/failures/rx_clock.md`, section 19), and the ff transistor run needed 1 TΩ from every node to ground for its operating point (`doc/failures/lane.md`, section 9). That the training at ff rests on where the crossings of the parameter file fall is the sweep's fault of the review's finding 17, which the repair of the training at every corner takes up. The lane deck runs without ngspice's device bypass, by the trapezoidal rule at up to 10 ps with a truncation error factor of 30, which moved the slicer clock edges by under 4.5 ps against the default of 7 and left every received bit the same (`doc/failures/lane.md`, sections 7 and 10). Each run checks its Vref nodes at time zero against the ladder taps of its block runs, and the demux's words are counted from eight clock periods after the first slicer clock edge (`doc/failures/lane.md`, section 8).
+In the CI run of commit adfd67e the ff lane had stopped before its transistor run, because the logic's training on the model ended without ready: the replica pair's clock inverter had put sclkb's rise 21.4 ps late at tt and the ff delay table's odd column 7.1 ps behind the even one, where the deskew sweep missed a crossing about one code wide. sclkb's split in rx_clock is now trimmed for that load (`doc/failures/rx_clock.md`, section 19), and the ff transistor run needed 1 TΩ from every node to ground for its operating point (`doc/failures/lane.md`, section 9). That the training at ff rests on where the crossings of the parameter file fall is the sweep's fault of the review's finding 17, which the repair of the training at every corner takes up. The lane deck runs without ngspice's device bypass, by the trapezoidal rule at up to 10 ps with a truncation error factor of 30, which moved the slicer clock edges by under 4.5 ps against the default of 7 and left every received bit the same (`doc/failures/lane.md`, sections 7 and 10). The sampling phase compares the clock paths alone, since the lane's instants and the model's both take the slicer clock edge plus the same aperture from the same block run. Each run checks its Vref nodes at time zero against the ladder taps of its block runs, and the demux's words are counted from eight clock periods after the first slicer clock edge (`doc/failures/lane.md`, section 8).
 
 The whole lane was also run at the two crossings of supply and temperature by `make lane-crossed` on commit fa2cdde, outside CI. At ss, 1.71 V, -40 °C it carried 151 bits with no error, with an eye of 263.5 mV and 0.781 UI and 13.4 pJ/bit, and at ff, 1.71 V, 125 °C 160 bits with no error, with 265.8 mV, 0.882 UI and 16.3 pJ/bit. At ss, 1.71 V, -40 °C the model's sampling phase is 44.1 ps off the lane's, which stands open (`doc/crossed_corners.md`, section 5).
 
@@ -144,7 +144,7 @@ Two commands do all of the set-up on a fresh machine of this kind:
 | command | what it does |
 |---|---|
 | `make lane` | runs the whole lane at tt through `signoff sim signoff/lane.toml lane --corner tt` and prints its figures |
-| `make test` | the test command: rebuilds the generated netlists, draws the slicer pair if it is not drawn yet, runs the unit tests, then `signoff run` on `signoff/slicer_pair.toml`, `signoff/blocks.toml` and `signoff/lane.toml` |
+| `make test` | the test command: rebuilds the generated netlists, draws the slicer pair if it is not drawn yet, runs the unit tests, then `signoff run` on `signoff/slicer_pair.toml`, `signoff/blocks.toml` and `signoff/lane.toml` at once, each with the cores that the process may use |
 
 `.ci/run` installs the Python packages that the project imports (`requirements.txt`) and any missing system tools (make, git, rsync, patch, g++, Icarus Verilog, Verilator), then calls `make test` and prints `signoff/pending`.
 

@@ -133,7 +133,7 @@ Figure 2. Eye at ss from the same run, plotted from `build/signoff/lane/spec/lan
 
 ## 7. Model, training and logic
 
-The model's agreement with the lane, from the same lane benches of the CI run of commit 8299d9e, is given in this table (model against the extracted slicer pairs and the schematic of every other block). The model's eye is taken on the lane's own bit patterns at the trained deskew code, and the phase is each sampling instant's place between the crossing points of its own eye.
+The model's agreement with the lane, from the same lane benches of the CI run of commit 8299d9e, is given in this table (model against the extracted slicer pairs and the schematic of every other block). The model's eye is taken on the lane's own bit patterns at the trained deskew code, and the phase is each sampling instant's place between the crossing points of its own eye. Both sides take their instants as the slicer clock edge plus the same aperture from the same block run, so the phase row compares the model's clock path with the lane's and not the slicer's own aperture, which only the aperture block run measures.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
