@@ -132,3 +132,16 @@ def test_error_rate_fails_on_missing_or_stray_instants():
     with pytest.raises(ValueError):
         model_bench.error_rate_log10(time_axis, voltage, bits, 0.0,
                                      [(instants, 0.19)], used[:4])
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def test_unknown_argument_fails():
+    import subprocess
+    script = Path(__file__).resolve().parent.parent / "scripts" / "model_bench.py"
+    result = subprocess.run([sys.executable, str(script), "--data-paths"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "unknown arguments --data-paths" in result.stdout + result.stderr
