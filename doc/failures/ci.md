@@ -17,6 +17,6 @@ The clean-clone CI run of commit d025c55 took 190.9 CPU minutes on eight cores, 
 | `make blocks` replaced by rows of the block budgets | its ten benches once unjudged | the same benches once, judged | CI run of 39c1719 |
 | the three configurations run at once | one after another | all at once, each with the cores that CI may use | CI run of 39c1719 |
 
-The clean-clone CI run of commit 39c1719, held to two cores with `taskset -c 0,1`, took 117.7 CPU minutes and 59.6 minutes of wall time, and a run of commit f97d2eb beside it, whose lane deck took a truncation error factor of 14, took 132.8 and 69.0. The budget is missed by 17.7 CPU minutes.
+The clean-clone CI run of commit 39c1719, held to two cores with `taskset -c 0,1`, took 117.7 CPU minutes and 59.6 minutes of wall time, and a run of commit f97d2eb beside it, whose lane deck took a truncation error factor of 14, took 132.8 and 69.0. The budget is missed by 17.7 CPU minutes. A run of commit b56e4d4 on all eight cores took 27.0 minutes of wall time and 131.4 CPU minutes, with every row's figure the same, so the CPU time grows when more benches share the machine.
 
 The rows that the locked limits hold set most of what is left. The three transistor lanes took 35.0 CPU minutes between them (`lane_cpu_s`), and the rest of the lane and model benches 33.0, of which the model benches' block runs 10.4 (`block_cpu_s`) and the lane benches' own block runs, training, model eyes and transmit runs 20.0. The slicer's 30 mismatch samples, the deskew and driver benches at three corners and the three fault reruns took 17.4 minutes, and the block budgets' configuration 27.7, of which the two demux runs at ss about 16 and the five clock path runs about 7. A lane deck that carries every block of the data bit and the whole clock lane on transistors cannot be shorter than the 127 compared bits and the worst-case patterns that its rows need, and its settings already move the clock edges by up to 4.5 ps. Reaching 100 minutes needs a cheaper chain block run (its 1.3 ns window per code is three fifths of every set of block runs, and the guard after a code switch asks for more, not less), and demux and clock path benches that reach their settled state in fewer nanoseconds. Those are left with the repair of training at every corner, which changes the chain run anyway, and the budget stays open in `signoff/pending` with this run's figure.
