@@ -135,7 +135,7 @@ The CPU time of each bench in the CI run is given in this table, in CPU minutes 
 | unit tests | 0.9 | | | `/usr/bin/time`, CI run |
 | drawing the pair in Magic | under 0.1 | | | `/usr/bin/time`, CI run |
 
-The CI run took 117.7 CPU minutes and 59.6 minutes of wall time on two cores (`/usr/bin/time` around `bash .ci/run`). The run of the commit before it, f97d2eb, which differed only in the lane deck's truncation error factor of 14, took 132.8 CPU minutes and 69.0 minutes on two other cores of the same machine at the same time. The clean-clone run of commit d025c55 had taken 190.9 CPU minutes on eight cores. The cuts that were made, and why the budget of 100 CPU minutes is still missed, are recorded in `doc/failures/ci.md`. That budget stands open in `signoff/pending`. A machine 1.6 times slower would take about 95 minutes on two cores at this rate, within CI's 120 minutes. A clean-clone run of commit b56e4d4, whose changes after 39c1719 are in documents and the pending list alone, on all eight cores with the shared folder beside the clone, so that signoff also compared the locked files (the run on two cores had it inside the clone, and its lock check found nothing to compare), took 27.0 minutes of wall time, within the 30-minute aim, and 131.4 CPU minutes, the more because eight benches at once contend for the machine. It gave every row the same figure as the run on two cores, the same verdicts, the lock check passed in each configuration, and it exited with 0.
+The CI run took 117.7 CPU minutes and 59.6 minutes of wall time on two cores (`/usr/bin/time` around `bash .ci/run`). The run of the commit before it, f97d2eb, which differed only in the lane deck's truncation error factor of 14, took 132.8 CPU minutes and 69.0 minutes on two other cores of the same machine at the same time. The clean-clone run of commit d025c55 had taken 190.9 CPU minutes on eight cores. The cuts that were made, and why the budget of 100 CPU minutes is still missed, are recorded in `doc/failures/ci.md`. That budget stands open in `signoff/pending`. A machine 1.6 times slower would take about 95 minutes on two cores at this rate, within CI's 120 minutes. A clean-clone run of commit b56e4d4, whose changes after 39c1719 are in documents and the pending list alone, on all eight cores with the shared folder beside the clone, so that signoff also compared the locked files (the run on two cores had it inside the clone, and its lock check found nothing to compare), took 27.0 minutes of wall time, within the 30-minute aim, and 131.4 CPU minutes, the more because eight benches at once contend for the machine. It gave every row the same figure as the run on two cores, the same verdicts, the lock check passed in each configuration, and it exited with 0. A last clean-clone run of commit 55e52b8 on eight cores, after only text and one unit test had changed, took 25.5 minutes and 119.0 CPU minutes, gave the same figures and verdicts, and exited with 0.
 
 ## 3. Use
 
