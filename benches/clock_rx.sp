@@ -60,19 +60,22 @@ option klu
 
 let clock_start = 20e-9
 let check_time  = 220e-9
-tran 20p 232n
+let run_end     = 260e-9
+tran 20p 261n
 
-* settled values, one cycle before the check
+* The bias is read at the end of the run, 40 ns past the check, so that a bias
+* still drifting at the check is not taken as its own settled value.
 let half       = v(supply)[0] / 2
-let bias_start = check_time - 1n
+let bias_start = run_end - 1n
+let check_from = check_time - 1n
 let bias_in    = -1
 let bias_pad   = -1
 let pad_max    = -1
 let pad_min    = -1
-meas tran bias_in  avg v(xdut.in) from=$&bias_start to=$&check_time > /dev/null
-meas tran bias_pad avg v(pad)     from=$&bias_start to=$&check_time > /dev/null
-meas tran pad_max  max v(pad)     from=$&bias_start to=$&check_time > /dev/null
-meas tran pad_min  min v(pad)     from=$&bias_start to=$&check_time > /dev/null
+meas tran bias_in  avg v(xdut.in) from=$&bias_start to=$&run_end > /dev/null
+meas tran bias_pad avg v(pad)     from=$&bias_start to=$&run_end > /dev/null
+meas tran pad_max  max v(pad)     from=$&check_from to=$&check_time > /dev/null
+meas tran pad_min  min v(pad)     from=$&check_from to=$&check_time > /dev/null
 if bias_in < 0 or bias_pad < 0 or pad_max < 0.1
   echo "ERROR: receiver bias or pad swing not measured"
   quit 1
@@ -99,10 +102,12 @@ if abs(period - 1n) > 20p
 end
 
 * Settling: the last cycle whose mean input bias is more than 5 mV from the
-* settled value. 5 mV at the input is about 1 ps of duty-cycle error.
+* settled value, counted up to the end of the run. 5 mV at the input is about
+* 1 ps of duty-cycle error.
+let cycles   = floor((run_end - clock_start) / 1n + 0.5) - 1
 let last_off = -1
-let cycle = 0
-while cycle < 200
+let cycle    = 0
+while cycle < cycles
   let from_time = clock_start + cycle * 1n
   let to_time   = from_time + 1n
   let cycle_in  = -1
@@ -118,11 +123,11 @@ while cycle < 200
 end
 
 * receiver power, the spine driver included
-let supply_current = -1
+let supply_current = 1
 let power_end = check_time + 10n
 meas tran supply_current avg i(vreceiver) from=$&check_time to=$&power_end > /dev/null
-if supply_current > 0
-  echo "ERROR: receiver supply current has the wrong sign"
+if supply_current >= 0
+  echo "ERROR: receiver supply current not measured or of the wrong sign"
   quit 1
 end
 
