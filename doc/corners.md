@@ -6,7 +6,7 @@ Every block bench of the lane runs at the three corners that the signed-off conf
 
 where BENCH is the bench named in the table and C the corner of the column. The slicer bench runs with `--samples 0`, so its figures are those of nominal devices, and its mismatch row is judged in CI.
 
-The ten benches that the block budgets judge in CI (section 10) are now defined in `signoff/blocks.toml` with the same decks, and `make corners` runs them through that configuration and every other block bench through `signoff/lane.toml`.
+The ten benches that the block budgets judge in CI (section 10) are defined in `signoff/blocks.toml` with the same decks, and `make corners` runs them through that configuration and every other block bench through `signoff/lane.toml`. The columns of the driver, tx_slice, mux2_final, pad_esd, vref_tapmux, clock_rx and deskew benches were run again for the rows of section 10, and the text below each table names the run that made its figures.
 
 ## 1. Corners
 
@@ -48,7 +48,9 @@ The transmit blocks give the figures in this table. Delays run from the mid-supp
 | tx_slice | difference of those delays | 14.5 ps | 0.7 ps | 13.2 ps |
 | tap_decoder | wrong selects in 6912 checks | 0 | 0 | 0 |
 
-The driver bench gives the figures in this table. Its two de-emphasis rows are also judged in CI.
+The tx_slice and mux2_final rows come from `signoff sim signoff/blocks.toml BENCH --corner C` on commit b3fb6aa, which gave the same figures as the earlier runs of this table, and the other rows from the runs named at the top of this document.
+
+The driver bench gives the figures in this table, from `signoff sim signoff/lane.toml driver --corner C` on commit b3fb6aa. Its two de-emphasis rows are judged by the specification's rows in CI, and its ratio, resistances, tap skew and edge difference by the project's rows of section 10.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -96,31 +98,31 @@ The slicer's decision time misses its 200 ps budget at tt and ss, as in release 
 
 ## 4. Clock path
 
-The clock receiver and one pair of deskew stages give the figures in this table. The clock receiver bench starts a 1 GHz clock after 20 ns of rest and loads the receiver with the spine and the first deskew stage of all 16 bits.
+The clock receiver and one pair of deskew stages give the figures in this table. The clock receiver bench starts a 1 GHz clock after 20 ns of rest and loads the receiver with the spine and the first deskew stage of all 16 bits. It reads the delay and duty cycle 200 ns after the clock starts, and runs 40 ns further so that the settled bias is taken from the end of the run (RX clock path design failures, section 22). Its rows come from `signoff sim signoff/blocks.toml clock_rx --corner C` on commit 906f998, and the deskew_stage rows from the runs named at the top of this document.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
 | clock_rx | pad to clock delay | 242.1 ps | 310.0 ps | 181.4 ps |
 | clock_rx | duty-cycle error | 8.9 ps | 3.4 ps | 6.3 ps |
-| clock_rx | input bias within 5 mV of its final value | 29 ns | 36 ns | 22 ns |
-| clock_rx | input bias | 856.2 mV | 849.0 mV | 885.8 mV |
+| clock_rx | input bias within 5 mV of its value 240 ns after the start | 29 ns | 36 ns | 22 ns |
+| clock_rx | input bias 240 ns after the start | 856.2 mV | 849.0 mV | 885.7 mV |
 | clock_rx | power with the spine | 963.7 µW | 883.5 µW | 1086.7 µW |
 | deskew_stage | pair delay at code 0 | 60.3 ps | 80.4 ps | 46.6 ps |
 | deskew_stage | pair range over 8 codes | 63.6 ps | 70.9 ps | 55.8 ps |
 | deskew_stage | largest and smallest step | 11.4 / 3.9 ps | 14.3 / 3.2 ps | 8.9 / 4.5 ps |
 | deskew_stage | rising against falling step, and duty shift | 2.4 / 8.1 ps | 3.6 / 11.2 ps | 1.9 / 6.3 ps |
 
-The deskew bench and the clock path bench give the figures in the next table. The deskew bench drives the clock pad through the driver's leg resistors and steps all 128 codes, and its runs are `signoff sim signoff/lane.toml deskew --corner C`. The clock path bench drives the receiver from the transmit clock lane through the channel's clock group, holds the chain at code 64 and loads sclk and sclkb as rx_data does, and its runs are `signoff sim signoff/blocks.toml clock_path --corner C`. Both were run on the netlists of commit fa2cdde, with sclkb's split retrimmed for the replica's clock load (RX clock path design failures, section 19); the figures are schematic, with the extracted pair. An interval is the time from sclk's rise to sclkb's rise less half a period, and a high-time error is a clock's high time less half a period.
+The deskew bench and the clock path bench give the figures in the next table. The deskew bench drives the clock pad through the driver's leg resistors and steps all 128 codes, and its runs are `signoff sim signoff/lane.toml deskew --corner C`. The clock path bench drives the receiver from the transmit clock lane through the channel's clock group, holds the chain at code 64 and loads sclk and sclkb as rx_data does, and its runs are `signoff sim signoff/blocks.toml clock_path --corner C`. The deskew rows come from runs on commit b3fb6aa and the clock path rows from runs on the netlists of commit fa2cdde, both with sclkb's split retrimmed for the replica's clock load (RX clock path design failures, section 19). The figures are schematic with the extracted pair. An interval is the time from sclk's rise to sclkb's rise less half a period, and a high-time error is a clock's high time less half a period.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| deskew | range and largest step | 1440.8 / 14.8 ps | 1665.4 / 17.5 ps | 1214.4 / 11.5 ps |
-| deskew | worst high-time error of sclk or sclkb | 12.8 ps | 12.6 ps | 9.3 ps |
-| deskew | worst interval error, with its sign | +15.0 ps | +10.2 ps | +12.5 ps |
+| deskew | range and largest step | 1441.0 / 14.8 ps | 1665.5 / 17.4 ps | 1214.4 / 11.5 ps |
+| deskew | worst high-time error of sclk or sclkb | 12.9 ps | 12.8 ps | 9.3 ps |
+| deskew | worst interval error, with its sign | +16.0 ps | +10.4 ps | +12.5 ps |
 | clock_path | interval error | +6.2 ps | +0.9 ps | +8.3 ps |
 | clock_path | high-time error at the far pad, the spine and sclk | +1.5 / +2.5 / +0.8 ps | -36.4 / -2.7 / +2.6 ps | +6.8 / +5.8 / +0.6 ps |
 
-Over the codes the deskew bench's interval spreads by about 10 ps at each corner (+4.9 to +15.0 ps at tt), from the chain's own duty-cycle drift. The deskew bench took 217, 243 and 242 CPU seconds at tt, ss and ff on commit 45dbb18 (`/usr/bin/time -f %U`), and the clock path bench 63 to 115 CPU seconds a run beside other runs.
+Over the codes the deskew bench's interval spreads by 8 to 12 ps at each corner (+5.8 to +16.0 ps at tt), from the chain's own duty-cycle drift. The deskew bench took 78.7, 80.9 and 86.2 CPU seconds at tt, ss and ff on commit b3fb6aa (`/usr/bin/time`, user and system), and the clock path bench 63 to 115 CPU seconds a run beside other runs.
 
 ## 5. Channel and clock group
 
@@ -140,7 +142,7 @@ Each bit has one resistor ladder and two tap selectors, one for each slicer, on 
 
 Each selector is a two-level NMOS tree with its own 3:8 decoders. code0 to code2 close one of eight 2 µm tap switches in every group of eight taps, and code3 to code5 close one of eight 8 µm group switches to vref. A 1 pF MIM capacitor on vref holds the slicer's kickback.
 
-The figures of the ladder and selector are given in this table. The ladder and selector are schematic, and the vref_tapmux bench loads vref with the extracted slicer pair. Their ss column comes from `make blocks` in the clean-clone CI run of commit 8299d9e, and their tt and ff columns from single runs on commit 5ba53f4, whose netlists and benches are those of that run.
+The figures of the ladder and selector are given in this table. The ladder and selector are schematic, and the vref_tapmux bench loads vref with the extracted slicer pair. The vref_tapmux rows come from `signoff sim signoff/blocks.toml vref_tapmux --corner C` on commit b3fb6aa and the vref_ladder rows from the same command on commit 0323ccf, whose ladder and bench are those of b3fb6aa.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -168,13 +170,14 @@ The release 1 pair was limited by capacitance on the ladder, not by its switches
 
 ## 7. Budgets not met
 
-The figures that miss a budget of mamori-link architecture (sections 4 and 5) at these corners are listed in this table. No row of the specification holds them.
+The figures that miss a budget of mamori-link architecture (sections 4 and 5) at these corners are listed in this table. No row of the specification holds them. The three transmitter figures are project rows that CI judges at tt, ss and ff (section 10), and each stands open in `signoff/pending` under its row's key.
 
-| item | figure | budget |
-|---|---|---|
-| slicer decision time for 10 mV | 210 ps at tt, 260 ps at ss (extracted pair, commit 5ba53f4; 242.0 and 309.0 ps on the release 2 schematic) | 200 ps |
-| mux2_final, data edge against the clock lane mux | 11.7 ps at tt, 12.3 ps at ff | 10 ps of data-to-clock skew for the whole transmitter |
-| driver, main stream to transmit pad, rising against falling | 24.1 ps at ss | the same 10 ps |
+| item | figure | budget | row |
+|---|---|---|---|
+| slicer decision time for 10 mV | 210 ps at tt, 260 ps at ss (extracted pair, commit 5ba53f4; 242.0 and 309.0 ps on the release 2 schematic) | 200 ps | none |
+| mux2_final, data edge against the clock lane mux | 11.7 ps at tt, 12.3 ps at ff | 10 ps of data-to-clock skew for the whole transmitter | final_mux_lane_skew |
+| tx_slice, stream to leg, rising against falling | 14.5 ps at tt, 13.2 ps at ff | the same 10 ps | slice_edge_difference |
+| driver, main stream to transmit pad, rising against falling | 24.1 ps at ss | the same 10 ps | driver_edge_difference |
 
 The clock lane goes through the same final mux and driver as the data, so a data edge against a clock edge of the other direction is offset by their differences of rising and falling delay. In the final mux, the two series PMOS of its first stage set the falling output, and their drive moves against that of the NMOS with process and temperature. The driver's difference has two parts. The two stream buffers of tx_driver rise about 20 to 25 ps later than they fall at these corners. The half-slice falls later than it rises by 0.7 ps at ss and 14.5 ps at tt, and by more when cold, because its tri-state stage charges its large load through two PMOS in series. At tt and ff the two parts nearly cancel, and at ss they do not.
 
@@ -192,65 +195,96 @@ These changes let every bench reach all three corners and measure what the block
 
 ## 9. Bench cost
 
-The CPU time of each bench at each corner, from `/usr/bin/time -f %U` on the command above, is given in this table. The machine was shared, so single figures move by some 10 %.
+The CPU time of each bench at each corner, from `/usr/bin/time -f %U` on the command above, is given in this table. The mux2_final, tx_slice, driver, pad_esd, vref_tapmux and clock_rx rows are those of the runs of sections 2, 4 and 6 on commits b3fb6aa and 906f998, and the vref_ladder row that of the runs on commit 0323ccf. The machine was shared, so single figures move by some 10 %.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
 | div2 | 8.2 s | 9.2 s | 8.1 s |
 | mux2 | 2.7 s | 3.0 s | 4.0 s |
 | latch | 55.2 s | 57.7 s | 46.2 s |
-| mux2_final | 4.5 s | 3.8 s | 4.3 s |
+| mux2_final | 2.8 s | 2.8 s | 2.7 s |
 | serializer | 158.3 s | 162.5 s | 160.6 s |
-| tx_slice | 24.8 s | 27.6 s | 26.0 s |
+| tx_slice | 16.2 s | 13.9 s | 14.0 s |
 | tap_decoder | 99.4 s | 106.7 s | 108.6 s |
-| driver | 37.7 s | 34.9 s | 42.9 s |
+| driver | 22.4 s | 21.3 s | 26.3 s |
 | rx_term | 1.5 s | 1.4 s | 1.4 s |
-| pad_esd | 1.2 s | 1.5 s | 1.1 s |
-| vref_ladder | 9.7 s | 9.9 s | 27.1 s |
-| vref_tapmux | 45.1 s | 36.6 s | 39.2 s |
+| pad_esd | 1.3 s | 1.3 s | 1.3 s |
+| vref_ladder | 7.0 s | 7.2 s | 23.2 s |
+| vref_tapmux | 24.3 s | 25.6 s | 28.8 s |
 | slicer, no samples | 33.4 s | 26.6 s | 29.8 s |
 | sr_latch | 1.4 s | 2.0 s | 1.7 s |
 | dff | 38.9 s | 36.8 s | 38.7 s |
 | demux_timing | 103.2 s | 95.6 s | 129.6 s |
-| clock_rx | 24.8 s | 18.2 s | 20.1 s |
+| clock_rx | 17.4 s | 17.2 s | 18.7 s |
 | deskew_stage | 4.0 s | 3.0 s | 3.6 s |
 | channel | 8.1 s | 10.7 s | 8.8 s |
 | clock_shift | 4.5 s | 5.0 s | 3.8 s |
-| all benches | 667 s | 653 s | 706 s |
+| all benches | 610 s | 610 s | 660 s |
 
 The demux_timing figures above are those of the release 2 bench. The present bench simulates the receive clock path and the replica pair as well, and took 1068 CPU s at tt (commit ddb085e) and 1181.71 s at ss, 1.71 V, -40 °C (commit 0652226).
 
 ## 10. Block budgets in CI
 
-The lane bench carries every block of the data path as transistors at every corner, so a block that stops working fails its PRBS row. The budgets of single blocks in mamori-link architecture (sections 4 and 5) are held by rows of `signoff/blocks.toml`, which `make signoff` runs in CI. Each row is judged at the one corner where CI runs its bench, which the row's reason gives. Beside the demux, decision latch and clock path rows described in the README (section 2.3), ten block benches carry the rows given in this table. Every figure comes from `signoff sim signoff/blocks.toml BENCH --corner C` on commit 504bc17, two benches at a time. The figures are schematic, except that the vref_tapmux and deskew_jump benches hold the extracted slicer pair.
+The lane bench carries every block of the data path as transistors at every corner, so a block that stops working fails its PRBS row. The budgets of single blocks in mamori-link architecture (sections 2, 4 and 5) are held by the project's own rows, and every budget figure that a bench in CI prints is a row at each corner where CI runs that bench. The driver and deskew benches already run at tt, ss and ff for the specification's rows, so their budgets are rows of `signoff/lane.toml` beside the locked ones. The other block benches are defined with their rows in `signoff/blocks.toml`, and a row held at fewer than three corners gives its reason there. Beside the demux, decision latch and clock path rows described in the README (section 2.3), the rows are given in this table, with the figure at each corner where CI runs the bench.
 
-| bench | row | limit | corner | figure |
-|---|---|---|---|---|
-| tap_decoder | decoder_errors | 0 | tt | 0 |
-| tap_decoder | decoder_checks | at least 6912 | tt | 6912 |
-| mux2_final | final_mux_lane_skew | at most 10 ps | ff | **12.33 ps** |
-| tx_slice | slice_inverter_share | at most 3 % | ss | 1.62 % |
-| tx_slice | slice_resistance | 10.24 to 15.36 kΩ | ss | 14.90 kΩ |
-| tx_slice | slice_edge_difference | at most 10 ps | ss | 0.75 ps |
-| pad_esd | pad_capacitance | 180 to 220 fF | ss | 215.7 fF |
-| channel | channel_loss | 2.45 to 2.55 dB | tt | 2.496 dB |
-| channel | channel_pulse_error | at most 1 % | tt | 0.38 % |
-| clock_shift | clock_edge_shift | at most 5 ps | ss | 1.87 ps |
-| vref_ladder | ladder_current | at least 50 µA | ss | 209.1 µA |
-| vref_ladder | ladder_tap_resistance | at most 10 kΩ | ss | 1.21 kΩ |
-| vref_tapmux | vref_settle_rise | at most 38.4 ns | ss | 26.5 ns |
-| vref_tapmux | vref_settle_fall | at most 38.4 ns | ss | 6.78 ns |
-| vref_tapmux | vref_settle_sibling | at most 38.4 ns | ss | 26.5 ns |
-| vref_tapmux | vref_kickback | at most 5 mV | ss | 3.56 mV |
-| clock_rx | clock_receiver_duty | at most 20 ps | ss | 3.4 ps |
-| clock_rx | clock_receiver_start | at most 200 ns | ss | 36 ns |
-| deskew_jump | deskew_step_slip | 0 | ss | 0 |
+| configuration | bench | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| lane | driver | driver_edge_difference | at most 10 ps | 5.61 ps | **24.06 ps** | 6.34 ps |
+| lane | driver | driver_tap_skew | at most 10 ps | 1.97 ps | 2.06 ps | 1.81 ps |
+| lane | driver | driver_ratio | 3.88 to 4.12 | 4.0016 | 4.0023 | 4.0003 |
+| lane | driver | driver_resistance | 320 to 480 Ω | 399.9 Ω | 466.5 Ω | 343.8 Ω |
+| lane | driver | termination_resistance | 80 to 120 Ω | 99.94 Ω | 116.55 Ω | 85.94 Ω |
+| lane | deskew | deskew_interval | at most 20 ps | 16.0 ps | 10.4 ps | 12.46 ps |
+| lane | deskew | deskew_eye_range | at least 875 ps | 1441.0 ps | 1665.5 ps | 1214.4 ps |
+| lane | deskew | deskew_quantisation | at most 20 ps | 14.82 ps | 17.41 ps | 11.49 ps |
+| blocks | tap_decoder | decoder_errors | 0 | 0 | not run | not run |
+| blocks | tap_decoder | decoder_checks | at least 6912 | 6912 | not run | not run |
+| blocks | mux2_final | final_mux_lane_skew | at most 10 ps | **11.73 ps** | 5.58 ps | **12.33 ps** |
+| blocks | tx_slice | slice_inverter_share | at most 3 % | 1.60 % | 1.62 % | 1.57 % |
+| blocks | tx_slice | slice_resistance | 10.24 to 15.36 kΩ | 12.78 kΩ | 14.90 kΩ | 10.99 kΩ |
+| blocks | tx_slice | slice_edge_difference | at most 10 ps | **14.53 ps** | 0.75 ps | **13.22 ps** |
+| blocks | tx_slice | slice_tap_skew | at most 10 ps | 0 ps | 0 ps | 0 ps |
+| blocks | pad_esd | pad_capacitance | 180 to 220 fF | 199.4 fF | 215.7 fF | 183.2 fF |
+| blocks | channel | channel_loss | 2.45 to 2.55 dB | 2.496 dB | not run | not run |
+| blocks | channel | channel_pulse_error | at most 1 % | 0.38 % | not run | not run |
+| blocks | clock_shift | clock_edge_shift | at most 5 ps | not run | 1.87 ps | not run |
+| blocks | vref_ladder | ladder_current | at least 50 µA | not run | 209.1 µA | not run |
+| blocks | vref_ladder | ladder_tap_resistance | at most 10 kΩ | not run | 1.21 kΩ | not run |
+| blocks | vref_tapmux | vref_settle_rise | at most 38.4 ns | not run | 26.5 ns | 13.8 ns |
+| blocks | vref_tapmux | vref_settle_fall | at most 38.4 ns | not run | 6.78 ns | 2.58 ns |
+| blocks | vref_tapmux | vref_settle_sibling | at most 38.4 ns | not run | 26.5 ns | 13.8 ns |
+| blocks | vref_tapmux | vref_kickback | at most 5 mV | not run | 3.56 mV | 4.38 mV |
+| blocks | clock_rx | clock_receiver_duty | at most 20 ps | 8.9 ps | 3.4 ps | not run |
+| blocks | clock_rx | clock_receiver_start | at most 200 ns | 29 ns | 36 ns | not run |
+| blocks | deskew_jump | deskew_step_slip | 0 | not run | 0 | not run |
 
-The whole configuration was then run once with `signoff run signoff/blocks.toml -j 2` on commit bbfca9c, whose netlists and rows are those of 504bc17. It gave the same figure for every row of the table, met every demux and decision latch row, and ended in `SIGNOFF OPEN` with two rows open, the final mux's lane skew and the forwarded clock's interval at ss, 1.71 V, -40 °C. It took 1428 s of wall time on two cores and 2742 CPU s (user and system), against 39.9 CPU minutes for the configuration and 6.0 for `make blocks` in the CI run of d025c55.
+The driver, deskew, tx_slice, mux2_final, pad_esd and vref_tapmux figures come from `signoff sim CONFIG BENCH --corner C` on commit b3fb6aa, and the clock_rx figures from the same command on commit 906f998. The vref_ladder figures come from the same command on commit 0323ccf, which holds the rows of this table, and the driver, tx_slice, mux2_final, pad_esd, vref_tapmux and clock_rx benches were run once more on that commit and gave the same figures with the verdicts shown. The tap_decoder, channel, clock_shift and deskew_jump figures come from the runs of commit 504bc17 described below, and those benches have not changed since. Every figure is schematic, except that the deskew, vref_tapmux and deskew_jump benches hold the extracted slicer pair. The figures in bold miss their rows and stand open in `signoff/pending` under their rows' keys.
 
-The figure in bold misses its row, which stands open in `signoff/pending` with the transmitter's other data-to-clock skew figures of section 7. The settling rows hold six words of 125 MHz (48 ns) less 20 %, as the crossed corners do. The pad row holds the 200 fF that the channel model carries within 10 %, the slice resistance is held within the 20 % budgeted for absolute resistance, and the channel's loss is held to the 2.5 dB of the plan to the tenth of a dB in which it is given. The pulse row keeps the 1 % tolerance of the channel check itself. The deskew jump bench's jump from code 127 to 20 slipped the demux dividers in this run (c500 changed 9 times in 11 pad cycles, with an sclk half period of 208 ps), which is why codes move one step a word, and its one-step change did not slip (half period 482.5 ps).
+The clock receiver and Vref selector benches were run at all three corners to find the worst (sections 4 and 6). The receiver's duty-cycle error is largest at tt and its start slowest at ss, and the selector's settling is slowest at ss and its kickback largest at ff, so each bench runs at those two corners and no row is held at the third. The tap decoder (about 100 CPU s a run) is a static decoder held at tt, the channel has no kit devices and is held at 25 °C, the clock edge shift is largest at ss, the ladder's current is lowest and its tap resistance highest at ss, and the deskew jump's phase was chosen at ss.
 
-The plan gives no number for some of the figures that these benches print, so no row holds them: the clock receiver's delay, bias and power, the final mux's delays, the half-slice's pull-up, pull-down, delays and tap skew, the ladder's tap levels, step and mid-level error (the plan gives the levels but no tolerance), the channel's delay and impedance (design values of the model without a tolerance), the pad's bias, and the deskew jump's own figures. The other block benches (div2, mux2, latch, serializer, rx_term, sr_latch, dff and deskew_stage) measure margins of blocks whose function the lane's PRBS rows and the deskew rows already hold at every corner.
+The rows of this revision add these bench runs to CI, with the CPU time of each from `/usr/bin/time` (user and system) around `signoff sim` on commit 0323ccf: tx_slice at tt (15.4 s) and ff (15.9 s), mux2_final at tt (3.0 s) and ss (3.1 s), pad_esd at tt (1.4 s) and ff (1.3 s), vref_tapmux at ff (30.0 s) and clock_rx at tt (17.6 s). The clock_rx bench's 40 ns past its check adds about 1 s to its run at ss (17.7 s against 16.6 s for the bench of commit b3fb6aa). The driver and deskew rows add no run. In all, the rows add about 89 CPU s, or 1.5 CPU minutes, to a CI run on a quiet machine.
+
+The whole configuration was run once with `signoff run signoff/blocks.toml -j 2` on commit bbfca9c, before the rows of this revision, whose netlists and rows were those of 504bc17. It gave the same figure for every row that it then held, met every demux and decision latch row, and ended in `SIGNOFF OPEN` with two rows open, the final mux's lane skew at ff and the forwarded clock's interval at ss, 1.71 V, -40 °C. It took 1428 s of wall time on two cores and 2742 CPU s (user and system), against 39.9 CPU minutes for the configuration and 6.0 for the ten block benches, then run apart from it, in the CI run of d025c55.
+
+The settling rows hold six words of 125 MHz (48 ns) less 20 %, as the crossed corners do. The pad row holds the 200 fF that the channel model carries within 10 %, the driver's ratio is held to 4.0 within 3 %, and the slice, driver and termination resistances are held within the 20 % budgeted for absolute resistance. The deskew range is held to one UI plus the widest eye (875 ps), and the largest step to the 10 ps of deskew quantisation in the timing at the slicer. The channel's loss is held to the 2.5 dB of the plan to the tenth of a dB in which it is given, and the pulse row keeps the 1 % tolerance of the channel check itself. The half-slice's three tap paths are the same devices, so their skew reads 0 until the paths are sized apart. The deskew jump bench's jump from code 127 to 20 slipped the demux dividers in the run of commit 504bc17 (c500 changed 9 times in 11 pad cycles, with an sclk half period of 208 ps), which is why codes move one step a word, and its one-step change did not slip (half period 482.5 ps).
+
+The figures that the benches in CI print and no row holds carry no budget of the plan, for the reasons given in this table.
+
+| bench | figures without a row | reason |
+|---|---|---|
+| driver | de-emphasis at each code, swing, high, low and mid level, far-pad and transmit pad edges, slice edges, pad delay | the plan gives the levels as expected values without a tolerance, and the specification's eye and de-emphasis rows hold what they serve; the edges and delays have no budget, and driver_edge_difference holds the difference that the transmitter's skew takes from them |
+| deskew | each clock's high-time error, sclk to sclkb crossing skew, smallest step, step of each clock, delay at code 0, revisited codes | the plan makes the sclk-to-sclkb interval, not each clock's high time, the duty-cycle item of the timing at the slicer, and deskew_interval holds it; the step rows take the larger step of the two clocks, and the others are readouts of the sweep |
+| clock_path | signed interval, high-time error at the far pad, the spine, sclk and sclkb | the signed interval is the judged figure with its sign; the interval is the duty-cycle item, and the receiver's own duty cycle is held on its bench |
+| mux2_final | rising and falling delay, delay spread | no budget; final_mux_lane_skew times every data edge against the clock lane's edge of the same clock edge |
+| tx_slice | inverter pull-up and pull-down, rising and falling delay | slice_inverter_share holds the larger of the two resistances, and slice_edge_difference the difference of the delays |
+| pad_esd | pad bias | the operating point at which the capacitance is read |
+| channel | delay, impedance | design values of the model without a tolerance |
+| clock_rx | delay, input bias and its coupling loss, power | no budget; the lane's energy row holds the receiver's power at tt |
+| vref_ladder | tap levels, step, step error, mid-level error | the plan gives the levels but no tolerance |
+| deskew_jump | delays at codes 127, 20 and 19, the jump's and the step's edge counts and half periods, the jump's slips | codes move one step a word, so the step's slips are the budget and the jump's are printed for the record |
+| model, model_data, lane, logic | codes, taps, the budget's own eye, the model's eye on the lane's patterns, CPU and wall time | every figure with a budget is a locked row; the model's eye on the lane's patterns is the model bench's eye, which its locked rows hold |
+
+The other block benches (div2, mux2, latch, serializer, rx_term, sr_latch, dff and deskew_stage) are not run in CI, and measure margins of blocks whose function the lane's PRBS rows and the deskew rows already hold at every corner. The serializer's edge skew, which is part of the transmitter's data-to-clock skew, is held to 10 ps only at the crossed corners (mamori-link crossed corners, section 4.1), because a run costs about 160 CPU s.
 
 ### 10.1 Planted tap decoder slip
 

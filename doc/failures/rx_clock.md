@@ -194,3 +194,24 @@ The deskew bench's sweep only raises code lines, and a code that does not settle
 | 70 | 2157.74 ps | 2159.75 ps | 2170.84 ps | 2174.00 ps |
 
 Code 5 was held after code 127, so 122 units had just been switched off. Code 70 was held after code 5, with 57 units off and 65 switched on again. The likely cause is the units' floating nodes. A unit switched off leaves its node near 0 V, where a unit that has never been on keeps its operating-point level, and the difference does not leak away within the few cycles held. The nodes were not probed. The bench's held reading is therefore not comparable with its sweep and would have moved the largest step from 14.8 to 18.5 ps in that run. In the lane the logic's training raises the code through its sweep and then sets a lower code, so the kept code's delay can differ from what the sweep saw until those nodes leak to their own level. Both are open.
+
+## 22. The clock receiver's start row could not fail (fixed)
+
+The clock_rx bench took the settled input bias as its mean over 219 to 220 ns, one cycle before the check at 200 ns after the clock starts, and counted the settling cycles from 20 to 220 ns. The last cycle counted was that same window, so it never read more than 5 mV off, and settle_ns was at most 200 against the row's 200 ns. A bias still drifting at 200 ns was measured against itself, so the row clock_receiver_start could not fail.
+
+The bench now runs to 261 ns, 40 ns past its check. The settled bias is the mean over 259 to 260 ns, and cycles are counted up to 259 ns, so settle_ns can read up to 239 ns. The delay, duty cycle and power are still read at the check, and the power measure now fails the run when it is not found. At tt, ss and ff the bench gives the same figures as before (section 4 of mamori-link block benches at the corners), and at ss it took 17.4 and 17.7 CPU s in two runs against 16.6 s for the old bench (`/usr/bin/time`, user and system).
+
+The row was shown to fail once, outside CI. The tracked files of commit 906f998 were copied with `git ls-files | tar` into `/tmp/hrows/scratch`, with the drawn pair in `build/layout`, and the feedback resistor xbias of `spice/clock_rx.spice` was lengthened in that copy to slow the AC coupling. Each case was run with
+
+    signoff sim signoff/blocks.toml clock_rx --corner ss
+
+and gave the figures in this table (schematic).
+
+| xbias length | bench | settle_ns | duty_error_ps | clock_receiver_start |
+|---|---|---|---|---|
+| 53 µm (design) | present | 36 | 3.4 | met |
+| 530 µm | present | 195 | 29.65 | met |
+| 795 µm | present | 210 | 79.25 | missed |
+| 795 µm | before the change (commit b3fb6aa) | 180 | 79.25 | met |
+
+With the 795 µm resistor the bias at the end of the run is 857.7 mV, 7.3 mV below its mean at 219 to 220 ns, so the old bench took a bias still drifting as settled and passed the row. The duty-cycle row misses first in both slower cases, because a bias away from the amplifier's switching point skews the duty cycle.
