@@ -46,6 +46,7 @@ The transmit blocks give the figures in this table. Delays run from the mid-supp
 | tx_slice | inverter share of the slice | 1.60 % | 1.62 % | 1.57 % |
 | tx_slice | delay to the leg, rising and falling | 119.1 / 133.6 ps | 168.6 / 169.3 ps | 87.1 / 100.3 ps |
 | tx_slice | difference of those delays | 14.5 ps | 0.7 ps | 13.2 ps |
+| tx_slice | skew of the main, pre and post slices from one stream | 0 ps | 0 ps | 0 ps |
 | tap_decoder | wrong selects in 6912 checks | 0 | 0 | 0 |
 
 The tx_slice and mux2_final rows come from `signoff sim signoff/blocks.toml BENCH --corner C` on commit b3fb6aa, which gave the same figures as the earlier runs of this table, and the other rows from the runs named at the top of this document.
