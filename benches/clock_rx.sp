@@ -76,7 +76,7 @@ meas tran bias_in  avg v(xdut.in) from=$&bias_start to=$&run_end > /dev/null
 meas tran bias_pad avg v(pad)     from=$&bias_start to=$&run_end > /dev/null
 meas tran pad_max  max v(pad)     from=$&check_from to=$&check_time > /dev/null
 meas tran pad_min  min v(pad)     from=$&check_from to=$&check_time > /dev/null
-if bias_in < 0 or bias_pad < 0 or pad_max < 0.1
+if bias_in < 0 or bias_pad < 0 or pad_max < 0.1 or pad_min < -0.5
   echo "ERROR: receiver bias or pad swing not measured"
   quit 1
 end
