@@ -267,7 +267,7 @@ The rows of this revision add these bench runs to CI, with the CPU time of each 
 
 The whole configuration was run once with `signoff run signoff/blocks.toml -j 2` on commit bbfca9c, before the rows of this revision, whose netlists and rows were those of 504bc17. It gave the same figure for every row that it then held, met every demux and decision latch row, and ended in `SIGNOFF OPEN` with two rows open, the final mux's lane skew at ff and the forwarded clock's interval at ss, 1.71 V, -40 °C. It took 1428 s of wall time on two cores and 2742 CPU s (user and system), against 39.9 CPU minutes for the configuration and 6.0 for the ten block benches, then run apart from it, in the CI run of d025c55.
 
-The whole configuration with the rows of this revision was run with `signoff run signoff/blocks.toml -j 2 --out build/rows/blocks_run` on commit 9bb8914, whose rows and benches differ from those of commit dc9b08a only in the text of one row and a check of the clock receiver bench that changes none of its figures. Its spec check passed 33 of 36 items, gave every figure of the table above, and ended in `SIGNOFF OPEN` with three rows open: final_mux_lane_skew and slice_edge_difference at tt and ff, and the forwarded clock's interval at ss, 1.71 V, -40 °C. It took 489 s of wall time on two cores and 937 CPU s (user and system).
+The whole configuration with the rows of this revision was run with `signoff run signoff/blocks.toml -j 2 --out build/rows/blocks_run` on commit 9bb8914, whose rows and benches differ from those of commit dc9b08a only in the text of one row and a check of the clock receiver bench that changes none of its figures. Its spec check passed 33 of 36 items, gave every figure of the table above that `signoff/blocks.toml` holds, and ended in `SIGNOFF OPEN` with three rows open: final_mux_lane_skew and slice_edge_difference at tt and ff, and the forwarded clock's interval at ss, 1.71 V, -40 °C. It took 489 s of wall time on two cores and 937 CPU s (user and system).
 
 The settling rows hold six words of 125 MHz (48 ns) less 20 %, as the crossed corners do. The pad row holds the 200 fF that the channel model carries within 10 %, the driver's ratio is held to 4.0 within 3 %, and the slice, driver and termination resistances are held within the 20 % budgeted for absolute resistance. The deskew range is held to one UI plus the widest eye (875 ps), and the largest step to the 10 ps of deskew quantisation in the timing at the slicer. The channel's loss is held to the 2.5 dB of the plan to the tenth of a dB in which it is given, and the pulse row keeps the 1 % tolerance of the channel check itself. The half-slice's three tap paths are the same devices, so their skew reads 0 until the paths are sized apart. The deskew jump bench's jump from code 127 to 20 slipped the demux dividers in the run of commit 504bc17 (c500 changed 9 times in 11 pad cycles, with an sclk half period of 208 ps), which is why codes move one step a word, and its one-step change did not slip (half period 482.5 ps).
 
