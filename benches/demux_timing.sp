@@ -111,6 +111,7 @@ cdecap_odd  vrefodd  vss 1p
 * -----------------------------------------------------------------------------
 
 .include $ROOT/spice/top/rx_clock.spice
+.include $ROOT/spice/top/rx_capture.spice
 .include $ROOT/spice/top/rx_data.spice
 
 xdut inp vrefeven vrefodd sclk sclkb q0 q1 q2 q3 q4 q5 q6 q7 clk250 supply vss rx_data

@@ -4,6 +4,7 @@ deskew_jump: demux divider count through deskew code changes at ss
 * -----------------------------------------------------------------------------
 
 .include $ROOT/spice/top/rx_clock.spice
+.include $ROOT/spice/top/rx_capture.spice
 .include $ROOT/spice/top/rx_data.spice
 
 * -----------------------------------------------------------------------------

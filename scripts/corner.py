@@ -14,7 +14,8 @@ CLOCK_START = 0.5e-9
 
 ASSEMBLIES = ("spice/top/tx_serializer.spice", "spice/top/tx_driver.spice",
               "spice/top/tx_bit.spice", "spice/top/rx_clock.spice",
-              "spice/top/rx_data.spice", "spice/top/rx_bit.spice",
+              "spice/top/rx_capture.spice", "spice/top/rx_data.spice",
+              "spice/top/rx_bit.spice",
               "benches/lib/channel.spice", "benches/lib/bench_sources.spice",
               "benches/lib/package.spice")
 
