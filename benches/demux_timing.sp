@@ -249,11 +249,11 @@ let fail_side = vector(8)
 let planned   = vector(112)
 let outcome   = vector(96)
 let measured  = vector(96)
-let setup_gap = vector(16)
-let hold_gap  = vector(16)
-let counts    = vector(4)
-let errors    = vector(2)
-let compared  = vector(2)
+let setup_gap = vector(24)
+let hold_gap  = vector(24)
+let counts    = vector(6)
+let errors    = vector(3)
+let compared  = vector(3)
 let trim_low  = vector(2)
 let trim_high = vector(2)
 let trim_low[0]  = mid_level - 40m
@@ -360,7 +360,8 @@ let vref_trim_odd_mv  = (vref_odd_trimmed - mid_level)*1e3
 * -----------------------------------------------------------------------------
 
 * Even bits are centred on rising edges of sclk. Each run plays the PRBS at
-* one amplitude and ends 36 ns after its first bit. The word check then
+* one amplitude, 10, 50 and 150 mV (the lane's own eye, where the data
+* decides fastest and hold is shortest), and ends 36 ns after its first bit. The word check then
 * compares 56 bits at ss, one pair fewer than in a run of 43 ns, and a later
 * phase of clk250 can leave it three pairs fewer, 50 bits, against the
 * row's 48.
@@ -372,7 +373,7 @@ alterparam tdata = $&t_data
 * Spare flip-flop searches
 * -----------------------------------------------------------------------------
 
-* The spares are clocked through both data runs, on fifteen edges of each
+* The spares are clocked through the first two data runs, on fifteen edges of each
 * capture clock from the first that follows both the first trial's second
 * rising edge and 2 ns of data. Every spare tests on the even edges, in turn
 * rising data setup (test 0, edges 0 and 8), rising data hold (test 2, edges
@@ -425,14 +426,14 @@ let place[2] = 2
 let place[3] = 6
 
 let index = 0
-while index < 16
+while index < 24
   let setup_gap[index] = never
   let hold_gap[index]  = never
   let index = index + 1
 end
 
 let run = 0
-foreach amplitude_mv 10 50
+foreach amplitude_mv 10 50 150
   let amplitude = $amplitude_mv*1m
   let vref_even = vref_even_trimmed
   let vref_odd  = vref_odd_trimmed
@@ -442,62 +443,66 @@ foreach amplitude_mv 10 50
   reset
   save $kept
 
-  * data moves of every spare, each test at its own offset
-  let spare = 0
-  while spare < spares
-    let clock = floor(spare/ranks)
-    let rank  = spare % ranks
-    let round = 0
-    while round < 2
-      let test = 0
-      while test < 4
-        let slot  = clock*4 + test
-        let probe = round*(ranks - 1) + rank
-        let at    = clock*slots + round*8 + place[test]
-        let shift = 450p
-        if rank gt 0
-          let shift = fail_side[slot] + probe*(pass_side[slot] - fail_side[slot])/(probes + 1)
+  * The spares search in the first two runs only, so that the third never
+  * probes inside the interval that their rounding leaves.
+  if run lt 2
+    * data moves of every spare, each test at its own offset
+    let spare = 0
+    while spare < spares
+      let clock = floor(spare/ranks)
+      let rank  = spare % ranks
+      let round = 0
+      while round < 2
+        let test = 0
+        while test < 4
+          let slot  = clock*4 + test
+          let probe = round*(ranks - 1) + rank
+          let at    = clock*slots + round*8 + place[test]
+          let shift = 450p
+          if rank gt 0
+            let shift = fail_side[slot] + probe*(pass_side[slot] - fail_side[slot])/(probes + 1)
+          end
+          let move = round*4 + test
+          if test lt 2
+            let planned[spare*8 + move] = capture[at] - shift
+          else
+            let planned[spare*8 + move] = capture[at] + shift
+          end
+          if test = 0
+            let moves[round*6] = planned[spare*8 + move]
+          end
+          if test = 2
+            let moves[round*6 + 1] = (capture[at - 1] + capture[at])/2
+            let moves[round*6 + 2] = planned[spare*8 + move]
+          end
+          if test = 1
+            let moves[round*6 + 3] = planned[spare*8 + move]
+          end
+          if test = 3
+            let moves[round*6 + 4] = (capture[at - 1] + capture[at])/2
+            let moves[round*6 + 5] = planned[spare*8 + move]
+          end
+          let test = test + 1
         end
-        let move = round*4 + test
-        if test lt 2
-          let planned[spare*8 + move] = capture[at] - shift
-        else
-          let planned[spare*8 + move] = capture[at] + shift
-        end
-        if test = 0
-          let moves[round*6] = planned[spare*8 + move]
-        end
-        if test = 2
-          let moves[round*6 + 1] = (capture[at - 1] + capture[at])/2
-          let moves[round*6 + 2] = planned[spare*8 + move]
-        end
-        if test = 1
-          let moves[round*6 + 3] = planned[spare*8 + move]
-        end
-        if test = 3
-          let moves[round*6 + 4] = (capture[at - 1] + capture[at])/2
-          let moves[round*6 + 5] = planned[spare*8 + move]
-        end
-        let test = test + 1
+        let round = round + 1
       end
-      let round = round + 1
-    end
 
-    * every move toggles the level, which starts low
-    let wave[0] = 0
-    let wave[1] = 0
-    let move = 0
-    while move < 12
-      let before = move % 2
-      let wave[2 + move*4] = moves[move] - edge/2
-      let wave[3 + move*4] = before*rail
-      let wave[4 + move*4] = moves[move] + edge/2
-      let wave[5 + move*4] = (1 - before)*rail
-      let move = move + 1
+      * every move toggles the level, which starts low
+      let wave[0] = 0
+      let wave[1] = 0
+      let move = 0
+      while move < 12
+        let before = move % 2
+        let wave[2 + move*4] = moves[move] - edge/2
+        let wave[3 + move*4] = before*rail
+        let wave[4 + move*4] = moves[move] + edge/2
+        let wave[5 + move*4] = (1 - before)*rail
+        let move = move + 1
+      end
+      set source = "@vspare$&spare"
+      alter {$source}[pwl] = [ $&wave ]
+      let spare = spare + 1
     end
-    set source = "@vspare$&spare"
-    alter {$source}[pwl] = [ $&wave ]
-    let spare = spare + 1
   end
 
   tran 1p $&t_stop 0 10p
@@ -589,127 +594,129 @@ foreach amplitude_mv 10 50
   * Spare flip-flop tests
   * ---------------------------------------------------------------------------
 
-  * every edge of the spares' clocks, near its predicted time
-  let at = 0
-  while at < 2*slots
-    let t_from = capture[at] - 100p
-    let t_edge = -1
-    if at lt slots
-      meas tran t_edge when v(xdut.c500)=$&half  rise=1 td=$&t_from > /dev/null
-    else
-      meas tran t_edge when v(xdut.c500b)=$&half rise=1 td=$&t_from > /dev/null
-    end
-    if t_edge < 0 or abs(t_edge - capture[at]) gt 50p
-      echo "ERROR: spare clock edge $&at is not where it was predicted"
-      quit 1
-    end
-    let capture[at] = t_edge
-    let at = at + 1
-  end
-
-  * judge every spare test as the dff bench judges a capture: q past
-  * mid-swing by degrade times its nominal clock-to-q and still right 800 ps
-  * after the edge; a setup rise (0) and a hold fall (3) capture a high
-  let spare = 0
-  while spare < spares
-    let clock = floor(spare/ranks)
-    let rank  = spare % ranks
-    let round = 0
-    while round < 2
-      let test = 0
-      while test < 4
-        let at      = clock*slots + round*8 + place[test]
-        let target  = (test eq 0) or (test eq 3)
-        let side    = clock*2 + 1 - target
-        let t_edge  = capture[at]
-        let t_probe = t_edge + degrade*tcq[side]
-        let t_late  = t_edge + window
-        if rank = 0
-          let t_probe = t_late
-        end
-        let t_from   = planned[spare*8 + round*4 + test] - edge
-        let t_pin    = -1
-        let v_before = -10
-        let v_probe  = -10
-        let v_late   = -10
-        meas tran t_pin    when v(spare$&spare)=$&half cross=1 td=$&t_from > /dev/null
-        meas tran v_before find v(q_spare$&spare) at=$&t_edge  > /dev/null
-        meas tran v_probe  find v(q_spare$&spare) at=$&t_probe > /dev/null
-        meas tran v_late   find v(q_spare$&spare) at=$&t_late  > /dev/null
-        if t_pin < 0 or v_before < -5 or v_probe < -5 or v_late < -5
-          echo "ERROR: spare flop measure failed in the $amplitude_mv mV run"
-          quit 1
-        end
-        if abs(v_before - (1 - target)*rail) gt 0.1*rail
-          echo "ERROR: spare flop $&spare starts test $&test of round $&round from the wrong state"
-          quit 1
-        end
-        let pass = (abs(v_probe - target*rail) lt half) and (abs(v_late - target*rail) lt 0.1*rail)
-        if rank = 0
-          if pass = 0
-            echo "ERROR: spare flop $&spare fails 450 ps from its edge"
-            quit 1
-          end
-          * nominal clock-to-q of each clock, rising and falling q
-          if round = 0 and test lt 2
-            let t_q = -1
-            if test = 0
-              meas tran t_q when v(q_spare$&spare)=$&half rise=1 td=$&t_edge > /dev/null
-            else
-              meas tran t_q when v(q_spare$&spare)=$&half fall=1 td=$&t_edge > /dev/null
-            end
-            if t_q < 0
-              echo "ERROR: nominal clock-to-q measure failed"
-              quit 1
-            end
-            let tcq[side] = t_q - t_edge
-          end
-        else
-          let result = (clock*4 + test)*probes + round*(ranks - 1) + rank - 1
-          let outcome[result]  = pass
-          let measured[result] = (test lt 2)*(t_edge - t_pin) + (test ge 2)*(t_pin - t_edge)
-        end
-        let test = test + 1
+  if run lt 2
+    * every edge of the spares' clocks, near its predicted time
+    let at = 0
+    while at < 2*slots
+      let t_from = capture[at] - 100p
+      let t_edge = -1
+      if at lt slots
+        meas tran t_edge when v(xdut.c500)=$&half  rise=1 td=$&t_from > /dev/null
+      else
+        meas tran t_edge when v(xdut.c500b)=$&half rise=1 td=$&t_from > /dev/null
       end
-      let round = round + 1
-    end
-    let spare = spare + 1
-  end
-
-  * Each search keeps the earliest passing probe above its latest failing
-  * one, so a pass below a failure counts for nothing. A failure above an
-  * earlier run's pass with no pass above it stops the bench.
-  let slot = 0
-  while slot < 8
-    let latest_fail = fail_side[slot]
-    let probe = 0
-    while probe < probes
-      let result = slot*probes + probe
-      if outcome[result] = 0 and measured[result] gt latest_fail
-        let latest_fail = measured[result]
-      end
-      let probe = probe + 1
-    end
-    let earliest_pass = never
-    let probe = 0
-    while probe < probes
-      let result = slot*probes + probe
-      if outcome[result] and measured[result] gt latest_fail and measured[result] lt earliest_pass
-        let earliest_pass = measured[result]
-      end
-      let probe = probe + 1
-    end
-    if earliest_pass lt never
-      let pass_side[slot] = earliest_pass
-      let pin[slot] = earliest_pass
-    else
-      if pin[slot] ne 0 and latest_fail ge pass_side[slot]
-        echo "ERROR: spare flop search $&slot failed above its passing offset"
+      if t_edge < 0 or abs(t_edge - capture[at]) gt 50p
+        echo "ERROR: spare clock edge $&at is not where it was predicted"
         quit 1
       end
+      let capture[at] = t_edge
+      let at = at + 1
     end
-    let fail_side[slot] = latest_fail
-    let slot = slot + 1
+
+    * judge every spare test as the dff bench judges a capture: q past
+    * mid-swing by degrade times its nominal clock-to-q and still right 800 ps
+    * after the edge; a setup rise (0) and a hold fall (3) capture a high
+    let spare = 0
+    while spare < spares
+      let clock = floor(spare/ranks)
+      let rank  = spare % ranks
+      let round = 0
+      while round < 2
+        let test = 0
+        while test < 4
+          let at      = clock*slots + round*8 + place[test]
+          let target  = (test eq 0) or (test eq 3)
+          let side    = clock*2 + 1 - target
+          let t_edge  = capture[at]
+          let t_probe = t_edge + degrade*tcq[side]
+          let t_late  = t_edge + window
+          if rank = 0
+            let t_probe = t_late
+          end
+          let t_from   = planned[spare*8 + round*4 + test] - edge
+          let t_pin    = -1
+          let v_before = -10
+          let v_probe  = -10
+          let v_late   = -10
+          meas tran t_pin    when v(spare$&spare)=$&half cross=1 td=$&t_from > /dev/null
+          meas tran v_before find v(q_spare$&spare) at=$&t_edge  > /dev/null
+          meas tran v_probe  find v(q_spare$&spare) at=$&t_probe > /dev/null
+          meas tran v_late   find v(q_spare$&spare) at=$&t_late  > /dev/null
+          if t_pin < 0 or v_before < -5 or v_probe < -5 or v_late < -5
+            echo "ERROR: spare flop measure failed in the $amplitude_mv mV run"
+            quit 1
+          end
+          if abs(v_before - (1 - target)*rail) gt 0.1*rail
+            echo "ERROR: spare flop $&spare starts test $&test of round $&round from the wrong state"
+            quit 1
+          end
+          let pass = (abs(v_probe - target*rail) lt half) and (abs(v_late - target*rail) lt 0.1*rail)
+          if rank = 0
+            if pass = 0
+              echo "ERROR: spare flop $&spare fails 450 ps from its edge"
+              quit 1
+            end
+            * nominal clock-to-q of each clock, rising and falling q
+            if round = 0 and test lt 2
+              let t_q = -1
+              if test = 0
+                meas tran t_q when v(q_spare$&spare)=$&half rise=1 td=$&t_edge > /dev/null
+              else
+                meas tran t_q when v(q_spare$&spare)=$&half fall=1 td=$&t_edge > /dev/null
+              end
+              if t_q < 0
+                echo "ERROR: nominal clock-to-q measure failed"
+                quit 1
+              end
+              let tcq[side] = t_q - t_edge
+            end
+          else
+            let result = (clock*4 + test)*probes + round*(ranks - 1) + rank - 1
+            let outcome[result]  = pass
+            let measured[result] = (test lt 2)*(t_edge - t_pin) + (test ge 2)*(t_pin - t_edge)
+          end
+          let test = test + 1
+        end
+        let round = round + 1
+      end
+      let spare = spare + 1
+    end
+
+    * Each search keeps the earliest passing probe above its latest failing
+    * one, so a pass below a failure counts for nothing. A failure above an
+    * earlier run's pass with no pass above it stops the bench.
+    let slot = 0
+    while slot < 8
+      let latest_fail = fail_side[slot]
+      let probe = 0
+      while probe < probes
+        let result = slot*probes + probe
+        if outcome[result] = 0 and measured[result] gt latest_fail
+          let latest_fail = measured[result]
+        end
+        let probe = probe + 1
+      end
+      let earliest_pass = never
+      let probe = 0
+      while probe < probes
+        let result = slot*probes + probe
+        if outcome[result] and measured[result] gt latest_fail and measured[result] lt earliest_pass
+          let earliest_pass = measured[result]
+        end
+        let probe = probe + 1
+      end
+      if earliest_pass lt never
+        let pass_side[slot] = earliest_pass
+        let pin[slot] = earliest_pass
+      else
+        if pin[slot] ne 0 and latest_fail ge pass_side[slot]
+          echo "ERROR: spare flop search $&slot failed above its passing offset"
+          quit 1
+        end
+      end
+      let fail_side[slot] = latest_fail
+      let slot = slot + 1
+    end
   end
 
   * ---------------------------------------------------------------------------
@@ -809,7 +816,7 @@ while index < 8
   end
   let index = index + 1
 end
-if compared[0] < 48 or compared[1] < 48
+if compared[0] < 48 or compared[1] < 48 or compared[2] < 48
   echo "ERROR: too few bits compared"
   quit 1
 end
@@ -827,14 +834,14 @@ echo "hold gaps (ps) by amplitude, stream, clock and direction: $&hold_gap_ps"
 * Slack is each gap less the spare flop's own time for its clock and
 * direction. A stream and direction that never moved has no gap and leaves
 * its slack at 1 s, so the move counts above must hold first.
-let slack = vector(8)
+let slack = vector(12)
 let index = 0
-while index < 8
+while index < 12
   let slack[index] = never
   let index = index + 1
 end
 let slot = 0
-while slot < 16
+while slot < 24
   let run    = floor(slot/8)
   let stream = floor((slot % 8)/4)
   let clock  = floor((slot % 4)/2)
@@ -868,10 +875,16 @@ let setup_slack_even_50mv_ps = slack_ps[4]
 let hold_slack_even_50mv_ps  = slack_ps[5]
 let setup_slack_odd_50mv_ps  = slack_ps[6]
 let hold_slack_odd_50mv_ps   = slack_ps[7]
+let setup_slack_even_150mv_ps = slack_ps[8]
+let hold_slack_even_150mv_ps  = slack_ps[9]
+let setup_slack_odd_150mv_ps  = slack_ps[10]
+let hold_slack_odd_150mv_ps   = slack_ps[11]
 let demux_errors_10mv = errors[0]
 let demux_bits_10mv   = compared[0]
 let demux_errors_50mv = errors[1]
 let demux_bits_50mv   = compared[1]
+let demux_errors_150mv = errors[2]
+let demux_bits_150mv   = compared[2]
 let moves_even = counts[0]
 let moves_odd  = counts[1]
 
@@ -899,6 +912,18 @@ else
 end
 echo "demux_errors_50mv = $&demux_errors_50mv"
 echo "demux_bits_50mv = $&demux_bits_50mv"
+let moves_even = counts[4]
+let moves_odd  = counts[5]
+if moves_even ge 10 and moves_odd ge 10
+  echo "setup_slack_even_150mv_ps = $&setup_slack_even_150mv_ps"
+  echo "hold_slack_even_150mv_ps = $&hold_slack_even_150mv_ps"
+  echo "setup_slack_odd_150mv_ps = $&setup_slack_odd_150mv_ps"
+  echo "hold_slack_odd_150mv_ps = $&hold_slack_odd_150mv_ps"
+else
+  echo "no slack at 150 mV: the even and odd streams moved $&moves_even and $&moves_odd times"
+end
+echo "demux_errors_150mv = $&demux_errors_150mv"
+echo "demux_bits_150mv = $&demux_bits_150mv"
 echo "vref_trim_even_mv = $&vref_trim_even_mv"
 echo "vref_trim_odd_mv = $&vref_trim_odd_mv"
 .endc

@@ -8,13 +8,16 @@
 
 .subckt replica_level level vdd vss
 
-* Ratios of one resistor type set the level, so it tracks the supply and the
-* resistor corner. About 1 kohm with 50 fF settles within the 400 ps between a
-* pattern edge and the replica's edge at ss, -40 C, and keeps its kickback
-* like that of each Vref.
-xlevel_up     vdd      level    vss sky130_fd_pr__res_high_po w=0.35 l=11.2   $ 10.6 kohm, mid level 0.094 vdd
-xlevel_dn     level    vss      vss sky130_fd_pr__res_high_po w=2    l=5.5    $ 1.1 kohm
-xlevel_cap    level    vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5             $ 50 fF against kickback
+* One divider of 10 and 2 kohm sets the level for all 16 bits of the slice.
+* Each bit holds a sixteenth of it here, 16 times its resistance, which is
+* what a bit sees when every replica kicks the line at once, and its own
+* decap beside the replica. The level stays a sixth of the supply at every
+* corner, inside the data's common-mode range.
+xlevel_up     vdd      level    vss sky130_fd_pr__res_high_po w=0.35 l=171.6  $ 160 kohm
+xlevel_dn     level    vss      vss sky130_fd_pr__res_high_po w=0.35 l=33.7   $ 32 kohm
+xlevel_cap    level    vss      sky130_fd_pr__cap_mim_m3_1 w=10 l=10           $ 200 fF against kickback
+
+cw_level      level    vss 10f     $ about 100 um of met3 along the slice, a bit's share
 
 .ends replica_level
 
@@ -39,18 +42,6 @@ xpattern      sclk tie_low pattern patternb vdd vss div2
 cw_pattern    pattern  vss 4f      $ about 40 um of met2 to the replica
 cw_patternb   patternb vss 4f      $ about 40 um of met2 to the replica
 
-* Each replica Vref steps between mid-50 mV and mid+50 mV (at 1.8 V) as its
-* pattern bit changes, about the replica input's level.
-xrep_even_fb  pattern  rep_even vss sky130_fd_pr__res_high_po w=0.35 l=19.3   $ 18 kohm, a step of 0.056 vdd
-xrep_even_up  vdd      rep_even vss sky130_fd_pr__res_high_po w=0.35 l=16.1   $ 15 kohm, low level 0.067 vdd
-xrep_even_dn  rep_even vss      vss sky130_fd_pr__res_high_po w=2    l=5.7    $ 1.14 kohm
-xrep_even_cap rep_even vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5             $ as the input's
-
-xrep_odd_fb   patternb rep_odd  vss sky130_fd_pr__res_high_po w=0.35 l=19.3   $ as the even side
-xrep_odd_up   vdd      rep_odd  vss sky130_fd_pr__res_high_po w=0.35 l=16.1
-xrep_odd_dn   rep_odd  vss      vss sky130_fd_pr__res_high_po w=2    l=5.7
-xrep_odd_cap  rep_odd  vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5             $ as the input's
-
 * -----------------------------------------------------------------------------
 * Replica clock
 * -----------------------------------------------------------------------------
@@ -68,10 +59,13 @@ cw_rclk       rclk     vss 6f      $ about 60 um of met2 to both replica slicers
 * Replica
 * -----------------------------------------------------------------------------
 
-* A second drawn pair, both slicers on sclkb's copy. rep_set_a sets when the
-* pattern was low and rep_set_b when it was high, so each output sets every
-* other cycle, in antiphase, through the same path as a decision.
-xreplica      level rep_even rep_odd rclk rclk rep_set_a rep_set_b vdd vss slicer_pair
+* A second drawn pair, both slicers on sclkb's copy. Their Vrefs swing rail
+* to rail with the pattern about the shared input's level, so no offset can
+* turn a decision: a Vref at 0 V always wins and one at the supply always
+* loses. rep_set_a sets when the pattern was low and rep_set_b when it was
+* high, so each output sets every other cycle, in antiphase, through the
+* same path as a decision.
+xreplica      level pattern patternb rclk rclk rep_set_a rep_set_b vdd vss slicer_pair
 
 cw_rep_a      rep_set_a vss 4f     $ about 40 um of met2, as even and odd
 cw_rep_b      rep_set_b vss 4f     $ about 40 um of met2, as even and odd
@@ -88,7 +82,7 @@ xcap_a2_p     cap_a2   cap_a1    vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 n
 xcap_a2_n     cap_a2   cap_a1    vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88
 xcap_a3_p     cap_a3   cap_a2    vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  $ tapers to the output stage
 xcap_a3_n     cap_a3   cap_a2    vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xcap_a4_p     c500     cap_a3    vdd vdd sky130_fd_pr__pfet_01v8 w=5    l=0.15 nf=1 ad=1.45   as=1.45   pd=11.16 ps=11.16  $ four dff clocks, the divider and 60 um
+xcap_a4_p     c500     cap_a3    vdd vdd sky130_fd_pr__pfet_01v8 w=5    l=0.15 nf=1 ad=1.45   as=1.45   pd=11.16 ps=11.16  $ two dff clocks, the divider and 60 um
 xcap_a4_n     c500     cap_a3    vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 nf=1 ad=0.725  as=0.725  pd=5.58  ps=5.58
 
 xcap_b1_p     cap_b1   rep_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
