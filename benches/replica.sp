@@ -83,7 +83,8 @@ let half = supply/2
 * them, so each sample holds the decisions of the cycle before. Each half
 * checks 16 cycles, from the fourth and the twentieth sample. A cycle counts
 * as missed unless both clocks sit within a tenth of the supply of the rail
-* opposite to the one at the sample before.
+* opposite to the one at the sample before. The capture clock that rose in
+* a cycle is timed from that cycle's rise of sclkb.
 let cycles  = 16
 let starts  = vector(2)
 let starts[0] = 3.05n
@@ -93,6 +94,8 @@ let missed  = 0
 let checked = 0
 let level_a = vector(17)
 let level_b = vector(17)
+let latest   = 0
+let earliest = 1
 
 tran 1p $&stop 0 20p
 
@@ -116,6 +119,23 @@ while half_run < 2
       let toggled_b = (level_b[sample]*level_b[sample - 1]) eq -1
       if toggled_a eq 0 or toggled_b eq 0
         let missed = missed + 1
+      else
+        * capture edge of this cycle, from the rise of sclkb
+        let t_from  = starts[half_run] + (sample - 1)*1n - 300p
+        let t_clock = -1
+        let t_rise  = -1
+        meas tran t_clock when v(sclkb)=$&half rise=1 td=$&t_from > /dev/null
+        if level_a[sample] eq 1
+          meas tran t_rise when v(c500)=$&half  rise=1 td=$&t_clock > /dev/null
+        else
+          meas tran t_rise when v(c500b)=$&half rise=1 td=$&t_clock > /dev/null
+        end
+        if t_clock < 0 or t_rise < 0 or t_rise gt t_sample
+          echo "ERROR: capture edge of the cycle before $&t_sample s not timed"
+          quit 1
+        end
+        let latest   = max(latest, t_rise - t_clock)
+        let earliest = min(earliest, t_rise - t_clock)
       end
       let checked = checked + 1
     end
@@ -134,6 +154,15 @@ end
 
 echo "missed_edges = $&missed"
 echo "cycles_checked = $&checked"
+
+* The capture edges' spread shows the mismatch that the count cannot. With
+* every cycle missed there is no edge to time.
+if missed lt checked
+  let capture_delay_max_ps = latest*1e12
+  let capture_delay_min_ps = earliest*1e12
+  echo "capture_delay_max_ps = $&capture_delay_max_ps"
+  echo "capture_delay_min_ps = $&capture_delay_min_ps"
+end
 quit 0
 .endc
 .end
