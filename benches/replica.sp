@@ -148,6 +148,20 @@ while half_run < 2
   let half_run = half_run + 1
 end
 
+* the shared level as the replica's clock edges kick it, for the record
+let t_begin    = starts[0]
+let level_low  = -10
+let level_high = -10
+meas tran level_low  min v(level) from=$&t_begin to=$&stop > /dev/null
+meas tran level_high max v(level) from=$&t_begin to=$&stop > /dev/null
+if level_low < -5 or level_high < -5
+  echo "ERROR: shared level not measured"
+  quit 1
+end
+let level_low_mv  = level_low*1e3
+let level_high_mv = level_high*1e3
+echo "shared level from $&level_low_mv to $&level_high_mv mV"
+
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
