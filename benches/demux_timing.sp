@@ -443,8 +443,9 @@ foreach amplitude_mv 10 50 150
   reset
   save $kept
 
-  * The spares search in the first two runs only, so that the third never
-  * probes inside the interval that their rounding leaves.
+  * The spares search in the first two runs only. A third search would probe
+  * within the 2.4 ps that the second leaves, where the time step's rounding
+  * can fail a probe above a pass and stop the bench.
   if run lt 2
     * data moves of every spare, each test at its own offset
     let spare = 0

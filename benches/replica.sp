@@ -77,25 +77,26 @@ let half = supply/2
 * Edge count
 * -----------------------------------------------------------------------------
 
-* The offset is added for the first half of the run and taken off for the
-* second, between two replica edges. Both capture clocks are sampled 100 ps
-* after every fall of sclkb's source, before that edge's decision can reach
-* them, so each sample holds the decisions of the cycle before. Each half
-* checks 16 cycles, from the fourth and the twentieth sample. A cycle counts
-* as missed unless both clocks sit within a tenth of the supply of the rail
-* opposite to the one at the sample before. The capture clock that rose in
-* a cycle is timed from that cycle's rise of sclkb.
-let cycles  = 16
-let starts  = vector(2)
+* The offset raises the replica's input for the first half of the run and
+* lowers it for the second, switching between two replica edges. Both
+* capture clocks are sampled 100 ps after each fall of sclkb's source starts,
+* before that edge's decision can reach them, so each sample holds the
+* decisions of the cycle before. Each half checks 16 cycles, from the third
+* and the twentieth fall. A cycle counts as missed unless both clocks sit
+* within a tenth of the supply of the rail opposite to the one at the sample
+* before. The capture clock that rose in a cycle is timed from that cycle's
+* rise of sclkb.
+let cycles    = 16
+let starts    = vector(2)
 let starts[0] = 3.05n
 let starts[1] = 20.05n
-let stop    = starts[1] + cycles*1n + 100p
-let missed  = 0
-let checked = 0
-let level_a = vector(17)
-let level_b = vector(17)
-let latest   = 0
-let earliest = 1
+let stop      = starts[1] + cycles*1n + 100p
+let missed    = 0
+let checked   = 0
+let level_a   = vector(17)
+let level_b   = vector(17)
+let latest    = 0
+let earliest  = 1
 
 tran 1p $&stop 0 20p
 

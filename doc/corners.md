@@ -66,7 +66,7 @@ The driver bench gives the figures in this table. Its two de-emphasis rows are a
 
 ## 3. Receive path
 
-The receive front end, the decision latches and the demux give the figures in this table. The demux_timing bench drives rx_data from the receive clock path at deskew code 0 and plays 64 bits of PRBS7 at 10 mV and 64 at 50 mV about each slicer's trimmed threshold. Its slack is the data's gap to a capturing edge of the first demux row less that row's own setup or hold time, which spare flip-flops find on the same edges in the same deck, and the worst gap of either direction is taken.
+The receive front end, the decision latches and the demux give the figures in this table. The demux_timing bench drives rx_data from the receive clock path at deskew code 0 and plays 64 bits of PRBS7 at 10 mV, 64 at 50 mV and 64 at 150 mV about each slicer's trimmed threshold. Its slack is the data's gap to a capturing edge of the first demux row less that row's own setup or hold time, which spare flip-flops find on the same edges in the same deck, and the worst gap of either direction is taken.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -83,16 +83,19 @@ The receive front end, the decision latches and the demux give the figures in th
 | slicer pair, extracted | clock edge to latch output for 50 mV, worse of -40 and 125 °C | 240.7 ps | 328.0 ps | 190.9 ps |
 | dff | clock to q | 175.3 ps | 227.4 ps | 136.8 ps |
 | dff | setup, hold | 105.4 / -32.3 ps | 127.3 / -36.7 ps | 88.8 / -22.1 ps |
-| demux_timing | setup slack, even / odd, 10 mV | 695 / 180 ps | 756 / 247 ps | not run |
-| demux_timing | hold slack, even / odd, 10 mV | 277 / 793 ps | 224 / 735 ps | not run |
-| demux_timing | setup slack, even / odd, 50 mV | 718 / 206 ps | 787 / 276 ps | not run |
-| demux_timing | hold slack, even / odd, 50 mV | 253 / 772 ps | 193 / 708 ps | not run |
-| demux_timing | errors at 10 mV / 50 mV, of 64 bits at tt and 58 at ss | 1 / 1 | 0 / 0 | not run |
-| demux_timing | first-row setup / hold on the capture clocks, worse direction | 55.9 / -34.0 ps | 64.3 / -46.8 ps | not run |
+| demux_timing | setup slack, even / odd, 10 mV | 620.9 / 114.5 ps | 661.7 / 150.9 ps | 589.1 / 88.7 ps |
+| demux_timing | hold slack, even / odd, 10 mV | 303.0 / 812.3 ps | 249.3 / 759.6 ps | 344.0 / 847.1 ps |
+| demux_timing | setup slack, even / odd, 50 mV | 644.5 / 140.4 ps | 692.2 / 184.2 ps | 606.0 / 107.4 ps |
+| demux_timing | hold slack, even / odd, 50 mV | 280.0 / 790.9 ps | 218.6 / 727.6 ps | 324.2 / 830.3 ps |
+| demux_timing | setup slack, even / odd, 150 mV | 660.9 / 158.1 ps | 713.5 / 205.5 ps | 619.2 / 121.7 ps |
+| demux_timing | hold slack, even / odd, 150 mV | 264.3 / 774.3 ps | 197.8 / 706.1 ps | 313.5 / 820.1 ps |
+| demux_timing | errors at 10, 50 and 150 mV, of 56 bits each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| replica | missed capture clock cycles of 32, 50 mV either way at the replica input, nominal devices | 0 | 0 | 0 |
+| replica | capture delay from sclkb's rise, nominal devices | 467.5 to 472.5 ps | 589.7 to 596.0 ps | 372.4 to 378.2 ps |
 
 The rows above the slicer pair's are those of release 2, when the slicer and its latch were separate cells and schematic. The slicer pair's rows come from `signoff sim signoff/lane.toml slicer --corner C --samples 0` and `signoff sim signoff/lane.toml sr_latch --corner C` on commit 5ba53f4, whose pair and benches are those of the clean-clone CI run of commit 8299d9e, and the last row from the decision_latency bench of `signoff/slicer_pair.toml` in that CI run. The sr_latch bench drives the latches through the pair's own slicers at the full eye and times each latch edge from the winning core node. The release 3 pair set its two-stage NOR latch through two 2 um PMOS in series into about 15 fF of extracted wiring and next stage, which made its set 233 ps at tt, and the pair was redesigned with a one-stage latch (`doc/slicer_decision.md`, section 4). The first demux row is now clocked from a second drawn pair on a copy of sclkb, so its edge follows the decision, and the even retiming latch is gone (`doc/failures/rx_data.md`, sections 19 and 20). The redrawn pair decides 10 mV sooner than the schematic slicer of release 2 at every corner, and it carries about 7 mV of systematic offset from its wiring, which the trim removes (`doc/slicer_decision.md`, `doc/failures/layout.md`).
 
-The slicer's decision time misses its 200 ps budget at tt and ss, as in release 1. The first demux row's capture clock follows the decision, and the demux slack shows what is left of the bit there. The demux_timing rows come from the extracted pair of commit 8206e7f: the tt column from `signoff sim signoff/lane.toml demux_timing --corner tt` on commit ddb085e, and the ss column from `signoff run signoff/blocks.toml` on commit 3e9220c. The bench was not run at ff in this release; its hold side was run at ff, 1.71 V, 125 °C instead (`doc/crossed_corners.md`). The one error at tt at each amplitude lies in the first word, in a pair of the line's idle level captured while the capture clocks start, and a trace of the same run at 50 mV showed every pair captured right from the fourth on. The bench of commit 3e9220c leaves those pairs out.
+The slicer's decision time misses its 200 ps budget at tt and ss, as in release 1. The first demux row's capture clock comes from a replica pair whose Vrefs swing rail to rail about a shared level, so that no mismatch can turn its decision, and the demux slack shows what is left of the bit. The demux_timing rows come from `signoff sim -j 1 signoff/blocks.toml demux_timing --corner C --at temp=T` on commit f968c6e, with the corner's own temperature and supply, and the replica rows from `signoff sim signoff/blocks.toml replica --corner C --at temp=T --samples 0` on commit 153ab63, schematic with the extracted pairs. The replica bench adds 50 mV in series with the replica's input one way and then the other, and its rows in CI judge 30 mismatch samples at ss and ff at -40 °C (`doc/failures/rx_data.md`, sections 27 and 28, which also give the demux at ss, 1.71 V, -40 °C and at ff, 1.71 V, 125 °C).
 
 ## 4. Clock path
 
@@ -218,7 +221,7 @@ The CPU time of each bench at each corner, from `/usr/bin/time -f %U` on the com
 | clock_shift | 4.5 s | 5.0 s | 3.8 s |
 | all benches | 667 s | 653 s | 706 s |
 
-The demux_timing figures above are those of the release 2 bench. The present bench simulates the receive clock path and the replica pair as well, and took 1068 CPU s at tt (commit ddb085e) and 1181.71 s at ss, 1.71 V, -40 °C (commit 0652226).
+The demux_timing figures above are those of the release 2 bench. The present bench simulates the receive clock path and the replica pair as well, and with its three data runs took 377 CPU s at tt, 328 s at ss and 500 s at ff (commit f968c6e). The replica bench takes 6 to 7 CPU s a sample.
 
 ## 10. Block budgets in CI
 

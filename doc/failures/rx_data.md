@@ -129,3 +129,51 @@ The times before are the wall time of each single-thread run, which `signoff sim
 ## 26. Save list dropped by reset
 
 The data runs call `reset` to take the new amplitude and Vrefs, and `reset` drops the list given by `save`. Each data run therefore kept every node and device vector, and in the data run's plot the name supply meant the waveform of the supply node instead of the supply level. A first version of the searches of section 25 judged the spare tests against that vector, the verdicts could not be stored, and every probe counted as passing, which gave setup times near -47 ps and hold times near -147 ps at ss and 125 °C in a run of that version, which was not committed. The deck now gives its list again after every reset and uses a scalar of its own for the supply level in the spare tests.
+
+## 27. Replica decisions that mismatch can reverse
+
+The replica pair of section 20 decided its own input, held at 0.094 of the supply by a divider of about 1 kΩ with 50 fF, against two references that stepped about ±40 mV about it with the pattern, and the clock edge kicked the shared input by tens of millivolts. An untrimmed slicer's offset has a sigma near 13.4 mV, so some samples decide the same way every cycle, and then c500 or c500b stops and the bit's words slip (design review of the plan, finding 22). The replica bench (`benches/replica.sp`) runs the replica path alone, with the extracted pair, its references, clock inverters, capture buffers and 250 MHz divider, the first row's flip-flops on c500 and c500b and the slicer clocks from buffers of rx_clock's final size. It adds an offset in series with the replica's input, first one way and then the other, and counts the cycles in which either capture clock fails to toggle, 16 for each direction.
+
+On the old replica the bench counted missed edges in every one of 30 mismatch samples with 50 mV either way, and in one or two samples with no offset, as given in this table (`signoff sim -j 1 signoff/blocks.toml replica --corner C --at temp=T --samples 30`, with `--at offset=0` for the last three rows, commit dd5df48, schematic with the extracted pair).
+
+| corner | offset at the replica input | samples with missed edges | missed cycles of 32 in those samples |
+|---|---|---|---|
+| ss, 1.71 V, -40 °C | ±50 mV | 30 of 30 | 16 to 32 (20 samples stopped in both directions) |
+| ff, 1.89 V, -40 °C | ±50 mV | 30 of 30 | 16 to 32 (13 samples stopped in both directions) |
+| tt, 1.8 V, 25 °C | 0 | 1 of 30 | 32 |
+| ss, 1.71 V, 125 °C | 0 | 1 of 30 | 32 |
+| ff, 1.89 V, -40 °C | 0 | 2 of 30 | 32 |
+
+The sample that stopped at every corner is the same draw (sample 11). The copy bench of the design review had found 3 of 30 with no offset at tt, ss and ff.
+
+## 28. Rail-to-rail replica
+
+The replica's Vrefs are now the pattern divider's q and qb themselves, so each slicer compares the shared input with 0 V on one cycle and with the supply on the next. A PMOS input at 0 V against one at the shared level wins by the whole level, and one at the supply is off and always loses, so no offset of the pair can turn either decision. The shared input is held at a sixth of the supply (0.30 V at 1.8 V), inside the data's common-mode range, so the pair decides there as it does on data and any PMOS-input StrongARM core serves. One divider of 10 and 2 kΩ makes that level for the slice's 16 bits, and each bit holds a 200 fF MIM decap beside its replica. rx_capture.spice models a bit's share of the divider as 16 times its resistance, which is what one bit sees when all 16 replicas kick the line at once. The replica's clock edges move the level between 272.7 and 308.9 mV at ss, 1.71 V, -40 °C, between 267.0 and 316.9 mV at ss, 125 °C, between 281.7 and 334.3 mV at tt and between 292.9 and 352.3 mV at ff, 1.89 V, -40 °C (`signoff sim signoff/blocks.toml replica --corner C --at temp=T --samples 0`, nominal devices, commit 153ab63), so the input stays at least 267 mV from 0 V, about 20 sigma of the untrimmed offset. q and qb each carry one slicer input and the same wiring, so both sides are loaded alike. By their resistances the three references of the old replica drew about 0.45 mA a bit, and a bit's share of the shared level draws under 10 µA. The replica section (pattern divider, level, replica clock inverters, replica pair, capture buffers and the 250 MHz divider) now sits in its own file, `spice/top/rx_capture.spice`, so that the replica bench places exactly what rx_data holds, and the loads that sclk and sclkb see are those of before.
+
+The replica bench now counts no missed edge in any of the 30 samples at either row's corner, as given in this table (`signoff sim -j 1 signoff/blocks.toml replica --corner C --at temp=-40 --samples 30`, commit f968c6e, schematic with the extracted pair). The delay runs from sclkb's rise to the capture clock that rises in that cycle.
+
+| corner | missed cycles | cycles checked | capture delay over the 30 samples | CPU time of 30 samples |
+|---|---|---|---|---|
+| ss, 1.71 V, -40 °C | 0 in every sample | 32 | 607.0 to 636.3 ps | 188 s |
+| ff, 1.89 V, -40 °C | 0 in every sample | 32 | 368.4 to 384.4 ps | 219 s |
+
+The wider input makes the replica decide sooner than the old one, and the capture edge comes earlier: against section 25, the odd stream's setup slack at 10 mV fell by 31.7 ps at ss, 1.71 V, -40 °C and by 26.0 ps at ss, 125 °C, and the even stream's hold slack at 50 mV rose by 35.8 and 26.5 ps. The capture buffers were kept as they were, because every demux slack stays positive. The odd stream's setup at 10 mV is now the smallest slack at every corner, and a later capture edge would trade it against the even stream's hold at 150 mV, which is smallest at ss, 125 °C. The demux bench now plays a third data run at 150 mV, the lane's own eye, where the data decides fastest and the first row's hold is shortest. Its spare flip-flops search in the first two runs only. The demux figures on the rail-to-rail replica are given in this table (`signoff sim -j 1 signoff/blocks.toml demux_timing --corner C --at temp=T`, with `--at vdd=1.71` at ff, 125 °C, commit f968c6e, schematic with the extracted pairs).
+
+| figure | tt | ss, 1.71 V, -40 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | ff, 1.71 V, 125 °C |
+|---|---|---|---|---|---|
+| odd setup slack, 10 / 50 / 150 mV | 114.5 / 140.4 / 158.1 ps | 132.9 / 170.5 / 196.6 ps | 150.9 / 184.2 / 205.5 ps | 88.7 / 107.4 / 121.7 ps | 127.8 / 148.5 / 163.5 ps |
+| even hold slack, 10 / 50 / 150 mV | 303.0 / 280.0 / 264.3 ps | 260.6 / 233.0 / 216.6 ps | 249.3 / 218.6 / 197.8 ps | 344.0 / 324.2 / 313.5 ps | 314.4 / 296.5 / 282.4 ps |
+| even setup slack, worst amplitude | 620.9 ps | 623.6 ps | 661.7 ps | 589.1 ps | 621.8 ps |
+| odd hold slack, worst amplitude | 774.3 ps | 717.6 ps | 706.1 ps | 820.1 ps | 774.9 ps |
+| demux errors at each amplitude, of 56 bits | 0 | 0 | 0 | 0 | 0 |
+| CPU time of the run | 377 s | 335 s | 328 s | 500 s | 364 s |
+
+Every slack is positive. The even hold at 150 mV is shortest at ss, 125 °C, where CI already runs the bench, so its 150 mV rows stand at ss at both temperatures. The odd setup at 10 mV is shortest at ff, -40 °C (88.7 ps), which CI does not run. The ss runs with three data runs took less CPU time than the two data runs of section 25 on the old replica (444 and 486 s). The deskew code jump from 127 to 20 of the deskew_jump bench, whose 208 ps half period of sclk had slipped the demux dividers on the old replica (block benches at the corners, section 10), no longer slips them at ss: c500 changed once in each of the 11 pad cycles, and the one-step change did not slip either (`signoff sim -j 1 signoff/blocks.toml deskew_jump --corner ss`, commit f968c6e).
+
+## 29. Replica bench too slow for 30 samples
+
+The first replica bench played each offset in a transient of its own, held both rows of demux flip-flops on the capture clocks and the 250 MHz divider's outputs, and loaded sclk and sclkb with a second slicer pair. A sample of that deck, which was not committed, took 28.4 CPU s at tt on the circuit of commit 48fc7a4, which would have made 14 CPU minutes a corner. The second row's twelve flip-flops took half of it, though they load only the 250 MHz divider's outputs, so they now stand as their gate capacitance. The data pair stands as the 30 fF that its clock inputs draw by charge over swing at tt, and both offsets play in one transient with a 20 ps step limit. A sample now takes 6 to 7 CPU s, the first row's six flip-flops about half of that.
+
+## 30. Replica rows refused with every sample alike
+
+The first run of the new replica at ss and ff gave 0 missed edges and 32 cycles in every sample, and signoff judged neither row, because nothing that the bench printed showed the mismatch acting (commit 884a2c6). The bench now also prints the earliest and latest capture delay over the checked cycles, which move by some 30 ps over the 30 samples, beside the counts.
