@@ -14,7 +14,8 @@ decision latency: clock edge to latch output of the slicer pair at 50 mV
 * Supply
 * -----------------------------------------------------------------------------
 
-vsupply vdd 0 {vdd}
+vsupply vdd      0 {vdd}
+vpair   vdd_pair 0 {vdd}    $ the pair alone, for its current after the decision
 
 * -----------------------------------------------------------------------------
 * Slicer clocks
@@ -30,8 +31,8 @@ rclock_odd   clock_odd_source  clock_odd_in  100
 
 xbuffer_even_p  sclk  clock_even_in vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 xbuffer_even_n  sclk  clock_even_in 0   0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xbuffer_odd_p   sclkb clock_odd_in  vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xbuffer_odd_n   sclkb clock_odd_in  0   0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xbuffer_odd_p   sclkb clock_odd_in  vdd vdd sky130_fd_pr__pfet_01v8 w=5   l=0.15 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xbuffer_odd_n   sclkb clock_odd_in  0   0   sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58
 
 cw_sclk   sclk  0 6f    $ about 60 um of met2 to the slicer pair
 cw_sclkb  sclkb 0 6f    $ about 60 um of met2 to the slicer pair
@@ -64,7 +65,7 @@ cdecap_odd  vrefodd  0 1p
 * Slicer pair and its next stages, as in rx_data
 * -----------------------------------------------------------------------------
 
-xdut  inp vrefeven vrefodd sclk sclkb even odd vdd 0 slicer_pair
+xdut  inp vrefeven vrefodd sclk sclkb even odd vdd_pair 0 slicer_pair
 
 * The first-row flip-flops are clocked here from the pattern divider on sclk,
 * which loads sclk as in rx_data; their inputs load even and odd alike.
@@ -84,7 +85,7 @@ cw_c500b      c500b      0 6f    $ about 60 um of met2
 .control
 set num_threads=1
 option method=gear
-save sclk sclkb even odd v(xdut.even_set) v(xdut.even_clear) v(xdut.odd_set) v(xdut.odd_clear)
+save sclk sclkb even odd vpair#branch v(xdut.even_set) v(xdut.even_clear) v(xdut.odd_set) v(xdut.odd_clear)
 + v(xdut.xslicer_even_xp) v(xdut.xslicer_even_xn) v(xdut.xslicer_odd_xp) v(xdut.xslicer_odd_xn)
 let half = supply/2
 
@@ -163,6 +164,7 @@ let worst_set  = 0
 let worst_reset = 0
 let worst_glitch = 0
 let worst_left   = 0
+let worst_current = -1
 let moves = 0
 let side = 0
 while side < 2
@@ -226,6 +228,41 @@ while side < 2
       let worst_left   = max(worst_left, max(left, other))
       let worst_glitch = max(worst_glitch, glitch)
     end
+
+    * Current after the decision: the pair's mean supply current over the
+    * last 200 ps of this slicer's evaluation. The window ends where either
+    * clock starts to move (its own falls through 90% of the supply, the
+    * other rises through 10%), so the other slicer is still in reset and its
+    * clock inverter does not switch. Once the decision and the latch have
+    * settled, what is left is the core's own current and leakage.
+    let end_own   = -1
+    let end_other = -1
+    let low_edge  = 0.1*supply
+    let high_edge = 0.9*supply
+    if side eq 0
+      meas tran end_own   when v(sclk)=$&high_edge fall=1 td=$&at_edge > /dev/null
+      meas tran end_other when v(sclkb)=$&low_edge rise=1 td=$&at_edge > /dev/null
+    else
+      meas tran end_own   when v(sclkb)=$&high_edge fall=1 td=$&at_edge > /dev/null
+      meas tran end_other when v(sclk)=$&low_edge rise=1 td=$&at_edge > /dev/null
+    end
+    if end_own < 0 or end_other < 0
+      echo "ERROR: end of the evaluation of slicer $&side in slot $&slot not found"
+      quit 1
+    end
+    let window_end   = min(end_own, end_other)
+    let window_start = window_end - 200p
+    if window_start lt at_edge + 200p
+      echo "ERROR: evaluation of slicer $&side in slot $&slot shorter than 400 ps"
+      quit 1
+    end
+    let charge = 1
+    meas tran charge integ vpair#branch from=$&window_start to=$&window_end > /dev/null
+    if charge gt 0.5
+      echo "ERROR: supply current of slicer $&side in slot $&slot not measured"
+      quit 1
+    end
+    let worst_current = max(worst_current, -charge/200p)
 
     * The latch and its buffers are timed from the winning cross-coupled
     * node, named as in the extracted pair, so set and reset compare alike.
@@ -294,12 +331,14 @@ let latch_reset_ps  = worst_reset*1e12
 let latch_set_reset_mismatch_pct = 200*abs(worst_set - worst_reset)/(worst_set + worst_reset)
 let left_at_edge_mv = worst_left*1e3
 let loser_peak_mv   = worst_glitch*1e3
+let after_decision_ua = worst_current*1e6
 let offset_even_mv = (vref_even - mid_level)*1e3
 let offset_odd_mv  = (vref_odd - mid_level)*1e3
 echo "offset_even_mv = $&offset_even_mv"
 echo "offset_odd_mv = $&offset_odd_mv"
 echo "left_at_edge_mv = $&left_at_edge_mv"
 echo "loser_peak_mv = $&loser_peak_mv"
+echo "after_decision_ua = $&after_decision_ua"
 echo "latency_rise_ps = $&latency_rise_ps"
 echo "latency_fall_ps = $&latency_fall_ps"
 echo "latch_set_ps = $&latch_set_ps"
