@@ -65,35 +65,37 @@ set rows {
     }
     {
         {-3 ntap}
-        {-2 pfet_01v8 2 vdd vdd vdd}
-        {-1 pfet_01v8 2 inp xn tail}
-        { 0 pfet_01v8 2 vref tail xp}
-        { 1 pfet_01v8 2 vdd vdd vdd}
+        {-2 pfet_01v8 2.5 vdd vdd vdd}
+        {-1 pfet_01v8 2.5 inp dn tail}
+        { 0 pfet_01v8 2.5 vref tail dp}
+        { 1 pfet_01v8 2.5 vdd vdd vdd}
         { 2 ntap}
     }
     {
         {-3 ntap}
-        {-2 pfet_01v8 2 vdd vdd vdd}
-        {-1 pfet_01v8 2 vref xp tail}
-        { 0 pfet_01v8 2 inp tail xn}
-        { 1 pfet_01v8 2 vdd vdd vdd}
+        {-2 pfet_01v8 2.5 vdd vdd vdd}
+        {-1 pfet_01v8 2.5 vref dp tail}
+        { 0 pfet_01v8 2.5 inp tail dn}
+        { 1 pfet_01v8 2.5 vdd vdd vdd}
         { 2 ntap}
     }
     {
-        {-7 ptap}
+        {-8 ptap}
+        {-7 nfet_01v8 1 clkb dn vss}
         {-6 nfet_01v8 2 clkb vss xn}
         {-5 nfet_01v8_lvt 2 xp bp vss}
-        {-4 nfet_01v8_lvt 4 xp vss xn}
+        {-4 nfet_01v8_lvt 2 xp vss xn}
         {-3 pfet_01v8 1.5 xp bp vdd}
-        {-2 pfet_01v8 2.5 xp xn tail}
-        {-1 pfet_01v8 2.5 xp tail xn}
-        { 0 pfet_01v8 2.5 xn xp tail}
-        { 1 pfet_01v8 2.5 xn tail xp}
+        {-2 pfet_01v8_lvt 3 xp xn dn}
+        {-1 pfet_01v8_lvt 3 xp dn xn}
+        { 0 pfet_01v8_lvt 3 xn xp dp}
+        { 1 pfet_01v8_lvt 3 xn dp xp}
         { 2 pfet_01v8 1.5 xn vdd bn}
-        { 3 nfet_01v8_lvt 4 xn xp vss}
+        { 3 nfet_01v8_lvt 2 xn xp vss}
         { 4 nfet_01v8_lvt 2 xn vss bn}
         { 5 nfet_01v8 2 clkb xp vss}
-        { 6 ptap}
+        { 6 nfet_01v8 1 clkb vss dp}
+        { 7 ptap}
     }
     {
         {-6 ptap}
@@ -108,7 +110,8 @@ set rows {
         { 5 ptap}
     }
     {
-        {-9 ptap}
+        {-10 ptap}
+        {-9 nfet_01v8_lvt 2.5 clk vss clkb}
         {-8 nfet_01v8_lvt 2.5 clk clkb vss}
         {-7 nfet_01v8_lvt 2.5 clk vss clkb}
         {-6 nfet_01v8_lvt 2.5 clk clkb vss}
@@ -134,9 +137,9 @@ set stem      {-3 2}
 set channel_order {
     {clk clkb}
     {clkb vdd tail inp vref}
-    {vdd vref/inp - xp xn - tail}
-    {clkb vdd tail - xp/xn}
-    {xn/xp - tail vdd bp/bn vss}
+    {vdd vref/inp - dn dp - tail}
+    {clkb vdd tail dp dn - xp/xn}
+    {xn/xp - dn/dp vdd bp/bn vss}
     {vdd outp/outn vss q qb clk}
     {clkb vss q qb vdd}
 }
@@ -147,8 +150,8 @@ set channel_order {
 # that both sides of the slicer load alike.
 set columns {
     clkb {0}
-    xp   {-136}
-    xn   {136}
+    dn   {-136}
+    dp   {136}
     tail {-408 408}
     vdd  {-544 544}
     vss  {-680 680}
@@ -156,10 +159,9 @@ set columns {
     qb   {816}
     clk  {-2108}
 }
-# The columns of xp and xn join the input quads' drains in channels two and
-# three only. Below row four each node lies on the other side, where its
-# bridge reaches it.
-set column_reach {xp {2 3} xn {2 3}}
+# The input pair's drains reach the cross-coupled PMOS below row four through
+# their own columns, dn left of the axis where cpn stands and dp right of it.
+set column_reach {}
 
 set top_ports    {vref vdd}
 set bottom_ports {clk q vss}
@@ -184,12 +186,18 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# The kit's low-Vt PMOS is 0.35 um at the shortest; every other device is
+# 0.15 um. The diffusion contacts stand L/2 + 0.145 um from the gate's centre.
+proc device_length {name} {
+    return [expr {$name eq "pfet_01v8_lvt" ? 0.35 : 0.15}]
+}
+
 proc device_cell {name width} {
     global cells
     set key $name/$width
     if {![info exists cells($key)]} {
         set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$name \
-            w $width l 0.15 nf 1 guard 0 topc 1 botc 0]
+            w $width l [device_length $name] nf 1 guard 0 topc 1 botc 0]
     }
     return $cells($key)
 }
@@ -261,8 +269,9 @@ for {set r 0} {$r < $row_count} {incr r} {
         rect m1 [expr {min($x, $gate_x) - $wire}] [expr {$pad_top - 46}] \
                 [expr {max($x, $gate_x) + $wire}] $pad_top
         lappend terminals [list $r $gate_x $gate [expr {$pad_top - 46}]]
-        lappend terminals [list [expr {$r + 1}] [expr {$x - 44}] $left [expr {$top - $height}]]
-        lappend terminals [list [expr {$r + 1}] [expr {$x + 44}] $right [expr {$top - $height}]]
+        set contact [expr {round([device_length $name] * 100) + 29}]
+        lappend terminals [list [expr {$r + 1}] [expr {$x - $contact}] $left [expr {$top - $height}]]
+        lappend terminals [list [expr {$r + 1}] [expr {$x + $contact}] $right [expr {$top - $height}]]
     }
     set row_span($r) [list [expr {$top + $pad_beyond(p)}] $bottom]
     set track_y [expr {$bottom - $margin - 28}]

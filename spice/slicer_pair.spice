@@ -22,39 +22,42 @@ xlatch_odd    odd_set_b  odd_clear  odd_set  odd_clear_b  odd  vdd vss sr_latch
 .subckt slicer inp vref clk outp outn bp bn vdd vss
 
 * clock
-* Three units each way. The low-Vt NMOS pulls clkb down and starts the
-* evaluation; the wide PMOS raises clkb against its wiring within the reset.
-xckn  clkb clk  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 nf=3 ad=2.175  as=2.175  pd=16.74 ps=16.74
+* Four low-Vt units pull clkb down and start the evaluation; the three PMOS
+* units raise it against its wiring within the reset.
+xckn  clkb clk  vss  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 nf=4 ad=2.9    as=2.9    pd=22.32 ps=22.32
 xckp  clkb clk  vdd  vdd sky130_fd_pr__pfet_01v8     w=7.5  l=0.15 nf=3 ad=2.175  as=2.175  pd=16.74 ps=16.74
 
 * tail, on while clk is high
-* Six 5 um units feed the input pair and the cross-coupled PMOS together.
 xtail tail clkb vdd  vdd sky130_fd_pr__pfet_01v8     w=30   l=0.15 nf=6 ad=8.7    as=8.7    pd=63.48 ps=63.48
 
-* input pair, the inp side charges xn and so pulls outn up
-* Kept at 4 um because its gate charge kicks vref on the 1 pF decap by about
-* 0.9 mV per um of width. Each side is two 2 um units of a common-centroid quad.
-xinp  xn   inp  tail vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2 ad=1.16   as=1.16   pd=9.16  ps=9.16
-xinn  xp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=2 ad=1.16   as=1.16   pd=9.16  ps=9.16
+* input pair, the inp side charges dn and so pulls xn and outn up
+* Each side is two 2.5 um units of a common-centroid quad. Its gate charge
+* kicks vref on the 1 pF decap, about 3.5 mV at ss, so it stays narrow, and
+* it sets how fast dp and dn reach the cross-coupled PMOS's threshold.
+xinp  dn   inp  tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
+xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
 
-* regenerative pair
-* The input pair drains straight onto xp and xn, and the cross-coupled PMOS
-* hang from the tail beside it, so no path has more than three devices. With
-* the PMOS in series under the input pair, both pairs were barely on at the
-* common-mode step at ss, 1.71 V, -40 C, and the drawn pair took 603 ps from
-* the clock edge to its latch output there. The low-Vt NMOS are 4 um: they
-* hold the loser low against its input device and keep the common-mode step
-* under the first inverters' threshold at ff, 125 C.
-xcpp  xp   xn   tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
-xcpn  xn   xp   tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
-xcnp  xp   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xcnn  xn   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+* regenerative pair, stacked on the input pair's drains
+* Once decided, the loser's PMOS has its gate at vdd and the winner's NMOS its
+* gate at ground, so no path from vdd to ground is left. The PMOS are low-Vt
+* (0.35 um, the kit's shortest for that flavour): their sources start from
+* ground, and with standard PMOS the outputs started 58 ps later at ss,
+* 1.71 V, -40 C. The 2 um low-Vt NMOS keep the losing output's peak under
+* the first inverters' threshold at ff, 125 C, where 1 um let both switch.
+xcpp  xp   xn   dp   vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=1.74   as=1.74   pd=13.16 ps=13.16
+xcpn  xn   xp   dn   vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=1.74   as=1.74   pd=13.16 ps=13.16
+xcnp  xp   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xcnn  xn   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * reset to ground while clk is low
-* Wide enough to clear xp and xn through their drawn wiring before the next
-* edge, so that the slicer never remembers its last bit.
+* The tail's charge drains through the input pair into dp, dn, xp and xn at
+* every reset, so these are wide enough to clear all four before the next
+* edge; with 1 um on xp and 0.5 um on dp, 0.27 V was left on xp and 1 V on
+* dp at ss, 125 C.
 xrxp  xp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xrdp  dp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xrdn  dn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * output buffers
 * Inverters keep the common-mode step and the latch state off the core.
