@@ -41,14 +41,14 @@ array set edge_offset {p 36 n 31}
 # row and diffusions fall into the one below.
 #
 # The first three rows share one well: the tail, then the input pair as a
-# common-centroid quad of 2 um units with dummies at both ends. Below them
+# common-centroid quad of 2.5 um units with dummies at both ends. Below them
 # the well narrows to a stem over slots -3 to 2, and NMOS stand either side.
-# Wiring on the cross-coupled nodes sets the decision time (about 11 ps at
-# ss, -40 C for each fF on both xp and xn), and wiring that differs between
-# the two sides moves the threshold, so both cross pairs and both resets share
-# row four, every core row is mirror-symmetric with the gates of xp on the
-# left, and the buffers and latch follow in rows five and six. The latch's
-# pull-ups stand beside the second inverters in row five.
+# Wiring on the cross-coupled nodes sets the decision time (about 7 ps at ss,
+# -40 C for each fF on both xp and xn), and wiring that differs between the
+# two sides moves the threshold, so both cross pairs and all four resets
+# share row four, every core row is mirror-symmetric with the gates of xp on
+# the left, and the buffers and latch follow in rows five and six. The
+# latch's pull-ups stand beside the second inverters in row five.
 set rows {
     {
         {-6 ntap}
@@ -146,7 +146,7 @@ set channel_order {
 
 # met3 columns: the net's places, left of the axis negative. inp runs on the
 # inner edge, where the mirrored half meets it, and vref on the outer edge.
-# The cross-coupled nodes stand in mirrored pairs, and clkb on the axis, so
+# The input pair's drains stand in a mirrored pair, and clkb on the axis, so
 # that both sides of the slicer load alike.
 set columns {
     clkb {0}
