@@ -709,13 +709,13 @@ def aperture(corner, vref):
 # Ladder taps, slicer offset and resolution
 # -----------------------------------------------------------------------------
 
-# The ramp climbs 1.25 mV a cycle, from 7.5 mV below the tap to 20 mV above
-# it. Each slicer's threshold lies about 7 mV above its tap at every corner,
-# so the fit range starts five cycles in.
+# The ramp climbs 1.25 mV a cycle, from 25 mV below the tap to 15 mV above
+# it. The StrongARM's threshold lies 2 to 15 mV below its tap at tt, ss and
+# ff and at the crossings, so the fit range starts at least eight cycles in.
 RAMP_FIRST = 1e-9
-RAMP_CYCLES = 22
-RAMP_BELOW = 7.5e-3
-RAMP_ABOVE = 20e-3
+RAMP_CYCLES = 32
+RAMP_BELOW = 25e-3
+RAMP_ABOVE = 15e-3
 # An input that the slicer cannot decide within half a clock period is taken
 # as one that decides at random.
 DECISION_BUDGET = 0.5 * CLOCK_PERIOD
