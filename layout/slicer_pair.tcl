@@ -41,7 +41,7 @@ array set edge_offset {p 36 n 31}
 # row and diffusions fall into the one below.
 #
 # The first three rows share one well: the tail, then the input pair as a
-# common-centroid quad of 2.5 um units with dummies at both ends. Below them
+# common-centroid quad of 2.25 um units with dummies at both ends. Below them
 # the well narrows to a stem over slots -3 to 2, and NMOS stand either side.
 # Wiring on the cross-coupled nodes sets the decision time (about 7 ps at ss,
 # -40 C for each fF on both xp and xn), and wiring that differs between the
@@ -65,18 +65,18 @@ set rows {
     }
     {
         {-3 ntap}
-        {-2 pfet_01v8 2.5 vdd vdd vdd}
-        {-1 pfet_01v8 2.5 inp dn tail}
-        { 0 pfet_01v8 2.5 vref tail dp}
-        { 1 pfet_01v8 2.5 vdd vdd vdd}
+        {-2 pfet_01v8 2.25 vdd vdd vdd}
+        {-1 pfet_01v8 2.25 inp dn tail}
+        { 0 pfet_01v8 2.25 vref tail dp}
+        { 1 pfet_01v8 2.25 vdd vdd vdd}
         { 2 ntap}
     }
     {
         {-3 ntap}
-        {-2 pfet_01v8 2.5 vdd vdd vdd}
-        {-1 pfet_01v8 2.5 vref dp tail}
-        { 0 pfet_01v8 2.5 inp tail dn}
-        { 1 pfet_01v8 2.5 vdd vdd vdd}
+        {-2 pfet_01v8 2.25 vdd vdd vdd}
+        {-1 pfet_01v8 2.25 vref dp tail}
+        { 0 pfet_01v8 2.25 inp tail dn}
+        { 1 pfet_01v8 2.25 vdd vdd vdd}
         { 2 ntap}
     }
     {

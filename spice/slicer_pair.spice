@@ -31,11 +31,11 @@ xckp  clkb clk  vdd  vdd sky130_fd_pr__pfet_01v8     w=7.5  l=0.15 nf=3 ad=2.175
 xtail tail clkb vdd  vdd sky130_fd_pr__pfet_01v8     w=30   l=0.15 nf=6 ad=8.7    as=8.7    pd=63.48 ps=63.48
 
 * input pair, the inp side charges dn and so pulls xn and outn up
-* Each side is two 2.5 um units of a common-centroid quad. Its gate charge
-* kicks vref on the 1 pF decap, about 3.5 mV at ss, so it stays narrow, and
-* it sets how fast dp and dn reach the cross-coupled PMOS's threshold.
-xinp  dn   inp  tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
-xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=1.45   as=1.45   pd=11.16 ps=11.16
+* Each side is two 2.25 um units of a common-centroid quad. It sets how fast
+* dp and dn reach the cross-coupled PMOS's threshold, but its gate charge
+* kicks vref on the 1 pF decap, and drawn at 5 um it kicked 5.2 mV at ff.
+xinp  dn   inp  tail vdd sky130_fd_pr__pfet_01v8     w=4.5  l=0.15 nf=2 ad=1.305  as=1.305  pd=10.16 ps=10.16
+xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4.5  l=0.15 nf=2 ad=1.305  as=1.305  pd=10.16 ps=10.16
 
 * regenerative pair, stacked on the input pair's drains
 * Once decided, the loser's PMOS has its gate at vdd and the winner's NMOS its
