@@ -22,7 +22,7 @@ xlatch_odd    odd_set_b  odd_clear  odd_set  odd_clear_b  odd  vdd vss sr_latch
 .subckt slicer inp vref clk outp outn bp bn vdd vss
 
 * clock
-* Four low-Vt units pull clkb down and start the evaluation; the three PMOS
+* Four low-Vt units pull clkb down and start the evaluation, and three PMOS
 * units raise it against its wiring within the reset.
 xckn  clkb clk  vss  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 nf=4 ad=2.9    as=2.9    pd=22.32 ps=22.32
 xckp  clkb clk  vdd  vdd sky130_fd_pr__pfet_01v8     w=7.5  l=0.15 nf=3 ad=2.175  as=2.175  pd=16.74 ps=16.74
@@ -40,10 +40,10 @@ xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4.5  l=0.15 nf=2 ad=1.305
 * regenerative pair, stacked on the input pair's drains
 * Once decided, the loser's PMOS has its gate at vdd and the winner's NMOS its
 * gate at ground, so no path from vdd to ground is left. The PMOS are low-Vt
-* (0.35 um, the kit's shortest for that flavour): their sources start from
-* ground, and with standard PMOS the outputs started 58 ps later at ss,
-* 1.71 V, -40 C. The 2 um low-Vt NMOS keep the losing output's peak under
-* the first inverters' threshold at ff, 125 C, where 1 um let both switch.
+* at 0.35 um, the kit's shortest for that flavour, because their sources
+* start from ground. Standard PMOS made the decision 40 ps later at ss,
+* 1.71 V, -40 C. The 2 um low-Vt NMOS keep the losing output's peak under the
+* first inverters' threshold at ff, 125 C, where 1 um let both switch.
 xcpp  xp   xn   dp   vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=1.74   as=1.74   pd=13.16 ps=13.16
 xcpn  xn   xp   dn   vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=1.74   as=1.74   pd=13.16 ps=13.16
 xcnp  xp   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
@@ -52,8 +52,8 @@ xcnn  xn   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58 
 * reset to ground while clk is low
 * The tail's charge drains through the input pair into dp, dn, xp and xn at
 * every reset, so these are wide enough to clear all four before the next
-* edge; with 1 um on xp and 0.5 um on dp, 0.27 V was left on xp and 1 V on
-* dp at ss, 125 C.
+* edge. With 1 um on xp and 0.5 um on dp, 0.27 V was left on xp and 1 V on dp
+* at ss, 125 C.
 xrxp  xp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xrdp  dp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58

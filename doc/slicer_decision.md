@@ -1,6 +1,6 @@
 # Slicer decision time
 
-The plan budgets the slicer to decide a 10 mV input in 200 ps at ss (ss devices, 1.71 V, 125 C, res and cap high), and the drawn pair to carry a decision from the clock edge to its latch output within 400 ps for 50 mV either side of the trimmed threshold at every corner and at both ends of the temperature range. Sections 1 to 3 record release 3's pair and its three attempts at the 10 mV budget, which ended at 390 ps. Section 4 describes the redesign that followed, which decides 10 mV in 250 ps at ss and carries a 50 mV decision to the latch output within 325 ps everywhere (extracted). The 10 mV budget stands open in `signoff/pending` as `budget_slicer_decision_ss`.
+The slicer is a PMOS-input StrongARM: a clocked PMOS tail, a PMOS input pair, low-Vt cross-coupled PMOS whose sources are the input pair's drains, low-Vt cross-coupled NMOS to ground, and reset switches on all four inner nodes while the clock is low (section 5). Once a slicer has decided, no path from vdd to ground is left. The plan budgets the slicer to decide a 10 mV input in 200 ps at ss (ss devices, 1.71 V, 125 C, res and cap high), and the drawn pair to carry a decision from the clock edge to its latch output within 400 ps for 50 mV either side of the trimmed threshold at every corner and at both ends of the temperature range, drawing at most 20 uA over the rest of the evaluation. The StrongARM meets the latency at tt and ff but not at ss, decides 10 mV in 415 ps at ss, and is still settling in the last 200 ps of its evaluation, so these three stand open in `signoff/pending` under their rows. Sections 1 to 3 record release 3's pair and its attempts at the 10 mV budget, and section 4 the three-high core that replaced it for a while, whose input pair kept sourcing current into the losing side after every decision.
 
 ## 1. Where the time goes
 
@@ -25,6 +25,8 @@ With the wiring in place most faster sizings fail the reset instead: the outputs
 The lane carries data whose eye at the slicer input is 246 mV high at ss, so a sampled level lies well over 10 mV from the threshold and decides much faster than the budget's case. The even decision is held by a latch that is open while sclk is low, so a late decision still reaches the demux in time. The lane rows at ss are judged on the extracted pair in the CI run.
 
 ## 4. Redesign with a three-high core and a one-stage latch
+
+This section records the three-high core, which section 5 replaces. Its one-stage latch and output buffers are kept.
 
 ### 4.1 Design
 
@@ -99,3 +101,88 @@ The attempts are given in this table. Each is a set of widths applied to both th
 | 3 | both, kept | 3, 2.2, 2.5, 1.6 | 2.6 to 8.1% | 325.0 ps, 6.6 mV |
 
 A wider latch NMOS loads the second inverter, whose 1.2 um NMOS must pull outp and outn back down while the slicer resets. With latch NMOS of 2.5 and 3 um, and second inverter PMOS of 3 and 3.5 um, it left 84 and 270 mV on them at the next edge at ss and 125 C, so the second inverters' NMOS went to 1.6 um. Two candidates leave the outputs no higher at the next edge than the pair of commit afc4922, and the one kept has the smaller spread over temperature (8.1% against 8.5%).
+
+## 5. StrongARM core restored
+
+### 5.1 Design
+
+In the three-high core of section 4 the input pair drained straight onto xp and xn. After a decision the losing side's input PMOS, whose gate sits near 0.17 V, kept sourcing current into its cross-coupled NMOS for the rest of the evaluation, and with no gain ahead of the regenerative pair its mismatch referred to the input almost whole. The input pair now drains onto dp and dn, and the cross-coupled PMOS stand between those nodes and xp and xn. Once xp has won, the PMOS that feeds xn has its gate at vdd and the NMOS under xp has its gate at ground. While the clock is low, NMOS switches hold dp, dn, xp and xn at ground and the tail is off.
+
+The core's devices are given in this table. The buffers and the decision latch are those of section 4.
+
+| device | flavour | width, length (um) | units | reason |
+|---|---|---|---|---|
+| clock inverter NMOS | low-Vt | 10, 0.15 | 4 | pulls clkb down and starts the evaluation |
+| clock inverter PMOS | standard | 7.5, 0.15 | 3 | raises clkb against its wiring within the reset |
+| tail | standard | 30, 0.15 | 6 | |
+| input pair, each side | standard | 4.5, 0.15 | 2 | sets how fast dp and dn rise; held by its kickback on vref |
+| cross-coupled PMOS, each | low-Vt | 6, 0.35 | 2 | the kit's shortest low-Vt PMOS; standard PMOS cost 40 ps at ss, 1.71 V, -40 C |
+| cross-coupled NMOS, each | low-Vt | 2, 0.15 | 1 | at 1 um the losing side's inverters switched at ff, 125 C |
+| xp and xn resets | standard | 2, 0.15 | 1 | clear the tail's charge before the next edge |
+| dp and dn resets | standard | 1, 0.15 | 1 | as above |
+
+The sizes were chosen on the schematic with the earlier extraction's wiring added as capacitors (9 fF on each of xp and xn, 9.5 fF on dp and dn, 27 fF on the tail, 23 fF on clkb), in the decision latency bench of an exploration configuration (`build/hp_design/design.toml`, not committed). The drawn pair then put 9.2 and 9.1 fF on xp and xn, 9.6 fF on each of dp and dn, 19.9 fF on the tail and 25.1 fF on clkb.
+
+The kickback of the input pair on vref was judged on the drawn pair by the block budgets' vref_tapmux bench (`signoff sim signoff/blocks.toml vref_tapmux --corner X`, commit fac21af) and is given in this table.
+
+| input pair, each side | tt | ss | ff | limit |
+|---|---|---|---|---|
+| 5 um (commit 09d827e) | 4.95 mV | 4.85 mV | 5.24 mV | 5 mV (plan) |
+| 4.5 um | 4.55 mV | 4.45 mV | 4.79 mV | |
+
+In the StrongARM both dp and dn swing from ground to near vdd in every evaluation, so the same input pair kicks more than in section 4's core, which gave at most 3.97 mV.
+
+### 5.2 Layout
+
+The layout keeps the rows, the mirror symmetry and the common-centroid quads of section 4, now of 2.25 um units. Row four holds both cross-coupled pairs and all four resets, the cross-coupled PMOS are low-Vt units of 0.35 um whose diffusion contacts stand 0.32 um from the gate's centre, and row six takes a fourth clock NMOS. dp and dn leave the quads on met3 columns 0.68 um either side of the axis, dn on the left where its cross-coupled PMOS stand and dp on the right, and reach the channel below row four. xp and xn still change sides on their met4 bridges. The pair takes 2287.9 um² (2042.2 before) and 387.5 fF of extracted wiring (365.1 before). `signoff run -j 2 signoff/slicer_pair.toml` on commit fac21af found no DRC violation in Magic's full rules or the kit's KLayout deck, matched 67 devices and 9 ports in LVS, and caught the planted missing via on dn by LVS. The plot is `doc/img/slicer_pair_layout.png`.
+
+### 5.3 Figures of the pair's rows
+
+The pair's configuration gave the figures in this table (extracted, `signoff run -j 2 signoff/slicer_pair.toml`, commit fac21af). The current is the pair's mean supply current over the last 200 ps of a slicer's evaluation, up to where either clock starts to move, worst of every slot and both slicers.
+
+| figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | limit |
+|---|---|---|---|---|---|---|---|
+| clock edge to latch output | 336.3 ps | 339.0 ps | 474.4 ps | 435.9 ps | 254.4 ps | 271.7 ps | at most 400 ps |
+| current after the decision | 613.6 uA | 731.8 uA | 520.3 uA | 814.6 uA | 202.6 uA | 447.3 uA | at most 20 uA |
+| peak of the losing slicer output | 5.8 mV | 14.7 mV | 4.6 mV | 9.6 mV | 9.2 mV | 67.3 mV | at most 150 mV |
+| slicer outputs left at the next edge | 0.2 mV | 0.6 mV | 1.8 mV | 6.3 mV | 0.1 mV | 0.4 mV | at most 10 mV |
+
+The latch's set and reset from the winning cross-coupled node lie within 8.5% of each other at these six points, and the sr_latch bench at tt gives 117.6 and 117.1 ps (0.5%, `signoff sim signoff/lane.toml sr_latch --corner tt`, commit fac21af). Run the same way on commit 8851ecc, the three-high core of section 4 read 659.5 uA at tt and -40 C and 757.4 uA at tt and 125 C on the current figure.
+
+### 5.4 Current after the decision
+
+The core no longer draws current once it has decided. In a hand run of the schematic at tt with sclk held high for 3 ns and the odd slicer in reset (exploration deck, not committed), the pair drew 0.017 uA between 2.7 and 2.9 ns after the edge, against 496 uA for the core of section 4. Over the bench's window, 270 to 470 ps after the edge, it still drew 66 uA there with no wiring, because the winning node approaches vdd through the tail, an input device and a cross-coupled PMOS in series. On the drawn pair the decision and the latch output themselves reach into the window, since the latency is 254 to 474 ps, so the row reads 203 to 815 uA. Meeting 20 uA needs the whole decision, latch included, to settle within about 250 ps of the edge at every corner.
+
+### 5.5 Decision time at ss
+
+At ss, 1.71 V, -40 C the core is slow for the reason given in section 4.1 for the four-high core: at the common-mode step both cross-coupled pairs are barely on. In the exploration configuration with the estimated wiring, clkb fell 32 ps after the clock edge, dp reached 0.5 V at 90 ps, xn reached 0.2 V at 164 ps, and xp and xn took from 196 to 297 ps to part from 0.1 to 0.3 V. The attempts are given in this table (schematic with the estimated wiring, exploration configuration, latency at ss, 1.71 V, -40 C).
+
+| No. | What was tried | Latency |
+|---|---|---|
+| 1 | first sizing: 4 um input pair, three clock NMOS units, 2 um cross-coupled NMOS, 14 fF on xp and xn and 10 fF on dp and dn | 527.7 ps |
+| 2 | the earlier extraction's 9 fF on xp and xn and 9.5 fF on dp and dn | 487.2 ps |
+| 3 | as 2, with cross-coupled PMOS of standard Vt, 3 um and 0.15 um | 527.3 ps |
+| 4 | as 2, with a 5 um input pair and a fourth clock NMOS unit | 449.9 ps |
+| 5 | as 4, with a 6 um input pair | 430.2 ps, kickback 4.3 mV at ss on the schematic |
+| 6 | as 4, with each cross-coupled PMOS's bulk on its own source and 4 fF of well on dp and dn | 445.8 ps |
+| 7 | as 4, with the first inverters' low-Vt NMOS at 3 um | 437.9 ps, losing output 214.6 mV at ff, 125 C |
+| 8 | as 7, with a 2 um first inverter PMOS, wider second inverters (2.2 and 3.5 um) and latch drivers (4 and 3 um) | 433.5 ps, latch set and reset 10.8% apart at ss, 125 C |
+| 9 | as 4, with a 0.42 or 1 um PMOS from vdd to each output, gated by its first inverter | 452.8 and 456.7 ps, current after the decision higher |
+
+The drawn pair, with the 4.5 um input pair that the kickback allows, takes 474.4 ps. The row of 400 ps and the plan's 10 mV decision at ss stay open.
+
+### 5.6 Offset and 10 mV decision
+
+The lane configuration's slicer bench gave the figures in this table (extracted, commit fac21af).
+
+| figure | value | limit | run |
+|---|---|---|---|
+| offset after trim, worse slicer, worst of 30 mismatch samples, tt | 5.07 mV, trim codes 28 to 41 | at most 15 mV | `signoff sim -j 3 signoff/lane.toml slicer --corner tt`, 262 CPU seconds |
+| offset before and after trim, worse slicer, nominal devices, tt | 9.74 / 1.88 mV, trim code 34 | | same run |
+| decision time for 10 mV, slower slicer, tt | 319.1 ps | | same run |
+| offset before and after trim, worse slicer, nominal devices, ss | 9.89 / 1.34 mV, trim code 34 | | `signoff sim signoff/lane.toml slicer --corner ss --samples 0`, 20 CPU seconds |
+| decision time for 10 mV, slower slicer, ss | 415 ps | 200 ps (plan) | same run |
+
+The trim codes of the 30 samples spread with a sigma of 2.1 codes (even) and 3.3 codes (odd) about code 34, well inside the ladder's 64 codes. The 10 mV decision at ss is now a row of the lane configuration (`slicer_decision_10mv`, ss only), which costs one nominal run of the slicer bench, about 20 CPU seconds. At the crossings, the slicer bench gave 415 ps at ss with res and cap low, 289.1 ps at ff, 1.71 V, 125 C and 242.4 ps at ff with res and cap high; at ss, 1.71 V, -40 C it stopped with a wrong decision 10 mV below its threshold, because decisions near the threshold there outlast the 450 ps that it reads (`signoff sim -j 2 corners/crossed.toml slicer --samples 0`, commit fac21af).
+
+The model bench's block runs measure the StrongARM's threshold 9.9 to 10.5 mV below its tap at tt, where the three-high core's lay 6 to 7 mV above it, so the slow ramp through the tap now starts 25 mV below it and runs 32 cycles. With that, `signoff sim signoff/lane.toml model --corner tt` on commit fac21af measured an aperture of 98.0 ps (75.6 ps in the parameter files of `tb/params`), trained the 16 bits in 21.46 us at deskew code 64 and Vref codes 35 and 35, and gave a model eye of 296.2 mV and 0.930 UI.

@@ -48,3 +48,7 @@ The drawn pair's nominal threshold sits about 10 mV above its schematic's (offse
 
 With its one-stage latch the pair decided in 345 ps at ss, 1.71 V, -40 C as a schematic and in 603 ps once drawn (decision latency bench, commit baccad6). Added one group at a time to the schematic as capacitors, the extraction's wiring cost 92 ps on xp and xn, 88 ps on the buffer and latch nodes, 13 ps on clkb and almost nothing on the tail, dp and dn. The layout could not take that much off these nodes, so the core was redesigned to regenerate through three devices instead of four (`doc/failures/rx_data.md`, section 13), and the drawn pair then gave 351 ps. Merging dp into xp put 14.1 fF on each cross-coupled node, and the tail now reaches the channel below the core row, so the bridges of xp and xn land on columns 4.76 um either side of the axis, clear of the tail's columns.
 
+
+## 12. Missing-via fault aimed at a net that moved
+
+Once the StrongARM was drawn, the planted fault passed LVS: it still left out the via of the xn track in the channel below the upper input quad, where the input pair's drain is now dn and no xn terminal remains (`signoff run -j 3 signoff/slicer_pair.toml`, commit 452fbe3, "no item of lvs went from pass to fail"). The patch now leaves out the via of the dn track there, so the inp unit of the upper quad has a floating drain, and LVS fails as it should (commit 8829a88).

@@ -55,3 +55,27 @@ The release 1 vref_tapmux bench compared vref against its tap while the tap itse
 ## 5. Fixed levels in two benches
 
 The pad_esd and clock_shift benches set their signal level at a fixed 0.17 V, which fits tt alone. Both now take 0.0944·vdd, the mid level at every corner.
+
+## 6. StrongARM resets too weak for the tail's charge
+
+With the regenerative pair stacked on the input pair's drains, one sizing of the restored StrongARM tried 1 um resets on xp and xn and 0.5 um on dp and dn to take load off those nodes. At every reset the tail's charge drains through the input pair into dp and, through the winning cross-coupled PMOS, into xp, so at ss and 125 C the resets left 0.27 V on xp and 1 V on dp at the next clock edge, and the decision latency bench read 1662 mV on the slicer outputs there (schematic with estimated wiring, `signoff sim build/hp_design/design.toml latency --corner ss --at temp=125 --schematic`, exploration configuration not committed, on commit 8851ecc). The xp and xn resets are 2 um and the dp and dn resets 1 um, and the drawn pair leaves at most 6.3 mV (extracted, `signoff run -j 2 signoff/slicer_pair.toml`, commit fac21af).
+
+## 7. Losing side switched with narrow cross-coupled NMOS
+
+With 1 um low-Vt cross-coupled NMOS, which shortened the decision at ss by about 10 ps, the common-mode step at ff and 125 C rose past the first inverters' threshold and the losing slicer output peaked at 1659 mV (same exploration configuration and commit). At 2 um the losing output peaks at 67.3 mV there (extracted, commit fac21af).
+
+## 8. Kickback of the StrongARM's input pair
+
+In the StrongARM both of the input pair's drains swing from ground to near vdd in every evaluation, where in the three-high core they stayed near ground on the losing side. Drawn at 5 um a side, the input pair kicked vref by 5.24 mV at ff against the plan's 5 mV (extracted, `signoff sim signoff/blocks.toml vref_tapmux --corner ff`, commit 09d827e). It is now 4.5 um a side, which gives 4.55, 4.45 and 4.79 mV at tt, ss and ff (commit fac21af) and costs about 15 ps of decision latency at ss.
+
+## 9. StrongARM decision at ss
+
+The restored StrongARM takes 474.4 ps from the clock edge to its latch output at ss, 1.71 V, -40 C against the pair's 400 ps row, and 415 ps to decide 10 mV at ss against the plan's 200 ps (extracted, commit fac21af). At 1.71 V both cross-coupled pairs are barely on at the common-mode step, where the low-Vt NMOS need about 0.55 V and the low-Vt PMOS, whose sources sit on dp and dn below the tail and the input pair, need most of the rest. The attempts are recorded in `doc/slicer_decision.md`, section 5.5. Both rows stand open in `signoff/pending`.
+
+## 10. Current after the decision read while the decision still settles
+
+The pair's row on its current over the last 200 ps of a slicer's evaluation reads 202.6 to 814.6 uA (extracted, `signoff run -j 2 signoff/slicer_pair.toml`, commit fac21af). The StrongARM itself draws 0.017 uA once settled, against 496 uA for the three-high core (hand run of the schematic at tt with the clock held high), but its latch output crosses half supply 254 to 474 ps after the edge and the winning node approaches vdd through three devices in series, so both still move in the window. The row stands open in `signoff/pending`.
+
+## 11. Threshold outside the model bench's ramp
+
+The model bench's block run measures each slicer's offset and resolution from a slow ramp that ran from 7.5 mV below the tap nearest the mid level to 20 mV above it, because the three-high core's threshold lay 6 to 7 mV above its tap. The StrongARM's threshold lies about 10 mV below it, so every decision of the ramp was a one and the bench stopped with "ramp: the decisions turn 0 times" (`signoff sim signoff/lane.toml model --corner tt`, commit cbb1e42). The ramp now runs from 25 mV below the tap to 15 mV above it in 32 cycles, and the same run measures offsets of -10.48 and -9.85 mV (commit fac21af).
