@@ -41,14 +41,16 @@ array set edge_offset {p 36 n 31}
 # row and diffusions fall into the one below.
 #
 # The first three rows share one well: the tail, then the input pair as a
-# common-centroid quad of 2.25 um units with dummies at both ends. Below them
-# the well narrows to a stem over slots -3 to 2, and NMOS stand either side.
-# Wiring on the cross-coupled nodes sets the decision time (about 7 ps at ss,
-# -40 C for each fF on both xp and xn), and wiring that differs between the
-# two sides moves the threshold, so both cross pairs and all four resets
-# share row four, every core row is mirror-symmetric with the gates of xp on
-# the left, and the buffers and latch follow in rows five and six. The
-# latch's pull-ups stand beside the second inverters in row five.
+# common-centroid quad of 2.25 um units with dummies at both ends. The dp and
+# dn equaliser takes the left dummy's place in the quad's lower row, so the
+# quad keeps its surroundings. Below them the well narrows to a stem over
+# slots -3 to 2, and NMOS stand either side. Wiring on the cross-coupled
+# nodes sets the decision time (about 7 ps at ss, -40 C for each fF on both
+# xp and xn), and wiring that differs between the two sides moves the
+# threshold, so both cross pairs and the xp and xn resets share row four,
+# every core row is mirror-symmetric with the gates of xp on the left, and
+# the buffers and latch follow in rows five and six. The latch's pull-ups
+# stand beside the second inverters in row five.
 set rows {
     {
         {-6 ntap}
@@ -73,29 +75,27 @@ set rows {
     }
     {
         {-3 ntap}
-        {-2 pfet_01v8 2.25 vdd vdd vdd}
+        {-2 pfet_01v8 2.25 clk dn dp}
         {-1 pfet_01v8 2.25 vref dp tail}
         { 0 pfet_01v8 2.25 inp tail dn}
         { 1 pfet_01v8 2.25 vdd vdd vdd}
         { 2 ntap}
     }
     {
-        {-8 ptap}
-        {-7 nfet_01v8 1 clkb dn vss}
-        {-6 nfet_01v8 2 clkb vss xn}
-        {-5 nfet_01v8_lvt 2 xp bp vss}
+        {-7 ptap}
+        {-6 nfet_01v8 3 clkb vss xn}
+        {-5 nfet_01v8_lvt 2.5 xp bp vss}
         {-4 nfet_01v8_lvt 2 xp vss xn}
-        {-3 pfet_01v8 1.5 xp bp vdd}
+        {-3 pfet_01v8 1.8 xp bp vdd}
         {-2 pfet_01v8_lvt 3 xp xn dn}
         {-1 pfet_01v8_lvt 3 xp dn xn}
         { 0 pfet_01v8_lvt 3 xn xp dp}
         { 1 pfet_01v8_lvt 3 xn dp xp}
-        { 2 pfet_01v8 1.5 xn vdd bn}
+        { 2 pfet_01v8 1.8 xn vdd bn}
         { 3 nfet_01v8_lvt 2 xn xp vss}
-        { 4 nfet_01v8_lvt 2 xn vss bn}
-        { 5 nfet_01v8 2 clkb xp vss}
-        { 6 nfet_01v8 1 clkb vss dp}
-        { 7 ptap}
+        { 4 nfet_01v8_lvt 2.5 xn vss bn}
+        { 5 nfet_01v8 3 clkb xp vss}
+        { 6 ptap}
     }
     {
         {-6 ptap}
@@ -137,7 +137,7 @@ set stem      {-3 2}
 set channel_order {
     {clk clkb}
     {clkb vdd tail inp vref}
-    {vdd vref/inp - dn dp - tail}
+    {clk vdd vref/inp - dn dp - tail}
     {clkb vdd tail dp dn - xp/xn}
     {xn/xp - dn/dp vdd bp/bn vss}
     {vdd outp/outn vss q qb clk}

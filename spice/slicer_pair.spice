@@ -49,15 +49,17 @@ xcpn  xn   xp   dn   vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=1.74 
 xcnp  xp   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xcnn  xn   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* reset to ground while clk is low
-* The tail's charge drains through the input pair into dp, dn, xp and xn at
-* every reset, so these are wide enough to clear all four before the next
-* edge. With 1 um on xp and 0.5 um on dp, 0.27 V was left on xp and 1 V on dp
-* at ss, 125 C.
-xrxp  xp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xrdp  dp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xrdn  dn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* resets while clk is low
+* xp and xn go to ground. dp and dn are only equalised, so they keep the
+* tail's charge and start the evaluation near the cross-coupled PMOS's
+* threshold, which took 30 to 35 ps off the decision at ss against grounding
+* them. That charge drains through the cross-coupled PMOS into xp and xn at
+* every reset, so their resets are 2.5 um to clear it before the next edge at
+* ss, 125 C. The equaliser is a PMOS on clk because it stands in the input
+* quad's row, where it replaces a dummy of the same size.
+xrxp  xp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xeq   dn   clk  dp   vdd sky130_fd_pr__pfet_01v8     w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08  ps=5.08
 
 * output buffers
 * Inverters keep the common-mode step and the latch state off the core.
@@ -66,16 +68,17 @@ xrdn  dn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 
 * inverter drives the latch's pull-up and the second its pull-down, so a rising
 * output passes one stage and a falling output two. The wide PMOS of the second
 * inverter (xb4, 2.5 um) makes up most of that stage. xb1 is a strong low-Vt
-* NMOS for the decision edge, and xb2 is 1.5 um so that the common-mode step
-* stays under the first inverter's threshold and bp recovers against its load
-* before the next edge. xb3 is 1.6 um so that outp falls
-* against the latch NMOS before the next edge at ss, 125 C.
-xb1p  bp   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xb2p  bp   xp   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
+* NMOS for the decision edge, held to 2.5 um with a 1.8 um PMOS (xb2) so that
+* the losing side's common-mode step stays under the first inverter's
+* threshold at ff, 125 C, where 3 um let the losing output rise 213 mV.
+* xb3 is 1.6 um so that outp falls against the latch NMOS before the next edge
+* at ss, 125 C.
+xb1p  bp   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.15 nf=1 ad=0.725  as=0.725  pd=5.58  ps=5.58
+xb2p  bp   xp   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.8  l=0.15 nf=1 ad=0.522  as=0.522  pd=4.18  ps=4.18
 xb3p  outp bp   vss  vss sky130_fd_pr__nfet_01v8     w=1.6  l=0.15 nf=1 ad=0.464  as=0.464  pd=3.78  ps=3.78
 xb4p  outp bp   vdd  vdd sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 nf=1 ad=0.725  as=0.725  pd=5.58  ps=5.58
-xb1n  bn   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xb2n  bn   xn   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xb1n  bn   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.15 nf=1 ad=0.725  as=0.725  pd=5.58  ps=5.58
+xb2n  bn   xn   vdd  vdd sky130_fd_pr__pfet_01v8     w=1.8  l=0.15 nf=1 ad=0.522  as=0.522  pd=4.18  ps=4.18
 xb3n  outn bn   vss  vss sky130_fd_pr__nfet_01v8     w=1.6  l=0.15 nf=1 ad=0.464  as=0.464  pd=3.78  ps=3.78
 xb4n  outn bn   vdd  vdd sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 nf=1 ad=0.725  as=0.725  pd=5.58  ps=5.58
 
