@@ -41,7 +41,7 @@ array set edge_offset {p 36 n 31}
 # row and diffusions fall into the one below.
 #
 # The first three rows share one well: the tail, then the input pair as a
-# common-centroid quad of 2.25 um units with dummies at both ends. The dp and
+# common-centroid quad of 2.1 um units with dummies at both ends. The dp and
 # dn equaliser takes the left dummy's place in the quad's lower row, so the
 # quad keeps its surroundings. Below them the well narrows to a stem over
 # slots -3 to 2, and NMOS stand either side. Wiring on the cross-coupled
@@ -67,18 +67,18 @@ set rows {
     }
     {
         {-3 ntap}
-        {-2 pfet_01v8 2.25 vdd vdd vdd}
-        {-1 pfet_01v8 2.25 inp dn tail}
-        { 0 pfet_01v8 2.25 vref tail dp}
-        { 1 pfet_01v8 2.25 vdd vdd vdd}
+        {-2 pfet_01v8 2.1 vdd vdd vdd}
+        {-1 pfet_01v8 2.1 inp dn tail}
+        { 0 pfet_01v8 2.1 vref tail dp}
+        { 1 pfet_01v8 2.1 vdd vdd vdd}
         { 2 ntap}
     }
     {
         {-3 ntap}
-        {-2 pfet_01v8 2.25 clk dn dp}
-        {-1 pfet_01v8 2.25 vref dp tail}
-        { 0 pfet_01v8 2.25 inp tail dn}
-        { 1 pfet_01v8 2.25 vdd vdd vdd}
+        {-2 pfet_01v8 2.1 clk dn dp}
+        {-1 pfet_01v8 2.1 vref dp tail}
+        { 0 pfet_01v8 2.1 inp tail dn}
+        { 1 pfet_01v8 2.1 vdd vdd vdd}
         { 2 ntap}
     }
     {
@@ -137,7 +137,7 @@ set stem      {-3 2}
 set channel_order {
     {clk clkb}
     {clkb vdd tail inp vref}
-    {clk vdd vref/inp - dn dp - tail}
+    {vdd vref/inp - dn dp - tail clk}
     {clkb vdd tail dp dn - xp/xn}
     {xn/xp - dn/dp vdd bp/bn vss}
     {vdd outp/outn vss q qb clk}

@@ -34,8 +34,8 @@ xtail tail clkb vdd  vdd sky130_fd_pr__pfet_01v8     w=30   l=0.15 nf=6 ad=8.7  
 * Each side is two 2.25 um units of a common-centroid quad. It sets how fast
 * dp and dn reach the cross-coupled PMOS's threshold, but its gate charge
 * kicks vref on the 1 pF decap, and drawn at 5 um it kicked 5.2 mV at ff.
-xinp  dn   inp  tail vdd sky130_fd_pr__pfet_01v8     w=4.5  l=0.15 nf=2 ad=1.305  as=1.305  pd=10.16 ps=10.16
-xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4.5  l=0.15 nf=2 ad=1.305  as=1.305  pd=10.16 ps=10.16
+xinp  dn   inp  tail vdd sky130_fd_pr__pfet_01v8     w=4.2  l=0.15 nf=2 ad=1.218  as=1.218  pd=9.56  ps=9.56
+xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4.2  l=0.15 nf=2 ad=1.218  as=1.218  pd=9.56  ps=9.56
 
 * regenerative pair, stacked on the input pair's drains
 * Once decided, the loser's PMOS has its gate at vdd and the winner's NMOS its
@@ -59,7 +59,7 @@ xcnn  xn   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58 
 * quad's row, where it replaces a dummy of the same size.
 xrxp  xp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
 xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xeq   dn   clk  dp   vdd sky130_fd_pr__pfet_01v8     w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08  ps=5.08
+xeq   dn   clk  dp   vdd sky130_fd_pr__pfet_01v8     w=2.1  l=0.15 nf=1 ad=0.609  as=0.609  pd=4.78  ps=4.78
 
 * output buffers
 * Inverters keep the common-mode step and the latch state off the core.
