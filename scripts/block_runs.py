@@ -709,12 +709,16 @@ def aperture(corner, vref):
 # Ladder taps, slicer offset and resolution
 # -----------------------------------------------------------------------------
 
-# The ramp climbs 1.25 mV a cycle, from 25 mV below the tap to 15 mV above
-# it. The StrongARM's threshold lies 2 to 15 mV below its tap at tt, ss and
+# The ramp climbs 1.25 mV a cycle, from 35 mV below the tap to 15 mV above
+# it. The StrongARM's threshold lies 2 to 22 mV below its tap at tt, ss and
 # ff and at the crossings, so the fit range starts at least eight cycles in.
-RAMP_FIRST = 1e-9
-RAMP_CYCLES = 32
-RAMP_BELOW = 25e-3
+# The clocks start two cycles ahead of the ramp and those decisions are not
+# read, because dp and dn are only equalised in reset and the first
+# evaluation from the operating point can fire both slicer outputs.
+RAMP_FIRST = 3e-9
+RAMP_CYCLES = 40
+RAMP_WARM_UP = 2
+RAMP_BELOW = 35e-3
 RAMP_ABOVE = 15e-3
 # An input that the slicer cannot decide within half a clock period is taken
 # as one that decides at random.
@@ -728,6 +732,7 @@ def ramp_deck(corner, code, centre):
     taps = " ".join(f"tap{index}" for index in range(TAPS))
     select = " ".join(code_lines(code, 6, "vdd_rx", "0"))
     stop = RAMP_FIRST + RAMP_CYCLES * CLOCK_PERIOD
+    first_clock = RAMP_FIRST - RAMP_WARM_UP * CLOCK_PERIOD
     low, high = centre - RAMP_BELOW, centre + RAMP_ABOVE
     body = f"""
 vsupply   vdd_rx 0 {vdd}
@@ -737,8 +742,8 @@ cw_slicer inp 0 15f
 xladder   {taps} vdd_rx 0 vref_ladder
 xmuxeven  {taps} {select} vrefeven vdd_rx 0 vref_tapmux
 xmuxodd   {taps} {select} vrefodd vdd_rx 0 vref_tapmux
-vclock_in clock_in 0 pulse(0 {vdd} {RAMP_FIRST:.5e} 50p 50p 450p 1n)
-vclockbin clockb_in 0 pulse({vdd} 0 {RAMP_FIRST:.5e} 50p 50p 450p 1n)
+vclock_in clock_in 0 pulse(0 {vdd} {first_clock:.5e} 50p 50p 450p 1n)
+vclockbin clockb_in 0 pulse({vdd} 0 {first_clock:.5e} 50p 50p 450p 1n)
 xclockbuf clock_in sclk vdd_rx 0 bench_buffer
 xclockbbf clockb_in sclkb vdd_rx 0 bench_buffer
 xpair     inp vrefeven vrefodd sclk sclkb even odd vdd_rx 0 slicer_pair

@@ -31,9 +31,10 @@ xckp  clkb clk  vdd  vdd sky130_fd_pr__pfet_01v8     w=7.5  l=0.15 nf=3 ad=2.175
 xtail tail clkb vdd  vdd sky130_fd_pr__pfet_01v8     w=30   l=0.15 nf=6 ad=8.7    as=8.7    pd=63.48 ps=63.48
 
 * input pair, the inp side charges dn and so pulls xn and outn up
-* Each side is two 2.25 um units of a common-centroid quad. It sets how fast
+* Each side is two 2.1 um units of a common-centroid quad. It sets how fast
 * dp and dn reach the cross-coupled PMOS's threshold, but its gate charge
-* kicks vref on the 1 pF decap, and drawn at 5 um it kicked 5.2 mV at ff.
+* kicks vref on the 1 pF decap. Drawn at 5 um it kicked 5.2 mV at ff, and at
+* 4.5 um beside the equaliser's clock track 5.05 mV.
 xinp  dn   inp  tail vdd sky130_fd_pr__pfet_01v8     w=4.2  l=0.15 nf=2 ad=1.218  as=1.218  pd=9.56  ps=9.56
 xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4.2  l=0.15 nf=2 ad=1.218  as=1.218  pd=9.56  ps=9.56
 
@@ -41,7 +42,7 @@ xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4.2  l=0.15 nf=2 ad=1.218
 * Once decided, the loser's PMOS has its gate at vdd and the winner's NMOS its
 * gate at ground, so no path from vdd to ground is left. The PMOS are low-Vt
 * at 0.35 um, the kit's shortest for that flavour, because their sources
-* start from ground. Standard PMOS made the decision 40 ps later at ss,
+* start near 0.8 V. Standard PMOS made the decision 25 ps later at ss,
 * 1.71 V, -40 C. The 2 um low-Vt NMOS keep the losing output's peak under the
 * first inverters' threshold at ff, 125 C, where 1 um let both switch.
 xcpp  xp   xn   dp   vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=1.74   as=1.74   pd=13.16 ps=13.16

@@ -1,6 +1,6 @@
 # Slicer decision time
 
-The slicer is a PMOS-input StrongARM: a clocked PMOS tail, a PMOS input pair, low-Vt cross-coupled PMOS whose sources are the input pair's drains, low-Vt cross-coupled NMOS to ground, and reset switches on all four inner nodes while the clock is low (section 5). Once a slicer has decided, no path from vdd to ground is left. The plan budgets the slicer to decide a 10 mV input in 200 ps at ss (ss devices, 1.71 V, 125 C, res and cap high), and the drawn pair to carry a decision from the clock edge to its latch output within 400 ps for 50 mV either side of the trimmed threshold at every corner and at both ends of the temperature range, drawing at most 20 uA over the rest of the evaluation. The StrongARM meets the latency at tt and ff but not at ss, decides 10 mV in 415 ps at ss, and is still settling in the last 200 ps of its evaluation, so these three stand open in `signoff/pending` under their rows. Sections 1 to 3 record release 3's pair and its attempts at the 10 mV budget, and section 4 the three-high core that replaced it for a while, whose input pair kept sourcing current into the losing side after every decision.
+The slicer is a PMOS-input StrongARM: a clocked PMOS tail, a PMOS input pair, low-Vt cross-coupled PMOS whose sources are the input pair's drains, low-Vt cross-coupled NMOS to ground, xp and xn reset to ground and dp and dn equalised while the clock is low (section 6). Once a slicer has decided, no path from vdd to ground is left. The plan budgets the slicer to decide a 10 mV input in 200 ps at ss (ss devices, 1.71 V, 125 C, res and cap high), and the drawn pair to carry a decision from the clock edge to its latch output within 400 ps for 50 mV either side of the trimmed threshold at every corner and at both ends of the temperature range, drawing at most 20 uA over the rest of the evaluation. The StrongARM meets the latency at tt and ff but not at ss (451.8 ps at -40 C, 409.2 ps at 125 C), decides 10 mV in 400 ps at ss, and is still settling in the last 200 ps of its evaluation, so these three stand open in `signoff/pending` under their rows. Sections 1 to 3 record release 3's pair and its attempts at the 10 mV budget, section 4 the three-high core that replaced it for a while, whose input pair kept sourcing current into the losing side after every decision, and section 5 the StrongARM with all four inner nodes grounded in reset.
 
 ## 1. Where the time goes
 
@@ -104,6 +104,8 @@ A wider latch NMOS loads the second inverter, whose 1.2 um NMOS must pull outp a
 
 ## 5. StrongARM core restored
 
+This section records the StrongARM with dp, dn, xp and xn grounded in reset, which section 6 replaces. Its clock inverter, tail, cross-coupled pairs, second inverters and latch are kept.
+
 ### 5.1 Design
 
 In the three-high core of section 4 the input pair drained straight onto xp and xn. After a decision the losing side's input PMOS, whose gate sits near 0.17 V, kept sourcing current into its cross-coupled NMOS for the rest of the evaluation, and with no gain ahead of the regenerative pair its mismatch referred to the input almost whole. The input pair now drains onto dp and dn, and the cross-coupled PMOS stand between those nodes and xp and xn. Once xp has won, the PMOS that feeds xn has its gate at vdd and the NMOS under xp has its gate at ground. While the clock is low, NMOS switches hold dp, dn, xp and xn at ground and the tail is off.
@@ -186,3 +188,108 @@ The lane configuration's slicer bench gave the figures in this table (extracted,
 The trim codes of the 30 samples spread with a sigma of 2.1 codes (even) and 3.3 codes (odd) about code 34, well inside the ladder's 64 codes. The 10 mV decision at ss is now a row of the lane configuration (`slicer_decision_10mv`, ss only), which costs one nominal run of the slicer bench, about 20 CPU seconds. At the crossings, the slicer bench gave 415 ps at ss with res and cap low, 289.1 ps at ff, 1.71 V, 125 C and 242.4 ps at ff with res and cap high; at ss, 1.71 V, -40 C it stopped with a wrong decision 10 mV below its threshold, because decisions near the threshold there outlast the 450 ps that it reads (`signoff sim -j 2 corners/crossed.toml slicer --samples 0`, commit fac21af).
 
 The model bench's block runs measure the StrongARM's threshold 9.9 to 10.5 mV below its tap at tt, where the three-high core's lay 6 to 7 mV above it, so the slow ramp through the tap now starts 25 mV below it and runs 32 cycles. With that, `signoff sim signoff/lane.toml model --corner tt` on commit fac21af measured an aperture of 98.0 ps (75.6 ps in the parameter files of `tb/params`), trained the 16 bits in 21.46 us at deskew code 64 and Vref codes 35 and 35, and gave a model eye of 296.2 mV and 0.930 UI.
+
+## 6. Equalised StrongARM
+
+### 6.1 Design
+
+The core of section 5 is kept with the changes given in this table. While the clock is low, dp and dn are now joined by one PMOS on clk instead of being grounded. They keep the tail's charge from the evaluation before and, after the half-period reset, sit near the cross-coupled PMOS's threshold (about 0.8 V at ss, 1.71 V, -40 C in the schematic), so xp and xn start to rise as soon as the tail conducts. That charge drains through the cross-coupled PMOS into xp and xn during the reset, which needs wider xp and xn resets.
+
+| device | section 5 | now | reason |
+|---|---|---|---|
+| dp and dn resets to ground | 1 um NMOS each | removed | |
+| dp to dn equaliser | none | 2.1 um PMOS, gate on clk | takes a dummy's place in the input quad |
+| xp and xn resets | 2 um | 3 um | at 2.5 um the drawn pair left 14.5 mV on the slicer outputs at ss, 125 C |
+| input pair, each side | two 2.25 um units | two 2.1 um units | kickback on vref beside the equaliser's clock track (section 6.3) |
+| first inverter NMOS, low-Vt | 2 um | 2.5 um | |
+| first inverter PMOS | 1.5 um | 1.8 um | holds the threshold above the losing side's common-mode step at ff, 125 C |
+
+The level of dp and dn in reset is set by the tail's charge and by leakage, not by a switch. In steady clocking it is the same every cycle, but the first evaluation after a long stop of the clock starts from other levels. From the operating point at tt, where dp and dn sit at 0.20 and 0.22 V and the tail at 0.50 V, the losing side's xp rose to 0.69 V before it fell back (schematic, hand run), and in the model bench's slow ramp that first evaluation fired both outputs of the even slicer. A decision after a clock stop is therefore not to be trusted. The lane's training starts long after the forwarded clock, so no decision that matters is affected, and the model bench's ramp now runs its clocks for two cycles before it reads any decision.
+
+### 6.2 Attempts
+
+The sizings tried are given in this table, with the decision latency at ss, 1.71 V, -40 C (schematic with the estimated wiring of section 5.1 and a 4.5 um input pair unless noted, decision latency bench through an exploration configuration, `build/lx/design.toml`, not committed, on commit 99a09b0). Rows 3 to 11 change row 2, and rows 13 to 18 change row 12.
+
+| No. | What was tried | Latency | Other figures |
+|---|---|---|---|
+| 1 | sizing of section 5, dp and dn grounded | 463.3 ps | |
+| 2 | dp and dn joined by a 1 um NMOS on clkb instead | 427.6 ps | 44.5 mV left on the slicer outputs at ss, 125 C |
+| 3 | PMOS equaliser on clk, 1 um or 2.25 um | 424.5 or 428.4 ps | |
+| 4 | 6 um input pair | 400.4 ps | kickback 4.39 mV at ff against 3.20 mV at 4.5 um (schematic), about 6.5 mV drawn |
+| 5 | 40 um tail | 421.6 ps | 26.3 mV left at ss, 125 C with the PMOS equaliser |
+| 6 | six clock NMOS units | 421.4 ps | half as much again gate load on sclk |
+| 7 | low-Vt cross-coupled PMOS of 4 or 8 um | 426.4 (5 um input pair) or 427.3 ps | |
+| 8 | standard cross-coupled PMOS of 0.15 um, 6, 8 or 10 um | 454.1, 451.7 or 462.2 ps | |
+| 9 | cross-coupled NMOS of 3 um | 436.4 ps | |
+| 10 | each cross-coupled PMOS with its bulk on its own source | 407.4 ps | needs a well for each cross pair in row four, not drawn |
+| 11 | 5 fF instead of 9 fF of wiring on xp and xn | 400.7 ps | 6.7 ps for each fF on both nodes |
+| 12 | xp and xn resets of 2.5 um | 432.3 ps | 3.7 mV left at ss, 125 C |
+| 13 | first inverter NMOS of 3 or 4 um | 419.7 or 413.0 ps | losing output 212.9 or 523.6 mV at ff, 125 C |
+| 14 | the first inverters' PMOS replaced by cross-coupled PMOS of 1.5 um between bp and bn, with a 1 um PMOS on clk to raise each (row 2's resets) | 423.0 ps | losing output 79.7 mV at ff, 125 C, and 243.7 mV with a 3 um first NMOS |
+| 15 | as 13 with 3 um, plus 1 um cross-coupled PMOS between bp and bn | 424.4 ps | 11.6 mV left at ss, 125 C |
+| 16 | one inversion to the latch on both edges: q pulled down through an NMOS on xn into bn, second inverters at 0.42 um (row 2's resets) | 451.4 to 489.4 ps | set and reset up to 49.1% apart, up to 518 mV left at ss, 125 C |
+| 17 | latch PMOS of 4 um and NMOS of 3 um (row 2's resets) | 422.9 ps | set and reset 16.8% apart at ss, 125 C with a 3 um first NMOS |
+| 18 | PMOS equaliser of 2.25 um, 3 um resets, first inverter of 2.5 and 1.8 um | 429.3 ps | 398.6 ps at ss, 125 C, 1.6 mV left there, losing output 37.3 mV at ff, 125 C |
+| 19 | as 18 with a low-Vt second inverter PMOS of 2.5 or 3.5 um | 433.3 or 434.9 ps | |
+| 20 | as 18 with 2.5 um resets (425.8 ps) and cross-coupled NMOS of 1.5 or 2.5 um | 421.4 or 429.3 ps | 1.5 um: losing output 100.0 mV at ff, 125 C |
+
+Row 18 was drawn. Rows 4, 10 and 11 are the only changes worth 20 ps or more, and each is held by something outside the sizing: the kickback, a well for each cross pair, and wiring that the rows of section 5.2 already keep short. The regeneration from the common-mode step still sets the time: at ss, 1.71 V, -40 C xp and xn rise together to about 0.5 V by 180 ps after the edge, the losing node peaks at 0.6 V at 280 ps, xp crosses half supply at 276 ps and the latch output follows about 150 ps later (row 18, probed on the schematic).
+
+### 6.3 Layout and kickback
+
+The equaliser stands in the left dummy's slot of the input quad's lower row, so the quad keeps its surroundings, and the dp and dn resets have left row four. Its clock reaches it on a track of its own in the channel above that row, and where that track runs decides how much the slicer clock kicks vref. The arrangements tried are given in this table (extracted, `signoff sim signoff/blocks.toml vref_tapmux --corner ff`, coupling from the extraction of `signoff run -j 4 signoff/slicer_pair.toml`; arrangements without a commit were run on a working copy and not kept).
+
+| Arrangement | Coupling of sclk to vref | Kickback at ff | Commit |
+|---|---|---|---|
+| section 5, 4.5 um input pair, dp and dn grounded | 0.43 fF | 4.79 mV | fac21af |
+| 4.5 um, clock track at the top of the channel | 1.14 fF | 5.73 mV | d46ab97 |
+| 4.5 um, clock track at the bottom of the channel | 0.64 fF | 5.05 mV | |
+| 4.5 um, equaliser in the quad's upper row beside an inp unit | 0.59 fF | 5.37 mV | |
+| 4.5 um, 1 um NMOS equaliser on clkb in row four, dn and dp on separate tracks below it | 0.43 fF | 4.66 mV | |
+| 4.2 um, clock track at the bottom of the channel | 0.64 fF | 4.79 mV | d3a0081 |
+
+The NMOS equaliser in row four kept the clock away from vref but took 447.3 ps at ss, -40 C and 413.9 ps at ss, 125 C, let the losing output rise 109.6 mV at ff, 125 C and put the latch's set and reset 10.4% apart at ff, -40 C, so the PMOS equaliser was kept with a narrower input pair. On commit d3a0081 the kickback is 4.55, 4.43 and 4.79 mV at tt, ss and ff (`signoff sim signoff/blocks.toml vref_tapmux --corner X`).
+
+The pair takes 2180.9 um² (2287.9 before) and 376.6 fF of extracted wiring. Extraction puts 9.3 and 9.1 fF on xp and xn, 8.3 and 8.8 fF on dp and dn, 19.9 fF on the tail, 24.3 fF on clkb and 10.2 fF on each slicer clock (9.1 fF before, for the equaliser's track). `signoff run -j 4 signoff/slicer_pair.toml` on commit d3a0081 found no DRC violation in Magic's full rules or the kit's KLayout deck, matched 65 devices and 9 ports in LVS, and caught the planted missing via on dn by LVS. The plot is `doc/img/slicer_pair_layout.png`.
+
+### 6.4 Figures of the pair's rows
+
+The pair's configuration gave the figures in this table (extracted, `signoff run -j 4 signoff/slicer_pair.toml`, commit d3a0081). The latch balance is judged by the block budgets' decision_latch_balance row on the same bench.
+
+| figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | limit |
+|---|---|---|---|---|---|---|---|
+| clock edge to latch output | 321.0 ps | 317.2 ps | 451.8 ps | 409.2 ps | 241.7 ps | 252.4 ps | at most 400 ps |
+| current after the decision | 619.2 uA | 732.1 uA | 582.4 uA | 845.8 uA | 195.0 uA | 393.8 uA | at most 20 uA |
+| peak of the losing slicer output | 6.1 mV | 14.9 mV | 4.5 mV | 10.1 mV | 10.7 mV | 60.4 mV | at most 150 mV |
+| slicer outputs left at the next edge | 0.1 mV | 0.4 mV | 1.0 mV | 3.3 mV | 0.1 mV | 0.4 mV | at most 10 mV |
+| latch set and reset apart | 4.3% | 4.0% | 2.5% | 7.1% | 9.4% | 4.0% | at most 10% |
+
+The latency improved by 22.6 ps at ss, -40 C and 26.7 ps at ss, 125 C against section 5.3, and the row stands open at ss.
+
+### 6.5 Current after the decision
+
+The row reads the pair's mean current over the last 200 ps of a slicer's evaluation, so it needs the decision, the latch and the winning node's approach to vdd all settled within about 250 ps of the edge at every corner. Three attempts are given in this table.
+
+| No. | What was tried | Current | Run |
+|---|---|---|---|
+| 1 | the faster core of section 6.1 | 195.0 uA at ff, -40 C, where the latch output settles 242 ps after the edge, to 845.8 uA at ss, 125 C | extracted, `signoff run -j 4 signoff/slicer_pair.toml`, commit d3a0081 |
+| 2 | row 14 of section 6.2, a regenerative first stage that switches on the difference of xp and xn | 581.5 uA at ss, -40 C and 357.8 uA at ff, 125 C, against 583.8 and 399.5 uA without it | schematic with estimated wiring, exploration configuration of section 6.2 |
+| 3 | row 16 of section 6.2, one inversion to the latch on both edges | 419.7 to 477.1 uA at ss, -40 C, with the decision 24 to 62 ps later | same |
+
+Even at ff, -40 C, where the decision is over by 242 ps, the pair draws 195 uA in the window, because the winning node approaches vdd through the tail, an input device and a cross-coupled PMOS in series and still charges its load there. The row stays open.
+
+### 6.6 Offset and 10 mV decision
+
+The lane configuration's slicer bench gave the figures in this table (extracted, commit d3a0081).
+
+| figure | value | limit | run |
+|---|---|---|---|
+| offset after trim, worse slicer, worst of 30 mismatch samples, tt | 5.99 mV, trim codes 31 to 40 | at most 15 mV | `signoff sim -j 3 signoff/lane.toml slicer --corner tt` |
+| offset before and after trim, worse slicer, nominal devices, tt | 14.60 / 2.12 mV, trim code 35 | | same run |
+| decision time for 10 mV, slower slicer, tt | 307.5 ps | | same run |
+| offset before and after trim, worse slicer, nominal devices, ss | 12.93 / 2.50 mV, trim code 34 | | `signoff sim signoff/lane.toml slicer --corner ss --samples 0` |
+| decision time for 10 mV, slower slicer, ss | 400 ps | 200 ps (plan) | same run |
+
+The trim codes of the 30 samples spread with a sigma of 1.8 codes (even) and 2.0 codes (odd). The nominal threshold lies about 5 mV further below its tap than in section 5, because the equaliser's wiring is not mirrored, and the trim takes it up. At the crossings the slicer bench gave 400 ps at ss with res and cap low, 269.0 ps at ff, 1.71 V, 125 C and 232.5 ps at ff with res and cap high, with nominal offsets before trim of up to 21.9 mV; at ss, 1.71 V, -40 C it stopped with "decision time not found", because a 10 mV decision there outlasts the 450 ps that it reads (`signoff sim -j 2 corners/crossed.toml slicer --samples 0`, commit d3a0081).
+
+The model bench's slow ramp through the tap now starts 35 mV below it and runs 40 cycles, so that a threshold 22 mV below the tap still lies ten cycles in, and its clocks run two cycles before it reads a decision (section 6.1). With that, `signoff sim signoff/lane.toml model --corner tt` measured offsets of -15.47 and -16.10 mV and an aperture of 97.7 ps, trained the 16 bits in 21.46 us at deskew code 64 and Vref codes 36 and 36, and gave a model eye of 296.1 mV and 0.930 UI; at ff the offsets were -19.24 and -19.87 mV and training took 21.52 us (the pair of commit d3a0081 with the ramp of the commit that records this section).

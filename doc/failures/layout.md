@@ -52,3 +52,7 @@ With its one-stage latch the pair decided in 345 ps at ss, 1.71 V, -40 C as a sc
 ## 12. Missing-via fault aimed at a net that moved
 
 Once the StrongARM was drawn, the planted fault passed LVS: it still left out the via of the xn track in the channel below the upper input quad, where the input pair's drain is now dn and no xn terminal remains (`signoff run -j 3 signoff/slicer_pair.toml`, commit 452fbe3, "no item of lvs went from pass to fail"). The patch now leaves out the via of the dn track there, so the inp unit of the upper quad has a floating drain, and LVS fails as it should (commit 8829a88).
+
+## 13. Equaliser's clock track beside vref
+
+The dp and dn equaliser is a PMOS on the slicer clock in the input quad's lower row, whose gate needs a clock track in the channel above that row, where vref's track also runs. With the track at the top of the channel the extraction coupled 1.14 fF from sclk to vrefeven (0.43 fF before), and the kickback on vref rose from 4.79 to 5.73 mV at ff against the plan's 5 mV (extracted, `signoff sim signoff/blocks.toml vref_tapmux --corner ff`, commit d46ab97). At the bottom of the channel the coupling fell to 0.64 fF and the kickback to 5.05 mV (working copy, not committed). The input quad's units are now 2.1 um instead of 2.25 um, which gives 4.79 mV at ff (commit d3a0081).

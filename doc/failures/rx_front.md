@@ -79,3 +79,11 @@ The pair's row on its current over the last 200 ps of a slicer's evaluation read
 ## 11. Threshold outside the model bench's ramp
 
 The model bench's block run measures each slicer's offset and resolution from a slow ramp that ran from 7.5 mV below the tap nearest the mid level to 20 mV above it, because the three-high core's threshold lay 6 to 7 mV above its tap. The StrongARM's threshold lies about 10 mV below it, so every decision of the ramp was a one and the bench stopped with "ramp: the decisions turn 0 times" (`signoff sim signoff/lane.toml model --corner tt`, commit cbb1e42). The ramp now runs from 25 mV below the tap to 15 mV above it in 32 cycles, and the same run measures offsets of -10.48 and -9.85 mV (commit fac21af).
+
+## 12. Equalised dp and dn left charge on the slicer outputs
+
+Once dp and dn were joined in reset instead of grounded, the tail's charge from each evaluation drained through the cross-coupled PMOS into xp and xn, and only their resets took it to ground. With 2 um resets the schematic with estimated wiring left 44.5 mV on the slicer outputs at the next edge at ss, 125 C (decision latency bench, exploration configuration `build/lx/design.toml`, not committed, on commit 99a09b0). At 2.5 um the schematic left 2.7 mV but the drawn pair 14.5 mV there against the row's 10 mV (extracted, `signoff run -j 4 signoff/slicer_pair.toml`, commit d46ab97). The xp and xn resets are 3 um, and the drawn pair leaves at most 3.3 mV (commit d3a0081).
+
+## 13. First evaluation after the operating point fired both outputs
+
+With dp and dn only equalised, their level in reset follows the tail's charge and leakage. The model bench's slow ramp starts its clocks from the operating point, where dp and dn sat at 0.20 and 0.22 V and the tail at 0.50 V at tt, and in the first evaluation both outputs of the even slicer rose (1.42 and 1.0 V), so its latch read one 25 mV below the tap and the bench stopped with "ramp: the decisions turn 2 times" (`signoff sim signoff/lane.toml model --corner tt`, commit d3a0081). Every later evaluation decided as expected. The ramp's clocks now start two cycles before it reads a decision, and a decision after a stop of the clock is not to be trusted (`doc/slicer_decision.md`, section 6.1).
