@@ -2,6 +2,7 @@
 # test_deck_cells.py    Subcircuits that the benches and block runs place
 # -----------------------------------------------------------------------------
 
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -143,3 +144,18 @@ def test_block_run_decks_place_the_pair(shared):
     for name, text in decks.items():
         assert strays(text, cells, shared) == [], name
         assert "slicer_pair" in placed_subcircuits(text), name
+
+
+def test_ramp_clocks_start_ahead_of_the_ramp():
+    text = block_runs.ramp_deck(StandInCorner(), 33, 0.17)
+    clock = re.search(r"^vclock_in\s+\S+\s+0\s+pulse\(0 \S+ (\S+) ", text, re.M)
+    level = re.search(r"^vlevel\s+level\s+0\s+pwl\(0 (\S+) (\S+) (\S+) (\S+) (\S+)\)", text, re.M)
+    assert clock and level
+    first_clock = float(clock.group(1))
+    low, start, held, stop, high = (float(value) for value in level.groups())
+    assert start == pytest.approx(3e-9)
+    assert start - first_clock == pytest.approx(2e-9)
+    assert held == pytest.approx(low)
+    assert (stop - start) == pytest.approx(40e-9)
+    assert 1e3 * (0.17 - low) == pytest.approx(35, abs=1e-3)
+    assert 1e3 * (high - 0.17) == pytest.approx(15, abs=1e-3)

@@ -292,4 +292,4 @@ The lane configuration's slicer bench gave the figures in this table (extracted,
 
 The trim codes of the 30 samples spread with a sigma of 1.8 codes (even) and 2.0 codes (odd). The nominal threshold lies about 5 mV further below its tap than in section 5, because the equaliser's wiring is not mirrored, and the trim takes it up. At the crossings the slicer bench gave 400 ps at ss with res and cap low, 269.0 ps at ff, 1.71 V, 125 C and 232.5 ps at ff with res and cap high, with nominal offsets before trim of up to 21.9 mV; at ss, 1.71 V, -40 C it stopped with "decision time not found", because a 10 mV decision there outlasts the 450 ps that it reads (`signoff sim -j 2 corners/crossed.toml slicer --samples 0`, commit d3a0081).
 
-The model bench's slow ramp through the tap now starts 35 mV below it and runs 40 cycles, so that a threshold 22 mV below the tap still lies ten cycles in, and its clocks run two cycles before it reads a decision (section 6.1). With that, `signoff sim signoff/lane.toml model --corner tt` measured offsets of -15.47 and -16.10 mV and an aperture of 97.7 ps, trained the 16 bits in 21.46 us at deskew code 64 and Vref codes 36 and 36, and gave a model eye of 296.1 mV and 0.930 UI; at ff the offsets were -19.24 and -19.87 mV and training took 21.52 us (the pair of commit d3a0081 with the ramp of the commit that records this section).
+The model bench's slow ramp through the tap now starts 35 mV below it and runs 40 cycles, so that a threshold 22 mV below the tap still lies ten cycles in, and its clocks run two cycles before it reads a decision (section 6.1). With that, `signoff sim signoff/lane.toml model --corner tt` measured offsets of -15.47 and -16.10 mV and an aperture of 97.7 ps, trained the 16 bits in 21.46 us at deskew code 64 and Vref codes 36 and 36, and gave a model eye of 296.1 mV and 0.930 UI; at ff the offsets were -19.24 and -19.87 mV and training took 21.52 us (`signoff sim signoff/lane.toml model --corner ff`, both on commit 3a98763).
