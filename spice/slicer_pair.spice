@@ -42,9 +42,10 @@ xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4.2  l=0.15 nf=2 ad=1.218
 * Once decided, the loser's PMOS has its gate at vdd and the winner's NMOS its
 * gate at ground, so no path from vdd to ground is left. The PMOS are low-Vt
 * at 0.35 um, the kit's shortest for that flavour, because their sources
-* start near 0.8 V. Standard PMOS made the decision 25 ps later at ss,
-* 1.71 V, -40 C. The 2 um low-Vt NMOS keep the losing output's peak under the
-* first inverters' threshold at ff, 125 C, where 1 um let both switch.
+* start from the equalised level of dp and dn, about 0.8 V at ss, -40 C.
+* Standard PMOS made the decision 25 ps later at ss, 1.71 V, -40 C. The 2 um
+* low-Vt NMOS keep the losing output's peak under the first inverters'
+* threshold at ff, 125 C, where 1 um let both switch.
 xcpp  xp   xn   dp   vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=1.74   as=1.74   pd=13.16 ps=13.16
 xcpn  xn   xp   dn   vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=1.74   as=1.74   pd=13.16 ps=13.16
 xcnp  xp   xn   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
@@ -55,9 +56,10 @@ xcnn  xn   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58 
 * tail's charge and start the evaluation near the cross-coupled PMOS's
 * threshold, which took 30 to 35 ps off the decision at ss against grounding
 * them. That charge drains through the cross-coupled PMOS into xp and xn at
-* every reset, so their resets are 2.5 um to clear it before the next edge at
-* ss, 125 C. The equaliser is a PMOS on clk because it stands in the input
-* quad's row, where it replaces a dummy of the same size.
+* every reset, so their resets are 3 um to clear it before the next edge. At
+* 2.5 um the drawn pair left 14.5 mV on the outputs at ss, 125 C. The
+* equaliser is a PMOS on clk because it stands in the input quad's row, where
+* it replaces a dummy of the same size.
 xrxp  xp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
 xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
 xeq   dn   clk  dp   vdd sky130_fd_pr__pfet_01v8     w=2.1  l=0.15 nf=1 ad=0.609  as=0.609  pd=4.78  ps=4.78
