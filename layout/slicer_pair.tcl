@@ -41,7 +41,7 @@ array set edge_offset {p 36 n 31}
 # row and diffusions fall into the one below.
 #
 # The first three rows share one well: the tail, then the input pair as a
-# common-centroid quad of 2.1 um units with dummies at both ends. The dp and
+# common-centroid quad of 2.4 um units with dummies at both ends. The dp and
 # dn equaliser takes the left dummy's place in the quad's lower row, so the
 # quad keeps its surroundings. Below them the well narrows to a stem over
 # slots -3 to 2, and NMOS stand either side. Wiring on the cross-coupled
@@ -67,23 +67,23 @@ set rows {
     }
     {
         {-3 ntap}
-        {-2 pfet_01v8 2.1 vdd vdd vdd}
-        {-1 pfet_01v8 2.1 inp dn tail}
-        { 0 pfet_01v8 2.1 vref tail dp}
-        { 1 pfet_01v8 2.1 vdd vdd vdd}
+        {-2 pfet_01v8 2.4 vdd vdd vdd}
+        {-1 pfet_01v8 2.4 inp dn tail}
+        { 0 pfet_01v8 2.4 vref tail dp}
+        { 1 pfet_01v8 2.4 vdd vdd vdd}
         { 2 ntap}
     }
     {
         {-3 ntap}
-        {-2 pfet_01v8 2.1 clk dn dp}
-        {-1 pfet_01v8 2.1 vref dp tail}
-        { 0 pfet_01v8 2.1 inp tail dn}
-        { 1 pfet_01v8 2.1 vdd vdd vdd}
+        {-2 pfet_01v8 2.4 clk dn dp}
+        {-1 pfet_01v8 2.4 vref dp tail}
+        { 0 pfet_01v8 2.4 inp tail dn}
+        { 1 pfet_01v8 2.4 vdd vdd vdd}
         { 2 ntap}
     }
     {
         {-7 ptap}
-        {-6 nfet_01v8 3 clkb vss xn}
+        {-6 nfet_01v8 2.75 clkb vss xn}
         {-5 nfet_01v8_lvt 2.5 xp bp vss}
         {-4 nfet_01v8_lvt 2 xp vss xn}
         {-3 pfet_01v8 1.8 xp bp vdd}
@@ -94,7 +94,7 @@ set rows {
         { 2 pfet_01v8 1.8 xn vdd bn}
         { 3 nfet_01v8_lvt 2 xn xp vss}
         { 4 nfet_01v8_lvt 2.5 xn vss bn}
-        { 5 nfet_01v8 3 clkb xp vss}
+        { 5 nfet_01v8 2.75 clkb xp vss}
         { 6 ptap}
     }
     {
@@ -157,7 +157,7 @@ set columns {
     vss  {-680 680}
     q    {-816}
     qb   {816}
-    clk  {-2108}
+    clk  {-1560}
 }
 # The input pair's drains reach the cross-coupled PMOS below row four through
 # their own columns, dn left of the axis where cpn stands and dp right of it.
@@ -300,8 +300,11 @@ foreach term $terminals {
 }
 
 # inner and outer edges
+# vref's column stands 4.5 um outside the outermost unit, 9 um from the slicer
+# clock's column, because the clock's coupling to vref kicks it. With the two
+# columns 3.3 um apart the extraction coupled 0.64 fF from sclk to vref.
 set edge_x  [expr {[tcl::mathfunc::max {*}$all_x] + 300}]
-set outer_x [expr {[tcl::mathfunc::min {*}$all_x] - 300}]
+set outer_x [expr {[tcl::mathfunc::min {*}$all_x] - 900}]
 dict set columns inp  [list $edge_x]
 dict set columns vref [list $outer_x]
 

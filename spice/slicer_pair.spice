@@ -31,12 +31,12 @@ xckp  clkb clk  vdd  vdd sky130_fd_pr__pfet_01v8     w=7.5  l=0.15 nf=3 ad=2.175
 xtail tail clkb vdd  vdd sky130_fd_pr__pfet_01v8     w=30   l=0.15 nf=6 ad=8.7    as=8.7    pd=63.48 ps=63.48
 
 * input pair, the inp side charges dn and so pulls xn and outn up
-* Each side is two 2.1 um units of a common-centroid quad. It sets how fast
+* Each side is two 2.4 um units of a common-centroid quad. It sets how fast
 * dp and dn reach the cross-coupled PMOS's threshold, but its gate charge
-* kicks vref on the 1 pF decap. Drawn at 5 um it kicked 5.2 mV at ff, and at
-* 4.5 um beside the equaliser's clock track 5.05 mV.
-xinp  dn   inp  tail vdd sky130_fd_pr__pfet_01v8     w=4.2  l=0.15 nf=2 ad=1.218  as=1.218  pd=9.56  ps=9.56
-xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4.2  l=0.15 nf=2 ad=1.218  as=1.218  pd=9.56  ps=9.56
+* kicks vref on the 1 pF decap, and so does the slicer clock's wiring. With
+* vref's column 3.3 um from the clock's, 4.5 um kicked 5.05 mV at ff.
+xinp  dn   inp  tail vdd sky130_fd_pr__pfet_01v8     w=4.8  l=0.15 nf=2 ad=1.392  as=1.392  pd=10.76 ps=10.76
+xinn  dp   vref tail vdd sky130_fd_pr__pfet_01v8     w=4.8  l=0.15 nf=2 ad=1.392  as=1.392  pd=10.76 ps=10.76
 
 * regenerative pair, stacked on the input pair's drains
 * Once decided, the loser's PMOS has its gate at vdd and the winner's NMOS its
@@ -56,13 +56,13 @@ xcnn  xn   xp   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58 
 * tail's charge and start the evaluation near the cross-coupled PMOS's
 * threshold, which took 30 to 35 ps off the decision at ss against grounding
 * them. That charge drains through the cross-coupled PMOS into xp and xn at
-* every reset, so their resets are 3 um to clear it before the next edge. At
-* 2.5 um the drawn pair left 14.5 mV on the outputs at ss, 125 C. The
+* every reset, so their resets are 2.75 um to clear it before the next edge.
+* At 2.5 um the drawn pair left 14.5 mV on the outputs at ss, 125 C. The
 * equaliser is a PMOS on clk because it stands in the input quad's row, where
 * it replaces a dummy of the same size.
-xrxp  xp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xeq   dn   clk  dp   vdd sky130_fd_pr__pfet_01v8     w=2.1  l=0.15 nf=1 ad=0.609  as=0.609  pd=4.78  ps=4.78
+xrxp  xp   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2.75 l=0.15 nf=1 ad=0.7975 as=0.7975 pd=6.08  ps=6.08
+xrxn  xn   clkb vss  vss sky130_fd_pr__nfet_01v8     w=2.75 l=0.15 nf=1 ad=0.7975 as=0.7975 pd=6.08  ps=6.08
+xeq   dn   clk  dp   vdd sky130_fd_pr__pfet_01v8     w=2.4  l=0.15 nf=1 ad=0.696  as=0.696  pd=5.38  ps=5.38
 
 * output buffers
 * Inverters keep the common-mode step and the latch state off the core.
