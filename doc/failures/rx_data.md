@@ -170,6 +170,8 @@ The wider input makes the replica decide sooner than the old one, and the captur
 
 Every slack is positive. The even hold at 150 mV is shortest at ss, 125 °C, where CI already runs the bench, so its 150 mV rows stand at ss at both temperatures. The odd setup at 10 mV is shortest at ff, -40 °C (88.7 ps), which CI does not run. The ss runs with three data runs took less CPU time than the two data runs of section 25 on the old replica (444 and 486 s). The deskew code jump from 127 to 20 of the deskew_jump bench, whose 208 ps half period of sclk had slipped the demux dividers on the old replica (block benches at the corners, section 10), no longer slips them at ss: c500 changed once in each of the 11 pad cycles, and the one-step change did not slip either (`signoff sim -j 1 signoff/blocks.toml deskew_jump --corner ss`, commit f968c6e).
 
+The whole lane at tt carried 159 bits with no error on the rail-to-rail replica, with an eye of 285.9 mV and 0.918 UI, 15.36 pJ/bit and a model sampling phase 8.9 ps off the lane's (`signoff sim -j 1 signoff/lane.toml lane --corner tt`, commit 91ce089, schematic with the extracted pairs), against 16.0 pJ/bit in the CI run of commit 39c1719. At ff it carried 151 bits with no error, with 314.4 mV, 0.949 UI, 17.35 pJ/bit against 18.1 and a phase 14.7 ps off (`--corner ff`, same commit). The whole block budgets' configuration, `signoff run signoff/blocks.toml -j 1` on commit 91ce089, gave the same figure on every demux and replica row as the runs above and met them all, and ended in `SIGNOFF OPEN` with only the two rows that already stood in `signoff/pending` open (the forwarded clock's interval at ss, 1.71 V, -40 °C and the final mux's lane skew at ff). It took 1675 CPU s (user and system).
+
 ## 29. Replica bench too slow for 30 samples
 
 The first replica bench played each offset in a transient of its own, held both rows of demux flip-flops on the capture clocks and the 250 MHz divider's outputs, and loaded sclk and sclkb with a second slicer pair. A sample of that deck, which was not committed, took 28.4 CPU s at tt on the circuit of commit 48fc7a4, which would have made 14 CPU minutes a corner. The second row's twelve flip-flops took half of it, though they load only the 250 MHz divider's outputs, so they now stand as their gate capacitance. The data pair stands as the 30 fF that its clock inputs draw by charge over swing at tt, and both offsets play in one transient with a 20 ps step limit. A sample now takes 6 to 7 CPU s, the first row's six flip-flops about half of that.
