@@ -90,6 +90,7 @@ The receive front end, the decision latches and the demux give the figures in th
 | demux_timing | setup slack, even / odd, 150 mV | 660.9 / 158.1 ps | 713.5 / 205.5 ps | 619.2 / 121.7 ps |
 | demux_timing | hold slack, even / odd, 150 mV | 264.3 / 774.3 ps | 197.8 / 706.1 ps | 313.5 / 820.1 ps |
 | demux_timing | errors at 10, 50 and 150 mV, of 56 bits each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| demux_timing | first-row setup / hold on the capture clocks, worse direction | 97.7 / -28.6 ps | 114.1 / -27.2 ps | 85.7 / -20.6 ps |
 | replica | missed capture clock cycles of 32, 50 mV either way at the replica input, nominal devices | 0 | 0 | 0 |
 | replica | capture delay from sclkb's rise, nominal devices | 467.5 to 472.5 ps | 589.7 to 596.0 ps | 372.4 to 378.2 ps |
 
