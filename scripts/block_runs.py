@@ -710,7 +710,7 @@ def aperture(corner, vref):
 # -----------------------------------------------------------------------------
 
 # The ramp climbs 1.25 mV a cycle, from 35 mV below the tap to 15 mV above
-# it. The StrongARM's threshold lies 2 to 22 mV below its tap at tt, ss and
+# it. The StrongARM's threshold lies 2 to 23 mV below its tap at tt, ss and
 # ff and at the crossings, so the fit range starts at least eight cycles in.
 # The clocks start two cycles ahead of the ramp and those decisions are not
 # read, because dp and dn are only equalised in reset and the first

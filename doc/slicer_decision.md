@@ -1,6 +1,6 @@
 # Slicer decision time
 
-The slicer is a PMOS-input StrongARM: a clocked PMOS tail, a PMOS input pair, low-Vt cross-coupled PMOS whose sources are the input pair's drains, low-Vt cross-coupled NMOS to ground, xp and xn reset to ground and dp and dn equalised while the clock is low (section 6). Once a slicer has decided, no path from vdd to ground is left. The plan budgets the slicer to decide a 10 mV input in 200 ps at ss (ss devices, 1.71 V, 125 C, res and cap high), and the drawn pair to carry a decision from the clock edge to its latch output within 400 ps for 50 mV either side of the trimmed threshold at every corner and at both ends of the temperature range, drawing at most 20 uA over the rest of the evaluation. The StrongARM meets the latency at tt and ff but not at ss (451.8 ps at -40 C, 409.2 ps at 125 C), decides 10 mV in 400 ps at ss, and is still settling in the last 200 ps of its evaluation, so these three stand open in `signoff/pending` under their rows. Sections 1 to 3 record release 3's pair and its attempts at the 10 mV budget, section 4 the three-high core that replaced it for a while, whose input pair kept sourcing current into the losing side after every decision, and section 5 the StrongARM with all four inner nodes grounded in reset.
+The slicer is a PMOS-input StrongARM: a clocked PMOS tail, a PMOS input pair, low-Vt cross-coupled PMOS whose sources are the input pair's drains, low-Vt cross-coupled NMOS to ground, xp and xn reset to ground and dp and dn equalised while the clock is low (section 6). Once a slicer has decided, no path from vdd to ground is left. The plan budgets the slicer to decide a 10 mV input in 200 ps at ss (ss devices, 1.71 V, 125 C, res and cap high), and the drawn pair to carry a decision from the clock edge to its latch output within 400 ps for 50 mV either side of the trimmed threshold at every corner and at both ends of the temperature range, drawing at most 20 uA over the rest of the evaluation. The StrongARM meets the latency at tt, at ff and at ss, 125 C but not at ss, 1.71 V, -40 C (437.0 ps), decides 10 mV in 390 ps at ss, and is still settling in the last 200 ps of its evaluation, so these three stand open in `signoff/pending` under their rows. Sections 1 to 3 record release 3's pair and its attempts at the 10 mV budget, section 4 the three-high core that replaced it for a while, whose input pair kept sourcing current into the losing side after every decision, and section 5 the StrongARM with all four inner nodes grounded in reset.
 
 ## 1. Where the time goes
 
@@ -198,9 +198,9 @@ The core of section 5 is kept with the changes given in this table. While the cl
 | device | section 5 | now | reason |
 |---|---|---|---|
 | dp and dn resets to ground | 1 um NMOS each | removed | |
-| dp to dn equaliser | none | 2.1 um PMOS, gate on clk | takes a dummy's place in the input quad |
-| xp and xn resets | 2 um | 3 um | at 2.5 um the drawn pair left 14.5 mV on the slicer outputs at ss, 125 C |
-| input pair, each side | two 2.25 um units | two 2.1 um units | kickback on vref beside the equaliser's clock track (section 6.3) |
+| dp to dn equaliser | none | 2.4 um PMOS, gate on clk | takes a dummy's place in the input quad |
+| xp and xn resets | 2 um | 2.75 um | at 2.5 um the drawn pair left 14.5 mV on the slicer outputs at ss, 125 C |
+| input pair, each side | two 2.25 um units | two 2.4 um units | held by the kickback on vref (section 6.3) |
 | first inverter NMOS, low-Vt | 2 um | 2.5 um | |
 | first inverter PMOS | 1.5 um | 1.8 um | holds the threshold above the losing side's common-mode step at ff, 125 C |
 
@@ -233,11 +233,11 @@ The sizings tried are given in this table, with the decision latency at ss, 1.71
 | 19 | as 18 with a low-Vt second inverter PMOS of 2.5 or 3.5 um | 433.3 or 434.9 ps | |
 | 20 | as 18 with 2.5 um resets (425.8 ps) and cross-coupled NMOS of 1.5 or 2.5 um | 421.4 or 429.3 ps | 1.5 um: losing output 100.0 mV at ff, 125 C |
 
-Row 18 was drawn. Rows 4, 10 and 11 are the only changes worth 20 ps or more, and each is held by something outside the sizing: the kickback, a well for each cross pair, and wiring that the rows of section 5.2 already keep short. The regeneration from the common-mode step still sets the time: at ss, 1.71 V, -40 C xp and xn rise together to about 0.5 V by 180 ps after the edge, the losing node peaks at 0.6 V at 280 ps, xp crosses half supply at 276 ps and the latch output follows about 150 ps later (row 18, probed on the schematic).
+Row 18 was drawn, and the input pair and the xp and xn resets were then set on the drawn pair (sections 6.3 and 6.4). Rows 4, 10 and 11 are the only changes worth 20 ps or more, and each is held by something outside the sizing: the kickback, a well for each cross pair, and wiring that the rows of section 5.2 already keep short. The regeneration from the common-mode step still sets the time: at ss, 1.71 V, -40 C xp and xn rise together to about 0.5 V by 180 ps after the edge, the losing node peaks at 0.6 V at 280 ps, xp crosses half supply at 276 ps and the latch output follows about 150 ps later (row 18, probed on the schematic).
 
 ### 6.3 Layout and kickback
 
-The equaliser stands in the left dummy's slot of the input quad's lower row, so the quad keeps its surroundings, and the dp and dn resets have left row four. Its clock reaches it on a track of its own in the channel above that row, and where that track runs decides how much the slicer clock kicks vref. The arrangements tried are given in this table (extracted, `signoff sim signoff/blocks.toml vref_tapmux --corner ff`, coupling from the extraction of `signoff run -j 4 signoff/slicer_pair.toml`; arrangements without a commit were run on a working copy and not kept).
+The equaliser stands in the left dummy's slot of the input quad's lower row, so the quad keeps its surroundings, and the dp and dn resets have left row four. Its clock reaches it on a track of its own in the channel above that row. Most of the slicer clock's coupling to vref, however, lies between the clock's met3 column and vref's on the outer edge: with vref's column fixed, moving the clock's column from 3.3 um to 6 um away from it took the coupling from 0.64 to 0.46 fF, and 1.35 um away it was 1.06 fF (extraction only, working copy). vref's column now stands 4.5 um outside the outermost unit, 9 um from the clock's, which took the input pair back to 2.4 um units. The arrangements tried are given in this table (extracted, `signoff sim signoff/blocks.toml vref_tapmux --corner ff`, coupling from the extraction of `signoff run -j 4 signoff/slicer_pair.toml`; arrangements without a commit were run on a working copy and not kept).
 
 | Arrangement | Coupling of sclk to vref | Kickback at ff | Commit |
 |---|---|---|---|
@@ -247,24 +247,25 @@ The equaliser stands in the left dummy's slot of the input quad's lower row, so 
 | 4.5 um, equaliser in the quad's upper row beside an inp unit | 0.59 fF | 5.37 mV | |
 | 4.5 um, 1 um NMOS equaliser on clkb in row four, dn and dp on separate tracks below it | 0.43 fF | 4.66 mV | |
 | 4.2 um, clock track at the bottom of the channel | 0.64 fF | 4.79 mV | d3a0081 |
+| 4.8 um, as above with the clock's and vref's columns 9 um apart | 0.31 fF | 4.81 mV | 77838d2 |
 
-The NMOS equaliser in row four kept the clock away from vref but took 447.3 ps at ss, -40 C and 413.9 ps at ss, 125 C, let the losing output rise 109.6 mV at ff, 125 C and put the latch's set and reset 10.4% apart at ff, -40 C, so the PMOS equaliser was kept with a narrower input pair. On commit d3a0081 the kickback is 4.55, 4.43 and 4.79 mV at tt, ss and ff (`signoff sim signoff/blocks.toml vref_tapmux --corner X`).
+The NMOS equaliser in row four kept the clock away from vref but took 447.3 ps at ss, -40 C and 413.9 ps at ss, 125 C, let the losing output rise 109.6 mV at ff, 125 C and put the latch's set and reset 10.4% apart at ff, -40 C, so the PMOS equaliser was kept. On commit 77838d2 the kickback is 4.58, 4.50 and 4.81 mV at tt, ss and ff (`signoff sim signoff/blocks.toml vref_tapmux --corner X`).
 
-The pair takes 2180.9 um² (2287.9 before) and 376.6 fF of extracted wiring. Extraction puts 9.3 and 9.1 fF on xp and xn, 8.3 and 8.8 fF on dp and dn, 19.9 fF on the tail, 24.3 fF on clkb and 10.2 fF on each slicer clock (9.1 fF before, for the equaliser's track). `signoff run -j 4 signoff/slicer_pair.toml` on commit d3a0081 found no DRC violation in Magic's full rules or the kit's KLayout deck, matched 65 devices and 9 ports in LVS, and caught the planted missing via on dn by LVS. The plot is `doc/img/slicer_pair_layout.png`.
+The pair takes 2478.1 um² (2287.9 before) and 397.2 fF of extracted wiring. Extraction puts 9.3 and 9.2 fF on xp and xn, 8.6 and 9.1 fF on dp and dn, 20.4 fF on the tail, 24.5 fF on clkb and 10.2 fF on each slicer clock (9.1 fF before, for the equaliser's track). `signoff run -j 4 signoff/slicer_pair.toml` on commit 77838d2 found no DRC violation in Magic's full rules or the kit's KLayout deck, matched 65 devices and 9 ports in LVS, and caught the planted missing via on dn by LVS. The plot is `doc/img/slicer_pair_layout.png`.
 
 ### 6.4 Figures of the pair's rows
 
-The pair's configuration gave the figures in this table (extracted, `signoff run -j 4 signoff/slicer_pair.toml`, commit d3a0081). The latch balance is judged by the block budgets' decision_latch_balance row on the same bench.
+The pair's configuration gave the figures in this table (extracted, `signoff run -j 4 signoff/slicer_pair.toml`, commit 77838d2). The latch balance is judged by the block budgets' decision_latch_balance row on the same bench.
 
 | figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | limit |
 |---|---|---|---|---|---|---|---|
-| clock edge to latch output | 321.0 ps | 317.2 ps | 451.8 ps | 409.2 ps | 241.7 ps | 252.4 ps | at most 400 ps |
-| current after the decision | 619.2 uA | 732.1 uA | 582.4 uA | 845.8 uA | 195.0 uA | 393.8 uA | at most 20 uA |
-| peak of the losing slicer output | 6.1 mV | 14.9 mV | 4.5 mV | 10.1 mV | 10.7 mV | 60.4 mV | at most 150 mV |
-| slicer outputs left at the next edge | 0.1 mV | 0.4 mV | 1.0 mV | 3.3 mV | 0.1 mV | 0.4 mV | at most 10 mV |
-| latch set and reset apart | 4.3% | 4.0% | 2.5% | 7.1% | 9.4% | 4.0% | at most 10% |
+| clock edge to latch output | 311.5 ps | 309.9 ps | 437.0 ps | 398.8 ps | 234.7 ps | 246.5 ps | at most 400 ps |
+| current after the decision | 604.1 uA | 725.9 uA | 648.7 uA | 878.2 uA | 176.0 uA | 384.9 uA | at most 20 uA |
+| peak of the losing slicer output | 6.3 mV | 15.5 mV | 4.5 mV | 10.2 mV | 11.1 mV | 65.5 mV | at most 150 mV |
+| slicer outputs left at the next edge | 0.3 mV | 0.7 mV | 1.4 mV | 5.9 mV | 0.3 mV | 0.6 mV | at most 10 mV |
+| latch set and reset apart | 4.4% | 4.1% | 2.5% | 7.4% | 9.7% | 3.9% | at most 10% |
 
-The latency improved by 22.6 ps at ss, -40 C and 26.7 ps at ss, 125 C against section 5.3, and the row stands open at ss.
+The latency improved by 37.4 ps at ss, -40 C and 37.1 ps at ss, 125 C against section 5.3, and the row stands open at ss, 1.71 V, -40 C alone. The latch's set is the slower edge at ff, -40 C (71 against 65 ps) and its reset at ss, 125 C (157 against 146 ps), so no change of the latch's ratio widens both margins. On commit d3a0081, with 2.1 um input units, 3 um resets and the columns 3.3 um apart, the same run gave 451.8 and 409.2 ps at ss and left at most 3.3 mV.
 
 ### 6.5 Current after the decision
 
@@ -272,24 +273,24 @@ The row reads the pair's mean current over the last 200 ps of a slicer's evaluat
 
 | No. | What was tried | Current | Run |
 |---|---|---|---|
-| 1 | the faster core of section 6.1 | 195.0 uA at ff, -40 C, where the latch output settles 242 ps after the edge, to 845.8 uA at ss, 125 C | extracted, `signoff run -j 4 signoff/slicer_pair.toml`, commit d3a0081 |
+| 1 | the faster core of section 6.1 | 176.0 uA at ff, -40 C, where the latch output settles 235 ps after the edge, to 878.2 uA at ss, 125 C | extracted, `signoff run -j 4 signoff/slicer_pair.toml`, commit 77838d2 |
 | 2 | row 14 of section 6.2, a regenerative first stage that switches on the difference of xp and xn | 581.5 uA at ss, -40 C and 357.8 uA at ff, 125 C, against 583.8 and 399.5 uA without it | schematic with estimated wiring, exploration configuration of section 6.2 |
 | 3 | row 16 of section 6.2, one inversion to the latch on both edges | 419.7 to 477.1 uA at ss, -40 C, with the decision 24 to 62 ps later | same |
 
-Even at ff, -40 C, where the decision is over by 242 ps, the pair draws 195 uA in the window, because the winning node approaches vdd through the tail, an input device and a cross-coupled PMOS in series and still charges its load there. The row stays open.
+Even at ff, -40 C, where the decision is over by 235 ps, the pair draws 176 uA in the window, because the winning node approaches vdd through the tail, an input device and a cross-coupled PMOS in series and still charges its load there. The row stays open.
 
 ### 6.6 Offset and 10 mV decision
 
-The lane configuration's slicer bench gave the figures in this table (extracted, commit d3a0081).
+The lane configuration's slicer bench gave the figures in this table (extracted, commit 77838d2).
 
 | figure | value | limit | run |
 |---|---|---|---|
-| offset after trim, worse slicer, worst of 30 mismatch samples, tt | 5.99 mV, trim codes 31 to 40 | at most 15 mV | `signoff sim -j 3 signoff/lane.toml slicer --corner tt` |
-| offset before and after trim, worse slicer, nominal devices, tt | 14.60 / 2.12 mV, trim code 35 | | same run |
-| decision time for 10 mV, slower slicer, tt | 307.5 ps | | same run |
-| offset before and after trim, worse slicer, nominal devices, ss | 12.93 / 2.50 mV, trim code 34 | | `signoff sim signoff/lane.toml slicer --corner ss --samples 0` |
-| decision time for 10 mV, slower slicer, ss | 400 ps | 200 ps (plan) | same run |
+| offset after trim, worse slicer, worst of 30 mismatch samples, tt | 5.94 mV, trim codes 29 to 39 | at most 15 mV | `signoff sim -j 3 signoff/lane.toml slicer --corner tt` |
+| offset before and after trim, worse slicer, nominal devices, tt | 16.47 / 2.12 mV, trim code 35 | | same run |
+| decision time for 10 mV, slower slicer, tt | 288.4 ps | | same run |
+| offset before and after trim, worse slicer, nominal devices, ss | 10.29 / 1.16 mV, trim code 34 | | `signoff sim signoff/lane.toml slicer --corner ss --samples 0` |
+| decision time for 10 mV, slower slicer, ss | 390 ps | 200 ps (plan) | same run |
 
-The trim codes of the 30 samples spread with a sigma of 1.8 codes (even) and 2.0 codes (odd). The nominal threshold lies about 5 mV further below its tap than in section 5, because the equaliser's wiring is not mirrored, and the trim takes it up. At the crossings the slicer bench gave 400 ps at ss with res and cap low, 269.0 ps at ff, 1.71 V, 125 C and 232.5 ps at ff with res and cap high, with nominal offsets before trim of up to 21.9 mV; at ss, 1.71 V, -40 C it stopped with "decision time not found", because a 10 mV decision there outlasts the 450 ps that it reads (`signoff sim -j 2 corners/crossed.toml slicer --samples 0`, commit d3a0081).
+The trim codes of the 30 samples spread with a sigma of 2.3 codes (even) and 2.2 codes (odd). The nominal threshold lies 5 to 7 mV further below its tap than in section 5, because the equaliser's wiring is not mirrored, and the trim takes it up. At the crossings the slicer bench gave 390 ps at ss with res and cap low, 269.2 ps at ff, 1.71 V, 125 C and 222.9 ps at ff with res and cap high, with nominal offsets before trim of up to 22.4 mV; at ss, 1.71 V, -40 C it stopped with "decision time not found", because a 10 mV decision there outlasts the 450 ps that it reads (`signoff sim -j 2 corners/crossed.toml slicer --samples 0`, commit 77838d2).
 
-The model bench's slow ramp through the tap now starts 35 mV below it and runs 40 cycles, so that a threshold 22 mV below the tap still lies ten cycles in, and its clocks run two cycles before it reads a decision (section 6.1). With that, `signoff sim signoff/lane.toml model --corner tt` measured offsets of -15.47 and -16.10 mV and an aperture of 97.7 ps, trained the 16 bits in 21.46 us at deskew code 64 and Vref codes 36 and 36, and gave a model eye of 296.1 mV and 0.930 UI; at ff the offsets were -19.24 and -19.87 mV and training took 21.52 us (`signoff sim signoff/lane.toml model --corner ff`, both on commit 3a98763).
+The model bench's slow ramp through the tap now starts 35 mV below it and runs 40 cycles, so that a threshold 22 mV below the tap still lies ten cycles in, and its clocks run two cycles before it reads a decision (section 6.1). With that, `signoff sim signoff/lane.toml model --corner tt` on commit 77838d2 measured offsets of -15.47 and -16.10 mV and an aperture of 91.3 ps, trained the 16 bits in 21.46 us at deskew code 65 and Vref codes 36 and 36, and gave a model eye of 296.0 mV and 0.930 UI. With the pair of commit d3a0081, `signoff sim signoff/lane.toml model --corner ff` on commit 3a98763 measured offsets of -19.24 and -19.87 mV and trained in 21.52 us.

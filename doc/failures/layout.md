@@ -55,4 +55,4 @@ Once the StrongARM was drawn, the planted fault passed LVS: it still left out th
 
 ## 13. Equaliser's clock track beside vref
 
-The dp and dn equaliser is a PMOS on the slicer clock in the input quad's lower row, whose gate needs a clock track in the channel above that row, where vref's track also runs. With the track at the top of the channel the extraction coupled 1.14 fF from sclk to vrefeven (0.43 fF before), and the kickback on vref rose from 4.79 to 5.73 mV at ff against the plan's 5 mV (extracted, `signoff sim signoff/blocks.toml vref_tapmux --corner ff`, commit d46ab97). At the bottom of the channel the coupling fell to 0.64 fF and the kickback to 5.05 mV (working copy, not committed). The input quad's units are now 2.1 um instead of 2.25 um, which gives 4.79 mV at ff (commit d3a0081).
+The dp and dn equaliser is a PMOS on the slicer clock in the input quad's lower row, whose gate needs a clock track in the channel above that row, where vref's track also runs. With the track at the top of the channel the extraction coupled 1.14 fF from sclk to vrefeven (0.43 fF before), and the kickback on vref rose from 4.79 to 5.73 mV at ff against the plan's 5 mV (extracted, `signoff sim signoff/blocks.toml vref_tapmux --corner ff`, commit d46ab97). At the bottom of the channel the coupling fell to 0.64 fF and the kickback to 5.05 mV (working copy, not committed). With the input quad's units at 2.1 um instead of 2.25 um it gave 4.79 mV at ff (commit d3a0081). Most of the remaining coupling lay between the clock's met3 column and vref's on the outer edge, 3.3 um apart. vref's column now stands 9 um from the clock's, which cuts the coupling to 0.31 fF, and with 2.4 um units the kickback is 4.81 mV at ff (commit 77838d2).

@@ -82,7 +82,7 @@ The model bench's block run measures each slicer's offset and resolution from a 
 
 ## 12. Equalised dp and dn left charge on the slicer outputs
 
-Once dp and dn were joined in reset instead of grounded, the tail's charge from each evaluation drained through the cross-coupled PMOS into xp and xn, and only their resets took it to ground. With 2 um resets the schematic with estimated wiring left 44.5 mV on the slicer outputs at the next edge at ss, 125 C (decision latency bench, exploration configuration `build/lx/design.toml`, not committed, on commit 99a09b0). At 2.5 um the schematic left 2.7 mV but the drawn pair 14.5 mV there against the row's 10 mV (extracted, `signoff run -j 4 signoff/slicer_pair.toml`, commit d46ab97). The xp and xn resets are 3 um, and the drawn pair leaves at most 3.3 mV (commit d3a0081).
+Once dp and dn were joined in reset instead of grounded, the tail's charge from each evaluation drained through the cross-coupled PMOS into xp and xn, and only their resets took it to ground. With 2 um resets the schematic with estimated wiring left 44.5 mV on the slicer outputs at the next edge at ss, 125 C (decision latency bench, exploration configuration `build/lx/design.toml`, not committed, on commit 99a09b0). At 2.5 um the schematic left 2.7 mV but the drawn pair 14.5 mV there against the row's 10 mV (extracted, `signoff run -j 4 signoff/slicer_pair.toml`, commit d46ab97). At 3 um the drawn pair left at most 3.3 mV (commit d3a0081) but, with the wider input units of the final layout, took 401.3 ps at ss, 125 C (working copy, not committed). The resets are now 2.75 um, which leaves 5.9 mV and takes 398.8 ps there (commit 77838d2).
 
 ## 13. First evaluation after the operating point fired both outputs
 
