@@ -208,7 +208,7 @@ The level of dp and dn in reset is set by the tail's charge and by leakage, not 
 
 ### 6.2 Attempts
 
-The sizings tried are given in this table, with the decision latency at ss, 1.71 V, -40 C (schematic with the estimated wiring of section 5.1 and a 4.5 um input pair unless noted, decision latency bench through an exploration configuration, `build/lx/design.toml`, not committed, on commit 99a09b0). Rows 3 to 11 change row 2, and rows 13 to 18 change row 12.
+The sizings tried are given in this table, with the decision latency at ss, 1.71 V, -40 C (schematic with the estimated wiring of section 5.1 and a 4.5 um input pair unless noted, decision latency bench through an exploration configuration, `build/lx/design.toml`, not committed, on commit 99a09b0). Rows 3 to 11 change row 2, and rows 13 to 17 change row 12 unless noted.
 
 | No. | What was tried | Latency | Other figures |
 |---|---|---|---|
