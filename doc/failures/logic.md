@@ -45,3 +45,7 @@ After the parameter files were written anew from the block runs of the present n
 ## 8. Deskew sweep kept a crossing at ff
 
 With the drawn slicer pair the transistor lane at ff stopped because training ended without ready (cause 4, no Vref window). The drawn slicer samples about 14 ps later than the schematic did at ff (aperture 54.8 ps against 40.4 ps in the parameter files), and at ff the model's eye is 0.98 UI wide. The sweep of bit 0 then found errors at one code alone (code 90, the odd slicer's crossing), because the other crossing fell between two codes. Every error-free run touched an end of the range and was dropped, so the sweep kept the one inner run, the crossing itself, and the check at that code failed. Training with the release 2 parameter files, or at taps 0 and 0, happened to place a second crossing on a code. The sweep now keeps the longer error-free run at an end when no error-free run stays clear of both ends, centred on its part within the range, and keeps an inner run with errors only when there is neither. Training at ff then reaches ready at deskew code 64 with 0 failed checks (`python3 scripts/training.py tb/params/ff.txt FOLDER --taps 0 1`, model), and the logic bench still gives 0 failed checks in 130,838.
+
+## 10. A crossing missed in the die-corner case
+
+After the parameter files were written anew from the block runs of the StrongARM pair and the replica capture clock (`make params` on the merge of both), the logic bench failed 1 check in 129,678. In opposite_die_corners_ff_ss, where a transmitter at ff drives a receiver at ss and every bit's slicers carry 40 mV of offset in opposite directions, bit 0 ended in the failed state with cause 4. Its deskew sweep (trace of that case with bit 0 under test, model) counted errors at code 42 alone and none from code 43 to 127, so the crossing one UI later, near code 81, fell between two codes and was never seen. The sweep kept code 79, the centre of the run from 43 to the end of the range within it, which lies on that crossing, and the check step found errors there. With the parameter files before, the same case saw crossings at codes 1, 80 and 116 and passed, so it passed by where the crossings happened to fall. This is the sweep fault of design review finding 17. The repair is a reference state per slicer that marks every bit boundary whatever its width, and the rejection of an error-free run longer than one bit, which belongs to the training at every corner. Until then the row logic_failures stands open in `signoff/pending` with this case.
