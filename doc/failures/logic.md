@@ -49,3 +49,5 @@ With the drawn slicer pair the transistor lane at ff stopped because training en
 ## 10. A crossing missed in the die-corner case
 
 After the parameter files were written anew from the block runs of the StrongARM pair and the replica capture clock (`make params` on the merge of both), the logic bench failed 1 check in 129,678. In opposite_die_corners_ff_ss, where a transmitter at ff drives a receiver at ss and every bit's slicers carry 40 mV of offset in opposite directions, bit 0 ended in the failed state with cause 4. Its deskew sweep (trace of that case with bit 0 under test, model) counted errors at code 42 alone and none from code 43 to 127, so the crossing one UI later, near code 81, fell between two codes and was never seen. The sweep kept code 79, the centre of the run from 43 to the end of the range within it, which lies on that crossing, and the check step found errors there. With the parameter files before, the same case saw crossings at codes 1, 80 and 116 and passed, so it passed by where the crossings happened to fall. This is the sweep fault of design review finding 17. The repair is a reference state per slicer that marks every bit boundary whatever its width, and the rejection of an error-free run longer than one bit, which belongs to the training at every corner. Until then the row logic_failures stands open in `signoff/pending` with this case.
+
+A planted fault must fail a check that passes without it, and logic_failures no longer passes. The Vref search fault (the search keeps the first good code) is therefore aimed at a row of its own on the same bench, logic_nominal_failures, which holds the nominal case to 0 failed checks. In a copy of commit 3f36812 with the fault's patch applied, `python3 scripts/logic_bench.py --only nominal` counted 32 failed checks in that case (every bit's residual threshold error near 81 mV against 5 mV), and 0 without it.
