@@ -46,7 +46,7 @@ The configuration holds each block to its own budget from mamori-link architectu
 | vref_settle_fall | vref_tapmux.settle_fall_ns | at most 38.4 ns | 4.5 | 4.3 | 5.4 | 3.3 |
 | vref_settle_sibling | vref_tapmux.sibling_settle_ns | at most 38.4 ns | 23.2 | 16.0 | 17.3 | 21.9 |
 | vref_kickback | vref_tapmux.kickback_mv | at most 5 mV | 2.22 | 3.97 | 3.81 | 2.79 |
-| slicer_decision | slicer.decision_ps_10mv | at most 200 ps | **280** | 180 | **250** | 165.6 |
+| slicer_decision | slicer.decision_ps_10mv | at most 200 ps | **no figure** | **269.2** | **390** | **222.9** |
 | decision_latch_set | sr_latch.set_ps | at most 200 ps | 155.6 | 102.9 | 135.9 | 86.9 |
 | decision_latch_reset | sr_latch.reset_ps | at most 200 ps | 143.4 | 105.6 | 145.1 | 82.2 |
 | flop_clock_to_q | dff.clk_to_q_ps | at most 500 ps | 235.6 | 159.9 | 227.4 | 136.8 |
@@ -69,7 +69,7 @@ The configuration holds each block to its own budget from mamori-link architectu
 | deskew_chain_step | deskew.step_ps | at most 20 ps | 17.9 | 13.5 | 17.6 | 11.4 |
 | deskew_chain_interval | deskew.interval_error_ps | at most 20 ps | 17.8 | 13.4 | not run | not run |
 
-The whole configuration was also run with `signoff run corners/crossed.toml -j 3 --out build/run_corners/crossed_run2`. It took 1439 s on three cores and 3911 CPU seconds. Its spec check passed 33 of 38 rows and failed final_mux_lane_skew, serializer_edge_skew, driver_edge_difference and deskew_chain_duty, and slicer_decision, whose run at ss_cold gave no value. Its figures are those of the table, except the slicer, latch and demux rows, which were run again on the redrawn pair (`signoff sim corners/crossed.toml slicer sr_latch -j 3 --samples 0`, commit 324c8fe, and the demux runs of section 4.2). The whole configuration has not been run again since. The deskew bench was run again at ss_cold and ff_hot after sclkb's split was retrimmed for the replica's clock load, and section 4.3 gives those figures; the deskew rows of the table are those of the earlier run, except deskew_chain_interval, a row added with the retrim, whose figures are those of section 4.3 and which was not run at ss_rc_low and ff_rc_high.
+The whole configuration was also run with `signoff run corners/crossed.toml -j 3 --out build/run_corners/crossed_run2`. It took 1439 s on three cores and 3911 CPU seconds. Its spec check passed 33 of 38 rows and failed final_mux_lane_skew, serializer_edge_skew, driver_edge_difference and deskew_chain_duty, and slicer_decision, whose run at ss_cold gave no value. Its figures are those of the table, except the slicer, latch and demux rows, which were run again on the redrawn pair (`signoff sim corners/crossed.toml slicer sr_latch -j 3 --samples 0`, commit 324c8fe, and the demux runs of section 4.2). The slicer_decision row now gives the StrongARM pair's figures of commit 77838d2 (section 4.2). The whole configuration has not been run again since. The deskew bench was run again at ss_cold and ff_hot after sclkb's split was retrimmed for the replica's clock load, and section 4.3 gives those figures; the deskew rows of the table are those of the earlier run, except deskew_chain_interval, a row added with the retrim, whose figures are those of section 4.3 and which was not run at ss_rc_low and ff_rc_high.
 
 ## 3. Other figures at the crossings
 
@@ -143,7 +143,9 @@ The pair was then redesigned with a one-stage decision latch and a core without 
 | latch reset, from the winning core node | 143.4 ps | 105.6 ps | 145.1 ps | 82.2 ps |
 | set and reset mismatch | 8.1% | 2.6% | 6.6% | 5.5% |
 
-The 10 mV decision still misses the plan's 200 ps at ss_cold and ss_rc_low, and stands in `signoff/pending` as `crossed_slicer_decision`. The decision for 50 mV about the trimmed threshold, from clock edge to latch output, is held by the pair's own row to 400 ps at every corner and at -40 and 125 °C, and the demux slack above rests on it.
+The pair is now a PMOS-input StrongARM again, with its cross-coupled PMOS stacked on the input pair's drains and those drains equalised in reset (`doc/slicer_decision.md`, section 6). Its slicer bench at the crossings (`signoff sim -j 2 corners/crossed.toml slicer --samples 0`, commit 77838d2, whose pair is that of the release) gave 390 ps for 10 mV at ss_rc_low, 269.2 ps at ff_hot and 222.9 ps at ff_rc_high. At ss_cold it stopped with no figure, because a 10 mV decision there outlasts the 450 ps that the bench reads.
+
+The 10 mV decision misses the plan's 200 ps at every crossing, and stands in `signoff/pending` as `crossed_slicer_decision`. The decision for 50 mV about the trimmed threshold, from clock edge to latch output, is held by the pair's own row to 400 ps at every corner and at -40 and 125 °C, which the StrongARM misses at ss, 1.71 V, -40 °C (437.0 ps, `slicer_pair:spec:decision_latency`). The demux at ss_cold on the StrongARM pair and its replica (`signoff sim signoff/blocks.toml demux_timing --corner ss --at temp=-40` on a merge of both whose netlists and benches are those of commit c0da4ff) gives an odd setup slack of 80.5, 145.3 and 197.5 ps at 10, 50 and 150 mV and an even hold slack of 308.9, 252.4 and 210.1 ps, with 0 of 56 bits wrong at each.
 
 ### 4.3 Deskew chain duty cycle (miss)
 
@@ -165,26 +167,26 @@ The release 1 ladder and selector settled a full-span code change in 123 ns at s
 
 ## 5. Whole lane at the crossings
 
-The whole lane runs on the logic's codes at the two crossings of supply and temperature by `make lane-crossed`, which calls `signoff sim signoff/lane.toml lane` at each with `--at temp=T --at vdd=1.71`. Each run makes the corner's block runs, trains all 16 bits on the model with the real RTL, and plays 160 bits of PRBS7 and the budget's worst-case patterns through the transistor lane at bit 7's codes, with both neighbours on the worst aggressor pattern. The figures of both runs on commit fa2cdde, with sclkb's split retrimmed for the replica's clock load, are given in this table (extracted slicer pairs, every other block schematic, training and codes from the model).
+The whole lane runs on the logic's codes at the two crossings of supply and temperature by `make lane-crossed`, which calls `signoff sim signoff/lane.toml lane` at each with `--at temp=T --at vdd=1.71`. Each run makes the corner's block runs, trains all 16 bits on the model with the real RTL, and plays PRBS7 and the budget's worst-case patterns through the transistor lane at bit 7's codes, with both neighbours on the worst aggressor pattern. The figures of both runs on commit c0da4ff, the StrongARM pair with dp and dn equalised and the replica whose Vrefs swing rail to rail, are given in this table (extracted slicer pairs, every other block schematic, training and codes from the model).
 
 | figure | ss_cold | ff_hot | lane row |
 |---|---|---|---|
-| PRBS7 errors | 0 of 151 bits | 0 of 160 bits | 0, at least 127 bits |
-| eye height at the slicer input | 263.5 mV | 265.8 mV | at least 100 mV |
-| eye width at the slicer input | 0.781 UI | 0.882 UI | at least 0.55 UI |
-| energy, data bit with the clock lane, receiver and deskew | 13.4 pJ/bit | 16.3 pJ/bit | at most 30 pJ/bit at tt |
-| model eye height against the lane | 5.7% | 3.1% | at most 20% |
-| model eye width against the lane | 19.6% | 4.8% | at most 20% |
-| model sampling phase against the lane | **44.1 ps** | 10.6 ps | at most 20 ps |
+| PRBS7 errors | 0 of 144 bits | 0 of 160 bits | 0, at least 127 bits |
+| eye height at the slicer input | 232.0 mV | 266.4 mV | at least 100 mV |
+| eye width at the slicer input | 0.757 UI | 0.882 UI | at least 0.55 UI |
+| energy, data bit with the clock lane, receiver and deskew | 12.9 pJ/bit | 15.3 pJ/bit | at most 30 pJ/bit at tt |
+| model eye height against the lane | 5.1% | 2.9% | at most 20% |
+| model eye width against the lane | 18.8% | 4.8% | at most 20% |
+| model sampling phase against the lane | **55.4 ps** | 9.2 ps | at most 20 ps |
 | training of all 16 bits, model | 21.6 us | 21.7 us | at most 100 us |
-| deskew codes of the 16 bits, model | 42 to 45 | | |
-| deskew code, Vref codes (even, odd) of bit 7 | 43; 32, 32 | 35; 31, 30 | |
-| taps (pre, post half-slices) | 0, 1 | 0, 1 | |
-| CPU time of the run, beside two other lane runs | 1559 s | 1345 s | |
+| deskew codes of the 16 bits, model | 41 to 43 (13 bits), 105 (3 bits) | 33 and 34 | |
+| deskew code, Vref codes (even, odd) of bit 7 | 105; 35, 35 | 33; 35, 35 | |
+| taps (pre, post half-slices) | 2, 1 | 0, 1 | |
+| CPU time of the run, beside the other lane run and the parameter runs | 1060 s | 982 s | |
 
-Both runs carry every bit compared with no error. At ff_hot every lane row is met. At ss_cold the eye is 263.5 mV high and 0.781 UI wide, but the model's sampling phase is 44.1 ps off the lane's, against the 20 ps that the locked row holds at the three signed-off corners, and the model's eye is 19.6% wider than the lane's. The model places the odd instant with the far pad's 49 ps duty error less the receiver's, and the whole clock path's sclk-to-sclkb interval there is 38.4 ps off (section 4.3), so the model's odd instant carries more of the far pad's error than the receiver passes on. The earlier runs gave nearly the same figures (ss_cold on commit adfd67e: 0 of 155 bits, 263.3 mV, 0.781 UI, 44.0 ps; ff_hot on commit baf4990: 0 of 160 bits, 265.9 mV, 0.881 UI, 9.3 ps); the first run of commit baf4990 counted 2 wrong bits at ss_cold, both captured before the capture clocks ran (`doc/failures/lane.md`, section 8). The model's phase at ss_cold stands in `signoff/pending` as `crossed_model_phase_ss_cold`.
+Both runs carry every bit compared with no error, and the testbench's mission check after ready finds no wrong word in 64 at either crossing. The codes 41 to 43 and 105 at ss_cold lie one UI apart, on neighbouring eyes. At ff_hot every lane row is met. At ss_cold the model's sampling phase is 55.4 ps off the lane's, against the 20 ps that the locked row holds at the three signed-off corners, and the model's eye is 18.8% wider than the lane's. The model places the odd instant with the far pad's 49 ps duty error less the receiver's, and the whole clock path's sclk-to-sclkb interval there is 38.4 ps off (section 4.3), so the model's odd instant carries more of the far pad's error than the receiver passes on. With the pair before the StrongARM the same runs on commit fa2cdde gave 44.1 ps there (0 of 151 bits, 263.5 mV, 0.781 UI, 13.4 pJ/bit; ff_hot 0 of 160 bits, 265.8 mV, 0.882 UI, 16.3 pJ/bit, 10.6 ps). The slicer clocks now carry more wiring (10.2 fF each against 9.1 fF) and bit 7 trains one UI later, and which of these moved the phase by 11 ps was not traced. The model's phase at ss_cold stands in `signoff/pending` as `crossed_model_phase_ss_cold`.
 
-On commit adfd67e the training at ss_cold reached ready on every bit, but bits 0 and 15 kept deskew code 58, on the crossing between the eyes centred on codes 42 and 74, and the testbench's mission check after ready found 960 of 1,024 words wrong with 63 slips. With the parameter file of the run above every bit keeps a code from 42 to 45 and the mission check finds no wrong word in 64. The sweep's fault is not repaired by this: a crossing about one code wide can still be missed wherever the codes fall (the review's finding 17), which the repair of the training at every corner takes up.
+The sweep's fault of the review's finding 17 is not repaired: a crossing about one code wide can still be missed wherever the codes fall, which the repair of the training at every corner takes up (`doc/failures/logic.md`, section 10, has a case that now misses one).
 
 ## 6. Bench cost at the crossings
 
