@@ -17,8 +17,13 @@ raised findings 15 to 21: the decision, the demux capture and the
 forwarded clock at ss, 1.71 V, -40 C, block budgets that CI ran without
 judging them, the training at every corner, the logic's synchronisers,
 the model's noise, the measurements' table reader, and figures older than
-their runs. Each case below was worked through and the plan was changed
-where it held. No limit was eased.
+their runs. The review of the first two repairs raised findings 22 to
+26: a capture clock that rested on an untrimmed analog decision, a
+comparator that was no longer a StrongARM, printed figures that no row
+judged, a start-up row that could not fail, and a pending row that
+blamed the sign-off tool for what it is meant to do. Each case below was
+worked through and the plan was changed where it held. No limit was
+eased.
 
 The status column uses three words. *Shown* means the covering run exists
 in this release and gave the figure quoted. *Planned* means the part that
@@ -427,6 +432,114 @@ following table.
        39c1719, which took 117.7 CPU minutes on two cores against the
        budget of 100 (``budget_ci_cpu``); the cut of the receive half's
        48,415 cells is planned in release 4's flow
+   * - 22
+     - The capture clock rested on an untrimmed analog decision. The
+       replica pair decided a shared input node against two references
+       that stepped about 40 mV either way, and the clock edge kicked that
+       node by 65 mV. With 30 fixed-seed mismatch samples the replica
+       bench of the present design counts missed capture-clock edges in
+       30 of 30 samples at ss, 1.71 V, -40 C and at ff, 1.89 V, -40 C
+       with 50 mV added to its input either way, and in 1 or 2 of 30 with
+       no offset (``doc/failures/rx_data.md``, section 27). A stopped
+       c500 or c500b slips the bit's words until the next training.
+     - critical
+     - The replica's two Vref inputs are the pattern divider's q and qb,
+       so each swings rail to rail and both are loaded alike, and its
+       shared input sits at a sixth of the supply, from one divider for
+       the slice's 16 bits with a decap at each bit. A gate at 0 V wins
+       and a gate at the supply is off, so no offset turns a decision.
+       The replica path is its own level, ``spice/top/rx_capture.spice``.
+     - ``benches/replica.sp`` with 30 fixed-seed mismatch samples at ss,
+       1.71 V, -40 C and ff, 1.89 V, -40 C, 50 mV added either way,
+       rows ``replica_missed_edges`` and ``replica_cycles_checked`` of
+       ``signoff/blocks.toml``; the demux rows at 10, 50 and 150 mV.
+     - shown: in the clean-clone CI run of commit b166c1c the replica
+       bench counted 0 missed edges in 32 cycles of each of 30 samples at
+       ss, 1.71 V, -40 C and at ff, 1.89 V, -40 C, with the StrongARM
+       pair as extracted; on the old replica the same bench counted
+       missed edges in 30 of 30 samples at both (commit dd5df48). The
+       demux rows at ss, -40 and 125 C hold at 10, 50 and 150 mV, the
+       smallest slack being the odd setup slack at 10 mV at ss, -40 C
+       (80.5 ps), with 0 of 56 bits wrong in every run
+   * - 23
+     - The redrawn comparator was no longer a StrongARM: the input pair
+       and the cross-coupled PMOS both hung from the tail, so the losing
+       input PMOS kept sourcing current for the rest of the evaluation
+       (553 uA a slicer at tt), and the regenerative pair had no gain
+       ahead of it.
+     - high
+     - A PMOS-input StrongARM again: the low-Vt cross-coupled PMOS
+       stand on the input pair's drains dp and dn, xp and xn are reset
+       to ground and dp and dn equalised while the clock is low, so that
+       no path from the supply to ground is left once a slicer has
+       decided. The pair is redrawn.
+     - The pair's rows in ``signoff/slicer_pair.toml``: decision latency,
+       the current over the last 200 ps of the evaluation, the losing
+       output's peak and what is left at the next edge, at tt, ss and
+       ff, -40 and 125 C; the locked offset row; the lane's energy.
+     - open: the StrongARM is drawn and passes DRC, LVS, extraction,
+       the loser-peak and residue rows and the planted fault in the CI
+       run of commit b166c1c, and its core draws 0.017 uA once decided
+       (schematic hand run at tt); the offset after trim is 5.94 mV
+       against 15 mV (30 samples at tt, commit 77838d2). Its decision
+       latency is 437.0 ps at ss, 1.71 V, -40 C against 400 ps
+       (``slicer_pair:spec:decision_latency``, 311.5 ps at tt and at
+       most 398.8 ps at ss, 125 C), the current over the last 200 ps of
+       the evaluation reads 176 to 878 uA against 20 uA because the
+       decision itself still moves there
+       (``slicer_pair:spec:current_after_decision``), and the 10 mV
+       decision at ss takes 390 ps (``lane:spec:slicer_decision_10mv``);
+       the attempts are in ``doc/slicer_decision.md``, section 6. The lane's energy at tt is
+       15.1 pJ/bit in the CI run, against 16.0 pJ/bit with the pair
+       before
+   * - 24
+     - Figures that CI printed and no row judged: the driver's
+       data-to-clock edge difference (24.1 ps at ss against 10 ps) and
+       source-to-termination ratio, the half-slice's edge difference at
+       tt and ff (14.5 and 13.2 ps), the clock receiver's duty and the
+       Vref selector's kickback at the corners where they are largest,
+       and the decision's losing output and residue. Two pending rows
+       stood under keys that matched no check.
+     - medium
+     - Every budget figure that a CI bench prints is a row at each
+       corner where the bench runs, and each miss stands on the pending
+       list under its row's key with its figure.
+     - Rows of ``signoff/lane.toml`` on the driver and deskew benches,
+       rows of ``signoff/blocks.toml`` on the half-slice, final mux, pad,
+       clock receiver and Vref selector benches at their corners, and
+       the rows of ``signoff/slicer_pair.toml``.
+     - shown: the rows are judged in the CI run of commit b166c1c, and
+       three miss, each keyed on the pending list with its figure: the
+       driver's edge difference at ss (24.1 ps), the half-slice's at tt
+       and ff (14.5 and 13.2 ps) and the final mux's lane skew at tt
+       and ff (11.7 and 12.3 ps); the clock receiver runs at tt and ss
+       and the Vref selector at ss and ff, the corners where their
+       figures are largest
+   * - 25
+     - ``clock_receiver_start`` could not fail: the settled bias was
+       averaged over the last cycle of the settling loop, so the figure
+       was at most 199 ns against its row's 200 ns.
+     - medium
+     - The bench runs to 261 ns, takes the settled bias over 259 to
+       260 ns and counts cycles to 259 ns, so the figure can read up to
+       239 ns.
+     - ``benches/clock_rx.sp``; a copy with a feedback resistor of
+       795 um instead of 53 um reads 210 ns and fails the row
+       (``doc/failures/rx_clock.md``, section 22).
+     - shown: the row reads 29 and 36 ns at tt and ss in the CI run
+       of commit b166c1c, and the copy with the slower coupling fails it
+       at 210 ns
+   * - 26
+     - A pending row blamed signoff for labelling rows "schematic" when
+       the bench also holds the extracted pair, which is what signoff is
+       meant to do, and the datasheet kept figures older than its run.
+     - medium
+     - The row is gone, the documents say "schematic with the extracted
+       pair", and the datasheet's figures come from one named run.
+     - The pending list; the datasheet against its named run.
+     - shown: ``tool_netlist_column`` is off the pending list, and the
+       datasheet's figures come from the CI run of commit b166c1c or name
+       their own run
 
 3. Repairs from the review of release 1
 =======================================
@@ -483,6 +596,12 @@ their causes and fixes in ``doc/failures/``, one file a group of blocks.
 
 5. Runs behind the status
 =========================
+
+The statuses of findings 22 to 26 come from the clean-clone CI run of
+commit b166c1c (``CI=true bash .ci/run`` with an empty HOME on eight
+cores, exit 0) and the runs named beside them; the earlier statuses are
+those of the runs named below, and where a later finding supersedes one,
+its row says so.
 
 The figures in sections 2 and 3 come from the clean-clone CI run of commit
 8299d9e (``CI=true bash .ci/run`` with an empty HOME: ``make blocks``,
