@@ -315,7 +315,8 @@ following table.
        -40 and 125 C); the demux rows of ``signoff/blocks.toml`` at ss,
        -40 and 125 C; the clock path rows of ``signoff/blocks.toml``;
        ``make lane-crossed``.
-     - open: in the clean-clone CI run of commit 8299d9e the decision
+     - open, and superseded for the pair and the replica by findings
+       22 and 23: in the clean-clone CI run of commit 8299d9e the decision
        latency is 185.7 to 328.0 ps against 400 ps at tt, ss and ff,
        -40 and 125 C, and the demux slack at least 196 ps with 0 of 58
        bits wrong at ss, -40 and 125 C, at 10 and 50 mV (extracted
