@@ -20,3 +20,7 @@ The clean-clone CI run of commit d025c55 took 190.9 CPU minutes on eight cores, 
 The clean-clone CI run of commit 39c1719, held to two cores with `taskset -c 0,1`, took 117.7 CPU minutes and 59.6 minutes of wall time, and a run of commit f97d2eb beside it, whose lane deck took a truncation error factor of 14, took 132.8 and 69.0. The budget is missed by 17.7 CPU minutes. A run of commit b56e4d4 on all eight cores took 27.0 minutes of wall time and 131.4 CPU minutes, with every row's figure the same, so the CPU time grows when more benches share the machine.
 
 The rows that the locked limits hold set most of what is left. The three transistor lanes took 35.0 CPU minutes between them (`lane_cpu_s`), and the rest of the lane and model benches 33.0, of which the model benches' block runs 10.4 (`block_cpu_s`) and the lane benches' own block runs, training, model eyes and transmit runs 20.0. The slicer's 30 mismatch samples, the deskew and driver benches at three corners and the three fault reruns took 17.4 minutes, and the block budgets' configuration 27.7, of which the two demux runs at ss about 16 and the five clock path runs about 7. A lane deck that carries every block of the data bit and the whole clock lane on transistors cannot be shorter than the 127 compared bits and the worst-case patterns that its rows need, and its settings already move the clock edges by up to 4.5 ps. Reaching 100 minutes needs a cheaper chain block run (its 1.3 ns window per code is three fifths of every set of block runs, and the guard after a code switch asks for more, not less), and demux and clock path benches that reach their settled state in fewer nanoseconds. Those are left with the repair of training at every corner, which changes the chain run anyway, and the budget stays open in `signoff/pending` with this run's figure.
+
+## 2. The StrongARM pair and the replica bench
+
+The clean-clone CI run of commit b166c1c on eight cores, with the StrongARM pair, the replica capture clock and the block budgets at every corner where their benches run, took 156.9 CPU minutes and 29.7 minutes of wall time (`/usr/bin/time` around `bash .ci/run`, empty HOME, exit 0). The block budgets' configuration took 49.2 CPU minutes against 27.7 in the two-core run of commit 39c1719. It now holds the replica bench's 30 mismatch samples at ss and at ff (188 and 219 CPU s on a quiet machine, commit f968c6e, which the sixty runs beside the others took longer than), a third data run at 150 mV in each demux run, and the half-slice, final mux, pad, clock receiver and Vref selector benches at their added corners (about 89 CPU s on a quiet machine). The lane configuration took 104.7 CPU minutes against 87.0. Its lane benches printed 19.2, 18.7 and 21.3 CPU minutes against 18.5, 18.3 and 18.2, and its model benches 5.6, 6.0 and 4.8 against 4.0, 4.4 and 4.6. Part of the rise is the machine: eight configurations' benches ran at once on eight cores, while the run of commit 39c1719 had two cores, and runs of one commit on this machine have differed by a third. The budget of 100 CPU minutes stays open as `budget_ci_cpu`.
