@@ -93,7 +93,7 @@ The deskew chain's figures from the deskew bench of the CI run are given in this
 
 ## 5. Slicer pair layout
 
-The two slicers and their decision latches are drawn as one block, slicer_pair, by `layout/slicer_pair.tcl` in Magic with the kit's own device generators. Every device is a sum of single-finger units, each with its own diffusion, on a 1.3 µm pitch. The odd half is the even half mirrored about the input line, which runs on met3 between them, so both slicers see the same input, clock and Vref wiring. In each half the tail and the input pair share one well, and the input pair is a common-centroid quad of 2.4 µm units over two rows with dummies at both ends, except that the PMOS which equalises dp and dn takes the left dummy's slot in the lower row. dp and dn leave the quads on met3 columns either side of the slicer's axis. Below them both cross-coupled pairs, the PMOS of low Vt, and the resets of xp and xn share one row, then the second inverters with the latch's pull-ups, and the latch. The cross-coupled nodes change sides of the slicer's axis on met4 bridges over their row, so that both carry the same wiring. Every core row is mirror-symmetric about the slicer's own axis. Gates rise and diffusions fall on met1 to one met2 track a net in the channel between rows, and met3 columns join a net's tracks. The slicer clock's column stands 9 µm from vref's to keep the clock's kickback on vref small. Substrate and well taps stand in every row, and the supplies run on met4 along the top and bottom edges. The layout is plotted in `img/slicer_pair_layout.png`.
+The two slicers and their decision latches are drawn as one block, slicer_pair, by `layout/slicer_pair.tcl` in Magic with the kit's own device generators. Every device is a sum of single-finger units, each with its own diffusion, on a 1.3 µm pitch. The odd half is the even half mirrored about the input line, which runs on met3 between them, so both slicers see the same input, clock and Vref wiring. In each half the tail and the input pair share one well, and the input pair is a common-centroid quad of 2.4 µm units over two rows with dummies at both ends, except that the PMOS which equalises dp and dn takes the left dummy's slot in the lower row. dp and dn leave the quads on met3 columns either side of the slicer's axis. Below them both cross-coupled pairs, the resets of xp and xn and the first buffer inverters share one row, then the second inverters with the latch's pull-ups, and the latch. The cross-coupled nodes change sides of the slicer's axis on met4 bridges over their row, so that both carry the same wiring. Every core row is mirror-symmetric about the slicer's own axis. Gates rise and diffusions fall on met1 to one met2 track a net in the channel between rows, and met3 columns join a net's tracks. The slicer clock's column stands 9 µm from vref's to keep the clock's kickback on vref small. Substrate and well taps stand in every row, and the supplies run on met4 along the top and bottom edges. The layout is plotted in `img/slicer_pair_layout.png`.
 
 The pair's figures from `signoff run signoff/slicer_pair.toml` in the CI run are given in this table (extracted, capacitance only).
 
