@@ -16,12 +16,12 @@ LAYOUT  := build/layout/slicer_pair.gds
 # Every block bench, run at all three corners by make corners
 BLOCK_BENCHES := div2 mux2 latch mux2_final serializer tx_slice tap_decoder \
                  rx_term pad_esd vref_ladder vref_tapmux sr_latch dff \
-                 demux_timing clock_rx deskew_stage deskew_jump channel clock_shift
+                 demux_timing replica clock_rx deskew_stage deskew_jump channel clock_shift
 
 # Block benches that the block budgets' configuration defines and judges; the
 # others are defined in the lane configuration
 BUDGET_BENCHES := vref_tapmux clock_rx vref_ladder channel clock_shift tap_decoder \
-                  mux2_final tx_slice pad_esd deskew_jump
+                  mux2_final tx_slice pad_esd deskew_jump replica
 config_of = $(if $(filter $(1),$(BUDGET_BENCHES)),$(BLOCKS),$(CONFIG))
 
 .PHONY: all build layout unit signoff test lane logic model params corners \
@@ -104,7 +104,7 @@ params: $(LAYOUT)
 # -----------------------------------------------------------------------------
 
 # signoff sim exits non-zero where a bench misses a row of its configuration,
-# as mux2_final does at ff, so make -k corners runs the whole sweep
+# as mux2_final, tx_slice and driver do, so make -k corners runs the whole sweep
 corners: $(foreach bench,$(BLOCK_BENCHES) driver,$(addprefix corner-$(bench).,tt ss ff)) \
          corner-slicer.tt corner-slicer.ss corner-slicer.ff
 
