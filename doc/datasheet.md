@@ -2,7 +2,7 @@
 
 Every figure below names its run and whether it comes from the model, the schematic or an extracted layout. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The slicer pair is drawn, and every bench that holds it simulates it as extracted from its layout by Magic (capacitance only). Those are the slicer, decision latency, demux, replica, Vref selector, deskew, deskew jump, clock path and lane benches, whose figures come from the schematic with the extracted pair. The model figures come from the real-number model in `model/`, with its parameters from block runs at the same corner.
 
-"CI run" is the clean-clone run of `CI=true bash .ci/run`, with an empty HOME, on commit b166c1c, on eight cores, which exited with 0. Its figures are those of `build/signoff/{lane,blocks,slicer_pair}/` in that clone, the reports and values of each configuration and the logs of each bench run. signoff's tables label a row "schematic" when its bench holds any cell without a layout and name those cells in a note, so they call the figures of the schematic with the extracted pair "schematic". A figure that the CI run does not hold names its own run.
+"CI run" is the clean-clone run of `CI=true bash .ci/run`, with an empty HOME, on commit b166c1c, on eight cores, which exited with 0. Its figures are those of `build/signoff/{lane,blocks,slicer_pair}/` in that clone, the reports and values of each configuration and the logs of each bench run. signoff's tables label a row "schematic" when its bench holds any cell without a layout and name those cells in a note, so they call the figures of the schematic with the extracted pair "schematic". A last clean-clone run of commit 27eadba, whose changes after b166c1c are documents, a Makefile list and one more row, gave every figure the same. A figure that the CI run does not hold names its own run.
 
 ## 1. Operation
 
@@ -199,9 +199,9 @@ The budgets that this release misses are listed in this table, each with its run
 | deskew chain's high time of sclk or sclkb at ss, 1.71 V, -40 °C (schematic, extracted pair) | 30.3 ps; 23.6 ps at ff, 1.71 V, 125 °C | 20 ps | `signoff sim corners/crossed.toml deskew --corner ss_cold`, commit fa2cdde |
 | whole clock path's sclk-to-sclkb interval at ss, 1.71 V, -40 °C (schematic, extracted pair) | -37.6 ps | 20 ps | `clock_path` row of `signoff/blocks.toml`, CI run |
 | model's sampling phase against the lane at ss, 1.71 V, -40 °C (extracted pairs) | 55.4 ps | 20 ps, held by the locked row at tt, ss and ff only | `make lane-crossed`, commit c0da4ff |
-| CPU time of the whole clean-clone CI run | 156.9 CPU minutes | 100 CPU minutes | CI run, `/usr/bin/time` around `bash .ci/run` |
+| CPU time of the whole clean-clone CI run | 156.9 CPU minutes; 128.0 in the run of commit 27eadba | 100 CPU minutes | CI runs, `/usr/bin/time` around `bash .ci/run` |
 
-The CI run took 29.7 minutes of wall time on eight cores, within the 30-minute aim.
+The CI run took 29.7 minutes of wall time on eight cores and the run of commit 27eadba 25.5 minutes, within the 30-minute aim.
 
 ## 9. Channel model
 
