@@ -36,9 +36,24 @@ xbuffer_odd_n   sclkb clock_odd_in  0   0   sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
 cw_sclk   sclk  0 6f    $ about 60 um of met2 to the slicer pair
 cw_sclkb  sclkb 0 6f    $ about 60 um of met2 to the slicer pair
 
-* The data pair's clock inputs, 30 fF each by charge over swing at tt
-cload_sclk   sclk  0 30f
-cload_sclkb  sclkb 0 30f
+* -----------------------------------------------------------------------------
+* Data pair's clock inputs
+* -----------------------------------------------------------------------------
+
+* Each slicer of the data pair takes its clock on one inverter, four low-Vt
+* NMOS units of 2.5 um against three PMOS of 2.5 um, as in slicer_pair, with
+* the pair's own 10.2 fF of extracted clock wiring. The rest of the data pair
+* sits behind those inverters and does not load sclk or sclkb, so they stand
+* in for it and keep 30 samples within 5 CPU minutes a corner.
+xdata_clk_n   data_clkb  sclk  0   0   sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 nf=4 ad=2.9   as=2.9   pd=22.32 ps=22.32
+xdata_clk_p   data_clkb  sclk  vdd vdd sky130_fd_pr__pfet_01v8     w=7.5 l=0.15 nf=3 ad=2.175 as=2.175 pd=16.74 ps=16.74
+xdata_clkb_n  data_clkbb sclkb 0   0   sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 nf=4 ad=2.9   as=2.9   pd=22.32 ps=22.32
+xdata_clkb_p  data_clkbb sclkb vdd vdd sky130_fd_pr__pfet_01v8     w=7.5 l=0.15 nf=3 ad=2.175 as=2.175 pd=16.74 ps=16.74
+
+cw_data_sclk   sclk       0 10f   $ the data pair's extracted sclk wiring
+cw_data_sclkb  sclkb      0 10f   $ the data pair's extracted sclkb wiring
+cw_data_clkb   data_clkb  0 25f   $ each slicer's clkb wiring and its tail and reset gates
+cw_data_clkbb  data_clkbb 0 25f
 
 * -----------------------------------------------------------------------------
 * Replica path
@@ -55,16 +70,18 @@ xcapture  sclk sclkb replica_input c500 c500b clk250 c250b vdd 0 rx_capture
 * Demux clock loads, as in rx_data
 * -----------------------------------------------------------------------------
 
-* first row: two flip-flops on c500, four on c500b, their data held low
-xfirst_even_a  0 c500  first_even_a vdd 0 dff
-xfirst_odd_a   0 c500  first_odd_a  vdd 0 dff
-xfirst_even_b  0 c500b first_even_b vdd 0 dff
-xfirst_odd_b   0 c500b first_odd_b  vdd 0 dff
-xfirst_even_r  0 c500b first_even_r vdd 0 dff
-xfirst_odd_r   0 c500b first_odd_r  vdd 0 dff
+* first row: two flip-flops on c500, four on c500b, the first four's data held low
+xfirst_even_a  0            c500  first_even_a vdd 0 dff
+xfirst_odd_a   0            c500  first_odd_a  vdd 0 dff
+xfirst_even_b  0            c500b first_even_b vdd 0 dff
+xfirst_odd_b   0            c500b first_odd_b  vdd 0 dff
+xfirst_even_r  first_even_a c500b first_even_r vdd 0 dff
+xfirst_odd_r   first_odd_a  c500b first_odd_r  vdd 0 dff
 
 * The second row's clock inputs stand as their gate capacitance, about 3 fF
-* a flip-flop, because they load only the 250 MHz divider's outputs.
+* a flip-flop, because they load only the 250 MHz divider's outputs, which
+* take no part in the edge count. Twelve flip-flops there cost 13 CPU s a
+* sample.
 cload_clk250  clk250 0 22f    $ four flip-flops and the elastic FIFO's write clock
 cload_c250b   c250b  0 24f    $ eight flip-flops
 

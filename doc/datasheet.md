@@ -73,7 +73,7 @@ The figures of the blocks are given in this table, each with its bench, corner a
 | clock_rx | clock receiver's duty-cycle error; start-up | 8.9 and 3.4 ps; 29 and 36 ns (tt and ss) | `clock_rx` bench, CI run |
 | rx_data | first demux row slack, worst over ss at -40 and 125 °C, 10, 50 and 150 mV about each trimmed threshold (extracted pairs) | odd setup 80.5 ps (10 mV, -40 °C), even hold 188.1 ps (150 mV, 125 °C); 0 of 56 bits wrong at each | `demux_timing` bench of `signoff/blocks.toml`, CI run |
 | rx_capture | missed capture-clock edges, 30 mismatch samples, 50 mV added to the replica's input either way (extracted replica) | 0 in 32 cycles of every sample at ss, 1.71 V, -40 °C and at ff, 1.89 V, -40 °C | `replica` bench of `signoff/blocks.toml`, CI run |
-| rx_capture | capture delay from sclkb, over the 30 samples (extracted replica) | 690 to 731 ps at ss, 1.71 V, -40 °C; 421 to 430 ps at ff, 1.89 V, -40 °C | `signoff sim signoff/blocks.toml replica` on the merge of the pair and the replica, whose netlists are those of the CI run |
+| rx_capture | capture delay from sclkb, over the 30 samples (extracted replica) | 693 to 734 ps at ss, 1.71 V, -40 °C; 418 to 433 ps at ff, 1.89 V, -40 °C | `replica` bench of the CI run of commit 27eadba's successor with the data pair's clock inverters as loads (`doc/failures/rx_data.md`, section 31) |
 | channel | insertion loss at 1 GHz | 2.50 dB at tt (3.29 and 1.95 dB at ss and ff) | `channel` bench, CI run at tt, single runs on commit 5ba53f4 at ss and ff |
 | channel | pulse against the FFT of S21 | 0.38 % of the peak at tt | `channel` bench, CI run |
 | clock group | clock edge shift, worst neighbour patterns | 1.87 ps at ss (0.41 and 0.10 ps at tt and ff) | `clock_shift` bench, CI run at ss, single runs on commit 5ba53f4 at tt and ff |

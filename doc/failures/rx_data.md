@@ -179,3 +179,7 @@ The first replica bench played each offset in a transient of its own, held both 
 ## 30. Replica rows refused with every sample alike
 
 The first run of the new replica at ss and ff gave 0 missed edges and 32 cycles in every sample, and signoff judged neither row, because nothing that the bench printed showed the mismatch acting (commit 884a2c6). The bench now also prints the earliest and latest capture delay over the checked cycles, which move by some 30 ps over the 30 samples, beside the counts.
+
+## 31. The replica bench's clock loads
+
+The replica bench first loaded sclk and sclkb with 30 fF each for the data pair's clock inputs. A capacitor does not switch as the data slicers' clock inverters do, so they now stand in the bench as those inverters (four low-Vt NMOS units of 2.5 um against three PMOS units of 2.5 um each, as in slicer_pair), with the pair's extracted clock wiring and the load of each inverter's output. The first row's retiming flip-flops now take their data from the flip-flops before them, as in rx_data. The whole data pair and twelve second-row flip-flops were tried too: the flip-flops took a sample from 8.8 to 22 CPU s, and the pair behind its clock inverters loads neither clock, so the second row stays as its gate capacitance on the 250 MHz divider's outputs, which the edge count does not use. With 30 mismatch samples the bench still counts no missed edge at ss, 1.71 V, -40 °C and ff, 1.89 V, -40 °C, with capture delays of 693 to 734 ps and 418 to 433 ps (`signoff sim signoff/blocks.toml replica --corner C --at temp=-40`, working copy of commit 8ee137c with this bench).
