@@ -2,7 +2,7 @@
 
 Every figure below names its run and whether it comes from the model, the schematic or an extracted layout. The schematic figures come from the netlists in `spice/`, with junction areas and estimated wire loads, simulated in ngspice 45 on the SKY130 `libs.tech/combined` models. The slicer pair is drawn, and every bench that holds it simulates it as extracted from its layout by Magic (capacitance only). Those are the slicer, decision latency, demux, replica, Vref selector, deskew, deskew jump, clock path and lane benches, whose figures come from the schematic with the extracted pair. The model figures come from the real-number model in `model/`, with its parameters from block runs at the same corner.
 
-"CI run" is the clean-clone run of `CI=true bash .ci/run`, with an empty HOME, on commit b166c1c, on eight cores, which exited with 0. Its figures are those of `build/signoff/{lane,blocks,slicer_pair}/` in that clone, the reports and values of each configuration and the logs of each bench run. signoff's tables label a row "schematic" when its bench holds any cell without a layout and name those cells in a note, so they call the figures of the schematic with the extracted pair "schematic". A last clean-clone run of commit 27eadba, whose changes after b166c1c are documents, a Makefile list and one more row, gave every figure the same. A figure that the CI run does not hold names its own run.
+"CI run" is the clean-clone run of `CI=true bash .ci/run`, with an empty HOME, on commit b166c1c, on eight cores, which exited with 0. Its figures are those of `build/signoff/{lane,blocks,slicer_pair}/` in that clone, the reports and values of each configuration and the logs of each bench run. signoff's tables label a row "schematic" when its bench holds any cell without a layout and name those cells in a note, so they call the figures of the schematic with the extracted pair "schematic". Clean-clone runs of commits 27eadba and b621b3a, whose changes after b166c1c are documents, a Makefile list, the replica bench's clock loads and one more row, gave every figure the same. A figure that the CI run does not hold names its own run.
 
 ## 1. Operation
 
@@ -73,7 +73,7 @@ The figures of the blocks are given in this table, each with its bench, corner a
 | clock_rx | clock receiver's duty-cycle error; start-up | 8.9 and 3.4 ps; 29 and 36 ns (tt and ss) | `clock_rx` bench, CI run |
 | rx_data | first demux row slack, worst over ss at -40 and 125 °C, 10, 50 and 150 mV about each trimmed threshold (extracted pairs) | odd setup 80.5 ps (10 mV, -40 °C), even hold 188.1 ps (150 mV, 125 °C); 0 of 56 bits wrong at each | `demux_timing` bench of `signoff/blocks.toml`, CI run |
 | rx_capture | missed capture-clock edges, 30 mismatch samples, 50 mV added to the replica's input either way (extracted replica) | 0 in 32 cycles of every sample at ss, 1.71 V, -40 °C and at ff, 1.89 V, -40 °C | `replica` bench of `signoff/blocks.toml`, CI run |
-| rx_capture | capture delay from sclkb, over the 30 samples (extracted replica) | 693 to 734 ps at ss, 1.71 V, -40 °C; 418 to 433 ps at ff, 1.89 V, -40 °C | `replica` bench of the CI run of commit 27eadba's successor with the data pair's clock inverters as loads (`doc/failures/rx_data.md`, section 31) |
+| rx_capture | capture delay from sclkb, over the 30 samples (extracted replica) | 693 to 734 ps at ss, 1.71 V, -40 °C; 418 to 433 ps at ff, 1.89 V, -40 °C | `replica` bench of the clean-clone CI run of commit b621b3a, with the data pair's clock inverters as loads (`doc/failures/rx_data.md`, section 31) |
 | channel | insertion loss at 1 GHz | 2.50 dB at tt (3.29 and 1.95 dB at ss and ff) | `channel` bench, CI run at tt, single runs on commit 5ba53f4 at ss and ff |
 | channel | pulse against the FFT of S21 | 0.38 % of the peak at tt | `channel` bench, CI run |
 | clock group | clock edge shift, worst neighbour patterns | 1.87 ps at ss (0.41 and 0.10 ps at tt and ff) | `clock_shift` bench, CI run at ss, single runs on commit 5ba53f4 at tt and ff |
@@ -199,9 +199,9 @@ The budgets that this release misses are listed in this table, each with its run
 | deskew chain's high time of sclk or sclkb at ss, 1.71 V, -40 °C (schematic, extracted pair) | 30.3 ps; 23.6 ps at ff, 1.71 V, 125 °C | 20 ps | `signoff sim corners/crossed.toml deskew --corner ss_cold`, commit fa2cdde |
 | whole clock path's sclk-to-sclkb interval at ss, 1.71 V, -40 °C (schematic, extracted pair) | -37.6 ps | 20 ps | `clock_path` row of `signoff/blocks.toml`, CI run |
 | model's sampling phase against the lane at ss, 1.71 V, -40 °C (extracted pairs) | 55.4 ps | 20 ps, held by the locked row at tt, ss and ff only | `make lane-crossed`, commit c0da4ff |
-| CPU time of the whole clean-clone CI run | 156.9 CPU minutes; 128.0 in the run of commit 27eadba | 100 CPU minutes | CI runs, `/usr/bin/time` around `bash .ci/run` |
+| CPU time of the whole clean-clone CI run | 156.9 CPU minutes; 128.0 and 150.4 in the runs of commits 27eadba and b621b3a | 100 CPU minutes | CI runs, `/usr/bin/time` around `bash .ci/run` |
 
-The CI run took 29.7 minutes of wall time on eight cores and the run of commit 27eadba 25.5 minutes, within the 30-minute aim.
+The CI run took 29.7 minutes of wall time on eight cores, and the runs of commits 27eadba and b621b3a 25.5 and 28.3 minutes, within the 30-minute aim.
 
 ## 9. Channel model
 

@@ -26,3 +26,5 @@ The rows that the locked limits hold set most of what is left. The three transis
 The clean-clone CI run of commit b166c1c on eight cores, with the StrongARM pair, the replica capture clock and the block budgets at every corner where their benches run, took 156.9 CPU minutes and 29.7 minutes of wall time (`/usr/bin/time` around `bash .ci/run`, empty HOME, exit 0). The block budgets' configuration took 49.2 CPU minutes against 27.7 in the two-core run of commit 39c1719. It now holds the replica bench's 30 mismatch samples at ss and at ff (188 and 219 CPU s on a quiet machine, commit f968c6e, which the sixty runs beside the others took longer than), a third data run at 150 mV in each demux run, and the half-slice, final mux, pad, clock receiver and Vref selector benches at their added corners (about 89 CPU s on a quiet machine). The lane configuration took 104.7 CPU minutes against 87.0. Its lane benches printed 19.2, 18.7 and 21.3 CPU minutes against 18.5, 18.3 and 18.2, and its model benches 5.6, 6.0 and 4.8 against 4.0, 4.4 and 4.6. Part of the rise may be the machine, since the three configurations ran at once with eight jobs each on eight cores, while the run of commit 39c1719 had two cores, and the eight-core run of commit b56e4d4 took 131.4 CPU minutes for the figures of that two-core run; how much was not measured. The budget of 100 CPU minutes stays open as `budget_ci_cpu`.
 
 The last clean-clone CI run, of commit 27eadba, whose changes after b166c1c are documents, a Makefile list and one more row, gave the same figures in 128.0 CPU minutes and 25.5 minutes of wall time: the lane configuration 86.7, the block budgets 39.2, the pair's configuration 1.2 and the unit tests 0.9. The two runs of the same benches thus differ by 29 CPU minutes on this machine.
+
+The run of commit b621b3a, whose replica bench loads the slicer clocks with the data pair's clock inverters, gave the same figures again in 150.4 CPU minutes and 28.3 minutes: the lane configuration 100.0, the block budgets 48.0, the pair's configuration 1.3 and the unit tests 1.1.
