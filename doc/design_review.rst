@@ -541,6 +541,14 @@ following table.
      - shown: ``tool_netlist_column`` is off the pending list, and the
        datasheet's figures come from the CI run of commit b166c1c or name
        their own run
+   * - 27
+     - No document said that trained codes hold only at the temperature
+       and supply of training.
+     - medium
+     - Bring-up and datasheet ask for training again after a change;
+       mission-mode re-centring is later work.
+     - No run holds codes across conditions.
+     - planned
 
 3. Repairs from the review of release 1
 =======================================

@@ -48,7 +48,7 @@ The lane's figures from the CI run are given in this table (schematic with the e
 
 The energy at tt fell from 16.0 pJ/bit with the pair before, whose losing input device kept drawing current after each decision, to 15.1 pJ/bit. The lane deck runs without ngspice's device bypass, by the trapezoidal rule at up to 10 ps with a truncation error factor of 30 (`doc/failures/lane.md`, sections 7 and 10). The sampling phase compares the clock paths alone, since the lane's instants and the model's both take the slicer clock edge plus the same aperture from the same block run. Each run checks its Vref nodes at time zero against the ladder taps of its block runs, and the demux's words are counted from eight clock periods after the first slicer clock edge (`doc/failures/lane.md`, section 8).
 
-The whole lane was also run at the two crossings of supply and temperature by `make lane-crossed` on commit c0da4ff, outside CI, with the same pair and replica. At ss, 1.71 V, -40 °C it carried 144 bits with no error, with an eye of 232.0 mV and 0.757 UI and 12.9 pJ/bit, and at ff, 1.71 V, 125 °C 160 bits with no error, with 266.4 mV, 0.882 UI and 15.3 pJ/bit. At ss, 1.71 V, -40 °C the model's sampling phase is 55.4 ps off the lane's, which stands open (`doc/crossed_corners.md`, section 5).
+The whole lane was also run at the two crossings of supply and temperature by `make lane-crossed` on commit c0da4ff, outside CI, with the same pair and replica and with the codes that training found at each. At ss, 1.71 V, -40 °C it carried 144 bits with no error, with an eye of 232.0 mV and 0.757 UI and 12.9 pJ/bit, and at ff, 1.71 V, 125 °C 160 bits with no error, with 266.4 mV, 0.882 UI and 15.3 pJ/bit. At ss, 1.71 V, -40 °C the model's sampling phase is 55.4 ps off the lane's, which stands open (`doc/crossed_corners.md`, section 5).
 
 ### 2.2 Model and training
 

@@ -132,7 +132,7 @@ The lane's figures from the lane bench of the CI run are given in this table (sc
 
 The lane plays a whole PRBS7 period of 128 bits, the budget's two worst-case patterns with both neighbours on their worst patterns, and a tail, after about 10 ns of idle line from reset. The neighbours are bench drivers, a PWL source at the slice's open-circuit level with the slice's own edge and the chosen taps, behind 32 leg resistors of res_high_po. Supplies come through 0.5 Ω and 100 pH of bump and package, with 20 pF of MIM decap on each die. Energy is the supply energy of both dies over the counted bits, so it holds every transistor of the data bit, the whole clock lane, the clock receiver, the spine's loads and the deskew chain. With the pair before the StrongARM, whose losing input device kept drawing current after each decision, the CI run of commit 8299d9e gave 16.0 pJ/bit at tt.
 
-The whole lane at the crossings of supply and temperature, from `make lane-crossed` on commit c0da4ff (the pair and replica of the CI run, outside CI), is given in this table.
+The whole lane at the crossings of supply and temperature, from `make lane-crossed` on commit c0da4ff (the pair and replica of the CI run, outside CI), each crossing run at the codes that training found at that crossing, is given in this table.
 
 | figure | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C | limit |
 |---|---|---|---|
@@ -169,6 +169,8 @@ The model bench's figures from the CI run are given in this table (model, with p
 | eye width | 0.930 UI | 0.884 UI | 0.980 UI | at least 0.55 UI |
 | training of all 16 bits | 21.5 us | 21.8 us | 21.5 us | at most 100 us |
 | estimated error rate, log10 | -1719 | -856 | -2878 | at most -12 (stretch) |
+
+The trained codes hold only at the temperature and supply of training, so training must be repeated (control register, bit 0) after either has changed.
 
 The logic bench ran the RTL of both dies around the model in the CI run, with the parameter files in `tb/params`, which `make params` wrote from the StrongARM pair's block runs. It found 1 failed check in 129,678, the no-window case ending in the calibration failure state, 0 failed checks in the nominal case and 0 unknown outputs after reset in Icarus. The failed check is bit 0's deskew sweep in the case of a transmitter at ff into a receiver at ss with opposite 40 mV offsets, which misses a crossing between two codes and keeps a code on it (`doc/failures/logic.md`, section 10). Its cases are listed in `tb/README.md`.
 

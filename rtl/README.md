@@ -88,6 +88,8 @@ The steps, their word budgets and their watchdogs are given in this table. A bud
 
 With ramps of about 115 words the whole training takes about 2,730 words (21.8 µs). The watchdog of a request counts 128 words from the request to its acknowledge. The watchdog of the step restarts when the acknowledge arrives and counts to the value in the table. The forwarded clock is watched throughout steps 2 to 7, and it counts as lost when the heartbeat shows no edge for 12 words.
 
+The codes hold only for the temperature and supply at which they were trained, because the delay of the receive clock path (clock receiver, spine, deskew chain and splitter) moves with both and the data path has no matching delay. Training must be run again, by a write of 1 to bit 0 of the control register, after the die's temperature or supply has moved. At ss and 1.71 V, training on the model kept deskew code 22 for bit 7 at 125 °C and codes 41 to 43 for 13 of the 16 bits at -40 °C (mamori-link datasheet, section 6, and mamori-link crossed corners, section 5).
+
 The codes are chosen by these rules:
 
 - Pre-trim keeps a bit of the search when the slicer returns more than 32 ones in 64. Each slicer's window of 32 codes starts 16 codes below its pre-trim code and is clamped to 0 to 32.
