@@ -88,7 +88,7 @@ The steps, their word budgets and their watchdogs are given in this table. A bud
 
 With ramps of about 115 words the whole training takes about 2,730 words (21.8 µs). The watchdog of a request counts 128 words from the request to its acknowledge. The watchdog of the step restarts when the acknowledge arrives and counts to the value in the table. The forwarded clock is watched throughout steps 2 to 7, and it counts as lost when the heartbeat shows no edge for 12 words.
 
-The codes hold only for the temperature and supply at which they were trained, because the delay of the receive clock path (clock receiver, spine, deskew chain and splitter) moves with both and the data path has no matching delay. Training must be run again, by a write of 1 to bit 0 of the control register, after the die's temperature or supply has moved. At ss and 1.71 V, training on the model kept deskew code 22 for bit 7 at 125 °C and codes 41 to 43 for 13 of the 16 bits at -40 °C (mamori-link datasheet, section 6, and mamori-link crossed corners, section 5).
+The codes hold only for the temperature and supply at which they were trained, because the delay of the receive clock path (clock receiver, spine, deskew chain and splitter) moves with both and the data path has no matching delay. Training must be run again, by a write of 1 to bit 0 of the control register, after the die's temperature or supply has moved. At ss and 1.71 V, training on the model kept deskew code 22 for bit 7 at 125 °C in the CI run of commit b166c1c (mamori-link datasheet, section 6) and codes 41 to 43 for 13 of the 16 bits at -40 °C in `make lane-crossed` on commit c0da4ff (mamori-link crossed corners, section 5).
 
 The codes are chosen by these rules:
 
