@@ -126,22 +126,22 @@ The open items, with their reasons, are listed in `signoff/pending`, which CI pr
 
 ### 2.4 CPU time
 
-The CPU time of each bench in the last clean-clone CI run, of commit b621b3a, is given in this table, in CPU minutes (user and system). Its changes after b166c1c are documents, a Makefile list, the replica bench's clock loads and one more row (the slicer bench's ladder current at ss, 209.1 µA against at least 50), and it gave every other row the same figure as the run of b166c1c, with the same verdicts. The command benches print their own CPU time (`cpu_s`), and the drawing of the pair, the unit tests and each `signoff run` were timed by the Makefile's `/usr/bin/time`. The three configurations ran at once on eight cores, each with eight jobs.
+The CPU time of each bench in the last clean-clone CI run, of commit 310c28a, is given in this table, in CPU minutes (user and system). Its changes after b621b3a are documents. Its lane figures at tt, ss and ff are those of the run of b166c1c, and the rows that miss are the same, with the same figures, as the pending list gives. The command benches print their own CPU time (`cpu_s`), and the drawing of the pair, the unit tests and each `signoff run` were timed by the Makefile's `/usr/bin/time`. The three configurations ran at once on eight cores, each with eight jobs.
 
 | bench | tt | ss | ff | source |
 |---|---|---|---|---|
-| lane (block runs, training, model eye, transistor lane) | 18.3 | 17.8 | 20.2 | `cpu_s`, CI run of b621b3a |
-| model | 5.4 | 5.3 | 5.1 | `cpu_s`, CI run of b621b3a |
-| model_data, the slice resistor fault's short bench | 0.6 | | | `cpu_s`, CI run of b621b3a |
-| logic (no corner) | 1.5 | | | `cpu_s`, CI run of b621b3a |
-| the rest of `signoff run signoff/lane.toml`: deskew, driver and slicer benches, the slicer's nominal run at ss, and the three fault reruns | 25.8 in all | | | the configuration's 100.0 CPU minutes less the command benches' `cpu_s` |
-| `signoff run signoff/blocks.toml` whole: two demux runs at ss, the replica's 30 samples at ss and ff, five clock path runs, six decision latency runs and the block benches at their corners | 48.0 in all | | | `/usr/bin/time`, CI run of b621b3a |
+| lane (block runs, training, model eye, transistor lane) | 13.6 | 13.2 | 15.5 | `cpu_s`, CI run of 310c28a |
+| model | 3.5 | 3.4 | 3.5 | `cpu_s`, CI run of 310c28a |
+| model_data, the slice resistor fault's short bench | 0.4 | | | `cpu_s`, CI run of 310c28a |
+| logic (no corner) | 1.1 | | | `cpu_s`, CI run of 310c28a |
+| the rest of `signoff run signoff/lane.toml`: deskew, driver and slicer benches, the slicer's nominal run at ss, and the three fault reruns | 18.5 in all | | | the configuration's 72.7 CPU minutes less the command benches' `cpu_s` |
+| `signoff run signoff/blocks.toml` whole: two demux runs at ss, the replica's 30 samples at ss and ff, five clock path runs, six decision latency runs and the block benches at their corners | 34.0 in all | | | `/usr/bin/time`, CI run of 310c28a |
 | replica bench, one sample (part of the line above) | | 0.15 | | `signoff sim signoff/blocks.toml replica --samples 0` at ss, -40 °C, quiet machine |
-| `signoff run signoff/slicer_pair.toml` whole (DRC, LVS, extraction, six latency runs, fault) | 1.3 | | | `/usr/bin/time`, CI run of b621b3a |
-| unit tests | 1.1 | | | `/usr/bin/time`, CI run of b621b3a |
-| drawing the pair in Magic | under 0.1 | | | `/usr/bin/time`, CI run of b621b3a |
+| `signoff run signoff/slicer_pair.toml` whole (DRC, LVS, extraction, six latency runs, fault) | 1.3 | | | `/usr/bin/time`, CI run of 310c28a |
+| unit tests | 1.0 | | | `/usr/bin/time`, CI run of 310c28a |
+| drawing the pair in Magic | under 0.1 | | | `/usr/bin/time`, CI run of 310c28a |
 
-The run of commit b621b3a took 150.4 CPU minutes and 28.3 minutes of wall time (`/usr/bin/time` around `bash .ci/run`, exit 0), within the 30-minute aim and over the budget of 100 CPU minutes, which stands open in `signoff/pending` as `budget_ci_cpu`. Runs of the same benches on this machine took 156.9 CPU minutes and 29.7 minutes (commit b166c1c) and 128.0 CPU minutes and 25.5 minutes (commit 27eadba), for the same figures. The run of commit 39c1719, held to two cores, had taken 117.7 CPU minutes and 59.6 minutes. What the new benches add and what was not measured is recorded in `doc/failures/ci.md`, section 2.
+The run of commit 310c28a took 109.0 CPU minutes and 21.6 minutes of wall time (`time` around `bash .ci/run` with an empty HOME, exit 0), within the 30-minute aim and over the budget of 100 CPU minutes, which stands open in `signoff/pending` as `budget_ci_cpu`. Runs of the same benches on this machine took 150.4 CPU minutes and 28.3 minutes (commit b621b3a), 156.9 CPU minutes and 29.7 minutes (commit b166c1c) and 128.0 CPU minutes and 25.5 minutes (commit 27eadba), for the same figures, and an earlier clean-clone run of commit 310c28a took 113.9 CPU minutes and 21.8 minutes. What made the same benches cost 109 to 157 CPU minutes was not traced. The run of commit 39c1719, held to two cores, had taken 117.7 CPU minutes and 59.6 minutes. What the new benches add and what was not measured is recorded in `doc/failures/ci.md`, section 2.
 
 ## 3. Use
 
