@@ -201,9 +201,9 @@ The budgets that this release misses are listed in this table, each with its run
 | deskew chain's high time of sclk or sclkb at ss, 1.71 V, -40 °C (schematic, extracted pair) | 30.3 ps; 23.6 ps at ff, 1.71 V, 125 °C | 20 ps | `signoff sim corners/crossed.toml deskew --corner ss_cold`, commit fa2cdde |
 | whole clock path's sclk-to-sclkb interval at ss, 1.71 V, -40 °C (schematic, extracted pair) | -37.6 ps | 20 ps | `clock_path` row of `signoff/blocks.toml`, CI run |
 | model's sampling phase against the lane at ss, 1.71 V, -40 °C (extracted pairs) | 55.4 ps | 20 ps, held by the locked row at tt, ss and ff only | `make lane-crossed`, commit c0da4ff |
-| CPU time of the whole clean-clone CI run | 156.9 CPU minutes; 128.0 and 150.4 in the runs of commits 27eadba and b621b3a | 100 CPU minutes | CI runs, `/usr/bin/time` around `bash .ci/run` |
+| CPU time of the whole clean-clone CI run | 156.9 CPU minutes; 128.0, 150.4 and 109.0 in the runs of commits 27eadba, b621b3a and 310c28a | 100 CPU minutes | CI runs, `/usr/bin/time` around `bash .ci/run` |
 
-The CI run took 29.7 minutes of wall time on eight cores, and the runs of commits 27eadba and b621b3a 25.5 and 28.3 minutes, within the 30-minute aim.
+The CI run took 29.7 minutes of wall time on eight cores, and the runs of commits 27eadba, b621b3a and 310c28a 25.5, 28.3 and 21.6 minutes, within the 30-minute aim.
 
 ## 9. Channel model
 
